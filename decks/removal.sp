@@ -1,0 +1,22 @@
+* strecov removal bench: $cell at $corner, $netlist netlist
+* the release of the asynchronous pin follows the closing clock edge, swept by alter
+
+.lib "$models" $section
+.temp $temperature
+.option $options
+
+* supplies
+$supplies
+
+* stimulus, rewritten by alter before each run
+$sources
+
+* load
+$loads
+
+$instance
+
+$subckt
+
+.save $saves
+.end

@@ -1,0 +1,99 @@
+Design review findings
+======================
+
+strecov characterises the recovery, removal and minimum pulse width of sky130_fd_sc_hd flops and a latch with ngspice, and its design was checked against worked cases before it was built. Each row of the table below gives a failing case found in that review, its severity, the fix or the reason there is none, and the test or run that covers it. Rows R1 to R15 come from the review of the architecture, and S1 and S2 from a second review of the revised design with the written library on extracted netlists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - ``alter delvto`` overwrote the delvto that the kit sets on each instance instead of adding to it. The ss, -55 C shifts (+62.2 mV on a 0.42/0.15 nfet_01v8, -100.6 mV on pfet_01v8_hvt) and the tt geometry term of pfet_01v8_hvt (-10 to -14 mV) were lost, and a nominal job after a sample on the same worker kept the sample's shifts.
+     - high
+     - The nominal delvto of each instance and the special_nfet model values are read after the load. Each job, nominal ones included, writes nominal plus shift for all devices, with the whole vector in the cache key and the scale taken as the model at random term one less the model at zero.
+     - ``tests/test_bench.py::test_nominal_after_shift_equals_fresh_load`` runs nominal, shifted and nominal jobs on one worker and compares them with a fresh load. The zero-shift test at ss_n55C_1v60 is not built yet because that corner comes in a later issue.
+   * - R2
+     - With RESET_B released 5 ns before the closing edge, dlrtn_1 is transparent and Q rises 4.9 ns ahead of the edge, so there is no clock-to-Q pushout reference and no bracket is found. A high GATE_N pulse cannot fail, and a rising_edge delay arc never moves Q.
+     - high
+     - Launching and closing edges come from the cell table. Latch pushout is taken on the release-to-Q and D-to-Q delays against a release well inside the open phase, only the low GATE_N pulse is measured, and the GATE_N arc is falling_edge.
+     - Not built yet, since dlrtn_1 follows in the next issue. The cell table in ``strecov/cells.py`` already holds its launching edge (GATE_N fall) and closing edge (GATE_N rise).
+   * - R3
+     - The kit's ss libraries index constraints at 0.01, 2.5 and 5.0 ns rather than 0.01, 0.5 and 1.5 ns, and the header templates hold only placeholders ("1, 2, 3"). A fixed grid would share one point in nine with the kit at ss_n40C_1v60 and end at 1.5 ns at ss_n55C_1v60.
+     - high
+     - The index values of a corner are read from the same cell's tables in the nearest shipped library of the same process. Windows and reference pulses are sized from the largest slew.
+     - ``tests/test_kit.py`` checks that the ss_n55C_1v60 grid is read from ss_n40C_1v60 and holds 5.0 ns, and that a corner of process nokit fails.
+   * - R4
+     - The kit's 3x3 grids break the bound between points. Bilinear interpolation of dfrtp_1 recovery at tt with RESET_B at 1.5 ns is 41 ps off at CLK 1.0 ns where 7 ps is allowed, and dlrtn_1 setup misses by a factor of 14.
+     - high
+     - A midpoint scan at tt and ss_n55C_1v60 decides which tables gain points, the kit's points are kept and the refined templates are committed. Brackets are seeded from neighbouring points and bisection stops at 0.5 ps.
+     - Not built yet. Refined grids and the unseen-pair gate come in a later issue and are listed in ``signoff/pending``.
+   * - R5
+     - The kit draws its AGAUSS values when the deck is parsed, which made 200 reference samples cost 200 model loads (about 24 core-minutes). Two independent 200-sample sigmas also differ by 0.071 sigma of noise, and at a sigma of 10 to 20 ps that leaves the 1 ps bound to chance.
+     - high
+     - Eight reference decks of 25 copies each are bisected in lockstep, and the explicit run reuses the values each copy drew. The scale of each device is compared with the drawn spread, and the unpaired run is reported with its standard error.
+     - Not built yet, since mismatch is a later issue.
+   * - R6
+     - At the fastest slew pair sigma is about 2 ps, and a 5% check on 30 samples passes a surface with all its sensitivities halved. With 36 parameters on dfrtp_1 and 64 Sobol dimensions, Latin hypercube sampling was never reached.
+     - high
+     - A 50-sample pilot places the guard-band points where sigma is largest, and the surface is checked on the 200 mismatch samples with sigma and q99 within 10%. The surface has linear terms plus a full quadratic in the top five parameters, and the S Sobol dimensions stay below the parameter count (16 by default) with Latin hypercube for the rest.
+     - Not built yet, since the guard-band is a later issue.
+   * - R7
+     - A Magic extraction run by the project would differ from the one signoff simulates for parasitics = "c", and signoff's manual states that other extractions miss the 5% arcs bound.
+     - high
+     - Cells are characterised on build/extracted/CELL.spice as written by ``signoff extract signoff/strecov_extracted.toml CELL``.
+     - The extracted netlist comes from ``signoff extract`` through ``strecov/netlists.py``. The whole ``signoff run`` of ``signoff/strecov_extracted.toml`` in CI covers it.
+   * - R8
+     - CI took 64 to 78 minutes on 2 cores. It ran five benches instead of three and 200 model loads, and the fault builds characterised dfrtp_4, dfbbn_2 and dfstp_2 again from an empty cache.
+     - high
+     - Each bench has a budget with a third left free. Liberty is rebuilt from the committed reports/data without simulation, and a fault build redoes only what its patch touches, at most one cell's affected tables at tt.
+     - ``.ci/run`` prints the minutes of each step and benches are loaded once per process. The writer rebuilds Liberty from ``reports/data`` without simulation.
+   * - R9
+     - Pulse widths floored at slew/0.6 are not measurements and fail signoff's test of a pulse 30% short. At a CLK slew of 0.5 ns a 0.583 ns pulse peaks at 0.85 VDD and still clocks the flop.
+     - medium
+     - Measuring every pulse-width point at 50% with the grid's slews, triangular pulses included, was replaced by the fix of R14.
+     - Superseded by R14.
+   * - R10
+     - The kit's plain SPICE has neither diffusion areas nor wiring. On it dfrtp_1 CLK-to-Q at 10 ps and 0.5 fF is 163 ps against the kit's 281 ps and the recovery and removal medians are 39% (pass-fail) and 49% (pushout), while the extracted netlist gives 300 ps, 8% and 10%.
+     - high
+     - The written library is characterised on netlists from ``signoff extract`` for all six cells. The plain netlist is characterised at tt as the acceptance run in a separate configuration, and parts that miss are left out and listed.
+     - The written library is characterised on extracted netlists and the plain netlist is the acceptance run. ``signoff/strecov.toml`` in CI and the side-by-side table in ``reports/tt_025C_1v80.md`` cover it.
+   * - R11
+     - On the extracted netlist, recovery at a RESET_B slew of 1.5 ns is still about 0.1 ns later than the kit under both criteria (+0.250 ns against +0.169 ns by pushout at CLK 0.01 ns). Removal and the smaller slews agree within 14%.
+     - medium
+     - Both criteria are reported against the kit at all points. A convention adopted to explain the difference is stated once and applied to all points.
+     - Both criteria at all points in ``reports/tt_025C_1v80.md``, with the extracted configuration's 10% goal.
+   * - R12
+     - On plain netlists dlrtn_1 D-to-Q is 27% to 32% fast and dfrtp_1 constraints miss by about 40%, which fails all cells. Dropping the corner leaves a locked goal without a figure, which signoff fails, and deleting the configuration drops the acceptance without notice.
+     - high
+     - The plain run writes constraints only. While it misses, its Liberty is not committed, the configuration is absent and the corner is listed as pending with the measured median and the run behind it, and a cell of the extracted pair that misses 10% is handled the same way with no release cut meanwhile.
+     - ``make plain-acceptance`` and the row ``strecov_plain:liberty:tt_025C_1v80/present`` it feeds on ``signoff/pending``. The plain characterisation of the CI sample runs in CI.
+   * - R13
+     - On the extracted dfstp_2, a master-side SET_B nfet at L = 0.30 um moves recovery by 9 to 10 ps (about 7%), which signoff's coarse windows, the pooled kit median and direct runs on the damaged netlist all miss. Magic renumbers devices, and the kit's X2 or X32 points at the wrong device in the extraction (extracted X32 sits in the clock inverter).
+     - high
+     - The patch changes the characteriser's netlist handling and picks the master-side SET_B nfet by its connections. The unseen-pair gate and the direct runs read a netlist freshly written by ``signoff extract`` into a separate folder, and the shift then exceeds the 6.6 ps bound at (0.01, 0.01).
+     - Not built yet, since the dfstp_2 fault comes with the four-cell issue.
+   * - R14
+     - The locked 10% extracted figure counts about ten floored pulse points (the kit's slew/0.6) that triangular widths miss by far more than 10%, plus three recovery points of R11. The goal would pass by chance.
+     - medium
+     - Pulse tables are written in the kit's full-swing convention and measured by a bisection whose shortest trial is slew/0.6, with triangular widths reported beside them. ``[models] differs`` declares the pulse definition and the reason for it.
+     - Pulse tables use the full-swing convention with slew/0.6 as the shortest bisection trial, and triangular widths are reported beside them. ``[models] differs`` declares the pulse definition in all configurations.
+   * - R15
+     - CI came to about 92 core-minutes. Signoff ran over 30 cell-corners with ss three times slower than tt, and the dfstp_2 fault build on a cold cache, unseen pairs at all corners and the unpaired mismatch run were added on top.
+     - medium
+     - CI runs a fixed unseen-pair subset (dfrtp_1 and dlrtn_1 at tt and ss_n55C_1v60 in the last interval, and the points the faults move). The unpaired mismatch run moves to the main job and the budget counts signoff per cell-corner.
+     - CI runs only the fixed sample, and ``.ci/run`` prints the budget.
+   * - S1
+     - The written library is extracted, yet the locked goal holds its constraints only to 25%. A single median pooled over all cells also hides one cell that is far off.
+     - high
+     - ``strecov/kitgate.py`` computes the median error against the kit per cell, arc class and shipped corner from signoff's models/reference.CORNER.csv and fails at 10%. A cell or arc class that misses is left out of lib/ and the configuration and listed on ``signoff/pending`` with its measured median.
+     - ``tests/test_kitgate.py`` and ``make kit-gate`` in CI.
+   * - S2
+     - Parallel fingers of one transistor share gate, drain and source nets, and names built from connections alone merge them. A per-device mismatch shift would then reach the wrong number of devices.
+     - high
+     - ``strecov/netlists.py`` numbers the fingers among devices with the same nets, ordered by geometry and position. The load fails unless there are as many names as transistors.
+     - ``tests/test_netlists.py::test_fingers_get_distinct_names``.

@@ -1,0 +1,107 @@
+strecov reference manual
+========================
+
+strecov measures the recovery, removal and minimum pulse width of sky130_fd_sc_hd cells with an asynchronous set or reset, and writes them as Liberty. Each value is bisected in ngspice on a transistor netlist of the kit's cell with the kit's device models (libs.tech/combined/sky130.lib.spice). The written library is characterised on the Magic extraction that ``signoff extract`` writes, the netlist that signoff itself simulates. The kit's plain SPICE is characterised at tt as an acceptance run.
+
+Cells
+-----
+
+The cell table (strecov/cells.py) describes every cell once. Benches, Liberty groups and tests read it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - clock
+     - launching edge
+     - closing edge
+     - asynchronous pins
+     - storage
+   * - dfrtp_1, dfrtp_4
+     - CLK
+     - rise
+     - rise
+     - RESET_B (clear)
+     - ff
+   * - dfstp_2
+     - CLK
+     - rise
+     - rise
+     - SET_B (preset)
+     - ff
+   * - dfbbn_2
+     - CLK_N
+     - fall
+     - fall
+     - RESET_B, SET_B
+     - ff, clear_preset_var1 H, var2 L
+   * - sdfrtn_1
+     - CLK_N
+     - fall
+     - fall
+     - RESET_B
+     - ff with scan mux, SCE held at 0
+   * - dlrtn_1
+     - GATE_N
+     - fall (opens)
+     - rise (closes)
+     - RESET_B
+     - latch
+
+A release is measured with the data opposite to the asynchronous state, so that a capture shows at Q. On dfbbn_2 the other asynchronous pin is held inactive, and on sdfrtn_1 SCD is held at the asynchronous state so that a wrongly selected scan input would show.
+
+Corners and grids
+-----------------
+
+The shipped corners are read from the file names of the kit's Liberty folder. A corner the kit does not ship takes its header and its index values from the nearest shipped library of the same process (the same voltage first, then the nearest temperature). A corner of a process the kit lacks is an error. The index values of every table are those of the same cell's table in that library.
+
+Measurement
+-----------
+
+All times are taken between 50% crossings. Every input edge is a straight ramp whose 20% to 80% time is the table's slew, so its full swing lasts slew/0.6 (the kit's slew thresholds and derate, read from its header). Settling windows and reference pulses are sized from the full swing of the largest slew of the corner's grid.
+
+Each output is loaded with 0.0248204 pF, the fifth load of the kit's delay tables. The kit does not state the load of its constraint runs. A scan of pushout recovery over the kit's seven loads on dfrtp_1 at tt (``strecov load-study``) put this load closest to the kit's recovery table, so it is a fitted convention. It is used for every cell and corner. Removal does not depend on it.
+
+The search is a bisection on the offset between the constrained and the related edge, bounded by count. The bracket is seeded from the previous point of the table, both ends are simulated and must disagree, at most 6 expansions may find a bracket and at most 24 halvings bring it under 0.5 ps. A bracket that is never found, an inverted bracket or a failed run is an error for that point, and a table with an error is not written.
+
+.. list-table:: Criteria
+   :header-rows: 1
+
+   * - arc
+     - pass-fail
+     - pushout
+   * - recovery (release before the closing edge)
+     - Q ends within 10% of the rail of the data
+     - the clock-to-Q delay is at most 1.10 times its value with the release one largest full swing earlier
+   * - removal (release after the closing edge)
+     - Q never crosses 50% and ends within 10% of the asynchronous rail
+     - Q never leaves the asynchronous rail by 10% of the swing
+   * - clock pulse, high and low
+     - the pulse stores the new data
+     - the clock-to-Q delay of the active edge is at most 1.10 times that of a wide pulse
+   * - asynchronous pulse, low, at either clock level
+     - Q reaches the asynchronous value and keeps it after the release
+     - the asynchronous-to-Q delay is at most 1.10 times that of a wide pulse
+
+The factor 1.10 is the kit's violation_delay_degrade_pct. The Liberty tables carry the pushout values, and reports/CORNER.md gives both criteria at every point. Pulse tables use the kit's full-swing convention: the bisection's shortest trial is slew/0.6, and a point where that trial works is written as slew/0.6 and marked floored. The shortest triangular pulse with the same slopes that still works is measured beside it. An asynchronous pulse is measured with the clock at each level and the worse value is kept, with its side state in the data file.
+
+Pin capacitance is the charge a source delivers over a full swing of the pin, divided by the swing, on each edge, with the other pins held still.
+
+Simulation
+----------
+
+ngspice runs as libngspice through ctypes (strecov/ngspice.py), single-threaded. A process loads one bench, a deck rendered from a template in decks/ for one cell, corner, netlist and arc family, and then changes only the sources, the load and the device thresholds with ``alter`` before each ``tran``. The vectors are read and the plot is destroyed after each run. ngspice parses every further circuit in one process more slowly than the last, so a process serves one bench and exits. Processes run in a pool of one per core.
+
+After the load the nominal ``delvto`` of every transistor is read, and every run writes nominal plus shift for every transistor, nominal runs included, so that no shift can leak from one run into the next. Transistors are named by kind, gate net and channel nets with a finger index, because Magic renumbers devices.
+
+Every run's measured numbers are cached in build/cache under the sha256 of the deck text, the run's alter and tran commands, the ngspice version and the contents of the model files of the corner. An entry is written beside its place and renamed into it.
+
+Liberty
+-------
+
+reports/data/CORNER/CELL.csv is the writer's only input. A library is written per cell and corner to lib/CORNER/CELL.lib with the header of the kit's nearest shipped library, changed only in its name, operating conditions, voltage map and nominal values. Cells carry pg_pin groups, related power and ground pins, the ff or latch group, function strings, clock : true on the clock pin, pin capacitances and a timing group for each table.
+
+Sign-off
+--------
+
+``signoff run`` judges what was built. signoff/strecov.toml holds the written library and signoff/strecov_extracted.toml the extracted pair with its 10% goal. Only SIGNOFF PASS is signed off. The pulse definition differs from the one signoff assumes and is declared in ``[models] differs`` in both. The project's own kit gate (strecov/kitgate.py) reads signoff's reference table and holds the median error against the kit to 10% for every cell, arc class and shipped corner. signoff/pending lists every cell, corner, part and fault that is not built or not met, and never an accuracy gate.

@@ -1,0 +1,235 @@
+import os
+import re
+from dataclasses import dataclass, field
+from functools import cached_property
+from pathlib import Path
+from string import Template
+
+import numpy as np
+
+from . import cache as cache_module
+from . import netlists
+from .cells import cell as find_cell
+from .ngspice import NgSpice, SpiceError
+
+ROOT = Path(__file__).resolve().parent.parent
+DECKS = ROOT / "decks"
+FAMILIES = ("recovery", "removal", "pulse", "capacitance")
+SUPPLIES = {"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0"}
+INSTANCE = "x1"
+LEVELS = (0.1, 0.5, 0.9)
+OPTIONS = "reltol=1e-3"
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Bench:
+    cell: str
+    corner: str
+    section: str
+    temperature: float
+    vdd: float
+    netlist: str
+    family: str
+    netlist_folder: str = ""
+
+    @cached_property
+    def circuit(self):
+        return netlists.load(self.cell, self.netlist, self.netlist_folder or None)
+
+    @cached_property
+    def deck(self):
+        if self.family not in FAMILIES:
+            raise BenchError(f"no deck template for {self.family}")
+        template = Template((DECKS / f"{self.family}.sp").read_text())
+        cell = find_cell(self.cell)
+        circuit = self.circuit
+        unknown = set(circuit.ports) - set(cell.inputs) - set(cell.outputs) - set(SUPPLIES)
+        if unknown:
+            raise BenchError(f"{self.cell} has ports the cell table does not know: {sorted(unknown)}")
+        supplies = "\n".join(
+            f"v{port} {port} 0 {self.vdd if level == 'vdd' else 0}" for port, level in SUPPLIES.items())
+        sources = "\n".join(f"v{pin} {pin} 0 pwl(0 0 1 0)" for pin in cell.inputs)
+        loads = "\n".join(f"c{pin} {pin} 0 0.5f" for pin in cell.outputs)
+        saves = " ".join(f"v({pin})" for pin in cell.outputs)
+        if self.family == "capacitance":
+            saves += " " + " ".join(f"i(v{pin})" for pin in cell.inputs)
+        return template.substitute(
+            cell=self.cell, corner=self.corner, netlist=self.netlist,
+            models=cache_module.models_file(), section=self.section,
+            temperature=f"{self.temperature:g}", options=OPTIONS, supplies=supplies,
+            sources=sources, loads=loads,
+            instance=f"{INSTANCE} {' '.join(circuit.ports)} {self.cell}",
+            subckt=circuit.text.strip(), saves=saves)
+
+
+@dataclass(frozen=True)
+class Run:
+    waveforms: tuple  # ((pin, ((t, v), ...)), ...)
+    stop: float
+    step: float
+    load: float
+    watch: float = 0.0
+    windows: tuple = ()  # ((pin, start, end), ...) for charge
+    shifts: tuple = ()  # ((device name, volts), ...)
+
+    def waveform(self, pin):
+        for name, points in self.waveforms:
+            if name == pin:
+                return points
+        raise BenchError(f"the run drives no {pin}")
+
+
+def _number(value):
+    return f"{value:.9g}"
+
+
+def plan(bench, run):
+    """the alter and tran commands of a run, with shifts given relative to nominal"""
+    cell = find_cell(bench.cell)
+    driven = {pin for pin, _ in run.waveforms}
+    if driven != set(cell.inputs):
+        raise BenchError(f"the run must drive exactly {sorted(cell.inputs)}, not {sorted(driven)}")
+    lines = []
+    for pin, points in run.waveforms:
+        times = [time for time, _ in points]
+        if times[0] != 0 or any(later <= earlier for earlier, later in zip(times, times[1:])):
+            raise BenchError(f"the waveform of {pin} must start at 0 and rise in time")
+        flat = " ".join(f"{_number(time)} {_number(value)}" for time, value in points)
+        lines.append(f"alter @v{pin.lower()}[pwl] = [ {flat} ]")
+    for pin in cell.outputs:
+        lines.append(f"alter c{pin.lower()} = {_number(run.load)}")
+    shifts = dict(run.shifts)
+    known = {device.name for device in bench.circuit.devices}
+    if set(shifts) - known:
+        raise BenchError(f"shifts name devices the netlist lacks: {sorted(set(shifts) - known)[:3]}")
+    for device in bench.circuit.devices:
+        lines.append(f"delvto {device.name} nominal{shifts.get(device.name, 0.0):+.9g}")
+    lines.append(f"tran {_number(run.step / 2)} {_number(run.stop)} 0 {_number(run.step)}")
+    lines.append(f"watch {_number(run.watch)} windows {run.windows}")
+    return lines
+
+
+def crossings(time, values, level):
+    """(time, direction) of every crossing of level, linearly interpolated"""
+    above = values >= level
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    result = []
+    for i in index:
+        span = values[i + 1] - values[i]
+        fraction = 0.0 if span == 0 else (level - values[i]) / span
+        result.append((float(time[i] + fraction * (time[i + 1] - time[i])), 1 if span > 0 else -1))
+    return result
+
+
+def measure(time, vectors, run, vdd, cell):
+    if len(time) < 3 or time[-1] < run.stop * (1 - 1e-6):
+        raise BenchError(f"the transient stopped at {time[-1] if len(time) else 0:.4g} s of {run.stop:.4g} s")
+    record = {"outputs": {}, "charge": {}}
+    watched = time >= run.watch
+    for pin in cell.outputs:
+        values = vectors[f"v({pin.lower()})"]
+        record["outputs"][pin] = {
+            "crossings": {f"{level:g}": crossings(time, values, level * vdd) for level in LEVELS},
+            "final": float(values[-1]),
+            "low": float(values[watched].min()),
+            "high": float(values[watched].max()),
+        }
+    for pin, start, end in run.windows:
+        current = vectors[f"i(v{pin.lower()})"]
+        inside = (time >= start) & (time <= end)
+        grid = np.concatenate(([start], time[inside], [end]))
+        flow = np.interp(grid, time, current)
+        # the source's current is positive into its + node, so charge delivered is its negative
+        record["charge"][f"{pin}:{start:.6g}"] = float(-np.trapezoid(flow, grid))
+    return record
+
+
+class Worker:
+    """one libngspice instance, one run folder, the bench it has loaded"""
+
+    def __init__(self, folder=None, cache=None):
+        self.folder = Path(folder or ROOT / "build/run/w0")
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.cache = cache or cache_module.Cache()
+        self.loaded = None
+        self.nominal = {}
+        self.spice = None
+        self.simulated = 0
+
+    def _spice(self):
+        if self.spice is None:
+            os.chdir(self.folder)
+            self.spice = NgSpice()
+        return self.spice
+
+    @property
+    def version(self):
+        return self._spice().version
+
+    def load(self, bench):
+        if self.loaded == bench:
+            return
+        spice = self._spice()
+        if self.loaded is not None:
+            spice.command("remcirc")
+            self.loaded = None
+        spice.load(bench.deck)
+        self.nominal = self._read_nominal(bench)
+        self.loaded = bench
+
+    def _read_nominal(self, bench):
+        spice = self.spice
+        nominal = {}
+        for device in bench.circuit.devices:
+            path = device.spice_path(INSTANCE)
+            text = " ".join(spice.checked(f"print @{path}[delvto]"))
+            found = re.search(r"=\s*([-+0-9.eE]+)", text)
+            if not found:
+                raise BenchError(f"ngspice gives no delvto for {path}: {text.strip()}")
+            nominal[device.name] = float(found.group(1))
+        return nominal
+
+    def run(self, bench, run):
+        cell = find_cell(bench.cell)
+        commands = plan(bench, run)
+        digest = cache_module.key(bench.deck, commands, self.version, bench.section)
+        record = self.cache.get(digest)
+        if record is not None:
+            return record
+        self.load(bench)
+        spice = self.spice
+        for line in commands:
+            if line.startswith("alter"):
+                spice.checked(line)
+        shifts = dict(run.shifts)
+        for device in bench.circuit.devices:
+            value = self.nominal[device.name] + shifts.get(device.name, 0.0)
+            spice.checked(f"alter @{device.spice_path(INSTANCE)}[delvto] = {value:.12g}")
+        tran = next(line for line in commands if line.startswith("tran"))
+        try:
+            spice.checked(tran)
+            time = spice.vector("time")
+            vectors = {name: spice.vector(name) for name in self._saved(cell, bench)}
+        finally:
+            spice.command("destroy all")
+        record = measure(time, vectors, run, bench.vdd, cell)
+        self.simulated += 1
+        self.cache.put(digest, record)
+        return record
+
+    @staticmethod
+    def _saved(cell, bench):
+        saved = [f"v({pin.lower()})" for pin in cell.outputs]
+        if bench.family == "capacitance":
+            saved += [f"i(v{pin.lower()})" for pin in cell.inputs]
+        return saved
+
+    def read_delvto(self, device_name):
+        """the instance's delvto as ngspice holds it now"""
+        device = next(d for d in self.loaded.circuit.devices if d.name == device_name)
+        text = " ".join(self.spice.checked(f"print @{device.spice_path(INSTANCE)}[delvto]"))
+        return float(re.search(r"=\s*([-+0-9.eE]+)", text).group(1))

@@ -1,0 +1,374 @@
+import csv
+import itertools
+import multiprocessing
+import os
+from concurrent.futures import ProcessPoolExecutor
+from concurrent.futures.process import BrokenProcessPool
+from dataclasses import dataclass, field, replace
+from pathlib import Path
+
+from . import arcs as arc_module
+from . import kit
+from .arcs import ArcError, AsyncPulse, ClockPulse, Conventions, Point, Recovery, Removal
+from .bench import Bench, BenchError, Run, Worker
+from .bisection import BisectionError, bisect
+from .cells import cell as find_cell
+from .ngspice import SpiceError
+
+ROOT = Path(__file__).resolve().parent.parent
+COLUMNS = ("cell", "corner", "netlist", "arc", "timing_type", "pin", "related_pin", "table", "side",
+           "index_1", "index_2", "criterion", "value", "unit", "runs", "note")
+ARC_KINDS = {"recovery": Recovery, "removal": Removal}
+
+
+class CharacteriseError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Job:
+    cell: str
+    corner: str
+    netlist: str
+    kind: str  # recovery, removal, clock_pulse, async_pulse, capacitance
+    pin: str
+    level: int
+    index_1: tuple
+    index_2: tuple
+    conventions: Conventions
+    criteria: tuple = arc_module.CRITERIA
+    netlist_folder: str = ""
+
+    @property
+    def family(self):
+        return {"clock_pulse": "pulse", "async_pulse": "pulse"}.get(self.kind, self.kind)
+
+
+def data_path(corner, cell, netlist, data_root=None):
+    root = data_root or ROOT / "reports/data"
+    folder = root / "plain" / corner if netlist == "plain" else root / corner
+    return folder / f"{find_cell(cell).short}.csv"
+
+
+def _attribute(group, name):
+    for attribute in group.attributes:
+        if str(attribute.name) == name:
+            return float(str(attribute.value).strip('"'))
+    raise kit.KitError(f"the kit's header has no {name}")
+
+
+def conventions(corner_name, cell_name, load=arc_module.CONSTRAINT_LOAD):
+    corner = kit.corner(corner_name)
+    header = kit.header(corner)
+    slews = set()
+    for table in kit.kit_tables(corner, cell_name):
+        if table.timing_type.startswith(("recovery", "removal", "min_pulse_width")):
+            slews.update(table.index_1)
+            slews.update(table.index_2)
+    if not slews:
+        raise kit.KitError(f"the kit gives {cell_name} no recovery, removal or pulse table")
+    return Conventions(
+        vdd=corner.voltage, largest_slew=max(slews) * 1e-9, smallest_slew=min(slews) * 1e-9,
+        threshold=_attribute(header, "input_threshold_pct_rise") / 100,
+        slew_low=_attribute(header, "slew_lower_threshold_pct_rise") / 100,
+        slew_high=_attribute(header, "slew_upper_threshold_pct_rise") / 100,
+        derate=_attribute(header, "slew_derate_from_library"),
+        degrade=kit.degrade_pct(corner) / 100, load=load)
+
+
+def bench_of(job):
+    corner = kit.corner(job.corner)
+    return Bench(cell=find_cell(job.cell).name, corner=corner.name, section=corner.process,
+                 temperature=corner.temperature, vdd=corner.voltage, netlist=job.netlist,
+                 family=job.family, netlist_folder=job.netlist_folder)
+
+
+def arc_of(job):
+    if job.kind in ARC_KINDS:
+        return ARC_KINDS[job.kind](job.cell, job.pin, job.conventions)
+    if job.kind == "clock_pulse":
+        return ClockPulse(job.cell, job.level, job.conventions)
+    if job.kind == "async_pulse":
+        return AsyncPulse(job.cell, job.pin, job.level, job.conventions)
+    raise CharacteriseError(f"unknown job kind {job.kind}")
+
+
+def plan_jobs(cell_name, corner_name, netlist, netlist_folder="", load=arc_module.CONSTRAINT_LOAD):
+    cell = find_cell(cell_name)
+    corner = kit.corner(corner_name)
+    rules = conventions(corner.name, cell.name, load)
+    jobs = []
+
+    def index(pin, timing_type, table, related_pin):
+        first, second = kit.constraint_index(corner, cell.name, pin, timing_type, table, related_pin)
+        return tuple(value * 1e-9 for value in first), tuple(value * 1e-9 for value in second)
+
+    common = dict(cell=cell.name, corner=corner.name, netlist=netlist, conventions=rules,
+                  netlist_folder=netlist_folder)
+    for pin in cell.asynchronous:
+        for kind in ("recovery", "removal"):
+            first, second = index(pin.name, cell.constraint_type(kind), "rise_constraint", cell.clock)
+            jobs.append(Job(kind=kind, pin=pin.name, level=0, index_1=first, index_2=second, **common))
+    for table, level in cell.clock_pulses():
+        first, _ = index(cell.clock, "min_pulse_width", table, cell.clock)
+        jobs.append(Job(kind="clock_pulse", pin=cell.clock, level=level, index_1=first, index_2=(),
+                        criteria=arc_module.CRITERIA + ("triangular",), **common))
+    for pin in cell.asynchronous:
+        first, _ = index(pin.name, "min_pulse_width", "fall_constraint", pin.name)
+        for clock_level in (0, 1):
+            jobs.append(Job(kind="async_pulse", pin=pin.name, level=clock_level, index_1=first,
+                            index_2=(), criteria=arc_module.CRITERIA + ("triangular",), **common))
+    first = (rules.smallest_slew,)
+    jobs.append(Job(kind="capacitance", pin="", level=0, index_1=first, index_2=(), criteria=("charge",),
+                    **common))
+    return jobs
+
+
+def _seed(arc, point, previous, conventions):
+    if previous is None:
+        return arc.seed(point)
+    span = 0.1 * (conventions.full(point.related_slew) + conventions.full(point.constrained_slew)) + 10e-12
+    return previous - span, previous + span
+
+
+def measure_table(worker, job):
+    """bisect every point of one table under each criterion, seeding from the last point"""
+    bench = bench_of(job)
+    arc = arc_of(job)
+    rules = job.conventions
+    simulate = lambda run: worker.run(bench, run)
+    rows, errors = [], []
+    last = {}
+    second_axis = job.index_2 or (None,)
+    for related, constrained in itertools.product(job.index_1, second_axis):
+        point = Point(related, related if constrained is None else constrained)
+        try:
+            reference = arc.reference(simulate, point)
+        except (ArcError, SpiceError, BenchError) as error:
+            errors.append(f"{job.kind} {job.pin} at {point}: {error}")
+            continue
+        found = {}
+        for criterion in job.criteria:
+            judged = "pass_fail" if criterion == "triangular" else criterion
+
+            def passes(argument, judged=judged):
+                trial = arc.trial(argument, point)
+                return arc.passes(simulate(trial.run), trial, judged, reference)
+
+            full = rules.full(point.related_slew)
+            try:
+                if criterion == "triangular":
+                    if not found["pass_fail"].floored:
+                        result = found["pass_fail"]
+                    else:
+                        result = bisect(passes, 0.0, full)
+                else:
+                    low, high = _seed(arc, point, last.get(criterion), rules)
+                    if criterion == "pushout" and "pass_fail" in found:
+                        # a width that fails the pass-fail test fails the pushout test too
+                        low = found["pass_fail"].failing
+                        high = max(high, found["pass_fail"].value + 0.1 * full + 10e-12)
+                    result = bisect(passes, low, high, floor=full if arc.floor_at_full else None)
+            except (BisectionError, ArcError, SpiceError, BenchError, KeyError) as error:
+                errors.append(f"{job.kind} {job.pin} {criterion} at {point}: {error}")
+                continue
+            found[criterion] = result
+            if criterion != "triangular":
+                last[criterion] = result.value
+            note = ""
+            if criterion != "triangular" and result.floored:
+                note = "floored"
+            elif criterion == "triangular" and result is found.get("pass_fail"):
+                note = "full swing needed"
+            rows.append({
+                "cell": bench.cell, "corner": bench.corner, "netlist": job.netlist,
+                "arc": arc.name, "timing_type": arc.timing_type, "pin": arc.pin,
+                "related_pin": arc.related_pin, "table": arc.table,
+                "side": " ".join(f"{pin}={level}" for pin, level in sorted(arc.side.items())),
+                "index_1": f"{point.related_slew * 1e9:.6g}",
+                "index_2": "" if constrained is None else f"{point.constrained_slew * 1e9:.6g}",
+                "criterion": criterion, "value": f"{result.value * 1e9:.6f}", "unit": "ns",
+                "runs": result.runs, "note": note})
+    return rows, errors
+
+
+def measure_capacitance(worker, job):
+    bench = bench_of(job)
+    cell = find_cell(job.cell)
+    rules = job.conventions
+    slew = job.index_1[0]
+    full = rules.full(slew)
+    state = {pin: 0 for pin in cell.inputs}
+    for pin in cell.asynchronous:
+        state[pin.name] = 1
+    state[cell.data] = cell.asynchronous[0].asserted_q
+    state.update(cell.side_inputs)
+    state[cell.clock] = 0 if cell.launching_edge == "rise" else 1
+    rows = []
+    for pin in cell.inputs:
+        waves = {name: arc_module.Wave(level, rules) for name, level in state.items()}
+        waves[pin] = arc_module.Wave(0, rules)
+        first = rules.lead + full / 2
+        second = first + rules.settle
+        waves[pin].edge(first, slew).edge(second, slew)
+        stop = second + rules.settle
+        windows = ((pin, first - full / 2, second - full / 2), (pin, second - full / 2, stop))
+        run = Run(waveforms=tuple((name, wave.result(stop)) for name, wave in waves.items()),
+                  stop=stop, step=rules.step, load=rules.load, windows=windows)
+        record = worker.run(bench, run)
+        charges = [record["charge"][f"{pin}:{start:.6g}"] for _, start, _ in windows]
+        for table, charge in zip(("rise_capacitance", "fall_capacitance"), (charges[0], -charges[1])):
+            rows.append({
+                "cell": bench.cell, "corner": bench.corner, "netlist": job.netlist,
+                "arc": "capacitance", "timing_type": "", "pin": pin, "related_pin": "", "table": table,
+                "side": " ".join(f"{name}={level}" for name, level in sorted(state.items()) if name != pin),
+                "index_1": "", "index_2": "", "criterion": "charge",
+                "value": f"{charge / rules.vdd * 1e12:.7f}", "unit": "pF", "runs": 1, "note": ""})
+    return rows, []
+
+
+def bench_task(jobs, folder):
+    """all jobs of one bench in a fresh process, which loads the bench once
+
+    ngspice parses each further circuit more slowly than the last in one
+    process (12, 30, 57 s for three benches at tt), so a process serves one
+    bench and exits.
+    """
+    os.environ["OMP_NUM_THREADS"] = "1"
+    worker = Worker(folder)
+    results = []
+    for job in jobs:
+        before = worker.simulated
+        if job.kind == "capacitance":
+            rows, errors = measure_capacitance(worker, job)
+        else:
+            rows, errors = measure_table(worker, job)
+        results.append((rows, errors, worker.simulated - before))
+    return results
+
+
+def _order(job):
+    return (job.cell, job.netlist, job.family, job.kind, job.pin, job.level)
+
+
+def run_jobs(jobs, workers=None, progress=print):
+    """run jobs grouped by bench over a pool of processes; a crashed task is retried once"""
+    workers = workers or max(1, os.cpu_count() or 1)
+    groups = {}
+    for job in sorted(jobs, key=_order):
+        groups.setdefault(bench_of(job), []).append(job)
+    results = {}
+    attempts = dict.fromkeys(groups, 0)
+    pending = list(groups)
+    context = multiprocessing.get_context("spawn")
+    while pending:
+        broken = []
+        with ProcessPoolExecutor(max_workers=workers, mp_context=context, max_tasks_per_child=1) as pool:
+            futures = {}
+            for bench in pending:
+                folder = ROOT / "build/run" / f"{find_cell(bench.cell).short}-{bench.corner}-{bench.netlist}-{bench.family}"
+                futures[pool.submit(bench_task, groups[bench], folder)] = bench
+            for future, bench in futures.items():
+                try:
+                    outcome = future.result()
+                except BrokenProcessPool:
+                    broken.append(bench)
+                    continue
+                for job, (rows, errors, simulated) in zip(groups[bench], outcome):
+                    results[job] = (rows, errors, simulated)
+                    progress(f"{find_cell(job.cell).short} {job.netlist} {job.kind} {job.pin} {job.level}: "
+                             f"{len(rows)} figures, {simulated} runs"
+                             + (f", {len(errors)} errors" if errors else ""))
+        for bench in broken:
+            attempts[bench] += 1
+            if attempts[bench] > 1:
+                raise CharacteriseError(f"a worker crashed twice on the {bench.family} bench of {bench.cell}")
+        pending = broken
+    return [results[job] for job in sorted(jobs, key=_order)]
+
+
+def combine(rows):
+    """keep the worst side state of tables measured at several"""
+    kept = {}
+    for row in rows:
+        key = (row["cell"], row["arc"], row["pin"], row["related_pin"], row["table"], row["index_1"],
+               row["index_2"], row["criterion"])
+        if key not in kept or float(row["value"]) > float(kept[key]["value"]):
+            kept[key] = row
+    return sorted(kept.values(), key=lambda row: (
+        row["arc"], row["pin"], row["table"], row["criterion"], float(row["index_1"] or 0),
+        float(row["index_2"] or 0)))
+
+
+def write_rows(path, rows):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    temporary = path.with_suffix(".csv.part")
+    with open(temporary, "w", newline="") as stream:
+        writer = csv.DictWriter(stream, fieldnames=COLUMNS)
+        writer.writeheader()
+        writer.writerows(rows)
+    os.replace(temporary, path)
+
+
+def characterise(cells, corner_name, netlists, workers=None, progress=print, netlist_folder="",
+                 data_root=None):
+    jobs = []
+    for cell_name, netlist in itertools.product(cells, netlists):
+        jobs.extend(plan_jobs(cell_name, corner_name, netlist, netlist_folder))
+    outcomes = run_jobs(jobs, workers, progress)
+    by_target = {}
+    problems = []
+    for job, (rows, errors, _) in zip(sorted(jobs, key=_order), outcomes):
+        by_target.setdefault((job.cell, job.netlist), []).extend(rows)
+        problems.extend(f"{find_cell(job.cell).short} {job.netlist}: {error}" for error in errors)
+    # a table with a failed point is never written, so the last good one stays
+    if problems:
+        raise CharacteriseError("points without a result:\n  " + "\n  ".join(problems))
+    written = []
+    for (cell_name, netlist), rows in sorted(by_target.items()):
+        path = data_path(corner_name, cell_name, netlist, data_root)
+        write_rows(path, combine(rows))
+        written.append(path)
+    return written
+
+
+def _recovery_at_load(cell_name, corner_name, load, folder):
+    job = next(job for job in plan_jobs(cell_name, corner_name, "extracted", load=load)
+               if job.kind == "recovery")
+    # the largest loads slow Q beyond the usual settling window, so every load gets a longer one
+    job = replace(job, criteria=arc_module.CRITERIA,
+                  conventions=replace(job.conventions, settle_share=1.5))
+    rows, errors = measure_table(Worker(folder), job)
+    if errors:
+        raise CharacteriseError(f"at {load * 1e12:.7f} pF: " + "; ".join(errors))
+    return load, [row for row in rows if row["criterion"] == "pushout"]
+
+
+def load_study(cell_name, corner_name, loads, workers=None, data_root=None):
+    """pushout recovery at each output load against the kit's recovery table"""
+    cell = find_cell(cell_name)
+    corner = kit.corner(corner_name)
+    tables = [table for table in kit.kit_tables(corner, cell.name)
+              if table.timing_type == cell.constraint_type("recovery")]
+    context = multiprocessing.get_context("spawn")
+    found = []
+    with ProcessPoolExecutor(max_workers=workers or os.cpu_count(), mp_context=context,
+                             max_tasks_per_child=1) as pool:
+        futures = [pool.submit(_recovery_at_load, cell.name, corner.name, load,
+                               ROOT / "build/run" / f"load-{index}") for index, load in enumerate(loads)]
+        for future in futures:
+            load, rows = future.result()
+            for row in rows:
+                table = next(table for table in tables if table.pin == row["pin"])
+                theirs = table.values[table.index_1.index(float(row["index_1"]))][
+                    table.index_2.index(float(row["index_2"]))]
+                found.append({"load_pf": f"{load * 1e12:.7f}", "index_1": row["index_1"],
+                              "index_2": row["index_2"], "value": row["value"], "kit": f"{theirs:.7f}",
+                              "error_pct": f"{abs(float(row['value']) - theirs) / abs(theirs) * 100:.2f}"})
+    path = (data_root or ROOT / "reports/data") / corner.name / "load_study.csv"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with open(path, "w", newline="") as stream:
+        writer = csv.DictWriter(stream, fieldnames=list(found[0]))
+        writer.writeheader()
+        writer.writerows(found)
+    return path

@@ -1,0 +1,132 @@
+import argparse
+import sys
+import time
+from pathlib import Path
+
+from . import characterise as characterise_module
+from . import kit, netlists, writer
+from .cells import cell as find_cell
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def _cells(names):
+    return [find_cell(name).name for name in names]
+
+
+def _command_extract(arguments):
+    netlists.extract(_cells(arguments.cells), arguments.to)
+    for name in _cells(arguments.cells):
+        print(f"wrote {netlists.extracted_path(name, arguments.to)}")
+
+
+def _command_characterise(arguments):
+    start = time.time()
+    written = characterise_module.characterise(
+        _cells(arguments.cells), arguments.corner, arguments.netlists, workers=arguments.workers,
+        data_root=Path(arguments.data))
+    for path in written:
+        print(f"wrote {path}")
+    print(f"characterised in {(time.time() - start) / 60:.1f} min")
+
+
+def _command_write(arguments):
+    for name in _cells(arguments.cells):
+        for netlist in arguments.netlists:
+            source = characterise_module.data_path(arguments.corner, name, netlist, Path(arguments.data))
+            target = library_path(arguments.corner, name, netlist, Path(arguments.lib))
+            target.parent.mkdir(parents=True, exist_ok=True)
+            writer.write_library(source, arguments.corner, target)
+            print(f"wrote {target}")
+
+
+def library_path(corner, cell_name, netlist, lib_root):
+    folder = lib_root / "plain" / corner if netlist == "plain" else lib_root / corner
+    return folder / f"{find_cell(cell_name).short}.lib"
+
+
+def _command_load_study(arguments):
+    corner = kit.corner(arguments.corner)
+    loads = arguments.loads or [value * 1e-12 for value in kit.delay_loads(corner, find_cell(arguments.cell).name)]
+    path = characterise_module.load_study(arguments.cell, corner.name, loads, arguments.workers)
+    print(f"wrote {path}")
+
+
+def _command_report(arguments):
+    from . import report
+    path = report.write(arguments.corner, _cells(arguments.cells), Path(arguments.data),
+                        plain_figure=arguments.plain_figure)
+    print(f"wrote {path}")
+
+
+def _command_bench(arguments):
+    from . import benchmark
+    benchmark.main(arguments.cell, arguments.corner)
+
+
+def _command_kit_gate(arguments):
+    from . import kitgate
+    sys.exit(kitgate.main(arguments.reports, arguments.limit))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="strecov")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    extract = commands.add_parser("extract", help="write build/extracted/CELL.spice through signoff")
+    extract.add_argument("cells", nargs="+")
+    extract.add_argument("--to", default=None)
+    extract.set_defaults(run=_command_extract)
+
+    run = commands.add_parser("characterise", help="measure every constraint table of the cells")
+    run.add_argument("cells", nargs="+")
+    run.add_argument("--corner", required=True)
+    run.add_argument("--netlists", nargs="+", default=["extracted"], choices=netlists.NETLIST_KINDS)
+    run.add_argument("--workers", type=int, default=None)
+    run.add_argument("--data", default=str(ROOT / "reports/data"))
+    run.set_defaults(run=_command_characterise)
+
+    write = commands.add_parser("write", help="write Liberty from the measurement tables")
+    write.add_argument("cells", nargs="+")
+    write.add_argument("--corner", required=True)
+    write.add_argument("--netlists", nargs="+", default=["extracted"], choices=netlists.NETLIST_KINDS)
+    write.add_argument("--data", default=str(ROOT / "reports/data"))
+    write.add_argument("--lib", default=str(ROOT / "lib"))
+    write.set_defaults(run=_command_write)
+
+    study = commands.add_parser("load-study", help="pushout recovery against the kit at each output load")
+    study.add_argument("cell")
+    study.add_argument("--corner", required=True)
+    study.add_argument("--loads", nargs="*", type=float, default=None, help="farads; default the kit's load axis")
+    study.add_argument("--workers", type=int, default=None)
+    study.set_defaults(run=_command_load_study)
+
+    report = commands.add_parser("report", help="write reports/CORNER.md")
+    report.add_argument("cells", nargs="+")
+    report.add_argument("--corner", required=True)
+    report.add_argument("--data", default=str(ROOT / "reports/data"))
+    report.add_argument("--plain-figure", default=None)
+    report.set_defaults(run=_command_report)
+
+    bench = commands.add_parser("bench", help="loaded bench against a fresh ngspice per run")
+    bench.add_argument("--cell", default="dfrtp_1")
+    bench.add_argument("--corner", default="tt_025C_1v80")
+    bench.set_defaults(run=_command_bench)
+
+    gate = commands.add_parser("kit-gate", help="median error against the kit per cell, arc class and corner")
+    gate.add_argument("reports", nargs="+", help="signoff's models/reference.CORNER.csv files")
+    gate.add_argument("--limit", type=float, default=10.0)
+    gate.set_defaults(run=_command_kit_gate)
+
+    arguments = parser.parse_args(argv)
+    try:
+        arguments.run(arguments)
+    except (kit.KitError, writer.WriterError, netlists.NetlistError,
+            characterise_module.CharacteriseError) as error:
+        print(f"strecov: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

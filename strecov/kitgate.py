@@ -1,0 +1,107 @@
+import csv
+import math
+import statistics
+import sys
+from pathlib import Path
+
+from .cells import CellError, cell
+
+# arc classes a timing engineer reads separately
+CLASSES = {
+    "recovery": "recovery",
+    "removal": "removal",
+    "setup": "setup",
+    "hold": "hold",
+    "non_seq_setup": "setup",
+    "non_seq_hold": "hold",
+}
+REQUIRED = ("cell", "arc", "timing_type", "table", "index", "own_ps", "kit_ps")
+
+
+class GateError(RuntimeError):
+    pass
+
+
+def arc_class(row):
+    """class of one entry of signoff's reference table"""
+    timing_type = row["timing_type"]
+    if timing_type == "min_pulse_width":
+        pin, related = row["arc"].split("-", 1)
+        return "clock_pulse" if pin == related and _is_clock(row) else "async_pulse"
+    for prefix, name in CLASSES.items():
+        if timing_type.startswith(prefix + "_"):
+            return name
+    if row["table"].endswith("transition"):
+        return "slew"
+    if row["table"].startswith("cell_"):
+        return "delay"
+    raise GateError(f"unknown timing type {timing_type} of {row['cell']} {row['arc']}")
+
+
+def _is_clock(row):
+    try:
+        clock = cell(row["cell"]).clock
+    except CellError:
+        raise GateError(f"{row['cell']} is not in the cell table") from None
+    return row["arc"].split("-", 1)[0] == clock
+
+
+def read(path):
+    path = Path(path)
+    if not path.is_file():
+        raise GateError(f"{path} is missing; run signoff first")
+    name = path.name
+    corner = name[len("reference."):-len(".csv")]
+    if not (name.startswith("reference.") and name.endswith(".csv")) or not corner or corner == "csv":
+        raise GateError(f"{path} is not named reference.CORNER.csv")
+    with open(path, newline="") as stream:
+        reader = csv.DictReader(stream)
+        missing = set(REQUIRED) - set(reader.fieldnames or ())
+        if missing:
+            raise GateError(f"{path} lacks the columns {sorted(missing)}")
+        rows = list(reader)
+    if not rows:
+        raise GateError(f"{path} holds no entry")
+    entries = []
+    for number, row in enumerate(rows, start=2):
+        if any(row.get(column) in (None, "") for column in REQUIRED):
+            raise GateError(f"{path} line {number}: the row is short")
+        try:
+            own, theirs = float(row["own_ps"]), float(row["kit_ps"])
+        except ValueError:
+            raise GateError(f"{path} line {number}: unreadable own_ps or kit_ps") from None
+        if not (math.isfinite(own) and math.isfinite(theirs)):
+            raise GateError(f"{path} line {number}: own_ps and kit_ps must be finite")
+        if theirs == 0:
+            raise GateError(f"{path} line {number}: the kit's value is zero, so no relative error")
+        entries.append((corner, row["cell"], arc_class(row), abs(own - theirs) / abs(theirs) * 100))
+    return entries
+
+
+def medians(entries):
+    groups = {}
+    for corner, cell, name, error in entries:
+        groups.setdefault((corner, cell, name), []).append(error)
+    return {key: (statistics.median(errors), len(errors)) for key, errors in sorted(groups.items())}
+
+
+def judge(paths, limit):
+    result = medians([entry for path in paths for entry in read(path)])
+    misses = {key: value for key, value in result.items() if value[0] > limit}
+    return result, misses
+
+
+def main(paths, limit=10.0):
+    try:
+        result, misses = judge(paths, limit)
+    except GateError as error:
+        print(f"kit gate: {error}", file=sys.stderr)
+        return 2
+    for (corner, cell, name), (median, count) in result.items():
+        verdict = "miss" if (corner, cell, name) in misses else "pass"
+        print(f"{verdict}  {corner}  {cell}  {name}: median {median:.1f}% of {count} entries (at most {limit:g}%)")
+    if misses:
+        print(f"kit gate: {len(misses)} cell and arc classes miss {limit:g}%", file=sys.stderr)
+        return 1
+    print(f"kit gate: every cell and arc class within {limit:g}%")
+    return 0

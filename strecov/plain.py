@@ -1,0 +1,97 @@
+import argparse
+import json
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+PENDING = ROOT / "signoff/pending"
+GOAL = 25.0
+
+
+def configuration(corner, lib_root):
+    libraries = sorted((lib_root / "plain" / corner).glob("*.lib"))
+    if not libraries:
+        raise SystemExit(f"plain acceptance: no plain Liberty under {lib_root / 'plain' / corner}")
+    cells = [f"sky130_fd_sc_hd__{path.stem}" for path in libraries]
+    paths = ", ".join(f'"{path.relative_to(ROOT)}"' for path in libraries)
+    names = ", ".join(f'"{cell}"' for cell in cells)
+    return f'''include = "signoff/strecov_plain.limits.toml"
+
+[[corner]]
+name = "{corner}"
+vdd = {corner_voltage(corner)}
+temp = {corner_temperature(corner)}
+lib = [{paths}]
+
+[library]
+cells = [{names}]
+
+[models]
+differs = {{ pulse = "full-swing convention of the kit, as in signoff/strecov.toml" }}
+'''
+
+
+def corner_voltage(corner):
+    volts, fraction = re.search(r"_(\d+)v(\d+)$", corner).groups()
+    return float(f"{volts}.{fraction}")
+
+
+def corner_temperature(corner):
+    text = re.search(r"_(n?\d+)C_", corner).group(1)
+    return -int(text[1:]) if text.startswith("n") else int(text)
+
+
+def pending_row(corner):
+    key = f"strecov_plain:liberty:{corner}/present"
+    if not PENDING.is_file():
+        return None
+    for line in PENDING.read_text().splitlines():
+        if line.split(maxsplit=1)[:1] == [key]:
+            return line
+    return None
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m strecov.plain")
+    parser.add_argument("--corner", required=True)
+    parser.add_argument("--lib", default="build/lib")
+    arguments = parser.parse_args(argv)
+    corner = arguments.corner
+    folder = ROOT / "build/plain"
+    folder.mkdir(parents=True, exist_ok=True)
+    config = folder / "strecov_plain.toml"
+    config.write_text(configuration(corner, (ROOT / arguments.lib).resolve()))
+
+    done = subprocess.run(["signoff", "run", str(config.relative_to(ROOT))], cwd=ROOT,
+                          capture_output=True, text=True)
+    last = (done.stdout.strip().splitlines() or ["(nothing)"])[-1]
+    report = ROOT / "build/signoff/strecov_plain/report.json"
+    if not report.is_file():
+        print(done.stdout[-3000:] + done.stderr[-3000:], file=sys.stderr)
+        raise SystemExit("plain acceptance: signoff wrote no report.json")
+    figures = json.loads(report.read_text()).get("figures", {})
+    name = f"kit_median_error_{corner}_constraints_pct"
+    if name not in figures:
+        raise SystemExit(f"plain acceptance: signoff reports no {name} ({last})")
+    figure = figures[name]
+    (folder / "figure.json").write_text(json.dumps(
+        {"corner": corner, "figure": name, "value": figure, "goal": GOAL, "verdict": last,
+         "command": "make plain-acceptance"}, indent=1) + "\n")
+    print(f"plain acceptance at {corner}: constraints median {figure:.1f}% against the kit "
+          f"(goal at most {GOAL:g}%); signoff: {last}")
+
+    # the list of unmet figures must agree with the figure just measured
+    row = pending_row(corner)
+    if figure <= GOAL and row:
+        raise SystemExit("plain acceptance: the plain run now meets its goal; add "
+                         "signoff/strecov_plain.toml and take its row off signoff/pending")
+    if figure > GOAL and not row:
+        raise SystemExit(f"plain acceptance: the plain run misses its goal and signoff/pending has no row "
+                         f"strecov_plain:liberty:{corner}/present")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

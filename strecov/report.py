@@ -1,0 +1,197 @@
+import csv
+import json
+import statistics
+from pathlib import Path
+
+from . import arcs, kit, kitgate
+from .cells import cell as find_cell
+from .characterise import data_path
+
+ROOT = Path(__file__).resolve().parent.parent
+CONFIGS = (("strecov", "signoff/strecov.toml"), ("strecov_extracted", "signoff/strecov_extracted.toml"))
+
+
+def _read(path):
+    if not path.is_file():
+        raise FileNotFoundError(f"{path} is missing; run the characterisation first")
+    with open(path, newline="") as stream:
+        return list(csv.DictReader(stream))
+
+
+def _index(rows):
+    return {(row["arc"], row["timing_type"], row["pin"], row["table"], row["index_1"], row["index_2"],
+             row["criterion"]): row for row in rows}
+
+
+def _kit_value(tables, row):
+    for table in tables:
+        if (table.pin, table.related_pin, table.timing_type, table.table) == (
+                row["pin"], row["related_pin"], row["timing_type"], row["table"]):
+            first = table.index_1.index(float(row["index_1"]))
+            if table.index_2:
+                return table.values[first][table.index_2.index(float(row["index_2"]))]
+            return table.values[0][first]
+    return None
+
+
+def _ns(value):
+    return "" if value is None else f"{float(value):.4f}"
+
+
+def _error(ours, theirs):
+    if ours is None or theirs in (None, 0):
+        return ""
+    return f"{abs(float(ours) - theirs) / abs(theirs) * 100:.1f}"
+
+
+def _figures(name):
+    path = ROOT / "build/signoff" / name / "report.json"
+    if not path.is_file():
+        return None
+    report = json.loads(path.read_text())
+    return report.get("verdict"), report.get("figures", {})
+
+
+def _table_lines(cell, corner, extracted, plain, tables):
+    lines = []
+    keys = sorted({key[:6] for key in extracted}, key=lambda key: (
+        key[0], key[3], float(key[4] or 0), float(key[5] or 0)))
+    groups = {}
+    for key in keys:
+        if key[0] == "capacitance":
+            continue
+        groups.setdefault(key[:4], []).append(key)
+    for (arc, timing_type, pin, table), members in groups.items():
+        sample = extracted[members[0] + ("pushout",)]
+        title = f"{timing_type} of {pin} against {sample['related_pin']}, {table}"
+        lines += [f"### {title}", ""]
+        pulse = arc == "min_pulse_width"
+        header = ["related slew", "constrained slew", "extracted pass-fail", "extracted pushout",
+                  "plain pass-fail", "plain pushout", "kit", "error (%)"]
+        if pulse:
+            header = ["slew", "extracted pass-fail", "extracted pushout", "extracted triangular",
+                      "plain pushout", "plain triangular", "kit", "error (%)", "worst side"]
+        lines += ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+        for key in members:
+            get = lambda source, criterion: source.get(key + (criterion,), {}).get("value")
+            row = extracted[key + ("pushout",)]
+            theirs = _kit_value(tables, row)
+            if pulse:
+                note = row["note"]
+                cells = [row["index_1"], _ns(get(extracted, "pass_fail")),
+                         _ns(get(extracted, "pushout")) + (" (floored)" if note == "floored" else ""),
+                         _ns(get(extracted, "triangular")), _ns(get(plain, "pushout")),
+                         _ns(get(plain, "triangular")), _ns(theirs),
+                         _error(get(extracted, "pushout"), theirs), row["side"] or "-"]
+            else:
+                cells = [row["index_1"], row["index_2"], _ns(get(extracted, "pass_fail")),
+                         _ns(get(extracted, "pushout")), _ns(get(plain, "pass_fail")),
+                         _ns(get(plain, "pushout")), _ns(theirs), _error(get(extracted, "pushout"), theirs)]
+            lines.append("| " + " | ".join(cells) + " |")
+        lines.append("")
+    return lines
+
+
+def _capacitance_lines(cell, corner, extracted, plain):
+    group = kit.cell_group(corner, cell.name)
+    kit_values = {}
+    for pin in group.get_groups("pin"):
+        for attribute in pin.attributes:
+            if str(attribute.name) in ("rise_capacitance", "fall_capacitance"):
+                kit_values[(str(pin.args[0]).strip('"'), str(attribute.name))] = float(attribute.value)
+    lines = ["### Pin capacitance (pF, charge over swing)", "",
+             "| pin | table | extracted | plain | kit |", "|---|---|---|---|---|"]
+    for key, row in sorted(extracted.items()):
+        if row["arc"] != "capacitance":
+            continue
+        other = plain.get(key, {}).get("value")
+        theirs = kit_values.get((row["pin"], row["table"]))
+        lines.append(f"| {row['pin']} | {row['table']} | {float(row['value']):.5f} | "
+                     f"{'' if other is None else f'{float(other):.5f}'} | "
+                     f"{'' if theirs is None else f'{theirs:.5f}'} |")
+    return lines + [""]
+
+
+def _median_lines(corner, plain_figure):
+    lines = ["## Medians against the kit", "",
+             "| run | figure | value (%) | bound (%) | verdict |", "|---|---|---|---|---|"]
+    for name, config in CONFIGS:
+        found = _figures(name)
+        if found is None:
+            raise FileNotFoundError(f"build/signoff/{name}/report.json is missing; run signoff run {config}")
+        verdict, figures = found
+        for figure in (f"kit_median_error_{corner}_constraints_pct", f"kit_median_error_{corner}_extracted_pct"):
+            if figure in figures:
+                bound = "10" if name == "strecov_extracted" or figure.endswith("extracted_pct") else "25"
+                lines.append(f"| `signoff run {config}` | {figure} | {figures[figure]:.1f} | {bound} | {verdict} |")
+    if plain_figure and Path(plain_figure).is_file():
+        plain = json.loads(Path(plain_figure).read_text())
+        lines.append(f"| `{plain['command']}` (plain netlists) | {plain['figure']} | {plain['value']:.1f} | "
+                     f"{plain['goal']:g} | {'met' if plain['value'] <= plain['goal'] else 'missed'} |")
+    else:
+        raise FileNotFoundError("the plain acceptance figure is missing; run make plain-acceptance")
+    reference = ROOT / f"build/signoff/strecov/models/reference.{corner}.csv"
+    result, misses = kitgate.judge([reference], 10.0)
+    lines += ["", "Per cell and arc class (`strecov kit-gate` on the reference table of `signoff run "
+              "signoff/strecov.toml`, bound 10%):", "",
+              "| cell | arc class | entries | median error (%) |", "|---|---|---|---|"]
+    for (_, name, arc_class), (median, count) in result.items():
+        lines.append(f"| {find_cell(name).short} | {arc_class} | {count} | {median:.1f} |")
+    return lines + [""]
+
+
+def _load_study_lines(corner):
+    path = ROOT / "reports/data" / corner / "load_study.csv"
+    if not path.is_file():
+        return []
+    rows = _read(path)
+    loads = sorted({float(row["load_pf"]) for row in rows})
+    lines = ["## Constraint load study", "",
+             "The kit does not state the output load of its constraint runs. The pushout recovery of "
+             "dfrtp_1 (extracted) was measured at each load of the kit's delay-table axis "
+             "(`strecov load-study dfrtp_1 --corner tt_025C_1v80`, written to "
+             f"reports/data/{corner}/load_study.csv) and compared with the kit's recovery table.", "",
+             "| load (pF) | median error of recovery (%) | largest error (%) |", "|---|---|---|"]
+    for load in loads:
+        errors = [float(row["error_pct"]) for row in rows if float(row["load_pf"]) == load]
+        lines.append(f"| {load:.7f} | {statistics.median(errors):.1f} | {max(errors):.1f} |")
+    lines += ["", f"Every constraint run of every cell and corner loads each output with "
+              f"{arcs.CONSTRAINT_LOAD * 1e12:.7f} pF, the load with the smallest median. The choice "
+              "was made on this one table, so it is a fitted convention; the other cells and corners "
+              "test it. Removal does not depend on the load, since Q must not move at all.", ""]
+    return lines
+
+
+def write(corner_name, cells, data_root, plain_figure=None):
+    corner = kit.corner(corner_name)
+    degrade = kit.degrade_pct(corner)
+    lines = [f"# Constraints at {corner.name}", "",
+             f"Generated by `strecov report` (strecov/report.py) from reports/data and the signoff runs "
+             f"of `make lib`. Every value comes from ngspice runs of this project: the extracted netlist "
+             f"is the Magic extraction written by `signoff extract`, the plain netlist is the kit's "
+             f"SPICE. Times are in ns between 50% crossings, slews are 20% to 80% of straight ramps.", "",
+             "## Criteria", "",
+             "Each constraint is bisected to 0.5 ps under two criteria. Under pass-fail the cell must "
+             "end in the right state within 10% of the rail. Under pushout the clock-to-Q delay (or the "
+             f"asynchronous-to-Q delay of a pulse) may grow by at most {degrade:g}%, the kit's "
+             "violation_delay_degrade_pct, over its value with the release one full ramp of the largest "
+             "slew earlier (or with a pulse one such ramp wider), and for removal Q may not leave its "
+             "rail by 10% of the swing. The Liberty tables carry the pushout values. Pulse tables use the "
+             "kit's full-swing convention: the shortest trial is slew/0.6, and a table value equal to it "
+             "is marked floored. The shortest triangular pulse with the same slopes that still works is "
+             "given beside it. An asynchronous pulse is measured with the clock at each level and the "
+             "worse is kept.", ""]
+    lines += _load_study_lines(corner.name)
+    lines += _median_lines(corner.name, plain_figure)
+    for name in cells:
+        cell = find_cell(name)
+        extracted = _index(_read(data_path(corner.name, cell.name, "extracted", data_root)))
+        plain = _index(_read(data_path(corner.name, cell.name, "plain", data_root)))
+        tables = kit.kit_tables(corner, cell.name)
+        lines += [f"## {cell.name}", "",
+                  "Errors compare the written (extracted, pushout) value with the kit's.", ""]
+        lines += _table_lines(cell, corner, extracted, plain, tables)
+        lines += _capacitance_lines(cell, corner, extracted, plain)
+    path = ROOT / "reports" / f"{corner.name}.md"
+    path.write_text("\n".join(lines).rstrip() + "\n")
+    return path

@@ -1,0 +1,397 @@
+import itertools
+from pathlib import Path
+
+import numpy as np
+import pandas as pd
+from liberty.types import Attribute, EscapedString, Group, WithUnit
+
+from strecov import cells, kit
+
+WRITTEN_CRITERION = "pushout"
+WRITABLE_CRITERIA = ("pass_fail", "pushout")
+
+COLUMNS = ("cell", "corner", "netlist", "arc", "timing_type", "pin", "related_pin", "table", "side",
+           "index_1", "index_2", "criterion", "value", "unit", "runs", "note")
+CONSTRAINT_ARCS = ("recovery", "removal", "min_pulse_width")
+TIMING_TYPES = {
+    "recovery": ("recovery_rising", "recovery_falling"),
+    "removal": ("removal_rising", "removal_falling"),
+    "min_pulse_width": ("min_pulse_width",),
+    "capacitance": ("",),
+}
+CONSTRAINT_TABLES = ("rise_constraint", "fall_constraint")
+TABLES = {arc: CONSTRAINT_TABLES for arc in CONSTRAINT_ARCS} | {
+    "capacitance": ("rise_capacitance", "fall_capacitance"),
+}
+CRITERIA = {
+    "recovery": ("pass_fail", "pushout"),
+    "removal": ("pass_fail", "pushout"),
+    "min_pulse_width": ("pass_fail", "pushout", "triangular"),
+    "capacitance": ("charge",),
+}
+UNITS = {"recovery": "ns", "removal": "ns", "min_pulse_width": "ns", "capacitance": "pF"}
+
+POINT_KEY = ["cell", "corner", "netlist", "arc", "pin", "related_pin", "table", "index_1", "index_2",
+             "criterion"]
+TABLE_KEY = ["cell", "corner", "netlist", "arc", "timing_type", "pin", "related_pin", "table",
+             "criterion"]
+
+POWER_PIN = "VPWR"
+GROUND_PIN = "VGND"
+POWER_DOWN_FUNCTION = "(!VPWR + VGND)"
+INDENT = "    "
+
+
+class WriterError(Exception):
+    pass
+
+
+def _line(row):
+    """file line of a frame row: one header line, counted from 1"""
+    return row + 2
+
+
+def _numeric(frame, column, path):
+    text = frame[column]
+    numbers = pd.to_numeric(text.where(text != ""), errors="coerce")
+    bad = (text != "") & (numbers.isna() | np.isinf(numbers))
+    if bad.any():
+        row = bad.idxmax()
+        raise WriterError(f"{path} line {_line(row)}: {column} {text[row]!r} is not a number")
+    return numbers
+
+
+def _check_row(row, path):
+    where = f"{path} line {_line(row.Index)}"
+    if row.arc not in TIMING_TYPES:
+        raise WriterError(f"{where}: unknown arc {row.arc!r}")
+    for column, allowed in (("timing_type", TIMING_TYPES), ("table", TABLES), ("criterion", CRITERIA)):
+        if getattr(row, column) not in allowed[row.arc]:
+            raise WriterError(f"{where}: {column} {getattr(row, column)!r} does not belong to a "
+                              f"{row.arc} row ({', '.join(allowed[row.arc])})")
+    if row.unit != UNITS[row.arc]:
+        raise WriterError(f"{where}: unit {row.unit!r}, a {row.arc} row is in {UNITS[row.arc]}")
+    if not row.pin:
+        raise WriterError(f"{where}: no pin")
+    if row.arc in CONSTRAINT_ARCS and not row.related_pin:
+        raise WriterError(f"{where}: no related_pin")
+    if row.arc == "min_pulse_width" and row.related_pin != row.pin:
+        raise WriterError(f"{where}: a min_pulse_width row must relate {row.pin} to itself, "
+                          f"not to {row.related_pin}")
+
+
+def _check_grid(table, key, path):
+    where = f"{path}: table {' '.join(str(part) for part in key if part)}"
+    two_dimensional = table["index_2"].notna()
+    if two_dimensional.any() and not two_dimensional.all():
+        raise WriterError(f"{where} mixes 1-D and 2-D points")
+    if not two_dimensional.any():
+        return
+    points = set(zip(table["index_1"], table["index_2"]))
+    grid = set(itertools.product(sorted(table["index_1"].unique()), sorted(table["index_2"].unique())))
+    if points != grid:
+        absent = ", ".join(f"({first:g}, {second:g})" for first, second in sorted(grid - points))
+        raise WriterError(f"{where} is not a full grid; missing index_1, index_2 points {absent}")
+
+
+def read_measurements(path):
+    path = Path(path)
+    if not path.is_file():
+        raise WriterError(f"no measurement file {path}")
+    try:
+        frame = pd.read_csv(path, dtype=str, keep_default_na=False)
+    except (pd.errors.ParserError, pd.errors.EmptyDataError, UnicodeDecodeError) as error:
+        raise WriterError(f"{path} is not a readable CSV: {error}") from None
+
+    missing = [column for column in COLUMNS if column not in frame.columns]
+    if missing:
+        raise WriterError(f"{path} lacks the column(s) {', '.join(missing)}")
+    if frame.empty:
+        raise WriterError(f"{path} holds no measurements")
+    frame = frame.fillna("").apply(lambda column: column.str.strip())
+
+    # numbers
+    for column in ("index_1", "index_2", "value", "runs"):
+        frame[column] = _numeric(frame, column, path)
+    if frame["value"].isna().any():
+        raise WriterError(f"{path} line {_line(frame['value'].isna().idxmax())}: no value")
+    constraint = frame["arc"].isin(CONSTRAINT_ARCS)
+    if (constraint & frame["index_1"].isna()).any():
+        row = (constraint & frame["index_1"].isna()).idxmax()
+        raise WriterError(f"{path} line {_line(row)}: a constraint row without index_1")
+
+    # vocabulary
+    for row in frame.itertuples():
+        _check_row(row, path)
+
+    # duplicates
+    duplicated = frame.duplicated(POINT_KEY, keep=False)
+    if duplicated.any():
+        rows = ", ".join(str(_line(row)) for row in frame.index[duplicated])
+        raise WriterError(f"{path}: duplicate measurements on lines {rows}")
+
+    # grids
+    for key, table in frame[constraint].groupby(TABLE_KEY, sort=False):
+        _check_grid(table, key, path)
+    return frame
+
+
+def _number(value):
+    return f"{value:.10g}"
+
+
+def _format_value(value):
+    if isinstance(value, EscapedString):
+        return f'"{value.value}"'
+    if isinstance(value, WithUnit):
+        return f"{_number(value.value)}{value.unit}"
+    if isinstance(value, (int, float)) and not isinstance(value, bool):
+        return _number(value)
+    return str(value)
+
+
+def _attribute_lines(attribute, pad):
+    value = attribute.value
+    if not isinstance(value, list):
+        return [f"{pad}{attribute.name} : {_format_value(value)};"]
+    if len(value) > 1 and all(isinstance(item, EscapedString) for item in value):
+        items = [_format_value(item) for item in value]
+        lines = [f"{pad}{attribute.name}({items[0]}, \\"]
+        lines += [f"{pad}{INDENT}{item}, \\" for item in items[1:-1]]
+        lines.append(f"{pad}{INDENT}{items[-1]});")
+        return lines
+    return [f"{pad}{attribute.name}({', '.join(_format_value(item) for item in value)});"]
+
+
+def _group_lines(group, depth=0):
+    pad = INDENT * depth
+    inner = pad + INDENT
+    arguments = ",".join(_format_value(argument) for argument in group.args)
+    lines = [f"{pad}{group.group_name} ({arguments}) {{"]
+    lines += [f"{inner}define({define.attribute_name},{define.group_name},{define.attribute_type});"
+              for define in group.defines]
+    for attribute in group.attributes:
+        lines += _attribute_lines(attribute, inner)
+    for subgroup in group.groups:
+        if subgroup.group_name == "cell":
+            lines.append("")
+        lines += _group_lines(subgroup, depth + 1)
+    lines.append(f"{pad}}}")
+    return lines
+
+
+def _quoted_numbers(numbers):
+    return EscapedString(", ".join(_number(number) for number in numbers))
+
+
+def _only(group, name, where):
+    found = [attribute for attribute in group.attributes if attribute.name == name]
+    if len(found) != 1:
+        raise WriterError(f"{where}: expected one {name}, found {len(found)}")
+    return found[0]
+
+
+def _retarget(library, corner, name):
+    """point the kit header at CORNER under the library name NAME"""
+    where = f"kit header of {kit.library_path(corner).name}"
+    library.args = [EscapedString(name)]
+    _only(library, "default_operating_conditions", where).value = EscapedString(corner.name)
+
+    conditions = library.get_groups("operating_conditions")
+    if len(conditions) != 1:
+        raise WriterError(f"{where}: expected one operating_conditions group, found {len(conditions)}")
+    condition = conditions[0]
+    condition.args = [EscapedString(corner.name)]
+    _only(condition, "voltage", where).value = corner.voltage
+    _only(condition, "temperature", where).value = corner.temperature
+    process = _only(condition, "process", where).value
+
+    _only(library, "nom_voltage", where).value = corner.voltage
+    _only(library, "nom_temperature", where).value = corner.temperature
+    _only(library, "nom_process", where).value = process
+
+    supplies = [attribute for attribute in library.attributes if attribute.name == "voltage_map"]
+    if not supplies:
+        raise WriterError(f"{where}: no voltage_map")
+    for supply in supplies:
+        if len(supply.value) != 2 or not isinstance(supply.value[1], (int, float)):
+            raise WriterError(f"{where}: garbled voltage_map {supply.value}")
+        net, level = supply.value
+        if level != 0:
+            supply.value = [net, corner.voltage]
+
+
+def _template_name(size_1, size_2):
+    if size_2:
+        return f"vio_{size_1}_{size_2}_1"
+    return f"constraint_{size_1}_0_1"
+
+
+def _add_templates(library, shapes):
+    present = {kit.text_of(group.args[0]) for group in library.get_groups("lu_table_template")}
+    place = max((position + 1 for position, group in enumerate(library.groups)
+                 if group.group_name == "lu_table_template"), default=len(library.groups))
+    for size_1, size_2 in sorted(shapes):
+        name = _template_name(size_1, size_2)
+        if name in present:
+            continue
+        attributes = [Attribute("variable_1", EscapedString("related_pin_transition"))]
+        if size_2:
+            attributes.append(Attribute("variable_2", EscapedString("constrained_pin_transition")))
+        attributes.append(Attribute("index_1", [_quoted_numbers(range(1, size_1 + 1))]))
+        if size_2:
+            attributes.append(Attribute("index_2", [_quoted_numbers(range(1, size_2 + 1))]))
+        library.groups.insert(place, Group("lu_table_template", [EscapedString(name)], attributes))
+        place += 1
+        present.add(name)
+
+
+def _table_group(table, rows):
+    index_1 = tuple(sorted(rows["index_1"].unique()))
+    index_2 = tuple(sorted(rows["index_2"].dropna().unique()))
+    if index_2:
+        matrix = rows.pivot(index="index_1", columns="index_2", values="value")
+        values = matrix.loc[list(index_1), list(index_2)].to_numpy()
+    else:
+        values = [rows.set_index("index_1").loc[list(index_1), "value"].to_numpy()]
+
+    attributes = [Attribute("index_1", [_quoted_numbers(index_1)])]
+    if index_2:
+        attributes.append(Attribute("index_2", [_quoted_numbers(index_2)]))
+    attributes.append(Attribute("values", [_quoted_numbers(row) for row in values]))
+    return Group(table, [EscapedString(_template_name(len(index_1), len(index_2)))], attributes)
+
+
+def _timing_groups(constraints, criterion, cell, degrade, path):
+    """pin -> timing groups of the chosen criterion, with the table shapes used"""
+    if constraints.empty:
+        raise WriterError(f"{path}: no constraint rows")
+    table_key = ["pin", "related_pin", "timing_type", "table"]
+    written = constraints[constraints["criterion"] == criterion]
+    absent = (set(constraints[table_key].itertuples(index=False, name=None))
+              - set(written[table_key].itertuples(index=False, name=None)))
+    if absent:
+        listed = "; ".join(" ".join(table) for table in sorted(absent))
+        raise WriterError(f"{path}: no {criterion} rows for {listed}")
+
+    groups = {}
+    shapes = set()
+    for (pin, related_pin, timing_type), rows in written.groupby(table_key[:3]):
+        for name in (pin, related_pin):
+            if name not in cell.inputs:
+                raise WriterError(f"{path}: {name} is not an input of {cell.name}")
+        if timing_type == "min_pulse_width" and rows["index_2"].notna().any():
+            raise WriterError(f"{path}: min_pulse_width of {pin} has an index_2; it is a 1-D table")
+
+        attributes = [Attribute("related_pin", EscapedString(related_pin))]
+        if timing_type == "min_pulse_width":
+            attributes.append(Attribute("related_output_pin", EscapedString(next(iter(cell.outputs)))))
+        attributes += [Attribute("timing_type", EscapedString(timing_type)),
+                       Attribute("violation_delay_degrade_pct", degrade)]
+        tables = []
+        for table in CONSTRAINT_TABLES:
+            table_rows = rows[rows["table"] == table]
+            if table_rows.empty:
+                continue
+            tables.append(_table_group(table, table_rows))
+            shapes.add((table_rows["index_1"].nunique(), table_rows["index_2"].nunique()))
+        groups.setdefault(pin, []).append(Group("timing", [], attributes, tables))
+    return groups, shapes
+
+
+def _capacitances(rows, cell, path):
+    """input pin -> (rise, fall) in pF"""
+    found = {}
+    for row in rows.itertuples():
+        if row.pin not in cell.inputs:
+            raise WriterError(f"{path} line {_line(row.Index)}: capacitance of {row.pin}, "
+                              f"not an input of {cell.name}")
+        found[(row.pin, row.table)] = row.value
+    capacitances = {}
+    for pin in cell.inputs:
+        if (pin, "rise_capacitance") not in found or (pin, "fall_capacitance") not in found:
+            raise WriterError(f"{path}: no rise_capacitance and fall_capacitance rows for {pin}")
+        capacitances[pin] = (found[(pin, "rise_capacitance")], found[(pin, "fall_capacitance")])
+    return capacitances
+
+
+def _cell_group(cell, corner, timing, capacitances, max_transition):
+    kit_cell = kit.cell_group(corner, cell.name)
+    where = f"kit cell {cell.name}"
+    power_pins = kit_cell.get_groups("pg_pin")
+    if {POWER_PIN, GROUND_PIN} - {kit.text_of(pin.args[0]) for pin in power_pins}:
+        raise WriterError(f"{where}: no {POWER_PIN} and {GROUND_PIN} pg_pin groups")
+
+    storage = Group(cell.storage, [EscapedString(name) for name in cell.group_names],
+                    [Attribute(name, EscapedString(value)) for name, value in cell.group.items()])
+
+    pins = []
+    for name in sorted(set(cell.inputs) | set(cell.outputs)):
+        if name in cell.outputs:
+            attributes = [
+                Attribute("direction", EscapedString("output")),
+                Attribute("function", EscapedString(cell.outputs[name])),
+                Attribute("power_down_function", EscapedString(POWER_DOWN_FUNCTION)),
+            ]
+        else:
+            rise, fall = capacitances[name]
+            attributes = [
+                Attribute("capacitance", (rise + fall) / 2),
+                Attribute("clock", EscapedString("true" if name == cell.clock else "false")),
+                Attribute("direction", EscapedString("input")),
+                Attribute("fall_capacitance", fall),
+                Attribute("max_transition", max_transition),
+                Attribute("rise_capacitance", rise),
+            ]
+        attributes += [Attribute("related_ground_pin", EscapedString(GROUND_PIN)),
+                       Attribute("related_power_pin", EscapedString(POWER_PIN))]
+        pins.append(Group("pin", [EscapedString(name)], attributes, timing.get(name, [])))
+
+    attributes = [Attribute("area", _only(kit_cell, "area", where).value),
+                  Attribute("cell_footprint", _only(kit_cell, "cell_footprint", where).value)]
+    return Group("cell", [EscapedString(cell.name)], attributes, [storage, *power_pins, *pins])
+
+
+def write_library(csv_path, corner_name, out_path, criterion=WRITTEN_CRITERION,
+                  generator="strecov write"):
+    if criterion not in WRITABLE_CRITERIA:
+        raise WriterError(f"criterion {criterion!r} cannot be written; "
+                          f"choose {' or '.join(WRITABLE_CRITERIA)}")
+    frame = read_measurements(csv_path)
+
+    # one cell, corner and netlist
+    for column in ("cell", "corner", "netlist"):
+        found = sorted(frame[column].unique())
+        if len(found) != 1:
+            raise WriterError(f"{csv_path} mixes {column}s {', '.join(found)}; "
+                              "a library is written from one of each")
+    if frame["corner"].iloc[0] != corner_name:
+        raise WriterError(f"{csv_path} holds corner {frame['corner'].iloc[0]}, not {corner_name}")
+    try:
+        cell = cells.cell(frame["cell"].iloc[0])
+    except cells.CellError as error:
+        raise WriterError(f"{csv_path}: {error.args[0]}") from None
+    corner = kit.corner(corner_name)
+
+    # cell contents
+    constraints = frame[frame["arc"].isin(CONSTRAINT_ARCS)]
+    timing, shapes = _timing_groups(constraints, criterion, cell, kit.degrade_pct(corner), csv_path)
+    written = constraints[constraints["criterion"] == criterion]
+    max_transition = float(np.nanmax(written[["index_1", "index_2"]].to_numpy()))
+    capacitances = _capacitances(frame[frame["arc"] == "capacitance"], cell, csv_path)
+
+    # library
+    library = kit.header(corner)
+    _retarget(library, corner, f"strecov_{corner.name}_{cell.short}")
+    _add_templates(library, shapes)
+    library.groups.append(_cell_group(cell, corner, timing, capacitances, max_transition))
+
+    source = Path(csv_path).resolve()
+    root = Path(__file__).resolve().parent.parent
+    shown = source.relative_to(root) if source.is_relative_to(root) else source.name
+    banner = [f"/* Generated by {generator} (strecov/writer.py) from {shown}.",
+              "   Do not edit: write it again from the measurements. */", ""]
+    out_path = Path(out_path)
+    out_path.parent.mkdir(parents=True, exist_ok=True)
+    out_path.write_text("\n".join(banner + _group_lines(library)) + "\n")
+    return out_path

@@ -1,0 +1,36 @@
+module reset_sync (
+    input  wire clk,
+    input  wire rst_n,
+    input  wire serial_in,
+    output wire serial_out,
+    output wire rst_sync_n
+);
+
+    reg       stage;
+    reg       synced;
+    reg [3:0] shift;
+
+    // reset synchroniser
+    always @(posedge clk or negedge rst_n)
+        if (!rst_n)
+            stage <= 1'b0;
+        else
+            stage <= 1'b1;
+
+    always @(posedge clk or negedge rst_n)
+        if (!rst_n)
+            synced <= 1'b0;
+        else
+            synced <= stage;
+
+    // shift register
+    always @(posedge clk or negedge synced)
+        if (!synced)
+            shift <= 4'b0;
+        else
+            shift <= {shift[2:0], serial_in};
+
+    assign serial_out = shift[3];
+    assign rst_sync_n = synced;
+
+endmodule

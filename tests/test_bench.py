@@ -1,0 +1,78 @@
+from dataclasses import replace
+
+import pytest
+
+from conftest import DFRTP, in_fresh_processes
+from strecov import characterise
+from strecov.arcs import Point
+from strecov.bench import BenchError, Run, plan
+from strecov.cache import Cache, NoCache, key
+
+pytestmark = pytest.mark.spice
+
+POINT = Point(1e-11, 1e-11)
+
+
+def _recovery(folder):
+    job = next(job for job in characterise.plan_jobs(DFRTP, "tt_025C_1v80", "extracted", str(folder))
+               if job.kind == "recovery")
+    return characterise.bench_of(job), characterise.arc_of(job)
+
+
+def _sequence(folder, run_folder, shifts_list):
+    from strecov.bench import Worker
+    bench, arc = _recovery(folder)
+    worker = Worker(run_folder, cache=NoCache())
+    trial = arc.trial(arc.reference_argument(POINT), POINT)
+    records, readings = [], []
+    for shifts in shifts_list:
+        records.append(worker.run(bench, replace(trial.run, shifts=shifts)))
+        readings.append({device.name: worker.read_delvto(device.name) for device in bench.circuit.devices})
+    return records, readings, dict(worker.nominal)
+
+
+def _q_rise(record):
+    return [time for time, sense in record["outputs"]["Q"]["crossings"]["0.5"] if sense == 1][-1]
+
+
+def test_nominal_after_shift_equals_fresh_load(extracted, tmp_path):
+    bench, _ = _recovery(extracted)
+    shifted = tuple((device.name, 0.03) for device in bench.circuit.devices)
+    (records, readings, nominal), (fresh, _, _) = in_fresh_processes([
+        (_sequence, (extracted, tmp_path / "w0", [(), shifted, ()])),
+        (_sequence, (extracted, tmp_path / "w1", [()])),
+    ])
+
+    # the shift moves Q, and nothing of it stays behind
+    assert abs(_q_rise(records[1]) - _q_rise(records[0])) > 2e-12
+    assert records[2] == fresh[0]
+    assert readings[2] == nominal
+    assert all(abs(readings[1][name] - nominal[name] - 0.03) < 1e-9 for name in nominal)
+
+    # the kit's corner shift sits in every nominal delvto, so an alter that replaced it would show
+    assert any(abs(value) > 0.01 for value in nominal.values())
+
+
+def test_cache_key_follows_shifts_and_deck(extracted):
+    bench, arc = _recovery(extracted)
+    run = arc.trial(0.0, POINT).run
+    device = bench.circuit.devices[0].name
+    plain = key(bench.deck, plan(bench, run), "45", bench.section)
+    moved = key(bench.deck, plan(bench, replace(run, shifts=((device, 0.01),))), "45", bench.section)
+    other = key(bench.deck.replace("reltol", "reltol "), plan(bench, run), "45", bench.section)
+    assert len({plain, moved, other}) == 3
+
+
+def test_bad_run_fails_and_keeps_the_cache(extracted, tmp_path):
+    bench, arc = _recovery(extracted)
+    cache = Cache(tmp_path / "cache")
+    cache.put("ab" * 32, {"outputs": {}})
+    run = arc.trial(0.0, POINT).run
+    late = tuple((pin, ((1e-12, 0.0),) + points[1:]) for pin, points in run.waveforms)
+    with pytest.raises(BenchError, match="start at 0"):
+        plan(bench, replace(run, waveforms=late))
+    with pytest.raises(BenchError, match="shifts name devices"):
+        plan(bench, replace(run, shifts=(("nfet_01v8:nonet:a:b:0", 0.01),)))
+    with pytest.raises(BenchError, match="must drive exactly"):
+        plan(bench, replace(run, waveforms=run.waveforms[:1]))
+    assert cache.get("ab" * 32) == {"outputs": {}}

@@ -1,0 +1,71 @@
+import pytest
+
+from strecov import kit
+from strecov.cells import CellError
+from strecov.characterise import combine, plan_jobs
+
+DFRTP = "sky130_fd_sc_hd__dfrtp_1"
+TT = "tt_025C_1v80"
+
+
+def row(value, side="CLK=0", criterion="pass_fail", index_1="0.01", index_2="0.5",
+        arc="min_pulse_width", pin="RESET_B", table="fall_constraint"):
+    return {"cell": DFRTP, "corner": TT, "netlist": "extracted", "arc": arc,
+            "timing_type": "min_pulse_width", "pin": pin, "related_pin": pin, "table": table,
+            "side": side, "index_1": index_1, "index_2": index_2, "criterion": criterion,
+            "value": value, "unit": "ns", "runs": 9, "note": ""}
+
+
+# worst side state
+
+@pytest.mark.parametrize("reverse", [False, True])
+@pytest.mark.parametrize("smaller, larger", [("0.2", "0.3"), ("9.5", "10.5"), ("-0.1", "-0.05")])
+def test_larger_side_is_kept(reverse, smaller, larger):
+    rows = [row(smaller, side="CLK=0"), row(larger, side="CLK=1")]
+    if reverse:
+        rows.reverse()
+    kept = combine(rows)
+    assert len(kept) == 1
+    assert (kept[0]["value"], kept[0]["side"]) == (larger, "CLK=1")
+
+
+def test_criteria_are_kept_apart():
+    kept = combine([row("0.3", criterion="pushout"), row("0.2", criterion="pass_fail"),
+                    row("0.4", side="CLK=1", criterion="pass_fail")])
+    by_criterion = {entry["criterion"]: (entry["value"], entry["side"]) for entry in kept}
+    assert by_criterion == {"pushout": ("0.3", "CLK=0"), "pass_fail": ("0.4", "CLK=1")}
+
+
+def test_points_and_tables_are_kept_apart():
+    kept = combine([row("0.3", index_1="0.5"), row("0.2", index_1="0.01"),
+                    row("0.1", pin="CLK", table="rise_constraint")])
+    assert sorted(entry["value"] for entry in kept) == ["0.1", "0.2", "0.3"]
+
+
+# plans
+
+def test_wrong_corner_raises():
+    with pytest.raises(kit.KitError):
+        plan_jobs(DFRTP, "nokit_025C_1v80", "extracted")
+
+
+def test_wrong_cell_raises():
+    with pytest.raises(CellError):
+        plan_jobs("sky130_fd_sc_hd__nocell_1", TT, "extracted")
+
+
+def test_dfrtp_plan():
+    jobs = plan_jobs(DFRTP, TT, "extracted")
+    index = pytest.approx((1e-11, 5e-10, 1.5e-9), rel=1e-9)
+    by_kind = {}
+    for job in jobs:
+        by_kind.setdefault(job.kind, []).append(job)
+    for kind in ("recovery", "removal"):
+        (job,) = by_kind[kind]
+        assert job.pin == "RESET_B"
+        assert job.index_1 == index
+        assert job.index_2 == index
+    assert sorted(job.level for job in by_kind["clock_pulse"]) == [0, 1]
+    assert all(job.pin == "CLK" and job.index_1 == index for job in by_kind["clock_pulse"])
+    assert all(job.corner == TT and job.netlist == "extracted" for job in jobs)
+    assert jobs[0].conventions.vdd == 1.8

@@ -1,0 +1,189 @@
+import csv
+
+import pytest
+
+from strecov import kitgate
+from strecov.kitgate import GateError
+
+DFRTP = "sky130_fd_sc_hd__dfrtp_1"
+DFRTP_4 = "sky130_fd_sc_hd__dfrtp_4"
+DFBBN = "sky130_fd_sc_hd__dfbbn_2"
+TT = "tt_025C_1v80"
+COLUMNS = ("cell", "arc", "timing_type", "table", "index", "own_ps", "kit_ps")
+
+
+def entry(own, kit, cell=DFRTP, arc="CLK-RESET_B", timing_type="recovery_rising",
+          table="rise_constraint", index="0.01 0.01"):
+    return {"cell": cell, "arc": arc, "timing_type": timing_type, "table": table, "index": index,
+            "own_ps": own, "kit_ps": kit}
+
+
+def write(folder, rows, corner=TT, columns=COLUMNS, name=None):
+    path = folder / (name or f"reference.{corner}.csv")
+    with open(path, "w", newline="") as stream:
+        writer = csv.DictWriter(stream, fieldnames=columns, extrasaction="ignore")
+        writer.writeheader()
+        writer.writerows(rows)
+    return path
+
+
+# arc classes
+
+@pytest.mark.parametrize("row, name", [
+    (entry(1, 1), "recovery"),
+    (entry(1, 1, timing_type="removal_rising"), "removal"),
+    (entry(1, 1, timing_type="setup_rising", arc="CLK-D"), "setup"),
+    (entry(1, 1, timing_type="hold_rising", arc="CLK-D"), "hold"),
+    (entry(1, 1, timing_type="non_seq_setup_rising"), "setup"),
+    (entry(1, 1, timing_type="min_pulse_width", arc="CLK-CLK"), "clock_pulse"),
+    (entry(1, 1, timing_type="min_pulse_width", arc="RESET_B-RESET_B",
+           table="fall_constraint"), "async_pulse"),
+    (entry(1, 1, cell=DFBBN, timing_type="min_pulse_width", arc="CLK_N-CLK_N"), "clock_pulse"),
+    (entry(1, 1, cell=DFBBN, timing_type="min_pulse_width", arc="SET_B-SET_B"), "async_pulse"),
+    (entry(1, 1, timing_type="rising_edge", arc="CLK-Q", table="cell_rise"), "delay"),
+    (entry(1, 1, timing_type="rising_edge", arc="CLK-Q", table="rise_transition"), "slew"),
+])
+def test_arc_class(row, name):
+    assert kitgate.arc_class(row) == name
+
+
+def test_unknown_timing_type_raises():
+    with pytest.raises(GateError, match="unknown timing type"):
+        kitgate.arc_class(entry(1, 1, timing_type="skew_rising", table="rise_constraint"))
+
+
+# medians
+
+def test_median_of_three_entries(tmp_path):
+    # errors |101-100|/100 = 1%, |98-100|/100 = 2%, |130-100|/100 = 30%: median 2%
+    path = write(tmp_path, [entry(101, 100), entry(98, 100), entry(130, 100)])
+    medians, misses = kitgate.judge([path], 10.0)
+    median, count = medians[(TT, DFRTP, "recovery")]
+    assert median == pytest.approx(2.0, abs=1e-9)
+    assert count == 3
+    assert misses == {}
+
+
+def test_error_is_relative_to_the_kit(tmp_path):
+    # own 60 against kit -50: |60 - -50| / |-50| = 220%
+    path = write(tmp_path, [entry(60, -50)])
+    medians, _ = kitgate.judge([path], 10.0)
+    assert medians[(TT, DFRTP, "recovery")][0] == pytest.approx(220.0)
+
+
+def test_class_just_past_limit_misses(tmp_path):
+    path = write(tmp_path, [entry(110.01, 100)])
+    medians, misses = kitgate.judge([path], 10.0)
+    assert medians[(TT, DFRTP, "recovery")][0] == pytest.approx(10.01)
+    assert set(misses) == {(TT, DFRTP, "recovery")}
+    assert kitgate.main([path], 10.0) == 1
+
+
+def test_class_just_inside_limit_passes(tmp_path):
+    path = write(tmp_path, [entry(90.01, 100)])
+    medians, misses = kitgate.judge([path], 10.0)
+    assert medians[(TT, DFRTP, "recovery")][0] == pytest.approx(9.99)
+    assert misses == {}
+    assert kitgate.main([path], 10.0) == 0
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_worse_cell_is_the_miss_in_either_order(tmp_path, capsys, reverse):
+    rows = [entry(105, 100, cell=DFRTP), entry(120, 100, cell=DFRTP_4)]
+    if reverse:
+        rows.reverse()
+    path = write(tmp_path, rows)
+    medians, misses = kitgate.judge([path], 10.0)
+    assert medians[(TT, DFRTP, "recovery")][0] == pytest.approx(5.0)
+    assert medians[(TT, DFRTP_4, "recovery")][0] == pytest.approx(20.0)
+    assert set(misses) == {(TT, DFRTP_4, "recovery")}
+    assert kitgate.main([path], 10.0) == 1
+    lines = capsys.readouterr().out.splitlines()
+    assert any(line.startswith("miss") and DFRTP_4 in line for line in lines)
+    assert any(line.startswith("pass") and f"{DFRTP} " in line for line in lines)
+
+
+def test_classes_are_judged_apart(tmp_path):
+    good = [entry(100, 100, timing_type="removal_rising") for _ in range(5)]
+    path = write(tmp_path, good + [entry(150, 100)])
+    medians, misses = kitgate.judge([path], 10.0)
+    assert medians[(TT, DFRTP, "removal")] == (0.0, 5)
+    assert medians[(TT, DFRTP, "recovery")] == (pytest.approx(50.0), 1)
+    assert set(misses) == {(TT, DFRTP, "recovery")}
+
+
+def test_corners_are_judged_apart(tmp_path):
+    fast = write(tmp_path, [entry(100, 100)], corner="ff_100C_1v95")
+    slow = write(tmp_path, [entry(150, 100)], corner="ss_100C_1v60")
+    medians, misses = kitgate.judge([fast, slow], 10.0)
+    assert medians[("ff_100C_1v95", DFRTP, "recovery")][0] == 0.0
+    assert set(misses) == {("ss_100C_1v60", DFRTP, "recovery")}
+
+
+# unreadable input
+
+def test_missing_file(tmp_path):
+    path = tmp_path / f"reference.{TT}.csv"
+    with pytest.raises(GateError, match="missing"):
+        kitgate.judge([path], 10.0)
+    assert kitgate.main([path], 10.0) == 2
+
+
+def test_wrong_file_name(tmp_path):
+    path = write(tmp_path, [entry(100, 100)], name="notes.txt")
+    with pytest.raises(GateError, match="reference.CORNER.csv"):
+        kitgate.judge([path], 10.0)
+    assert kitgate.main([path], 10.0) == 2
+
+
+@pytest.mark.parametrize("name", [f"{TT}.csv", f"reference.{TT}.txt", "reference.csv"])
+def test_half_right_file_name(tmp_path, name):
+    path = write(tmp_path, [entry(100, 100)], name=name)
+    assert kitgate.main([path], 10.0) == 2
+
+
+def test_missing_column(tmp_path):
+    path = write(tmp_path, [entry(100, 100)], columns=COLUMNS[:-1])
+    with pytest.raises(GateError, match="kit_ps"):
+        kitgate.judge([path], 10.0)
+    assert kitgate.main([path], 10.0) == 2
+
+
+def test_no_entry(tmp_path):
+    path = write(tmp_path, [])
+    with pytest.raises(GateError, match="no entry"):
+        kitgate.judge([path], 10.0)
+    assert kitgate.main([path], 10.0) == 2
+
+
+@pytest.mark.parametrize("own, kit", [("abc", 100), (100, ""), ("1,5", 100)])
+def test_unreadable_number(tmp_path, own, kit):
+    path = write(tmp_path, [entry(100, 100), entry(own, kit)])
+    with pytest.raises(GateError, match="line 3"):
+        kitgate.judge([path], 10.0)
+    assert kitgate.main([path], 10.0) == 2
+
+
+def test_zero_kit_value(tmp_path):
+    path = write(tmp_path, [entry(100, 0)])
+    with pytest.raises(GateError, match="zero"):
+        kitgate.judge([path], 10.0)
+    assert kitgate.main([path], 10.0) == 2
+
+
+@pytest.mark.parametrize("own, kit", [("nan", 100), (100, "nan"), (100, "inf")])
+def test_number_that_is_no_figure(tmp_path, own, kit):
+    path = write(tmp_path, [entry(own, kit)])
+    assert kitgate.main([path], 10.0) == 2
+
+
+def test_short_row(tmp_path):
+    path = tmp_path / f"reference.{TT}.csv"
+    path.write_text(",".join(COLUMNS) + f"\n{DFRTP},CLK-RESET_B,recovery_rising,rise_constraint\n")
+    assert kitgate.main([path], 10.0) == 2
+
+
+def test_unknown_cell_of_pulse_row(tmp_path):
+    path = write(tmp_path, [entry(100, 100, cell="sky130_fd_sc_hd__nocell_1",
+                                  timing_type="min_pulse_width", arc="CLK-CLK")])
+    assert kitgate.main([path], 10.0) == 2

@@ -1,0 +1,57 @@
+import pytest
+
+from conftest import DFRTP
+from strecov import netlists
+from strecov.netlists import NetlistError
+
+FINGERS = """.subckt made_up A Y VGND VNB VPB VPWR
+X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+X1 VGND A Y VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+X2 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+X3 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+X4 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+Cw0 Y VGND 1e-16
+.ends
+"""
+
+
+def test_extraction_holds_the_kit_devices(extracted):
+    ours = netlists.load(DFRTP, "extracted", extracted)
+    kit = netlists.load(DFRTP, "plain")
+    assert len(ours.devices) == len(kit.devices) == 28
+    assert netlists.compare(ours, kit) == []
+
+
+def test_compare_finds_a_changed_device(extracted):
+    ours = netlists.load(DFRTP, "extracted", extracted)
+    text = ours.text.replace("w=0.42 l=0.15", "w=0.42 l=0.30", 1)
+    changed = netlists.parse(text, DFRTP, "extracted")
+    assert len(netlists.compare(changed, ours)) == 2
+
+
+def test_fingers_get_distinct_names():
+    netlist = netlists.parse(FINGERS, "made_up", "extracted")
+    names = [device.name for device in netlist.devices]
+    assert len(set(names)) == len(names) == 5
+    fingers = sorted(name for name in names if name.startswith("nfet_01v8:A:VGND:Y:"))
+    assert fingers == [f"nfet_01v8:A:VGND:Y:{index}" for index in range(4)]
+
+    # the narrow finger sorts first, so the names do not follow the instance numbers
+    narrow = next(device for device in netlist.devices if device.width == 0.42)
+    assert narrow.name.endswith(":0") and narrow.instance == "X3"
+
+
+def test_garbled_netlists_fail(tmp_path):
+    with pytest.raises(NetlistError, match="not a four-terminal"):
+        netlists.parse(FINGERS.replace("X4 Y A VPWR VPB", "X4 Y A VPWR"), "made_up", "extracted")
+    with pytest.raises(NetlistError, match="unexpected netlist line"):
+        netlists.parse(FINGERS.replace("Cw0", "Lw0"), "made_up", "extracted")
+    with pytest.raises(NetlistError, match="unreadable number"):
+        netlists.parse(FINGERS.replace("w=1 ", "w=one "), "made_up", "extracted")
+    with pytest.raises(NetlistError, match="is missing"):
+        netlists.load(DFRTP, "extracted", tmp_path)
+    with pytest.raises(NetlistError, match="unknown netlist kind"):
+        netlists.load(DFRTP, "nokit")
+    (tmp_path / f"{DFRTP}.spice").write_text("* empty\n")
+    with pytest.raises(NetlistError, match="no subcircuit"):
+        netlists.load(DFRTP, "extracted", tmp_path)
