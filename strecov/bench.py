@@ -1,6 +1,6 @@
 import os
 import re
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from functools import cached_property
 from pathlib import Path
 from string import Template
@@ -10,7 +10,7 @@ import numpy as np
 from . import cache as cache_module
 from . import netlists
 from .cells import cell as find_cell
-from .ngspice import NgSpice, SpiceError
+from .ngspice import NgSpice
 
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "decks"

@@ -5,7 +5,12 @@ from pathlib import Path
 
 from . import characterise as characterise_module
 from . import kit, netlists, writer
+from .arcs import ArcError
+from .bench import BenchError
+from .cache import CacheError
+from .cells import CellError
 from .cells import cell as find_cell
+from .ngspice import SpiceError
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -121,9 +126,10 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         arguments.run(arguments)
-    except (kit.KitError, writer.WriterError, netlists.NetlistError,
-            characterise_module.CharacteriseError) as error:
-        print(f"strecov: {error}", file=sys.stderr)
+    except (kit.KitError, writer.WriterError, netlists.NetlistError, CellError, ArcError, BenchError,
+            CacheError, SpiceError, characterise_module.CharacteriseError) as error:
+        message = error.args[0] if isinstance(error, KeyError) and error.args else error
+        print(f"strecov: {message}", file=sys.stderr)
         return 1
     return 0
 

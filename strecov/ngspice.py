@@ -40,10 +40,9 @@ _HARMLESS = ("warning", "note:", "reference value", "no compatibility mode", "us
 
 
 def library_path():
-    candidates = [os.environ.get("NGSPICE_LIBRARY"), ctypes.util.find_library("ngspice"),
-                  "/usr/local/lib/libngspice.so", "/usr/lib/x86_64-linux-gnu/libngspice.so.0"]
-    for path in candidates:
-        if path and (os.path.isabs(path) and os.path.exists(path) or not os.path.isabs(path)):
+    for path in (os.environ.get("NGSPICE_LIBRARY"), ctypes.util.find_library("ngspice"),
+                 "/usr/local/lib/libngspice.so"):
+        if path and (not os.path.isabs(path) or os.path.exists(path)):
             return path
     raise SpiceError("libngspice not found; set NGSPICE_LIBRARY")
 
@@ -73,10 +72,6 @@ class NgSpice:
         lib.ngSpice_Circ.argtypes = [ctypes.POINTER(ctypes.c_char_p)]
         lib.ngGet_Vec_Info.argtypes = [ctypes.c_char_p]
         lib.ngGet_Vec_Info.restype = ctypes.POINTER(_VectorInfo)
-        lib.ngSpice_CurPlot.restype = ctypes.c_char_p
-        lib.ngSpice_AllVecs.argtypes = [ctypes.c_char_p]
-        lib.ngSpice_AllVecs.restype = ctypes.POINTER(ctypes.c_char_p)
-        lib.ngSpice_AllPlots.restype = ctypes.POINTER(ctypes.c_char_p)
 
         # keep the callbacks referenced, or ctypes frees them under ngspice
         self._callbacks = (
@@ -110,9 +105,9 @@ class NgSpice:
         if status != 0:
             raise SpiceError(f"ngspice refused '{text}': {self.errors() or status}")
 
-    def errors(self, since=0):
+    def errors(self):
         found = []
-        for line in self.lines[since:]:
+        for line in self.lines:
             body = line.removeprefix("stderr ").strip()
             low = body.lower()
             if any(low.startswith(word) or word in low for word in _HARMLESS):
@@ -122,33 +117,22 @@ class NgSpice:
         return found
 
     def checked(self, text):
-        mark = len(self.lines)
+        """run a command and fail with ngspice's own message if it printed an error"""
+        self.lines.clear()
         self.command(text)
-        problems = self.errors(mark)
+        problems = self.errors()
         if problems:
             raise SpiceError(f"ngspice, on '{text}': " + "; ".join(problems[:5]))
-        return self.lines[mark:]
+        return list(self.lines)
 
     def load(self, deck_text):
-        mark = len(self.lines)
+        self.lines.clear()
         lines = [line.encode() for line in deck_text.splitlines()] + [None]
         array = (ctypes.c_char_p * len(lines))(*lines)
         status = self.library.ngSpice_Circ(array)
-        problems = self.errors(mark)
+        problems = self.errors()
         if status != 0 or problems:
             raise SpiceError("ngspice could not load the deck: " + "; ".join(problems[:5] or [str(status)]))
-
-    def plot(self):
-        return self.library.ngSpice_CurPlot().decode()
-
-    def vector_names(self, plot=None):
-        names = self.library.ngSpice_AllVecs((plot or self.plot()).encode())
-        result = []
-        index = 0
-        while names[index]:
-            result.append(names[index].decode())
-            index += 1
-        return result
 
     def vector(self, name):
         info = self.library.ngGet_Vec_Info(name.encode())

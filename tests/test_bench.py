@@ -5,8 +5,9 @@ import pytest
 from conftest import DFRTP, in_fresh_processes
 from strecov import characterise
 from strecov.arcs import Point
-from strecov.bench import BenchError, Run, plan
+from strecov.bench import BenchError, plan
 from strecov.cache import Cache, NoCache, key
+from strecov.ngspice import SpiceError
 
 pytestmark = pytest.mark.spice
 
@@ -28,7 +29,12 @@ def _sequence(folder, run_folder, shifts_list):
     for shifts in shifts_list:
         records.append(worker.run(bench, replace(trial.run, shifts=shifts)))
         readings.append({device.name: worker.read_delvto(device.name) for device in bench.circuit.devices})
-    return records, readings, dict(worker.nominal)
+    try:
+        worker.spice.checked("alter @vnowhere[pwl] = [ 0 0 1e-9 1.8 ]")
+        refused = ""
+    except SpiceError as error:
+        refused = str(error)
+    return records, readings, dict(worker.nominal), refused
 
 
 def _q_rise(record):
@@ -38,7 +44,7 @@ def _q_rise(record):
 def test_nominal_after_shift_equals_fresh_load(extracted, tmp_path):
     bench, _ = _recovery(extracted)
     shifted = tuple((device.name, 0.03) for device in bench.circuit.devices)
-    (records, readings, nominal), (fresh, _, _) = in_fresh_processes([
+    (records, readings, nominal, refused), (fresh, _, _, _) = in_fresh_processes([
         (_sequence, (extracted, tmp_path / "w0", [(), shifted, ()])),
         (_sequence, (extracted, tmp_path / "w1", [()])),
     ])
@@ -48,6 +54,9 @@ def test_nominal_after_shift_equals_fresh_load(extracted, tmp_path):
     assert records[2] == fresh[0]
     assert readings[2] == nominal
     assert all(abs(readings[1][name] - nominal[name] - 0.03) < 1e-9 for name in nominal)
+
+    # an ngspice error carries ngspice's own words
+    assert "no such device or model name vnowhere" in refused
 
     # the kit's corner shift sits in every nominal delvto, so an alter that replaced it would show
     assert any(abs(value) > 0.01 for value in nominal.values())

@@ -13,72 +13,153 @@ pytestmark = pytest.mark.spice
 
 ROOT = Path(__file__).resolve().parent.parent
 VDD = 1.8
-CLOCK_SLEW = 0.5e-9
-RESET_SLEW = 0.01e-9
+STOP = 8e-9
 EDGE = 3e-9
-MARGIN = {"pass_fail": 3e-12, "pushout": 2e-12}
+WIDE = 2.5e-9
 
 
-def _table_value(criterion):
+def _value(pin, timing_type, table, index_1, index_2, criterion):
     with open(ROOT / "reports/data/tt_025C_1v80/dfrtp_1.csv", newline="") as stream:
         for row in csv.DictReader(stream):
-            if (row["timing_type"], row["index_1"], row["index_2"], row["criterion"]) == (
-                    "recovery_rising", "0.5", "0.01", criterion):
-                return float(row["value"]) * 1e-9
-    raise AssertionError(f"no recovery {criterion} row at CLK 0.5 ns, RESET_B 0.01 ns")
+            if (row["pin"], row["timing_type"], row["table"], row["index_1"], row["index_2"],
+                    row["criterion"]) == (pin, timing_type, table, index_1, index_2, criterion):
+                return float(row["value"]) * 1e-9, row["side"]
+    raise AssertionError(f"no {timing_type} {table} {criterion} row at {index_1} {index_2}")
 
 
-def _ramp(middle, slew, rising):
-    # a 20-80% slew is 60% of the full swing
-    full = slew / 0.6
-    low, high = (0.0, VDD) if rising else (VDD, 0.0)
-    return f"0 {low} {middle - full / 2:.6e} {low} {middle + full / 2:.6e} {high}"
+class Wave:
+    """a PWL source written out here, apart from the bench code"""
+
+    def __init__(self, level):
+        self.points = [(0.0, level * VDD)]
+
+    def ramp(self, middle, slew, to_level):
+        # a 20-80% slew is 60% of the full swing
+        full = slew / 0.6
+        start = self.points[-1][1]
+        self.points += [(middle - full / 2, start), (middle + full / 2, to_level * VDD)]
+        return self
+
+    def pulse(self, middle, width, slew, level):
+        full = slew / 0.6
+        start = self.points[-1][1]
+        if width >= full:
+            return self.ramp(middle, slew, level).ramp(middle + width, slew, 1 - level)
+        peak = start + (level * VDD - start) * (0.5 + width / (2 * full))
+        self.points += [(middle - full / 2, start), (middle + width / 2, peak),
+                        (middle + width + full / 2, start)]
+        return self
+
+    def __str__(self):
+        return "pwl(" + " ".join(f"{time:.6e} {value:.4f}" for time, value in self.points) + ")"
 
 
-def _deck(netlist, releases):
-    lines = [f"* direct recovery runs of {DFRTP}",
-             f'.lib "{os.environ["PDK_ROOT"]}/sky130A/libs.tech/combined/sky130.lib.spice" tt',
-             f'.include "{netlist}"', ".temp 25",
-             f"vvdd vdd 0 {VDD}", "vvss vss 0 0", f"vd d 0 {VDD}"]
-    for name, release in releases.items():
-        lines += [f"vclk_{name} clk_{name} 0 pwl({_ramp(EDGE, CLOCK_SLEW, True)})",
-                  f"vrst_{name} rst_{name} 0 pwl({_ramp(EDGE - release, RESET_SLEW, True)})",
-                  f"x_{name} clk_{name} d rst_{name} vss vss vdd vdd q_{name} {DFRTP}",
-                  f"cq_{name} q_{name} 0 {CONSTRAINT_LOAD:.6e}",
-                  f".meas tran final_{name} find v(q_{name}) at={EDGE + 2e-9:.6e}",
-                  f".meas tran rise_{name} when v(q_{name})={VDD / 2} rise=last"]
-    lines += [f".tran 10p {EDGE + 2e-9:.6e} 0 10p", ".end"]
-    return "\n".join(lines) + "\n"
+def _copy(name, clock, reset):
+    return [f"vclk_{name} clk_{name} 0 {clock}", f"vrst_{name} rst_{name} 0 {reset}",
+            f"x_{name} clk_{name} d rst_{name} vss vss vdd vdd q_{name} {DFRTP}",
+            f"cq_{name} q_{name} 0 {CONSTRAINT_LOAD:.6e}",
+            f".meas tran final_{name} find v(q_{name}) at={STOP - 1e-11:.6e}",
+            f".meas tran high_{name} max v(q_{name})",
+            f".meas tran rise_{name} when v(q_{name})={VDD / 2} rise=last",
+            f".meas tran fall_{name} when v(q_{name})={VDD / 2} fall=last"]
 
 
-def test_recovery_point_against_a_direct_run(extracted, tmp_path):
-    values = {criterion: _table_value(criterion) for criterion in MARGIN}
-    releases = {"reference": 2.5e-9}
-    for criterion, value in values.items():
-        releases[f"{criterion}_early"] = value + MARGIN[criterion]
-        releases[f"{criterion}_late"] = value - MARGIN[criterion]
-    deck = tmp_path / "direct.sp"
-    deck.write_text(_deck(extracted / f"{DFRTP}.spice", releases))
-    done = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, timeout=600,
-                          cwd=tmp_path)
+def _recovery(name, offset, clock_slew, reset_slew):
+    return _copy(name, Wave(0).ramp(EDGE, clock_slew, 1), Wave(0).ramp(EDGE - offset, reset_slew, 1))
+
+
+def _removal(name, offset, clock_slew, reset_slew):
+    return _copy(name, Wave(0).ramp(EDGE, clock_slew, 1), Wave(0).ramp(EDGE + offset, reset_slew, 1))
+
+
+def _clock_pulse(name, width, slew):
+    return _copy(name, Wave(0).pulse(EDGE, width, slew, 1), Wave(0).ramp(0.3e-9, 1e-11, 1))
+
+
+def _reset_pulse(name, width, slew):
+    reset = Wave(0).ramp(0.3e-9, 1e-11, 1).pulse(EDGE + 1e-9, width, slew, 0)
+    return _copy(name, Wave(0).ramp(1.5e-9, 1e-11, 1), reset)
+
+
+@pytest.fixture(scope="module")
+def direct(extracted, tmp_path_factory):
+    cases = {}
+    lines = []
+
+    def add(name, copy_lines, criterion, value, expect, reference=None, edge=EDGE):
+        lines.extend(copy_lines)
+        cases[name] = (criterion, value, expect, reference, edge)
+
+    recovery = {c: _value("RESET_B", "recovery_rising", "rise_constraint", "0.5", "0.01", c)[0] for c in ("pass_fail", "pushout")}
+    removal = {c: _value("RESET_B", "removal_rising", "rise_constraint", "0.01", "0.5", c)[0] for c in ("pass_fail", "pushout")}
+    high = {c: _value("CLK", "min_pulse_width", "rise_constraint", "0.01", "", c)[0] for c in ("pass_fail", "pushout")}
+    triangle, _ = _value("CLK", "min_pulse_width", "rise_constraint", "0.5", "", "triangular")
+    reset, side = _value("RESET_B", "min_pulse_width", "fall_constraint", "0.01", "", "pass_fail")
+    assert side == "CLK=1"
+
+    lines += _recovery("recovery_reference", WIDE, 0.5e-9, 1e-11)
+    lines += _clock_pulse("high_reference", 1e-11 / 0.6 + WIDE, 1e-11)
+    for criterion, margin in (("pass_fail", 3e-12), ("pushout", 2e-12)):
+        add(f"recovery_{criterion}_early", _recovery(f"recovery_{criterion}_early", recovery[criterion] + margin, 0.5e-9, 1e-11),
+            criterion, recovery[criterion], True, "recovery_reference")
+        add(f"recovery_{criterion}_late", _recovery(f"recovery_{criterion}_late", recovery[criterion] - margin, 0.5e-9, 1e-11),
+            criterion, recovery[criterion], False, "recovery_reference")
+        add(f"removal_{criterion}_late", _removal(f"removal_{criterion}_late", removal[criterion] + margin, 1e-11, 0.5e-9),
+            f"removal_{criterion}", removal[criterion], True)
+        add(f"removal_{criterion}_early", _removal(f"removal_{criterion}_early", removal[criterion] - margin, 1e-11, 0.5e-9),
+            f"removal_{criterion}", removal[criterion], False)
+        add(f"high_{criterion}_wide", _clock_pulse(f"high_{criterion}_wide", high[criterion] + margin, 1e-11),
+            criterion, high[criterion], True, "high_reference")
+        add(f"high_{criterion}_short", _clock_pulse(f"high_{criterion}_short", high[criterion] - margin, 1e-11),
+            criterion, high[criterion], False, "high_reference")
+    add("triangle_wide", _clock_pulse("triangle_wide", triangle + 3e-12, 0.5e-9), "pass_fail", triangle, True)
+    add("triangle_short", _clock_pulse("triangle_short", triangle - 3e-12, 0.5e-9), "pass_fail", triangle, False)
+    add("reset_wide", _reset_pulse("reset_wide", reset + 3e-12, 1e-11), "reset", reset, True)
+    add("reset_short", _reset_pulse("reset_short", reset - 3e-12, 1e-11), "reset", reset, False)
+
+    folder = tmp_path_factory.mktemp("direct")
+    deck = folder / "direct.sp"
+    deck.write_text("\n".join(
+        [f"* direct constraint runs of {DFRTP}",
+         f'.lib "{os.environ["PDK_ROOT"]}/sky130A/libs.tech/combined/sky130.lib.spice" tt',
+         f'.include "{extracted / (DFRTP + ".spice")}"', ".temp 25",
+         f"vvdd vdd 0 {VDD}", "vvss vss 0 0", f"vd d 0 {VDD}"]
+        + lines + [f".tran 10p {STOP:.6e} 0 10p", ".end"]) + "\n")
+    done = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, timeout=900,
+                          cwd=folder)
     assert done.returncode == 0, done.stderr[-2000:]
-    found = dict(re.findall(r"^(\w+)\s*=\s*([-+0-9.eE]+)", done.stdout, re.MULTILINE))
+    found = {name: float(value) for name, value in
+             re.findall(r"^(\w+)\s*=\s*([-+0-9.eE]+)", done.stdout, re.MULTILINE)}
+    return cases, found
 
-    def works(name):
-        return float(found[f"final_{name}"]) > 0.9 * VDD
 
-    def delay(name):
-        return float(found[f"rise_{name}"]) - EDGE if f"rise_{name}" in found else None
+def _judge(name, case, found):
+    criterion, _, _, reference, edge = case
+    final, high = found[f"final_{name}"], found[f"high_{name}"]
+    if criterion.startswith("removal"):
+        limit = 0.5 if criterion == "removal_pass_fail" else 0.1
+        return high < limit * VDD and final < 0.1 * VDD
+    if criterion == "reset":
+        return f"fall_{name}" in found and final < 0.1 * VDD
+    works = final > 0.9 * VDD
+    if criterion == "pass_fail":
+        return works
+    delay = found.get(f"rise_{name}")
+    limit = 1.1 * (found[f"rise_{reference}"] - edge)
+    return works and delay is not None and delay - edge <= limit
 
-    reference = delay("reference")
-    assert works("reference") and 0.2e-9 < reference < 1e-9
 
-    def passes(name, criterion):
-        if criterion == "pass_fail":
-            return works(name)
-        return works(name) and delay(name) is not None and delay(name) <= 1.1 * reference
+def test_references_work(direct):
+    _, found = direct
+    for name in ("recovery_reference", "high_reference"):
+        assert found[f"final_{name}"] > 0.9 * VDD
+        assert 0.2e-9 < found[f"rise_{name}"] - EDGE < 1e-9
 
-    # a release a little earlier than the table passes, a little later fails
-    for criterion in MARGIN:
-        assert passes(f"{criterion}_early", criterion), (criterion, values[criterion], found)
-        assert not passes(f"{criterion}_late", criterion), (criterion, values[criterion], found)
+
+@pytest.mark.parametrize("kind", ["recovery", "removal", "high", "triangle", "reset"])
+def test_table_value_against_a_direct_run(direct, kind):
+    cases, found = direct
+    mine = {name: case for name, case in cases.items() if name.startswith(kind + "_")}
+    assert len(mine) >= 2
+    for name, case in mine.items():
+        assert _judge(name, case, found) == case[2], (name, case, {k: v for k, v in found.items() if name in k})

@@ -55,3 +55,15 @@ def test_garbled_netlists_fail(tmp_path):
     (tmp_path / f"{DFRTP}.spice").write_text("* empty\n")
     with pytest.raises(NetlistError, match="no subcircuit"):
         netlists.load(DFRTP, "extracted", tmp_path)
+
+
+def test_output_fingers_of_dfrtp_4_keep_their_own_names(tmp_path):
+    # four fingers share gate, drain and source in the output stage of dfrtp_4
+    cell = "sky130_fd_sc_hd__dfrtp_4"
+    netlists.extract([cell], tmp_path)
+    netlist = netlists.load(cell, "extracted", tmp_path)
+    names = [device.name for device in netlist.devices]
+    by_connection = {name.rsplit(":", 1)[0] for name in names}
+    assert len(names) == len(set(names)) == 34
+    assert len(by_connection) == 28
+    assert sum(name.startswith("nfet_01v8:a_1283_21:Q:VGND:") for name in names) == 4

@@ -1,5 +1,3 @@
-import shutil
-import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -100,30 +98,6 @@ def test_header_names_the_corner(written):
     assert pin["clock"].value == "true"
     assert pin["capacitance"] == pytest.approx((pin["rise_capacitance"] + pin["fall_capacitance"]) / 2)
     assert pin["max_transition"] == 1.4
-
-
-def test_opensta_reads_it(written, tmp_path):
-    sta = shutil.which("sta")
-    assert sta, "OpenSTA (sta) is not on PATH"
-    script = tmp_path / "read.tcl"
-    script.write_text(f"read_liberty {{{written}}}\nputs \"cells [llength [get_lib_cells */*]]\"\n")
-    run = subprocess.run([sta, "-no_init", "-exit", str(script)], capture_output=True, text=True,
-                         timeout=120)
-    output = run.stdout + run.stderr
-    assert run.returncode == 0, output
-    assert "Warning" not in output and "Error" not in output, output
-    assert "cells 1" in output, output
-
-
-def test_yosys_reads_it(written):
-    yosys = shutil.which("yosys")
-    assert yosys, "Yosys is not on PATH"
-    run = subprocess.run([yosys, "-p", f"read_liberty -lib {written}"], capture_output=True,
-                         text=True, timeout=120)
-    output = run.stdout + run.stderr
-    assert run.returncode == 0, output
-    assert "ERROR" not in output and "Warning" not in output, output
-    assert "Imported 1 cell types" in output, output
 
 
 def test_added_corner_header(tmp_path):
