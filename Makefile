@@ -6,7 +6,7 @@ STRECOV := $(VENV)/bin/strecov
 PYTEST := $(VENV)/bin/pytest
 WORKERS ?= $(shell env -u OMP_NUM_THREADS nproc)
 CORNER := tt_025C_1v80
-CELLS := dfrtp_1
+CELLS := dfrtp_1 dlrtn_1
 KIT_CELLS := $(addprefix sky130_fd_sc_hd__,$(CELLS))
 DATA ?= reports/data
 CONFIGS := signoff/strecov.toml signoff/strecov_extracted.toml
@@ -34,7 +34,7 @@ signoff:
 	set -e; for config in $(CONFIGS); do signoff run $$config; done
 
 kit-gate: $(VENV)/installed
-	$(STRECOV) kit-gate build/signoff/strecov/models/reference.$(CORNER).csv
+	$(STRECOV) kit-gate build/signoff/strecov/models/reference.$(CORNER).csv --data $(DATA)
 
 plain-acceptance: $(VENV)/installed
 	$(VENV)/bin/python -m strecov.plain --corner $(CORNER) --lib build/lib
@@ -56,7 +56,7 @@ test: $(VENV)/installed
 	$(STEP) unit-tests $(PYTEST) -q
 	$(STEP) sample $(MAKE) --no-print-directory sample
 	$(STEP) signoff $(MAKE) --no-print-directory signoff
-	$(STEP) kit-gate $(MAKE) --no-print-directory kit-gate
+	$(STEP) kit-gate $(MAKE) --no-print-directory kit-gate DATA=build/data
 	$(STEP) plain-acceptance $(MAKE) --no-print-directory plain-acceptance
 	$(STEP) pending $(VENV)/bin/python -m strecov.pending
 

@@ -21,7 +21,7 @@ strecov characterises the recovery, removal and minimum pulse width of sky130_fd
      - With RESET_B released 5 ns before the closing edge, dlrtn_1 is transparent and Q rises 4.9 ns ahead of the edge, so there is no clock-to-Q pushout reference and no bracket is found. A high GATE_N pulse cannot fail, and a rising_edge delay arc never moves Q.
      - high
      - Launching and closing edges come from the cell table. Latch pushout is taken on the release-to-Q and D-to-Q delays against a release well inside the open phase, only the low GATE_N pulse is measured, and the GATE_N arc is falling_edge.
-     - Not built yet, since dlrtn_1 follows in the next issue. The cell table in ``strecov/cells.py`` already holds its launching edge (GATE_N fall) and closing edge (GATE_N rise).
+     - dlrtn_1 is characterised at tt on both netlists with a bracket at every point (``tests/test_data.py``). ``tests/test_direct.py`` compares its recovery under both criteria and its GATE_N low pulse with direct ngspice runs on each side of the table value, and ``tests/test_arcs.py`` checks the opening (falling) and closing (rising) edge roles.
    * - R3
      - The kit's ss libraries index constraints at 0.01, 2.5 and 5.0 ns rather than 0.01, 0.5 and 1.5 ns, and the header templates hold only placeholders ("1, 2, 3"). A fixed grid would share one point in nine with the kit at ss_n40C_1v60 and end at 1.5 ns at ss_n55C_1v60.
      - high

@@ -83,7 +83,7 @@ The search is a bisection on the offset between the constrained and the related 
      - Q reaches the asynchronous value and keeps it after the release
      - the asynchronous-to-Q delay is at most 1.10 times that of a wide pulse
 
-The factor 1.10 is the kit's violation_delay_degrade_pct. The Liberty tables carry the pushout values, and reports/CORNER.md gives both criteria at every point. Pulse tables use the kit's full-swing convention: the bisection's shortest trial is slew/0.6, and a point where that trial works is written as slew/0.6 and marked floored. The shortest triangular pulse with the same slopes that still works is measured beside it. An asynchronous pulse is measured with the clock at each level and the worse value is kept, with its side state in the data file.
+The factor 1.10 is the kit's violation_delay_degrade_pct. The Liberty tables carry the pushout values, and reports/CORNER.md gives both criteria at every point. Pulse tables use the kit's full-swing convention: the bisection's shortest trial is slew/0.6, and a point where that trial works is written as slew/0.6 and marked floored. The shortest triangular pulse with the same slopes that still works is measured beside it. An asynchronous pulse on a flip-flop is measured with the clock at each level and the worse value is kept, with its side state in the data file. An open latch follows D again after the release, so its asynchronous pulse is measured with the latch closed. The latch's recovery pushout is taken on the release-to-Q delay, since Q follows the release while the latch is open, and only its transparent gate pulse is measured.
 
 Pin capacitance is the charge a source delivers over a full swing of the pin, divided by the swing, on each edge, with the other pins held still.
 
@@ -103,5 +103,7 @@ reports/data/CORNER/CELL.csv is the writer's only input. A library is written pe
 
 Sign-off
 --------
+
+A table that misses the kit comparison is left out of lib/ while a row ``project:arc:CELL/CORNER/TIMING_TYPE`` stands on signoff/pending. The writer reads those rows, and the kit gate fails when a left-out table would now meet the bound, so that the row is taken off and the table written.
 
 ``signoff run`` judges what was built. signoff/strecov.toml holds the written library and signoff/strecov_extracted.toml the extracted pair with its 10% goal. Only SIGNOFF PASS is signed off. The pulse definition differs from the one signoff assumes and is declared in ``[models] differs`` in both. The project's own kit gate (strecov/kitgate.py) reads signoff's reference table and holds the median error against the kit to 10% for every cell, arc class and shipped corner. signoff/pending lists every cell, corner, part and fault that is not built or not met, and never an accuracy gate.

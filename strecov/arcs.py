@@ -124,8 +124,6 @@ class Arc:
 
     def __init__(self, cell_name, pin, conventions, side=None):
         self.cell = find_cell(cell_name)
-        if self.cell.storage != "ff":
-            raise ArcError(f"{self.cell.name}: only flip-flop arcs are characterised so far")
         self.pin = pin
         self.conventions = conventions
         self.side = dict(side or {})
@@ -221,7 +219,9 @@ class Recovery(Arc):
         waves[self.cell.clock].edge(clock, point.related_slew)
         waves[self.pin].edge(release, point.constrained_slew)
         stop = max(clock + clock_full / 2, release + release_full / 2) + c.settle
-        return Trial(self._run(waves, stop), edge=clock, expect=1 - asserted, start=0.0)
+        # an open latch passes the release on to Q, so its delay is taken from the release
+        edge = release if self.cell.storage == "latch" else clock
+        return Trial(self._run(waves, stop), edge=edge, expect=1 - asserted, start=0.0)
 
     def reference_argument(self, point):
         return self.conventions.unit
@@ -370,8 +370,6 @@ class AsyncPulse(Arc):
 def constraint_arcs(cell_name, conventions):
     """every constraint table of a cell, with the side states each is measured at"""
     cell = find_cell(cell_name)
-    if cell.storage != "ff":
-        raise ArcError(f"{cell.name}: only flip-flop arcs are characterised so far")
     arcs = []
     for pin in cell.asynchronous:
         arcs.append(Recovery(cell.name, pin.name, conventions))
@@ -379,6 +377,6 @@ def constraint_arcs(cell_name, conventions):
     for table, level in cell.clock_pulses():
         arcs.append(ClockPulse(cell.name, level, conventions))
     for pin in cell.asynchronous:
-        for clock_level in (0, 1):
+        for clock_level in cell.async_pulse_levels():
             arcs.append(AsyncPulse(cell.name, pin.name, clock_level, conventions))
     return arcs

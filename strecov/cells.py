@@ -67,6 +67,16 @@ class Cell:
         transparent = 0 if self.launching_edge == "fall" else 1
         return (("fall_constraint" if transparent == 0 else "rise_constraint", transparent),)
 
+    def async_pulse_levels(self):
+        """clock levels an asynchronous pulse is measured at
+
+        An open latch follows D again after the release, so its pulse can only
+        be held, and is only measured, while the latch is closed.
+        """
+        if self.storage == "ff":
+            return (0, 1)
+        return (1 if self.launching_edge == "fall" else 0,)
+
     def failing_state(self, pin):
         """side inputs under which a release of PIN can fail: data opposite to the asserted value"""
         asserted = self.async_pin(pin).asserted_q

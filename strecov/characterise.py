@@ -115,7 +115,7 @@ def plan_jobs(cell_name, corner_name, netlist, netlist_folder="", load=arc_modul
                         criteria=arc_module.CRITERIA + ("triangular",), **common))
     for pin in cell.asynchronous:
         first, _ = index(pin.name, "min_pulse_width", "fall_constraint", pin.name)
-        for clock_level in (0, 1):
+        for clock_level in cell.async_pulse_levels():
             jobs.append(Job(kind="async_pulse", pin=pin.name, level=clock_level, index_1=first,
                             index_2=(), criteria=arc_module.CRITERIA + ("triangular",), **common))
     first = (rules.smallest_slew,)

@@ -4,7 +4,7 @@ import time
 from pathlib import Path
 
 from . import characterise as characterise_module
-from . import kit, netlists, writer
+from . import kit, netlists, pending, writer
 from .arcs import ArcError
 from .bench import BenchError
 from .cache import CacheError
@@ -41,7 +41,9 @@ def _command_write(arguments):
             source = characterise_module.data_path(arguments.corner, name, netlist, Path(arguments.data))
             target = library_path(arguments.corner, name, netlist, Path(arguments.lib))
             target.parent.mkdir(parents=True, exist_ok=True)
-            writer.write_library(source, arguments.corner, target)
+            # the plain run is an acceptance figure, so it is written whole
+            omitted = pending.left_out(name, arguments.corner) if netlist == "extracted" else ()
+            writer.write_library(source, arguments.corner, target, left_out=omitted)
             print(f"wrote {target}")
 
 
@@ -71,7 +73,8 @@ def _command_bench(arguments):
 
 def _command_kit_gate(arguments):
     from . import kitgate
-    sys.exit(kitgate.main(arguments.reports, arguments.limit))
+    sys.exit(kitgate.main(arguments.reports, arguments.limit,
+                          Path(arguments.data) if arguments.data else None))
 
 
 def main(argv=None):
@@ -121,12 +124,13 @@ def main(argv=None):
     gate = commands.add_parser("kit-gate", help="median error against the kit per cell, arc class and corner")
     gate.add_argument("reports", nargs="+", help="signoff's models/reference.CORNER.csv files")
     gate.add_argument("--limit", type=float, default=10.0)
+    gate.add_argument("--data", default=None, help="measurements of the arcs left out, to judge their rows")
     gate.set_defaults(run=_command_kit_gate)
 
     arguments = parser.parse_args(argv)
     try:
         arguments.run(arguments)
-    except (kit.KitError, writer.WriterError, netlists.NetlistError, CellError, ArcError, BenchError,
+    except (kit.KitError, writer.WriterError, pending.PendingError, netlists.NetlistError, CellError, ArcError, BenchError,
             CacheError, SpiceError, characterise_module.CharacteriseError) as error:
         message = error.args[0] if isinstance(error, KeyError) and error.args else error
         print(f"strecov: {message}", file=sys.stderr)

@@ -91,12 +91,70 @@ def judge(paths, limit):
     return result, misses
 
 
-def main(paths, limit=10.0):
+def measured(corner_name, cell_name, data_root, criterion="pushout", pooled=False):
+    """median error per arc class of the measured tables, written or not, or over all of them"""
+    from . import kit
+    from .characterise import data_path
+    path = data_path(corner_name, cell_name, "extracted", data_root)
+    if not path.is_file():
+        raise GateError(f"{path} is missing")
+    with open(path, newline="") as stream:
+        rows = [row for row in csv.DictReader(stream) if row["criterion"] == criterion]
+    tables = {(table.pin, table.related_pin, table.timing_type, table.table): table
+              for table in kit.kit_tables(corner_name, cell_name)}
+    errors = {}
+    for row in rows:
+        table = tables.get((row["pin"], row["related_pin"], row["timing_type"], row["table"]))
+        if table is None:
+            raise GateError(f"the kit has no {row['timing_type']} {row['table']} of {row['pin']}")
+        first = table.index_1.index(float(row["index_1"]))
+        theirs = (table.values[first][table.index_2.index(float(row["index_2"]))] if table.index_2
+                  else table.values[0][first])
+        if theirs == 0:
+            raise GateError(f"the kit's {row['timing_type']} of {row['pin']} is zero at a point")
+        entry = {"cell": cell_name, "arc": f"{row['related_pin']}-{row['pin']}",
+                 "timing_type": row["timing_type"], "table": row["table"]}
+        name = "all" if pooled else arc_class(entry)
+        errors.setdefault(name, []).append(abs(float(row["value"]) - theirs) / abs(theirs) * 100)
+    return {name: (statistics.median(values), len(values)) for name, values in sorted(errors.items())}
+
+
+def stale_left_out(rows, corners, data_root, limit):
+    """left-out arcs on the list that would now meet the bound"""
+    stale, kept = [], []
+    for key, _ in rows:
+        if not key.startswith("project:arc:"):
+            continue
+        cell_name, corner_name, timing_type = key.removeprefix("project:arc:").split("/")
+        if corner_name not in corners:
+            continue
+        medians = measured(corner_name, cell_name, data_root)
+        name = arc_class({"cell": cell_name, "arc": "-", "timing_type": timing_type, "table": ""})
+        if name not in medians:
+            raise GateError(f"{key}: no measured {timing_type} to judge")
+        median = medians[name][0]
+        (stale if median <= limit else kept).append((key, median))
+    return stale, kept
+
+
+def main(paths, limit=10.0, data_root=None):
     try:
         result, misses = judge(paths, limit)
+        stale, kept = [], []
+        if data_root is not None:
+            from . import pending
+            corners = {corner for corner, _, _ in result}
+            stale, kept = stale_left_out(pending.read(), corners, data_root, limit)
     except GateError as error:
         print(f"kit gate: {error}", file=sys.stderr)
         return 2
+    for key, median in kept:
+        print(f"left out  {key}: median {median:.1f}%, still over {limit:g}%")
+    for key, median in stale:
+        print(f"kit gate: {key} now meets {limit:g}% (median {median:.1f}%); write it and take the row off",
+              file=sys.stderr)
+    if stale:
+        return 1
     for (corner, cell, name), (median, count) in result.items():
         verdict = "miss" if (corner, cell, name) in misses else "pass"
         print(f"{verdict}  {corner}  {cell}  {name}: median {median:.1f}% of {count} entries (at most {limit:g}%)")

@@ -36,6 +36,16 @@ def read(path=PATH):
     return rows
 
 
+def left_out(cell_name, corner, path=PATH):
+    """timing types of a cell that stand on the list and are not written
+
+    A row project:arc:CELL/CORNER/TIMING_TYPE keeps that arc out of the library
+    until it meets the kit comparison.
+    """
+    prefix = f"project:arc:{cell_name}/{corner}/"
+    return tuple(sorted(key[len(prefix):] for key, _ in read(path) if key.startswith(prefix)))
+
+
 def accuracy_rows(rows):
     return [(key, reason) for key, reason in rows
             if any(fnmatch.fnmatchcase(key, pattern) for pattern in ACCURACY_KEYS)]

@@ -3,7 +3,7 @@ import json
 import statistics
 from pathlib import Path
 
-from . import arcs, kit, kitgate
+from . import arcs, kit, kitgate, pending
 from .cells import cell as find_cell
 from .characterise import data_path
 
@@ -112,7 +112,7 @@ def _capacitance_lines(cell, corner, extracted, plain):
     return lines + [""]
 
 
-def _median_lines(corner, plain_figure):
+def _median_lines(corner, plain_figure, cells, data_root):
     lines = ["## Medians against the kit", "",
              "| run | figure | value (%) | bound (%) | verdict |", "|---|---|---|---|---|"]
     for name, config in CONFIGS:
@@ -137,6 +137,18 @@ def _median_lines(corner, plain_figure):
               "| cell | arc class | entries | median error (%) |", "|---|---|---|---|"]
     for (_, name, arc_class), (median, count) in result.items():
         lines.append(f"| {find_cell(name).short} | {arc_class} | {count} | {median:.1f} |")
+    lines += ["", "Every measured table, written or left out (`strecov kit-gate --data reports/data`, pushout, "
+              "extracted; a class over 10% is left out of lib/ and stands on signoff/pending):", "",
+              "| cell | arc class | entries | median error (%) | in lib/ |", "|---|---|---|---|---|"]
+    for name in cells:
+        left = pending.left_out(name, corner)
+        for arc_class, (median, count) in kitgate.measured(corner, name, data_root).items():
+            written = not any(kitgate.arc_class({"cell": name, "arc": "-", "timing_type": timing_type,
+                                                 "table": ""}) == arc_class for timing_type in left)
+            lines.append(f"| {find_cell(name).short} | {arc_class} | {count} | {median:.1f} | "
+                         f"{'yes' if written else 'no'} |")
+        median, count = kitgate.measured(corner, name, data_root, pooled=True)["all"]
+        lines.append(f"| {find_cell(name).short} | all constraints | {count} | {median:.1f} | |")
     return lines + [""]
 
 
@@ -182,7 +194,7 @@ def write(corner_name, cells, data_root, plain_figure=None):
              "given beside it. An asynchronous pulse is measured with the clock at each level and the "
              "worse is kept.", ""]
     lines += _load_study_lines(corner.name)
-    lines += _median_lines(corner.name, plain_figure)
+    lines += _median_lines(corner.name, plain_figure, [find_cell(name).name for name in cells], data_root)
     for name in cells:
         cell = find_cell(name)
         extracted = _index(_read(data_path(corner.name, cell.name, "extracted", data_root)))

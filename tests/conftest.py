@@ -6,13 +6,14 @@ import pytest
 from strecov import netlists
 
 DFRTP = "sky130_fd_sc_hd__dfrtp_1"
+DLRTN = "sky130_fd_sc_hd__dlrtn_1"
 
 
 @pytest.fixture(scope="session")
 def extracted(tmp_path_factory):
-    """a fresh Magic extraction of dfrtp_1 in a folder of the session's own"""
+    """a fresh Magic extraction of the sample cells in a folder of the session's own"""
     folder = tmp_path_factory.mktemp("extracted")
-    netlists.extract([DFRTP], folder)
+    netlists.extract([DFRTP, DLRTN], folder)
     return folder
 
 

@@ -199,15 +199,49 @@ def test_async_pulse_clock_level(level):
 
 # latches
 
-def test_latch_arcs_raise():
-    with pytest.raises(ArcError, match="flip-flop"):
-        Recovery(LATCH, "RESET_B", RULES)
-    with pytest.raises(ArcError, match="flip-flop"):
-        ClockPulse(LATCH, 1, RULES)
-    with pytest.raises(ArcError, match="flip-flop"):
-        AsyncPulse(LATCH, "RESET_B", 0, RULES)
-    with pytest.raises(ArcError, match="flip-flop"):
-        constraint_arcs(LATCH, RULES)
+def test_latch_recovery_is_timed_from_the_release():
+    arc = Recovery(LATCH, "RESET_B", RULES)
+    trial = arc.trial(2e-10, POINT)
+    gate, reset = wave(trial, "GATE_N"), wave(trial, "RESET_B")
+
+    # the latch starts open (GATE_N low) and closes on the rising edge
+    assert gate[0][1] == 0.0
+    close = t50(gate, 1)
+    release = t50(reset, 1)
+    assert close - release == pytest.approx(2e-10, abs=1e-18)
+    assert trial.edge == pytest.approx(release, abs=1e-18)
+    assert value_at(wave(trial, "D"), close) == VDD
+    assert arc.timing_type == "recovery_rising" and arc.related_pin == "GATE_N"
+
+
+def test_latch_removal_follows_the_closing_edge():
+    arc = Removal(LATCH, "RESET_B", RULES)
+    trial = arc.trial(1.5e-10, POINT)
+    close, release = t50(wave(trial, "GATE_N"), 1), t50(wave(trial, "RESET_B"), 1)
+    assert release - close == pytest.approx(1.5e-10, abs=1e-18)
+    assert trial.expect == 0
+    assert arc.timing_type == "removal_rising"
+
+
+def test_latch_gate_pulse_is_the_transparent_one():
+    assert [arc.table for arc in constraint_arcs(LATCH, RULES) if arc.pin == "GATE_N"] == ["fall_constraint"]
+    arc = ClockPulse(LATCH, 0, RULES)
+    trial = arc.trial(4e-10, POINT)
+    gate = wave(trial, "GATE_N")
+    opening, closing = t50(gate, -1), t50(gate, 1)
+    assert closing - opening == pytest.approx(4e-10, abs=1e-18)
+    assert trial.edge == pytest.approx(opening, abs=1e-18)
+    assert trial.expect == 1
+
+
+def test_latch_reset_pulse_only_while_closed():
+    pulses = [arc for arc in constraint_arcs(LATCH, RULES) if isinstance(arc, AsyncPulse)]
+    assert [arc.side for arc in pulses] == [{"GATE_N": 1}]
+    trial = pulses[0].trial(3e-10, POINT)
+    gate, reset = wave(trial, "GATE_N"), wave(trial, "RESET_B")
+    start = [time for time, sense in crossings(reset) if sense == -1][-1]
+    assert value_at(gate, start) == VDD
+    assert [sense for _, sense in crossings(gate)] == [-1, 1]
 
 
 def test_flop_tables():

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from conftest import DFRTP
+from conftest import DFRTP, DLRTN
 from strecov.arcs import CONSTRAINT_LOAD
 
 pytestmark = pytest.mark.spice
@@ -18,8 +18,8 @@ EDGE = 3e-9
 WIDE = 2.5e-9
 
 
-def _value(pin, timing_type, table, index_1, index_2, criterion):
-    with open(ROOT / "reports/data/tt_025C_1v80/dfrtp_1.csv", newline="") as stream:
+def _value(pin, timing_type, table, index_1, index_2, criterion, cell="dfrtp_1"):
+    with open(ROOT / f"reports/data/tt_025C_1v80/{cell}.csv", newline="") as stream:
         for row in csv.DictReader(stream):
             if (row["pin"], row["timing_type"], row["table"], row["index_1"], row["index_2"],
                     row["criterion"]) == (pin, timing_type, table, index_1, index_2, criterion):
@@ -54,14 +54,24 @@ class Wave:
         return "pwl(" + " ".join(f"{time:.6e} {value:.4f}" for time, value in self.points) + ")"
 
 
-def _copy(name, clock, reset):
+def _copy(name, clock, reset, cell=DFRTP):
+    ports = {DFRTP: f"clk_{name} d rst_{name}", DLRTN: f"d clk_{name} rst_{name}"}[cell]
     return [f"vclk_{name} clk_{name} 0 {clock}", f"vrst_{name} rst_{name} 0 {reset}",
-            f"x_{name} clk_{name} d rst_{name} vss vss vdd vdd q_{name} {DFRTP}",
+            f"x_{name} {ports} vss vss vdd vdd q_{name} {cell}",
             f"cq_{name} q_{name} 0 {CONSTRAINT_LOAD:.6e}",
             f".meas tran final_{name} find v(q_{name}) at={STOP - 1e-11:.6e}",
             f".meas tran high_{name} max v(q_{name})",
             f".meas tran rise_{name} when v(q_{name})={VDD / 2} rise=last",
             f".meas tran fall_{name} when v(q_{name})={VDD / 2} fall=last"]
+
+
+def _latch_recovery(name, offset):
+    # GATE_N low is open; it closes on its rising edge
+    return _copy(name, Wave(0).ramp(EDGE, 0.5e-9, 1), Wave(0).ramp(EDGE - offset, 1e-11, 1), DLRTN)
+
+
+def _latch_pulse(name, width):
+    return _copy(name, Wave(1).pulse(EDGE, width, 1e-11, 0), Wave(0).ramp(0.3e-9, 1e-11, 1), DLRTN)
 
 
 def _recovery(name, offset, clock_slew, reset_slew):
@@ -114,6 +124,17 @@ def direct(extracted, tmp_path_factory):
             criterion, high[criterion], False, "high_reference")
     add("triangle_wide", _clock_pulse("triangle_wide", triangle + 3e-12, 0.5e-9), "pass_fail", triangle, True)
     add("triangle_short", _clock_pulse("triangle_short", triangle - 3e-12, 0.5e-9), "pass_fail", triangle, False)
+    latch = {c: _value("RESET_B", "recovery_rising", "rise_constraint", "0.5", "0.01", c, "dlrtn_1")[0]
+             for c in ("pass_fail", "pushout")}
+    gate, _ = _value("GATE_N", "min_pulse_width", "fall_constraint", "0.01", "", "pass_fail", "dlrtn_1")
+    lines.extend(_latch_recovery("latch_reference", WIDE))
+    for criterion, margin in (("pass_fail", 3e-12), ("pushout", 2e-12)):
+        for suffix, offset, expect in (("early", margin, True), ("late", -margin, False)):
+            name = f"latch_{criterion}_{suffix}"
+            add(name, _latch_recovery(name, latch[criterion] + offset), f"latch_{criterion}",
+                latch[criterion], expect, "latch_reference", EDGE - latch[criterion] - offset)
+    add("gate_wide", _latch_pulse("gate_wide", gate + 3e-12), "pass_fail", gate, True)
+    add("gate_short", _latch_pulse("gate_short", gate - 3e-12), "pass_fail", gate, False)
     add("reset_wide", _reset_pulse("reset_wide", reset + 3e-12, 1e-11), "reset", reset, True)
     add("reset_short", _reset_pulse("reset_short", reset - 3e-12, 1e-11), "reset", reset, False)
 
@@ -122,7 +143,8 @@ def direct(extracted, tmp_path_factory):
     deck.write_text("\n".join(
         [f"* direct constraint runs of {DFRTP}",
          f'.lib "{os.environ["PDK_ROOT"]}/sky130A/libs.tech/combined/sky130.lib.spice" tt',
-         f'.include "{extracted / (DFRTP + ".spice")}"', ".temp 25",
+         f'.include "{extracted / (DFRTP + ".spice")}"', f'.include "{extracted / (DLRTN + ".spice")}"',
+         ".temp 25",
          f"vvdd vdd 0 {VDD}", "vvss vss 0 0", f"vd d 0 {VDD}"]
         + lines + [f".tran 10p {STOP:.6e} 0 10p", ".end"]) + "\n")
     done = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, timeout=900,
@@ -142,8 +164,13 @@ def _judge(name, case, found):
     if criterion == "reset":
         return f"fall_{name}" in found and final < 0.1 * VDD
     works = final > 0.9 * VDD
-    if criterion == "pass_fail":
+    if criterion in ("pass_fail", "latch_pass_fail"):
         return works
+    if criterion == "latch_pushout":
+        # an open latch is timed from the release, against a release well inside the open phase
+        limit = 1.1 * (found["rise_latch_reference"] - (EDGE - WIDE))
+        delay = found.get(f"rise_{name}")
+        return works and delay is not None and delay - edge <= limit
     delay = found.get(f"rise_{name}")
     limit = 1.1 * (found[f"rise_{reference}"] - edge)
     return works and delay is not None and delay - edge <= limit
@@ -154,9 +181,11 @@ def test_references_work(direct):
     for name in ("recovery_reference", "high_reference"):
         assert found[f"final_{name}"] > 0.9 * VDD
         assert 0.2e-9 < found[f"rise_{name}"] - EDGE < 1e-9
+    assert found["final_latch_reference"] > 0.9 * VDD
+    assert 0.05e-9 < found["rise_latch_reference"] - (EDGE - WIDE) < 1e-9
 
 
-@pytest.mark.parametrize("kind", ["recovery", "removal", "high", "triangle", "reset"])
+@pytest.mark.parametrize("kind", ["recovery", "removal", "high", "triangle", "reset", "latch", "gate"])
 def test_table_value_against_a_direct_run(direct, kind):
     cases, found = direct
     mine = {name: case for name, case in cases.items() if name.startswith(kind + "_")}

@@ -187,3 +187,44 @@ def test_unknown_cell_of_pulse_row(tmp_path):
     path = write(tmp_path, [entry(100, 100, cell="sky130_fd_sc_hd__nocell_1",
                                   timing_type="min_pulse_width", arc="CLK-CLK")])
     assert kitgate.main([path], 10.0) == 2
+
+
+def _data_root(tmp_path, scale):
+    """a measurement file whose recovery is the kit's times scale at every point"""
+    from strecov import kit
+    from strecov.characterise import COLUMNS
+    folder = tmp_path / "data" / "tt_025C_1v80"
+    folder.mkdir(parents=True)
+    table = next(table for table in kit.kit_tables("tt_025C_1v80", DFRTP)
+                 if table.timing_type == "recovery_rising")
+    with open(folder / "dfrtp_1.csv", "w", newline="") as stream:
+        writer = csv.DictWriter(stream, fieldnames=COLUMNS)
+        writer.writeheader()
+        for first, row in zip(table.index_1, table.values):
+            for second, value in zip(table.index_2, row):
+                writer.writerow({"cell": DFRTP, "corner": "tt_025C_1v80", "netlist": "extracted",
+                                 "arc": "recovery", "timing_type": "recovery_rising", "pin": "RESET_B",
+                                 "related_pin": "CLK", "table": "rise_constraint", "side": "",
+                                 "index_1": first, "index_2": second, "criterion": "pushout",
+                                 "value": value * scale, "unit": "ns", "runs": 1, "note": ""})
+    return tmp_path / "data"
+
+
+def test_measured_median_by_hand(tmp_path):
+    # every point 5% off the kit gives a median of exactly 5%
+    medians = kitgate.measured("tt_025C_1v80", DFRTP, _data_root(tmp_path, 1.05))
+    assert medians["recovery"][0] == pytest.approx(5.0, abs=1e-6)
+    assert medians["recovery"][1] == 9
+
+
+@pytest.mark.parametrize("limit, stale", [(5.01, True), (4.99, False)])
+def test_left_out_row_just_past_the_limit(tmp_path, limit, stale):
+    rows = [(f"project:arc:{DFRTP}/tt_025C_1v80/recovery_rising", "misses the kit")]
+    found, kept = kitgate.stale_left_out(rows, {"tt_025C_1v80"}, _data_root(tmp_path, 1.05), limit)
+    assert (len(found), len(kept)) == ((1, 0) if stale else (0, 1))
+
+
+def test_left_out_row_without_data_fails(tmp_path):
+    rows = [(f"project:arc:{DFRTP}/tt_025C_1v80/recovery_rising", "misses the kit")]
+    with pytest.raises(GateError, match="missing"):
+        kitgate.stale_left_out(rows, {"tt_025C_1v80"}, tmp_path, 10.0)

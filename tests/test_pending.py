@@ -134,3 +134,15 @@ def test_duplicate_key(tmp_path):
     with pytest.raises(PendingError, match="project:cell:x"):
         pending.read(path)
     assert pending.main(path) == 2
+
+
+def test_left_out_arcs_come_from_their_rows(tmp_path):
+    path = tmp_path / "pending"
+    path.write_text(
+        "project:arc:sky130_fd_sc_hd__dlrtn_1/tt_025C_1v80/removal_rising  misses the kit\n"
+        "project:arc:sky130_fd_sc_hd__dlrtn_1/tt_025C_1v80/recovery_rising  misses the kit\n"
+        "project:arc:sky130_fd_sc_hd__dlrtn_1/ss_n40C_1v60/recovery_rising  misses the kit\n"
+        "project:arc:sky130_fd_sc_hd__dfrtp_1/tt_025C_1v80/recovery_rising  misses the kit\n")
+    assert pending.left_out("sky130_fd_sc_hd__dlrtn_1", "tt_025C_1v80", path) == (
+        "recovery_rising", "removal_rising")
+    assert pending.left_out("sky130_fd_sc_hd__dfrtp_4", "tt_025C_1v80", path) == ()

@@ -166,3 +166,19 @@ def test_two_cells_raise(tmp_path):
 def test_triangular_is_not_written(tmp_path):
     with pytest.raises(writer.WriterError, match="cannot be written"):
         writer.write_library(CASE, "tt_025C_1v80", tmp_path / "out.lib", criterion="triangular")
+
+
+def test_left_out_arcs_are_not_written(tmp_path):
+    out = writer.write_library(CASE, "tt_025C_1v80", tmp_path / "left.lib", left_out=("recovery_rising",))
+    text = out.read_text()
+    assert 'timing_type : "recovery_rising"' not in text
+    assert 'timing_type : "removal_rising"' in text
+    assert "Left out while they miss the kit comparison (signoff/pending): recovery_rising." in text
+
+
+def test_left_out_must_name_a_measured_arc(tmp_path):
+    with pytest.raises(writer.WriterError, match="no recovery_falling"):
+        writer.write_library(CASE, "tt_025C_1v80", tmp_path / "x.lib", left_out=("recovery_falling",))
+    with pytest.raises(writer.WriterError, match="every constraint table"):
+        writer.write_library(CASE, "tt_025C_1v80", tmp_path / "x.lib",
+                             left_out=("recovery_rising", "removal_rising", "min_pulse_width"))

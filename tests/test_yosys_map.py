@@ -12,41 +12,44 @@ ROOT = Path(__file__).resolve().parent.parent
 DESIGN = Path(__file__).parent / "cases" / "reset_sync" / "reset_sync.v"
 TOP = "reset_sync"
 FLOP = "sky130_fd_sc_hd__dfrtp_1"
+LATCH = "sky130_fd_sc_hd__dlrtn_1"
 SYNCHRONISER_FLOPS = 2
 SHIFT_FLOPS = 4
 
 CELL_NAME = re.compile(r'^\s*cell\s*\(\s*"?([^"\s)]+)"?\s*\)', re.MULTILINE)
-INTERNAL_FLOP = re.compile(r"^\$_?(a|s|al)?(dff|dlatch|sr|ff)", re.IGNORECASE)
+INTERNAL_STORAGE = re.compile(r"^\$_?(a|s|al)?(dff|dlatch|sr|ff)", re.IGNORECASE)
+# the design's one latch is meant
+EXPECTED_WARNING = re.compile(r"Latch inferred for signal `\\reset_sync\.\\held'")
 
 
-def library_files():
-    return sorted({*ROOT.glob("lib/*/*.lib"), *ROOT.glob("lib/plain/*/*.lib")})
+def library_sets():
+    """the written libraries of each corner folder, extracted and plain apart"""
+    folders = sorted({path.parent for path in [*ROOT.glob("lib/*/*.lib"), *ROOT.glob("lib/plain/*/*.lib")]})
+    return {folder.relative_to(ROOT).as_posix(): sorted(folder.glob("*.lib")) for folder in folders}
 
 
-def cell_names(library):
-    return set(CELL_NAME.findall(library.read_text()))
+def cell_names(libraries):
+    return {name for library in libraries for name in CELL_NAME.findall(library.read_text())}
 
 
 def _cases():
-    libraries = library_files()
-    if not libraries:
+    sets = library_sets()
+    if not sets:
         return [pytest.param(None, id="no-library")]
-    return [pytest.param(path, id=path.relative_to(ROOT).as_posix(),
-                         marks=() if FLOP in cell_names(path)
-                         else pytest.mark.skip(reason=f"{path.name} holds no {FLOP}"))
-            for path in libraries]
+    return [pytest.param(libraries, id=name) for name, libraries in sets.items()]
 
 
-def map_design(library, folder):
-    """synthesise the design, map its flops onto the library and return the netlist and log"""
+def map_design(libraries, folder):
+    """synthesise the design, map its flops and latch onto the libraries, return netlist and log"""
     yosys = shutil.which("yosys")
     assert yosys, "Yosys is not on PATH"
     netlist = folder / "mapped.json"
     script = folder / "map.ys"
+    liberty = " ".join(f'-liberty "{library}"' for library in libraries)
     script.write_text("\n".join((
         f'read_verilog "{DESIGN}"',
         f"synth -flatten -top {TOP}",
-        f'dfflibmap -liberty "{library}"',
+        f"dfflibmap {liberty}",
         "opt_clean",
         f'write_json "{netlist}"',
     )) + "\n")
@@ -60,7 +63,10 @@ def map_design(library, folder):
 
 
 def _complaints(log):
-    return [line for line in log.splitlines() if "ERROR" in line or "Warning" in line]
+    # each warning also stands on a line of its own, so the closing count is not read
+    return [line for line in log.splitlines()
+            if ("ERROR" in line or "Warning" in line) and not EXPECTED_WARNING.search(line)
+            and not line.startswith("Warnings: ")]
 
 
 def _port_bit(module, name):
@@ -68,11 +74,13 @@ def _port_bit(module, name):
     return bit
 
 
-@pytest.mark.parametrize("library", _cases())
-def test_flops_map_to_dfrtp(library, tmp_path):
-    assert library is not None, (f"no written Liberty under {ROOT / 'lib'} (lib/CORNER/CELL.lib or "
-                                 f"lib/plain/CORNER/CELL.lib), so the flop mapping cannot be checked")
-    netlist, log = map_design(library, tmp_path)
+@pytest.mark.parametrize("libraries", _cases())
+def test_storage_maps_to_the_written_cells(libraries, tmp_path):
+    assert libraries is not None, (f"no written Liberty under {ROOT / 'lib'} (lib/CORNER/CELL.lib or "
+                                   f"lib/plain/CORNER/CELL.lib), so the mapping cannot be checked")
+    held = cell_names(libraries)
+    assert FLOP in held, f"{', '.join(path.name for path in libraries)} hold no {FLOP}"
+    netlist, log = map_design(libraries, tmp_path)
 
     # log
     complaints = _complaints(log)
@@ -80,18 +88,15 @@ def test_flops_map_to_dfrtp(library, tmp_path):
 
     # cells
     cells = [cell for module in netlist["modules"].values() for cell in module.get("cells", {}).values()]
-    unmapped = sorted(cell["type"] for cell in cells if INTERNAL_FLOP.match(cell["type"]))
-    assert not unmapped, f"flops left unmapped by dfflibmap: {', '.join(unmapped)}"
-    types = Counter(cell["type"] for cell in cells)
-    assert types == {FLOP: SYNCHRONISER_FLOPS + SHIFT_FLOPS}, dict(types)
+    types = Counter(cell["type"] for cell in cells if cell["type"] in (FLOP, LATCH)
+                    or INTERNAL_STORAGE.match(cell["type"]))
+    expected = {FLOP: SYNCHRONISER_FLOPS + SHIFT_FLOPS}
+    expected.update({LATCH: 1} if LATCH in held else {"$_DLATCH_NN0_": 1})
+    assert types == expected, dict(types)
 
     # clear connections
     top = netlist["modules"][TOP]
-    resets = Counter(tuple(cell["connections"]["RESET_B"]) for cell in cells)
+    resets = Counter(tuple(cell["connections"]["RESET_B"]) for cell in cells if cell["type"] in (FLOP, LATCH))
+    synchronised = SHIFT_FLOPS + (1 if LATCH in held else 0)
     assert resets == {(_port_bit(top, "rst_n"),): SYNCHRONISER_FLOPS,
-                      (_port_bit(top, "rst_sync_n"),): SHIFT_FLOPS}, dict(resets)
-
-
-def test_a_library_holds_dfrtp():
-    holding = [path for path in library_files() if FLOP in cell_names(path)]
-    assert holding, f"no Liberty under {ROOT / 'lib'} holds {FLOP}, so the design cannot be mapped"
+                      (_port_bit(top, "rst_sync_n"),): synchronised}, dict(resets)

@@ -2,8 +2,10 @@ module reset_sync (
     input  wire clk,
     input  wire rst_n,
     input  wire serial_in,
+    input  wire hold_n,
     output wire serial_out,
-    output wire rst_sync_n
+    output wire rst_sync_n,
+    output reg  held
 );
 
     reg       stage;
@@ -29,6 +31,13 @@ module reset_sync (
             shift <= 4'b0;
         else
             shift <= {shift[2:0], serial_in};
+
+    // capture latch, open while hold_n is low
+    always @*
+        if (!synced)
+            held = 1'b0;
+        else if (!hold_n)
+            held = shift[3];
 
     assign serial_out = shift[3];
     assign rst_sync_n = synced;

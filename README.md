@@ -2,7 +2,7 @@
 
 strecov characterises the recovery, removal and minimum pulse width constraints of sky130_fd_sc_hd flip-flops and latches with asynchronous set or reset. Every table value comes from this project's own ngspice runs on the Magic extraction of the kit's layout, with the kit's device models, and is written as Liberty that OpenSTA and Yosys read. The kit's shipped Liberty is read for its header conventions and index values and, at the corners it ships, as the reference the tables are compared with.
 
-Built so far: sky130_fd_sc_hd__dfrtp_1 at tt_025C_1v80, on the extracted netlist (the written library) and on the kit's plain SPICE (the acceptance run). Everything not built yet stands in signoff/pending.
+Built so far: sky130_fd_sc_hd__dfrtp_1 and sky130_fd_sc_hd__dlrtn_1 at tt_025C_1v80, on the extracted netlist (the written library) and on the kit's plain SPICE (the acceptance run). The recovery and removal tables of dlrtn_1 miss the kit comparison and are left out of lib/. Everything not built or not met yet stands in signoff/pending.
 
 ## Set-up
 

@@ -26,11 +26,11 @@ Every constraint run of every cell and corner loads each output with 0.0248204 p
 
 | run | figure | value (%) | bound (%) | verdict |
 |---|---|---|---|---|
-| `signoff run signoff/strecov.toml` | kit_median_error_tt_025C_1v80_constraints_pct | 4.1 | 25 | PASS |
-| `signoff run signoff/strecov.toml` | kit_median_error_tt_025C_1v80_extracted_pct | 4.1 | 10 | PASS |
+| `signoff run signoff/strecov.toml` | kit_median_error_tt_025C_1v80_constraints_pct | 3.5 | 25 | PASS |
+| `signoff run signoff/strecov.toml` | kit_median_error_tt_025C_1v80_extracted_pct | 3.5 | 10 | PASS |
 | `signoff run signoff/strecov_extracted.toml` | kit_median_error_tt_025C_1v80_constraints_pct | 4.1 | 10 | PASS |
 | `signoff run signoff/strecov_extracted.toml` | kit_median_error_tt_025C_1v80_extracted_pct | 4.1 | 10 | PASS |
-| `make plain-acceptance` (plain netlists) | kit_median_error_tt_025C_1v80_constraints_pct | 41.2 | 25 | missed |
+| `make plain-acceptance` (plain netlists) | kit_median_error_tt_025C_1v80_constraints_pct | 50.6 | 25 | missed |
 
 Per cell and arc class (`strecov kit-gate` on the reference table of `signoff run signoff/strecov.toml`, bound 10%):
 
@@ -40,18 +40,27 @@ Per cell and arc class (`strecov kit-gate` on the reference table of `signoff ru
 | dfrtp_1 | clock_pulse | 6 | 0.0 |
 | dfrtp_1 | recovery | 9 | 8.3 |
 | dfrtp_1 | removal | 9 | 4.1 |
+| dlrtn_1 | async_pulse | 3 | 0.0 |
+| dlrtn_1 | clock_pulse | 3 | 0.0 |
+
+Every measured table, written or left out (`strecov kit-gate --data reports/data`, pushout, extracted; a class over 10% is left out of lib/ and stands on signoff/pending):
+
+| cell | arc class | entries | median error (%) | in lib/ |
+|---|---|---|---|---|
+| dfrtp_1 | async_pulse | 3 | 0.0 | yes |
+| dfrtp_1 | clock_pulse | 6 | 0.0 | yes |
+| dfrtp_1 | recovery | 9 | 8.3 | yes |
+| dfrtp_1 | removal | 9 | 4.1 | yes |
+| dfrtp_1 | all constraints | 27 | 4.1 | |
+| dlrtn_1 | async_pulse | 3 | 0.0 | yes |
+| dlrtn_1 | clock_pulse | 3 | 0.0 | yes |
+| dlrtn_1 | recovery | 9 | 16.1 | no |
+| dlrtn_1 | removal | 9 | 15.0 | no |
+| dlrtn_1 | all constraints | 24 | 11.3 | |
 
 ## sky130_fd_sc_hd__dfrtp_1
 
 Errors compare the written (extracted, pushout) value with the kit's.
-
-### min_pulse_width of RESET_B against RESET_B, fall_constraint
-
-| slew | extracted pass-fail | extracted pushout | extracted triangular | plain pushout | plain triangular | kit | error (%) | worst side |
-|---|---|---|---|---|---|---|---|---|
-| 0.01 | 0.2989 | 0.2988 | 0.2989 | 0.1869 | 0.1871 | 0.1808 | 65.3 | CLK=1 |
-| 0.5 | 0.8333 | 0.8333 (floored) | 0.6099 | 0.8333 | 0.4903 | 0.8333 | 0.0 | CLK=0 |
-| 1.5 | 2.5000 | 2.5000 (floored) | 1.1008 | 2.5000 | 0.9143 | 2.5000 | 0.0 | CLK=0 |
 
 ### min_pulse_width of CLK against CLK, fall_constraint
 
@@ -60,6 +69,14 @@ Errors compare the written (extracted, pushout) value with the kit's.
 | 0.01 | 0.1754 | 0.1886 | 0.1754 | 0.0918 | 0.0889 | 0.2104 | 10.4 | - |
 | 0.5 | 0.8333 | 0.8333 (floored) | 0.4911 | 0.8333 | 0.3479 | 0.8333 | 0.0 | - |
 | 1.5 | 2.5000 | 2.5000 (floored) | 0.9012 | 2.5000 | 0.6573 | 2.5000 | 0.0 | - |
+
+### min_pulse_width of RESET_B against RESET_B, fall_constraint
+
+| slew | extracted pass-fail | extracted pushout | extracted triangular | plain pushout | plain triangular | kit | error (%) | worst side |
+|---|---|---|---|---|---|---|---|---|
+| 0.01 | 0.2989 | 0.2988 | 0.2989 | 0.1869 | 0.1871 | 0.1808 | 65.3 | CLK=1 |
+| 0.5 | 0.8333 | 0.8333 (floored) | 0.6099 | 0.8333 | 0.4903 | 0.8333 | 0.0 | CLK=0 |
+| 1.5 | 2.5000 | 2.5000 (floored) | 1.1008 | 2.5000 | 0.9143 | 2.5000 | 0.0 | CLK=0 |
 
 ### min_pulse_width of CLK against CLK, rise_constraint
 
@@ -107,3 +124,62 @@ Errors compare the written (extracted, pushout) value with the kit's.
 | D | rise_capacitance | 0.00213 | 0.00107 | 0.00201 |
 | RESET_B | fall_capacitance | 0.00371 | 0.00185 | 0.00356 |
 | RESET_B | rise_capacitance | 0.00375 | 0.00189 | 0.00363 |
+
+## sky130_fd_sc_hd__dlrtn_1
+
+Errors compare the written (extracted, pushout) value with the kit's.
+
+### min_pulse_width of RESET_B against RESET_B, fall_constraint
+
+| slew | extracted pass-fail | extracted pushout | extracted triangular | plain pushout | plain triangular | kit | error (%) | worst side |
+|---|---|---|---|---|---|---|---|---|
+| 0.01 | 0.0997 | 0.1122 | 0.0997 | 0.0776 | 0.0689 | 0.1116 | 0.6 | GATE_N=1 |
+| 0.5 | 0.8333 | 0.8333 (floored) | 0.4036 | 0.8333 | 0.3438 | 0.8333 | 0.0 | GATE_N=1 |
+| 1.5 | 2.5000 | 2.5000 (floored) | 0.7660 | 2.5000 | 0.6665 | 2.5000 | 0.0 | GATE_N=1 |
+
+### min_pulse_width of GATE_N against GATE_N, fall_constraint
+
+| slew | extracted pass-fail | extracted pushout | extracted triangular | plain pushout | plain triangular | kit | error (%) | worst side |
+|---|---|---|---|---|---|---|---|---|
+| 0.01 | 0.2598 | 0.2701 | 0.2598 | 0.1703 | 0.1646 | 0.1412 | 91.3 | - |
+| 0.5 | 0.8333 | 0.8333 (floored) | 0.4386 | 0.8333 | 0.3125 | 0.8333 | 0.0 | - |
+| 1.5 | 2.5000 | 2.5000 (floored) | 0.7953 | 2.5000 | 0.5875 | 2.5000 | 0.0 | - |
+
+### recovery_rising of RESET_B against GATE_N, rise_constraint
+
+| related slew | constrained slew | extracted pass-fail | extracted pushout | plain pass-fail | plain pushout | kit | error (%) |
+|---|---|---|---|---|---|---|---|
+| 0.01 | 0.01 | -0.0844 | -0.0703 | -0.0297 | -0.0220 | -0.0725 | 2.9 |
+| 0.01 | 0.5 | -0.0272 | -0.0149 | 0.0082 | 0.0147 | -0.0255 | 41.3 |
+| 0.01 | 1.5 | -0.0293 | -0.0179 | -0.0148 | -0.0085 | -0.0409 | 56.2 |
+| 0.5 | 0.01 | -0.1914 | -0.1784 | -0.0972 | -0.0908 | -0.1866 | 4.4 |
+| 0.5 | 0.5 | -0.1331 | -0.1216 | -0.0582 | -0.0521 | -0.1384 | 12.1 |
+| 0.5 | 1.5 | -0.1358 | -0.1246 | -0.0814 | -0.0751 | -0.1526 | 18.4 |
+| 1.5 | 0.01 | -0.2477 | -0.2344 | -0.1008 | -0.0937 | -0.2590 | 9.5 |
+| 1.5 | 0.5 | -0.1884 | -0.1759 | -0.0592 | -0.0526 | -0.2096 | 16.1 |
+| 1.5 | 1.5 | -0.1899 | -0.1783 | -0.0831 | -0.0770 | -0.2238 | 20.3 |
+
+### removal_rising of RESET_B against GATE_N, rise_constraint
+
+| related slew | constrained slew | extracted pass-fail | extracted pushout | plain pass-fail | plain pushout | kit | error (%) |
+|---|---|---|---|---|---|---|---|
+| 0.01 | 0.01 | 0.0846 | 0.0847 | 0.0299 | 0.0301 | 0.0850 | 0.3 |
+| 0.01 | 0.5 | 0.0275 | 0.0274 | -0.0079 | -0.0080 | 0.0380 | 27.9 |
+| 0.01 | 1.5 | 0.0295 | 0.0295 | 0.0151 | 0.0153 | 0.0523 | 43.5 |
+| 0.5 | 0.01 | 0.1921 | 0.1921 | 0.0978 | 0.0978 | 0.1991 | 3.6 |
+| 0.5 | 0.5 | 0.1338 | 0.1339 | 0.0585 | 0.0586 | 0.1497 | 10.6 |
+| 0.5 | 1.5 | 0.1361 | 0.1361 | 0.0816 | 0.0816 | 0.1652 | 17.6 |
+| 1.5 | 0.01 | 0.2478 | 0.2480 | 0.1011 | 0.1011 | 0.2716 | 8.7 |
+| 1.5 | 0.5 | 0.1888 | 0.1888 | 0.0595 | 0.0595 | 0.2221 | 15.0 |
+| 1.5 | 1.5 | 0.1908 | 0.1908 | 0.0834 | 0.0834 | 0.2364 | 19.3 |
+
+### Pin capacitance (pF, charge over swing)
+
+| pin | table | extracted | plain | kit |
+|---|---|---|---|---|
+| D | fall_capacitance | 0.00203 | 0.00132 | 0.00170 |
+| D | rise_capacitance | 0.00202 | 0.00131 | 0.00188 |
+| GATE_N | fall_capacitance | 0.00197 | 0.00132 | 0.00167 |
+| GATE_N | rise_capacitance | 0.00195 | 0.00131 | 0.00183 |
+| RESET_B | fall_capacitance | 0.00224 | 0.00178 | 0.00237 |
+| RESET_B | rise_capacitance | 0.00225 | 0.00179 | 0.00265 |
