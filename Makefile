@@ -2,16 +2,19 @@
 
 PYTHON ?= python3
 VENV := .venv
-STRECOV := $(VENV)/bin/strecov
+STRECOV := $(VENV)/bin/python -m strecov.cli
 PYTEST := $(VENV)/bin/pytest
+STEP := .ci/step
 WORKERS ?= $(shell env -u OMP_NUM_THREADS nproc)
 CORNER := tt_025C_1v80
-CELLS := dfrtp_1 dlrtn_1
-KIT_CELLS := $(addprefix sky130_fd_sc_hd__,$(CELLS))
+CELLS := dfrtp_1 dfrtp_4 dfstp_2 dfbbn_2 sdfrtn_1 dlrtn_1
+SAMPLE := dfrtp_1 dlrtn_1
+REST := $(filter-out $(SAMPLE),$(CELLS))
 DATA ?= reports/data
 CONFIGS := signoff/strecov.toml signoff/strecov_extracted.toml
 
-.PHONY: lib test extract characterise write signoff kit-gate plain-acceptance report bench sample clean
+.PHONY: lib test extract characterise write signoff kit-gate netlist-check plain-acceptance report \
+        bench sample fault-lib clean
 
 $(VENV)/installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -20,7 +23,7 @@ $(VENV)/installed: pyproject.toml
 	touch $@
 
 extract: $(VENV)/installed
-	signoff extract signoff/strecov.toml $(KIT_CELLS)
+	signoff extract signoff/strecov.toml $(addprefix sky130_fd_sc_hd__,$(CELLS))
 
 characterise: extract
 	$(STRECOV) characterise $(CELLS) --corner $(CORNER) --netlists extracted plain --workers $(WORKERS) --data $(DATA)
@@ -36,6 +39,9 @@ signoff:
 kit-gate: $(VENV)/installed
 	$(STRECOV) kit-gate build/signoff/strecov/models/reference.$(CORNER).csv --data $(DATA)
 
+netlist-check: extract
+	$(STRECOV) netlist-check $(CELLS)
+
 plain-acceptance: $(VENV)/installed
 	$(VENV)/bin/python -m strecov.plain --corner $(CORNER) --lib build/lib
 
@@ -44,19 +50,24 @@ report: $(VENV)/installed
 
 lib: characterise write
 	$(STRECOV) write $(CELLS) --corner $(CORNER) --data $(DATA) --lib lib
-	$(MAKE) signoff kit-gate plain-acceptance report
+	$(MAKE) netlist-check signoff kit-gate plain-acceptance report
 
+# CI characterises the sample afresh and rebuilds the rest from the committed measurements
 sample: extract
-	$(STRECOV) characterise $(CELLS) --corner $(CORNER) --netlists extracted plain --workers $(WORKERS) --data build/data
-	$(MAKE) write DATA=build/data
+	$(STRECOV) characterise $(SAMPLE) --corner $(CORNER) --netlists extracted plain --workers $(WORKERS) --data build/data
+	$(MAKE) --no-print-directory write CELLS="$(SAMPLE)" DATA=build/data
+	$(MAKE) --no-print-directory write CELLS="$(REST)"
 
-STEP := .ci/step
+# a fault's build: the committed library of CELLS written again by the code of this copy
+fault-lib:
+	$(STRECOV) write $(CELLS) --corner $(CORNER) --lib lib
 
 test: $(VENV)/installed
 	$(STEP) unit-tests $(PYTEST) -q
 	$(STEP) sample $(MAKE) --no-print-directory sample
+	$(STEP) netlist-check $(MAKE) --no-print-directory netlist-check
 	$(STEP) signoff $(MAKE) --no-print-directory signoff
-	$(STEP) kit-gate $(MAKE) --no-print-directory kit-gate DATA=build/data
+	$(STEP) kit-gate $(MAKE) --no-print-directory kit-gate
 	$(STEP) plain-acceptance $(MAKE) --no-print-directory plain-acceptance
 	$(STEP) pending $(VENV)/bin/python -m strecov.pending
 

@@ -76,7 +76,7 @@ strecov characterises the recovery, removal and minimum pulse width of sky130_fd
      - On the extracted dfstp_2, a master-side SET_B nfet at L = 0.30 um moves recovery by 9 to 10 ps (about 7%), which signoff's coarse windows, the pooled kit median and direct runs on the damaged netlist all miss. Magic renumbers devices, and the kit's X2 or X32 points at the wrong device in the extraction (extracted X32 sits in the clock inverter).
      - high
      - The patch changes the characteriser's netlist handling and picks the master-side SET_B nfet by its connections. The unseen-pair gate and the direct runs read a netlist freshly written by ``signoff extract`` into a separate folder, and the shift then exceeds the 6.6 ps bound at (0.01, 0.01).
-     - Not built yet, since the dfstp_2 fault comes with the four-cell issue.
+     - The patch in ``tests/faults/dfstp_2_long_nfet.patch`` picks the nfet gated by SET_B in series with the master's NAND by its connections (extracted X26). ``make netlist-check`` compares the netlist the characteriser reads with the kit's SPICE device by device and catches it, as the ``[[fault]]`` entry in ``signoff/strecov.toml`` shows. The unseen-pair gate that would also see its 9 to 10 ps is not built yet.
    * - R14
      - The locked 10% extracted figure counts about ten floored pulse points (the kit's slew/0.6) that triangular widths miss by far more than 10%, plus three recovery points of R11. The goal would pass by chance.
      - medium

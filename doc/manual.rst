@@ -92,6 +92,8 @@ Simulation
 
 ngspice runs as libngspice through ctypes (strecov/ngspice.py), single-threaded. A process loads one bench, a deck rendered from a template in decks/ for one cell, corner, netlist and arc family, and then changes only the sources, the load and the device thresholds with ``alter`` before each ``tran``. The vectors are read and the plot is destroyed after each run. ngspice parses every further circuit in one process more slowly than the last, so a process serves one bench and exits. Processes run in a pool of one per core.
 
+Before a characterisation is trusted, ``strecov netlist-check`` compares the netlist the characteriser reads with the kit's plain SPICE device by device (kind, gate net, channel nets and length, widths summed over fingers). The two agree for all six cells, since the kit's SPICE carries the layout's net names.
+
 After the load the nominal ``delvto`` of every transistor is read, and every run writes nominal plus shift for every transistor, nominal runs included, so that no shift can leak from one run into the next. Transistors are named by kind, gate net and channel nets with a finger index, because Magic renumbers devices.
 
 Every run's measured numbers are cached in build/cache under the sha256 of the deck text, the run's alter and tran commands, the ngspice version and the contents of the model files of the corner. An entry is written beside its place and renamed into it.
@@ -107,3 +109,33 @@ Sign-off
 A table that misses the kit comparison is left out of lib/ while a row ``project:arc:CELL/CORNER/TIMING_TYPE`` stands on signoff/pending. The writer reads those rows, and the kit gate fails when a left-out table would now meet the bound, so that the row is taken off and the table written.
 
 ``signoff run`` judges what was built. signoff/strecov.toml holds the written library and signoff/strecov_extracted.toml the extracted pair with its 10% goal. Only SIGNOFF PASS is signed off. The pulse definition differs from the one signoff assumes and is declared in ``[models] differs`` in both. The project's own kit gate (strecov/kitgate.py) reads signoff's reference table and holds the median error against the kit to 10% for every cell, arc class and shipped corner. signoff/pending lists every cell, corner, part and fault that is not built or not met, and never an accuracy gate.
+
+Faults
+------
+
+Each fault of the specification is a patch that signoff applies to a copy of the project, listed as a ``[[fault]]`` entry in signoff/strecov.toml. A build that rebuilds Liberty writes it from reports/data without simulation.
+
+.. list-table::
+   :header-rows: 1
+
+   * - fault
+     - patch
+     - build
+     - caught by
+   * - recovery and removal swapped on dfrtp_4
+     - the writer files each table under the other timing type
+     - ``make fault-lib CELLS=dfrtp_4``
+     - signoff arcs: the cell still fails at the removal table's value
+   * - the clock of dfbbn_2 treated as rising
+     - the cell table gives dfbbn_2 rising edges, so its ff group reads clocked_on "CLK_N"
+     - ``make fault-lib CELLS=dfbbn_2``
+     - signoff logic: Q departs from the function
+   * - one nfet length doubled in the set path of dfstp_2
+     - the netlist reader doubles the length of the SET_B nfet in series with the master's NAND
+     - none
+     - ``make netlist-check``
+   * - the Gray code replaced by the plain index
+     - not built, the sampler comes later
+     -
+     - listed in signoff/pending
+

@@ -29,9 +29,18 @@ class Cell:
     data: str
     side_inputs: MappingProxyType  # held while the data path is measured
     outputs: MappingProxyType  # pin -> function
-    group: MappingProxyType  # the ff or latch group's attributes
+    storage_group: MappingProxyType  # the ff or latch group's attributes but its clock
     group_names: tuple = ("IQ", "IQ_N")
     inputs: tuple = field(default=())
+
+    @property
+    def group(self):
+        """the ff or latch group, its clock attribute taken from the edges"""
+        if self.storage == "ff":
+            clock = ("clocked_on", self.clock if self.launching_edge == "rise" else f"!{self.clock}")
+        else:
+            clock = ("enable", self.clock if self.launching_edge == "rise" else f"!{self.clock}")
+        return MappingProxyType(dict(sorted([*self.storage_group.items(), clock])))
 
     @property
     def short(self):
@@ -96,30 +105,30 @@ def _cell(name, storage, clock, launching, closing, asynchronous, outputs, group
         name=PREFIX + name, storage=storage, clock=clock, launching_edge=launching,
         closing_edge=closing, asynchronous=tuple(AsyncPin(*pin) for pin in asynchronous),
         data="D", side_inputs=MappingProxyType(dict(side_inputs or {})),
-        outputs=MappingProxyType(dict(outputs)), group=MappingProxyType(dict(group)),
+        outputs=MappingProxyType(dict(outputs)), storage_group=MappingProxyType(dict(group)),
         inputs=tuple(inputs))
 
 
 CELLS = {cell.name: cell for cell in (
     _cell("dfrtp_1", "ff", "CLK", "rise", "rise", [("RESET_B", "clear")], {"Q": "IQ"},
-          {"clear": "!RESET_B", "clocked_on": "CLK", "next_state": "D"},
+          {"clear": "!RESET_B", "next_state": "D"},
           inputs=("CLK", "D", "RESET_B")),
     _cell("dfrtp_4", "ff", "CLK", "rise", "rise", [("RESET_B", "clear")], {"Q": "IQ"},
-          {"clear": "!RESET_B", "clocked_on": "CLK", "next_state": "D"},
+          {"clear": "!RESET_B", "next_state": "D"},
           inputs=("CLK", "D", "RESET_B")),
     _cell("dfstp_2", "ff", "CLK", "rise", "rise", [("SET_B", "preset")], {"Q": "IQ"},
-          {"clocked_on": "CLK", "next_state": "D", "preset": "!SET_B"},
+          {"next_state": "D", "preset": "!SET_B"},
           inputs=("CLK", "D", "SET_B")),
     _cell("dfbbn_2", "ff", "CLK_N", "fall", "fall", [("RESET_B", "clear"), ("SET_B", "preset")],
           {"Q": "IQ", "Q_N": "IQ_N"},
           {"clear": "!RESET_B", "clear_preset_var1": "H", "clear_preset_var2": "L",
-           "clocked_on": "!CLK_N", "next_state": "D", "preset": "!SET_B"},
+           "next_state": "D", "preset": "!SET_B"},
           inputs=("CLK_N", "D", "RESET_B", "SET_B")),
     _cell("sdfrtn_1", "ff", "CLK_N", "fall", "fall", [("RESET_B", "clear")], {"Q": "IQ"},
-          {"clear": "!RESET_B", "clocked_on": "!CLK_N", "next_state": "(D&!SCE) | (SCD&SCE)"},
+          {"clear": "!RESET_B", "next_state": "(D&!SCE) | (SCD&SCE)"},
           side_inputs={"SCE": 0, "SCD": 0}, inputs=("CLK_N", "D", "RESET_B", "SCD", "SCE")),
     _cell("dlrtn_1", "latch", "GATE_N", "fall", "rise", [("RESET_B", "clear")], {"Q": "IQ"},
-          {"clear": "!RESET_B", "data_in": "D", "enable": "!GATE_N"},
+          {"clear": "!RESET_B", "data_in": "D"},
           inputs=("D", "GATE_N", "RESET_B")),
 )}
 

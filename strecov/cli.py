@@ -25,6 +25,22 @@ def _command_extract(arguments):
         print(f"wrote {netlists.extracted_path(name, arguments.to)}")
 
 
+def _command_netlist_check(arguments):
+    failed = False
+    for name in _cells(arguments.cells):
+        ours = netlists.load(name, "extracted", arguments.folder)
+        differences = netlists.compare(ours, netlists.load(name, "plain"))
+        for key, simulated, kit_value in differences:
+            print(f"{name}: {key}: {simulated} in the simulated netlist, {kit_value} in the kit's")
+        if differences:
+            failed = True
+            print(f"{name}: the netlist that is characterised differs from the kit's SPICE", file=sys.stderr)
+        else:
+            print(f"{name}: {len(ours.devices)} transistors match the kit's SPICE device by device")
+    if failed:
+        sys.exit(1)
+
+
 def _command_characterise(arguments):
     start = time.time()
     written = characterise_module.characterise(
@@ -85,6 +101,11 @@ def main(argv=None):
     extract.add_argument("cells", nargs="+")
     extract.add_argument("--to", default=None)
     extract.set_defaults(run=_command_extract)
+
+    check = commands.add_parser("netlist-check", help="the characterised netlist against the kit's SPICE")
+    check.add_argument("cells", nargs="+")
+    check.add_argument("--folder", default=None, help="extracted netlists; default build/extracted")
+    check.set_defaults(run=_command_netlist_check)
 
     run = commands.add_parser("characterise", help="measure every constraint table of the cells")
     run.add_argument("cells", nargs="+")

@@ -7,13 +7,15 @@ from strecov import netlists
 
 DFRTP = "sky130_fd_sc_hd__dfrtp_1"
 DLRTN = "sky130_fd_sc_hd__dlrtn_1"
+OTHERS = ("sky130_fd_sc_hd__dfrtp_4", "sky130_fd_sc_hd__dfstp_2", "sky130_fd_sc_hd__dfbbn_2",
+          "sky130_fd_sc_hd__sdfrtn_1")
 
 
 @pytest.fixture(scope="session")
 def extracted(tmp_path_factory):
     """a fresh Magic extraction of the sample cells in a folder of the session's own"""
     folder = tmp_path_factory.mktemp("extracted")
-    netlists.extract([DFRTP, DLRTN], folder)
+    netlists.extract([DFRTP, DLRTN, *OTHERS], folder)
     return folder
 
 

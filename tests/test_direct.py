@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from conftest import DFRTP, DLRTN
+from conftest import DFRTP, DLRTN, OTHERS
 from strecov.arcs import CONSTRAINT_LOAD
 
 pytestmark = pytest.mark.spice
@@ -63,6 +63,32 @@ def _copy(name, clock, reset, cell=DFRTP):
             f".meas tran high_{name} max v(q_{name})",
             f".meas tran rise_{name} when v(q_{name})={VDD / 2} rise=last",
             f".meas tran fall_{name} when v(q_{name})={VDD / 2} fall=last"]
+
+
+def _release(name, cell, clock, pin, offset, levels):
+    """a recovery run of any flop: the release of pin comes offset before the closing clock edge"""
+    from strecov import netlists
+    closing_high = clock == "CLK"
+    sources = {clock: Wave(0 if closing_high else 1).ramp(EDGE, 1e-11, 1 if closing_high else 0),
+               pin: Wave(0).ramp(EDGE - offset, 1e-11, 1)}
+    lines, ports = [], []
+    for port in netlists.load(cell, "plain").ports:
+        node = f"{port.lower()}_{name}"
+        if port in sources:
+            lines.append(f"v{node} {node} 0 {sources[port]}")
+        elif port in levels:
+            lines.append(f"v{node} {node} 0 {levels[port] * VDD}")
+        elif port in ("VGND", "VNB"):
+            node = "vss"
+        elif port in ("VPWR", "VPB"):
+            node = "vdd"
+        else:
+            lines.append(f"c{node} {node} 0 {CONSTRAINT_LOAD:.6e}")
+        ports.append(node)
+    lines += [f"x_{name} {' '.join(ports)} {cell}",
+              f".meas tran final_{name} find v(q_{name}) at={STOP - 1e-11:.6e}",
+              f".meas tran high_{name} max v(q_{name})"]
+    return lines
 
 
 def _latch_recovery(name, offset):
@@ -135,6 +161,18 @@ def direct(extracted, tmp_path_factory):
                 latch[criterion], expect, "latch_reference", EDGE - latch[criterion] - offset)
     add("gate_wide", _latch_pulse("gate_wide", gate + 3e-12), "pass_fail", gate, True)
     add("gate_short", _latch_pulse("gate_short", gate - 3e-12), "pass_fail", gate, False)
+    # a falling clock, a preset, a scan mux and two asynchronous pins, each at one point
+    for cell, clock, pin, levels in (
+            ("dfbbn_2", "CLK_N", "RESET_B", {"D": 1, "SET_B": 1}),
+            ("dfbbn_2", "CLK_N", "SET_B", {"D": 0, "RESET_B": 1}),
+            ("dfstp_2", "CLK", "SET_B", {"D": 0}),
+            ("sdfrtn_1", "CLK_N", "RESET_B", {"D": 1, "SCE": 0, "SCD": 0})):
+        value, _ = _value(pin, f"recovery_{'rising' if clock == 'CLK' else 'falling'}", "rise_constraint",
+                          "0.01", "0.01", "pass_fail", cell)
+        for suffix, offset, expect in (("early", 3e-12, True), ("late", -3e-12, False)):
+            name = f"cells_{cell}_{pin.lower()}_{suffix}"
+            add(name, _release(name, f"sky130_fd_sc_hd__{cell}", clock, pin, value + offset, levels),
+                f"ends_{levels['D']}", value, expect)
     add("reset_wide", _reset_pulse("reset_wide", reset + 3e-12, 1e-11), "reset", reset, True)
     add("reset_short", _reset_pulse("reset_short", reset - 3e-12, 1e-11), "reset", reset, False)
 
@@ -143,7 +181,7 @@ def direct(extracted, tmp_path_factory):
     deck.write_text("\n".join(
         [f"* direct constraint runs of {DFRTP}",
          f'.lib "{os.environ["PDK_ROOT"]}/sky130A/libs.tech/combined/sky130.lib.spice" tt',
-         f'.include "{extracted / (DFRTP + ".spice")}"', f'.include "{extracted / (DLRTN + ".spice")}"',
+         *[f'.include "{extracted / (cell + ".spice")}"' for cell in (DFRTP, DLRTN, *OTHERS)],
          ".temp 25",
          f"vvdd vdd 0 {VDD}", "vvss vss 0 0", f"vd d 0 {VDD}"]
         + lines + [f".tran 10p {STOP:.6e} 0 10p", ".end"]) + "\n")
@@ -161,6 +199,8 @@ def _judge(name, case, found):
     if criterion.startswith("removal"):
         limit = 0.5 if criterion == "removal_pass_fail" else 0.1
         return high < limit * VDD and final < 0.1 * VDD
+    if criterion.startswith("ends_"):
+        return abs(final - int(criterion[-1]) * VDD) < 0.1 * VDD
     if criterion == "reset":
         return f"fall_{name}" in found and final < 0.1 * VDD
     works = final > 0.9 * VDD
@@ -185,7 +225,7 @@ def test_references_work(direct):
     assert 0.05e-9 < found["rise_latch_reference"] - (EDGE - WIDE) < 1e-9
 
 
-@pytest.mark.parametrize("kind", ["recovery", "removal", "high", "triangle", "reset", "latch", "gate"])
+@pytest.mark.parametrize("kind", ["recovery", "removal", "high", "triangle", "reset", "latch", "gate", "cells"])
 def test_table_value_against_a_direct_run(direct, kind):
     cases, found = direct
     mine = {name: case for name, case in cases.items() if name.startswith(kind + "_")}

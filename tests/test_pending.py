@@ -1,4 +1,5 @@
 import re
+import tomllib
 
 import pytest
 
@@ -56,10 +57,15 @@ def test_added_corners_stand_on_the_list(rows, corner):
 
 
 @pytest.mark.parametrize("fault", ["dfrtp_4", "dfbbn_2", "dfstp_2", "sampler"])
-def test_faults_stand_on_the_list(rows, fault):
+def test_each_fault_is_planted_or_listed(rows, fault):
+    # a fault is a [[fault]] entry of a configuration, or stands on the list
+    configuration = tomllib.loads((pending.ROOT / "signoff/strecov.toml").read_text())
+    planted = [entry for entry in configuration.get("fault", []) if fault in entry["name"]]
     found = rows_naming(rows, "fault", fault)
-    assert len(found) == 1
-    assert plain_reason(found[0][1])
+    assert len(planted) + len(found) == 1
+    for entry in planted:
+        assert (pending.ROOT / entry["patch"]).read_text().lower().startswith("deliberate test bug")
+    assert all(plain_reason(reason) for _, reason in found)
 
 
 def test_plain_row_names_measured_median(rows):

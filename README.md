@@ -2,7 +2,7 @@
 
 strecov characterises the recovery, removal and minimum pulse width constraints of sky130_fd_sc_hd flip-flops and latches with asynchronous set or reset. Every table value comes from this project's own ngspice runs on the Magic extraction of the kit's layout, with the kit's device models, and is written as Liberty that OpenSTA and Yosys read. The kit's shipped Liberty is read for its header conventions and index values and, at the corners it ships, as the reference the tables are compared with.
 
-Built so far: sky130_fd_sc_hd__dfrtp_1 and sky130_fd_sc_hd__dlrtn_1 at tt_025C_1v80, on the extracted netlist (the written library) and on the kit's plain SPICE (the acceptance run). The recovery and removal tables of dlrtn_1 miss the kit comparison and are left out of lib/. Everything not built or not met yet stands in signoff/pending.
+Built so far: the six cells (dfrtp_1, dfrtp_4, dfstp_2, dfbbn_2, sdfrtn_1 and dlrtn_1) at tt_025C_1v80, on the extracted netlist (the written library) and on the kit's plain SPICE (the acceptance run). Tables that miss the kit comparison are left out of lib/ and stand, with their measured errors, in signoff/pending, as does everything not built yet.
 
 ## Set-up
 
@@ -37,6 +37,7 @@ signoff is the sign-off of this project. It is configured in signoff/strecov.tom
 | `strecov write CELL... --corner C` | Liberty from reports/data, the writer's only input |
 | `strecov report CELL... --corner C` | reports/C.md |
 | `strecov kit-gate reference.C.csv` | median error against the kit per cell and arc class, at most 10% |
+| `strecov netlist-check CELL...` | the netlist that is characterised against the kit's SPICE, device by device |
 | `strecov load-study CELL --corner C` | pushout recovery at each load of the kit's delay axis |
 | `make bench` | one recovery bisection through the loaded bench and through a fresh ngspice per run |
 

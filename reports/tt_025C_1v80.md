@@ -26,22 +26,35 @@ Every constraint run of every cell and corner loads each output with 0.0248204 p
 
 | run | figure | value (%) | bound (%) | verdict |
 |---|---|---|---|---|
-| `signoff run signoff/strecov.toml` | kit_median_error_tt_025C_1v80_constraints_pct | 3.5 | 25 | PASS |
-| `signoff run signoff/strecov.toml` | kit_median_error_tt_025C_1v80_extracted_pct | 3.5 | 10 | PASS |
+| `signoff run signoff/strecov.toml` | kit_median_error_tt_025C_1v80_constraints_pct | 3.4 | 25 | PASS |
+| `signoff run signoff/strecov.toml` | kit_median_error_tt_025C_1v80_extracted_pct | 3.4 | 10 | PASS |
 | `signoff run signoff/strecov_extracted.toml` | kit_median_error_tt_025C_1v80_constraints_pct | 4.1 | 10 | PASS |
 | `signoff run signoff/strecov_extracted.toml` | kit_median_error_tt_025C_1v80_extracted_pct | 4.1 | 10 | PASS |
-| `make plain-acceptance` (plain netlists) | kit_median_error_tt_025C_1v80_constraints_pct | 50.6 | 25 | missed |
+| `make plain-acceptance` (plain netlists) | kit_median_error_tt_025C_1v80_constraints_pct | 35.7 | 25 | missed |
 
 Per cell and arc class (`strecov kit-gate` on the reference table of `signoff run signoff/strecov.toml`, bound 10%):
 
 | cell | arc class | entries | median error (%) |
 |---|---|---|---|
+| dfbbn_2 | async_pulse | 6 | 0.0 |
+| dfbbn_2 | clock_pulse | 6 | 0.0 |
 | dfrtp_1 | async_pulse | 3 | 0.0 |
 | dfrtp_1 | clock_pulse | 6 | 0.0 |
 | dfrtp_1 | recovery | 9 | 8.3 |
 | dfrtp_1 | removal | 9 | 4.1 |
+| dfrtp_4 | async_pulse | 3 | 0.0 |
+| dfrtp_4 | clock_pulse | 6 | 0.0 |
+| dfrtp_4 | recovery | 9 | 6.6 |
+| dfrtp_4 | removal | 9 | 4.1 |
+| dfstp_2 | async_pulse | 3 | 0.0 |
+| dfstp_2 | clock_pulse | 6 | 0.0 |
+| dfstp_2 | recovery | 9 | 3.5 |
+| dfstp_2 | removal | 9 | 3.8 |
 | dlrtn_1 | async_pulse | 3 | 0.0 |
 | dlrtn_1 | clock_pulse | 3 | 0.0 |
+| sdfrtn_1 | async_pulse | 3 | 0.0 |
+| sdfrtn_1 | clock_pulse | 6 | 0.0 |
+| sdfrtn_1 | removal | 9 | 5.3 |
 
 Every measured table, written or left out (`strecov kit-gate --data reports/data`, pushout, extracted; a class over 10% is left out of lib/ and stands on signoff/pending):
 
@@ -52,6 +65,26 @@ Every measured table, written or left out (`strecov kit-gate --data reports/data
 | dfrtp_1 | recovery | 9 | 8.3 | yes |
 | dfrtp_1 | removal | 9 | 4.1 | yes |
 | dfrtp_1 | all constraints | 27 | 4.1 | |
+| dfrtp_4 | async_pulse | 3 | 0.0 | yes |
+| dfrtp_4 | clock_pulse | 6 | 0.0 | yes |
+| dfrtp_4 | recovery | 9 | 6.6 | yes |
+| dfrtp_4 | removal | 9 | 4.1 | yes |
+| dfrtp_4 | all constraints | 27 | 4.0 | |
+| dfstp_2 | async_pulse | 3 | 0.0 | yes |
+| dfstp_2 | clock_pulse | 6 | 0.0 | yes |
+| dfstp_2 | recovery | 9 | 3.5 | yes |
+| dfstp_2 | removal | 9 | 3.8 | yes |
+| dfstp_2 | all constraints | 27 | 3.5 | |
+| dfbbn_2 | async_pulse | 6 | 0.0 | yes |
+| dfbbn_2 | clock_pulse | 6 | 0.0 | yes |
+| dfbbn_2 | recovery | 18 | 24.9 | no |
+| dfbbn_2 | removal | 18 | 19.3 | no |
+| dfbbn_2 | all constraints | 48 | 17.8 | |
+| sdfrtn_1 | async_pulse | 3 | 0.0 | yes |
+| sdfrtn_1 | clock_pulse | 6 | 0.0 | yes |
+| sdfrtn_1 | recovery | 9 | 10.4 | no |
+| sdfrtn_1 | removal | 9 | 5.3 | yes |
+| sdfrtn_1 | all constraints | 27 | 5.4 | |
 | dlrtn_1 | async_pulse | 3 | 0.0 | yes |
 | dlrtn_1 | clock_pulse | 3 | 0.0 | yes |
 | dlrtn_1 | recovery | 9 | 16.1 | no |
@@ -125,17 +158,319 @@ Errors compare the written (extracted, pushout) value with the kit's.
 | RESET_B | fall_capacitance | 0.00371 | 0.00185 | 0.00356 |
 | RESET_B | rise_capacitance | 0.00375 | 0.00189 | 0.00363 |
 
-## sky130_fd_sc_hd__dlrtn_1
+## sky130_fd_sc_hd__dfrtp_4
 
 Errors compare the written (extracted, pushout) value with the kit's.
+
+### min_pulse_width of CLK against CLK, fall_constraint
+
+| slew | extracted pass-fail | extracted pushout | extracted triangular | plain pushout | plain triangular | kit | error (%) | worst side |
+|---|---|---|---|---|---|---|---|---|
+| 0.01 | 0.1754 | 0.1906 | 0.1754 | 0.0926 | 0.0889 | 0.2104 | 9.4 | - |
+| 0.5 | 0.8333 | 0.8333 (floored) | 0.4911 | 0.8333 | 0.3479 | 0.8333 | 0.0 | - |
+| 1.5 | 2.5000 | 2.5000 (floored) | 0.9012 | 2.5000 | 0.6573 | 2.5000 | 0.0 | - |
 
 ### min_pulse_width of RESET_B against RESET_B, fall_constraint
 
 | slew | extracted pass-fail | extracted pushout | extracted triangular | plain pushout | plain triangular | kit | error (%) | worst side |
 |---|---|---|---|---|---|---|---|---|
-| 0.01 | 0.0997 | 0.1122 | 0.0997 | 0.0776 | 0.0689 | 0.1116 | 0.6 | GATE_N=1 |
-| 0.5 | 0.8333 | 0.8333 (floored) | 0.4036 | 0.8333 | 0.3438 | 0.8333 | 0.0 | GATE_N=1 |
-| 1.5 | 2.5000 | 2.5000 (floored) | 0.7660 | 2.5000 | 0.6665 | 2.5000 | 0.0 | GATE_N=1 |
+| 0.01 | 0.3155 | 0.3154 | 0.3155 | 0.2378 | 0.2266 | 0.3214 | 1.9 | CLK=0 |
+| 0.5 | 0.8333 | 0.8333 (floored) | 0.7271 | 0.8333 | 0.6376 | 0.8333 | 0.0 | CLK=0 |
+| 1.5 | 2.5000 | 2.5000 (floored) | 1.3623 | 2.5000 | 1.2064 | 2.5000 | 0.0 | CLK=0 |
+
+### min_pulse_width of CLK against CLK, rise_constraint
+
+| slew | extracted pass-fail | extracted pushout | extracted triangular | plain pushout | plain triangular | kit | error (%) | worst side |
+|---|---|---|---|---|---|---|---|---|
+| 0.01 | 0.1851 | 0.1999 | 0.1851 | 0.1199 | 0.1080 | 0.1972 | 1.3 | - |
+| 0.5 | 0.8333 | 0.8333 (floored) | 0.2901 | 0.8333 | 0.1587 | 0.8333 | 0.0 | - |
+| 1.5 | 2.5000 | 2.5000 (floored) | 0.3604 | 2.5000 | 0.1355 | 2.5000 | 0.0 | - |
+
+### recovery_rising of RESET_B against CLK, rise_constraint
+
+| related slew | constrained slew | extracted pass-fail | extracted pushout | plain pass-fail | plain pushout | kit | error (%) |
+|---|---|---|---|---|---|---|---|
+| 0.01 | 0.01 | -0.2755 | -0.2142 | -0.1716 | -0.1102 | -0.2177 | 1.6 |
+| 0.01 | 0.5 | -0.4210 | -0.0693 | -0.3275 | 0.0649 | -0.0584 | 18.7 |
+| 0.01 | 1.5 | -0.6985 | 0.3459 | -0.5812 | 0.5238 | 0.3643 | 5.1 |
+| 0.5 | 0.01 | -0.4016 | -0.3530 | -0.2554 | -0.2045 | -0.3685 | 4.2 |
+| 0.5 | 0.5 | -0.5452 | -0.2221 | -0.4069 | -0.0445 | -0.2202 | 0.9 |
+| 0.5 | 1.5 | -0.8157 | 0.1523 | -0.6506 | 0.3725 | 0.1635 | 6.9 |
+| 1.5 | 0.01 | -0.4984 | -0.4541 | -0.2919 | -0.2383 | -0.4946 | 8.2 |
+| 1.5 | 0.5 | -0.6362 | -0.3315 | -0.4367 | -0.0847 | -0.3549 | 6.6 |
+| 1.5 | 1.5 | -0.8991 | 0.0200 | -0.6738 | 0.3176 | 0.0020 | 901.5 |
+
+### removal_rising of RESET_B against CLK, rise_constraint
+
+| related slew | constrained slew | extracted pass-fail | extracted pushout | plain pass-fail | plain pushout | kit | error (%) |
+|---|---|---|---|---|---|---|---|
+| 0.01 | 0.01 | 0.2758 | 0.2759 | 0.1719 | 0.1720 | 0.3011 | 8.4 |
+| 0.01 | 0.5 | 0.4216 | 0.4216 | 0.3277 | 0.3277 | 0.4360 | 3.3 |
+| 0.01 | 1.5 | 0.6986 | 0.6987 | 0.5815 | 0.5816 | 0.7029 | 0.6 |
+| 0.5 | 0.01 | 0.4017 | 0.4018 | 0.2557 | 0.2557 | 0.4360 | 7.8 |
+| 0.5 | 0.5 | 0.5453 | 0.5453 | 0.4071 | 0.4072 | 0.5684 | 4.1 |
+| 0.5 | 1.5 | 0.8159 | 0.8159 | 0.6512 | 0.6513 | 0.8292 | 1.6 |
+| 1.5 | 0.01 | 0.4987 | 0.4988 | 0.2922 | 0.2922 | 0.5548 | 10.1 |
+| 1.5 | 0.5 | 0.6365 | 0.6365 | 0.4370 | 0.4370 | 0.6836 | 6.9 |
+| 1.5 | 1.5 | 0.8995 | 0.8995 | 0.6741 | 0.6742 | 0.9371 | 4.0 |
+
+### Pin capacitance (pF, charge over swing)
+
+| pin | table | extracted | plain | kit |
+|---|---|---|---|---|
+| CLK | fall_capacitance | 0.00205 | 0.00132 | 0.00172 |
+| CLK | rise_capacitance | 0.00204 | 0.00131 | 0.00187 |
+| D | fall_capacitance | 0.00213 | 0.00108 | 0.00195 |
+| D | rise_capacitance | 0.00213 | 0.00107 | 0.00201 |
+| RESET_B | fall_capacitance | 0.00371 | 0.00185 | 0.00348 |
+| RESET_B | rise_capacitance | 0.00375 | 0.00189 | 0.00364 |
+
+## sky130_fd_sc_hd__dfstp_2
+
+Errors compare the written (extracted, pushout) value with the kit's.
+
+### min_pulse_width of SET_B against SET_B, fall_constraint
+
+| slew | extracted pass-fail | extracted pushout | extracted triangular | plain pushout | plain triangular | kit | error (%) | worst side |
+|---|---|---|---|---|---|---|---|---|
+| 0.01 | 0.1905 | 0.2405 | 0.1905 | 0.1589 | 0.1265 | 0.2258 | 6.5 | CLK=1 |
+| 0.5 | 0.8333 | 0.8333 (floored) | 0.5937 | 0.8333 | 0.5046 | 0.8333 | 0.0 | CLK=0 |
+| 1.5 | 2.5000 | 2.5000 (floored) | 1.1258 | 2.5000 | 0.9674 | 2.5000 | 0.0 | CLK=0 |
+
+### min_pulse_width of CLK against CLK, fall_constraint
+
+| slew | extracted pass-fail | extracted pushout | extracted triangular | plain pushout | plain triangular | kit | error (%) | worst side |
+|---|---|---|---|---|---|---|---|---|
+| 0.01 | 0.2051 | 0.2205 | 0.2051 | 0.1153 | 0.1041 | 0.1961 | 12.4 | - |
+| 0.5 | 0.8333 | 0.8333 (floored) | 0.5021 | 0.8333 | 0.3418 | 0.8333 | 0.0 | - |
+| 1.5 | 2.5000 | 2.5000 (floored) | 0.9183 | 2.5000 | 0.6482 | 2.5000 | 0.0 | - |
+
+### min_pulse_width of CLK against CLK, rise_constraint
+
+| slew | extracted pass-fail | extracted pushout | extracted triangular | plain pushout | plain triangular | kit | error (%) | worst side |
+|---|---|---|---|---|---|---|---|---|
+| 0.01 | 0.1397 | 0.1503 | 0.1397 | 0.0757 | 0.0665 | 0.3565 | 57.8 | - |
+| 0.5 | 0.8333 | 0.8333 (floored) | 0.2612 | 0.8333 | 0.1306 | 0.8333 | 0.0 | - |
+| 1.5 | 2.5000 | 2.5000 (floored) | 0.3070 | 2.5000 | 0.0858 | 2.5000 | 0.0 | - |
+
+### recovery_rising of SET_B against CLK, rise_constraint
+
+| related slew | constrained slew | extracted pass-fail | extracted pushout | plain pass-fail | plain pushout | kit | error (%) |
+|---|---|---|---|---|---|---|---|
+| 0.01 | 0.01 | -0.1604 | -0.1429 | -0.0656 | -0.0527 | -0.1298 | 10.0 |
+| 0.01 | 0.5 | -0.1189 | -0.0961 | -0.0396 | -0.0246 | -0.0816 | 17.7 |
+| 0.01 | 1.5 | -0.1439 | -0.1145 | -0.0839 | -0.0650 | -0.1008 | 13.7 |
+| 0.5 | 0.01 | -0.2871 | -0.2739 | -0.1481 | -0.1390 | -0.2684 | 2.1 |
+| 0.5 | 0.5 | -0.2437 | -0.2254 | -0.1229 | -0.1106 | -0.2177 | 3.5 |
+| 0.5 | 1.5 | -0.2668 | -0.2434 | -0.1668 | -0.1515 | -0.2369 | 2.8 |
+| 1.5 | 0.01 | -0.3764 | -0.3651 | -0.1711 | -0.1629 | -0.3762 | 3.0 |
+| 1.5 | 0.5 | -0.3318 | -0.3155 | -0.1453 | -0.1329 | -0.3268 | 3.5 |
+| 1.5 | 1.5 | -0.3518 | -0.3306 | -0.1891 | -0.1747 | -0.3422 | 3.4 |
+
+### removal_rising of SET_B against CLK, rise_constraint
+
+| related slew | constrained slew | extracted pass-fail | extracted pushout | plain pass-fail | plain pushout | kit | error (%) |
+|---|---|---|---|---|---|---|---|
+| 0.01 | 0.01 | 0.1607 | 0.1608 | 0.0659 | 0.0660 | 0.1497 | 7.4 |
+| 0.01 | 0.5 | 0.1191 | 0.1190 | 0.0399 | 0.0400 | 0.1064 | 11.9 |
+| 0.01 | 1.5 | 0.1442 | 0.1444 | 0.0841 | 0.0843 | 0.1316 | 9.7 |
+| 0.5 | 0.01 | 0.2878 | 0.2878 | 0.1483 | 0.1483 | 0.2846 | 1.1 |
+| 0.5 | 0.5 | 0.2439 | 0.2440 | 0.1231 | 0.1232 | 0.2388 | 2.2 |
+| 0.5 | 1.5 | 0.2671 | 0.2671 | 0.1670 | 0.1670 | 0.2628 | 1.6 |
+| 1.5 | 0.01 | 0.3767 | 0.3767 | 0.1714 | 0.1714 | 0.3912 | 3.7 |
+| 1.5 | 0.5 | 0.3321 | 0.3322 | 0.1456 | 0.1456 | 0.3454 | 3.8 |
+| 1.5 | 1.5 | 0.3520 | 0.3520 | 0.1894 | 0.1894 | 0.3658 | 3.8 |
+
+### Pin capacitance (pF, charge over swing)
+
+| pin | table | extracted | plain | kit |
+|---|---|---|---|---|
+| CLK | fall_capacitance | 0.00204 | 0.00132 | 0.00171 |
+| CLK | rise_capacitance | 0.00203 | 0.00130 | 0.00188 |
+| D | fall_capacitance | 0.00245 | 0.00186 | 0.00223 |
+| D | rise_capacitance | 0.00244 | 0.00184 | 0.00249 |
+| SET_B | fall_capacitance | 0.00353 | 0.00185 | 0.00331 |
+| SET_B | rise_capacitance | 0.00356 | 0.00188 | 0.00342 |
+
+## sky130_fd_sc_hd__dfbbn_2
+
+Errors compare the written (extracted, pushout) value with the kit's.
+
+### min_pulse_width of SET_B against SET_B, fall_constraint
+
+| slew | extracted pass-fail | extracted pushout | extracted triangular | plain pushout | plain triangular | kit | error (%) | worst side |
+|---|---|---|---|---|---|---|---|---|
+| 0.01 | 0.2925 | 0.3026 | 0.2925 | 0.2124 | 0.2037 | 0.3060 | 1.1 | CLK_N=1 |
+| 0.5 | 0.8333 | 0.8333 (floored) | 0.6966 | 0.8333 | 0.5981 | 0.8333 | 0.0 | CLK_N=0 |
+| 1.5 | 2.5000 | 2.5000 (floored) | 1.3022 | 2.5000 | 1.1298 | 2.5000 | 0.0 | CLK_N=0 |
+
+### min_pulse_width of CLK_N against CLK_N, fall_constraint
+
+| slew | extracted pass-fail | extracted pushout | extracted triangular | plain pushout | plain triangular | kit | error (%) | worst side |
+|---|---|---|---|---|---|---|---|---|
+| 0.01 | 0.2144 | 0.2367 | 0.2144 | 0.1565 | 0.1378 | 0.2884 | 17.9 | - |
+| 0.5 | 0.8333 | 0.8333 (floored) | 0.5066 | 0.8333 | 0.3605 | 0.8333 | 0.0 | - |
+| 1.5 | 2.5000 | 2.5000 (floored) | 0.9207 | 2.5000 | 0.6747 | 2.5000 | 0.0 | - |
+
+### min_pulse_width of RESET_B against RESET_B, fall_constraint
+
+| slew | extracted pass-fail | extracted pushout | extracted triangular | plain pushout | plain triangular | kit | error (%) | worst side |
+|---|---|---|---|---|---|---|---|---|
+| 0.01 | 0.2462 | 0.2502 | 0.2462 | 0.1707 | 0.1607 | 0.2533 | 1.2 | CLK_N=1 |
+| 0.5 | 0.8333 | 0.8333 (floored) | 0.5188 | 0.8333 | 0.4159 | 0.8333 | 0.0 | CLK_N=0 |
+| 1.5 | 2.5000 | 2.5000 (floored) | 0.9369 | 2.5000 | 0.7666 | 2.5000 | 0.0 | CLK_N=0 |
+
+### min_pulse_width of CLK_N against CLK_N, rise_constraint
+
+| slew | extracted pass-fail | extracted pushout | extracted triangular | plain pushout | plain triangular | kit | error (%) | worst side |
+|---|---|---|---|---|---|---|---|---|
+| 0.01 | 0.1251 | 0.1904 | 0.1251 | 0.1039 | 0.0562 | 0.1994 | 4.5 | - |
+| 0.5 | 0.8333 | 0.8333 (floored) | 0.2547 | 0.8333 | 0.1233 | 0.8333 | 0.0 | - |
+| 1.5 | 2.5000 | 2.5000 (floored) | 0.2975 | 2.5000 | 0.0726 | 2.5000 | 0.0 | - |
+
+### recovery_falling of RESET_B against CLK_N, rise_constraint
+
+| related slew | constrained slew | extracted pass-fail | extracted pushout | plain pass-fail | plain pushout | kit | error (%) |
+|---|---|---|---|---|---|---|---|
+| 0.01 | 0.01 | -0.0995 | 0.0393 | -0.0133 | 0.0480 | 0.0728 | 46.0 |
+| 0.01 | 0.5 | 0.0126 | 0.1539 | 0.0721 | 0.1363 | 0.1967 | 21.8 |
+| 0.01 | 1.5 | 0.0752 | 0.2249 | 0.0994 | 0.1712 | 0.2887 | 22.1 |
+| 0.5 | 0.01 | -0.3111 | -0.1962 | -0.1860 | -0.1443 | -0.1451 | 35.2 |
+| 0.5 | 0.5 | -0.1997 | -0.0812 | -0.1007 | -0.0565 | -0.0200 | 306.6 |
+| 0.5 | 1.5 | -0.1376 | -0.0098 | -0.0739 | -0.0228 | 0.0720 | 113.6 |
+| 1.5 | 0.01 | -0.5991 | -0.5017 | -0.3828 | -0.3582 | -0.3945 | 27.2 |
+| 1.5 | 0.5 | -0.4892 | -0.3870 | -0.2980 | -0.2701 | -0.2694 | 43.6 |
+| 1.5 | 1.5 | -0.4274 | -0.3144 | -0.2711 | -0.2362 | -0.1762 | 78.4 |
+
+### recovery_falling of SET_B against CLK_N, rise_constraint
+
+| related slew | constrained slew | extracted pass-fail | extracted pushout | plain pass-fail | plain pushout | kit | error (%) |
+|---|---|---|---|---|---|---|---|
+| 0.01 | 0.01 | -0.0745 | -0.0714 | -0.0302 | -0.0265 | -0.0615 | 16.1 |
+| 0.01 | 0.5 | 0.0131 | 0.0191 | 0.0370 | 0.0531 | 0.0307 | 37.7 |
+| 0.01 | 1.5 | 0.0509 | 0.1311 | 0.0408 | 0.3260 | 0.1519 | 13.7 |
+| 0.5 | 0.01 | -0.2753 | -0.2732 | -0.1926 | -0.1900 | -0.2476 | 10.3 |
+| 0.5 | 0.5 | -0.1883 | -0.1843 | -0.1291 | -0.1218 | -0.1567 | 17.6 |
+| 0.5 | 1.5 | -0.1524 | -0.1178 | -0.1244 | 0.0704 | -0.0867 | 35.8 |
+| 1.5 | 0.01 | -0.5260 | -0.5247 | -0.3733 | -0.3712 | -0.4543 | 15.5 |
+| 1.5 | 0.5 | -0.4385 | -0.4363 | -0.3130 | -0.3091 | -0.3634 | 20.1 |
+| 1.5 | 1.5 | -0.4091 | -0.3988 | -0.3090 | -0.1894 | -0.3251 | 22.6 |
+
+### removal_falling of RESET_B against CLK_N, rise_constraint
+
+| related slew | constrained slew | extracted pass-fail | extracted pushout | plain pass-fail | plain pushout | kit | error (%) |
+|---|---|---|---|---|---|---|---|
+| 0.01 | 0.01 | 0.0997 | 0.0999 | 0.0135 | 0.0142 | 0.0765 | 30.6 |
+| 0.01 | 0.5 | -0.0123 | -0.0123 | -0.0718 | -0.0718 | -0.0450 | 72.7 |
+| 0.01 | 1.5 | -0.0749 | -0.0749 | -0.0992 | -0.0991 | -0.1260 | 40.6 |
+| 0.5 | 0.01 | 0.3114 | 0.3114 | 0.1866 | 0.1866 | 0.2748 | 13.3 |
+| 0.5 | 0.5 | 0.1999 | 0.1999 | 0.1010 | 0.1012 | 0.1546 | 29.3 |
+| 0.5 | 1.5 | 0.1379 | 0.1380 | 0.0742 | 0.0742 | 0.0724 | 90.6 |
+| 1.5 | 0.01 | 0.5994 | 0.5994 | 0.3831 | 0.3831 | 0.5157 | 16.2 |
+| 1.5 | 0.5 | 0.4894 | 0.4895 | 0.2983 | 0.2984 | 0.3955 | 23.8 |
+| 1.5 | 1.5 | 0.4277 | 0.4277 | 0.2719 | 0.2717 | 0.3145 | 36.0 |
+
+### removal_falling of SET_B against CLK_N, rise_constraint
+
+| related slew | constrained slew | extracted pass-fail | extracted pushout | plain pass-fail | plain pushout | kit | error (%) |
+|---|---|---|---|---|---|---|---|
+| 0.01 | 0.01 | 0.0747 | 0.0749 | 0.0305 | 0.0306 | 0.0679 | 10.2 |
+| 0.01 | 0.5 | -0.0128 | -0.0129 | -0.0363 | -0.0364 | -0.0218 | 41.0 |
+| 0.01 | 1.5 | -0.0507 | -0.0506 | -0.0404 | -0.0404 | -0.0539 | 6.2 |
+| 0.5 | 0.01 | 0.2759 | 0.2759 | 0.1930 | 0.1930 | 0.2528 | 9.1 |
+| 0.5 | 0.5 | 0.1886 | 0.1885 | 0.1295 | 0.1296 | 0.1644 | 14.7 |
+| 0.5 | 1.5 | 0.1527 | 0.1528 | 0.1248 | 0.1248 | 0.1322 | 15.5 |
+| 1.5 | 0.01 | 0.5263 | 0.5263 | 0.3737 | 0.3737 | 0.4596 | 14.5 |
+| 1.5 | 0.5 | 0.4388 | 0.4389 | 0.3134 | 0.3134 | 0.3698 | 18.7 |
+| 1.5 | 1.5 | 0.4099 | 0.4097 | 0.3094 | 0.3091 | 0.3414 | 20.0 |
+
+### Pin capacitance (pF, charge over swing)
+
+| pin | table | extracted | plain | kit |
+|---|---|---|---|---|
+| CLK_N | fall_capacitance | 0.00205 | 0.00132 | 0.00173 |
+| CLK_N | rise_capacitance | 0.00203 | 0.00130 | 0.00187 |
+| D | fall_capacitance | 0.00178 | 0.00108 | 0.00154 |
+| D | rise_capacitance | 0.00178 | 0.00107 | 0.00165 |
+| RESET_B | fall_capacitance | 0.00181 | 0.00132 | 0.00154 |
+| RESET_B | rise_capacitance | 0.00180 | 0.00130 | 0.00171 |
+| SET_B | fall_capacitance | 0.00391 | 0.00197 | 0.00334 |
+| SET_B | rise_capacitance | 0.00393 | 0.00199 | 0.00352 |
+
+## sky130_fd_sc_hd__sdfrtn_1
+
+Errors compare the written (extracted, pushout) value with the kit's.
+
+### min_pulse_width of CLK_N against CLK_N, fall_constraint
+
+| slew | extracted pass-fail | extracted pushout | extracted triangular | plain pushout | plain triangular | kit | error (%) | worst side |
+|---|---|---|---|---|---|---|---|---|
+| 0.01 | 0.1817 | 0.1946 | 0.1817 | 0.1028 | 0.0963 | 0.1434 | 35.7 | - |
+| 0.5 | 0.8333 | 0.8333 (floored) | 0.4504 | 0.8333 | 0.3129 | 0.8333 | 0.0 | - |
+| 1.5 | 2.5000 | 2.5000 (floored) | 0.8417 | 2.5000 | 0.6137 | 2.5000 | 0.0 | - |
+
+### min_pulse_width of RESET_B against RESET_B, fall_constraint
+
+| slew | extracted pass-fail | extracted pushout | extracted triangular | plain pushout | plain triangular | kit | error (%) | worst side |
+|---|---|---|---|---|---|---|---|---|
+| 0.01 | 0.2911 | 0.2910 | 0.2911 | 0.1864 | 0.1866 | 0.3060 | 4.9 | CLK_N=0 |
+| 0.5 | 0.8333 | 0.8333 (floored) | 0.6010 | 0.8333 | 0.4903 | 0.8333 | 0.0 | CLK_N=0 |
+| 1.5 | 2.5000 | 2.5000 (floored) | 1.0867 | 2.5000 | 0.9143 | 2.5000 | 0.0 | CLK_N=0 |
+
+### min_pulse_width of CLK_N against CLK_N, rise_constraint
+
+| slew | extracted pass-fail | extracted pushout | extracted triangular | plain pushout | plain triangular | kit | error (%) | worst side |
+|---|---|---|---|---|---|---|---|---|
+| 0.01 | 0.1119 | 0.1252 | 0.1119 | 0.0664 | 0.0538 | 0.2247 | 44.3 | - |
+| 0.5 | 0.8333 | 0.8333 (floored) | 0.2100 | 0.8333 | 0.0997 | 0.8333 | 0.0 | - |
+| 1.5 | 2.5000 | 2.5000 (floored) | 0.2118 | 2.5000 | 0.0232 | 2.5000 | 0.0 | - |
+
+### recovery_falling of RESET_B against CLK_N, rise_constraint
+
+| related slew | constrained slew | extracted pass-fail | extracted pushout | plain pass-fail | plain pushout | kit | error (%) |
+|---|---|---|---|---|---|---|---|
+| 0.01 | 0.01 | -0.3734 | -0.2779 | -0.2169 | -0.1409 | -0.2641 | 5.2 |
+| 0.01 | 0.5 | -0.5219 | -0.1521 | -0.3758 | -0.0165 | -0.1378 | 10.4 |
+| 0.01 | 1.5 | -0.8152 | 0.1159 | -0.6405 | 0.2568 | 0.1226 | 5.5 |
+| 0.5 | 0.01 | -0.5781 | -0.5083 | -0.3837 | -0.3320 | -0.4759 | 6.8 |
+| 0.5 | 0.5 | -0.7265 | -0.3922 | -0.5414 | -0.2232 | -0.3557 | 10.3 |
+| 0.5 | 1.5 | -1.0195 | -0.1684 | -0.8049 | -0.0010 | -0.1319 | 27.7 |
+| 1.5 | 0.01 | -0.8406 | -0.8026 | -0.5721 | -0.5423 | -0.7168 | 12.0 |
+| 1.5 | 0.5 | -0.9882 | -0.7004 | -0.7294 | -0.4475 | -0.6063 | 15.5 |
+| 1.5 | 1.5 | -1.2785 | -0.5159 | -0.9903 | -0.2654 | -0.4143 | 24.5 |
+
+### removal_falling of RESET_B against CLK_N, rise_constraint
+
+| related slew | constrained slew | extracted pass-fail | extracted pushout | plain pass-fail | plain pushout | kit | error (%) |
+|---|---|---|---|---|---|---|---|
+| 0.01 | 0.01 | 0.3737 | 0.3738 | 0.2172 | 0.2173 | 0.3658 | 2.2 |
+| 0.01 | 0.5 | 0.5221 | 0.5221 | 0.3760 | 0.3760 | 0.5043 | 3.5 |
+| 0.01 | 1.5 | 0.8155 | 0.8156 | 0.6405 | 0.6406 | 0.7798 | 4.6 |
+| 0.5 | 0.01 | 0.5787 | 0.5787 | 0.3841 | 0.3840 | 0.5531 | 4.6 |
+| 0.5 | 0.5 | 0.7268 | 0.7268 | 0.5418 | 0.5418 | 0.6905 | 5.3 |
+| 0.5 | 1.5 | 1.0198 | 1.0198 | 0.8053 | 0.8053 | 0.9672 | 5.4 |
+| 1.5 | 0.01 | 0.8409 | 0.8411 | 0.5722 | 0.5725 | 0.7659 | 9.8 |
+| 1.5 | 0.5 | 0.9888 | 0.9887 | 0.7298 | 0.7297 | 0.9033 | 9.5 |
+| 1.5 | 1.5 | 1.2786 | 1.2787 | 0.9908 | 0.9906 | 1.1763 | 8.7 |
+
+### Pin capacitance (pF, charge over swing)
+
+| pin | table | extracted | plain | kit |
+|---|---|---|---|---|
+| CLK_N | fall_capacitance | 0.00265 | 0.00204 | 0.00231 |
+| CLK_N | rise_capacitance | 0.00263 | 0.00202 | 0.00260 |
+| D | fall_capacitance | 0.00184 | 0.00121 | 0.00156 |
+| D | rise_capacitance | 0.00183 | 0.00121 | 0.00166 |
+| RESET_B | fall_capacitance | 0.00367 | 0.00185 | 0.00349 |
+| RESET_B | rise_capacitance | 0.00370 | 0.00189 | 0.00351 |
+| SCD | fall_capacitance | 0.00179 | 0.00111 | 0.00180 |
+| SCD | rise_capacitance | 0.00182 | 0.00114 | 0.00194 |
+| SCE | fall_capacitance | 0.00393 | 0.00229 | 0.00331 |
+| SCE | rise_capacitance | 0.00387 | 0.00223 | 0.00405 |
+
+## sky130_fd_sc_hd__dlrtn_1
+
+Errors compare the written (extracted, pushout) value with the kit's.
 
 ### min_pulse_width of GATE_N against GATE_N, fall_constraint
 
@@ -144,6 +479,14 @@ Errors compare the written (extracted, pushout) value with the kit's.
 | 0.01 | 0.2598 | 0.2701 | 0.2598 | 0.1703 | 0.1646 | 0.1412 | 91.3 | - |
 | 0.5 | 0.8333 | 0.8333 (floored) | 0.4386 | 0.8333 | 0.3125 | 0.8333 | 0.0 | - |
 | 1.5 | 2.5000 | 2.5000 (floored) | 0.7953 | 2.5000 | 0.5875 | 2.5000 | 0.0 | - |
+
+### min_pulse_width of RESET_B against RESET_B, fall_constraint
+
+| slew | extracted pass-fail | extracted pushout | extracted triangular | plain pushout | plain triangular | kit | error (%) | worst side |
+|---|---|---|---|---|---|---|---|---|
+| 0.01 | 0.0997 | 0.1122 | 0.0997 | 0.0776 | 0.0689 | 0.1116 | 0.6 | GATE_N=1 |
+| 0.5 | 0.8333 | 0.8333 (floored) | 0.4036 | 0.8333 | 0.3438 | 0.8333 | 0.0 | GATE_N=1 |
+| 1.5 | 2.5000 | 2.5000 (floored) | 0.7660 | 2.5000 | 0.6665 | 2.5000 | 0.0 | GATE_N=1 |
 
 ### recovery_rising of RESET_B against GATE_N, rise_constraint
 
