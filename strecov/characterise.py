@@ -360,8 +360,7 @@ def load_study(cell_name, corner_name, loads, workers=None, data_root=None):
             load, rows = future.result()
             for row in rows:
                 table = next(table for table in tables if table.pin == row["pin"])
-                theirs = table.values[table.index_1.index(float(row["index_1"]))][
-                    table.index_2.index(float(row["index_2"]))]
+                theirs = table.value(row["index_1"], row["index_2"])
                 found.append({"load_pf": f"{load * 1e12:.7f}", "index_1": row["index_1"],
                               "index_2": row["index_2"], "value": row["value"], "kit": f"{theirs:.7f}",
                               "error_pct": f"{abs(float(row['value']) - theirs) / abs(theirs) * 100:.2f}"})

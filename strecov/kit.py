@@ -44,6 +44,17 @@ class KitTable:
     index_2: tuple
     values: tuple
 
+    def value(self, first, second=None):
+        """the kit's entry at grid point (first, second), in ns; KitError off the grid"""
+        try:
+            row = self.index_1.index(float(first))
+            if not self.index_2:
+                return self.values[0][row]
+            return self.values[row][self.index_2.index(float(second))]
+        except (ValueError, TypeError):
+            raise KitError(f"{self.timing_type} {self.table} of {self.pin} has no grid point "
+                           f"({first}, {second})") from None
+
 
 def library_folder():
     root = os.environ.get("PDK_ROOT")

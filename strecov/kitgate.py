@@ -107,9 +107,7 @@ def measured(corner_name, cell_name, data_root, criterion="pushout", pooled=Fals
         table = tables.get((row["pin"], row["related_pin"], row["timing_type"], row["table"]))
         if table is None:
             raise GateError(f"the kit has no {row['timing_type']} {row['table']} of {row['pin']}")
-        first = table.index_1.index(float(row["index_1"]))
-        theirs = (table.values[first][table.index_2.index(float(row["index_2"]))] if table.index_2
-                  else table.values[0][first])
+        theirs = table.value(row["index_1"], row["index_2"] or None)
         if theirs == 0:
             raise GateError(f"the kit's {row['timing_type']} of {row['pin']} is zero at a point")
         entry = {"cell": cell_name, "arc": f"{row['related_pin']}-{row['pin']}",

@@ -27,10 +27,7 @@ def _kit_value(tables, row):
     for table in tables:
         if (table.pin, table.related_pin, table.timing_type, table.table) == (
                 row["pin"], row["related_pin"], row["timing_type"], row["table"]):
-            first = table.index_1.index(float(row["index_1"]))
-            if table.index_2:
-                return table.values[first][table.index_2.index(float(row["index_2"]))]
-            return table.values[0][first]
+            return table.value(row["index_1"], row["index_2"] or None)
     return None
 
 

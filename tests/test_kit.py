@@ -171,3 +171,13 @@ def test_disagreeing_degrade_pct_raises(made_up_kit):
     made_up_kit(MADE_UP.replace("area : 2.5;", other_pin))
     with pytest.raises(kit.KitError, match="differs"):
         kit.degrade_pct("tt_025C_1v80")
+
+
+def test_kit_table_value_at_a_grid_point_and_off_it():
+    table = next(table for table in kit.kit_tables("tt_025C_1v80", "sky130_fd_sc_hd__dfrtp_1")
+                 if table.timing_type == "removal_rising")
+    assert table.value("0.5", "0.01") == table.values[1][0]
+    assert table.value(0.01, 0.5) == table.values[0][1]
+    assert table.value(0.5, 0.01) != table.value(0.01, 0.5)
+    with pytest.raises(kit.KitError, match="no grid point"):
+        table.value(0.7, 0.01)

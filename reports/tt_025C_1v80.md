@@ -229,14 +229,6 @@ Errors compare the written (extracted, pushout) value with the kit's.
 
 Errors compare the written (extracted, pushout) value with the kit's.
 
-### min_pulse_width of SET_B against SET_B, fall_constraint
-
-| slew | extracted pass-fail | extracted pushout | extracted triangular | plain pushout | plain triangular | kit | error (%) | worst side |
-|---|---|---|---|---|---|---|---|---|
-| 0.01 | 0.1905 | 0.2405 | 0.1905 | 0.1589 | 0.1265 | 0.2258 | 6.5 | CLK=1 |
-| 0.5 | 0.8333 | 0.8333 (floored) | 0.5937 | 0.8333 | 0.5046 | 0.8333 | 0.0 | CLK=0 |
-| 1.5 | 2.5000 | 2.5000 (floored) | 1.1258 | 2.5000 | 0.9674 | 2.5000 | 0.0 | CLK=0 |
-
 ### min_pulse_width of CLK against CLK, fall_constraint
 
 | slew | extracted pass-fail | extracted pushout | extracted triangular | plain pushout | plain triangular | kit | error (%) | worst side |
@@ -244,6 +236,14 @@ Errors compare the written (extracted, pushout) value with the kit's.
 | 0.01 | 0.2051 | 0.2205 | 0.2051 | 0.1153 | 0.1041 | 0.1961 | 12.4 | - |
 | 0.5 | 0.8333 | 0.8333 (floored) | 0.5021 | 0.8333 | 0.3418 | 0.8333 | 0.0 | - |
 | 1.5 | 2.5000 | 2.5000 (floored) | 0.9183 | 2.5000 | 0.6482 | 2.5000 | 0.0 | - |
+
+### min_pulse_width of SET_B against SET_B, fall_constraint
+
+| slew | extracted pass-fail | extracted pushout | extracted triangular | plain pushout | plain triangular | kit | error (%) | worst side |
+|---|---|---|---|---|---|---|---|---|
+| 0.01 | 0.1905 | 0.2405 | 0.1905 | 0.1589 | 0.1265 | 0.2258 | 6.5 | CLK=1 |
+| 0.5 | 0.8333 | 0.8333 (floored) | 0.5937 | 0.8333 | 0.5046 | 0.8333 | 0.0 | CLK=0 |
+| 1.5 | 2.5000 | 2.5000 (floored) | 1.1258 | 2.5000 | 0.9674 | 2.5000 | 0.0 | CLK=0 |
 
 ### min_pulse_width of CLK against CLK, rise_constraint
 
@@ -296,13 +296,13 @@ Errors compare the written (extracted, pushout) value with the kit's.
 
 Errors compare the written (extracted, pushout) value with the kit's.
 
-### min_pulse_width of SET_B against SET_B, fall_constraint
+### min_pulse_width of RESET_B against RESET_B, fall_constraint
 
 | slew | extracted pass-fail | extracted pushout | extracted triangular | plain pushout | plain triangular | kit | error (%) | worst side |
 |---|---|---|---|---|---|---|---|---|
-| 0.01 | 0.2925 | 0.3026 | 0.2925 | 0.2124 | 0.2037 | 0.3060 | 1.1 | CLK_N=1 |
-| 0.5 | 0.8333 | 0.8333 (floored) | 0.6966 | 0.8333 | 0.5981 | 0.8333 | 0.0 | CLK_N=0 |
-| 1.5 | 2.5000 | 2.5000 (floored) | 1.3022 | 2.5000 | 1.1298 | 2.5000 | 0.0 | CLK_N=0 |
+| 0.01 | 0.2462 | 0.2502 | 0.2462 | 0.1707 | 0.1607 | 0.2533 | 1.2 | CLK_N=1 |
+| 0.5 | 0.8333 | 0.8333 (floored) | 0.5188 | 0.8333 | 0.4159 | 0.8333 | 0.0 | CLK_N=0 |
+| 1.5 | 2.5000 | 2.5000 (floored) | 0.9369 | 2.5000 | 0.7666 | 2.5000 | 0.0 | CLK_N=0 |
 
 ### min_pulse_width of CLK_N against CLK_N, fall_constraint
 
@@ -312,13 +312,13 @@ Errors compare the written (extracted, pushout) value with the kit's.
 | 0.5 | 0.8333 | 0.8333 (floored) | 0.5066 | 0.8333 | 0.3605 | 0.8333 | 0.0 | - |
 | 1.5 | 2.5000 | 2.5000 (floored) | 0.9207 | 2.5000 | 0.6747 | 2.5000 | 0.0 | - |
 
-### min_pulse_width of RESET_B against RESET_B, fall_constraint
+### min_pulse_width of SET_B against SET_B, fall_constraint
 
 | slew | extracted pass-fail | extracted pushout | extracted triangular | plain pushout | plain triangular | kit | error (%) | worst side |
 |---|---|---|---|---|---|---|---|---|
-| 0.01 | 0.2462 | 0.2502 | 0.2462 | 0.1707 | 0.1607 | 0.2533 | 1.2 | CLK_N=1 |
-| 0.5 | 0.8333 | 0.8333 (floored) | 0.5188 | 0.8333 | 0.4159 | 0.8333 | 0.0 | CLK_N=0 |
-| 1.5 | 2.5000 | 2.5000 (floored) | 0.9369 | 2.5000 | 0.7666 | 2.5000 | 0.0 | CLK_N=0 |
+| 0.01 | 0.2925 | 0.3026 | 0.2925 | 0.2124 | 0.2037 | 0.3060 | 1.1 | CLK_N=1 |
+| 0.5 | 0.8333 | 0.8333 (floored) | 0.6966 | 0.8333 | 0.5981 | 0.8333 | 0.0 | CLK_N=0 |
+| 1.5 | 2.5000 | 2.5000 (floored) | 1.3022 | 2.5000 | 1.1298 | 2.5000 | 0.0 | CLK_N=0 |
 
 ### min_pulse_width of CLK_N against CLK_N, rise_constraint
 
@@ -356,20 +356,6 @@ Errors compare the written (extracted, pushout) value with the kit's.
 | 1.5 | 0.5 | -0.4385 | -0.4363 | -0.3130 | -0.3091 | -0.3634 | 20.1 |
 | 1.5 | 1.5 | -0.4091 | -0.3988 | -0.3090 | -0.1894 | -0.3251 | 22.6 |
 
-### removal_falling of RESET_B against CLK_N, rise_constraint
-
-| related slew | constrained slew | extracted pass-fail | extracted pushout | plain pass-fail | plain pushout | kit | error (%) |
-|---|---|---|---|---|---|---|---|
-| 0.01 | 0.01 | 0.0997 | 0.0999 | 0.0135 | 0.0142 | 0.0765 | 30.6 |
-| 0.01 | 0.5 | -0.0123 | -0.0123 | -0.0718 | -0.0718 | -0.0450 | 72.7 |
-| 0.01 | 1.5 | -0.0749 | -0.0749 | -0.0992 | -0.0991 | -0.1260 | 40.6 |
-| 0.5 | 0.01 | 0.3114 | 0.3114 | 0.1866 | 0.1866 | 0.2748 | 13.3 |
-| 0.5 | 0.5 | 0.1999 | 0.1999 | 0.1010 | 0.1012 | 0.1546 | 29.3 |
-| 0.5 | 1.5 | 0.1379 | 0.1380 | 0.0742 | 0.0742 | 0.0724 | 90.6 |
-| 1.5 | 0.01 | 0.5994 | 0.5994 | 0.3831 | 0.3831 | 0.5157 | 16.2 |
-| 1.5 | 0.5 | 0.4894 | 0.4895 | 0.2983 | 0.2984 | 0.3955 | 23.8 |
-| 1.5 | 1.5 | 0.4277 | 0.4277 | 0.2719 | 0.2717 | 0.3145 | 36.0 |
-
 ### removal_falling of SET_B against CLK_N, rise_constraint
 
 | related slew | constrained slew | extracted pass-fail | extracted pushout | plain pass-fail | plain pushout | kit | error (%) |
@@ -383,6 +369,20 @@ Errors compare the written (extracted, pushout) value with the kit's.
 | 1.5 | 0.01 | 0.5263 | 0.5263 | 0.3737 | 0.3737 | 0.4596 | 14.5 |
 | 1.5 | 0.5 | 0.4388 | 0.4389 | 0.3134 | 0.3134 | 0.3698 | 18.7 |
 | 1.5 | 1.5 | 0.4099 | 0.4097 | 0.3094 | 0.3091 | 0.3414 | 20.0 |
+
+### removal_falling of RESET_B against CLK_N, rise_constraint
+
+| related slew | constrained slew | extracted pass-fail | extracted pushout | plain pass-fail | plain pushout | kit | error (%) |
+|---|---|---|---|---|---|---|---|
+| 0.01 | 0.01 | 0.0997 | 0.0999 | 0.0135 | 0.0142 | 0.0765 | 30.6 |
+| 0.01 | 0.5 | -0.0123 | -0.0123 | -0.0718 | -0.0718 | -0.0450 | 72.7 |
+| 0.01 | 1.5 | -0.0749 | -0.0749 | -0.0992 | -0.0991 | -0.1260 | 40.6 |
+| 0.5 | 0.01 | 0.3114 | 0.3114 | 0.1866 | 0.1866 | 0.2748 | 13.3 |
+| 0.5 | 0.5 | 0.1999 | 0.1999 | 0.1010 | 0.1012 | 0.1546 | 29.3 |
+| 0.5 | 1.5 | 0.1379 | 0.1380 | 0.0742 | 0.0742 | 0.0724 | 90.6 |
+| 1.5 | 0.01 | 0.5994 | 0.5994 | 0.3831 | 0.3831 | 0.5157 | 16.2 |
+| 1.5 | 0.5 | 0.4894 | 0.4895 | 0.2983 | 0.2984 | 0.3955 | 23.8 |
+| 1.5 | 1.5 | 0.4277 | 0.4277 | 0.2719 | 0.2717 | 0.3145 | 36.0 |
 
 ### Pin capacitance (pF, charge over swing)
 
@@ -401,14 +401,6 @@ Errors compare the written (extracted, pushout) value with the kit's.
 
 Errors compare the written (extracted, pushout) value with the kit's.
 
-### min_pulse_width of CLK_N against CLK_N, fall_constraint
-
-| slew | extracted pass-fail | extracted pushout | extracted triangular | plain pushout | plain triangular | kit | error (%) | worst side |
-|---|---|---|---|---|---|---|---|---|
-| 0.01 | 0.1817 | 0.1946 | 0.1817 | 0.1028 | 0.0963 | 0.1434 | 35.7 | - |
-| 0.5 | 0.8333 | 0.8333 (floored) | 0.4504 | 0.8333 | 0.3129 | 0.8333 | 0.0 | - |
-| 1.5 | 2.5000 | 2.5000 (floored) | 0.8417 | 2.5000 | 0.6137 | 2.5000 | 0.0 | - |
-
 ### min_pulse_width of RESET_B against RESET_B, fall_constraint
 
 | slew | extracted pass-fail | extracted pushout | extracted triangular | plain pushout | plain triangular | kit | error (%) | worst side |
@@ -416,6 +408,14 @@ Errors compare the written (extracted, pushout) value with the kit's.
 | 0.01 | 0.2911 | 0.2910 | 0.2911 | 0.1864 | 0.1866 | 0.3060 | 4.9 | CLK_N=0 |
 | 0.5 | 0.8333 | 0.8333 (floored) | 0.6010 | 0.8333 | 0.4903 | 0.8333 | 0.0 | CLK_N=0 |
 | 1.5 | 2.5000 | 2.5000 (floored) | 1.0867 | 2.5000 | 0.9143 | 2.5000 | 0.0 | CLK_N=0 |
+
+### min_pulse_width of CLK_N against CLK_N, fall_constraint
+
+| slew | extracted pass-fail | extracted pushout | extracted triangular | plain pushout | plain triangular | kit | error (%) | worst side |
+|---|---|---|---|---|---|---|---|---|
+| 0.01 | 0.1817 | 0.1946 | 0.1817 | 0.1028 | 0.0963 | 0.1434 | 35.7 | - |
+| 0.5 | 0.8333 | 0.8333 (floored) | 0.4504 | 0.8333 | 0.3129 | 0.8333 | 0.0 | - |
+| 1.5 | 2.5000 | 2.5000 (floored) | 0.8417 | 2.5000 | 0.6137 | 2.5000 | 0.0 | - |
 
 ### min_pulse_width of CLK_N against CLK_N, rise_constraint
 
@@ -472,14 +472,6 @@ Errors compare the written (extracted, pushout) value with the kit's.
 
 Errors compare the written (extracted, pushout) value with the kit's.
 
-### min_pulse_width of GATE_N against GATE_N, fall_constraint
-
-| slew | extracted pass-fail | extracted pushout | extracted triangular | plain pushout | plain triangular | kit | error (%) | worst side |
-|---|---|---|---|---|---|---|---|---|
-| 0.01 | 0.2598 | 0.2701 | 0.2598 | 0.1703 | 0.1646 | 0.1412 | 91.3 | - |
-| 0.5 | 0.8333 | 0.8333 (floored) | 0.4386 | 0.8333 | 0.3125 | 0.8333 | 0.0 | - |
-| 1.5 | 2.5000 | 2.5000 (floored) | 0.7953 | 2.5000 | 0.5875 | 2.5000 | 0.0 | - |
-
 ### min_pulse_width of RESET_B against RESET_B, fall_constraint
 
 | slew | extracted pass-fail | extracted pushout | extracted triangular | plain pushout | plain triangular | kit | error (%) | worst side |
@@ -487,6 +479,14 @@ Errors compare the written (extracted, pushout) value with the kit's.
 | 0.01 | 0.0997 | 0.1122 | 0.0997 | 0.0776 | 0.0689 | 0.1116 | 0.6 | GATE_N=1 |
 | 0.5 | 0.8333 | 0.8333 (floored) | 0.4036 | 0.8333 | 0.3438 | 0.8333 | 0.0 | GATE_N=1 |
 | 1.5 | 2.5000 | 2.5000 (floored) | 0.7660 | 2.5000 | 0.6665 | 2.5000 | 0.0 | GATE_N=1 |
+
+### min_pulse_width of GATE_N against GATE_N, fall_constraint
+
+| slew | extracted pass-fail | extracted pushout | extracted triangular | plain pushout | plain triangular | kit | error (%) | worst side |
+|---|---|---|---|---|---|---|---|---|
+| 0.01 | 0.2598 | 0.2701 | 0.2598 | 0.1703 | 0.1646 | 0.1412 | 91.3 | - |
+| 0.5 | 0.8333 | 0.8333 (floored) | 0.4386 | 0.8333 | 0.3125 | 0.8333 | 0.0 | - |
+| 1.5 | 2.5000 | 2.5000 (floored) | 0.7953 | 2.5000 | 0.5875 | 2.5000 | 0.0 | - |
 
 ### recovery_rising of RESET_B against GATE_N, rise_constraint
 
