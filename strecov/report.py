@@ -52,7 +52,7 @@ def _figures(name):
 def _table_lines(cell, corner, extracted, plain, tables):
     lines = []
     keys = sorted({key[:6] for key in extracted}, key=lambda key: (
-        key[0], key[3], float(key[4] or 0), float(key[5] or 0)))
+        key[0], key[2], key[3], float(key[4] or 0), float(key[5] or 0)))
     groups = {}
     for key in keys:
         if key[0] == "capacitance":

@@ -103,14 +103,6 @@ Errors compare the written (extracted, pushout) value with the kit's.
 | 0.5 | 0.8333 | 0.8333 (floored) | 0.4911 | 0.8333 | 0.3479 | 0.8333 | 0.0 | - |
 | 1.5 | 2.5000 | 2.5000 (floored) | 0.9012 | 2.5000 | 0.6573 | 2.5000 | 0.0 | - |
 
-### min_pulse_width of RESET_B against RESET_B, fall_constraint
-
-| slew | extracted pass-fail | extracted pushout | extracted triangular | plain pushout | plain triangular | kit | error (%) | worst side |
-|---|---|---|---|---|---|---|---|---|
-| 0.01 | 0.2989 | 0.2988 | 0.2989 | 0.1869 | 0.1871 | 0.1808 | 65.3 | CLK=1 |
-| 0.5 | 0.8333 | 0.8333 (floored) | 0.6099 | 0.8333 | 0.4903 | 0.8333 | 0.0 | CLK=0 |
-| 1.5 | 2.5000 | 2.5000 (floored) | 1.1008 | 2.5000 | 0.9143 | 2.5000 | 0.0 | CLK=0 |
-
 ### min_pulse_width of CLK against CLK, rise_constraint
 
 | slew | extracted pass-fail | extracted pushout | extracted triangular | plain pushout | plain triangular | kit | error (%) | worst side |
@@ -118,6 +110,14 @@ Errors compare the written (extracted, pushout) value with the kit's.
 | 0.01 | 0.1514 | 0.1609 | 0.1514 | 0.0790 | 0.0748 | 0.1544 | 4.2 | - |
 | 0.5 | 0.8333 | 0.8333 (floored) | 0.2787 | 0.8333 | 0.1506 | 0.8333 | 0.0 | - |
 | 1.5 | 2.5000 | 2.5000 (floored) | 0.3455 | 2.5000 | 0.1242 | 2.5000 | 0.0 | - |
+
+### min_pulse_width of RESET_B against RESET_B, fall_constraint
+
+| slew | extracted pass-fail | extracted pushout | extracted triangular | plain pushout | plain triangular | kit | error (%) | worst side |
+|---|---|---|---|---|---|---|---|---|
+| 0.01 | 0.2989 | 0.2988 | 0.2989 | 0.1869 | 0.1871 | 0.1808 | 65.3 | CLK=1 |
+| 0.5 | 0.8333 | 0.8333 (floored) | 0.6099 | 0.8333 | 0.4903 | 0.8333 | 0.0 | CLK=0 |
+| 1.5 | 2.5000 | 2.5000 (floored) | 1.1008 | 2.5000 | 0.9143 | 2.5000 | 0.0 | CLK=0 |
 
 ### recovery_rising of RESET_B against CLK, rise_constraint
 
@@ -170,14 +170,6 @@ Errors compare the written (extracted, pushout) value with the kit's.
 | 0.5 | 0.8333 | 0.8333 (floored) | 0.4911 | 0.8333 | 0.3479 | 0.8333 | 0.0 | - |
 | 1.5 | 2.5000 | 2.5000 (floored) | 0.9012 | 2.5000 | 0.6573 | 2.5000 | 0.0 | - |
 
-### min_pulse_width of RESET_B against RESET_B, fall_constraint
-
-| slew | extracted pass-fail | extracted pushout | extracted triangular | plain pushout | plain triangular | kit | error (%) | worst side |
-|---|---|---|---|---|---|---|---|---|
-| 0.01 | 0.3155 | 0.3154 | 0.3155 | 0.2378 | 0.2266 | 0.3214 | 1.9 | CLK=0 |
-| 0.5 | 0.8333 | 0.8333 (floored) | 0.7271 | 0.8333 | 0.6376 | 0.8333 | 0.0 | CLK=0 |
-| 1.5 | 2.5000 | 2.5000 (floored) | 1.3623 | 2.5000 | 1.2064 | 2.5000 | 0.0 | CLK=0 |
-
 ### min_pulse_width of CLK against CLK, rise_constraint
 
 | slew | extracted pass-fail | extracted pushout | extracted triangular | plain pushout | plain triangular | kit | error (%) | worst side |
@@ -185,6 +177,14 @@ Errors compare the written (extracted, pushout) value with the kit's.
 | 0.01 | 0.1851 | 0.1999 | 0.1851 | 0.1199 | 0.1080 | 0.1972 | 1.3 | - |
 | 0.5 | 0.8333 | 0.8333 (floored) | 0.2901 | 0.8333 | 0.1587 | 0.8333 | 0.0 | - |
 | 1.5 | 2.5000 | 2.5000 (floored) | 0.3604 | 2.5000 | 0.1355 | 2.5000 | 0.0 | - |
+
+### min_pulse_width of RESET_B against RESET_B, fall_constraint
+
+| slew | extracted pass-fail | extracted pushout | extracted triangular | plain pushout | plain triangular | kit | error (%) | worst side |
+|---|---|---|---|---|---|---|---|---|
+| 0.01 | 0.3155 | 0.3154 | 0.3155 | 0.2378 | 0.2266 | 0.3214 | 1.9 | CLK=0 |
+| 0.5 | 0.8333 | 0.8333 (floored) | 0.7271 | 0.8333 | 0.6376 | 0.8333 | 0.0 | CLK=0 |
+| 1.5 | 2.5000 | 2.5000 (floored) | 1.3623 | 2.5000 | 1.2064 | 2.5000 | 0.0 | CLK=0 |
 
 ### recovery_rising of RESET_B against CLK, rise_constraint
 
@@ -237,14 +237,6 @@ Errors compare the written (extracted, pushout) value with the kit's.
 | 0.5 | 0.8333 | 0.8333 (floored) | 0.5021 | 0.8333 | 0.3418 | 0.8333 | 0.0 | - |
 | 1.5 | 2.5000 | 2.5000 (floored) | 0.9183 | 2.5000 | 0.6482 | 2.5000 | 0.0 | - |
 
-### min_pulse_width of SET_B against SET_B, fall_constraint
-
-| slew | extracted pass-fail | extracted pushout | extracted triangular | plain pushout | plain triangular | kit | error (%) | worst side |
-|---|---|---|---|---|---|---|---|---|
-| 0.01 | 0.1905 | 0.2405 | 0.1905 | 0.1589 | 0.1265 | 0.2258 | 6.5 | CLK=1 |
-| 0.5 | 0.8333 | 0.8333 (floored) | 0.5937 | 0.8333 | 0.5046 | 0.8333 | 0.0 | CLK=0 |
-| 1.5 | 2.5000 | 2.5000 (floored) | 1.1258 | 2.5000 | 0.9674 | 2.5000 | 0.0 | CLK=0 |
-
 ### min_pulse_width of CLK against CLK, rise_constraint
 
 | slew | extracted pass-fail | extracted pushout | extracted triangular | plain pushout | plain triangular | kit | error (%) | worst side |
@@ -252,6 +244,14 @@ Errors compare the written (extracted, pushout) value with the kit's.
 | 0.01 | 0.1397 | 0.1503 | 0.1397 | 0.0757 | 0.0665 | 0.3565 | 57.8 | - |
 | 0.5 | 0.8333 | 0.8333 (floored) | 0.2612 | 0.8333 | 0.1306 | 0.8333 | 0.0 | - |
 | 1.5 | 2.5000 | 2.5000 (floored) | 0.3070 | 2.5000 | 0.0858 | 2.5000 | 0.0 | - |
+
+### min_pulse_width of SET_B against SET_B, fall_constraint
+
+| slew | extracted pass-fail | extracted pushout | extracted triangular | plain pushout | plain triangular | kit | error (%) | worst side |
+|---|---|---|---|---|---|---|---|---|
+| 0.01 | 0.1905 | 0.2405 | 0.1905 | 0.1589 | 0.1265 | 0.2258 | 6.5 | CLK=1 |
+| 0.5 | 0.8333 | 0.8333 (floored) | 0.5937 | 0.8333 | 0.5046 | 0.8333 | 0.0 | CLK=0 |
+| 1.5 | 2.5000 | 2.5000 (floored) | 1.1258 | 2.5000 | 0.9674 | 2.5000 | 0.0 | CLK=0 |
 
 ### recovery_rising of SET_B against CLK, rise_constraint
 
@@ -296,14 +296,6 @@ Errors compare the written (extracted, pushout) value with the kit's.
 
 Errors compare the written (extracted, pushout) value with the kit's.
 
-### min_pulse_width of RESET_B against RESET_B, fall_constraint
-
-| slew | extracted pass-fail | extracted pushout | extracted triangular | plain pushout | plain triangular | kit | error (%) | worst side |
-|---|---|---|---|---|---|---|---|---|
-| 0.01 | 0.2462 | 0.2502 | 0.2462 | 0.1707 | 0.1607 | 0.2533 | 1.2 | CLK_N=1 |
-| 0.5 | 0.8333 | 0.8333 (floored) | 0.5188 | 0.8333 | 0.4159 | 0.8333 | 0.0 | CLK_N=0 |
-| 1.5 | 2.5000 | 2.5000 (floored) | 0.9369 | 2.5000 | 0.7666 | 2.5000 | 0.0 | CLK_N=0 |
-
 ### min_pulse_width of CLK_N against CLK_N, fall_constraint
 
 | slew | extracted pass-fail | extracted pushout | extracted triangular | plain pushout | plain triangular | kit | error (%) | worst side |
@@ -312,14 +304,6 @@ Errors compare the written (extracted, pushout) value with the kit's.
 | 0.5 | 0.8333 | 0.8333 (floored) | 0.5066 | 0.8333 | 0.3605 | 0.8333 | 0.0 | - |
 | 1.5 | 2.5000 | 2.5000 (floored) | 0.9207 | 2.5000 | 0.6747 | 2.5000 | 0.0 | - |
 
-### min_pulse_width of SET_B against SET_B, fall_constraint
-
-| slew | extracted pass-fail | extracted pushout | extracted triangular | plain pushout | plain triangular | kit | error (%) | worst side |
-|---|---|---|---|---|---|---|---|---|
-| 0.01 | 0.2925 | 0.3026 | 0.2925 | 0.2124 | 0.2037 | 0.3060 | 1.1 | CLK_N=1 |
-| 0.5 | 0.8333 | 0.8333 (floored) | 0.6966 | 0.8333 | 0.5981 | 0.8333 | 0.0 | CLK_N=0 |
-| 1.5 | 2.5000 | 2.5000 (floored) | 1.3022 | 2.5000 | 1.1298 | 2.5000 | 0.0 | CLK_N=0 |
-
 ### min_pulse_width of CLK_N against CLK_N, rise_constraint
 
 | slew | extracted pass-fail | extracted pushout | extracted triangular | plain pushout | plain triangular | kit | error (%) | worst side |
@@ -327,6 +311,22 @@ Errors compare the written (extracted, pushout) value with the kit's.
 | 0.01 | 0.1251 | 0.1904 | 0.1251 | 0.1039 | 0.0562 | 0.1994 | 4.5 | - |
 | 0.5 | 0.8333 | 0.8333 (floored) | 0.2547 | 0.8333 | 0.1233 | 0.8333 | 0.0 | - |
 | 1.5 | 2.5000 | 2.5000 (floored) | 0.2975 | 2.5000 | 0.0726 | 2.5000 | 0.0 | - |
+
+### min_pulse_width of RESET_B against RESET_B, fall_constraint
+
+| slew | extracted pass-fail | extracted pushout | extracted triangular | plain pushout | plain triangular | kit | error (%) | worst side |
+|---|---|---|---|---|---|---|---|---|
+| 0.01 | 0.2462 | 0.2502 | 0.2462 | 0.1707 | 0.1607 | 0.2533 | 1.2 | CLK_N=1 |
+| 0.5 | 0.8333 | 0.8333 (floored) | 0.5188 | 0.8333 | 0.4159 | 0.8333 | 0.0 | CLK_N=0 |
+| 1.5 | 2.5000 | 2.5000 (floored) | 0.9369 | 2.5000 | 0.7666 | 2.5000 | 0.0 | CLK_N=0 |
+
+### min_pulse_width of SET_B against SET_B, fall_constraint
+
+| slew | extracted pass-fail | extracted pushout | extracted triangular | plain pushout | plain triangular | kit | error (%) | worst side |
+|---|---|---|---|---|---|---|---|---|
+| 0.01 | 0.2925 | 0.3026 | 0.2925 | 0.2124 | 0.2037 | 0.3060 | 1.1 | CLK_N=1 |
+| 0.5 | 0.8333 | 0.8333 (floored) | 0.6966 | 0.8333 | 0.5981 | 0.8333 | 0.0 | CLK_N=0 |
+| 1.5 | 2.5000 | 2.5000 (floored) | 1.3022 | 2.5000 | 1.1298 | 2.5000 | 0.0 | CLK_N=0 |
 
 ### recovery_falling of RESET_B against CLK_N, rise_constraint
 
@@ -356,20 +356,6 @@ Errors compare the written (extracted, pushout) value with the kit's.
 | 1.5 | 0.5 | -0.4385 | -0.4363 | -0.3130 | -0.3091 | -0.3634 | 20.1 |
 | 1.5 | 1.5 | -0.4091 | -0.3988 | -0.3090 | -0.1894 | -0.3251 | 22.6 |
 
-### removal_falling of SET_B against CLK_N, rise_constraint
-
-| related slew | constrained slew | extracted pass-fail | extracted pushout | plain pass-fail | plain pushout | kit | error (%) |
-|---|---|---|---|---|---|---|---|
-| 0.01 | 0.01 | 0.0747 | 0.0749 | 0.0305 | 0.0306 | 0.0679 | 10.2 |
-| 0.01 | 0.5 | -0.0128 | -0.0129 | -0.0363 | -0.0364 | -0.0218 | 41.0 |
-| 0.01 | 1.5 | -0.0507 | -0.0506 | -0.0404 | -0.0404 | -0.0539 | 6.2 |
-| 0.5 | 0.01 | 0.2759 | 0.2759 | 0.1930 | 0.1930 | 0.2528 | 9.1 |
-| 0.5 | 0.5 | 0.1886 | 0.1885 | 0.1295 | 0.1296 | 0.1644 | 14.7 |
-| 0.5 | 1.5 | 0.1527 | 0.1528 | 0.1248 | 0.1248 | 0.1322 | 15.5 |
-| 1.5 | 0.01 | 0.5263 | 0.5263 | 0.3737 | 0.3737 | 0.4596 | 14.5 |
-| 1.5 | 0.5 | 0.4388 | 0.4389 | 0.3134 | 0.3134 | 0.3698 | 18.7 |
-| 1.5 | 1.5 | 0.4099 | 0.4097 | 0.3094 | 0.3091 | 0.3414 | 20.0 |
-
 ### removal_falling of RESET_B against CLK_N, rise_constraint
 
 | related slew | constrained slew | extracted pass-fail | extracted pushout | plain pass-fail | plain pushout | kit | error (%) |
@@ -383,6 +369,20 @@ Errors compare the written (extracted, pushout) value with the kit's.
 | 1.5 | 0.01 | 0.5994 | 0.5994 | 0.3831 | 0.3831 | 0.5157 | 16.2 |
 | 1.5 | 0.5 | 0.4894 | 0.4895 | 0.2983 | 0.2984 | 0.3955 | 23.8 |
 | 1.5 | 1.5 | 0.4277 | 0.4277 | 0.2719 | 0.2717 | 0.3145 | 36.0 |
+
+### removal_falling of SET_B against CLK_N, rise_constraint
+
+| related slew | constrained slew | extracted pass-fail | extracted pushout | plain pass-fail | plain pushout | kit | error (%) |
+|---|---|---|---|---|---|---|---|
+| 0.01 | 0.01 | 0.0747 | 0.0749 | 0.0305 | 0.0306 | 0.0679 | 10.2 |
+| 0.01 | 0.5 | -0.0128 | -0.0129 | -0.0363 | -0.0364 | -0.0218 | 41.0 |
+| 0.01 | 1.5 | -0.0507 | -0.0506 | -0.0404 | -0.0404 | -0.0539 | 6.2 |
+| 0.5 | 0.01 | 0.2759 | 0.2759 | 0.1930 | 0.1930 | 0.2528 | 9.1 |
+| 0.5 | 0.5 | 0.1886 | 0.1885 | 0.1295 | 0.1296 | 0.1644 | 14.7 |
+| 0.5 | 1.5 | 0.1527 | 0.1528 | 0.1248 | 0.1248 | 0.1322 | 15.5 |
+| 1.5 | 0.01 | 0.5263 | 0.5263 | 0.3737 | 0.3737 | 0.4596 | 14.5 |
+| 1.5 | 0.5 | 0.4388 | 0.4389 | 0.3134 | 0.3134 | 0.3698 | 18.7 |
+| 1.5 | 1.5 | 0.4099 | 0.4097 | 0.3094 | 0.3091 | 0.3414 | 20.0 |
 
 ### Pin capacitance (pF, charge over swing)
 
@@ -401,14 +401,6 @@ Errors compare the written (extracted, pushout) value with the kit's.
 
 Errors compare the written (extracted, pushout) value with the kit's.
 
-### min_pulse_width of RESET_B against RESET_B, fall_constraint
-
-| slew | extracted pass-fail | extracted pushout | extracted triangular | plain pushout | plain triangular | kit | error (%) | worst side |
-|---|---|---|---|---|---|---|---|---|
-| 0.01 | 0.2911 | 0.2910 | 0.2911 | 0.1864 | 0.1866 | 0.3060 | 4.9 | CLK_N=0 |
-| 0.5 | 0.8333 | 0.8333 (floored) | 0.6010 | 0.8333 | 0.4903 | 0.8333 | 0.0 | CLK_N=0 |
-| 1.5 | 2.5000 | 2.5000 (floored) | 1.0867 | 2.5000 | 0.9143 | 2.5000 | 0.0 | CLK_N=0 |
-
 ### min_pulse_width of CLK_N against CLK_N, fall_constraint
 
 | slew | extracted pass-fail | extracted pushout | extracted triangular | plain pushout | plain triangular | kit | error (%) | worst side |
@@ -424,6 +416,14 @@ Errors compare the written (extracted, pushout) value with the kit's.
 | 0.01 | 0.1119 | 0.1252 | 0.1119 | 0.0664 | 0.0538 | 0.2247 | 44.3 | - |
 | 0.5 | 0.8333 | 0.8333 (floored) | 0.2100 | 0.8333 | 0.0997 | 0.8333 | 0.0 | - |
 | 1.5 | 2.5000 | 2.5000 (floored) | 0.2118 | 2.5000 | 0.0232 | 2.5000 | 0.0 | - |
+
+### min_pulse_width of RESET_B against RESET_B, fall_constraint
+
+| slew | extracted pass-fail | extracted pushout | extracted triangular | plain pushout | plain triangular | kit | error (%) | worst side |
+|---|---|---|---|---|---|---|---|---|
+| 0.01 | 0.2911 | 0.2910 | 0.2911 | 0.1864 | 0.1866 | 0.3060 | 4.9 | CLK_N=0 |
+| 0.5 | 0.8333 | 0.8333 (floored) | 0.6010 | 0.8333 | 0.4903 | 0.8333 | 0.0 | CLK_N=0 |
+| 1.5 | 2.5000 | 2.5000 (floored) | 1.0867 | 2.5000 | 0.9143 | 2.5000 | 0.0 | CLK_N=0 |
 
 ### recovery_falling of RESET_B against CLK_N, rise_constraint
 
@@ -472,14 +472,6 @@ Errors compare the written (extracted, pushout) value with the kit's.
 
 Errors compare the written (extracted, pushout) value with the kit's.
 
-### min_pulse_width of RESET_B against RESET_B, fall_constraint
-
-| slew | extracted pass-fail | extracted pushout | extracted triangular | plain pushout | plain triangular | kit | error (%) | worst side |
-|---|---|---|---|---|---|---|---|---|
-| 0.01 | 0.0997 | 0.1122 | 0.0997 | 0.0776 | 0.0689 | 0.1116 | 0.6 | GATE_N=1 |
-| 0.5 | 0.8333 | 0.8333 (floored) | 0.4036 | 0.8333 | 0.3438 | 0.8333 | 0.0 | GATE_N=1 |
-| 1.5 | 2.5000 | 2.5000 (floored) | 0.7660 | 2.5000 | 0.6665 | 2.5000 | 0.0 | GATE_N=1 |
-
 ### min_pulse_width of GATE_N against GATE_N, fall_constraint
 
 | slew | extracted pass-fail | extracted pushout | extracted triangular | plain pushout | plain triangular | kit | error (%) | worst side |
@@ -487,6 +479,14 @@ Errors compare the written (extracted, pushout) value with the kit's.
 | 0.01 | 0.2598 | 0.2701 | 0.2598 | 0.1703 | 0.1646 | 0.1412 | 91.3 | - |
 | 0.5 | 0.8333 | 0.8333 (floored) | 0.4386 | 0.8333 | 0.3125 | 0.8333 | 0.0 | - |
 | 1.5 | 2.5000 | 2.5000 (floored) | 0.7953 | 2.5000 | 0.5875 | 2.5000 | 0.0 | - |
+
+### min_pulse_width of RESET_B against RESET_B, fall_constraint
+
+| slew | extracted pass-fail | extracted pushout | extracted triangular | plain pushout | plain triangular | kit | error (%) | worst side |
+|---|---|---|---|---|---|---|---|---|
+| 0.01 | 0.0997 | 0.1122 | 0.0997 | 0.0776 | 0.0689 | 0.1116 | 0.6 | GATE_N=1 |
+| 0.5 | 0.8333 | 0.8333 (floored) | 0.4036 | 0.8333 | 0.3438 | 0.8333 | 0.0 | GATE_N=1 |
+| 1.5 | 2.5000 | 2.5000 (floored) | 0.7660 | 2.5000 | 0.6665 | 2.5000 | 0.0 | GATE_N=1 |
 
 ### recovery_rising of RESET_B against GATE_N, rise_constraint
 
