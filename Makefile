@@ -14,7 +14,7 @@ DATA ?= reports/data
 CONFIGS := signoff/strecov.toml signoff/strecov_extracted.toml
 
 .PHONY: lib test extract characterise write signoff kit-gate netlist-check plain-acceptance report \
-        bench sample fault-lib clean
+        unseen unseen-ci grid-scan histograms bench sample fault-lib clean
 
 $(VENV)/installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -48,9 +48,23 @@ plain-acceptance: $(VENV)/installed
 report: $(VENV)/installed
 	$(STRECOV) report $(CELLS) --corner $(CORNER) --plain-figure build/plain/figure.json
 
+# direct runs at slew pairs off every written grid, and the fixed subset CI runs
+unseen: $(VENV)/installed
+	$(VENV)/bin/python -m strecov.unseen $(CELLS) --corner $(CORNER) --workers $(WORKERS) \
+	    --report reports/unseen_$(CORNER).md
+
+unseen-ci: $(VENV)/installed
+	$(VENV)/bin/python -m strecov.unseen --ci --corner $(CORNER) --workers $(WORKERS)
+
+grid-scan: $(VENV)/installed
+	$(VENV)/bin/python -m strecov.gridscan $(CELLS) --corner $(CORNER)
+
+histograms: $(VENV)/installed
+	$(VENV)/bin/python -m strecov.histograms --corner $(CORNER)
+
 lib: characterise write
 	$(STRECOV) write $(CELLS) --corner $(CORNER) --data $(DATA) --lib lib
-	$(MAKE) netlist-check signoff kit-gate plain-acceptance report
+	$(MAKE) netlist-check signoff kit-gate plain-acceptance unseen grid-scan histograms report
 
 # CI characterises the sample afresh and rebuilds the rest from the committed measurements
 sample: extract
@@ -69,6 +83,7 @@ test: $(VENV)/installed
 	$(STEP) signoff $(MAKE) --no-print-directory signoff
 	$(STEP) kit-gate $(MAKE) --no-print-directory kit-gate
 	$(STEP) plain-acceptance $(MAKE) --no-print-directory plain-acceptance
+	$(STEP) unseen-pairs $(MAKE) --no-print-directory unseen-ci
 	$(STEP) pending $(VENV)/bin/python -m strecov.pending
 
 bench: extract

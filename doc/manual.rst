@@ -53,7 +53,11 @@ A release is measured with the data opposite to the asynchronous state, so that 
 Corners and grids
 -----------------
 
-The shipped corners are read from the file names of the kit's Liberty folder. A corner the kit does not ship takes its header and its index values from the nearest shipped library of the same process (the same voltage first, then the nearest temperature). A corner of a process the kit lacks is an error. The index values of every table are those of the same cell's table in that library.
+The shipped corners are read from the file names of the kit's Liberty folder. A corner the kit does not ship takes its header and its index values from the nearest shipped library of the same process (the same voltage first, then the nearest temperature). A corner of a process the kit lacks is an error.
+
+Every table keeps the index values of the same cell's table in that library and gains the midpoint of each interval, so the kit's 0.01, 0.5 and 1.5 ns become 0.01, 0.255, 0.5, 1.0 and 1.5 ns (template constraint_5_0_1). The constrained-pin axis of recovery and removal gains 1.25 ns as well (template vio_5_6_1), because recovery bends most there and comes near zero, where the 2 ps bound holds. The midpoint scan (``python -m strecov.gridscan``, reports/grids_tt_025C_1v80.md) shows that the kit's three points miss 5% or 2 ps between points in both intervals of both axes of the recovery and removal tables, and in the first interval of the pulse tables.
+
+The unseen-pair gate (``python -m strecov.unseen``) interpolates each written table bilinearly (strecov/interpolate.py) in the middle of the second and of the last interval of each axis and compares it with a direct bisection under the written criterion. The direct runs use a netlist written by ``signoff extract`` into build/unseen, apart from the characteriser's copy. The worst error must stay within 5% or 2 ps, whichever is larger. The main job runs every written table and commits reports/unseen_tt_025C_1v80.md; CI runs the last interval of every table of dfrtp_1 and dlrtn_1 and the first interval of dfstp_2's tables, where its fault would show.
 
 Measurement
 -----------

@@ -8,7 +8,7 @@ from dataclasses import dataclass, replace
 from pathlib import Path
 
 from . import arcs as arc_module
-from . import kit
+from . import grids, kit
 from .arcs import ArcError, AsyncPulse, ClockPulse, Conventions, Point, Recovery, Removal
 from .bench import Bench, BenchError, Run, Worker
 from .bisection import BisectionError, bisect
@@ -93,7 +93,8 @@ def arc_of(job):
     raise CharacteriseError(f"unknown job kind {job.kind}")
 
 
-def plan_jobs(cell_name, corner_name, netlist, netlist_folder="", load=arc_module.CONSTRAINT_LOAD):
+def plan_jobs(cell_name, corner_name, netlist, netlist_folder="", load=arc_module.CONSTRAINT_LOAD,
+              refine=True):
     cell = find_cell(cell_name)
     corner = kit.corner(corner_name)
     rules = conventions(corner.name, cell.name, load)
@@ -101,6 +102,8 @@ def plan_jobs(cell_name, corner_name, netlist, netlist_folder="", load=arc_modul
 
     def index(pin, timing_type, table, related_pin):
         first, second = kit.constraint_index(corner, cell.name, pin, timing_type, table, related_pin)
+        if refine:
+            first, second = grids.table_index(timing_type, first, second)
         return tuple(value * 1e-9 for value in first), tuple(value * 1e-9 for value in second)
 
     common = dict(cell=cell.name, corner=corner.name, netlist=netlist, conventions=rules,
@@ -333,7 +336,7 @@ def characterise(cells, corner_name, netlists, workers=None, progress=print, net
 
 
 def _recovery_at_load(cell_name, corner_name, load, folder):
-    job = next(job for job in plan_jobs(cell_name, corner_name, "extracted", load=load)
+    job = next(job for job in plan_jobs(cell_name, corner_name, "extracted", load=load, refine=False)
                if job.kind == "recovery")
     # the largest loads slow Q beyond the usual settling window, so every load gets a longer one
     job = replace(job, criteria=arc_module.CRITERIA,

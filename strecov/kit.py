@@ -44,6 +44,10 @@ class KitTable:
     index_2: tuple
     values: tuple
 
+    def holds(self, first, second=None):
+        """whether (first, second) is a point of the kit's grid"""
+        return float(first) in self.index_1 and (not self.index_2 or float(second) in self.index_2)
+
     def value(self, first, second=None):
         """the kit's entry at grid point (first, second), in ns; KitError off the grid"""
         try:
@@ -328,3 +332,8 @@ def delay_loads(corner, cell_name):
     if len(found) != 1:
         raise KitError(f"{path.name} {name}: {'no' if not found else 'several'} delay load axes")
     return found.pop()
+
+
+def tables_in(path, cell_name):
+    """constraint tables of a cell in any Liberty file, such as one this project wrote"""
+    return list(_kit_tables.__wrapped__(Path(path), _full_name(cell_name)))

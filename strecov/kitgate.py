@@ -5,6 +5,7 @@ import sys
 from pathlib import Path
 
 from .cells import CellError, cell
+from .interpolate import bilinear, linear
 
 # arc classes a timing engineer reads separately
 CLASSES = {
@@ -92,7 +93,11 @@ def judge(paths, limit):
 
 
 def measured(corner_name, cell_name, data_root, criterion="pushout", pooled=False):
-    """median error per arc class of the measured tables, written or not, or over all of them"""
+    """median error per arc class of the measured tables, written or not, or over all of them
+
+    Points of the refined grid between the kit's points are compared with the
+    kit's table interpolated there, as signoff's reference table does.
+    """
     from . import kit
     from .characterise import data_path
     path = data_path(corner_name, cell_name, "extracted", data_root)
@@ -107,7 +112,12 @@ def measured(corner_name, cell_name, data_root, criterion="pushout", pooled=Fals
         table = tables.get((row["pin"], row["related_pin"], row["timing_type"], row["table"]))
         if table is None:
             raise GateError(f"the kit has no {row['timing_type']} {row['table']} of {row['pin']}")
-        theirs = table.value(row["index_1"], row["index_2"] or None)
+        # the refined grid's added points meet the kit's table between its points
+        if table.index_2:
+            theirs = bilinear(table.index_1, table.index_2, table.values, float(row["index_1"]),
+                              float(row["index_2"]))
+        else:
+            theirs = linear(table.index_1, table.values[0], float(row["index_1"]))
         if theirs == 0:
             raise GateError(f"the kit's {row['timing_type']} of {row['pin']} is zero at a point")
         entry = {"cell": cell_name, "arc": f"{row['related_pin']}-{row['pin']}",

@@ -27,6 +27,8 @@ def _kit_value(tables, row):
     for table in tables:
         if (table.pin, table.related_pin, table.timing_type, table.table) == (
                 row["pin"], row["related_pin"], row["timing_type"], row["table"]):
+            if not table.holds(row["index_1"], row["index_2"] or None):
+                return None
             return table.value(row["index_1"], row["index_2"] or None)
     return None
 

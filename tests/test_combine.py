@@ -54,18 +54,30 @@ def test_wrong_cell_raises():
         plan_jobs("sky130_fd_sc_hd__nocell_1", TT, "extracted")
 
 
+def ns(*values):
+    return pytest.approx(tuple(value * 1e-9 for value in values), rel=1e-9)
+
+
 def test_dfrtp_plan():
     jobs = plan_jobs(DFRTP, TT, "extracted")
-    index = pytest.approx((1e-11, 5e-10, 1.5e-9), rel=1e-9)
     by_kind = {}
     for job in jobs:
         by_kind.setdefault(job.kind, []).append(job)
+
+    # the kit's 0.01, 0.5 and 1.5 ns stay and every interval gains its midpoint
+    constrained = ns(0.01, 0.255, 0.5, 1.0, 1.25, 1.5)
+    assert by_kind["recovery"][0].index_1 == ns(0.01, 0.255, 0.3775, 0.5, 1.0, 1.25, 1.5)
+    assert by_kind["recovery"][0].index_2 == constrained
+    assert by_kind["removal"][0].index_1 == ns(0.01, 0.255, 0.5, 1.0, 1.5)
+    assert by_kind["removal"][0].index_2 == constrained
     for kind in ("recovery", "removal"):
-        (job,) = by_kind[kind]
-        assert job.pin == "RESET_B"
-        assert job.index_1 == index
-        assert job.index_2 == index
+        assert [job.pin for job in by_kind[kind]] == ["RESET_B"]
     assert sorted(job.level for job in by_kind["clock_pulse"]) == [0, 1]
-    assert all(job.pin == "CLK" and job.index_1 == index for job in by_kind["clock_pulse"])
+    assert all(job.pin == "CLK" and job.index_1 == ns(0.01, 0.255, 0.5, 1.0, 1.5)
+               for job in by_kind["clock_pulse"])
+
+    # the load study stays on the kit's grid, where the kit has values
+    kit_grid = plan_jobs(DFRTP, TT, "extracted", refine=False)
+    assert next(job for job in kit_grid if job.kind == "recovery").index_2 == ns(0.01, 0.5, 1.5)
     assert all(job.corner == TT and job.netlist == "extracted" for job in jobs)
     assert jobs[0].conventions.vdd == 1.8

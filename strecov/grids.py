@@ -1,0 +1,78 @@
+def midpoints(index):
+    return tuple((first + second) / 2 for first, second in zip(index, index[1:]))
+
+
+def _halve(index, intervals=None):
+    """index with the midpoints of the numbered intervals (0 is the first; all by default) added"""
+    if len(index) < 2:
+        return tuple(index)
+    chosen = range(len(index) - 1) if intervals is None else intervals
+    middle = midpoints(index)
+    return tuple(sorted(set(index) | {round(middle[number], 12) for number in chosen}))
+
+
+def refined(index):
+    """the kit's points with the midpoint of every interval added
+
+    The midpoint scan at tt (reports/grids_tt_025C_1v80.md) finds the kit's
+    three-point grids miss the bound between points in every interval of some
+    recovery or removal table and in the first interval of the pulse tables.
+    """
+    return _halve(index)
+
+
+def table_index(timing_type, index_1, index_2):
+    """the refined grid of one table from the kit's
+
+    Recovery bends most at the largest constrained slews, where it comes near
+    zero and the 2 ps bound holds. With every interval halved once the
+    unseen-pair gate found 4.3 ps between points on dfrtp_1 recovery at
+    (0.3775, 1.25) and 3.3 ps on dfrtp_4 at (1.25, 1.25), and with the last
+    constrained interval halved again still 4.3 ps at (0.3775, 1.375), so
+    recovery also halves again the second and the last related interval.
+    """
+    first, second = refined(index_1), refined(index_2)
+    if timing_type.startswith(("recovery", "removal")) and len(second) > 1:
+        second = _halve(second, [len(second) - 2])
+    if timing_type.startswith("recovery") and len(first) > 2:
+        first = _halve(first, [1, len(first) - 2])
+    return first, second
+
+
+def unseen(index):
+    """off-grid slews the gate judges: the middle of the second interval and of the last"""
+    middle = midpoints(index)
+    if len(middle) < 2:
+        return (middle[-1],)
+    return (middle[1], middle[-1])
+
+
+def scan(rows, kit_index_1, kit_index_2, criterion="pushout"):
+    """errors of the kit's grid at the midpoints that the refined table measured
+
+    rows are one table's measurements (dicts from reports/data) on the refined
+    grid. Returns, per measured midpoint, (first, second, measured, interpolated,
+    bound) in ns, the kit's grid interpolated bilinearly.
+    """
+    from .interpolate import bilinear, linear
+    from .unseen import BOUND_PCT, BOUND_PS
+
+    values = {(float(row["index_1"]), float(row["index_2"]) if row["index_2"] else None): float(row["value"])
+              for row in rows if row["criterion"] == criterion}
+    two_d = bool(kit_index_2)
+    try:
+        if two_d:
+            grid = [[values[(first, second)] for second in kit_index_2] for first in kit_index_1]
+        else:
+            grid = [values[(first, None)] for first in kit_index_1]
+    except KeyError as missing:
+        raise ValueError(f"the refined table lacks the kit's point {missing}") from None
+    found = []
+    for (first, second), measured in sorted(values.items(), key=lambda item: (item[0][0], item[0][1] or 0)):
+        if first in kit_index_1 and (second is None or second in kit_index_2):
+            continue
+        interpolated = (bilinear(kit_index_1, kit_index_2, grid, first, second) if two_d
+                        else linear(kit_index_1, grid, first))
+        bound = max(BOUND_PCT / 100 * abs(measured), BOUND_PS * 1e-3)
+        found.append((first, second, measured, interpolated, bound))
+    return found
