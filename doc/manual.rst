@@ -57,7 +57,7 @@ The shipped corners are read from the file names of the kit's Liberty folder. A 
 
 Every table keeps the index values of the same cell's table in that library and gains the midpoint of each interval, so the kit's 0.01, 0.5 and 1.5 ns become 0.01, 0.255, 0.5, 1.0 and 1.5 ns (template constraint_5_0_1). The constrained-pin axis of recovery and removal gains 1.25 ns as well (template vio_5_6_1), because recovery bends most there and comes near zero, where the 2 ps bound holds. The midpoint scan (``python -m strecov.gridscan``, reports/grids_tt_025C_1v80.md) shows that the kit's three points miss 5% or 2 ps between points in both intervals of both axes of the recovery and removal tables, and in the first interval of the pulse tables.
 
-The unseen-pair gate (``python -m strecov.unseen``) interpolates each written table bilinearly (strecov/interpolate.py) in the middle of the second and of the last interval of each axis and compares it with a direct bisection under the written criterion. The direct runs use a netlist written by ``signoff extract`` into build/unseen, apart from the characteriser's copy. The worst error must stay within 5% or 2 ps, whichever is larger. The main job runs every written table and commits reports/unseen_tt_025C_1v80.md; CI runs the last interval of every table of dfrtp_1 and dlrtn_1 and the first interval of dfstp_2's tables, where its fault would show.
+The unseen-pair gate (``python -m strecov.unseen``) interpolates each written table bilinearly (strecov/interpolate.py) in the middle of the second and of the last interval of each axis and compares it with a direct bisection under the written criterion. The direct runs use a netlist written by ``signoff extract`` into build/unseen, apart from the characteriser's copy. The worst error must stay within 5% or 2 ps, whichever is larger. The main job runs every written table and commits reports/unseen_tt_025C_1v80.md; CI runs the middle of the last interval of both axes of every written table of the six cells, and the first interval of dfstp_2's tables, where its fault would show.
 
 Measurement
 -----------
@@ -112,7 +112,7 @@ Sign-off
 
 A table that misses the kit comparison is left out of lib/ while a row ``project:arc:CELL/CORNER/TIMING_TYPE`` stands on signoff/pending. The writer reads those rows, and the kit gate fails when a left-out table would now meet the bound, so that the row is taken off and the table written.
 
-``signoff run`` judges what was built. signoff/strecov.toml holds the written library and signoff/strecov_extracted.toml the extracted pair with its 10% goal. Only SIGNOFF PASS is signed off. The pulse definition differs from the one signoff assumes and is declared in ``[models] differs`` in both. The project's own kit gate (strecov/kitgate.py) reads signoff's reference table and holds the median error against the kit to 10% for every cell, arc class and shipped corner. signoff/pending lists every cell, corner, part and fault that is not built or not met, and never an accuracy gate.
+``signoff run`` judges what was built. signoff/strecov.toml holds the written library and signoff/strecov_extracted.toml the extracted pair with its 10% goal. Only SIGNOFF PASS is signed off. The pulse definition differs from the one signoff assumes and is declared in ``[models] differs`` in both. The project's own kit gate (strecov/kitgate.py) reads signoff's reference table and holds the median error against the kit to 10% for every cell, arc class and shipped corner, at the kit's own points. signoff also compares the points that the refined grid adds with the kit's table interpolated there, which counts the kit's interpolation error (its pulse tables run straight from 0.01 to 0.5 ns across the bend where the width becomes floored), so those entries are left out of the gate and of the histograms. signoff/pending lists every cell, corner, part and fault that is not built or not met, and never an accuracy gate.
 
 Faults
 ------

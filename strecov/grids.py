@@ -21,6 +21,18 @@ def refined(index):
     return _halve(index)
 
 
+# A pulse width is floored at slew/0.6 above some slew in the first interval,
+# and the bend there left 67 ps between points on dfstp_2 at 0.1325 ns (bound
+# 11 ps), so that interval is cut into this many equal steps.
+PULSE_STEPS = 16
+
+
+def _subdivide(index, number, steps):
+    low, high = index[number], index[number + 1]
+    inner = {round(low + (high - low) * step / steps, 12) for step in range(1, steps)}
+    return tuple(sorted(set(index) | inner))
+
+
 def table_index(timing_type, index_1, index_2):
     """the refined grid of one table from the kit's
 
@@ -32,6 +44,8 @@ def table_index(timing_type, index_1, index_2):
     recovery also halves again the second and the last related interval.
     """
     first, second = refined(index_1), refined(index_2)
+    if timing_type == "min_pulse_width" and len(first) > 1:
+        first = _subdivide(first, 0, PULSE_STEPS)
     if timing_type.startswith(("recovery", "removal")) and len(second) > 1:
         second = _halve(second, [len(second) - 2])
     if timing_type.startswith("recovery") and len(first) > 2:

@@ -5,7 +5,6 @@ import sys
 from pathlib import Path
 
 from .cells import CellError, cell
-from .interpolate import bilinear, linear
 
 # arc classes a timing engineer reads separately
 CLASSES = {
@@ -16,6 +15,7 @@ CLASSES = {
     "non_seq_setup": "setup",
     "non_seq_hold": "hold",
 }
+ROOT = Path(__file__).resolve().parent.parent
 REQUIRED = ("cell", "arc", "timing_type", "table", "index", "own_ps", "kit_ps")
 
 
@@ -47,7 +47,39 @@ def _is_clock(row):
     return row["arc"].split("-", 1)[0] == clock
 
 
-def read(path):
+def _on_kit_grid(row, corner, lib_root, found):
+    """whether a reference entry sits on a point of the kit's own table
+
+    signoff compares the points a refined table adds with the kit's table
+    interpolated there, which is the kit's interpolation error, not its value.
+    """
+    from . import kit
+    if not row["timing_type"].startswith(("recovery", "removal", "min_pulse_width", "setup", "hold",
+                                          "non_seq")):
+        return True
+    name = row["cell"]
+    if name not in found:
+        path = Path(lib_root) / corner / f"{cell(name).short}.lib"
+        if not path.is_file():
+            raise GateError(f"{path} is missing, so the entries of {name} cannot be placed")
+        found[name] = (kit.tables_in(path, name), kit.kit_tables(corner, name))
+    ours, theirs = found[name]
+    related, pin = row["arc"].split("-", 1)
+    key = (pin, related, row["timing_type"], row["table"])
+    table = next((table for table in ours if (table.pin, table.related_pin, table.timing_type, table.table) == key),
+                 None)
+    reference = next((table for table in theirs
+                      if (table.pin, table.related_pin, table.timing_type, table.table) == key), None)
+    if table is None or reference is None:
+        raise GateError(f"no table {key} of {name} in the written library and the kit's")
+    positions = [int(position) for position in row["index"].split()]
+    first = table.index_1[positions[0]]
+    second = table.index_2[positions[1]] if table.index_2 else None
+    return reference.holds(first, second)
+
+
+def read(path, lib_root=None):
+    """entries of signoff's reference table; with lib_root, only those on the kit's points"""
     path = Path(path)
     if not path.is_file():
         raise GateError(f"{path} is missing; run signoff first")
@@ -63,7 +95,7 @@ def read(path):
         rows = list(reader)
     if not rows:
         raise GateError(f"{path} holds no entry")
-    entries = []
+    entries, placed = [], {}
     for number, row in enumerate(rows, start=2):
         if any(row.get(column) in (None, "") for column in REQUIRED):
             raise GateError(f"{path} line {number}: the row is short")
@@ -75,6 +107,8 @@ def read(path):
             raise GateError(f"{path} line {number}: own_ps and kit_ps must be finite")
         if theirs == 0:
             raise GateError(f"{path} line {number}: the kit's value is zero, so no relative error")
+        if lib_root is not None and not _on_kit_grid(row, corner, lib_root, placed):
+            continue
         entries.append((corner, row["cell"], arc_class(row), abs(own - theirs) / abs(theirs) * 100))
     return entries
 
@@ -86,18 +120,14 @@ def medians(entries):
     return {key: (statistics.median(errors), len(errors)) for key, errors in sorted(groups.items())}
 
 
-def judge(paths, limit):
-    result = medians([entry for path in paths for entry in read(path)])
+def judge(paths, limit, lib_root=None):
+    result = medians([entry for path in paths for entry in read(path, lib_root)])
     misses = {key: value for key, value in result.items() if value[0] > limit}
     return result, misses
 
 
 def measured(corner_name, cell_name, data_root, criterion="pushout", pooled=False):
-    """median error per arc class of the measured tables, written or not, or over all of them
-
-    Points of the refined grid between the kit's points are compared with the
-    kit's table interpolated there, as signoff's reference table does.
-    """
+    """median error per arc class at the kit's points, written or not, or over all classes"""
     from . import kit
     from .characterise import data_path
     path = data_path(corner_name, cell_name, "extracted", data_root)
@@ -112,12 +142,9 @@ def measured(corner_name, cell_name, data_root, criterion="pushout", pooled=Fals
         table = tables.get((row["pin"], row["related_pin"], row["timing_type"], row["table"]))
         if table is None:
             raise GateError(f"the kit has no {row['timing_type']} {row['table']} of {row['pin']}")
-        # the refined grid's added points meet the kit's table between its points
-        if table.index_2:
-            theirs = bilinear(table.index_1, table.index_2, table.values, float(row["index_1"]),
-                              float(row["index_2"]))
-        else:
-            theirs = linear(table.index_1, table.values[0], float(row["index_1"]))
+        if not table.holds(row["index_1"], row["index_2"] or None):
+            continue
+        theirs = table.value(row["index_1"], row["index_2"] or None)
         if theirs == 0:
             raise GateError(f"the kit's {row['timing_type']} of {row['pin']} is zero at a point")
         entry = {"cell": cell_name, "arc": f"{row['related_pin']}-{row['pin']}",
@@ -145,9 +172,9 @@ def stale_left_out(rows, corners, data_root, limit):
     return stale, kept
 
 
-def main(paths, limit=10.0, data_root=None):
+def main(paths, limit=10.0, data_root=None, lib_root=None):
     try:
-        result, misses = judge(paths, limit)
+        result, misses = judge(paths, limit, lib_root)
         stale, kept = [], []
         if data_root is not None:
             from . import pending

@@ -130,9 +130,9 @@ def _median_lines(corner, plain_figure, cells, data_root):
     else:
         raise FileNotFoundError("the plain acceptance figure is missing; run make plain-acceptance")
     reference = ROOT / f"build/signoff/strecov/models/reference.{corner}.csv"
-    result, misses = kitgate.judge([reference], 10.0)
-    lines += ["", "Per cell and arc class (`strecov kit-gate` on the reference table of `signoff run "
-              "signoff/strecov.toml`, bound 10%):", "",
+    result, misses = kitgate.judge([reference], 10.0, ROOT / "lib")
+    lines += ["", "Per cell and arc class at the kit's own points (`strecov kit-gate` on the reference table "
+              "of `signoff run signoff/strecov.toml`, bound 10%):", "",
               "| cell | arc class | entries | median error (%) |", "|---|---|---|---|"]
     for (_, name, arc_class), (median, count) in result.items():
         lines.append(f"| {find_cell(name).short} | {arc_class} | {count} | {median:.1f} |")

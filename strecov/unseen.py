@@ -12,7 +12,7 @@ from .writer import WRITTEN_CRITERION
 ROOT = Path(__file__).resolve().parent.parent
 BOUND_PCT = 5.0
 BOUND_PS = 2.0
-CI_CELLS = ("dfrtp_1", "dlrtn_1")
+CI_CELLS = ("dfrtp_1", "dfrtp_4", "dfstp_2", "dfbbn_2", "sdfrtn_1", "dlrtn_1")
 
 
 class GateError(RuntimeError):
@@ -79,12 +79,15 @@ def targets(cell_name, corner_name, lib_root, subset):
             continue
         firsts, seconds = grids.unseen(table.index_1), grids.unseen(table.index_2) if table.index_2 else (None,)
         pairs = [(first, second) for first in firsts for second in seconds]
+        # a 1-D table is cheap to judge in every interval, which finds a bend the fixed pairs miss
+        if not table.index_2:
+            pairs = [(middle, None) for middle in grids.midpoints(table.index_1)]
         if subset:
             pairs = [(firsts[-1], seconds[-1])]
             # the points near (0.01, 0.01) that the dfstp_2 fault moves
-            if cell.short == "dfstp_2":
-                pairs = [(grids.midpoints(table.index_1)[0],
-                          grids.midpoints(table.index_2)[0] if table.index_2 else None)]
+            if cell.short == "dfstp_2" and table.index_2:
+                pairs.append((grids.midpoints(table.index_1)[0],
+                              grids.midpoints(table.index_2)[0] if table.index_2 else None))
         found.extend((table, pair) for pair in pairs)
     if not found:
         raise GateError(f"{path} holds no constraint table")
@@ -164,7 +167,7 @@ def main(argv=None):
     parser.add_argument("--report", default=None)
     parser.add_argument("--workers", type=int, default=None)
     arguments = parser.parse_args(argv)
-    cells = arguments.cells or (CI_CELLS + ("dfstp_2",) if arguments.ci else ())
+    cells = arguments.cells or (CI_CELLS if arguments.ci else ())
     if not cells:
         parser.error("name the cells, or --ci")
     folder = ROOT / "build/unseen"

@@ -73,8 +73,9 @@ def test_dfrtp_plan():
     for kind in ("recovery", "removal"):
         assert [job.pin for job in by_kind[kind]] == ["RESET_B"]
     assert sorted(job.level for job in by_kind["clock_pulse"]) == [0, 1]
-    assert all(job.pin == "CLK" and job.index_1 == ns(0.01, 0.255, 0.5, 1.0, 1.5)
-               for job in by_kind["clock_pulse"])
+    # the first interval of a pulse table is cut into sixteen steps
+    pulse = (0.01, *(0.01 + 0.245 * step / 16 for step in range(1, 16)), 0.255, 0.5, 1.0, 1.5)
+    assert all(job.pin == "CLK" and job.index_1 == ns(*pulse) for job in by_kind["clock_pulse"])
 
     # the load study stays on the kit's grid, where the kit has values
     kit_grid = plan_jobs(DFRTP, TT, "extracted", refine=False)

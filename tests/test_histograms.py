@@ -19,7 +19,7 @@ def test_errors_by_class_by_hand(tmp_path):
     assert found["removal"] == [pytest.approx(-10.0)]
     assert found["clock_pulse"] == [pytest.approx(50.0)]
     assert found["async_pulse"] == []
-    out = histograms.draw([("extracted", path)], tmp_path / "out.png", "tt_025C_1v80")
+    out = histograms.draw([("extracted", path, None)], tmp_path / "out.png", "tt_025C_1v80")
     assert out.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
 
 

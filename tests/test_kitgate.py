@@ -228,3 +228,16 @@ def test_left_out_row_without_data_fails(tmp_path):
     rows = [(f"project:arc:{DFRTP}/tt_025C_1v80/recovery_rising", "misses the kit")]
     with pytest.raises(GateError, match="missing"):
         kitgate.stale_left_out(rows, {"tt_025C_1v80"}, tmp_path, 10.0)
+
+
+def test_entries_between_the_kit_points_are_not_judged(tmp_path):
+    # the committed pulse table of dfrtp_1 has points between the kit's 0.01 and 0.5 ns;
+    # index 0 is the kit's 0.01 ns and index 1 lies between
+    path = write(tmp_path, [entry(200, 100, timing_type="min_pulse_width", arc="CLK-CLK",
+                                  table="rise_constraint", index="1"),
+                            entry(101, 100, timing_type="min_pulse_width", arc="CLK-CLK",
+                                  table="rise_constraint", index="0")])
+    everything = kitgate.read(path)
+    placed = kitgate.read(path, kitgate.ROOT / "lib")
+    assert [round(error, 6) for *_, error in everything] == [100.0, 1.0]
+    assert [round(error, 6) for *_, error in placed] == [1.0]
