@@ -6,7 +6,7 @@ from pathlib import Path
 from . import kit
 from .cells import cell as find_cell
 from .characterise import data_path
-from .grids import midpoints, scan
+from .grids import scan
 
 ROOT = Path(__file__).resolve().parent.parent
 
