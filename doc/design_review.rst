@@ -31,7 +31,7 @@ strecov characterises the recovery, removal and minimum pulse width of sky130_fd
      - The kit's 3x3 grids break the bound between points. Bilinear interpolation of dfrtp_1 recovery at tt with RESET_B at 1.5 ns is 41 ps off at CLK 1.0 ns where 7 ps is allowed, and dlrtn_1 setup misses by a factor of 14.
      - high
      - A midpoint scan at tt and ss_n55C_1v60 decides which tables gain points, the kit's points are kept and the refined templates are committed. Brackets are seeded from neighbouring points and bisection stops at 0.5 ps.
-     - Every interval of the kit's grid is halved for every table at tt. The midpoint scan in ``reports/grids_tt_025C_1v80.md`` shows the need, the unseen-pair gate (``strecov/unseen.py``) judges the written tables at pairs off the refined grid (``reports/unseen_tt_025C_1v80.md``, and a fixed subset in CI), and ``tests/test_interpolate.py`` and ``tests/test_unseen.py`` test the interpolation and the bounds. The ss_n55C_1v60 scan waits for that corner.
+     - Every interval of the kit's grid is halved at tt, the midpoint scan in ``reports/grids_tt_025C_1v80.md`` showing the need. Where the unseen-pair gate still found misses, recovery halves again its second and last related intervals and recovery and removal their last constrained interval, and pulse tables cut 0.01 to 0.255 ns into 16 steps (``strecov/grids.py``). All 370 pairs of ``reports/unseen_tt_025C_1v80.md`` pass; CI runs a fixed subset. ``tests/test_interpolate.py`` and ``tests/test_unseen.py`` test the interpolation and the bounds. The ss_n55C_1v60 scan waits for that corner.
    * - R5
      - The kit draws its AGAUSS values when the deck is parsed, which made 200 reference samples cost 200 model loads (about 24 core-minutes). Two independent 200-sample sigmas also differ by 0.071 sigma of noise, and at a sigma of 10 to 20 ps that leaves the 1 ps bound to chance.
      - high

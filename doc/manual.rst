@@ -55,9 +55,31 @@ Corners and grids
 
 The shipped corners are read from the file names of the kit's Liberty folder. A corner the kit does not ship takes its header and its index values from the nearest shipped library of the same process (the same voltage first, then the nearest temperature). A corner of a process the kit lacks is an error.
 
-Every table keeps the index values of the same cell's table in that library and gains the midpoint of each interval, so the kit's 0.01, 0.5 and 1.5 ns become 0.01, 0.255, 0.5, 1.0 and 1.5 ns (template constraint_5_0_1). The constrained-pin axis of recovery and removal gains 1.25 ns as well (template vio_5_6_1), because recovery bends most there and comes near zero, where the 2 ps bound holds. The midpoint scan (``python -m strecov.gridscan``, reports/grids_tt_025C_1v80.md) shows that the kit's three points miss 5% or 2 ps between points in both intervals of both axes of the recovery and removal tables, and in the first interval of the pulse tables.
+Every table keeps the index values of the same cell's table in that library and gains points between them (strecov/grids.py):
 
-The unseen-pair gate (``python -m strecov.unseen``) interpolates each written table bilinearly (strecov/interpolate.py) in the middle of the second and of the last interval of each axis and compares it with a direct bisection under the written criterion. The direct runs use a netlist written by ``signoff extract`` into build/unseen, apart from the characteriser's copy. The worst error must stay within 5% or 2 ps, whichever is larger. The main job runs every written table and commits reports/unseen_tt_025C_1v80.md; CI runs the middle of the last interval of both axes of every written table of the six cells, and the first interval of dfstp_2's tables, where its fault would show.
+.. list-table::
+   :header-rows: 1
+
+   * - tables
+     - related pin (index_1, ns)
+     - constrained pin (index_2, ns)
+     - template
+   * - recovery
+     - 0.01, 0.255, 0.3775, 0.5, 1.0, 1.25, 1.5
+     - 0.01, 0.255, 0.5, 1.0, 1.25, 1.5
+     - vio_7_6_1
+   * - removal
+     - 0.01, 0.255, 0.5, 1.0, 1.5
+     - 0.01, 0.255, 0.5, 1.0, 1.25, 1.5
+     - vio_5_6_1
+   * - min_pulse_width
+     - 0.01 to 0.255 in 16 equal steps, 0.5, 1.0, 1.5
+     -
+     - constraint_20_0_1
+
+Recovery bends most at large constrained slews, where it comes near zero and the 2 ps bound holds, and a pulse width bends where it becomes floored at slew/0.6, below 0.255 ns. The midpoint scan (``python -m strecov.gridscan``, reports/grids_tt_025C_1v80.md) shows that the kit's three points miss 5% or 2 ps between points in both intervals of both axes of the recovery and removal tables, and in the first interval of the pulse tables. The further points were added where the unseen-pair gate still found misses.
+
+The unseen-pair gate (``python -m strecov.unseen``) interpolates each written table bilinearly (strecov/interpolate.py) in the middle of the second and of the last interval of each axis, and a 1-D table in the middle of every interval, and compares it with a direct bisection under the written criterion. The direct runs use a netlist written by ``signoff extract`` into build/unseen, apart from the characteriser's copy. The worst error must stay within 5% or 2 ps, whichever is larger. The main job runs every written table and commits reports/unseen_tt_025C_1v80.md; CI runs the middle of the last interval of both axes of every written table of the six cells, and the first interval of dfstp_2's tables, where its fault would show.
 
 Measurement
 -----------

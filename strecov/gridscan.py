@@ -55,11 +55,12 @@ def main(argv=None):
         second = sorted(number for name, number in needed_2 if name == kind)
         lines.append(f"- {kind}: index_1 {', '.join(map(str, first)) or 'none'}; "
                      f"index_2 {', '.join(map(str, second)) or 'none'}")
-    lines += ["", "The refined grid halves every interval of every table, so a few points (the second "
-              "interval of a pulse table, where the width is floored at slew/0.6 and linear in slew) are "
-              "added where the scan shows no need. The last interval of the constrained axis of recovery "
-              "and removal is halved twice, because with it halved once the unseen-pair gate found 4.3 ps "
-              "between points (bound 2 ps) on dfrtp_1 recovery at (0.3775, 1.25)."]
+    lines += ["", "Every interval of every table is halved, so the second interval of a pulse table, where "
+              "the width is floored at slew/0.6 and linear in slew, gains a point the scan shows no need for. "
+              "Beyond this scan the unseen-pair gate (reports/unseen_" + corner.name + ".md) led to more "
+              "points: recovery halves its second and last related intervals again, recovery and removal "
+              "halve their last constrained interval again, and a pulse table cuts its first interval into "
+              "16 steps (strecov/grids.py)."]
     path = ROOT / "reports" / f"grids_{corner.name}.md"
     path.write_text("\n".join(lines) + "\n")
     print(path.read_text())
