@@ -165,3 +165,32 @@ Each fault of the specification is a patch that signoff applies to a copy of the
      -
      - listed in signoff/pending
 
+
+Continuous integration
+----------------------
+
+``.ci/run`` installs the package into .venv, runs ``make test`` and prints the minutes of every step and then the list of unmet figures. The minutes below are those of a run on a clean clone limited to two cores (``taskset -c 0,1``) on the development machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - step
+     - minutes
+   * - install
+     - 1.2
+   * - unit and ngspice tests (pytest)
+     - 1.7
+   * - sample: dfrtp_1 and dlrtn_1 characterised afresh on both netlists, the rest written from reports/data
+     - 10.2
+   * - netlist check of the six cells
+     - 0.1
+   * - ``signoff run`` of both configurations, the three faults included
+     - 2.0
+   * - kit gate
+     - 0.1
+   * - plain acceptance
+     - 0.5
+   * - unseen pairs, fixed subset
+     - 1.9
+   * - total
+     - 17.7
