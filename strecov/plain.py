@@ -1,9 +1,10 @@
 import argparse
 import json
-import re
 import subprocess
 import sys
 from pathlib import Path
+
+from . import kit
 
 ROOT = Path(__file__).resolve().parent.parent
 PENDING = ROOT / "signoff/pending"
@@ -21,8 +22,8 @@ def configuration(corner, lib_root):
 
 [[corner]]
 name = "{corner}"
-vdd = {corner_voltage(corner)}
-temp = {corner_temperature(corner)}
+vdd = {kit.corner(corner).voltage:g}
+temp = {kit.corner(corner).temperature:g}
 lib = [{paths}]
 
 [library]
@@ -31,16 +32,6 @@ cells = [{names}]
 [models]
 differs = {{ pulse = "full-swing convention of the kit, as in signoff/strecov.toml" }}
 '''
-
-
-def corner_voltage(corner):
-    volts, fraction = re.search(r"_(\d+)v(\d+)$", corner).groups()
-    return float(f"{volts}.{fraction}")
-
-
-def corner_temperature(corner):
-    text = re.search(r"_(n?\d+)C_", corner).group(1)
-    return -int(text[1:]) if text.startswith("n") else int(text)
 
 
 def pending_row(corner):

@@ -5,7 +5,7 @@ from pathlib import Path
 
 from . import grids, kit, netlists
 from .cells import cell as find_cell
-from .characterise import Job, conventions, run_jobs
+from .characterise import Job, _order, conventions, run_jobs
 from .interpolate import bilinear, linear
 from .writer import WRITTEN_CRITERION
 
@@ -111,9 +111,7 @@ def run(cells, corner_name, lib_root, folder, subset, workers=None):
                           conventions=rules, criteria=(WRITTEN_CRITERION,), netlist_folder=str(extracted))
                 jobs.append(job)
             wanted.append((cell, table, first, second, [job for job in jobs[-len(levels):]]))
-    outcomes = dict(zip(sorted(jobs, key=lambda job: (job.cell, job.netlist, job.family, job.kind, job.pin,
-                                                      job.level)),
-                        run_jobs(jobs, workers, progress=lambda line: None)))
+    outcomes = dict(zip(sorted(jobs, key=_order), run_jobs(jobs, workers, progress=lambda line: None)))
     entries, problems = [], []
     for cell, table, first, second, table_jobs in wanted:
         values = []
