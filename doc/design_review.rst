@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-strecov characterises the recovery, removal and minimum pulse width of sky130_fd_sc_hd flops and a latch with ngspice, and its design was checked against worked cases before it was built. Each row of the table below gives a failing case found in that review, its severity, the fix or the reason there is none, and the test or run that covers it. Rows R1 to R15 come from the review of the architecture, and S1 and S2 from a second review of the revised design with the written library on extracted netlists.
+strecov characterises the recovery, removal and minimum pulse width of sky130_fd_sc_hd flops and a latch with ngspice, and its design was checked against worked cases before it was built. Each row of the table below gives a failing case found in that review, its severity, the fix or the reason there is none, and the test or run that covers it. Rows R1 to R15 come from the review of the architecture, S1 and S2 from a second review of the revised design with the written library on extracted netlists, and T1 to T5 from a review of the revision made after the six cells were characterised at tt.
 
 .. list-table::
    :header-rows: 1
@@ -31,7 +31,7 @@ strecov characterises the recovery, removal and minimum pulse width of sky130_fd
      - The kit's 3x3 grids break the bound between points. Bilinear interpolation of dfrtp_1 recovery at tt with RESET_B at 1.5 ns is 41 ps off at CLK 1.0 ns where 7 ps is allowed, and dlrtn_1 setup misses by a factor of 14.
      - high
      - A midpoint scan at tt and ss_n55C_1v60 decides which tables gain points, the kit's points are kept and the refined templates are committed. Brackets are seeded from neighbouring points and bisection stops at 0.5 ps.
-     - Every interval of the kit's grid is halved at tt, the midpoint scan in ``reports/grids_tt_025C_1v80.md`` showing the need. Where the unseen-pair gate still found misses, recovery halves again its second and last related intervals and recovery and removal their last constrained interval, and pulse tables cut 0.01 to 0.255 ns into 16 steps (``strecov/grids.py``). All 370 pairs of ``reports/unseen_tt_025C_1v80.md`` pass; CI runs a fixed subset. ``tests/test_interpolate.py`` and ``tests/test_unseen.py`` test the interpolation and the bounds. The ss_n55C_1v60 scan waits for that corner.
+     - Every interval of the kit's grid is halved at tt, the midpoint scan in ``reports/grids_tt_025C_1v80.md`` showing the need. Where the unseen-pair gate still found misses, recovery halves again its second and last related intervals and recovery and removal their last constrained interval, and pulse tables cut 0.01 to 0.255 ns into 16 steps (``strecov/grids.py``). The gate first skipped the first interval of each axis, where dfrtp_1 recovery at (0.1516, 1.4992) missed by 7.1 ps against 5.4 ps, so recovery now cuts the first interval of both axes into four steps. All 254 pairs of ``reports/unseen_tt_025C_1v80.md`` pass, first intervals and that pair included; CI runs a fixed subset. ``tests/test_interpolate.py`` and ``tests/test_unseen.py`` test the interpolation and the bounds. The ss_n55C_1v60 scan waits for that corner.
    * - R5
      - The kit draws its AGAUSS values when the deck is parsed, which made 200 reference samples cost 200 model loads (about 24 core-minutes). Two independent 200-sample sigmas also differ by 0.071 sigma of noise, and at a sigma of 10 to 20 ps that leaves the 1 ps bound to chance.
      - high
@@ -65,7 +65,7 @@ strecov characterises the recovery, removal and minimum pulse width of sky130_fd
    * - R11
      - On the extracted netlist, recovery at a RESET_B slew of 1.5 ns is still about 0.1 ns later than the kit under both criteria (+0.250 ns against +0.169 ns by pushout at CLK 0.01 ns). Removal and the smaller slews agree within 14%.
      - medium
-     - Both criteria are reported against the kit at all points. Q is loaded with 0.0248204 pF, the kit's fifth delay-table load, in every constraint run of every cell and corner. Of the kit's seven loads it gave the smallest recovery median (8.3% against 14.4% at 0.5 fF) in ``strecov load-study``, so it is a fitted convention stated once. Removal does not depend on the load.
+     - Both criteria are reported against the kit at all points. Q is loaded with 0.0248204 pF in every constraint run of every cell and corner. Of the seven loads of dfrtp_1's delay tables at tt it gave the smallest recovery median (8.3% against 14.4% at 0.5 fF) in ``strecov load-study``, so it is a convention fitted on that table and stated once as a number. Removal does not depend on the load.
      - Both criteria at all points and the load study in ``reports/tt_025C_1v80.md``, the extracted configuration's 10% goal, and the per-class kit gate of S1.
    * - R12
      - On plain netlists dlrtn_1 D-to-Q is 27% to 32% fast and dfrtp_1 constraints miss by about 40%, which fails all cells. Dropping the corner leaves a locked goal without a figure, which signoff fails, and deleting the configuration drops the acceptance without notice.
@@ -76,7 +76,7 @@ strecov characterises the recovery, removal and minimum pulse width of sky130_fd
      - On the extracted dfstp_2, a master-side SET_B nfet at L = 0.30 um moves recovery by 9 to 10 ps (about 7%), which signoff's coarse windows, the pooled kit median and direct runs on the damaged netlist all miss. Magic renumbers devices, and the kit's X2 or X32 points at the wrong device in the extraction (extracted X32 sits in the clock inverter).
      - high
      - The patch changes the characteriser's netlist handling and picks the master-side SET_B nfet by its connections. The unseen-pair gate and the direct runs read a netlist freshly written by ``signoff extract`` into a separate folder, and the shift then exceeds the 6.6 ps bound at (0.01, 0.01).
-     - The patch in ``tests/faults/dfstp_2_long_nfet.patch`` picks the nfet gated by SET_B in series with the master's NAND by its connections (extracted X26). ``make netlist-check`` compares the netlist the characteriser reads with the kit's SPICE device by device and catches it, as the ``[[fault]]`` entry in ``signoff/strecov.toml`` shows. The unseen-pair gate that would also see its 9 to 10 ps is not built yet.
+     - The patch in ``tests/faults/dfstp_2_long_nfet.patch`` picks the nfet gated by SET_B in series with the master's NAND by its connections (extracted X26). ``make netlist-check`` compares the netlist the characteriser reads with the kit's SPICE device by device and catches it, as the ``[[fault]]`` entry in ``signoff/strecov.toml`` shows. The unseen-pair gate is built but cannot see this fault: it writes a fresh netlist into its own folder, yet reads it through the same netlist reader that the patch changes, so its direct runs carry the same long nfet as the table. ``make netlist-check`` is the check that covers it.
    * - R14
      - The locked 10% extracted figure counts about ten floored pulse points (the kit's slew/0.6) that triangular widths miss by far more than 10%, plus three recovery points of R11. The goal would pass by chance.
      - medium
@@ -97,3 +97,28 @@ strecov characterises the recovery, removal and minimum pulse width of sky130_fd
      - high
      - ``strecov/netlists.py`` numbers the fingers among devices with the same nets, ordered by geometry and position. The load fails unless there are as many names as transistors.
      - The case held: the output stage of the extracted dfrtp_4 has four nfet and four pfet fingers on the same nets, 34 transistors under 28 connection names. ``tests/test_netlists.py::test_fingers_get_distinct_names`` and ``test_output_fingers_of_dfrtp_4_keep_their_own_names``.
+   * - T1
+     - Judged where they are not floored, the clock pulses at 0.01 ns miss the kit on three more cells than the two asynchronous and gate pulses already known: dfstp_2 (12.4% and 57.8%, median 35.1%), sdfrtn_1 (35.7% and 44.3%) and dfbbn_2 (17.9% and 4.5%, median 11.2%). Carried to the added corners by the admission rule, these misses would spread there.
+     - high
+     - The per-class table at tt is recomputed under the floored-point rule of T2 before that rule is adopted. Every class that misses is left out of lib/ and listed on signoff/pending with its figure, and the convention study covers clock pulses (the data, the following edge and the observed output).
+     - ``make kit-gate`` in CI and the per-class tables in ``reports/tt_025C_1v80.md``. Five pulse arcs miss at tt and stand on signoff/pending: the RESET_B pulse of dfrtp_1, the GATE_N pulse of dlrtn_1 and the clock pulses of dfstp_2, sdfrtn_1 and dfbbn_2. The convention study is a later issue.
+   * - T2
+     - A numeric test of "above the floor" counts floored pairs as judged zeros. Three ss libraries index 0.01, 5.0 and 9.9999999 ns and print 16.6666666, which is greater than 9.9999999/0.6, and reports/data stores 2.5/0.6 as 4.166667, which is greater than 4.1666667. A class of {57.8, 12.4, 0, 0} would report 6.2% and pass.
+     - medium
+     - Our width is floored when its bisection flags it, never by its value. The kit's is floored when it lies within 0.01% of index/0.6. A pulse point is judged unless both are floored, and a class with no judged point is undecided, which fails the gate.
+     - ``tests/test_kitgate.py``: 16.6666666 at 9.9999999 ns, 4.166667 at 2.5 ns with and without the flag, a class whose floored points agree and whose one judged point is 11% or 9% off, and a class with no judged point.
+   * - T3
+     - The CI budget left out signoff at the other 13 shipped corners, about 27 core-minutes more (114 in all, 57 minutes on 2 cores), and more at 1.28 V and 10 ns slews.
+     - high
+     - The line stands in the budget table. Each issue that adds corners measures its CI cost and keeps the measured total under 80 core-minutes, cutting the freshly characterised sample first.
+     - ``.ci/run`` prints each step's minutes, and the manual keeps them. Measured in the corner issues.
+   * - T4
+     - The unseen-pair gate's largest errors at tt lie in interval 17 of 19 of the refined pulse grids (dfbbn_2 SET_B, 29.0 ps against 32.5 ps) and at the knee (intervals 5 to 8), not in the first, second or last interval. The last interval of a pulse table is floored and linear, so a CI check there cannot fail.
+     - medium
+     - The main job judges every interval of a 1-D table. CI takes, for each pulse table, the interval with the largest error in the main job's table (reports/unseen_CORNER.csv) and the interval just above the last point below the floor.
+     - ``tests/test_unseen.py`` (the worst interval in both orders, the interval above the floor, a missing or garbled main table) and ``make unseen-ci`` in CI.
+   * - T5
+     - The load 0.0248204 pF was fitted on dfrtp_1 recovery at tt, the table of the specification's own 10% acceptance (14.4% at 0.5 fF, and only the chosen load passes). "The fifth load" names a different value on every other cell and corner (0.0534 pF on dfrtp_4, 0.0351 pF on dfrtp_1 at ss_n40C_1v60).
+     - medium
+     - The number alone is the convention, and the manual and reports name it so. Reports give the figure at 0.5 fF beside the fitted one. The validation corners test it without refitting, and per-cell load indices are a candidate of the convention study.
+     - ``reports/tt_025C_1v80.md`` gives 14.4% at 0.5 fF beside 8.3% at the fitted load. The load study at ss_n40C_1v60 and ff_100C_1v95 belongs to the corner issues.

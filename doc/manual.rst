@@ -65,9 +65,9 @@ Every table keeps the index values of the same cell's table in that library and 
      - constrained pin (index_2, ns)
      - template
    * - recovery
-     - 0.01, 0.255, 0.3775, 0.5, 1.0, 1.25, 1.5
-     - 0.01, 0.255, 0.5, 1.0, 1.25, 1.5
-     - vio_7_6_1
+     - 0.01, 0.07125, 0.1325, 0.19375, 0.255, 0.3775, 0.5, 1.0, 1.25, 1.5
+     - 0.01, 0.07125, 0.1325, 0.19375, 0.255, 0.5, 1.0, 1.25, 1.5
+     - vio_10_9_1
    * - removal
      - 0.01, 0.255, 0.5, 1.0, 1.5
      - 0.01, 0.255, 0.5, 1.0, 1.25, 1.5
@@ -77,16 +77,18 @@ Every table keeps the index values of the same cell's table in that library and 
      -
      - constraint_20_0_1
 
-Recovery bends most at large constrained slews, where it comes near zero and the 2 ps bound holds, and a pulse width bends where it becomes floored at slew/0.6, below 0.255 ns. The midpoint scan (``python -m strecov.gridscan``, reports/grids_tt_025C_1v80.md) shows that the kit's three points miss 5% or 2 ps between points in both intervals of both axes of the recovery and removal tables, and in the first interval of the pulse tables. The further points were added where the unseen-pair gate still found misses.
+Recovery bends most at large constrained slews, where it comes near zero and the 2 ps bound holds, and a pulse width bends where it becomes floored at slew/0.6, below 0.255 ns. The midpoint scan (``python -m strecov.gridscan``, reports/grids_tt_025C_1v80.md) shows that the kit's three points miss 5% or 2 ps between points in both intervals of both axes of the recovery and removal tables, and in the first interval of the pulse tables. The further points were added where the unseen-pair gate still found misses. Recovery at large constrained slews is nearly flat in the related slew up to about 0.08 ns and then falls, and at small related slews it bends in the constrained slew below about 0.1 ns, so the first interval of both recovery axes is cut into four equal steps. Sweeps along each axis for the six cells at tt put the worst error between these points at 0.65 (related) and 0.83 (constrained) of the bound.
 
-The unseen-pair gate (``python -m strecov.unseen``) interpolates each written table bilinearly (strecov/interpolate.py) in the middle of the second and of the last interval of each axis, and a 1-D table in the middle of every interval, and compares it with a direct bisection under the written criterion. The direct runs use a netlist written by ``signoff extract`` into build/unseen, apart from the characteriser's copy. The worst error must stay within 5% or 2 ps, whichever is larger. The main job runs every written table and commits reports/unseen_tt_025C_1v80.md; CI runs the middle of the last interval of both axes of every written table of the six cells, and the first interval of dfstp_2's tables, where its fault would show.
+The unseen-pair gate (``python -m strecov.unseen``) interpolates each written table bilinearly (strecov/interpolate.py) at slew pairs off its grid and compares it with a direct bisection under the written criterion. The direct runs use a netlist written by ``signoff extract`` into build/unseen, apart from the characteriser's copy. The worst error must stay within 5% or 2 ps, whichever is larger. The main job (``make unseen``) takes the middle of the first, the second and the last interval of each axis of a 2-D table in every combination, and the middle of every interval of a 1-D table. It also judges the pairs listed in FIXED_PAIRS of strecov/unseen.py, which holds a pair where an independent bench found dfrtp_1 recovery off by more than the bound. It writes reports/unseen_CORNER.md and every entry to reports/unseen_CORNER.csv.
+
+CI runs a fixed subset (``make unseen-ci``) on the six cells: the middle of the first and of the last interval of both axes of each 2-D table, with the fixed pairs, and for each pulse table the interval where the main job's table holds the largest error over its bound and the interval just above the last point below the floor. The last interval of a pulse table is floored and linear, so a check there could not fail.
 
 Measurement
 -----------
 
 All times are taken between 50% crossings. Every input edge is a straight ramp whose 20% to 80% time is the table's slew, so its full swing lasts slew/0.6 (the kit's slew thresholds and derate, read from its header). Settling windows and reference pulses are sized from the full swing of the largest slew of the corner's grid.
 
-Each output is loaded with 0.0248204 pF, the fifth load of the kit's delay tables. The kit does not state the load of its constraint runs. A scan of pushout recovery over the kit's seven loads on dfrtp_1 at tt (``strecov load-study``) put this load closest to the kit's recovery table, so it is a fitted convention. It is used for every cell and corner. Removal does not depend on it.
+Each output is loaded with 0.0248204 pF in every constraint run of every cell and corner. The kit does not state the load of its constraint runs. A scan of pushout recovery over the seven loads of dfrtp_1's delay tables at tt (``strecov load-study``) put this load closest to the kit's recovery table, with a median error of 8.3% against 14.4% at 0.5 fF, so it is a convention fitted on that one table. The number is the convention, not its place on an axis, because the load axes differ between cells and corners. Removal does not depend on it.
 
 The search is a bisection on the offset between the constrained and the related edge, bounded by count. The bracket is seeded from the previous point of the table, both ends are simulated and must disagree, at most 6 expansions may find a bracket and at most 24 halvings bring it under 0.5 ps. A bracket that is never found, an inverted bracket or a failed run is an error for that point, and a table with an error is not written.
 
@@ -132,9 +134,9 @@ reports/data/CORNER/CELL.csv is the writer's only input. A library is written pe
 Sign-off
 --------
 
-A table that misses the kit comparison is left out of lib/ while a row ``project:arc:CELL/CORNER/TIMING_TYPE`` stands on signoff/pending. The writer reads those rows, and the kit gate fails when a left-out table would now meet the bound, so that the row is taken off and the table written.
+An arc class that misses the kit comparison is left out of lib/ while its rows stand on signoff/pending. A row ``project:arc:CELL/CORNER/TIMING_TYPE`` holds back that timing type of every pin, and a row ending in ``min_pulse_width/PIN`` the pulse width of one pin, both tables of a clock pulse together. The writer reads those rows, and the kit gate fails when a left-out class would now meet the bound, so that the row is taken off and the table written.
 
-``signoff run`` judges what was built. signoff/strecov.toml holds the written library and signoff/strecov_extracted.toml the extracted pair with its 10% goal. Only SIGNOFF PASS is signed off. The pulse definition differs from the one signoff assumes and is declared in ``[models] differs`` in both. The project's own kit gate (strecov/kitgate.py) reads signoff's reference table and holds the median error against the kit to 10% for every cell, arc class and shipped corner, at the kit's own points. signoff also compares the points that the refined grid adds with the kit's table interpolated there, which counts the kit's interpolation error (its pulse tables run straight from 0.01 to 0.5 ns across the bend where the width becomes floored), so those entries are left out of the gate and of the histograms. signoff/pending lists every cell, corner, part and fault that is not built or not met, and never an accuracy gate.
+``signoff run`` judges what was built. signoff/strecov.toml holds the written library and signoff/strecov_extracted.toml the extracted pair with its 10% goal. Only SIGNOFF PASS is signed off. The pulse definition differs from the one signoff assumes and is declared in ``[models] differs`` in both. The project's own kit gate (strecov/kitgate.py) reads signoff's reference table and holds the median error against the kit to 10% for every cell, arc class and shipped corner, at the kit's own points. A pulse point is judged where the kit's width or ours is not floored, since two floored widths agree by construction. Ours is floored when its bisection flagged it, never by its value, because reports/data prints 2.5/0.6 as 4.166667. The kit's is floored when it lies within 0.01% of index/0.6, because the kit prints 16.6666666 at 9.9999999 ns. A class with no judged point is undecided and fails the gate. signoff also compares the points that the refined grid adds with the kit's table interpolated there, which counts the kit's interpolation error (its pulse tables run straight from 0.01 to 0.5 ns across the bend where the width becomes floored), so those entries are left out of the gate and of the histograms. signoff/pending lists every cell, corner, part and fault that is not built or not met, and never an accuracy gate.
 
 Faults
 ------

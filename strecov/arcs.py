@@ -5,10 +5,11 @@ from .cells import cell as find_cell
 
 CRITERIA = ("pass_fail", "pushout")
 
-# Q is loaded with the kit's fifth delay-table load in every constraint run.  The
-# kit does not state the load of its constraint runs; of its seven load indices
-# this one brings the pushout recovery of dfrtp_1 at tt closest to its tables
-# (reports/tt_025C_1v80.md, load study), and it is used for every cell and corner.
+# Q is loaded with 0.0248204 pF in every constraint run of every cell and corner.
+# The kit does not state the load of its constraint runs; of the seven loads of
+# dfrtp_1's delay tables at tt this one brings its pushout recovery closest to
+# the kit (8.3% median against 14.4% at 0.5 fF, reports/tt_025C_1v80.md), so it
+# is a fitted number, not a position on another cell's load axis.
 CONSTRAINT_LOAD = 0.0248204e-12
 
 

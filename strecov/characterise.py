@@ -2,7 +2,8 @@ import csv
 import itertools
 import multiprocessing
 import os
-from concurrent.futures import ProcessPoolExecutor
+import time
+from concurrent.futures import ProcessPoolExecutor, as_completed
 from concurrent.futures.process import BrokenProcessPool
 from dataclasses import dataclass, replace
 from pathlib import Path
@@ -254,9 +255,22 @@ def _order(job):
     return (job.cell, job.netlist, job.family, job.kind, job.pin, job.level)
 
 
-def run_jobs(jobs, workers=None, progress=print):
-    """run jobs grouped by bench over a pool of processes; a crashed task is retried once"""
+def _points(job):
+    return len(job.index_1) * max(1, len(job.index_2)) * len(job.criteria)
+
+
+def _minutes(seconds):
+    return f"{seconds / 60:.1f} min"
+
+
+def run_jobs(jobs, workers=None, progress=print, run_root=None):
+    """run jobs grouped by bench over a pool of processes; a crashed task is retried once
+
+    Each finished bench is reported with the jobs done, the total and the time
+    left, estimated from the share of table points done so far.
+    """
     workers = workers or max(1, os.cpu_count() or 1)
+    run_root = Path(run_root or ROOT / "build/run")
     groups = {}
     for job in sorted(jobs, key=_order):
         groups.setdefault(bench_of(job), []).append(job)
@@ -264,24 +278,35 @@ def run_jobs(jobs, workers=None, progress=print):
     attempts = dict.fromkeys(groups, 0)
     pending = list(groups)
     context = multiprocessing.get_context("spawn")
+    start = time.monotonic()
+    total = len(jobs)
+    weight = {job: _points(job) for job in jobs}
+    work, done = sum(weight.values()), 0
     while pending:
         broken = []
         with ProcessPoolExecutor(max_workers=workers, mp_context=context, max_tasks_per_child=1) as pool:
             futures = {}
             for bench in pending:
-                folder = ROOT / "build/run" / f"{find_cell(bench.cell).short}-{bench.corner}-{bench.netlist}-{bench.family}"
+                folder = run_root / f"{find_cell(bench.cell).short}-{bench.corner}-{bench.netlist}-{bench.family}"
                 futures[pool.submit(bench_task, groups[bench], folder)] = bench
-            for future, bench in futures.items():
+            for future in as_completed(futures):
+                bench = futures[future]
                 try:
                     outcome = future.result()
                 except BrokenProcessPool:
                     broken.append(bench)
                     continue
-                for job, (rows, errors, simulated) in zip(groups[bench], outcome):
-                    results[job] = (rows, errors, simulated)
-                    progress(f"{find_cell(job.cell).short} {job.netlist} {job.kind} {job.pin} {job.level}: "
-                             f"{len(rows)} figures, {simulated} runs"
-                             + (f", {len(errors)} errors" if errors else ""))
+                runs = errors = 0
+                for job, (rows, job_errors, simulated) in zip(groups[bench], outcome):
+                    results[job] = (rows, job_errors, simulated)
+                    runs += simulated
+                    errors += len(job_errors)
+                    done += weight[job]
+                elapsed = time.monotonic() - start
+                left = elapsed * (work - done) / done
+                progress(f"[{len(results)}/{total} jobs, {_minutes(elapsed)} gone, {_minutes(left)} left] "
+                         f"{find_cell(bench.cell).short} {bench.netlist} {bench.family}: "
+                         f"{len(groups[bench])} jobs, {runs} runs" + (f", {errors} errors" if errors else ""))
         for bench in broken:
             attempts[bench] += 1
             if attempts[bench] > 1:

@@ -89,8 +89,7 @@ def _command_bench(arguments):
 
 def _command_kit_gate(arguments):
     from . import kitgate
-    sys.exit(kitgate.main(arguments.reports, arguments.limit,
-                          Path(arguments.data) if arguments.data else None, Path(arguments.lib)))
+    sys.exit(kitgate.main(arguments.reports, arguments.limit, Path(arguments.data), Path(arguments.lib)))
 
 
 def main(argv=None):
@@ -145,7 +144,8 @@ def main(argv=None):
     gate = commands.add_parser("kit-gate", help="median error against the kit per cell, arc class and corner")
     gate.add_argument("reports", nargs="+", help="signoff's models/reference.CORNER.csv files")
     gate.add_argument("--limit", type=float, default=10.0)
-    gate.add_argument("--data", default=None, help="measurements of the arcs left out, to judge their rows")
+    gate.add_argument("--data", default=str(ROOT / "reports/data"),
+                      help="measurements: the floored pulse points, and the arcs left out to judge their rows")
     gate.add_argument("--lib", default=str(ROOT / "lib"), help="the written library, to place each entry")
     gate.set_defaults(run=_command_kit_gate)
 

@@ -33,6 +33,17 @@ def _subdivide(index, number, steps):
     return tuple(sorted(set(index) | inner))
 
 
+# Recovery at large constrained slews is nearly flat in the related slew up to
+# about 0.08 ns at tt and then falls, and at small related slews it bends in
+# the constrained slew below about 0.1 ns, so the first interval of both axes
+# is cut into this many equal steps. Halved once, the related axis left
+# dfrtp_1 at (0.1516, 1.4992) 7.1 ps from a direct run against a 5.4 ps bound,
+# and the constrained axis left dlrtn_1 at (0.01, 0.05) 4.7 ps off against
+# 2.8 ps. Sweeps of all six cells along each axis at tt put the worst error at
+# 0.65 (related) and 0.83 (constrained) of the bound with four steps.
+RECOVERY_FIRST_STEPS = 4
+
+
 def table_index(timing_type, index_1, index_2):
     """the refined grid of one table from the kit's
 
@@ -50,15 +61,24 @@ def table_index(timing_type, index_1, index_2):
         second = _halve(second, [len(second) - 2])
     if timing_type.startswith("recovery") and len(first) > 2:
         first = _halve(first, [1, len(first) - 2])
+        first = _subdivide(first, 0, RECOVERY_FIRST_STEPS)
+    if timing_type.startswith("recovery") and len(second) > 2:
+        second = _subdivide(second, 0, RECOVERY_FIRST_STEPS)
     return first, second
 
 
 def unseen(index):
-    """off-grid slews the gate judges: the middle of the second interval and of the last"""
+    """off-grid slews the gate judges: the middle of the first, the second and the last interval"""
     middle = midpoints(index)
-    if len(middle) < 2:
-        return (middle[-1],)
-    return (middle[1], middle[-1])
+    return tuple(sorted({middle[0], middle[min(1, len(middle) - 1)], middle[-1]}))
+
+
+def interval_of(index, value):
+    """number of the interval (0 is the first) that holds an off-grid value"""
+    for number, (low, high) in enumerate(zip(index, index[1:])):
+        if low < value < high:
+            return number
+    raise ValueError(f"{value:g} is no off-grid value of [{index[0]:g}, {index[-1]:g}]")
 
 
 def scan(rows, kit_index_1, kit_index_2, criterion="pushout"):

@@ -3,7 +3,7 @@ import csv
 import sys
 from pathlib import Path
 
-from . import kit
+from . import grids, kit
 from .cells import cell as find_cell
 from .characterise import data_path
 from .grids import scan
@@ -58,9 +58,10 @@ def main(argv=None):
     lines += ["", "Every interval of every table is halved, so the second interval of a pulse table, where "
               "the width is floored at slew/0.6 and linear in slew, gains a point the scan shows no need for. "
               "Beyond this scan the unseen-pair gate (reports/unseen_" + corner.name + ".md) led to more "
-              "points: recovery halves its second and last related intervals again, recovery and removal "
-              "halve their last constrained interval again, and a pulse table cuts its first interval into "
-              "16 steps (strecov/grids.py)."]
+              "points: recovery halves its second and last related intervals again and cuts the first "
+              f"interval of both axes into {grids.RECOVERY_FIRST_STEPS} steps, recovery and removal halve their "
+              f"last constrained interval again, and a pulse table cuts its first interval into "
+              f"{grids.PULSE_STEPS} steps (strecov/grids.py)."]
     path = ROOT / "reports" / f"grids_{corner.name}.md"
     path.write_text("\n".join(lines) + "\n")
     print(path.read_text())

@@ -2,6 +2,7 @@ import csv
 import math
 import statistics
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 from .cells import CellError, cell
@@ -17,6 +18,18 @@ CLASSES = {
 }
 ROOT = Path(__file__).resolve().parent.parent
 REQUIRED = ("cell", "arc", "timing_type", "table", "index", "own_ps", "kit_ps")
+PULSE_CLASSES = ("clock_pulse", "async_pulse")
+
+# the kit prints its floored widths to 7 or 8 digits (16.6666666 at 9.9999999 ns)
+KIT_FLOOR_TOLERANCE = 1e-4
+
+
+@dataclass(frozen=True)
+class Figure:
+    """median error of one class over its judged points; floored points agree by construction"""
+    median: float  # None when no point is judged
+    judged: int
+    floored: int
 
 
 class GateError(RuntimeError):
@@ -47,16 +60,13 @@ def _is_clock(row):
     return row["arc"].split("-", 1)[0] == clock
 
 
-def _on_kit_grid(row, corner, lib_root, found):
-    """whether a reference entry sits on a point of the kit's own table
+def _place(row, corner, lib_root, found):
+    """(first, second) of a reference entry in the written table, or None off the kit's own points
 
     signoff compares the points a refined table adds with the kit's table
     interpolated there, which is the kit's interpolation error, not its value.
     """
     from . import kit
-    if not row["timing_type"].startswith(("recovery", "removal", "min_pulse_width", "setup", "hold",
-                                          "non_seq")):
-        return True
     name = row["cell"]
     if name not in found:
         path = Path(lib_root) / corner / f"{cell(name).short}.lib"
@@ -72,14 +82,91 @@ def _on_kit_grid(row, corner, lib_root, found):
                       if (table.pin, table.related_pin, table.timing_type, table.table) == key), None)
     if table is None or reference is None:
         raise GateError(f"no table {key} of {name} in the written library and the kit's")
-    positions = [int(position) for position in row["index"].split()]
-    first = table.index_1[positions[0]]
-    second = table.index_2[positions[1]] if table.index_2 else None
-    return reference.holds(first, second)
+    try:
+        positions = [int(position) for position in row["index"].split()]
+        first = table.index_1[positions[0]]
+        second = table.index_2[positions[1]] if table.index_2 else None
+    except (ValueError, IndexError):
+        raise GateError(f"{name} {key}: index {row['index']!r} is not a point of the written table") from None
+    return (first, second) if reference.holds(first, second) else None
 
 
-def read(path, lib_root=None):
-    """entries of signoff's reference table; with lib_root, only those on the kit's points"""
+def full_share(corner_name, cell_name):
+    """full-swing time of a ramp over its measured slew, from the kit's thresholds (1/0.6)"""
+    from .characterise import conventions
+    return conventions(corner_name, cell_name).full(1.0)
+
+
+def kit_floored(value, slew, share):
+    """whether the kit's width at slew is the floor slew * share, to the digits the kit prints"""
+    floor = slew * share
+    return abs(value - floor) <= KIT_FLOOR_TOLERANCE * abs(floor)
+
+
+def _floored_points(corner_name, cell_name, data_root, netlist):
+    """(pin, related pin, timing type, table, slew) -> whether our written width is floored
+
+    The bisection's flag decides, never the number, because reports/data
+    prints 2.5/0.6 as 4.166667.
+    """
+    from .characterise import data_path
+    from .writer import WRITTEN_CRITERION
+    path = data_path(corner_name, cell_name, netlist, data_root)
+    if not path.is_file():
+        raise GateError(f"{path} is missing, so the floored widths of {cell_name} are unknown")
+    with open(path, newline="") as stream:
+        return {(row["pin"], row["related_pin"], row["timing_type"], row["table"], float(row["index_1"])):
+                row["note"] == "floored"
+                for row in csv.DictReader(stream)
+                if row["timing_type"] == "min_pulse_width" and row["criterion"] == WRITTEN_CRITERION}
+
+
+def judged_point(ours_floored, theirs, slew, share):
+    """a pulse point is judged unless both widths are floored, which agree by construction"""
+    return not (ours_floored and kit_floored(theirs, slew, share))
+
+
+class Placer:
+    """places entries of signoff's reference table on the kit's points of one corner"""
+
+    def __init__(self, corner, lib_root, data_root=None, netlist="extracted"):
+        self.corner, self.lib_root, self.data_root, self.netlist = corner, lib_root, data_root, netlist
+        self.tables, self.floors, self.shares = {}, {}, {}
+
+    def verdict(self, row, name):
+        """off (not a kit point), floored (a pulse point floored on both sides) or judged"""
+        constraint = row["timing_type"].startswith(("recovery", "removal", "min_pulse_width", "setup", "hold",
+                                                    "non_seq"))
+        if name in PULSE_CLASSES and (self.lib_root is None or self.data_root is None):
+            raise GateError("a pulse entry needs the written library and reports/data to tell its "
+                            "floored points")
+        if self.lib_root is None or not constraint:
+            return "judged"
+        point = _place(row, self.corner, self.lib_root, self.tables)
+        if point is None:
+            return "off"
+        if name not in PULSE_CLASSES:
+            return "judged"
+        cell_name = row["cell"]
+        if cell_name not in self.floors:
+            self.floors[cell_name] = _floored_points(self.corner, cell_name, self.data_root, self.netlist)
+            self.shares[cell_name] = full_share(self.corner, cell_name)
+        related, pin = row["arc"].split("-", 1)
+        key = (pin, related, row["timing_type"], row["table"], point[0])
+        if key not in self.floors[cell_name]:
+            raise GateError(f"reports/data has no written width of {pin} of {cell_name} at {point[0]:g} ns")
+        judged = judged_point(self.floors[cell_name][key], float(row["kit_ps"]) / 1000, point[0],
+                              self.shares[cell_name])
+        return "judged" if judged else "floored"
+
+
+def read(path, lib_root=None, data_root=None):
+    """entries (corner, cell, class, error or None) of signoff's reference table
+
+    With lib_root, only entries on the kit's own points are kept. A pulse
+    entry needs lib_root and data_root, and its error is None where both
+    widths are floored.
+    """
     path = Path(path)
     if not path.is_file():
         raise GateError(f"{path} is missing; run signoff first")
@@ -95,7 +182,7 @@ def read(path, lib_root=None):
         rows = list(reader)
     if not rows:
         raise GateError(f"{path} holds no entry")
-    entries, placed = [], {}
+    entries, placer = [], Placer(corner, lib_root, data_root)
     for number, row in enumerate(rows, start=2):
         if any(row.get(column) in (None, "") for column in REQUIRED):
             raise GateError(f"{path} line {number}: the row is short")
@@ -107,36 +194,51 @@ def read(path, lib_root=None):
             raise GateError(f"{path} line {number}: own_ps and kit_ps must be finite")
         if theirs == 0:
             raise GateError(f"{path} line {number}: the kit's value is zero, so no relative error")
-        if lib_root is not None and not _on_kit_grid(row, corner, lib_root, placed):
+        name = arc_class(row)
+        try:
+            verdict = placer.verdict(row, name)
+        except GateError as error:
+            raise GateError(f"{path} line {number}: {error}") from None
+        if verdict == "off":
             continue
-        entries.append((corner, row["cell"], arc_class(row), abs(own - theirs) / abs(theirs) * 100))
+        error = abs(own - theirs) / abs(theirs) * 100 if verdict == "judged" else None
+        entries.append((corner, row["cell"], name, error))
     return entries
 
 
 def medians(entries):
     groups = {}
-    for corner, cell, name, error in entries:
-        groups.setdefault((corner, cell, name), []).append(error)
-    return {key: (statistics.median(errors), len(errors)) for key, errors in sorted(groups.items())}
+    for corner, cell_name, name, error in entries:
+        groups.setdefault((corner, cell_name, name), []).append(error)
+    result = {}
+    for key, errors in sorted(groups.items()):
+        judged = [error for error in errors if error is not None]
+        result[key] = Figure(statistics.median(judged) if judged else None, len(judged),
+                             len(errors) - len(judged))
+    return result
 
 
-def judge(paths, limit, lib_root=None):
-    result = medians([entry for path in paths for entry in read(path, lib_root)])
-    misses = {key: value for key, value in result.items() if value[0] > limit}
-    return result, misses
+def judge(paths, limit, lib_root=None, data_root=None):
+    """figures per corner, cell and class; the misses, and the classes with no judged point"""
+    result = medians([entry for path in paths for entry in read(path, lib_root, data_root)])
+    misses = {key: figure for key, figure in result.items()
+              if figure.median is not None and figure.median > limit}
+    unjudged = {key: figure for key, figure in result.items() if figure.median is None}
+    return result, misses, unjudged
 
 
-def measured(corner_name, cell_name, data_root, criterion="pushout", pooled=False):
-    """median error per arc class at the kit's points, written or not, or over all classes"""
+def measured(corner_name, cell_name, data_root, criterion="pushout", pooled=False, netlist="extracted"):
+    """figures per arc class at the kit's points, written or not, or over all classes"""
     from . import kit
     from .characterise import data_path
-    path = data_path(corner_name, cell_name, "extracted", data_root)
+    path = data_path(corner_name, cell_name, netlist, data_root)
     if not path.is_file():
         raise GateError(f"{path} is missing")
     with open(path, newline="") as stream:
         rows = [row for row in csv.DictReader(stream) if row["criterion"] == criterion]
     tables = {(table.pin, table.related_pin, table.timing_type, table.table): table
               for table in kit.kit_tables(corner_name, cell_name)}
+    share = full_share(corner_name, cell_name)
     errors = {}
     for row in rows:
         table = tables.get((row["pin"], row["related_pin"], row["timing_type"], row["table"]))
@@ -149,9 +251,27 @@ def measured(corner_name, cell_name, data_root, criterion="pushout", pooled=Fals
             raise GateError(f"the kit's {row['timing_type']} of {row['pin']} is zero at a point")
         entry = {"cell": cell_name, "arc": f"{row['related_pin']}-{row['pin']}",
                  "timing_type": row["timing_type"], "table": row["table"]}
-        name = "all" if pooled else arc_class(entry)
-        errors.setdefault(name, []).append(abs(float(row["value"]) - theirs) / abs(theirs) * 100)
-    return {name: (statistics.median(values), len(values)) for name, values in sorted(errors.items())}
+        name = arc_class(entry)
+        error = abs(float(row["value"]) - theirs) / abs(theirs) * 100
+        floored = row["note"] == "floored"
+        if name in PULSE_CLASSES and not judged_point(floored, theirs, float(row["index_1"]), share):
+            error = None
+        errors.setdefault("all" if pooled else name, []).append(error)
+    return {key: figure for (_, _, key), figure in
+            medians([(corner_name, cell_name, name, error) for name, values in errors.items()
+                     for error in values]).items()}
+
+
+def left_out_class(cell_name, suffix):
+    """arc class of a left-out row's TIMING_TYPE or min_pulse_width/PIN"""
+    timing_type, _, pin = suffix.partition("/")
+    if timing_type == "min_pulse_width":
+        if not pin:
+            raise GateError(f"{cell_name}: a left-out pulse row names its pin (min_pulse_width/PIN)")
+        return arc_class({"cell": cell_name, "arc": f"{pin}-{pin}", "timing_type": timing_type, "table": ""})
+    if pin:
+        raise GateError(f"{cell_name}: only a pulse row names a pin, not {suffix}")
+    return arc_class({"cell": cell_name, "arc": "-", "timing_type": timing_type, "table": ""})
 
 
 def stale_left_out(rows, corners, data_root, limit):
@@ -160,21 +280,33 @@ def stale_left_out(rows, corners, data_root, limit):
     for key, _ in rows:
         if not key.startswith("project:arc:"):
             continue
-        cell_name, corner_name, timing_type = key.removeprefix("project:arc:").split("/")
+        parts = key.removeprefix("project:arc:").split("/", 2)
+        if len(parts) != 3:
+            raise GateError(f"{key}: a left-out row is project:arc:CELL/CORNER/ARC")
+        cell_name, corner_name, suffix = parts
         if corner_name not in corners:
             continue
-        medians = measured(corner_name, cell_name, data_root)
-        name = arc_class({"cell": cell_name, "arc": "-", "timing_type": timing_type, "table": ""})
-        if name not in medians:
-            raise GateError(f"{key}: no measured {timing_type} to judge")
-        median = medians[name][0]
+        figures = measured(corner_name, cell_name, data_root)
+        name = left_out_class(cell_name, suffix)
+        if name not in figures:
+            raise GateError(f"{key}: no measured {suffix} to judge")
+        median = figures[name].median
+        if median is None:
+            raise GateError(f"{key}: no judged point of {name}, every one is floored on both sides")
         (stale if median <= limit else kept).append((key, median))
     return stale, kept
 
 
+def describe(figure):
+    floored = f", {figure.floored} floored on both sides" if figure.floored else ""
+    if figure.median is None:
+        return f"no judged point{floored}"
+    return f"median {figure.median:.1f}% of {figure.judged} judged entries{floored}"
+
+
 def main(paths, limit=10.0, data_root=None, lib_root=None):
     try:
-        result, misses = judge(paths, limit, lib_root)
+        result, misses, unjudged = judge(paths, limit, lib_root, data_root)
         stale, kept = [], []
         if data_root is not None:
             from . import pending
@@ -190,11 +322,16 @@ def main(paths, limit=10.0, data_root=None, lib_root=None):
               file=sys.stderr)
     if stale:
         return 1
-    for (corner, cell, name), (median, count) in result.items():
-        verdict = "miss" if (corner, cell, name) in misses else "pass"
-        print(f"{verdict}  {corner}  {cell}  {name}: median {median:.1f}% of {count} entries (at most {limit:g}%)")
+    for (corner, cell_name, name), figure in result.items():
+        verdict = ("miss" if (corner, cell_name, name) in misses else
+                   "open" if (corner, cell_name, name) in unjudged else "pass")
+        print(f"{verdict}  {corner}  {cell_name}  {name}: {describe(figure)} (at most {limit:g}%)")
+    if unjudged:
+        print(f"kit gate: {len(unjudged)} cell and arc classes have no judged point, so they are undecided",
+              file=sys.stderr)
     if misses:
         print(f"kit gate: {len(misses)} cell and arc classes miss {limit:g}%", file=sys.stderr)
+    if misses or unjudged:
         return 1
     print(f"kit gate: every cell and arc class within {limit:g}%")
     return 0

@@ -37,10 +37,11 @@ def read(path=PATH):
 
 
 def left_out(cell_name, corner, path=PATH):
-    """timing types of a cell that stand on the list and are not written
+    """arcs of a cell that stand on the list and are not written
 
-    A row project:arc:CELL/CORNER/TIMING_TYPE keeps that arc out of the library
-    until it meets the kit comparison.
+    A row project:arc:CELL/CORNER/TIMING_TYPE keeps that timing type out of the
+    library until it meets the kit comparison, and a row ending in
+    min_pulse_width/PIN the pulse width of that pin alone.
     """
     prefix = f"project:arc:{cell_name}/{corner}/"
     return tuple(sorted(key[len(prefix):] for key, _ in read(path) if key.startswith(prefix)))

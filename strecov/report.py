@@ -9,6 +9,7 @@ from .characterise import data_path
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIGS = (("strecov", "signoff/strecov.toml"), ("strecov_extracted", "signoff/strecov_extracted.toml"))
+SMALL_LOAD_PF = 0.0005
 
 
 def _read(path):
@@ -43,6 +44,10 @@ def _error(ours, theirs):
     return f"{abs(float(ours) - theirs) / abs(theirs) * 100:.1f}"
 
 
+def _median(figure):
+    return "no judged point" if figure.median is None else f"{figure.median:.1f}"
+
+
 def _figures(name):
     path = ROOT / "build/signoff" / name / "report.json"
     if not path.is_file():
@@ -69,7 +74,8 @@ def _table_lines(cell, corner, extracted, plain, tables):
                   "plain pass-fail", "plain pushout", "kit", "error (%)"]
         if pulse:
             header = ["slew", "extracted pass-fail", "extracted pushout", "extracted triangular",
-                      "plain pushout", "plain triangular", "kit", "error (%)", "worst side"]
+                      "plain pushout", "plain triangular", "kit", "error (%)", "kit gate", "worst side"]
+            share = kitgate.full_share(corner.name, cell.name)
         lines += ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
         for key in members:
             get = lambda source, criterion: source.get(key + (criterion,), {}).get("value")
@@ -77,11 +83,15 @@ def _table_lines(cell, corner, extracted, plain, tables):
             theirs = _kit_value(tables, row)
             if pulse:
                 note = row["note"]
+                judged = ""
+                if theirs is not None:
+                    judged = ("judged" if kitgate.judged_point(note == "floored", theirs, float(row["index_1"]),
+                                                               share) else "both floored")
                 cells = [row["index_1"], _ns(get(extracted, "pass_fail")),
                          _ns(get(extracted, "pushout")) + (" (floored)" if note == "floored" else ""),
                          _ns(get(extracted, "triangular")), _ns(get(plain, "pushout")),
                          _ns(get(plain, "triangular")), _ns(theirs),
-                         _error(get(extracted, "pushout"), theirs), row["side"] or "-"]
+                         _error(get(extracted, "pushout"), theirs), judged, row["side"] or "-"]
             else:
                 cells = [row["index_1"], row["index_2"], _ns(get(extracted, "pass_fail")),
                          _ns(get(extracted, "pushout")), _ns(get(plain, "pass_fail")),
@@ -130,24 +140,33 @@ def _median_lines(corner, plain_figure, cells, data_root):
     else:
         raise FileNotFoundError("the plain acceptance figure is missing; run make plain-acceptance")
     reference = ROOT / f"build/signoff/strecov/models/reference.{corner}.csv"
-    result, misses = kitgate.judge([reference], 10.0, ROOT / "lib")
+    result, _, _ = kitgate.judge([reference], 10.0, ROOT / "lib", data_root)
     lines += ["", "Per cell and arc class at the kit's own points (`strecov kit-gate` on the reference table "
-              "of `signoff run signoff/strecov.toml`, bound 10%):", "",
-              "| cell | arc class | entries | median error (%) |", "|---|---|---|---|"]
-    for (_, name, arc_class), (median, count) in result.items():
-        lines.append(f"| {find_cell(name).short} | {arc_class} | {count} | {median:.1f} |")
+              "of `signoff run signoff/strecov.toml`, bound 10%). A pulse point is judged where the kit's "
+              "width or ours is not floored at slew/0.6, because two floored widths agree by construction. "
+              "Ours is floored where its bisection says so, the kit's where it lies within 0.01% of "
+              "index/0.6.", "",
+              "| cell | arc class | judged entries | floored on both sides | median error (%) |",
+              "|---|---|---|---|---|"]
+    for (_, name, arc_class), figure in result.items():
+        lines.append(f"| {find_cell(name).short} | {arc_class} | {figure.judged} | {figure.floored} | "
+                     f"{_median(figure)} |")
     lines += ["", "Every measured table, written or left out (`strecov kit-gate --data reports/data`, pushout, "
-              "extracted; a class over 10% is left out of lib/ and stands on signoff/pending):", "",
-              "| cell | arc class | entries | median error (%) | in lib/ |", "|---|---|---|---|---|"]
+              "extracted, the same rule for pulse points; a class over 10% is left out of lib/ and stands on "
+              "signoff/pending). The plain netlist's median at the same points is given beside it.", "",
+              "| cell | arc class | judged entries | floored on both sides | median error (%) | plain median (%) "
+              "| in lib/ |", "|---|---|---|---|---|---|---|"]
     for name in cells:
-        left = pending.left_out(name, corner)
-        for arc_class, (median, count) in kitgate.measured(corner, name, data_root).items():
-            written = not any(kitgate.arc_class({"cell": name, "arc": "-", "timing_type": timing_type,
-                                                 "table": ""}) == arc_class for timing_type in left)
-            lines.append(f"| {find_cell(name).short} | {arc_class} | {count} | {median:.1f} | "
-                         f"{'yes' if written else 'no'} |")
-        median, count = kitgate.measured(corner, name, data_root, pooled=True)["all"]
-        lines.append(f"| {find_cell(name).short} | all constraints | {count} | {median:.1f} | |")
+        left = {kitgate.left_out_class(name, suffix) for suffix in pending.left_out(name, corner)}
+        plain = kitgate.measured(corner, name, data_root, netlist="plain")
+        for arc_class, figure in kitgate.measured(corner, name, data_root).items():
+            lines.append(f"| {find_cell(name).short} | {arc_class} | {figure.judged} | {figure.floored} | "
+                         f"{_median(figure)} | {_median(plain[arc_class])} | "
+                         f"{'no' if arc_class in left else 'yes'} |")
+        figure = kitgate.measured(corner, name, data_root, pooled=True)["all"]
+        other = kitgate.measured(corner, name, data_root, pooled=True, netlist="plain")["all"]
+        lines.append(f"| {find_cell(name).short} | all constraints | {figure.judged} | {figure.floored} | "
+                     f"{_median(figure)} | {_median(other)} | |")
     return lines + [""]
 
 
@@ -166,10 +185,17 @@ def _load_study_lines(corner):
     for load in loads:
         errors = [float(row["error_pct"]) for row in rows if float(row["load_pf"]) == load]
         lines.append(f"| {load:.7f} | {statistics.median(errors):.1f} | {max(errors):.1f} |")
-    lines += ["", f"Every constraint run of every cell and corner loads each output with "
-              f"{arcs.CONSTRAINT_LOAD * 1e12:.7f} pF, the load with the smallest median. The choice "
-              "was made on this one table, so it is a fitted convention; the other cells and corners "
-              "test it. Removal does not depend on the load, since Q must not move at all.", ""]
+    fitted = f"{arcs.CONSTRAINT_LOAD * 1e12:.7f}"
+    by_load = {f"{load:.7f}": statistics.median(float(row["error_pct"]) for row in rows
+                                                if float(row["load_pf"]) == load) for load in loads}
+    if fitted not in by_load or f"{SMALL_LOAD_PF:.7f}" not in by_load:
+        raise ValueError(f"{path} lacks the fitted load or 0.5 fF")
+    lines += ["", f"Every constraint run of every cell and corner loads each output with {fitted} pF, the "
+              "load with the smallest median. The choice was made on this one table, so it is a fitted "
+              f"convention. Unfitted, at 0.5 fF, dfrtp_1 recovery misses the kit by a median of "
+              f"{by_load[f'{SMALL_LOAD_PF:.7f}']:.1f}%, against {by_load[fitted]:.1f}% at {fitted} pF. The "
+              "other cells and corners test the number without refitting. Removal does not depend on the "
+              "load, since Q must not move at all.", ""]
     return lines
 
 

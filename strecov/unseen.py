@@ -1,4 +1,5 @@
 import argparse
+import csv
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -13,6 +14,14 @@ ROOT = Path(__file__).resolve().parent.parent
 BOUND_PCT = 5.0
 BOUND_PS = 2.0
 CI_CELLS = ("dfrtp_1", "dfrtp_4", "dfstp_2", "dfbbn_2", "sdfrtn_1", "dlrtn_1")
+CSV_COLUMNS = ("cell", "pin", "timing_type", "table", "first", "second", "direct", "interpolated", "error_ps",
+               "bound_ps", "verdict")
+
+# a slew pair where an independent bench found the table 6.7 ps from a direct
+# run against a 5.5 ps bound, before recovery gained points in its first interval
+FIXED_PAIRS = {
+    ("dfrtp_1", "RESET_B", "recovery_rising", "rise_constraint"): ((0.1516, 1.4992),),
+}
 
 
 class GateError(RuntimeError):
@@ -67,8 +76,90 @@ def _kind(cell, table):
     return "async_pulse", cell.async_pulse_levels()
 
 
-def targets(cell_name, corner_name, lib_root, subset):
-    """(written table, slew pair) for every pair the gate runs"""
+def _table_key(cell, table):
+    return (cell.short, table.pin, table.timing_type, table.table)
+
+
+def read_entries(path):
+    """entries of a committed gate table; a missing, short or garbled file fails"""
+    path = Path(path)
+    if not path.is_file():
+        raise GateError(f"{path} is missing; run the main job's unseen-pair gate (make unseen)")
+    with open(path, newline="") as stream:
+        reader = csv.DictReader(stream)
+        missing = set(CSV_COLUMNS) - set(reader.fieldnames or ())
+        if missing:
+            raise GateError(f"{path} lacks the columns {sorted(missing)}")
+        rows = list(reader)
+    if not rows:
+        raise GateError(f"{path} holds no entry")
+    entries = []
+    for number, row in enumerate(rows, start=2):
+        try:
+            numbers = [float(row[column]) for column in ("first", "direct", "interpolated")]
+            second = float(row["second"]) if row["second"] else None
+        except (TypeError, ValueError):
+            raise GateError(f"{path} line {number}: unreadable number") from None
+        if any(not row[column] for column in ("cell", "pin", "timing_type", "table")):
+            raise GateError(f"{path} line {number}: the row is short")
+        entries.append(Entry(row["cell"], row["pin"], row["timing_type"], row["table"], numbers[0], second,
+                             numbers[1], numbers[2]))
+    return entries
+
+
+def worst_interval(entries, key, index):
+    """interval (0 is the first) of a 1-D table where the main job found the largest error over bound"""
+    found = [entry for entry in entries if (entry.cell, entry.pin, entry.timing_type, entry.table) == key]
+    if not found:
+        raise GateError(f"the main gate's table holds no entry of {' '.join(key)}")
+    worst = max(found, key=lambda entry: entry.error / entry.bound)
+    try:
+        return grids.interval_of(index, worst.first)
+    except ValueError:
+        raise GateError(f"{' '.join(key)}: the main gate's slew {worst.first:g} is not inside the "
+                        "written grid; run the main gate again") from None
+
+
+def floor_interval(index, floored):
+    """interval just above the last point that is measured below the floor, or None
+
+    floored holds the bisection's flag of each point along index. Above the
+    floor a pulse width is slew/0.6 and linear, so its error is zero by
+    construction, and the bend lies in this interval.
+    """
+    if len(floored) != len(index):
+        raise GateError("the floored flags do not match the index")
+    measured = [number for number, flag in enumerate(floored) if not flag]
+    if not measured or measured[-1] == len(index) - 1:
+        return None
+    return measured[-1]
+
+
+def _floored_flags(cell, corner_name, table, data_root):
+    from .characterise import data_path
+    path = data_path(corner_name, cell.name, "extracted", data_root)
+    if not path.is_file():
+        raise GateError(f"{path} is missing")
+    with open(path, newline="") as stream:
+        rows = {float(row["index_1"]): row["note"] == "floored" for row in csv.DictReader(stream)
+                if (row["pin"], row["related_pin"], row["timing_type"], row["table"], row["criterion"])
+                == (table.pin, table.related_pin, table.timing_type, table.table, WRITTEN_CRITERION)}
+    missing = [value for value in table.index_1 if value not in rows]
+    if missing:
+        raise GateError(f"{path} has no {WRITTEN_CRITERION} {table.timing_type} of {table.pin} at "
+                        f"{', '.join(f'{value:g}' for value in missing)}")
+    return [rows[value] for value in table.index_1]
+
+
+def targets(cell_name, corner_name, lib_root, subset, main_entries=None, data_root=None):
+    """(written table, slew pair) for every pair the gate runs
+
+    The main job takes the first, second and last interval of each axis of a
+    2-D table in every combination, and every interval of a 1-D table. The CI
+    subset takes the first and last interval of both axes of a 2-D table, and
+    of a pulse table the interval where the main job found the largest error
+    and the interval above the last point below the floor.
+    """
     cell = find_cell(cell_name)
     path = lib_root / corner_name / f"{cell.short}.lib"
     if not path.is_file():
@@ -77,24 +168,31 @@ def targets(cell_name, corner_name, lib_root, subset):
     for table in kit.tables_in(path, cell.name):
         if not table.timing_type.startswith(("recovery", "removal", "min_pulse_width")):
             continue
-        firsts, seconds = grids.unseen(table.index_1), grids.unseen(table.index_2) if table.index_2 else (None,)
-        pairs = [(first, second) for first in firsts for second in seconds]
-        # a 1-D table is cheap to judge in every interval, which finds a bend the fixed pairs miss
-        if not table.index_2:
-            pairs = [(middle, None) for middle in grids.midpoints(table.index_1)]
-        if subset:
-            pairs = [(firsts[-1], seconds[-1])]
-            # the points near (0.01, 0.01) that the dfstp_2 fault moves
-            if cell.short == "dfstp_2" and table.index_2:
-                pairs.append((grids.midpoints(table.index_1)[0],
-                              grids.midpoints(table.index_2)[0] if table.index_2 else None))
+        if table.index_2:
+            firsts, seconds = grids.unseen(table.index_1), grids.unseen(table.index_2)
+            if subset:
+                firsts, seconds = (firsts[0], firsts[-1]), (seconds[0], seconds[-1])
+            pairs = [(first, second) for first in firsts for second in seconds]
+        else:
+            middles = grids.midpoints(table.index_1)
+            numbers = range(len(middles))
+            if subset:
+                if main_entries is None:
+                    raise GateError("the CI subset needs the main gate's table")
+                numbers = {worst_interval(main_entries, _table_key(cell, table), table.index_1)}
+                above = floor_interval(table.index_1, _floored_flags(cell, corner_name, table, data_root))
+                if above is not None:
+                    numbers.add(above)
+            pairs = [(middles[number], None) for number in sorted(numbers)]
+        pairs += [pair for pair in FIXED_PAIRS.get(_table_key(cell, table), ()) if pair not in pairs]
         found.extend((table, pair) for pair in pairs)
     if not found:
         raise GateError(f"{path} holds no constraint table")
     return found
 
 
-def run(cells, corner_name, lib_root, folder, subset, workers=None):
+def run(cells, corner_name, lib_root, folder, subset, workers=None, main_entries=None, data_root=None,
+        progress=print):
     corner = kit.corner(corner_name)
     extracted = folder / "extracted"
     netlists.extract([find_cell(name).name for name in cells], extracted)
@@ -102,7 +200,8 @@ def run(cells, corner_name, lib_root, folder, subset, workers=None):
     for name in cells:
         cell = find_cell(name)
         rules = conventions(corner.name, cell.name)
-        for table, (first, second) in targets(cell.name, corner.name, lib_root, subset):
+        for table, (first, second) in targets(cell.name, corner.name, lib_root, subset, main_entries,
+                                              data_root):
             kind, levels = _kind(cell, table)
             for level in levels:
                 job = Job(cell=cell.name, corner=corner.name, netlist="extracted", kind=kind, pin=table.pin,
@@ -111,7 +210,8 @@ def run(cells, corner_name, lib_root, folder, subset, workers=None):
                           conventions=rules, criteria=(WRITTEN_CRITERION,), netlist_folder=str(extracted))
                 jobs.append(job)
             wanted.append((cell, table, first, second, [job for job in jobs[-len(levels):]]))
-    outcomes = dict(zip(sorted(jobs, key=_order), run_jobs(jobs, workers, progress=lambda line: None)))
+    outcomes = run_jobs(jobs, workers, progress=progress, run_root=folder / "run")
+    outcomes = dict(zip(sorted(jobs, key=_order), outcomes))
     entries, problems = [], []
     for cell, table, first, second, table_jobs in wanted:
         values = []
@@ -131,14 +231,19 @@ def run(cells, corner_name, lib_root, folder, subset, workers=None):
     return entries
 
 
-def write_report(entries, path, command):
+def write_report(entries, path, command, subset=False):
     worst, misses = judge(entries)
+    chosen = ("the first and the last interval of each axis of a 2-D table, and of a pulse table the interval "
+              "with the largest error in the main job's table and the interval just above the last point "
+              "below the floor" if subset else
+              "the first, the second and the last interval of each axis of a 2-D table in every combination, "
+              "and every interval of a 1-D table")
     lines = [f"# Constraints at unseen slew pairs", "",
              f"Generated by `{command}` (strecov/unseen.py). Each written table is interpolated bilinearly "
-             "at slew pairs off its grid, in the middle of the second interval and of the last interval of "
-             "each axis, and compared with a direct bisection under the written criterion on a netlist "
-             f"freshly written by `signoff extract` into the gate's own folder. The bound is {BOUND_PCT:g}% "
-             f"or {BOUND_PS:g} ps, whichever is larger.", "",
+             f"at slew pairs off its grid, in the middle of {chosen}, and compared with a direct bisection "
+             "under the written criterion on a netlist freshly written by `signoff extract` into the gate's "
+             f"own folder. The bound is {BOUND_PCT:g}% or {BOUND_PS:g} ps, whichever is larger. Pairs listed "
+             "in strecov/unseen.py (FIXED_PAIRS) are judged as well.", "",
              "| cell | pin | timing type | table | related slew | constrained slew | direct (ns) | "
              "table (ns) | error (ps) | bound (ps) | verdict |",
              "|---|---|---|---|---|---|---|---|---|---|---|"]
@@ -156,24 +261,45 @@ def write_report(entries, path, command):
     return worst, misses
 
 
+def write_entries(entries, path):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with open(path, "w", newline="") as stream:
+        writer = csv.writer(stream)
+        writer.writerow(CSV_COLUMNS)
+        for entry in entries:
+            writer.writerow([entry.cell, entry.pin, entry.timing_type, entry.table, f"{entry.first:.9g}",
+                             "" if entry.second is None else f"{entry.second:.9g}", f"{entry.direct:.6f}",
+                             f"{entry.interpolated:.6f}", f"{entry.error * 1e3:.2f}", f"{entry.bound * 1e3:.2f}",
+                             "pass" if entry.passes else "miss"])
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="strecov unseen")
     parser.add_argument("cells", nargs="*")
     parser.add_argument("--corner", required=True)
     parser.add_argument("--lib", default=str(ROOT / "lib"))
+    parser.add_argument("--data", default=str(ROOT / "reports/data"))
     parser.add_argument("--ci", action="store_true", help="the fixed subset CI runs")
     parser.add_argument("--report", default=None)
+    parser.add_argument("--table", default=None,
+                        help="every entry as CSV; default reports/unseen_CORNER.csv for the main job")
     parser.add_argument("--workers", type=int, default=None)
     arguments = parser.parse_args(argv)
     cells = arguments.cells or (CI_CELLS if arguments.ci else ())
     if not cells:
         parser.error("name the cells, or --ci")
     folder = ROOT / "build/unseen"
+    data_root = Path(arguments.data)
+    main_table = ROOT / "reports" / f"unseen_{arguments.corner}.csv"
     report = Path(arguments.report) if arguments.report else folder / "report.md"
+    table = Path(arguments.table) if arguments.table else (folder / "report.csv" if arguments.ci else main_table)
     command = "strecov unseen " + " ".join(argv if argv is not None else sys.argv[1:])
     try:
-        entries = run(cells, arguments.corner, Path(arguments.lib), folder, arguments.ci, arguments.workers)
-        worst, misses = write_report(entries, report, command)
+        main_entries = read_entries(main_table) if arguments.ci else None
+        entries = run(cells, arguments.corner, Path(arguments.lib), folder, arguments.ci, arguments.workers,
+                      main_entries, data_root)
+        worst, misses = write_report(entries, report, command, arguments.ci)
+        write_entries(entries, table)
     except (GateError, kit.KitError, netlists.NetlistError) as error:
         print(f"unseen pairs: {error}", file=sys.stderr)
         return 2

@@ -57,32 +57,32 @@ def test_unknown_timing_type_raises():
 def test_median_of_three_entries(tmp_path):
     # errors |101-100|/100 = 1%, |98-100|/100 = 2%, |130-100|/100 = 30%: median 2%
     path = write(tmp_path, [entry(101, 100), entry(98, 100), entry(130, 100)])
-    medians, misses = kitgate.judge([path], 10.0)
-    median, count = medians[(TT, DFRTP, "recovery")]
-    assert median == pytest.approx(2.0, abs=1e-9)
-    assert count == 3
+    medians, misses, _ = kitgate.judge([path], 10.0)
+    figure = medians[(TT, DFRTP, "recovery")]
+    assert figure.median == pytest.approx(2.0, abs=1e-9)
+    assert (figure.judged, figure.floored) == (3, 0)
     assert misses == {}
 
 
 def test_error_is_relative_to_the_kit(tmp_path):
     # own 60 against kit -50: |60 - -50| / |-50| = 220%
     path = write(tmp_path, [entry(60, -50)])
-    medians, _ = kitgate.judge([path], 10.0)
-    assert medians[(TT, DFRTP, "recovery")][0] == pytest.approx(220.0)
+    medians, _, _ = kitgate.judge([path], 10.0)
+    assert medians[(TT, DFRTP, "recovery")].median == pytest.approx(220.0)
 
 
 def test_class_just_past_limit_misses(tmp_path):
     path = write(tmp_path, [entry(110.01, 100)])
-    medians, misses = kitgate.judge([path], 10.0)
-    assert medians[(TT, DFRTP, "recovery")][0] == pytest.approx(10.01)
+    medians, misses, _ = kitgate.judge([path], 10.0)
+    assert medians[(TT, DFRTP, "recovery")].median == pytest.approx(10.01)
     assert set(misses) == {(TT, DFRTP, "recovery")}
     assert kitgate.main([path], 10.0) == 1
 
 
 def test_class_just_inside_limit_passes(tmp_path):
     path = write(tmp_path, [entry(90.01, 100)])
-    medians, misses = kitgate.judge([path], 10.0)
-    assert medians[(TT, DFRTP, "recovery")][0] == pytest.approx(9.99)
+    medians, misses, _ = kitgate.judge([path], 10.0)
+    assert medians[(TT, DFRTP, "recovery")].median == pytest.approx(9.99)
     assert misses == {}
     assert kitgate.main([path], 10.0) == 0
 
@@ -93,9 +93,9 @@ def test_worse_cell_is_the_miss_in_either_order(tmp_path, capsys, reverse):
     if reverse:
         rows.reverse()
     path = write(tmp_path, rows)
-    medians, misses = kitgate.judge([path], 10.0)
-    assert medians[(TT, DFRTP, "recovery")][0] == pytest.approx(5.0)
-    assert medians[(TT, DFRTP_4, "recovery")][0] == pytest.approx(20.0)
+    medians, misses, _ = kitgate.judge([path], 10.0)
+    assert medians[(TT, DFRTP, "recovery")].median == pytest.approx(5.0)
+    assert medians[(TT, DFRTP_4, "recovery")].median == pytest.approx(20.0)
     assert set(misses) == {(TT, DFRTP_4, "recovery")}
     assert kitgate.main([path], 10.0) == 1
     lines = capsys.readouterr().out.splitlines()
@@ -106,17 +106,17 @@ def test_worse_cell_is_the_miss_in_either_order(tmp_path, capsys, reverse):
 def test_classes_are_judged_apart(tmp_path):
     good = [entry(100, 100, timing_type="removal_rising") for _ in range(5)]
     path = write(tmp_path, good + [entry(150, 100)])
-    medians, misses = kitgate.judge([path], 10.0)
-    assert medians[(TT, DFRTP, "removal")] == (0.0, 5)
-    assert medians[(TT, DFRTP, "recovery")] == (pytest.approx(50.0), 1)
+    medians, misses, _ = kitgate.judge([path], 10.0)
+    assert medians[(TT, DFRTP, "removal")] == kitgate.Figure(0.0, 5, 0)
+    assert medians[(TT, DFRTP, "recovery")].median == pytest.approx(50.0)
     assert set(misses) == {(TT, DFRTP, "recovery")}
 
 
 def test_corners_are_judged_apart(tmp_path):
     fast = write(tmp_path, [entry(100, 100)], corner="ff_100C_1v95")
     slow = write(tmp_path, [entry(150, 100)], corner="ss_100C_1v60")
-    medians, misses = kitgate.judge([fast, slow], 10.0)
-    assert medians[("ff_100C_1v95", DFRTP, "recovery")][0] == 0.0
+    medians, misses, _ = kitgate.judge([fast, slow], 10.0)
+    assert medians[("ff_100C_1v95", DFRTP, "recovery")].median == 0.0
     assert set(misses) == {("ss_100C_1v60", DFRTP, "recovery")}
 
 
@@ -213,8 +213,8 @@ def _data_root(tmp_path, scale):
 def test_measured_median_by_hand(tmp_path):
     # every point 5% off the kit gives a median of exactly 5%
     medians = kitgate.measured("tt_025C_1v80", DFRTP, _data_root(tmp_path, 1.05))
-    assert medians["recovery"][0] == pytest.approx(5.0, abs=1e-6)
-    assert medians["recovery"][1] == 9
+    assert medians["recovery"].median == pytest.approx(5.0, abs=1e-6)
+    assert medians["recovery"].judged == 9
 
 
 @pytest.mark.parametrize("limit, stale", [(5.01, True), (4.99, False)])
@@ -237,7 +237,117 @@ def test_entries_between_the_kit_points_are_not_judged(tmp_path):
                                   table="rise_constraint", index="1"),
                             entry(101, 100, timing_type="min_pulse_width", arc="CLK-CLK",
                                   table="rise_constraint", index="0")])
-    everything = kitgate.read(path)
-    placed = kitgate.read(path, kitgate.ROOT / "lib")
-    assert [round(error, 6) for *_, error in everything] == [100.0, 1.0]
+    placed = kitgate.read(path, kitgate.ROOT / "lib", kitgate.ROOT / "reports/data")
     assert [round(error, 6) for *_, error in placed] == [1.0]
+
+
+def test_pulse_entry_without_the_data_fails(tmp_path):
+    path = write(tmp_path, [entry(101, 100, timing_type="min_pulse_width", arc="CLK-CLK",
+                                  table="rise_constraint", index="0")])
+    with pytest.raises(GateError, match="floored"):
+        kitgate.read(path)
+    with pytest.raises(GateError, match="floored"):
+        kitgate.read(path, kitgate.ROOT / "lib")
+
+
+# floored pulse points
+
+def _pulse_root(tmp_path, corner, rows):
+    """a measurement file of dfrtp_1's RESET_B pulse: (slew, value, floored) per point"""
+    from strecov.characterise import COLUMNS
+    folder = tmp_path / "data" / corner
+    folder.mkdir(parents=True)
+    with open(folder / "dfrtp_1.csv", "w", newline="") as stream:
+        writer = csv.DictWriter(stream, fieldnames=COLUMNS)
+        writer.writeheader()
+        for slew, value, floored in rows:
+            writer.writerow({"cell": DFRTP, "corner": corner, "netlist": "extracted", "arc": "min_pulse_width",
+                             "timing_type": "min_pulse_width", "pin": "RESET_B", "related_pin": "RESET_B",
+                             "table": "fall_constraint", "side": "CLK=1", "index_1": slew, "index_2": "",
+                             "criterion": "pushout", "value": value, "unit": "ns", "runs": 1,
+                             "note": "floored" if floored else ""})
+    return tmp_path / "data"
+
+
+# the kit's RESET_B pulse of dfrtp_1 at tt: 0.1807697 at 0.01 ns, floored 0.8333333 and 2.5 beyond
+@pytest.mark.parametrize("scale, verdict", [(1.11, "miss"), (0.89, "miss"), (1.09, "pass"), (0.91, "pass")])
+def test_pulse_class_is_judged_where_it_is_measured(tmp_path, scale, verdict):
+    root = _pulse_root(tmp_path, TT, [(0.01, f"{0.1807697 * scale:.6f}", False), (0.5, "0.833333", True),
+                                      (1.5, "2.500000", True)])
+    figure = kitgate.measured(TT, DFRTP, root)["async_pulse"]
+    assert (figure.judged, figure.floored) == (1, 2)
+    assert figure.median == pytest.approx(abs(scale - 1) * 100, abs=1e-3)
+    assert (figure.median > 10.0) is (verdict == "miss")
+
+
+def test_kit_floor_is_read_to_its_printed_digits():
+    share = kitgate.full_share("ss_n40C_1v35", DFRTP)
+    assert share == pytest.approx(1 / 0.6)
+    # 16.6666666 printed at 9.9999999 ns is above 9.9999999/0.6 = 16.66666650, and still the floor
+    assert kitgate.kit_floored(16.6666666, 9.9999999, share)
+    assert kitgate.kit_floored(8.3333333, 5.0, share)
+    # just past 0.01%
+    assert not kitgate.kit_floored(16.6666665 * 1.000101, 9.9999999, share)
+    assert not kitgate.kit_floored(16.6666665 * 0.999899, 9.9999999, share)
+    assert not kitgate.kit_floored(1.4167268, 0.01, share)
+
+
+def test_floored_kit_point_at_the_ss_corners_is_not_judged(tmp_path):
+    # at ss_n40C_1v35 the kit indexes 0.01, 5.0 and 9.9999999 ns
+    root = _pulse_root(tmp_path, "ss_n40C_1v35", [(0.01, f"{0.9602533 * 1.05:.6f}", False),
+                                                    (5.0, "8.333333", True), (9.9999999, "16.666667", True)])
+    figure = kitgate.measured("ss_n40C_1v35", DFRTP, root)["async_pulse"]
+    assert (figure.judged, figure.floored) == (1, 2)
+    assert figure.median == pytest.approx(5.0, abs=1e-3)
+
+
+def test_our_floor_comes_from_the_flag_not_the_number(tmp_path):
+    # 2.5/0.6 is stored as 4.166667, above the kit's 4.1666666; only the flag says it is floored
+    rows = [(0.01, f"{0.4164401 * 1.05:.6f}", False), (2.5, "4.166667", True), (5.0, "8.333333", True)]
+    figure = kitgate.measured("ss_n40C_1v60", DFRTP, _pulse_root(tmp_path, "ss_n40C_1v60", rows))["async_pulse"]
+    assert (figure.judged, figure.floored) == (1, 2)
+    unflagged = [rows[0], (2.5, "4.166667", False), rows[2]]
+    figure = kitgate.measured("ss_n40C_1v60", DFRTP,
+                              _pulse_root(tmp_path / "unflagged", "ss_n40C_1v60", unflagged))["async_pulse"]
+    assert (figure.judged, figure.floored) == (2, 1)
+
+
+def test_class_with_no_judged_point_is_undecided(tmp_path, capsys):
+    root = _pulse_root(tmp_path, TT, [(0.5, "0.833333", True), (1.5, "2.500000", True)])
+    figure = kitgate.measured(TT, DFRTP, root)["async_pulse"]
+    assert figure == kitgate.Figure(None, 0, 2)
+    assert kitgate.describe(figure).startswith("no judged point")
+    rows = [(f"project:arc:{DFRTP}/{TT}/min_pulse_width/RESET_B", "misses the kit")]
+    with pytest.raises(GateError, match="no judged point"):
+        kitgate.stale_left_out(rows, {TT}, root, 10.0)
+
+
+def test_undecided_class_fails_the_gate(tmp_path, monkeypatch, capsys):
+    undecided = {(TT, DFRTP, "async_pulse"): kitgate.Figure(None, 0, 2)}
+    monkeypatch.setattr(kitgate, "judge", lambda *arguments: (undecided, {}, undecided))
+    assert kitgate.main([tmp_path / f"reference.{TT}.csv"], 10.0) == 1
+    captured = capsys.readouterr()
+    assert "open" in captured.out and "no judged point" in captured.out
+    assert "undecided" in captured.err
+
+
+@pytest.mark.parametrize("suffix, name", [("recovery_rising", "recovery"), ("removal_rising", "removal"),
+                                          ("min_pulse_width/CLK", "clock_pulse"),
+                                          ("min_pulse_width/RESET_B", "async_pulse")])
+def test_left_out_row_names_its_class(suffix, name):
+    assert kitgate.left_out_class(DFRTP, suffix) == name
+
+
+@pytest.mark.parametrize("suffix", ["min_pulse_width", "recovery_rising/RESET_B"])
+def test_left_out_row_garbled(suffix):
+    with pytest.raises(GateError):
+        kitgate.left_out_class(DFRTP, suffix)
+
+
+@pytest.mark.parametrize("scale, stale", [(1.09, True), (1.11, False)])
+def test_left_out_pulse_row_is_judged_at_its_measured_point(tmp_path, scale, stale):
+    root = _pulse_root(tmp_path, TT, [(0.01, f"{0.1807697 * scale:.6f}", False), (0.5, "0.833333", True),
+                                      (1.5, "2.500000", True)])
+    rows = [(f"project:arc:{DFRTP}/{TT}/min_pulse_width/RESET_B", "misses the kit")]
+    found, kept = kitgate.stale_left_out(rows, {TT}, root, 10.0)
+    assert (len(found), len(kept)) == ((1, 0) if stale else (0, 1))

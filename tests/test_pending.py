@@ -148,7 +148,8 @@ def test_left_out_arcs_come_from_their_rows(tmp_path):
         "project:arc:sky130_fd_sc_hd__dlrtn_1/tt_025C_1v80/removal_rising  misses the kit\n"
         "project:arc:sky130_fd_sc_hd__dlrtn_1/tt_025C_1v80/recovery_rising  misses the kit\n"
         "project:arc:sky130_fd_sc_hd__dlrtn_1/ss_n40C_1v60/recovery_rising  misses the kit\n"
-        "project:arc:sky130_fd_sc_hd__dfrtp_1/tt_025C_1v80/recovery_rising  misses the kit\n")
+        "project:arc:sky130_fd_sc_hd__dfrtp_1/tt_025C_1v80/recovery_rising  misses the kit\n"
+        "project:arc:sky130_fd_sc_hd__dlrtn_1/tt_025C_1v80/min_pulse_width/GATE_N  misses the kit\n")
     assert pending.left_out("sky130_fd_sc_hd__dlrtn_1", "tt_025C_1v80", path) == (
-        "recovery_rising", "removal_rising")
+        "min_pulse_width/GATE_N", "recovery_rising", "removal_rising")
     assert pending.left_out("sky130_fd_sc_hd__dfrtp_4", "tt_025C_1v80", path) == ()

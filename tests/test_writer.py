@@ -5,7 +5,7 @@ import pandas as pd
 import pytest
 from liberty.parser import parse_liberty
 
-from strecov import writer
+from strecov import kit, writer
 
 CASE = Path(__file__).parent / "cases" / "writer" / "dfrtp_1_tt.csv"
 CELL = "sky130_fd_sc_hd__dfrtp_1"
@@ -176,9 +176,20 @@ def test_left_out_arcs_are_not_written(tmp_path):
     assert "Left out while they miss the kit comparison (signoff/pending): recovery_rising." in text
 
 
+def test_left_out_pulse_of_one_pin(tmp_path):
+    out = writer.write_library(CASE, "tt_025C_1v80", tmp_path / "left.lib", left_out=("min_pulse_width/RESET_B",))
+    library = kit.tables_in(out, "sky130_fd_sc_hd__dfrtp_1")
+    pulses = {table.pin for table in library if table.timing_type == "min_pulse_width"}
+    assert pulses == {"CLK"}
+    assert "Left out while they miss the kit comparison (signoff/pending): min_pulse_width of RESET_B." in (
+        out.read_text())
+
+
 def test_left_out_must_name_a_measured_arc(tmp_path):
     with pytest.raises(writer.WriterError, match="no recovery_falling"):
         writer.write_library(CASE, "tt_025C_1v80", tmp_path / "x.lib", left_out=("recovery_falling",))
+    with pytest.raises(writer.WriterError, match="no min_pulse_width/SET_B"):
+        writer.write_library(CASE, "tt_025C_1v80", tmp_path / "x.lib", left_out=("min_pulse_width/SET_B",))
     with pytest.raises(writer.WriterError, match="every constraint table"):
         writer.write_library(CASE, "tt_025C_1v80", tmp_path / "x.lib",
                              left_out=("recovery_rising", "removal_rising", "min_pulse_width"))
