@@ -14,7 +14,7 @@ DATA ?= reports/data
 CONFIGS := signoff/strecov.toml signoff/strecov_extracted.toml
 
 .PHONY: lib test extract characterise write signoff kit-gate netlist-check plain-acceptance report \
-        unseen unseen-ci grid-scan histograms bench sample fault-lib clean
+        unseen unseen-ci grid-scan histograms conventions bench sample fault-lib clean
 
 $(VENV)/installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -37,7 +37,7 @@ signoff:
 	set -e; for config in $(CONFIGS); do signoff run $$config; done
 
 kit-gate: $(VENV)/installed
-	$(STRECOV) kit-gate build/signoff/strecov/models/reference.$(CORNER).csv --data $(DATA)
+	$(STRECOV) kit-gate $(CELLS) --corner $(CORNER) --data $(DATA)
 
 netlist-check: extract
 	$(STRECOV) netlist-check $(CELLS)
@@ -62,9 +62,13 @@ grid-scan: $(VENV)/installed
 histograms: $(VENV)/installed
 	$(VENV)/bin/python -m strecov.histograms --corner $(CORNER)
 
+# the kit's conventions at three corners and the adopted ones at three more; hours of core time
+conventions: extract
+	$(STRECOV) convention-study --workers $(WORKERS)
+
 lib: characterise write
 	$(STRECOV) write $(CELLS) --corner $(CORNER) --data $(DATA) --lib lib
-	$(MAKE) netlist-check signoff kit-gate plain-acceptance unseen grid-scan histograms report
+	$(MAKE) netlist-check signoff kit-gate plain-acceptance unseen grid-scan histograms conventions report
 
 # CI characterises the sample afresh and rebuilds the rest from the committed measurements
 sample: extract

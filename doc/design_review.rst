@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-strecov characterises the recovery, removal and minimum pulse width of sky130_fd_sc_hd flops and a latch with ngspice, and its design was checked against worked cases before it was built. Each row of the table below gives a failing case found in that review, its severity, the fix or the reason there is none, and the test or run that covers it. Rows R1 to R15 come from the review of the architecture, S1 and S2 from a second review of the revised design with the written library on extracted netlists, and T1 to T5 from a review of the revision made after the six cells were characterised at tt.
+strecov characterises the recovery, removal and minimum pulse width of sky130_fd_sc_hd flops and a latch with ngspice, and its design was checked against worked cases before it was built. Each row of the table below gives a failing case found in that review, its severity, the fix or the reason there is none, and the test or run that covers it. Rows R1 to R15 come from the review of the architecture, S1 and S2 from a second review of the revised design with the written library on extracted netlists, T1 to T5 from a review of the revision made after the six cells were characterised at tt, and U1 to U3 from a review of side-state constraints tried in OpenSTA 3.1.0.
 
 .. list-table::
    :header-rows: 1
@@ -122,3 +122,18 @@ strecov characterises the recovery, removal and minimum pulse width of sky130_fd
      - medium
      - The number alone is the convention, and the manual and reports name it so. Reports give the figure at 0.5 fF beside the fitted one. The validation corners test it without refitting, and per-cell load indices are a candidate of the convention study.
      - ``reports/tt_025C_1v80.md`` gives 14.4% at 0.5 fF beside 8.3% at the fitted load. The load study at ss_n40C_1v60 and ff_100C_1v95 belongs to the corner issues.
+   * - U1
+     - OpenSTA ignores when on min_pulse_width and takes the group it reads last. With a CLK-high group (0.30 ns) first and a CLK-low group (0.18 ns) last, a 0.25 ns RESET_B pulse with CLK held high by set_case_analysis meets its check, and write_sdf writes one unconditional WIDTH of 0.180.
+     - high
+     - Each pin has one group without when, at the worse side state of each point. The value of every state is kept in reports/data and given in the report.
+     - ``tests/test_sta.py`` runs OpenSTA on the written dfrtp_1, which must flag a RESET_B pulse shorter than the worse state's width, and write_sdf, which must give at least that width. ``tests/test_writer.py`` writes the worse of two states given in either order.
+   * - U2
+     - If the CLK-high group missed a gate and only the CLK-low group stayed, the library would check 0.18 ns in every state, about 40% short, where before the whole arc was left out and listed.
+     - medium
+     - An arc passes or fails as a whole. The kit gate judges the class in the kit's own state, and a miss leaves every state of the arc out of lib/ and on the list.
+     - ``tests/test_kitgate.py`` (the kit state and the written worse state from rows in either order, a left-out pulse row judged at its measured point) and ``tests/test_writer.py`` (a left-out pulse drops both tables of the pin).
+   * - U3
+     - signoff's reference check pairs both groups with the kit's one table, so the 65% row would enter the goal figure, and ``strecov kit-gate`` would fail on an arc name with a state suffix.
+     - medium
+     - With one group the readers see one table again. The kit gate reads reports/data and compares the value in the kit's state as its own figure, apart from signoff's reference table.
+     - ``tests/test_kitgate.py::test_kit_state_and_written_worse_state_in_both_orders`` and ``make kit-gate`` in CI.

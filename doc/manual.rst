@@ -111,9 +111,34 @@ The search is a bisection on the offset between the constrained and the related 
      - Q reaches the asynchronous value and keeps it after the release
      - the asynchronous-to-Q delay is at most 1.10 times that of a wide pulse
 
-The factor 1.10 is the kit's violation_delay_degrade_pct. The Liberty tables carry the pushout values, and reports/CORNER.md gives both criteria at every point. Pulse tables use the kit's full-swing convention: the bisection's shortest trial is slew/0.6, and a point where that trial works is written as slew/0.6 and marked floored. The shortest triangular pulse with the same slopes that still works is measured beside it. An asynchronous pulse on a flip-flop is measured with the clock at each level and the worse value is kept, with its side state in the data file. An open latch follows D again after the release, so its asynchronous pulse is measured with the latch closed. The latch's recovery pushout is taken on the release-to-Q delay, since Q follows the release while the latch is open, and only its transparent gate pulse is measured.
+The factor 1.10 is the kit's violation_delay_degrade_pct. The Liberty tables carry the pushout values, and reports/CORNER.md gives both criteria at every point. Pulse tables use the kit's full-swing convention: the bisection's shortest trial is slew/0.6, and a point where that trial works is written as slew/0.6 and marked floored. The shortest triangular pulse with the same slopes that still works is measured beside it. An open latch follows D again after the release, so its asynchronous pulse is measured with the latch closed. The latch's recovery pushout is taken on the release-to-Q delay, since Q follows the release while the latch is open, and only its transparent gate pulse is measured.
 
 Pin capacitance is the charge a source delivers over a full swing of the pin, divided by the swing, on each edge, with the other pins held still.
+
+Side states
+-----------
+
+Some constraints depend on a pin that the arc does not name. Such a table is measured in every state, and reports/data keeps a row for each state of each point.
+
+.. list-table::
+   :header-rows: 1
+
+   * - table
+     - side states measured
+     - side column in reports/data
+   * - asynchronous pulse of a flip-flop
+     - the clock held low and held high
+     - ``CLK=0``, ``CLK=1`` (``CLK_N`` on the falling-edge cells)
+   * - clock pulse
+     - the pulse storing 0 (Q falls) and storing 1 (Q rises)
+     - ``Q=0``, ``Q=1``
+
+The written table holds one group per pin, without when, at the worse state of each point. OpenSTA ignores when on min_pulse_width and takes whichever group it reads last, and write_sdf drops sdf_cond, so a group per state would let the shorter width stand for both. The kit gate compares the kit's table with the value in the kit's own state where the convention study found one (KIT_STATE in strecov/kitgate.py), and with the worse state otherwise. reports/CORNER.md gives both values beside the kit's.
+
+Conventions of the kit
+----------------------
+
+The kit does not state how its constraint tables were measured. ``strecov convention-study`` applies candidate conventions to every constraint table of the six cells at the kit's own points of tt_025C_1v80, ss_n40C_1v60 and ff_100C_1v95, and writes reports/conventions_tt_025C_1v80.md. A candidate is adopted as the kit's convention only if it brings a class within 10% at all three corners and pushes no class over 10% at a corner where it met the bound. The adopted conventions are then run, unchanged, at the kit's points of tt_100C_1v80, ss_100C_1v60 and ff_n40C_1v95, which the study never used. The study belongs to the main job and runs in a cache of its own, emptied first, so that its report gives the cost of every run.
 
 Simulation
 ----------
@@ -136,7 +161,7 @@ Sign-off
 
 An arc class that misses the kit comparison is left out of lib/ while its rows stand on signoff/pending. A row ``project:arc:CELL/CORNER/TIMING_TYPE`` holds back that timing type of every pin, and a row ending in ``min_pulse_width/PIN`` the pulse width of one pin, both tables of a clock pulse together. The writer reads those rows, and the kit gate fails when a left-out class would now meet the bound, so that the row is taken off and the table written.
 
-``signoff run`` judges what was built. signoff/strecov.toml holds the written library and signoff/strecov_extracted.toml the extracted pair with its 10% goal. Only SIGNOFF PASS is signed off. The pulse definition differs from the one signoff assumes and is declared in ``[models] differs`` in both. The project's own kit gate (strecov/kitgate.py) reads signoff's reference table and holds the median error against the kit to 10% for every cell, arc class and shipped corner, at the kit's own points. A pulse point is judged where the kit's width or ours is not floored, since two floored widths agree by construction. Ours is floored when its bisection flagged it, never by its value, because reports/data prints 2.5/0.6 as 4.166667. The kit's is floored when it lies within 0.01% of index/0.6, because the kit prints 16.6666666 at 9.9999999 ns. A class with no judged point is undecided and fails the gate. signoff also compares the points that the refined grid adds with the kit's table interpolated there, which counts the kit's interpolation error (its pulse tables run straight from 0.01 to 0.5 ns across the bend where the width becomes floored), so those entries are left out of the gate and of the histograms. signoff/pending lists every cell, corner, part and fault that is not built or not met, and never an accuracy gate.
+``signoff run`` judges what was built. signoff/strecov.toml holds the written library and signoff/strecov_extracted.toml the extracted pair with its 10% goal. Only SIGNOFF PASS is signed off. The pulse definition differs from the one signoff assumes and is declared in ``[models] differs`` in both. The project's own kit gate (``strecov kit-gate``, strecov/kitgate.py) reads reports/data and holds the median error against the kit to 10% for every cell, arc class and shipped corner, at the kit's own points and in the kit's own side state. A class over 10% must be left out and listed, and a listed class that meets the bound fails the gate until it is written again. The report also gives, from signoff's reference table, the median of the written values at the kit's points. A pulse point is judged where the kit's width or ours is not floored, since two floored widths agree by construction. Ours is floored when its bisection flagged it, never by its value, because reports/data prints 2.5/0.6 as 4.166667. The kit's is floored when it lies within 0.01% of index/0.6, because the kit prints 16.6666666 at 9.9999999 ns. A class with no judged point is undecided and fails the gate. signoff also compares the points that the refined grid adds with the kit's table interpolated there, which counts the kit's interpolation error (its pulse tables run straight from 0.01 to 0.5 ns across the bend where the width becomes floored), so those entries are left out of the gate and of the histograms. signoff/pending lists every cell, corner, part and fault that is not built or not met, and never an accuracy gate.
 
 Faults
 ------

@@ -28,6 +28,12 @@ class Conventions:
     derate: float = 1.0
     degrade: float = 0.10
     load: float = CONSTRAINT_LOAD
+    observed: str = "Q"  # the output timed and judged, where the cell has it
+    reference_share: float = 1.0  # pushout reference: release or widening in largest full swings
+    pulse_outputs: str = "both"  # a clock pulse stores each state, or "away" from the asynchronous one only
+    capture: str = "data"  # a release is captured through D, or through the scan input ("scan")
+    latch_edge: str = "closing"  # a latch's recovery is taken against its closing edge, or "opening"
+    latch_data_lead: float = 0.0  # a latch's D changes this long before the closing edge (0: D held)
     settle_share: float = 0.6
     lead_share: float = 0.02
     step: float = 20e-12
@@ -140,8 +146,16 @@ class Arc:
     def reference_argument(self, point):
         raise NotImplementedError
 
-    def levels(self, record, pin="Q"):
-        return record["outputs"][pin]
+    @property
+    def observed(self):
+        return self.conventions.observed if self.conventions.observed in self.cell.outputs else "Q"
+
+    def observed_state(self, state):
+        """the state of the observed output when Q is in state"""
+        return state if self.cell.outputs[self.observed] == "IQ" else 1 - state
+
+    def levels(self, record):
+        return record["outputs"][self.observed]
 
     def ends_in(self, record, state):
         vdd = self.conventions.vdd
@@ -153,8 +167,8 @@ class Arc:
         return True
 
     def delay(self, record, trial):
-        """time from the trial's edge to Q's last threshold crossing toward the expected state"""
-        direction = 1 if trial.expect == 1 else -1
+        """time from the trial's edge to the observed output's last crossing toward its expected state"""
+        direction = 1 if self.observed_state(trial.expect) == 1 else -1
         crossings = [time for time, sense in self.levels(record)["crossings"]["0.5"]
                      if sense == direction and time >= trial.start]
         if not crossings:
@@ -203,29 +217,55 @@ class Recovery(Arc):
 
     table = "rise_constraint"
 
+    @property
+    def _opening(self):
+        return self.cell.storage == "latch" and self.conventions.latch_edge == "opening"
+
+    @property
+    def _data_lead(self):
+        return self.conventions.latch_data_lead if self.cell.storage == "latch" else 0.0
+
     def _state(self):
         asserted = self.cell.async_pin(self.pin).asserted_q
         state = self.cell.failing_state(self.pin)
         state[self.pin] = 0
         state[self.cell.clock] = 0 if self.cell.closing_edge == "rise" else 1
+        if self._opening:
+            state[self.cell.clock] = 1 - state[self.cell.clock]
+        if self.conventions.capture == "scan" and "SCD" in state:
+            state.update(SCE=1, SCD=1 - asserted)
+            state[self.cell.data] = asserted
+        if self._data_lead:
+            state[self.cell.data] = asserted
         return state, asserted
+
+    @property
+    def _room(self):
+        """time the clock edge leaves after the start for the latch's D edge"""
+        return self._data_lead + self.conventions.full(self.conventions.fast) if self._data_lead else 0.0
+
+    def _data_edge(self, waves, clock):
+        """the latch's D moves to the captured state while the gate is open"""
+        if self._data_lead:
+            waves[self.cell.data].edge(clock - self._data_lead, self.conventions.fast)
 
     def trial(self, argument, point):
         c = self.conventions
         state, asserted = self._state()
         waves = self._waves(state)
         clock_full, release_full = c.full(point.related_slew), c.full(point.constrained_slew)
-        clock = c.lead + max(clock_full / 2, argument + release_full / 2)
+        clock = c.lead + max(clock_full / 2, argument + release_full / 2, self._room)
         release = clock - argument
+        self._data_edge(waves, clock)
         waves[self.cell.clock].edge(clock, point.related_slew)
         waves[self.pin].edge(release, point.constrained_slew)
         stop = max(clock + clock_full / 2, release + release_full / 2) + c.settle
         # an open latch passes the release on to Q, so its delay is taken from the release
-        edge = release if self.cell.storage == "latch" else clock
+        edge = release if self.cell.storage == "latch" and not self._opening else clock
         return Trial(self._run(waves, stop), edge=edge, expect=1 - asserted, start=0.0)
 
     def reference_argument(self, point):
-        return self.conventions.unit
+        return self.conventions.reference_share * self.conventions.unit
 
     def seed(self, point):
         span = self.conventions.full(point.related_slew) + self.conventions.full(point.constrained_slew)
@@ -244,11 +284,14 @@ class Removal(Recovery):
 
     def trial(self, argument, point):
         c = self.conventions
+        if self._opening:
+            raise ArcError("a latch has no removal against its opening edge: the open latch follows D")
         state, asserted = self._state()
         waves = self._waves(state)
         clock_full, release_full = c.full(point.related_slew), c.full(point.constrained_slew)
-        clock = c.lead + max(clock_full / 2, -argument + release_full / 2)
+        clock = c.lead + max(clock_full / 2, -argument + release_full / 2, self._room)
         release = clock + argument
+        self._data_edge(waves, clock)
         waves[self.cell.clock].edge(clock, point.related_slew)
         waves[self.pin].edge(release, point.constrained_slew)
         stop = max(clock + clock_full / 2, release + release_full / 2) + c.settle
@@ -264,7 +307,7 @@ class Removal(Recovery):
         if criterion == "pushout":
             vdd = self.conventions.vdd
             levels = self.levels(record)
-            rail = trial.expect * vdd
+            rail = self.observed_state(trial.expect) * vdd
             excursion = max(abs(levels["high"] - rail), abs(levels["low"] - rail))
             return excursion < self.conventions.degrade * vdd and self.ends_in(record, trial.expect)
         raise ArcError(f"unknown criterion {criterion}")
@@ -281,34 +324,48 @@ class ClockPulse(Arc):
     timing_type = "min_pulse_width"
     floor_at_full = True
 
-    def __init__(self, cell_name, level, conventions, side=None):
+    def __init__(self, cell_name, level, conventions, stored=None):
         cell = find_cell(cell_name)
-        super().__init__(cell_name, cell.clock, conventions, side)
+        super().__init__(cell_name, cell.clock, conventions, {} if stored is None else {"Q": stored})
         self.level = level
         self.table = "rise_constraint" if level == 1 else "fall_constraint"
+        self.stored = 1 - cell.asynchronous[0].asserted_q if stored is None else stored
 
     @property
     def related_pin(self):
         return self.pin
 
     def trial(self, argument, point):
+        """Q starts at the other state and the pulse must store self.stored
+
+        Q is set by an asynchronous pin whose asserted state it is, or else by
+        one wide clock pulse with the data at that state.
+        """
         c = self.conventions
-        reset = self.cell.asynchronous[0]
-        state = self.cell.failing_state(reset.name)
-        state[reset.name] = 0
-        active = self.cell.active_clock_level
-        state[self.cell.clock] = 1 - self.level
+        cell = self.cell
+        starting = [pin for pin in cell.asynchronous if pin.asserted_q == 1 - self.stored]
+        pin = starting[0] if starting else cell.asynchronous[0]
+        state = cell.failing_state(pin.name)
+        state[pin.name] = 0
+        state[cell.clock] = 1 - self.level
+        state[cell.data] = self.stored if starting else 1 - self.stored
         waves = self._waves(state)
         release = c.lead + c.full(c.fast) / 2
-        waves[reset.name].edge(release, c.fast)
-        start = release + c.settle + c.full(point.related_slew) / 2
-        waves[self.cell.clock].pulse(start, argument, point.related_slew)
-        edge = start if self.level == active else start + argument
+        waves[pin.name].edge(release, c.fast)
+        ready = release + c.settle
+        if not starting:
+            # one wide pulse away from rest holds exactly one active edge
+            waves[cell.clock].pulse(ready, c.settle, c.fast)
+            waves[cell.data].edge(ready + 2.5 * c.settle, c.fast)
+            ready += 3 * c.settle
+        start = ready + c.full(point.related_slew) / 2
+        waves[cell.clock].pulse(start, argument, point.related_slew)
+        edge = start if self.level == cell.active_clock_level else start + argument
         stop = start + max(argument, 0) + c.full(point.related_slew) / 2 + c.settle
-        return Trial(self._run(waves, stop), edge=edge, expect=1 - reset.asserted_q, start=start)
+        return Trial(self._run(waves, stop), edge=edge, expect=self.stored, start=start)
 
     def reference_argument(self, point):
-        return self.conventions.full(point.related_slew) + self.conventions.unit
+        return self.conventions.full(point.related_slew) + self.conventions.reference_share * self.conventions.unit
 
     def seed(self, point):
         full = self.conventions.full(point.related_slew)
@@ -354,7 +411,7 @@ class AsyncPulse(Arc):
         return Trial(self._run(waves, stop), edge=start, expect=target.asserted_q, start=start)
 
     def delay(self, record, trial):
-        direction = 1 if trial.expect == 1 else -1
+        direction = 1 if self.observed_state(trial.expect) == 1 else -1
         crossings = [time for time, sense in self.levels(record)["crossings"]["0.5"]
                      if sense == direction and time >= trial.start]
         if not crossings:

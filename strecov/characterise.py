@@ -12,6 +12,7 @@ from . import arcs as arc_module
 from . import grids, kit
 from .arcs import ArcError, AsyncPulse, ClockPulse, Conventions, Point, Recovery, Removal
 from .bench import Bench, BenchError, Run, Worker
+from .cache import Cache
 from .bisection import BisectionError, bisect
 from .cells import cell as find_cell
 from .ngspice import SpiceError
@@ -39,6 +40,7 @@ class Job:
     conventions: Conventions
     criteria: tuple = arc_module.CRITERIA
     netlist_folder: str = ""
+    stored: int = None  # the state a clock pulse stores, where both are measured
 
     @property
     def family(self):
@@ -88,17 +90,17 @@ def arc_of(job):
     if job.kind in ARC_KINDS:
         return ARC_KINDS[job.kind](job.cell, job.pin, job.conventions)
     if job.kind == "clock_pulse":
-        return ClockPulse(job.cell, job.level, job.conventions)
+        return ClockPulse(job.cell, job.level, job.conventions, job.stored)
     if job.kind == "async_pulse":
         return AsyncPulse(job.cell, job.pin, job.level, job.conventions)
     raise CharacteriseError(f"unknown job kind {job.kind}")
 
 
 def plan_jobs(cell_name, corner_name, netlist, netlist_folder="", load=arc_module.CONSTRAINT_LOAD,
-              refine=True):
+              refine=True, rules=None):
     cell = find_cell(cell_name)
     corner = kit.corner(corner_name)
-    rules = conventions(corner.name, cell.name, load)
+    rules = rules or conventions(corner.name, cell.name, load)
     jobs = []
 
     def index(pin, timing_type, table, related_pin):
@@ -113,10 +115,12 @@ def plan_jobs(cell_name, corner_name, netlist, netlist_folder="", load=arc_modul
         for kind in ("recovery", "removal"):
             first, second = index(pin.name, cell.constraint_type(kind), "rise_constraint", cell.clock)
             jobs.append(Job(kind=kind, pin=pin.name, level=0, index_1=first, index_2=second, **common))
+    stored = (None,) if rules.pulse_outputs == "away" else (0, 1)
     for table, level in cell.clock_pulses():
         first, _ = index(cell.clock, "min_pulse_width", table, cell.clock)
-        jobs.append(Job(kind="clock_pulse", pin=cell.clock, level=level, index_1=first, index_2=(),
-                        criteria=arc_module.CRITERIA + ("triangular",), **common))
+        for state in stored:
+            jobs.append(Job(kind="clock_pulse", pin=cell.clock, level=level, index_1=first, index_2=(),
+                            criteria=arc_module.CRITERIA + ("triangular",), stored=state, **common))
     for pin in cell.asynchronous:
         first, _ = index(pin.name, "min_pulse_width", "fall_constraint", pin.name)
         for clock_level in cell.async_pulse_levels():
@@ -231,7 +235,7 @@ def measure_capacitance(worker, job):
     return rows, []
 
 
-def bench_task(jobs, folder):
+def bench_task(jobs, folder, cache_folder=None):
     """all jobs of one bench in a fresh process, which loads the bench once
 
     ngspice parses each further circuit more slowly than the last in one
@@ -239,7 +243,7 @@ def bench_task(jobs, folder):
     bench and exits.
     """
     os.environ["OMP_NUM_THREADS"] = "1"
-    worker = Worker(folder)
+    worker = Worker(folder, Cache(cache_folder) if cache_folder else None)
     results = []
     for job in jobs:
         before = worker.simulated
@@ -252,7 +256,8 @@ def bench_task(jobs, folder):
 
 
 def _order(job):
-    return (job.cell, job.netlist, job.family, job.kind, job.pin, job.level)
+    stored = -1 if job.stored is None else job.stored
+    return (job.cell, job.netlist, job.family, job.kind, job.pin, job.level, stored)
 
 
 def _points(job):
@@ -263,7 +268,7 @@ def _minutes(seconds):
     return f"{seconds / 60:.1f} min"
 
 
-def run_jobs(jobs, workers=None, progress=print, run_root=None):
+def run_jobs(jobs, workers=None, progress=print, run_root=None, cache_folder=None):
     """run jobs grouped by bench over a pool of processes; a crashed task is retried once
 
     Each finished bench is reported with the jobs done, the total and the time
@@ -288,7 +293,7 @@ def run_jobs(jobs, workers=None, progress=print, run_root=None):
             futures = {}
             for bench in pending:
                 folder = run_root / f"{find_cell(bench.cell).short}-{bench.corner}-{bench.netlist}-{bench.family}"
-                futures[pool.submit(bench_task, groups[bench], folder)] = bench
+                futures[pool.submit(bench_task, groups[bench], folder, cache_folder)] = bench
             for future in as_completed(futures):
                 bench = futures[future]
                 try:
@@ -315,17 +320,41 @@ def run_jobs(jobs, workers=None, progress=print, run_root=None):
     return [results[job] for job in sorted(jobs, key=_order)]
 
 
+def _point(row):
+    return (row["cell"], row["arc"], row["pin"], row["related_pin"], row["table"], row["index_1"],
+            row["index_2"], row["criterion"])
+
+
+def _order_rows(rows):
+    return sorted(rows, key=lambda row: (
+        row["arc"], row["pin"], row["table"], row["criterion"], float(row["index_1"] or 0),
+        float(row["index_2"] or 0), row["side"]))
+
+
 def combine(rows):
-    """keep the worst side state of tables measured at several"""
+    """every side state of every point, once, in a fixed order
+
+    A table measured at several side states keeps a row for each, so that the
+    writer can take the worse and the kit gate the kit's own state.
+    """
     kept = {}
     for row in rows:
-        key = (row["cell"], row["arc"], row["pin"], row["related_pin"], row["table"], row["index_1"],
-               row["index_2"], row["criterion"])
+        key = _point(row) + (row["side"],)
+        if key in kept:
+            raise CharacteriseError(f"{row['cell']} {row['arc']} of {row['pin']} at {row['index_1']} "
+                                    f"{row['index_2']} ({row['side'] or 'no side state'}) was measured twice")
+        kept[key] = row
+    return _order_rows(kept.values())
+
+
+def worst_states(rows):
+    """the worse side state of each point, as the library is written"""
+    kept = {}
+    for row in rows:
+        key = _point(row)
         if key not in kept or float(row["value"]) > float(kept[key]["value"]):
             kept[key] = row
-    return sorted(kept.values(), key=lambda row: (
-        row["arc"], row["pin"], row["table"], row["criterion"], float(row["index_1"] or 0),
-        float(row["index_2"] or 0)))
+    return _order_rows(kept.values())
 
 
 def write_rows(path, rows):

@@ -89,7 +89,7 @@ def _command_bench(arguments):
 
 def _command_kit_gate(arguments):
     from . import kitgate
-    sys.exit(kitgate.main(arguments.reports, arguments.limit, Path(arguments.data), Path(arguments.lib)))
+    sys.exit(kitgate.main(arguments.corner, _cells(arguments.cells), arguments.limit, Path(arguments.data)))
 
 
 def main(argv=None):
@@ -141,14 +141,19 @@ def main(argv=None):
     bench.add_argument("--corner", default="tt_025C_1v80")
     bench.set_defaults(run=_command_bench)
 
+    commands.add_parser("convention-study", help="candidate conventions against the kit (its own options)")
+
     gate = commands.add_parser("kit-gate", help="median error against the kit per cell, arc class and corner")
-    gate.add_argument("reports", nargs="+", help="signoff's models/reference.CORNER.csv files")
+    gate.add_argument("cells", nargs="+")
+    gate.add_argument("--corner", required=True)
     gate.add_argument("--limit", type=float, default=10.0)
-    gate.add_argument("--data", default=str(ROOT / "reports/data"),
-                      help="measurements: the floored pulse points, and the arcs left out to judge their rows")
-    gate.add_argument("--lib", default=str(ROOT / "lib"), help="the written library, to place each entry")
+    gate.add_argument("--data", default=str(ROOT / "reports/data"), help="the measurements, every side state")
     gate.set_defaults(run=_command_kit_gate)
 
+    given = sys.argv[1:] if argv is None else list(argv)
+    if given[:1] == ["convention-study"]:
+        from . import study
+        return study.main(given[1:])
     arguments = parser.parse_args(argv)
     try:
         arguments.run(arguments)

@@ -5,7 +5,7 @@ from pathlib import Path
 
 from . import grids, kit
 from .cells import cell as find_cell
-from .characterise import data_path
+from .characterise import data_path, worst_states
 from .grids import scan
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -30,7 +30,7 @@ def main(argv=None):
     for name in arguments.cells:
         cell = find_cell(name)
         with open(data_path(corner.name, cell.name, "extracted"), newline="") as stream:
-            rows = [row for row in csv.DictReader(stream) if row["arc"] != "capacitance"]
+            rows = worst_states([row for row in csv.DictReader(stream) if row["arc"] != "capacitance"])
         tables = {}
         for row in rows:
             tables.setdefault((row["pin"], row["related_pin"], row["timing_type"], row["table"]), []).append(row)

@@ -318,19 +318,21 @@ def degrade_pct(corner):
     return _degrade_pct(library_path(corner))
 
 
-def delay_loads(corner, cell_name):
-    """the load axis (pF) of the cell's clock-to-output delay tables"""
+def delay_loads(corner, cell_name, output="Q"):
+    """the load axis (pF) of the delay tables of one output of the cell"""
     path = library_path(corner)
     name = _full_name(cell_name)
     found = set()
     for pin in _cell(path, name).get_groups("pin"):
+        if text_of(pin.args[0]) != output:
+            continue
         for timing in pin.get_groups("timing"):
             for table_group in timing.groups:
                 if table_group.group_name == "cell_rise":
                     _, index_2, _ = _table(table_group, f"{path} {name}")
                     found.add(index_2)
     if len(found) != 1:
-        raise KitError(f"{path.name} {name}: {'no' if not found else 'several'} delay load axes")
+        raise KitError(f"{path.name} {name}: {'no' if not found else 'several'} delay load axes of {output}")
     return found.pop()
 
 

@@ -20,6 +20,9 @@ ROOT = Path(__file__).resolve().parent.parent
 REQUIRED = ("cell", "arc", "timing_type", "table", "index", "own_ps", "kit_ps")
 PULSE_CLASSES = ("clock_pulse", "async_pulse")
 
+# the side state a pulse is compared with the kit in, by class (reports/conventions_tt_025C_1v80.md)
+KIT_STATE = {"async_pulse": "worse", "clock_pulse": "worse"}
+
 # the kit prints its floored widths to 7 or 8 digits (16.6666666 at 9.9999999 ns)
 KIT_FLOOR_TOLERANCE = 1e-4
 
@@ -114,11 +117,12 @@ def _floored_points(corner_name, cell_name, data_root, netlist):
     path = data_path(corner_name, cell_name, netlist, data_root)
     if not path.is_file():
         raise GateError(f"{path} is missing, so the floored widths of {cell_name} are unknown")
+    from .characterise import worst_states
     with open(path, newline="") as stream:
-        return {(row["pin"], row["related_pin"], row["timing_type"], row["table"], float(row["index_1"])):
-                row["note"] == "floored"
-                for row in csv.DictReader(stream)
-                if row["timing_type"] == "min_pulse_width" and row["criterion"] == WRITTEN_CRITERION}
+        rows = worst_states([row for row in csv.DictReader(stream)
+                             if row["timing_type"] == "min_pulse_width" and row["criterion"] == WRITTEN_CRITERION])
+    return {(row["pin"], row["related_pin"], row["timing_type"], row["table"], float(row["index_1"])):
+            row["note"] == "floored" for row in rows}
 
 
 def judged_point(ours_floored, theirs, slew, share):
@@ -227,15 +231,67 @@ def judge(paths, limit, lib_root=None, data_root=None):
     return result, misses, unjudged
 
 
+def _point(row):
+    return (row["cell"], row["arc"], row["pin"], row["related_pin"], row["table"], row["index_1"],
+            row["index_2"], row["criterion"])
+
+
+def kit_states(rows, rules=None):
+    """one row a point: the side state the kit's table is compared in
+
+    A table measured at several side states is written at the worse of them,
+    and compared with the kit in the state of the kit's own convention (rules
+    by arc class, KIT_STATE by default): for an asynchronous pulse the clock
+    at its inactive or active level, for a clock pulse the state Q falls to
+    or rises to, or the worse state where none is adopted.
+    """
+    rules = {**KIT_STATE, **(rules or {})}
+    groups = {}
+    for row in rows:
+        groups.setdefault(_point(row), []).append(row)
+    chosen = []
+    for key, states in groups.items():
+        sides = [row["side"] for row in states]
+        if len(set(sides)) != len(sides):
+            raise GateError(f"{key[0]} {key[1]} of {key[2]} at {key[5]} {key[6]}: a side state is listed twice")
+        owner = cell(key[0])
+        name = None
+        if key[1] == "min_pulse_width":
+            name = "clock_pulse" if key[2] == owner.clock else "async_pulse"
+        rule = rules.get(name, "worse")
+        if len(states) == 1 or rule == "worse":
+            chosen.append(max(states, key=lambda row: float(row["value"])))
+            continue
+        inactive = 0 if owner.launching_edge == "rise" else 1
+        wanted = {("async_pulse", "inactive"): f"{owner.clock}={inactive}",
+                  ("async_pulse", "active"): f"{owner.clock}={1 - inactive}",
+                  ("clock_pulse", "fall"): "Q=0", ("clock_pulse", "rise"): "Q=1"}.get((name, rule))
+        if wanted is None:
+            raise GateError(f"{key[0]} {key[1]} of {key[2]}: no kit state {rule!r} for a table with "
+                            f"states {', '.join(sides)}")
+        found = [row for row in states if row["side"] == wanted]
+        if len(found) != 1:
+            raise GateError(f"{key[0]} {key[1]} of {key[2]} at {key[5]}: no single row with {wanted}")
+        chosen.append(found[0])
+    return chosen
+
+
 def measured(corner_name, cell_name, data_root, criterion="pushout", pooled=False, netlist="extracted"):
     """figures per arc class at the kit's points, written or not, or over all classes"""
-    from . import kit
     from .characterise import data_path
     path = data_path(corner_name, cell_name, netlist, data_root)
     if not path.is_file():
         raise GateError(f"{path} is missing")
     with open(path, newline="") as stream:
-        rows = [row for row in csv.DictReader(stream) if row["criterion"] == criterion]
+        rows = list(csv.DictReader(stream))
+    return figures_of(rows, corner_name, cell_name, criterion, pooled)
+
+
+def figures_of(rows, corner_name, cell_name, criterion="pushout", pooled=False, rules=None):
+    """figures per arc class of one cell's measured rows at the kit's points, in the kit's state"""
+    from . import kit
+    rows = kit_states([row for row in rows if row["criterion"] == criterion and row["arc"] != "capacitance"],
+                      rules)
     tables = {(table.pin, table.related_pin, table.timing_type, table.table): table
               for table in kit.kit_tables(corner_name, cell_name)}
     share = full_share(corner_name, cell_name)
@@ -274,27 +330,41 @@ def left_out_class(cell_name, suffix):
     return arc_class({"cell": cell_name, "arc": "-", "timing_type": timing_type, "table": ""})
 
 
-def stale_left_out(rows, corners, data_root, limit):
-    """left-out arcs on the list that would now meet the bound"""
-    stale, kept = [], []
+def left_out_classes(rows, corner_name):
+    """(cell, class) -> the rows of signoff/pending that keep that class out of lib/CORNER"""
+    found = {}
     for key, _ in rows:
         if not key.startswith("project:arc:"):
             continue
         parts = key.removeprefix("project:arc:").split("/", 2)
         if len(parts) != 3:
             raise GateError(f"{key}: a left-out row is project:arc:CELL/CORNER/ARC")
-        cell_name, corner_name, suffix = parts
-        if corner_name not in corners:
-            continue
-        figures = measured(corner_name, cell_name, data_root)
-        name = left_out_class(cell_name, suffix)
-        if name not in figures:
-            raise GateError(f"{key}: no measured {suffix} to judge")
-        median = figures[name].median
-        if median is None:
-            raise GateError(f"{key}: no judged point of {name}, every one is floored on both sides")
-        (stale if median <= limit else kept).append((key, median))
-    return stale, kept
+        cell_name, corner, suffix = parts
+        if corner == corner_name:
+            found.setdefault((cell(cell_name).name, left_out_class(cell_name, suffix)), []).append(key)
+    return found
+
+
+def gate(corner_name, cells, data_root, limit, rows):
+    """figures per cell and class at the kit's points and states, and what disagrees with the list
+
+    Returns the figures, the classes that miss and are not left out, the
+    left-out rows whose class now meets the bound, and the undecided classes.
+    """
+    figures = {}
+    for name in cells:
+        for arc_name, figure in measured(corner_name, name, data_root).items():
+            figures[(corner_name, cell(name).name, arc_name)] = figure
+    listed = left_out_classes(rows, corner_name)
+    for (cell_name, arc_name), keys in listed.items():
+        if (corner_name, cell_name, arc_name) not in figures:
+            raise GateError(f"{keys[0]}: no measured {arc_name} of {cell_name} to judge")
+    unjudged = {key: figure for key, figure in figures.items() if figure.median is None}
+    misses = {key: figure for key, figure in figures.items()
+              if figure.median is not None and figure.median > limit and key[1:] not in listed}
+    stale = {key: figure for key, figure in figures.items()
+             if figure.median is not None and figure.median <= limit and key[1:] in listed}
+    return figures, misses, stale, unjudged, listed
 
 
 def describe(figure):
@@ -304,34 +374,37 @@ def describe(figure):
     return f"median {figure.median:.1f}% of {figure.judged} judged entries{floored}"
 
 
-def main(paths, limit=10.0, data_root=None, lib_root=None):
+def main(corner_name, cells, limit=10.0, data_root=None, pending_path=None):
+    from . import pending
+    data_root = Path(data_root or ROOT / "reports/data")
     try:
-        result, misses, unjudged = judge(paths, limit, lib_root, data_root)
-        stale, kept = [], []
-        if data_root is not None:
-            from . import pending
-            corners = {corner for corner, _, _ in result}
-            stale, kept = stale_left_out(pending.read(), corners, data_root, limit)
-    except GateError as error:
+        rows = pending.read(pending_path) if pending_path else pending.read()
+        figures, misses, stale, unjudged, listed = gate(corner_name, cells, data_root, limit, rows)
+    except (GateError, pending.PendingError) as error:
         print(f"kit gate: {error}", file=sys.stderr)
         return 2
-    for key, median in kept:
-        print(f"left out  {key}: median {median:.1f}%, still over {limit:g}%")
-    for key, median in stale:
-        print(f"kit gate: {key} now meets {limit:g}% (median {median:.1f}%); write it and take the row off",
-              file=sys.stderr)
-    if stale:
-        return 1
-    for (corner, cell_name, name), figure in result.items():
-        verdict = ("miss" if (corner, cell_name, name) in misses else
-                   "open" if (corner, cell_name, name) in unjudged else "pass")
-        print(f"{verdict}  {corner}  {cell_name}  {name}: {describe(figure)} (at most {limit:g}%)")
+    for key, figure in figures.items():
+        if key in unjudged:
+            verdict = "open"
+        elif key[1:] in listed:
+            verdict = "stale" if key in stale else "left out"
+        else:
+            verdict = "miss" if key in misses else "pass"
+        print(f"{verdict:8}  {key[0]}  {key[1]}  {key[2]}: {describe(figure)} (at most {limit:g}%)")
+    failed = False
     if unjudged:
         print(f"kit gate: {len(unjudged)} cell and arc classes have no judged point, so they are undecided",
               file=sys.stderr)
+        failed = True
     if misses:
-        print(f"kit gate: {len(misses)} cell and arc classes miss {limit:g}%", file=sys.stderr)
-    if misses or unjudged:
+        print(f"kit gate: {len(misses)} cell and arc classes miss {limit:g}% and are not left out on "
+              "signoff/pending", file=sys.stderr)
+        failed = True
+    for key in stale:
+        print(f"kit gate: {', '.join(listed[key[1:]])} now meets {limit:g}% ({describe(figures[key])}); "
+              "write it and take the row off", file=sys.stderr)
+        failed = True
+    if failed:
         return 1
-    print(f"kit gate: every cell and arc class within {limit:g}%")
+    print(f"kit gate: every cell and arc class within {limit:g}% or left out and listed")
     return 0

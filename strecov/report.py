@@ -5,7 +5,7 @@ from pathlib import Path
 
 from . import arcs, kit, kitgate, pending
 from .cells import cell as find_cell
-from .characterise import data_path
+from .characterise import data_path, worst_states
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIGS = (("strecov", "signoff/strecov.toml"), ("strecov_extracted", "signoff/strecov_extracted.toml"))
@@ -56,7 +56,7 @@ def _figures(name):
     return report.get("verdict"), report.get("figures", {})
 
 
-def _table_lines(cell, corner, extracted, plain, tables):
+def _table_lines(cell, corner, extracted, compared, plain, tables):
     lines = []
     keys = sorted({key[:6] for key in extracted}, key=lambda key: (
         key[0], key[2], key[3], float(key[4] or 0), float(key[5] or 0)))
@@ -73,8 +73,9 @@ def _table_lines(cell, corner, extracted, plain, tables):
         header = ["related slew", "constrained slew", "extracted pass-fail", "extracted pushout",
                   "plain pass-fail", "plain pushout", "kit", "error (%)"]
         if pulse:
-            header = ["slew", "extracted pass-fail", "extracted pushout", "extracted triangular",
-                      "plain pushout", "plain triangular", "kit", "error (%)", "kit gate", "worst side"]
+            header = ["slew", "extracted pass-fail", "extracted pushout, written", "extracted pushout, kit's state",
+                      "extracted triangular", "plain pushout", "plain triangular", "kit", "error, kit's state (%)",
+                      "error, written (%)", "kit gate", "written side"]
             share = kitgate.full_share(corner.name, cell.name)
         lines += ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
         for key in members:
@@ -82,16 +83,18 @@ def _table_lines(cell, corner, extracted, plain, tables):
             row = extracted[key + ("pushout",)]
             theirs = _kit_value(tables, row)
             if pulse:
-                note = row["note"]
+                state = compared[key + ("pushout",)]
                 judged = ""
                 if theirs is not None:
-                    judged = ("judged" if kitgate.judged_point(note == "floored", theirs, float(row["index_1"]),
-                                                               share) else "both floored")
+                    judged = ("judged" if kitgate.judged_point(state["note"] == "floored", theirs,
+                                                               float(row["index_1"]), share) else "both floored")
+                floored = lambda entry: " (floored)" if entry["note"] == "floored" else ""
                 cells = [row["index_1"], _ns(get(extracted, "pass_fail")),
-                         _ns(get(extracted, "pushout")) + (" (floored)" if note == "floored" else ""),
+                         _ns(row["value"]) + floored(row),
+                         _ns(state["value"]) + floored(state) + (f" ({state['side']})" if state["side"] else ""),
                          _ns(get(extracted, "triangular")), _ns(get(plain, "pushout")),
-                         _ns(get(plain, "triangular")), _ns(theirs),
-                         _error(get(extracted, "pushout"), theirs), judged, row["side"] or "-"]
+                         _ns(get(plain, "triangular")), _ns(theirs), _error(state["value"], theirs),
+                         _error(row["value"], theirs), judged, row["side"] or "-"]
             else:
                 cells = [row["index_1"], row["index_2"], _ns(get(extracted, "pass_fail")),
                          _ns(get(extracted, "pushout")), _ns(get(plain, "pass_fail")),
@@ -141,8 +144,9 @@ def _median_lines(corner, plain_figure, cells, data_root):
         raise FileNotFoundError("the plain acceptance figure is missing; run make plain-acceptance")
     reference = ROOT / f"build/signoff/strecov/models/reference.{corner}.csv"
     result, _, _ = kitgate.judge([reference], 10.0, ROOT / "lib", data_root)
-    lines += ["", "Per cell and arc class at the kit's own points (`strecov kit-gate` on the reference table "
-              "of `signoff run signoff/strecov.toml`, bound 10%). A pulse point is judged where the kit's "
+    lines += ["", "The written values per cell and arc class at the kit's own points, from the reference "
+              "table of `signoff run signoff/strecov.toml` placed by strecov/kitgate.py. A pulse point is "
+              "judged where the kit's "
               "width or ours is not floored at slew/0.6, because two floored widths agree by construction. "
               "Ours is floored where its bisection says so, the kit's where it lies within 0.01% of "
               "index/0.6.", "",
@@ -151,9 +155,10 @@ def _median_lines(corner, plain_figure, cells, data_root):
     for (_, name, arc_class), figure in result.items():
         lines.append(f"| {find_cell(name).short} | {arc_class} | {figure.judged} | {figure.floored} | "
                      f"{_median(figure)} |")
-    lines += ["", "Every measured table, written or left out (`strecov kit-gate --data reports/data`, pushout, "
-              "extracted, the same rule for pulse points; a class over 10% is left out of lib/ and stands on "
-              "signoff/pending). The plain netlist's median at the same points is given beside it.", "",
+    lines += ["", "The kit gate's figures: every measured table, written or left out, in the kit's own side "
+              "state (`strecov kit-gate`, pushout, extracted, the same rule for pulse points, bound 10%; a class "
+              "over the bound is left out of lib/ and stands on signoff/pending). The plain netlist's median at "
+              "the same points is given beside it.", "",
               "| cell | arc class | judged entries | floored on both sides | median error (%) | plain median (%) "
               "| in lib/ |", "|---|---|---|---|---|---|---|"]
     for name in cells:
@@ -216,18 +221,21 @@ def write(corner_name, cells, data_root, plain_figure=None):
              "rail by 10% of the swing. The Liberty tables carry the pushout values. Pulse tables use the "
              "kit's full-swing convention: the shortest trial is slew/0.6, and a table value equal to it "
              "is marked floored. The shortest triangular pulse with the same slopes that still works is "
-             "given beside it. An asynchronous pulse is measured with the clock at each level and the "
-             "worse is kept.", ""]
+             "given beside it. An asynchronous pulse is measured with the clock held at each level, and a "
+             "clock pulse storing each state, and the table is written at the worse state of each point.", ""]
     lines += _load_study_lines(corner.name)
     lines += _median_lines(corner.name, plain_figure, [find_cell(name).name for name in cells], data_root)
     for name in cells:
         cell = find_cell(name)
-        extracted = _index(_read(data_path(corner.name, cell.name, "extracted", data_root)))
-        plain = _index(_read(data_path(corner.name, cell.name, "plain", data_root)))
+        rows = _read(data_path(corner.name, cell.name, "extracted", data_root))
+        extracted, compared = _index(worst_states(rows)), _index(kitgate.kit_states(rows))
+        plain = _index(worst_states(_read(data_path(corner.name, cell.name, "plain", data_root))))
         tables = kit.kit_tables(corner, cell.name)
         lines += [f"## {cell.name}", "",
-                  "Errors compare the written (extracted, pushout) value with the kit's.", ""]
-        lines += _table_lines(cell, corner, extracted, plain, tables)
+                  "Errors compare the extracted pushout value with the kit's. A pulse measured at several side "
+                  "states is written at the worse of them, and the kit gate compares the value in the kit's own "
+                  "state, so both are given.", ""]
+        lines += _table_lines(cell, corner, extracted, compared, plain, tables)
         lines += _capacitance_lines(cell, corner, extracted, plain)
     path = ROOT / "reports" / f"{corner.name}.md"
     path.write_text("\n".join(lines).rstrip() + "\n")

@@ -6,7 +6,7 @@ from pathlib import Path
 
 from . import grids, kit, netlists
 from .cells import cell as find_cell
-from .characterise import Job, _order, conventions, run_jobs
+from .characterise import Job, _order, conventions, run_jobs, worst_states
 from .interpolate import bilinear, linear
 from .writer import WRITTEN_CRITERION
 
@@ -66,14 +66,17 @@ def judge(entries):
     return worst, [entry for entry in entries if not entry.passes]
 
 
-def _kind(cell, table):
+def _kind(cell, table, rules):
+    """the job kind of a written table and its side states, (level, stored) each"""
     if table.timing_type.startswith("recovery"):
-        return "recovery", (0,)
+        return "recovery", ((0, None),)
     if table.timing_type.startswith("removal"):
-        return "removal", (0,)
+        return "removal", ((0, None),)
     if table.pin == cell.clock:
-        return "clock_pulse", (1 if table.table == "rise_constraint" else 0,)
-    return "async_pulse", cell.async_pulse_levels()
+        level = 1 if table.table == "rise_constraint" else 0
+        stored = (None,) if rules.pulse_outputs == "away" else (0, 1)
+        return "clock_pulse", tuple((level, state) for state in stored)
+    return "async_pulse", tuple((level, None) for level in cell.async_pulse_levels())
 
 
 def _table_key(cell, table):
@@ -141,7 +144,7 @@ def _floored_flags(cell, corner_name, table, data_root):
     if not path.is_file():
         raise GateError(f"{path} is missing")
     with open(path, newline="") as stream:
-        rows = {float(row["index_1"]): row["note"] == "floored" for row in csv.DictReader(stream)
+        rows = {float(row["index_1"]): row["note"] == "floored" for row in worst_states(csv.DictReader(stream))
                 if (row["pin"], row["related_pin"], row["timing_type"], row["table"], row["criterion"])
                 == (table.pin, table.related_pin, table.timing_type, table.table, WRITTEN_CRITERION)}
     missing = [value for value in table.index_1 if value not in rows]
@@ -202,14 +205,15 @@ def run(cells, corner_name, lib_root, folder, subset, workers=None, main_entries
         rules = conventions(corner.name, cell.name)
         for table, (first, second) in targets(cell.name, corner.name, lib_root, subset, main_entries,
                                               data_root):
-            kind, levels = _kind(cell, table)
-            for level in levels:
+            kind, states = _kind(cell, table, rules)
+            for level, stored in states:
                 job = Job(cell=cell.name, corner=corner.name, netlist="extracted", kind=kind, pin=table.pin,
                           level=level, index_1=(first * 1e-9,),
                           index_2=() if second is None else (second * 1e-9,),
-                          conventions=rules, criteria=(WRITTEN_CRITERION,), netlist_folder=str(extracted))
+                          conventions=rules, criteria=(WRITTEN_CRITERION,), netlist_folder=str(extracted),
+                          stored=stored)
                 jobs.append(job)
-            wanted.append((cell, table, first, second, [job for job in jobs[-len(levels):]]))
+            wanted.append((cell, table, first, second, [job for job in jobs[-len(states):]]))
     outcomes = run_jobs(jobs, workers, progress=progress, run_root=folder / "run")
     outcomes = dict(zip(sorted(jobs, key=_order), outcomes))
     entries, problems = [], []

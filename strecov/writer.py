@@ -33,6 +33,7 @@ UNITS = {"recovery": "ns", "removal": "ns", "min_pulse_width": "ns", "capacitanc
 
 POINT_KEY = ["cell", "corner", "netlist", "arc", "pin", "related_pin", "table", "index_1", "index_2",
              "criterion"]
+STATE_KEY = POINT_KEY + ["side"]
 TABLE_KEY = ["cell", "corner", "netlist", "arc", "timing_type", "pin", "related_pin", "table",
              "criterion"]
 
@@ -125,15 +126,30 @@ def read_measurements(path):
         _check_row(row, path)
 
     # duplicates
-    duplicated = frame.duplicated(POINT_KEY, keep=False)
+    duplicated = frame.duplicated(STATE_KEY, keep=False)
     if duplicated.any():
         rows = ", ".join(str(_line(row)) for row in frame.index[duplicated])
         raise WriterError(f"{path}: duplicate measurements on lines {rows}")
 
-    # grids
+    # grids, every side state on every point
     for key, table in frame[constraint].groupby(TABLE_KEY, sort=False):
         _check_grid(table, key, path)
+        points = [set(zip(state["index_1"], state["index_2"].fillna(-1))) for _, state in table.groupby("side")]
+        if any(found != points[0] for found in points[1:]):
+            raise WriterError(f"{path}: table {' '.join(str(part) for part in key if part)} holds its side "
+                              "states at different points")
     return frame
+
+
+def worse_states(frame):
+    """the worse side state of each point, as the library is written
+
+    A when on min_pulse_width is ignored by OpenSTA, which takes whichever group
+    it reads last, so a table measured at several side states is written once,
+    at the larger value of each point.
+    """
+    order = frame.sort_values("value", ascending=False, kind="stable")
+    return order.drop_duplicates(POINT_KEY, keep="first").sort_index()
 
 
 def _number(value):
@@ -378,7 +394,7 @@ def write_library(csv_path, corner_name, out_path, criterion=WRITTEN_CRITERION,
     corner = kit.corner(corner_name)
 
     # cell contents
-    constraints = frame[frame["arc"].isin(CONSTRAINT_ARCS)]
+    constraints = worse_states(frame[frame["arc"].isin(CONSTRAINT_ARCS)])
     dropped = np.zeros(len(constraints), dtype=bool)
     for item in left_out:
         timing_type, _, pin = item.partition("/")

@@ -2,7 +2,7 @@ import pytest
 
 from strecov import kit
 from strecov.cells import CellError
-from strecov.characterise import combine, plan_jobs
+from strecov.characterise import CharacteriseError, combine, plan_jobs, worst_states
 
 DFRTP = "sky130_fd_sc_hd__dfrtp_1"
 TT = "tt_025C_1v80"
@@ -16,29 +16,35 @@ def row(value, side="CLK=0", criterion="pass_fail", index_1="0.01", index_2="0.5
             "value": value, "unit": "ns", "runs": 9, "note": ""}
 
 
-# worst side state
+# side states
 
 @pytest.mark.parametrize("reverse", [False, True])
 @pytest.mark.parametrize("smaller, larger", [("0.2", "0.3"), ("9.5", "10.5"), ("-0.1", "-0.05")])
-def test_larger_side_is_kept(reverse, smaller, larger):
+def test_every_state_is_kept_and_the_larger_is_written(reverse, smaller, larger):
     rows = [row(smaller, side="CLK=0"), row(larger, side="CLK=1")]
     if reverse:
         rows.reverse()
-    kept = combine(rows)
+    assert [(entry["value"], entry["side"]) for entry in combine(rows)] == [(smaller, "CLK=0"), (larger, "CLK=1")]
+    kept = worst_states(rows)
     assert len(kept) == 1
     assert (kept[0]["value"], kept[0]["side"]) == (larger, "CLK=1")
 
 
+def test_a_state_measured_twice_fails():
+    with pytest.raises(CharacteriseError, match="twice"):
+        combine([row("0.2"), row("0.3")])
+
+
 def test_criteria_are_kept_apart():
-    kept = combine([row("0.3", criterion="pushout"), row("0.2", criterion="pass_fail"),
-                    row("0.4", side="CLK=1", criterion="pass_fail")])
+    kept = worst_states([row("0.3", criterion="pushout"), row("0.2", criterion="pass_fail"),
+                         row("0.4", side="CLK=1", criterion="pass_fail")])
     by_criterion = {entry["criterion"]: (entry["value"], entry["side"]) for entry in kept}
     assert by_criterion == {"pushout": ("0.3", "CLK=0"), "pass_fail": ("0.4", "CLK=1")}
 
 
 def test_points_and_tables_are_kept_apart():
-    kept = combine([row("0.3", index_1="0.5"), row("0.2", index_1="0.01"),
-                    row("0.1", pin="CLK", table="rise_constraint")])
+    kept = worst_states([row("0.3", index_1="0.5"), row("0.2", index_1="0.01"),
+                         row("0.1", pin="CLK", table="rise_constraint")])
     assert sorted(entry["value"] for entry in kept) == ["0.1", "0.2", "0.3"]
 
 
@@ -72,7 +78,8 @@ def test_dfrtp_plan():
     assert by_kind["removal"][0].index_2 == constrained
     for kind in ("recovery", "removal"):
         assert [job.pin for job in by_kind[kind]] == ["RESET_B"]
-    assert sorted(job.level for job in by_kind["clock_pulse"]) == [0, 1]
+    # each clock pulse is measured storing 0 and storing 1, a side state of its own
+    assert sorted((job.level, job.stored) for job in by_kind["clock_pulse"]) == [(0, 0), (0, 1), (1, 0), (1, 1)]
     # the first interval of a pulse table is cut into sixteen steps
     pulse = (0.01, *(0.01 + 0.245 * step / 16 for step in range(1, 16)), 0.255, 0.5, 1.0, 1.5)
     assert all(job.pin == "CLK" and job.index_1 == ns(*pulse) for job in by_kind["clock_pulse"])

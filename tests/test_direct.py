@@ -18,13 +18,18 @@ EDGE = 3e-9
 WIDE = 2.5e-9
 
 
-def _value(pin, timing_type, table, index_1, index_2, criterion, cell="dfrtp_1"):
+def _value(pin, timing_type, table, index_1, index_2, criterion, cell="dfrtp_1", side=None):
+    """the value of a point in one side state, or the written one (the worse state), and that state"""
     with open(ROOT / f"reports/data/tt_025C_1v80/{cell}.csv", newline="") as stream:
-        for row in csv.DictReader(stream):
-            if (row["pin"], row["timing_type"], row["table"], row["index_1"], row["index_2"],
-                    row["criterion"]) == (pin, timing_type, table, index_1, index_2, criterion):
-                return float(row["value"]) * 1e-9, row["side"]
-    raise AssertionError(f"no {timing_type} {table} {criterion} row at {index_1} {index_2}")
+        found = [row for row in csv.DictReader(stream)
+                 if (row["pin"], row["timing_type"], row["table"], row["index_1"], row["index_2"],
+                     row["criterion"]) == (pin, timing_type, table, index_1, index_2, criterion)]
+    if side is not None:
+        found = [row for row in found if row["side"] == side]
+    if not found:
+        raise AssertionError(f"no {timing_type} {table} {criterion} row at {index_1} {index_2} {side or ''}")
+    worst = max(found, key=lambda row: float(row["value"]))
+    return float(worst["value"]) * 1e-9, worst["side"]
 
 
 class Wave:
@@ -128,8 +133,10 @@ def direct(extracted, tmp_path_factory):
 
     recovery = {c: _value("RESET_B", "recovery_rising", "rise_constraint", "0.5", "0.01", c)[0] for c in ("pass_fail", "pushout")}
     removal = {c: _value("RESET_B", "removal_rising", "rise_constraint", "0.01", "0.5", c)[0] for c in ("pass_fail", "pushout")}
-    high = {c: _value("CLK", "min_pulse_width", "rise_constraint", "0.01", "", c)[0] for c in ("pass_fail", "pushout")}
-    triangle, _ = _value("CLK", "min_pulse_width", "rise_constraint", "0.5", "", "triangular")
+    # the direct clock pulses store 1, so they are compared with the state where Q rises
+    high = {c: _value("CLK", "min_pulse_width", "rise_constraint", "0.01", "", c, side="Q=1")[0]
+            for c in ("pass_fail", "pushout")}
+    triangle, _ = _value("CLK", "min_pulse_width", "rise_constraint", "0.5", "", "triangular", side="Q=1")
     reset, side = _value("RESET_B", "min_pulse_width", "fall_constraint", "0.01", "", "pass_fail")
     assert side == "CLK=1"
 
@@ -152,7 +159,7 @@ def direct(extracted, tmp_path_factory):
     add("triangle_short", _clock_pulse("triangle_short", triangle - 3e-12, 0.5e-9), "pass_fail", triangle, False)
     latch = {c: _value("RESET_B", "recovery_rising", "rise_constraint", "0.5", "0.01", c, "dlrtn_1")[0]
              for c in ("pass_fail", "pushout")}
-    gate, _ = _value("GATE_N", "min_pulse_width", "fall_constraint", "0.01", "", "pass_fail", "dlrtn_1")
+    gate, _ = _value("GATE_N", "min_pulse_width", "fall_constraint", "0.01", "", "pass_fail", "dlrtn_1", side="Q=1")
     lines.extend(_latch_recovery("latch_reference", WIDE))
     for criterion, margin in (("pass_fail", 3e-12), ("pushout", 2e-12)):
         for suffix, offset, expect in (("early", margin, True), ("late", -margin, False)):

@@ -76,7 +76,6 @@ def test_class_just_past_limit_misses(tmp_path):
     medians, misses, _ = kitgate.judge([path], 10.0)
     assert medians[(TT, DFRTP, "recovery")].median == pytest.approx(10.01)
     assert set(misses) == {(TT, DFRTP, "recovery")}
-    assert kitgate.main([path], 10.0) == 1
 
 
 def test_class_just_inside_limit_passes(tmp_path):
@@ -84,7 +83,6 @@ def test_class_just_inside_limit_passes(tmp_path):
     medians, misses, _ = kitgate.judge([path], 10.0)
     assert medians[(TT, DFRTP, "recovery")].median == pytest.approx(9.99)
     assert misses == {}
-    assert kitgate.main([path], 10.0) == 0
 
 
 @pytest.mark.parametrize("reverse", [False, True])
@@ -97,10 +95,6 @@ def test_worse_cell_is_the_miss_in_either_order(tmp_path, capsys, reverse):
     assert medians[(TT, DFRTP, "recovery")].median == pytest.approx(5.0)
     assert medians[(TT, DFRTP_4, "recovery")].median == pytest.approx(20.0)
     assert set(misses) == {(TT, DFRTP_4, "recovery")}
-    assert kitgate.main([path], 10.0) == 1
-    lines = capsys.readouterr().out.splitlines()
-    assert any(line.startswith("miss") and DFRTP_4 in line for line in lines)
-    assert any(line.startswith("pass") and f"{DFRTP} " in line for line in lines)
 
 
 def test_classes_are_judged_apart(tmp_path):
@@ -126,34 +120,31 @@ def test_missing_file(tmp_path):
     path = tmp_path / f"reference.{TT}.csv"
     with pytest.raises(GateError, match="missing"):
         kitgate.judge([path], 10.0)
-    assert kitgate.main([path], 10.0) == 2
 
 
 def test_wrong_file_name(tmp_path):
     path = write(tmp_path, [entry(100, 100)], name="notes.txt")
     with pytest.raises(GateError, match="reference.CORNER.csv"):
         kitgate.judge([path], 10.0)
-    assert kitgate.main([path], 10.0) == 2
 
 
 @pytest.mark.parametrize("name", [f"{TT}.csv", f"reference.{TT}.txt", "reference.csv"])
 def test_half_right_file_name(tmp_path, name):
     path = write(tmp_path, [entry(100, 100)], name=name)
-    assert kitgate.main([path], 10.0) == 2
+    with pytest.raises(GateError):
+        kitgate.judge([path], 10.0)
 
 
 def test_missing_column(tmp_path):
     path = write(tmp_path, [entry(100, 100)], columns=COLUMNS[:-1])
     with pytest.raises(GateError, match="kit_ps"):
         kitgate.judge([path], 10.0)
-    assert kitgate.main([path], 10.0) == 2
 
 
 def test_no_entry(tmp_path):
     path = write(tmp_path, [])
     with pytest.raises(GateError, match="no entry"):
         kitgate.judge([path], 10.0)
-    assert kitgate.main([path], 10.0) == 2
 
 
 @pytest.mark.parametrize("own, kit", [("abc", 100), (100, ""), ("1,5", 100)])
@@ -161,48 +152,49 @@ def test_unreadable_number(tmp_path, own, kit):
     path = write(tmp_path, [entry(100, 100), entry(own, kit)])
     with pytest.raises(GateError, match="line 3"):
         kitgate.judge([path], 10.0)
-    assert kitgate.main([path], 10.0) == 2
 
 
 def test_zero_kit_value(tmp_path):
     path = write(tmp_path, [entry(100, 0)])
     with pytest.raises(GateError, match="zero"):
         kitgate.judge([path], 10.0)
-    assert kitgate.main([path], 10.0) == 2
 
 
 @pytest.mark.parametrize("own, kit", [("nan", 100), (100, "nan"), (100, "inf")])
 def test_number_that_is_no_figure(tmp_path, own, kit):
     path = write(tmp_path, [entry(own, kit)])
-    assert kitgate.main([path], 10.0) == 2
+    with pytest.raises(GateError, match="finite"):
+        kitgate.judge([path], 10.0)
 
 
 def test_short_row(tmp_path):
     path = tmp_path / f"reference.{TT}.csv"
     path.write_text(",".join(COLUMNS) + f"\n{DFRTP},CLK-RESET_B,recovery_rising,rise_constraint\n")
-    assert kitgate.main([path], 10.0) == 2
+    with pytest.raises(GateError, match="short"):
+        kitgate.judge([path], 10.0)
 
 
 def test_unknown_cell_of_pulse_row(tmp_path):
     path = write(tmp_path, [entry(100, 100, cell="sky130_fd_sc_hd__nocell_1",
                                   timing_type="min_pulse_width", arc="CLK-CLK")])
-    assert kitgate.main([path], 10.0) == 2
+    with pytest.raises(GateError, match="cell table"):
+        kitgate.judge([path], 10.0)
 
 
-def _data_root(tmp_path, scale):
+def _data_root(tmp_path, scale, cell=DFRTP):
     """a measurement file whose recovery is the kit's times scale at every point"""
     from strecov import kit
     from strecov.characterise import COLUMNS
     folder = tmp_path / "data" / "tt_025C_1v80"
-    folder.mkdir(parents=True)
-    table = next(table for table in kit.kit_tables("tt_025C_1v80", DFRTP)
+    folder.mkdir(parents=True, exist_ok=True)
+    table = next(table for table in kit.kit_tables("tt_025C_1v80", cell)
                  if table.timing_type == "recovery_rising")
-    with open(folder / "dfrtp_1.csv", "w", newline="") as stream:
+    with open(folder / f"{cell.removeprefix('sky130_fd_sc_hd__')}.csv", "w", newline="") as stream:
         writer = csv.DictWriter(stream, fieldnames=COLUMNS)
         writer.writeheader()
         for first, row in zip(table.index_1, table.values):
             for second, value in zip(table.index_2, row):
-                writer.writerow({"cell": DFRTP, "corner": "tt_025C_1v80", "netlist": "extracted",
+                writer.writerow({"cell": cell, "corner": "tt_025C_1v80", "netlist": "extracted",
                                  "arc": "recovery", "timing_type": "recovery_rising", "pin": "RESET_B",
                                  "related_pin": "CLK", "table": "rise_constraint", "side": "",
                                  "index_1": first, "index_2": second, "criterion": "pushout",
@@ -217,17 +209,49 @@ def test_measured_median_by_hand(tmp_path):
     assert medians["recovery"].judged == 9
 
 
-@pytest.mark.parametrize("limit, stale", [(5.01, True), (4.99, False)])
-def test_left_out_row_just_past_the_limit(tmp_path, limit, stale):
-    rows = [(f"project:arc:{DFRTP}/tt_025C_1v80/recovery_rising", "misses the kit")]
-    found, kept = kitgate.stale_left_out(rows, {"tt_025C_1v80"}, _data_root(tmp_path, 1.05), limit)
-    assert (len(found), len(kept)) == ((1, 0) if stale else (0, 1))
+def _pending(tmp_path, *keys):
+    path = tmp_path / "pending"
+    path.write_text("".join(f"{key}  misses the kit\n" for key in keys))
+    return path
+
+
+RECOVERY_ROW = f"project:arc:{DFRTP}/tt_025C_1v80/recovery_rising"
+
+
+@pytest.mark.parametrize("limit, verdict", [(5.01, "stale"), (4.99, "left out")])
+def test_left_out_row_just_past_the_limit(tmp_path, capsys, limit, verdict):
+    root = _data_root(tmp_path, 1.05)
+    code = kitgate.main(TT, [DFRTP], limit, root, _pending(tmp_path, RECOVERY_ROW))
+    assert code == (1 if verdict == "stale" else 0)
+    assert any(line.startswith(verdict) and "recovery" in line for line in capsys.readouterr().out.splitlines())
+
+
+@pytest.mark.parametrize("limit, code", [(5.01, 0), (4.99, 1)])
+def test_unlisted_class_just_past_the_limit(tmp_path, capsys, limit, code):
+    assert kitgate.main(TT, [DFRTP], limit, _data_root(tmp_path, 1.05), _pending(tmp_path)) == code
+    verdict = "pass" if code == 0 else "miss"
+    assert any(line.startswith(verdict) for line in capsys.readouterr().out.splitlines())
 
 
 def test_left_out_row_without_data_fails(tmp_path):
-    rows = [(f"project:arc:{DFRTP}/tt_025C_1v80/recovery_rising", "misses the kit")]
-    with pytest.raises(GateError, match="missing"):
-        kitgate.stale_left_out(rows, {"tt_025C_1v80"}, tmp_path, 10.0)
+    assert kitgate.main(TT, [DFRTP], 10.0, tmp_path, _pending(tmp_path, RECOVERY_ROW)) == 2
+
+
+def test_left_out_row_of_an_unmeasured_class_fails(tmp_path):
+    row = f"project:arc:{DFRTP}/tt_025C_1v80/removal_rising"
+    assert kitgate.main(TT, [DFRTP], 10.0, _data_root(tmp_path, 1.0), _pending(tmp_path, row)) == 2
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_worse_cell_is_the_miss_in_either_order(tmp_path, reverse):
+    _data_root(tmp_path, 1.05)
+    _data_root(tmp_path, 1.20, DFRTP_4)
+    cells = [DFRTP_4, DFRTP] if reverse else [DFRTP, DFRTP_4]
+    figures, misses, stale, unjudged, _ = kitgate.gate(TT, cells, tmp_path / "data", 10.0, [])
+    assert figures[(TT, DFRTP, "recovery")].median == pytest.approx(5.0, abs=1e-6)
+    assert figures[(TT, DFRTP_4, "recovery")].median == pytest.approx(20.0, abs=1e-6)
+    assert set(misses) == {(TT, DFRTP_4, "recovery")}
+    assert not stale and not unjudged
 
 
 def test_entries_between_the_kit_points_are_not_judged(tmp_path):
@@ -317,17 +341,9 @@ def test_class_with_no_judged_point_is_undecided(tmp_path, capsys):
     figure = kitgate.measured(TT, DFRTP, root)["async_pulse"]
     assert figure == kitgate.Figure(None, 0, 2)
     assert kitgate.describe(figure).startswith("no judged point")
-    rows = [(f"project:arc:{DFRTP}/{TT}/min_pulse_width/RESET_B", "misses the kit")]
-    with pytest.raises(GateError, match="no judged point"):
-        kitgate.stale_left_out(rows, {TT}, root, 10.0)
-
-
-def test_undecided_class_fails_the_gate(tmp_path, monkeypatch, capsys):
-    undecided = {(TT, DFRTP, "async_pulse"): kitgate.Figure(None, 0, 2)}
-    monkeypatch.setattr(kitgate, "judge", lambda *arguments: (undecided, {}, undecided))
-    assert kitgate.main([tmp_path / f"reference.{TT}.csv"], 10.0) == 1
+    assert kitgate.main(TT, [DFRTP], 10.0, root, _pending(tmp_path)) == 1
     captured = capsys.readouterr()
-    assert "open" in captured.out and "no judged point" in captured.out
+    assert any(line.startswith("open") for line in captured.out.splitlines())
     assert "undecided" in captured.err
 
 
@@ -344,10 +360,49 @@ def test_left_out_row_garbled(suffix):
         kitgate.left_out_class(DFRTP, suffix)
 
 
-@pytest.mark.parametrize("scale, stale", [(1.09, True), (1.11, False)])
-def test_left_out_pulse_row_is_judged_at_its_measured_point(tmp_path, scale, stale):
+@pytest.mark.parametrize("scale, code", [(1.09, 1), (1.11, 0)])
+def test_left_out_pulse_row_is_judged_at_its_measured_point(tmp_path, scale, code):
     root = _pulse_root(tmp_path, TT, [(0.01, f"{0.1807697 * scale:.6f}", False), (0.5, "0.833333", True),
                                       (1.5, "2.500000", True)])
-    rows = [(f"project:arc:{DFRTP}/{TT}/min_pulse_width/RESET_B", "misses the kit")]
-    found, kept = kitgate.stale_left_out(rows, {TT}, root, 10.0)
-    assert (len(found), len(kept)) == ((1, 0) if stale else (0, 1))
+    row = f"project:arc:{DFRTP}/{TT}/min_pulse_width/RESET_B"
+    assert kitgate.main(TT, [DFRTP], 10.0, root, _pending(tmp_path, row)) == code
+
+
+# side states
+
+def _state(side, value, index_1="0.01"):
+    return {"cell": DFRTP, "arc": "min_pulse_width", "pin": "RESET_B", "related_pin": "RESET_B",
+            "table": "fall_constraint", "index_1": index_1, "index_2": "", "criterion": "pushout",
+            "side": side, "value": value}
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_kit_state_and_written_worse_state_in_both_orders(reverse):
+    from strecov.characterise import worst_states
+    rows = [_state("CLK=0", "0.180"), _state("CLK=1", "0.299")]
+    if reverse:
+        rows.reverse()
+    assert [row["value"] for row in kitgate.kit_states(rows, {"async_pulse": "inactive"})] == ["0.180"]
+    assert [row["value"] for row in kitgate.kit_states(rows, {"async_pulse": "active"})] == ["0.299"]
+    assert [row["value"] for row in kitgate.kit_states(rows, {"async_pulse": "worse"})] == ["0.299"]
+    assert [row["value"] for row in worst_states(rows)] == ["0.299"]
+
+
+def test_kit_state_needs_its_row():
+    with pytest.raises(GateError, match="CLK=0"):
+        kitgate.kit_states([_state("CLK=1", "0.3"), _state("CLK=2", "0.2")], {"async_pulse": "inactive"})
+    with pytest.raises(GateError, match="twice"):
+        kitgate.kit_states([_state("CLK=1", "0.3"), _state("CLK=1", "0.2")], {"async_pulse": "inactive"})
+    with pytest.raises(GateError, match="no kit state"):
+        kitgate.kit_states([_state("CLK=0", "0.3"), _state("CLK=1", "0.2")], {"async_pulse": "sideways"})
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_clock_pulse_kit_state_in_both_orders(reverse):
+    rows = [dict(_state("Q=0", "0.15"), pin="CLK", related_pin="CLK", table="rise_constraint"),
+            dict(_state("Q=1", "0.36"), pin="CLK", related_pin="CLK", table="rise_constraint")]
+    if reverse:
+        rows.reverse()
+    assert [row["value"] for row in kitgate.kit_states(rows, {"clock_pulse": "fall"})] == ["0.15"]
+    assert [row["value"] for row in kitgate.kit_states(rows, {"clock_pulse": "rise"})] == ["0.36"]
+    assert [row["value"] for row in kitgate.kit_states(rows)] == ["0.36"]

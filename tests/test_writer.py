@@ -193,3 +193,41 @@ def test_left_out_must_name_a_measured_arc(tmp_path):
     with pytest.raises(writer.WriterError, match="every constraint table"):
         writer.write_library(CASE, "tt_025C_1v80", tmp_path / "x.lib",
                              left_out=("recovery_rising", "removal_rising", "min_pulse_width"))
+
+
+# side states
+
+def _two_states(frame, low, high, reverse):
+    """the RESET_B pulse measured at CLK=0 and CLK=1, the second state's pushout values scaled"""
+    pulse = frame[(frame["pin"] == "RESET_B") & (frame["arc"] == "min_pulse_width")]
+    first = pulse.assign(side="CLK=0", value=[f"{float(value) * low:.6f}" for value in pulse["value"]])
+    second = pulse.assign(side="CLK=1", value=[f"{float(value) * high:.6f}" for value in pulse["value"]])
+    rest = frame.drop(pulse.index)
+    parts = [rest, second, first] if reverse else [rest, first, second]
+    return pd.concat(parts, ignore_index=True)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_worse_side_state_is_written_in_either_order(tmp_path, reverse):
+    frame = _case()
+    path = _variant(tmp_path, _two_states(frame, 1.0, 1.5, reverse))
+    out = writer.write_library(path, "tt_025C_1v80", tmp_path / "states.lib")
+    library = parse_liberty(out.read_text())
+    table = _timing(library, "RESET_B", "min_pulse_width").get_group("fall_constraint")
+    expected = sorted((float(row.index_1), float(row.value) * 1.5) for row in frame.itertuples()
+                      if row.pin == "RESET_B" and row.arc == "min_pulse_width" and row.criterion == "pushout")
+    assert list(table.get_array("values")[0]) == pytest.approx([value for _, value in expected], abs=2e-6)
+
+
+def test_side_states_on_different_points_fail(tmp_path):
+    frame = _two_states(_case(), 1.0, 1.5, False)
+    drop = frame[(frame["side"] == "CLK=1") & (frame["criterion"] == "pushout")].index[0]
+    with pytest.raises(writer.WriterError, match="side states at different points"):
+        writer.write_library(_variant(tmp_path, frame.drop(drop)), "tt_025C_1v80", tmp_path / "x.lib")
+
+
+def test_a_side_state_listed_twice_fails(tmp_path):
+    frame = _case()
+    doubled = pd.concat([frame, frame[frame["pin"] == "RESET_B"].head(1)], ignore_index=True)
+    with pytest.raises(writer.WriterError, match="duplicate"):
+        writer.write_library(_variant(tmp_path, doubled), "tt_025C_1v80", tmp_path / "x.lib")

@@ -36,9 +36,10 @@ signoff is the sign-off of this project. It is configured in signoff/strecov.tom
 | `strecov characterise CELL... --corner C --netlists extracted plain` | measure every table into reports/data |
 | `strecov write CELL... --corner C` | Liberty from reports/data, the writer's only input |
 | `strecov report CELL... --corner C` | reports/C.md |
-| `strecov kit-gate reference.C.csv` | median error against the kit per cell and arc class, at most 10% |
+| `strecov kit-gate CELL... --corner C` | median error against the kit per cell and arc class at the kit's points, from reports/data, at most 10% unless left out and listed |
 | `strecov netlist-check CELL...` | the netlist that is characterised against the kit's SPICE, device by device |
 | `strecov load-study CELL --corner C` | pushout recovery at each load of the kit's delay axis |
+| `strecov convention-study` | every candidate convention at the kit's points of three corners, the adopted ones at three more, written to reports/conventions_tt_025C_1v80.md |
 | `python -m strecov.unseen CELL... --corner C` | direct runs at slew pairs off every written grid, against the tables |
 | `python -m strecov.gridscan CELL... --corner C` | the kit's grid against the refined one at the added points |
 | `python -m strecov.histograms --corner C` | error histograms per arc class against the kit |
