@@ -1,4 +1,4 @@
-# the main job characterises CELLS at CORNER and writes lib/; make test is what CI runs
+# the main job characterises CELLS at CORNERS and writes lib/; make test is what CI runs
 
 PYTHON ?= python3
 VENV := .venv
@@ -7,6 +7,9 @@ PYTEST := $(VENV)/bin/pytest
 STEP := .ci/step
 WORKERS ?= $(shell env -u OMP_NUM_THREADS nproc)
 CORNER := tt_025C_1v80
+VALIDATION := ss_n40C_1v60 ff_100C_1v95
+CORNERS := $(CORNER) $(VALIDATION)
+WRITE_CORNERS ?= $(CORNERS)
 CELLS := dfrtp_1 dfrtp_4 dfstp_2 dfbbn_2 sdfrtn_1 dlrtn_1
 SAMPLE := dfrtp_1 dlrtn_1
 REST := $(filter-out $(SAMPLE),$(CELLS))
@@ -14,7 +17,7 @@ DATA ?= reports/data
 CONFIGS := signoff/strecov.toml signoff/strecov_extracted.toml
 
 .PHONY: lib test extract characterise write signoff kit-gate netlist-check plain-acceptance report \
-        unseen unseen-ci grid-scan histograms conventions bench sample fault-lib clean
+        unseen unseen-ci grid-scan histograms conventions load-study corners bench sample fault-lib clean
 
 $(VENV)/installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -25,19 +28,25 @@ $(VENV)/installed: pyproject.toml
 extract: $(VENV)/installed
 	signoff extract signoff/strecov.toml $(addprefix sky130_fd_sc_hd__,$(CELLS))
 
+# the plain netlists are the acceptance run at tt only
 characterise: extract
 	$(STRECOV) characterise $(CELLS) --corner $(CORNER) --netlists extracted plain --workers $(WORKERS) --data $(DATA)
+	set -e; for corner in $(VALIDATION); do \
+	    $(STRECOV) characterise $(CELLS) --corner $$corner --netlists extracted --workers $(WORKERS) --data $(DATA); \
+	done
 
 # lib/ holds the committed library, build/lib the copy that signoff's rebuilt check compares with it
 write: $(VENV)/installed
-	$(STRECOV) write $(CELLS) --corner $(CORNER) --data $(DATA) --lib build/lib
-	$(STRECOV) write $(CELLS) --corner $(CORNER) --netlists plain --data $(DATA) --lib build/lib
+	set -e; for corner in $(WRITE_CORNERS); do \
+	    $(STRECOV) write $(CELLS) --corner $$corner --data $(DATA) --lib build/lib; \
+	done
+	$(if $(filter $(CORNER),$(WRITE_CORNERS)),$(STRECOV) write $(CELLS) --corner $(CORNER) --netlists plain --data $(DATA) --lib build/lib)
 
 signoff:
 	set -e; for config in $(CONFIGS); do signoff run $$config; done
 
 kit-gate: $(VENV)/installed
-	$(STRECOV) kit-gate $(CELLS) --corner $(CORNER) --data $(DATA)
+	set -e; for corner in $(CORNERS); do $(STRECOV) kit-gate $(CELLS) --corner $$corner --data $(DATA); done
 
 netlist-check: extract
 	$(STRECOV) netlist-check $(CELLS)
@@ -46,35 +55,49 @@ plain-acceptance: $(VENV)/installed
 	$(VENV)/bin/python -m strecov.plain --corner $(CORNER) --lib build/lib
 
 report: $(VENV)/installed
-	$(STRECOV) report $(CELLS) --corner $(CORNER) --plain-figure build/plain/figure.json
+	set -e; for corner in $(CORNERS); do \
+	    $(STRECOV) report $(CELLS) --corner $$corner --plain-figure build/plain/figure.json; \
+	done
+	$(VENV)/bin/python -m strecov.corners
 
 # direct runs at slew pairs off every written grid, and the fixed subset CI runs
 unseen: $(VENV)/installed
-	$(VENV)/bin/python -m strecov.unseen $(CELLS) --corner $(CORNER) --workers $(WORKERS) \
-	    --report reports/unseen_$(CORNER).md
+	set -e; for corner in $(CORNERS); do \
+	    $(VENV)/bin/python -m strecov.unseen $(CELLS) --corner $$corner --workers $(WORKERS) \
+	        --report reports/unseen_$$corner.md; \
+	done
 
 unseen-ci: $(VENV)/installed
 	$(VENV)/bin/python -m strecov.unseen --ci --corner $(CORNER) --workers $(WORKERS)
+	$(VENV)/bin/python -m strecov.unseen dfrtp_1 --ci --corner ss_n40C_1v60 --workers $(WORKERS) \
+	    --report build/unseen/report_ss_n40C_1v60.md --table build/unseen/report_ss_n40C_1v60.csv
 
 grid-scan: $(VENV)/installed
-	$(VENV)/bin/python -m strecov.gridscan $(CELLS) --corner $(CORNER)
+	set -e; for corner in $(CORNERS); do $(VENV)/bin/python -m strecov.gridscan $(CELLS) --corner $$corner; done
 
 histograms: $(VENV)/installed
-	$(VENV)/bin/python -m strecov.histograms --corner $(CORNER)
+	set -e; for corner in $(CORNERS); do $(VENV)/bin/python -m strecov.histograms --corner $$corner; done
+
+load-study: $(VENV)/installed
+	set -e; for corner in $(CORNERS); do $(STRECOV) load-study dfrtp_1 --corner $$corner --workers $(WORKERS); done
 
 # the kit's conventions at three corners and the adopted ones at three more; hours of core time
 conventions: extract
 	$(STRECOV) convention-study --workers $(WORKERS)
 
-lib: characterise write
-	$(STRECOV) write $(CELLS) --corner $(CORNER) --data $(DATA) --lib lib
-	$(MAKE) netlist-check signoff kit-gate plain-acceptance unseen grid-scan histograms conventions report
+corners: $(VENV)/installed
+	$(VENV)/bin/python -m strecov.corners
 
-# CI characterises the sample afresh and rebuilds the rest from the committed measurements
+lib: characterise write
+	set -e; for corner in $(CORNERS); do $(STRECOV) write $(CELLS) --corner $$corner --data $(DATA) --lib lib; done
+	$(MAKE) netlist-check signoff kit-gate plain-acceptance unseen grid-scan histograms load-study conventions report
+
+# CI characterises the sample afresh at tt and rebuilds the rest from the committed measurements
 sample: extract
 	$(STRECOV) characterise $(SAMPLE) --corner $(CORNER) --netlists extracted plain --workers $(WORKERS) --data build/data
-	$(MAKE) --no-print-directory write CELLS="$(SAMPLE)" DATA=build/data
-	$(MAKE) --no-print-directory write CELLS="$(REST)"
+	$(MAKE) --no-print-directory write CELLS="$(SAMPLE)" DATA=build/data WRITE_CORNERS=$(CORNER)
+	$(MAKE) --no-print-directory write CELLS="$(REST)" WRITE_CORNERS=$(CORNER)
+	$(MAKE) --no-print-directory write WRITE_CORNERS="$(VALIDATION)"
 
 # a fault's build: the committed library of CELLS written again by the code of this copy
 fault-lib:

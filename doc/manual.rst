@@ -140,6 +140,8 @@ Conventions of the kit
 
 The kit does not state how its constraint tables were measured. ``strecov convention-study`` applies candidate conventions to every constraint table of the six cells at the kit's own points of tt_025C_1v80, ss_n40C_1v60 and ff_100C_1v95, and writes reports/conventions_tt_025C_1v80.md. A candidate is adopted as the kit's convention only if it brings a class within 10% at all three corners and pushes no class over 10% at a corner where it met the bound. The adopted conventions are then run, unchanged, at the kit's points of tt_100C_1v80, ss_100C_1v60 and ff_n40C_1v95, which the study never used. The study belongs to the main job and runs in a cache of its own, emptied first, so that its report gives the cost of every run.
 
+No candidate met that rule. Measuring a clock pulse storing each state was adopted as the written method instead, because the stored data is a side state and the written table must hold at the worse state. The kit's tables are therefore compared at the worse state of every pulse. The recovery and removal misses of dfbbn_2, dlrtn_1 and sdfrtn_1 at tt, and most classes at ss_n40C_1v60 and ff_100C_1v95, stay unexplained by any convention tried, and stand on signoff/pending with their figures.
+
 Simulation
 ----------
 

@@ -5,7 +5,7 @@ from pathlib import Path
 
 from . import characterise as characterise_module
 from . import kit, netlists, pending, writer
-from .arcs import ArcError
+from .arcs import CONSTRAINT_LOAD, ArcError
 from .bench import BenchError
 from .cache import CacheError
 from .cells import CellError
@@ -70,7 +70,9 @@ def library_path(corner, cell_name, netlist, lib_root):
 
 def _command_load_study(arguments):
     corner = kit.corner(arguments.corner)
-    loads = arguments.loads or [value * 1e-12 for value in kit.delay_loads(corner, find_cell(arguments.cell).name)]
+    # the cell's own load axis at this corner, with 0.5 fF and the written load, which it may lack
+    axis = [value * 1e-12 for value in kit.delay_loads(corner, find_cell(arguments.cell).name)]
+    loads = arguments.loads or sorted({round(load, 20) for load in [*axis, 0.5e-15, CONSTRAINT_LOAD]})
     path = characterise_module.load_study(arguments.cell, corner.name, loads, arguments.workers)
     print(f"wrote {path}")
 

@@ -81,21 +81,36 @@ def parse_corner(name, shipped=False):
                   shipped=shipped)
 
 
+def corner_files(names):
+    """corner name -> file name, from the file names of a Liberty folder
+
+    The ccsnoise variant stands in only where the plain file is absent. A
+    library file whose corner does not parse is an error, never skipped.
+    """
+    files = {}
+    for name in sorted(names):
+        if not name.endswith(".lib"):
+            continue
+        match = _LIBRARY_FILE.fullmatch(name)
+        if match is None or _CORNER_NAME.fullmatch(match["corner"]) is None:
+            raise KitError(f"{name}: not a {PREFIX}<process>_<temperature>C_<volts>v<fraction>.lib file")
+        if match["variant"] is None or match["corner"] not in files:
+            files[match["corner"]] = name
+    if not files:
+        raise KitError(f"no {PREFIX}<corner>.lib file among {len(names)} names")
+    return files
+
+
 def _shipped_files(folder):
     """corner name -> library file; the ccsnoise variant only stands in when the plain file is absent"""
     folder = Path(folder)
     if not folder.is_dir():
         raise KitError(f"no kit Liberty folder {folder}")
-    files = {}
-    for path in sorted(folder.iterdir()):
-        match = _LIBRARY_FILE.fullmatch(path.name)
-        if match is None or _CORNER_NAME.fullmatch(match["corner"]) is None:
-            continue
-        if match["variant"] is None or match["corner"] not in files:
-            files[match["corner"]] = path
-    if not files:
-        raise KitError(f"no {PREFIX}<corner>.lib file in {folder}")
-    return files
+    try:
+        names = corner_files([path.name for path in folder.iterdir()])
+    except KitError as error:
+        raise KitError(f"{folder}: {error}") from None
+    return {corner: folder / name for corner, name in names.items()}
 
 
 def shipped_corners(folder=None):

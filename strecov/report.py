@@ -136,12 +136,13 @@ def _median_lines(corner, plain_figure, cells, data_root):
             if figure in figures:
                 bound = "10" if name == "strecov_extracted" or figure.endswith("extracted_pct") else "25"
                 lines.append(f"| `signoff run {config}` | {figure} | {figures[figure]:.1f} | {bound} | {verdict} |")
-    if plain_figure and Path(plain_figure).is_file():
+    has_plain = all(data_path(corner, name, "plain", data_root).is_file() for name in cells)
+    if has_plain:
+        if not (plain_figure and Path(plain_figure).is_file()):
+            raise FileNotFoundError("the plain acceptance figure is missing; run make plain-acceptance")
         plain = json.loads(Path(plain_figure).read_text())
         lines.append(f"| `{plain['command']}` (plain netlists) | {plain['figure']} | {plain['value']:.1f} | "
                      f"{plain['goal']:g} | {'met' if plain['value'] <= plain['goal'] else 'missed'} |")
-    else:
-        raise FileNotFoundError("the plain acceptance figure is missing; run make plain-acceptance")
     reference = ROOT / f"build/signoff/strecov/models/reference.{corner}.csv"
     result, _, _ = kitgate.judge([reference], 10.0, ROOT / "lib", data_root)
     lines += ["", "The written values per cell and arc class at the kit's own points, from the reference "
@@ -163,45 +164,62 @@ def _median_lines(corner, plain_figure, cells, data_root):
               "| in lib/ |", "|---|---|---|---|---|---|---|"]
     for name in cells:
         left = {kitgate.left_out_class(name, suffix) for suffix in pending.left_out(name, corner)}
-        plain = kitgate.measured(corner, name, data_root, netlist="plain")
+        plain = kitgate.measured(corner, name, data_root, netlist="plain") if has_plain else {}
         for arc_class, figure in kitgate.measured(corner, name, data_root).items():
+            other = _median(plain[arc_class]) if has_plain else "not run"
             lines.append(f"| {find_cell(name).short} | {arc_class} | {figure.judged} | {figure.floored} | "
-                         f"{_median(figure)} | {_median(plain[arc_class])} | "
-                         f"{'no' if arc_class in left else 'yes'} |")
+                         f"{_median(figure)} | {other} | {'no' if arc_class in left else 'yes'} |")
         figure = kitgate.measured(corner, name, data_root, pooled=True)["all"]
-        other = kitgate.measured(corner, name, data_root, pooled=True, netlist="plain")["all"]
+        other = (_median(kitgate.measured(corner, name, data_root, pooled=True, netlist="plain")["all"])
+                 if has_plain else "not run")
         lines.append(f"| {find_cell(name).short} | all constraints | {figure.judged} | {figure.floored} | "
-                     f"{_median(figure)} | {_median(other)} | |")
+                     f"{_median(figure)} | {other} | |")
     return lines + [""]
 
 
-def _load_study_lines(corner):
+def _load_medians(corner):
     path = ROOT / "reports/data" / corner / "load_study.csv"
     if not path.is_file():
-        return []
+        return None
     rows = _read(path)
     loads = sorted({float(row["load_pf"]) for row in rows})
-    lines = ["## Constraint load study", "",
-             "The kit does not state the output load of its constraint runs. The pushout recovery of "
-             "dfrtp_1 (extracted) was measured at each load of the kit's delay-table axis "
-             "(`strecov load-study dfrtp_1 --corner tt_025C_1v80`, written to "
-             f"reports/data/{corner}/load_study.csv) and compared with the kit's recovery table.", "",
-             "| load (pF) | median error of recovery (%) | largest error (%) |", "|---|---|---|"]
+    found = {}
     for load in loads:
         errors = [float(row["error_pct"]) for row in rows if float(row["load_pf"]) == load]
-        lines.append(f"| {load:.7f} | {statistics.median(errors):.1f} | {max(errors):.1f} |")
+        found[f"{load:.7f}"] = (statistics.median(errors), max(errors))
     fitted = f"{arcs.CONSTRAINT_LOAD * 1e12:.7f}"
-    by_load = {f"{load:.7f}": statistics.median(float(row["error_pct"]) for row in rows
-                                                if float(row["load_pf"]) == load) for load in loads}
-    if fitted not in by_load or f"{SMALL_LOAD_PF:.7f}" not in by_load:
-        raise ValueError(f"{path} lacks the fitted load or 0.5 fF")
-    lines += ["", f"Every constraint run of every cell and corner loads each output with {fitted} pF, the "
-              "load with the smallest median. The choice was made on this one table, so it is a fitted "
-              f"convention. Unfitted, at 0.5 fF, dfrtp_1 recovery misses the kit by a median of "
-              f"{by_load[f'{SMALL_LOAD_PF:.7f}']:.1f}%, against {by_load[fitted]:.1f}% at {fitted} pF. The "
-              "other cells and corners test the number without refitting. Removal does not depend on the "
-              "load, since Q must not move at all.", ""]
-    return lines
+    if fitted not in found or f"{SMALL_LOAD_PF:.7f}" not in found:
+        raise ValueError(f"{path} lacks the fitted load {fitted} pF or 0.5 fF")
+    return found
+
+
+def _load_study_lines(corner):
+    found = _load_medians(corner)
+    if found is None:
+        return []
+    home = "tt_025C_1v80"
+    fitted, small = f"{arcs.CONSTRAINT_LOAD * 1e12:.7f}", f"{SMALL_LOAD_PF:.7f}"
+    lines = ["## Constraint load study", "",
+             "The kit does not state the output load of its constraint runs. The pushout recovery of "
+             "dfrtp_1 (extracted) was measured at each load of its delay-table axis at this corner, at 0.5 fF "
+             f"and at {fitted} pF (`strecov load-study dfrtp_1 --corner {corner}`, written to "
+             f"reports/data/{corner}/load_study.csv), at the kit's own points, and compared with the kit's "
+             "recovery table.", "",
+             "| load (pF) | median error of recovery (%) | largest error (%) |", "|---|---|---|"]
+    for load, (median, largest) in found.items():
+        lines.append(f"| {load} | {median:.1f} | {largest:.1f} |")
+    lines += ["", f"Every constraint run of every cell and corner loads each output with {fitted} pF. The number "
+              f"was fitted on this table at {home}, where it gave the smallest median, so it is a fitted "
+              f"convention. Unfitted, at 0.5 fF, dfrtp_1 recovery here misses the kit by a median of "
+              f"{found[small][0]:.1f}%, against {found[fitted][0]:.1f}% at {fitted} pF."]
+    if corner != home:
+        tt = _load_medians(home)
+        if tt is None:
+            raise FileNotFoundError(f"reports/data/{home}/load_study.csv is missing")
+        lines[-1] += (f" At {home} the same figures are {tt[small][0]:.1f}% and {tt[fitted][0]:.1f}%, and this "
+                      "corner tests the number without refitting.")
+    lines[-1] += " Removal does not depend on the load, since Q must not move at all."
+    return lines + [""]
 
 
 def write(corner_name, cells, data_root, plain_figure=None):
@@ -229,7 +247,8 @@ def write(corner_name, cells, data_root, plain_figure=None):
         cell = find_cell(name)
         rows = _read(data_path(corner.name, cell.name, "extracted", data_root))
         extracted, compared = _index(worst_states(rows)), _index(kitgate.kit_states(rows))
-        plain = _index(worst_states(_read(data_path(corner.name, cell.name, "plain", data_root))))
+        plain_path = data_path(corner.name, cell.name, "plain", data_root)
+        plain = _index(worst_states(_read(plain_path))) if plain_path.is_file() else {}
         tables = kit.kit_tables(corner, cell.name)
         lines += [f"## {cell.name}", "",
                   "Errors compare the extracted pushout value with the kit's. A pulse measured at several side "

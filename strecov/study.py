@@ -1,6 +1,7 @@
 import argparse
 import csv
 import json
+import re
 import resource
 import shutil
 import sys
@@ -22,12 +23,24 @@ CLASS_OF_KIND = {"recovery": "recovery", "removal": "removal", "clock_pulse": "c
 LIMIT = 10.0
 FOLDER = ROOT / "build/conventions"
 STUDY_COLUMNS = ("candidate",) + COLUMNS
+FAILED_CRITERION = re.compile(r"^\S+ \S+ (pass_fail|pushout|triangular) at ")
 # adopted candidates and the reason for each
 ADOPTED_REASONS = {
-    "pulse_both": "written method, not the kit's convention: the data a clock pulse stores is a side state, and "
-                  "a table is written at the worse state of each point, so that the library is never shorter than "
-                  "the cell needs; the kit gate compares at the worse state, since no candidate found the kit's",
+    "pulse_both": "adopted as the written method, not as the kit's convention. The data a clock pulse stores is "
+                  "a side state, and a table is written at the worse state of each point, so that the library is "
+                  "never shorter than the cell needs. The kit gate compares at the worse state, because no "
+                  "candidate found the state of the kit's tables",
 }
+
+# what the study found no convention for, in the words of the report
+UNEXPLAINED = (
+    "No candidate brings the recovery and removal of dfbbn_2 and dlrtn_1, the recovery of sdfrtn_1, the GATE_N "
+    "pulse of dlrtn_1 or the RESET_B pulse of dfrtp_1 within the bound at tt_025C_1v80. At ss_n40C_1v60 and "
+    "ff_100C_1v95 most classes miss under every candidate, the recovery of dfrtp_1 by 23% at ss among them. "
+    "Each of the kit's three libraries sets sim_opt \"runlvl=5 accurate=1\" on its timing groups, options of "
+    "another simulator, and names no device model, so the models behind its tables are not stated. The written "
+    "library is characterised with libs.tech/combined, the models that signoff simulates with.",
+)
 ADOPTED_NAMES = tuple(ADOPTED_REASONS)
 
 
@@ -168,10 +181,13 @@ def run(corner_name, chosen, cells, workers, folder=FOLDER, progress=print):
         found, errors, _ = outcomes[job]
         rows += [{"candidate": name, **row} for row in found]
         for error in errors:
+            # measure_table names the criterion that failed; a failed reference fails them all
+            named = FAILED_CRITERION.match(error)
             rows.append({"candidate": name, "cell": job.cell, "corner": job.corner, "netlist": job.netlist,
                          "arc": job.kind, "timing_type": "", "pin": job.pin, "related_pin": "", "table": "",
-                         "side": f"level={job.level}", "index_1": "", "index_2": "", "criterion": "",
-                         "value": "", "unit": "ns", "runs": "", "note": f"failed: {error}"})
+                         "side": f"level={job.level}", "index_1": "", "index_2": "",
+                         "criterion": named.group(1) if named else "", "value": "", "unit": "ns", "runs": "",
+                         "note": f"failed: {error}"})
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{corner.name}.csv"
     with open(path, "w", newline="") as stream:
@@ -232,7 +248,8 @@ def figures(rows, chosen, corner_name, criterion="pushout"):
             kind_rows = [row for row in own if _kind(row) == kind] if kind in chosen.kinds else []
             if not kind_rows:
                 kind_rows = [row for row in today if _kind(row) == kind]
-            failed = sum(1 for row in kind_rows if row["note"].startswith("failed"))
+            failed = sum(1 for row in kind_rows if row["note"].startswith("failed")
+                         and row["criterion"] in ("", criterion))
             measured = [row for row in kind_rows if not row["note"].startswith("failed")]
             if not kind_rows:
                 continue
@@ -305,7 +322,7 @@ def report_lines(rows, corners, cost, adopted=()):
     shown_candidates = [entry for entry in CANDIDATES
                         if entry.name in run_names or (entry.states and entry.change is None)]
     for entry in shown_candidates:
-        if entry.name == TODAY.name:
+        if entry.name in (TODAY.name, ADOPTED.name):
             continue
         fixed, broken = verdicts(rows, entry, corners)
         shown = lambda keys: ", ".join(f"{find_cell(cell).short} {name}" for cell, name in keys) or "none"
@@ -313,6 +330,7 @@ def report_lines(rows, corners, cost, adopted=()):
                      f"{'yes, see below' if entry.name in adopted else 'no'} |")
     lines += ["", "## Adopted", ""]
     lines += [f"- {name}: {ADOPTED_REASONS[name]}." for name in adopted] or ["No candidate was adopted."]
+    lines += ["", "## Not explained", "", *UNEXPLAINED]
     for entry in shown_candidates:
         lines += ["", f"## {entry.name}", "", entry.about[0].upper() + entry.about[1:] + ".", ""]
         header = "| cell | class | " + " | ".join(corners) + " |"

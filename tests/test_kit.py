@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import pytest
 
 from strecov import kit
@@ -181,3 +183,32 @@ def test_kit_table_value_at_a_grid_point_and_off_it():
     assert table.value(0.5, 0.01) != table.value(0.01, 0.5)
     with pytest.raises(kit.KitError, match="no grid point"):
         table.value(0.7, 0.01)
+
+
+# the corner list from the kit's file names (tests/fixtures holds a listing of the kit's folder)
+
+LISTING = Path(__file__).parent / "fixtures" / "sky130_fd_sc_hd_lib_files.txt"
+
+
+def test_sixteen_corners_from_the_kit_listing():
+    names = LISTING.read_text().split()
+    files = kit.corner_files(names)
+    assert len(names) == 18 and len(files) == 16
+    assert files["ss_n40C_1v60"] == "sky130_fd_sc_hd__ss_n40C_1v60.lib"
+    assert files["ff_n40C_1v95"] == "sky130_fd_sc_hd__ff_n40C_1v95.lib"
+    corners = [kit.parse_corner(name) for name in files]
+    assert {corner.process for corner in corners} == {"tt", "ss", "ff"}
+    assert min(corner.temperature for corner in corners) == -40 and max(c.temperature for c in corners) == 100
+
+
+def test_a_ccsnoise_file_alone_stands_in():
+    files = kit.corner_files(["sky130_fd_sc_hd__ss_n40C_1v60_ccsnoise.lib"])
+    assert files == {"ss_n40C_1v60": "sky130_fd_sc_hd__ss_n40C_1v60_ccsnoise.lib"}
+
+
+@pytest.mark.parametrize("name", ["sky130_fd_sc_hd__tt_025C_1.80v.lib", "sky130_fd_sc_hd__nokit.lib",
+                                  "sky130_fd_sc_hd__tt_025C_1v80_extra.lib", "nokit_tt_025C_1v80.lib"])
+def test_a_library_name_that_does_not_parse_fails(name):
+    names = LISTING.read_text().split() + [name]
+    with pytest.raises(kit.KitError, match="not a"):
+        kit.corner_files(names)

@@ -109,3 +109,11 @@ def test_the_adopted_candidates_make_the_written_conventions():
         rules = study.candidate(name).change(TT, DFRTP, rules)
     assert rules == conventions(TT, DFRTP)
     assert study.before(TT, DFRTP) != conventions(TT, DFRTP)
+
+
+def test_a_failure_counts_against_its_own_criterion_only(rows):
+    # the case holds a failed triangular point of the clock pulse, which neither figure uses
+    assert any(row["criterion"] == "triangular" and row["note"].startswith("failed") for row in rows)
+    for criterion in ("pushout", "pass_fail"):
+        assert study.figures(rows, study.TODAY, TT, criterion)[(DFRTP, "clock_pulse")].failed == 0
+    assert study.figures(rows, study.candidate("reference_far"), TT)[(DFRTP, "recovery")].failed == 1

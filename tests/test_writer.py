@@ -231,3 +231,4 @@ def test_a_side_state_listed_twice_fails(tmp_path):
     doubled = pd.concat([frame, frame[frame["pin"] == "RESET_B"].head(1)], ignore_index=True)
     with pytest.raises(writer.WriterError, match="duplicate"):
         writer.write_library(_variant(tmp_path, doubled), "tt_025C_1v80", tmp_path / "x.lib")
+

@@ -8,7 +8,7 @@ Each constraint is bisected to 0.5 ps under two criteria. Under pass-fail the ce
 
 ## Constraint load study
 
-The kit does not state the output load of its constraint runs. The pushout recovery of dfrtp_1 (extracted) was measured at each load of the kit's delay-table axis (`strecov load-study dfrtp_1 --corner tt_025C_1v80`, written to reports/data/tt_025C_1v80/load_study.csv) and compared with the kit's recovery table.
+The kit does not state the output load of its constraint runs. The pushout recovery of dfrtp_1 (extracted) was measured at each load of its delay-table axis at this corner, at 0.5 fF and at 0.0248204 pF (`strecov load-study dfrtp_1 --corner tt_025C_1v80`, written to reports/data/tt_025C_1v80/load_study.csv), at the kit's own points, and compared with the kit's recovery table.
 
 | load (pF) | median error of recovery (%) | largest error (%) |
 |---|---|---|
@@ -20,7 +20,7 @@ The kit does not state the output load of its constraint runs. The pushout recov
 | 0.0658824 | 11.9 | 266.6 |
 | 0.1748760 | 45.8 | 907.0 |
 
-Every constraint run of every cell and corner loads each output with 0.0248204 pF, the load with the smallest median. The choice was made on this one table, so it is a fitted convention. Unfitted, at 0.5 fF, dfrtp_1 recovery misses the kit by a median of 14.4%, against 8.3% at 0.0248204 pF. The other cells and corners test the number without refitting. Removal does not depend on the load, since Q must not move at all.
+Every constraint run of every cell and corner loads each output with 0.0248204 pF. The number was fitted on this table at tt_025C_1v80, where it gave the smallest median, so it is a fitted convention. Unfitted, at 0.5 fF, dfrtp_1 recovery here misses the kit by a median of 14.4%, against 8.3% at 0.0248204 pF. Removal does not depend on the load, since Q must not move at all.
 
 ## Medians against the kit
 
