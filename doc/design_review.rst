@@ -111,7 +111,7 @@ strecov characterises the recovery, removal and minimum pulse width of sky130_fd
      - The CI budget left out signoff at the other 13 shipped corners, about 27 core-minutes more (114 in all, 57 minutes on 2 cores), and more at 1.28 V and 10 ns slews.
      - high
      - The line stands in the budget table. Each issue that adds corners measures its CI cost and keeps the measured total under 80 core-minutes, cutting the freshly characterised sample first.
-     - ``.ci/run`` prints each step's minutes, and the manual keeps them. Measured in the corner issues.
+     - ``.ci/run`` prints each step's minutes, and the manual keeps them with the measured total after the validation corners were added.
    * - T4
      - The unseen-pair gate's largest errors at tt lie in interval 17 of 19 of the refined pulse grids (dfbbn_2 SET_B, 29.0 ps against 32.5 ps) and at the knee (intervals 5 to 8), not in the first, second or last interval. The last interval of a pulse table is floored and linear, so a CI check there cannot fail.
      - medium
@@ -121,7 +121,7 @@ strecov characterises the recovery, removal and minimum pulse width of sky130_fd
      - The load 0.0248204 pF was fitted on dfrtp_1 recovery at tt, the table of the specification's own 10% acceptance (14.4% at 0.5 fF, and only the chosen load passes). "The fifth load" names a different value on every other cell and corner (0.0534 pF on dfrtp_4, 0.0351 pF on dfrtp_1 at ss_n40C_1v60).
      - medium
      - The number alone is the convention, and the manual and reports name it so. Reports give the figure at 0.5 fF beside the fitted one. The validation corners test it without refitting, and per-cell load indices are a candidate of the convention study.
-     - ``reports/tt_025C_1v80.md`` gives 14.4% at 0.5 fF beside 8.3% at the fitted load. The load study at ss_n40C_1v60 and ff_100C_1v95 belongs to the corner issues.
+     - ``reports/tt_025C_1v80.md`` gives 14.4% at 0.5 fF beside 8.3% at the fitted load. ``make load-study`` runs the same scan, with 0.5 fF and 0.0248204 pF added to each axis, at ss_n40C_1v60 and ff_100C_1v95 without refitting, and their reports give both figures beside the tt ones. The convention study tried each cell's own fifth load and did not adopt it.
    * - U1
      - OpenSTA ignores when on min_pulse_width and takes the group it reads last. With a CLK-high group (0.30 ns) first and a CLK-low group (0.18 ns) last, a 0.25 ns RESET_B pulse with CLK held high by set_case_analysis meets its check, and write_sdf writes one unconditional WIDTH of 0.180.
      - high

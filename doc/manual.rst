@@ -53,7 +53,22 @@ A release is measured with the data opposite to the asynchronous state, so that 
 Corners and grids
 -----------------
 
-The shipped corners are read from the file names of the kit's Liberty folder. A corner the kit does not ship takes its header and its index values from the nearest shipped library of the same process (the same voltage first, then the nearest temperature). A corner of a process the kit lacks is an error.
+The shipped corners are read from the file names of the kit's Liberty folder, a ccsnoise variant counted once, and a library file whose corner name does not parse is an error. A corner the kit does not ship takes its header and its index values from the nearest shipped library of the same process (the same voltage first, then the nearest temperature). A corner of a process the kit lacks is an error. reports/corners.md (``python -m strecov.corners``) lists every corner with the library it reads, its constraint index and what is characterised there.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - role
+     - netlists
+   * - tt_025C_1v80
+     - the method against the kit, and the plain acceptance run
+     - extracted, plain
+   * - ss_n40C_1v60, ff_100C_1v95
+     - shipped neighbours of the added corners, compared with the kit over whole tables
+     - extracted
+
+The index values of ss_n40C_1v60 are 0.01, 2.5 and 5.0 ns, so windows and reference pulses there are sized from a 5 ns ramp.
 
 Every table keeps the index values of the same cell's table in that library and gains points between them (strecov/grids.py):
 
@@ -76,6 +91,8 @@ Every table keeps the index values of the same cell's table in that library and 
      - 0.01 to 0.255 in 16 equal steps, 0.5, 1.0, 1.5
      -
      - constraint_20_0_1
+
+The table gives the grid of the tt and ff libraries. The ss_n40C_1v60 library indexes 0.01, 2.5 and 5.0 ns, and the same rules give recovery 10 by 9 and removal 5 by 6 points on its index. Its first pulse interval, 0.01 to 1.255 ns, is cut into 16 steps of 78 ps, and once a pulse table is measured, each step whose lower end lies below the floor is cut again into steps no wider than 40 ps, because the bend where the width becomes floored lies among them. Above the floor the width is slew/0.6, a straight line that needs no point between. A pulse table therefore has its own index, and each of its side states is measured on it.
 
 Recovery bends most at large constrained slews, where it comes near zero and the 2 ps bound holds, and a pulse width bends where it becomes floored at slew/0.6, below 0.255 ns. The midpoint scan (``python -m strecov.gridscan``, reports/grids_tt_025C_1v80.md) shows that the kit's three points miss 5% or 2 ps between points in both intervals of both axes of the recovery and removal tables, and in the first interval of the pulse tables. The further points were added where the unseen-pair gate still found misses. Recovery at large constrained slews is nearly flat in the related slew up to about 0.08 ns and then falls, and at small related slews it bends in the constrained slew below about 0.1 ns, so the first interval of both recovery axes is cut into four equal steps. Sweeps along each axis for the six cells at tt put the worst error between these points at 0.65 (related) and 0.83 (constrained) of the bound.
 

@@ -1,5 +1,6 @@
 import csv
 import itertools
+import math
 import multiprocessing
 import os
 import time
@@ -367,15 +368,69 @@ def write_rows(path, rows):
     os.replace(temporary, path)
 
 
+def _pulse_table(job):
+    """the written table a pulse job measures one side state of"""
+    if job.kind == "clock_pulse":
+        return (job.cell, job.netlist, job.pin, job.level)
+    return (job.cell, job.netlist, job.pin)
+
+
+def knee_points(jobs, outcomes, corner_name, step=grids.PULSE_STEP):
+    """points a pulse table gains where the bound between points needs them
+
+    Above the floor a width is slew/0.6, a straight line that needs no point
+    between, so only the intervals of the kit's first interval whose lower end
+    is measured below the floor, the bend among them, are cut into steps no
+    wider than step (ns). Returns (job, added slews in seconds) for every side
+    state of such a table.
+    """
+    from .writer import WRITTEN_CRITERION
+    tables = {}
+    for job, (rows, _, _) in zip(jobs, outcomes):
+        if job.kind in ("clock_pulse", "async_pulse"):
+            tables.setdefault(_pulse_table(job), []).append((job, rows))
+    added = []
+    for members in tables.values():
+        job = members[0][0]
+        table = "rise_constraint" if job.kind == "clock_pulse" and job.level == 1 else "fall_constraint"
+        kit_first, _ = kit.constraint_index(kit.corner(corner_name), job.cell, job.pin, "min_pulse_width", table)
+        worst = {}
+        for _, rows in members:
+            for row in rows:
+                if row["criterion"] != WRITTEN_CRITERION:
+                    continue
+                slew = float(row["index_1"])
+                if slew not in worst or float(row["value"]) > float(worst[slew]["value"]):
+                    worst[slew] = row
+        slews = sorted(worst)
+        points = []
+        for low, high in zip(slews, slews[1:]):
+            if high > kit_first[1] + 1e-12 or worst[low]["note"] == "floored":
+                continue
+            pieces = math.ceil(round((high - low) / step, 9))
+            points += [round(low + (high - low) * piece / pieces, 12) for piece in range(1, pieces)]
+        if points:
+            added += [(member, tuple(point * 1e-9 for point in points)) for member, _ in members]
+    return added
+
+
 def characterise(cells, corner_name, netlists, workers=None, progress=print, netlist_folder="",
                  data_root=None):
     jobs = []
     for cell_name, netlist in itertools.product(cells, netlists):
         jobs.extend(plan_jobs(cell_name, corner_name, netlist, netlist_folder))
     outcomes = run_jobs(jobs, workers, progress)
+    jobs = sorted(jobs, key=_order)
+
+    # points near the bend of each pulse table, in a second pass
+    extra = [replace(job, index_1=points) for job, points in knee_points(jobs, outcomes, corner_name)]
+    if extra:
+        progress(f"{len(extra)} pulse jobs gain points below the floor")
+        outcomes = outcomes + run_jobs(extra, workers, progress)
+        jobs = jobs + sorted(extra, key=_order)
     by_target = {}
     problems = []
-    for job, (rows, errors, _) in zip(sorted(jobs, key=_order), outcomes):
+    for job, (rows, errors, _) in zip(jobs, outcomes):
         by_target.setdefault((job.cell, job.netlist), []).extend(rows)
         problems.extend(f"{find_cell(job.cell).short} {job.netlist}: {error}" for error in errors)
     # a table with a failed point is never written, so the last good one stays
@@ -396,9 +451,7 @@ def _recovery_at_load(cell_name, corner_name, load, folder):
     job = replace(job, criteria=arc_module.CRITERIA,
                   conventions=replace(job.conventions, settle_share=1.5))
     rows, errors = measure_table(Worker(folder), job)
-    if errors:
-        raise CharacteriseError(f"at {load * 1e12:.7f} pF: " + "; ".join(errors))
-    return load, [row for row in rows if row["criterion"] == "pushout"]
+    return load, [row for row in rows if row["criterion"] == "pushout"], errors
 
 
 def load_study(cell_name, corner_name, loads, workers=None, data_root=None):
@@ -412,15 +465,21 @@ def load_study(cell_name, corner_name, loads, workers=None, data_root=None):
     with ProcessPoolExecutor(max_workers=workers or os.cpu_count(), mp_context=context,
                              max_tasks_per_child=1) as pool:
         futures = [pool.submit(_recovery_at_load, cell.name, corner.name, load,
-                               ROOT / "build/run" / f"load-{index}") for index, load in enumerate(loads)]
+                               ROOT / "build/run" / f"load-{corner.name}-{index}")
+                   for index, load in enumerate(loads)]
         for future in futures:
-            load, rows = future.result()
+            load, rows, errors = future.result()
             for row in rows:
                 table = next(table for table in tables if table.pin == row["pin"])
                 theirs = table.value(row["index_1"], row["index_2"])
                 found.append({"load_pf": f"{load * 1e12:.7f}", "index_1": row["index_1"],
                               "index_2": row["index_2"], "value": row["value"], "kit": f"{theirs:.7f}",
-                              "error_pct": f"{abs(float(row['value']) - theirs) / abs(theirs) * 100:.2f}"})
+                              "error_pct": f"{abs(float(row['value']) - theirs) / abs(theirs) * 100:.2f}",
+                              "note": ""})
+            # a point without a result is kept as a failure of that load, never as a value
+            for error in errors:
+                found.append({"load_pf": f"{load * 1e12:.7f}", "index_1": "", "index_2": "", "value": "",
+                              "kit": "", "error_pct": "", "note": f"failed: {error}"})
     path = (data_root or ROOT / "reports/data") / corner.name / "load_study.csv"
     path.parent.mkdir(parents=True, exist_ok=True)
     with open(path, "w", newline="") as stream:

@@ -58,6 +58,10 @@ def _command_write(arguments):
             target = library_path(arguments.corner, name, netlist, Path(arguments.lib))
             target.parent.mkdir(parents=True, exist_ok=True)
             # the plain run is an acceptance figure, so it is written whole
+            if netlist == "extracted" and pending.cell_absent(name, arguments.corner):
+                target.unlink(missing_ok=True)
+                print(f"no {target}: signoff/pending holds {name} out of {arguments.corner}")
+                continue
             omitted = pending.left_out(name, arguments.corner) if netlist == "extracted" else ()
             writer.write_library(source, arguments.corner, target, left_out=omitted)
             print(f"wrote {target}")

@@ -23,8 +23,13 @@ def refined(index):
 
 # A pulse width is floored at slew/0.6 above some slew in the first interval,
 # and the bend there left 67 ps between points on dfstp_2 at 0.1325 ns (bound
-# 11 ps), so that interval is cut into this many equal steps.
+# 11 ps), so that interval is cut into this many equal steps. Where a step is
+# wider than PULSE_STEP (ns), the characteriser cuts the steps below the floor
+# again once it has measured them (characterise.knee_points): at ss_n40C_1v60
+# steps of 78 ps left dfrtp_1's CLK high pulse 19.0 ps from a direct run at
+# 0.2045 ns against a 17.6 ps bound.
 PULSE_STEPS = 16
+PULSE_STEP = 0.04
 
 
 def _subdivide(index, number, steps):

@@ -61,7 +61,8 @@ def main(argv=None):
               "points: recovery halves its second and last related intervals again and cuts the first "
               f"interval of both axes into {grids.RECOVERY_FIRST_STEPS} steps, recovery and removal halve their "
               f"last constrained interval again, and a pulse table cuts its first interval into "
-              f"{grids.PULSE_STEPS} steps (strecov/grids.py)."]
+              f"{grids.PULSE_STEPS} steps and, once measured, cuts again each step below the floor that is wider "
+              f"than {grids.PULSE_STEP * 1e3:g} ps (strecov/grids.py, strecov/characterise.py)."]
     path = ROOT / "reports" / f"grids_{corner.name}.md"
     path.write_text("\n".join(lines) + "\n")
     print(path.read_text())

@@ -289,13 +289,23 @@ def measured(corner_name, cell_name, data_root, criterion="pushout", pooled=Fals
 
 def figures_of(rows, corner_name, cell_name, criterion="pushout", pooled=False, rules=None):
     """figures per arc class of one cell's measured rows at the kit's points, in the kit's state"""
+    errors = {}
+    for name, error in signed_errors(rows, corner_name, cell_name, criterion, rules):
+        errors.setdefault("all" if pooled else name, []).append(None if error is None else abs(error))
+    return {key: figure for (_, _, key), figure in
+            medians([(corner_name, cell_name, name, error) for name, values in errors.items()
+                     for error in values]).items()}
+
+
+def signed_errors(rows, corner_name, cell_name, criterion="pushout", rules=None):
+    """(class, (ours - kit) / |kit| in percent) at each of the kit's points, None where both are floored"""
     from . import kit
     rows = kit_states([row for row in rows if row["criterion"] == criterion and row["arc"] != "capacitance"],
                       rules)
     tables = {(table.pin, table.related_pin, table.timing_type, table.table): table
               for table in kit.kit_tables(corner_name, cell_name)}
     share = full_share(corner_name, cell_name)
-    errors = {}
+    found = []
     for row in rows:
         table = tables.get((row["pin"], row["related_pin"], row["timing_type"], row["table"]))
         if table is None:
@@ -308,14 +318,12 @@ def figures_of(rows, corner_name, cell_name, criterion="pushout", pooled=False, 
         entry = {"cell": cell_name, "arc": f"{row['related_pin']}-{row['pin']}",
                  "timing_type": row["timing_type"], "table": row["table"]}
         name = arc_class(entry)
-        error = abs(float(row["value"]) - theirs) / abs(theirs) * 100
+        error = (float(row["value"]) - theirs) / abs(theirs) * 100
         floored = row["note"] == "floored"
         if name in PULSE_CLASSES and not judged_point(floored, theirs, float(row["index_1"]), share):
             error = None
-        errors.setdefault("all" if pooled else name, []).append(error)
-    return {key: figure for (_, _, key), figure in
-            medians([(corner_name, cell_name, name, error) for name, values in errors.items()
-                     for error in values]).items()}
+        found.append((name, error))
+    return found
 
 
 def left_out_class(cell_name, suffix):
@@ -367,6 +375,29 @@ def gate(corner_name, cells, data_root, limit, rows):
     return figures, misses, stale, unjudged, listed
 
 
+def left_out_rows(corner_name, misses, data_root):
+    """rows of signoff/pending that leave the missed classes out, with their figures"""
+    from .characterise import data_path
+    rows = []
+    for (_, cell_name, name), figure in sorted(misses.items()):
+        path = data_path(corner_name, cell_name, "extracted", data_root)
+        with open(path, newline="") as stream:
+            tables = {(row["timing_type"], row["pin"]) for row in csv.DictReader(stream) if row["arc"] != "capacitance"}
+        owner = cell(cell_name)
+        for timing_type, pin in sorted(tables):
+            entry = {"cell": cell_name, "arc": f"{pin}-{pin}" if timing_type == "min_pulse_width" else "-",
+                     "timing_type": timing_type, "table": ""}
+            if arc_class(entry) != name:
+                continue
+            suffix = f"min_pulse_width/{pin}" if timing_type == "min_pulse_width" else timing_type
+            row = (f"project:arc:{owner.name}/{corner_name}/{suffix}  misses the kit: median error "
+                   f"{figure.median:.1f}% of {name} at {figure.judged} judged kit points (pushout, extracted, in the "
+                   f"kit's state) against 10% (make kit-gate, reports/{corner_name}.md); left out of lib/")
+            if row not in rows:
+                rows.append(row)
+    return rows
+
+
 def describe(figure):
     floored = f", {figure.floored} floored on both sides" if figure.floored else ""
     if figure.median is None:
@@ -398,7 +429,9 @@ def main(corner_name, cells, limit=10.0, data_root=None, pending_path=None):
         failed = True
     if misses:
         print(f"kit gate: {len(misses)} cell and arc classes miss {limit:g}% and are not left out on "
-              "signoff/pending", file=sys.stderr)
+              "signoff/pending; rows that would leave them out:", file=sys.stderr)
+        for row in left_out_rows(corner_name, misses, data_root):
+            print(row, file=sys.stderr)
         failed = True
     for key in stale:
         print(f"kit gate: {', '.join(listed[key[1:]])} now meets {limit:g}% ({describe(figures[key])}); "

@@ -47,6 +47,11 @@ def left_out(cell_name, corner, path=PATH):
     return tuple(sorted(key[len(prefix):] for key, _ in read(path) if key.startswith(prefix)))
 
 
+def cell_absent(cell_name, corner, path=PATH):
+    """whether the list holds the cell out of the library of the corner (strecov:liberty:CELL/CORNER/present)"""
+    return any(key == f"strecov:liberty:{cell_name}/{corner}/present" for key, _ in read(path))
+
+
 def accuracy_rows(rows):
     return [(key, reason) for key, reason in rows
             if any(fnmatch.fnmatchcase(key, pattern) for pattern in ACCURACY_KEYS)]

@@ -126,7 +126,8 @@ def _capacitance_lines(cell, corner, extracted, plain):
 
 def _median_lines(corner, plain_figure, cells, data_root):
     lines = ["## Medians against the kit", "",
-             "| run | figure | value (%) | bound (%) | verdict |", "|---|---|---|---|---|"]
+             "| run | figure | value (%) | bound (%) | figure against bound | verdict of the run |",
+             "|---|---|---|---|---|---|"]
     for name, config in CONFIGS:
         found = _figures(name)
         if found is None:
@@ -134,15 +135,16 @@ def _median_lines(corner, plain_figure, cells, data_root):
         verdict, figures = found
         for figure in (f"kit_median_error_{corner}_constraints_pct", f"kit_median_error_{corner}_extracted_pct"):
             if figure in figures:
-                bound = "10" if name == "strecov_extracted" or figure.endswith("extracted_pct") else "25"
-                lines.append(f"| `signoff run {config}` | {figure} | {figures[figure]:.1f} | {bound} | {verdict} |")
+                bound = 10 if name == "strecov_extracted" or figure.endswith("extracted_pct") else 25
+                met = "met" if figures[figure] <= bound else "missed"
+                lines.append(f"| `signoff run {config}` | {figure} | {figures[figure]:.1f} | {bound} | {met} | {verdict} |")
     has_plain = all(data_path(corner, name, "plain", data_root).is_file() for name in cells)
     if has_plain:
         if not (plain_figure and Path(plain_figure).is_file()):
             raise FileNotFoundError("the plain acceptance figure is missing; run make plain-acceptance")
         plain = json.loads(Path(plain_figure).read_text())
         lines.append(f"| `{plain['command']}` (plain netlists) | {plain['figure']} | {plain['value']:.1f} | "
-                     f"{plain['goal']:g} | {'met' if plain['value'] <= plain['goal'] else 'missed'} |")
+                     f"{plain['goal']:g} | {'met' if plain['value'] <= plain['goal'] else 'missed'} | |")
     reference = ROOT / f"build/signoff/strecov/models/reference.{corner}.csv"
     result, _, _ = kitgate.judge([reference], 10.0, ROOT / "lib", data_root)
     lines += ["", "The written values per cell and arc class at the kit's own points, from the reference "
@@ -185,11 +187,15 @@ def _load_medians(corner):
     loads = sorted({float(row["load_pf"]) for row in rows})
     found = {}
     for load in loads:
-        errors = [float(row["error_pct"]) for row in rows if float(row["load_pf"]) == load]
-        found[f"{load:.7f}"] = (statistics.median(errors), max(errors))
+        chosen = [row for row in rows if float(row["load_pf"]) == load]
+        failed = [row for row in chosen if row.get("note", "").startswith("failed")]
+        errors = [float(row["error_pct"]) for row in chosen if row not in failed]
+        found[f"{load:.7f}"] = (statistics.median(errors) if errors else None, max(errors) if errors else None,
+                                len(failed), failed[0]["note"].removeprefix("failed: ") if failed else "")
     fitted = f"{arcs.CONSTRAINT_LOAD * 1e12:.7f}"
-    if fitted not in found or f"{SMALL_LOAD_PF:.7f}" not in found:
-        raise ValueError(f"{path} lacks the fitted load {fitted} pF or 0.5 fF")
+    for load in (fitted, f"{SMALL_LOAD_PF:.7f}"):
+        if load not in found or found[load][2]:
+            raise ValueError(f"{path} has no complete figure at {load} pF")
     return found
 
 
@@ -206,8 +212,15 @@ def _load_study_lines(corner):
              f"reports/data/{corner}/load_study.csv), at the kit's own points, and compared with the kit's "
              "recovery table.", "",
              "| load (pF) | median error of recovery (%) | largest error (%) |", "|---|---|---|"]
-    for load, (median, largest) in found.items():
-        lines.append(f"| {load} | {median:.1f} | {largest:.1f} |")
+    for load, (median, largest, failed, _) in found.items():
+        if failed:
+            lines.append(f"| {load} | incomplete: {failed} points failed | |")
+        else:
+            lines.append(f"| {load} | {median:.1f} | {largest:.1f} |")
+    for load, (_, _, failed, message) in found.items():
+        if failed:
+            lines += ["", f"At {load} pF the bisection found no result at {failed} points, so that load has no "
+                      f"figure. The first: {message}."]
     lines += ["", f"Every constraint run of every cell and corner loads each output with {fitted} pF. The number "
               f"was fitted on this table at {home}, where it gave the smallest median, so it is a fitted "
               f"convention. Unfitted, at 0.5 fF, dfrtp_1 recovery here misses the kit by a median of "

@@ -196,7 +196,12 @@ def targets(cell_name, corner_name, lib_root, subset, main_entries=None, data_ro
 
 def run(cells, corner_name, lib_root, folder, subset, workers=None, main_entries=None, data_root=None,
         progress=print):
+    from . import pending
     corner = kit.corner(corner_name)
+    # a cell the list holds out of this corner has no written table to judge
+    cells = [name for name in cells if not pending.cell_absent(find_cell(name).name, corner.name)]
+    if not cells:
+        raise GateError(f"no cell is written at {corner.name}")
     extracted = folder / "extracted"
     netlists.extract([find_cell(name).name for name in cells], extracted)
     jobs, wanted = [], []

@@ -2,7 +2,7 @@ import pytest
 
 from strecov import kit
 from strecov.cells import CellError
-from strecov.characterise import CharacteriseError, combine, plan_jobs, worst_states
+from strecov.characterise import CharacteriseError, combine, knee_points, plan_jobs, worst_states
 
 DFRTP = "sky130_fd_sc_hd__dfrtp_1"
 TT = "tt_025C_1v80"
@@ -89,3 +89,46 @@ def test_dfrtp_plan():
     assert next(job for job in kit_grid if job.kind == "recovery").index_2 == ns(0.01, 0.5, 1.5)
     assert all(job.corner == TT and job.netlist == "extracted" for job in jobs)
     assert jobs[0].conventions.vdd == 1.8
+
+
+# points a pulse table gains below the floor
+
+def _pulse_rows(values, side):
+    """rows of one side state: (slew in ns, value, floored)"""
+    return [row(f"{value}", side=side, criterion="pushout", index_1=f"{slew:g}", index_2="", pin="RESET_B")
+            | {"note": "floored" if floored else ""} for slew, value, floored in values]
+
+
+SS = "ss_n40C_1v60"
+
+
+def _ss_jobs():
+    jobs = [job for job in plan_jobs(DFRTP, SS, "extracted") if job.kind == "async_pulse"]
+    assert [job.level for job in jobs] == [0, 1]
+    return jobs
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_the_steps_below_the_floor_are_cut_again(reverse):
+    # 78 ps steps at ss: the worse state is measured up to 0.1656 ns and floored from 0.2434 ns
+    low = [(0.01, 0.30, False), (0.0878, 0.31, False), (0.1656, 0.32, False), (0.2434, 0.4057, True),
+           (0.3212, 0.5353, True)]
+    high = [(0.01, 0.35, False), (0.0878, 0.36, False), (0.1656, 0.37, False), (0.2434, 0.4057, True),
+            (0.3212, 0.5353, True)]
+    jobs = _ss_jobs()
+    outcomes = [(_pulse_rows(low, "CLK=0"), [], 0), (_pulse_rows(high, "CLK=1"), [], 0)]
+    if reverse:
+        jobs, outcomes = jobs[::-1], outcomes[::-1]
+    added = knee_points(jobs, outcomes, SS)
+    assert {job.level for job, _ in added} == {0, 1}
+    for _, points in added:
+        assert [round(point * 1e9, 4) for point in points] == [0.0489, 0.1267, 0.2045]
+
+
+def test_no_points_where_the_steps_are_short_or_floored():
+    jobs = _ss_jobs()
+    short = [(0.01, 0.3, False), (0.04, 0.31, False), (0.07, 0.32, False)]
+    floored = [(0.01, 0.0167, True), (0.0878, 0.1463, True)]
+    for values in (short, floored):
+        outcomes = [(_pulse_rows(values, "CLK=0"), [], 0), (_pulse_rows(values, "CLK=1"), [], 0)]
+        assert knee_points(jobs, outcomes, SS) == []

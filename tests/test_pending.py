@@ -153,3 +153,11 @@ def test_left_out_arcs_come_from_their_rows(tmp_path):
     assert pending.left_out("sky130_fd_sc_hd__dlrtn_1", "tt_025C_1v80", path) == (
         "min_pulse_width/GATE_N", "recovery_rising", "removal_rising")
     assert pending.left_out("sky130_fd_sc_hd__dfrtp_4", "tt_025C_1v80", path) == ()
+
+
+def test_a_cell_held_out_of_a_corner(tmp_path):
+    path = tmp_path / "pending"
+    path.write_text("strecov:liberty:sky130_fd_sc_hd__dlrtn_1/ff_100C_1v95/present  every class misses\n")
+    assert pending.cell_absent("sky130_fd_sc_hd__dlrtn_1", "ff_100C_1v95", path)
+    assert not pending.cell_absent("sky130_fd_sc_hd__dlrtn_1", "tt_025C_1v80", path)
+    assert not pending.cell_absent("sky130_fd_sc_hd__dfrtp_1", "ff_100C_1v95", path)

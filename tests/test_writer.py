@@ -232,3 +232,22 @@ def test_a_side_state_listed_twice_fails(tmp_path):
     with pytest.raises(writer.WriterError, match="duplicate"):
         writer.write_library(_variant(tmp_path, doubled), "tt_025C_1v80", tmp_path / "x.lib")
 
+
+
+# the written header at the validation corner
+
+def test_header_at_ss_n40C_1v60():
+    path = Path(__file__).resolve().parent.parent / "lib/ss_n40C_1v60/dfrtp_1.lib"
+    library = parse_liberty(path.read_text())
+    assert library.args[0].value == "strecov_ss_n40C_1v60_dfrtp_1"
+    assert (library["time_unit"].value, library["voltage_unit"].value) == ("1ns", "1V")
+    assert library["input_threshold_pct_rise"] == 50 and library["output_threshold_pct_fall"] == 50
+    assert (library["slew_lower_threshold_pct_rise"], library["slew_upper_threshold_pct_rise"]) == (20, 80)
+    conditions = library.get_group("operating_conditions")
+    assert conditions.args[0].value == "ss_n40C_1v60"
+    assert (conditions["voltage"], conditions["temperature"]) == (1.6, -40)
+    assert (library["nom_voltage"], library["nom_temperature"]) == (1.6, -40)
+    # the clock pulse is the class of dfrtp_1 that meets the kit there
+    tables = kit.tables_in(path, CELL)
+    pulse = next(table for table in tables if table.pin == "CLK" and table.table == "rise_constraint")
+    assert {0.01, 2.5, 5.0} <= set(pulse.index_1)

@@ -39,15 +39,19 @@ def _cases():
     return [pytest.param(libraries, id=name) for name, libraries in sets.items()]
 
 
-def map_design(libraries, folder):
-    """synthesise the design, map its flops and latch onto the libraries, return netlist and log"""
+def map_design(libraries, folder, latch=True):
+    """synthesise the design, map its flops and latch onto the libraries, return netlist and log
+
+    A library without the latch cell gets the design without its latch, which
+    Yosys could not legalise onto the flops.
+    """
     yosys = shutil.which("yosys")
     assert yosys, "Yosys is not on PATH"
     netlist = folder / "mapped.json"
     script = folder / "map.ys"
     liberty = " ".join(f'-liberty "{library}"' for library in libraries)
     script.write_text("\n".join((
-        f'read_verilog "{DESIGN}"',
+        f'read_verilog {"" if latch else "-DNO_LATCH "}"{DESIGN}"',
         f"synth -flatten -top {TOP}",
         f"dfflibmap {liberty}",
         "opt_clean",
@@ -80,7 +84,7 @@ def test_storage_maps_to_the_written_cells(libraries, tmp_path):
                                    f"lib/plain/CORNER/CELL.lib), so the mapping cannot be checked")
     held = cell_names(libraries)
     assert FLOP in held, f"{', '.join(path.name for path in libraries)} hold no {FLOP}"
-    netlist, log = map_design(libraries, tmp_path)
+    netlist, log = map_design(libraries, tmp_path, latch=LATCH in held)
 
     # log
     complaints = _complaints(log)
@@ -91,7 +95,7 @@ def test_storage_maps_to_the_written_cells(libraries, tmp_path):
     types = Counter(cell["type"] for cell in cells if cell["type"] in (FLOP, LATCH)
                     or INTERNAL_STORAGE.match(cell["type"]))
     expected = {FLOP: SYNCHRONISER_FLOPS + SHIFT_FLOPS}
-    expected.update({LATCH: 1} if LATCH in held else {"$_DLATCH_NN0_": 1})
+    expected.update({LATCH: 1} if LATCH in held else {})
     assert types == expected, dict(types)
 
     # clear connections

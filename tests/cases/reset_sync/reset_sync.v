@@ -32,12 +32,17 @@ module reset_sync (
         else
             shift <= {shift[2:0], serial_in};
 
-    // capture latch, open while hold_n is low
+    // capture latch, open while hold_n is low; left out for a library without a latch
+`ifndef NO_LATCH
     always @*
         if (!synced)
             held = 1'b0;
         else if (!hold_n)
             held = shift[3];
+`else
+    always @*
+        held = 1'b0;
+`endif
 
     assign serial_out = shift[3];
     assign rst_sync_n = synced;

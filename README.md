@@ -2,7 +2,7 @@
 
 strecov characterises the recovery, removal and minimum pulse width constraints of sky130_fd_sc_hd flip-flops and latches with asynchronous set or reset. Every table value comes from this project's own ngspice runs on the Magic extraction of the kit's layout, with the kit's device models, and is written as Liberty that OpenSTA and Yosys read. The kit's shipped Liberty is read for its header conventions and index values and, at the corners it ships, as the reference the tables are compared with.
 
-Built so far: the six cells (dfrtp_1, dfrtp_4, dfstp_2, dfbbn_2, sdfrtn_1 and dlrtn_1) at tt_025C_1v80, on the extracted netlist (the written library) and on the kit's plain SPICE (the acceptance run). Tables that miss the kit comparison are left out of lib/ and stand, with their measured errors, in signoff/pending, as does everything not built yet.
+Built so far: the six cells (dfrtp_1, dfrtp_4, dfstp_2, dfbbn_2, sdfrtn_1 and dlrtn_1) at tt_025C_1v80, on the extracted netlist (the written library) and on the kit's plain SPICE (the acceptance run), and at the shipped neighbours of the added corners, ss_n40C_1v60 and ff_100C_1v95, on the extracted netlist. Tables that miss the kit comparison are left out of lib/ and stand, with their measured errors, in signoff/pending, as does everything not built yet.
 
 ## Set-up
 

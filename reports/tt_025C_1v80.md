@@ -26,8 +26,8 @@ Every constraint run of every cell and corner loads each output with 0.0248204 p
 
 | run | figure | value (%) | bound (%) | verdict |
 |---|---|---|---|---|
-| `signoff run signoff/strecov.toml` | kit_median_error_tt_025C_1v80_constraints_pct | 7.7 | 25 | PASS |
-| `signoff run signoff/strecov.toml` | kit_median_error_tt_025C_1v80_extracted_pct | 7.7 | 10 | PASS |
+| `signoff run signoff/strecov.toml` | kit_median_error_tt_025C_1v80_constraints_pct | 7.7 | 25 | FAIL |
+| `signoff run signoff/strecov.toml` | kit_median_error_tt_025C_1v80_extracted_pct | 7.7 | 10 | FAIL |
 | `signoff run signoff/strecov_extracted.toml` | kit_median_error_tt_025C_1v80_constraints_pct | 5.1 | 10 | PASS |
 | `signoff run signoff/strecov_extracted.toml` | kit_median_error_tt_025C_1v80_extracted_pct | 5.1 | 10 | PASS |
 | `make plain-acceptance` (plain netlists) | kit_median_error_tt_025C_1v80_constraints_pct | 41.2 | 25 | missed |
