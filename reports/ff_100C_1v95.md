@@ -27,10 +27,10 @@ Every constraint run of every cell and corner loads each output with 0.0248204 p
 
 ## Medians against the kit
 
-| run | figure | value (%) | bound (%) | verdict |
-|---|---|---|---|---|
-| `signoff run signoff/strecov.toml` | kit_median_error_ff_100C_1v95_constraints_pct | 6.8 | 25 | FAIL |
-| `signoff run signoff/strecov.toml` | kit_median_error_ff_100C_1v95_extracted_pct | 6.8 | 10 | FAIL |
+| run | figure | value (%) | bound (%) | figure against bound | verdict of the run |
+|---|---|---|---|---|---|
+| `signoff run signoff/strecov.toml` | kit_median_error_ff_100C_1v95_constraints_pct | 6.8 | 25 | met | OPEN |
+| `signoff run signoff/strecov.toml` | kit_median_error_ff_100C_1v95_extracted_pct | 6.8 | 10 | met | OPEN |
 
 The written values per cell and arc class at the kit's own points, from the reference table of `signoff run signoff/strecov.toml` placed by strecov/kitgate.py. A pulse point is judged where the kit's width or ours is not floored at slew/0.6, because two floored widths agree by construction. Ours is floored where its bisection says so, the kit's where it lies within 0.01% of index/0.6.
 
