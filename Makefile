@@ -8,15 +8,17 @@ STEP := .ci/step
 WORKERS ?= $(shell env -u OMP_NUM_THREADS nproc)
 CORNER := tt_025C_1v80
 VALIDATION := ss_n40C_1v60 ff_100C_1v95
+ADDED := ss_n55C_1v60 ff_125C_1v95
 CORNERS := $(CORNER) $(VALIDATION)
-WRITE_CORNERS ?= $(CORNERS)
+ALL_CORNERS := $(CORNERS) $(ADDED)
+WRITE_CORNERS ?= $(ALL_CORNERS)
 CELLS := dfrtp_1 dfrtp_4 dfstp_2 dfbbn_2 sdfrtn_1 dlrtn_1
 SAMPLE := dfrtp_1 dlrtn_1
 REST := $(filter-out $(SAMPLE),$(CELLS))
 DATA ?= reports/data
 CONFIGS := signoff/strecov.toml signoff/strecov_extracted.toml
 
-.PHONY: lib test extract characterise write signoff kit-gate netlist-check plain-acceptance report \
+.PHONY: lib test extract characterise write signoff kit-gate admission netlist-check plain-acceptance report \
         unseen unseen-ci grid-scan histograms conventions load-study corners bench sample fault-lib clean
 
 $(VENV)/installed: pyproject.toml
@@ -28,10 +30,10 @@ $(VENV)/installed: pyproject.toml
 extract: $(VENV)/installed
 	signoff extract signoff/strecov.toml $(addprefix sky130_fd_sc_hd__,$(CELLS))
 
-# the plain netlists are the acceptance run at tt only
+# the plain netlists are the acceptance run at tt only; an added corner measures what its admission allows
 characterise: extract
 	$(STRECOV) characterise $(CELLS) --corner $(CORNER) --netlists extracted plain --workers $(WORKERS) --data $(DATA)
-	set -e; for corner in $(VALIDATION); do \
+	set -e; for corner in $(VALIDATION) $(ADDED); do \
 	    $(STRECOV) characterise $(CELLS) --corner $$corner --netlists extracted --workers $(WORKERS) --data $(DATA); \
 	done
 
@@ -48,6 +50,10 @@ signoff:
 kit-gate: $(VENV)/installed
 	set -e; for corner in $(CORNERS); do $(STRECOV) kit-gate $(CELLS) --corner $$corner --data $(DATA); done
 
+# no kit table exists at an added corner: a class is written there only where it meets the kit at tt and the neighbour
+admission: $(VENV)/installed
+	set -e; for corner in $(ADDED); do $(STRECOV) admission $(CELLS) --corner $$corner; done
+
 netlist-check: extract
 	$(STRECOV) netlist-check $(CELLS)
 
@@ -55,14 +61,14 @@ plain-acceptance: $(VENV)/installed
 	$(VENV)/bin/python -m strecov.plain --corner $(CORNER) --lib build/lib
 
 report: $(VENV)/installed
-	set -e; for corner in $(CORNERS); do \
+	set -e; for corner in $(ALL_CORNERS); do \
 	    $(STRECOV) report $(CELLS) --corner $$corner --plain-figure build/plain/figure.json; \
 	done
 	$(VENV)/bin/python -m strecov.corners
 
 # direct runs at slew pairs off every written grid, and the fixed subset CI runs
 unseen: $(VENV)/installed
-	set -e; for corner in $(CORNERS); do \
+	set -e; for corner in $(ALL_CORNERS); do \
 	    $(VENV)/bin/python -m strecov.unseen $(CELLS) --corner $$corner --workers $(WORKERS) \
 	        --report reports/unseen_$$corner.md; \
 	done
@@ -71,9 +77,11 @@ unseen-ci: $(VENV)/installed
 	$(VENV)/bin/python -m strecov.unseen --ci --corner $(CORNER) --workers $(WORKERS)
 	$(VENV)/bin/python -m strecov.unseen dfrtp_1 --ci --corner ss_n40C_1v60 --workers $(WORKERS) \
 	    --report build/unseen/report_ss_n40C_1v60.md --table build/unseen/report_ss_n40C_1v60.csv
+	$(VENV)/bin/python -m strecov.unseen dfrtp_1 --ci --corner ss_n55C_1v60 --workers $(WORKERS) \
+	    --report build/unseen/report_ss_n55C_1v60.md --table build/unseen/report_ss_n55C_1v60.csv
 
 grid-scan: $(VENV)/installed
-	set -e; for corner in $(CORNERS); do $(VENV)/bin/python -m strecov.gridscan $(CELLS) --corner $$corner; done
+	set -e; for corner in $(CORNERS) ss_n55C_1v60; do $(VENV)/bin/python -m strecov.gridscan $(CELLS) --corner $$corner; done
 
 histograms: $(VENV)/installed
 	set -e; for corner in $(CORNERS); do $(VENV)/bin/python -m strecov.histograms --corner $$corner; done
@@ -89,15 +97,18 @@ corners: $(VENV)/installed
 	$(VENV)/bin/python -m strecov.corners
 
 lib: characterise write
-	set -e; for corner in $(CORNERS); do $(STRECOV) write $(CELLS) --corner $$corner --data $(DATA) --lib lib; done
-	$(MAKE) netlist-check signoff kit-gate plain-acceptance unseen grid-scan histograms load-study conventions report
+	set -e; for corner in $(ALL_CORNERS); do $(STRECOV) write $(CELLS) --corner $$corner --data $(DATA) --lib lib; done
+	$(MAKE) netlist-check signoff kit-gate admission plain-acceptance unseen grid-scan histograms load-study conventions report
 
-# CI characterises the sample afresh at tt and rebuilds the rest from the committed measurements
+# CI characterises the sample afresh at tt and dfrtp_1 at ss_n55C_1v60, and rebuilds the rest from the committed measurements
 sample: extract
 	$(STRECOV) characterise $(SAMPLE) --corner $(CORNER) --netlists extracted plain --workers $(WORKERS) --data build/data
+	$(STRECOV) characterise dfrtp_1 --corner ss_n55C_1v60 --admitted-here --workers $(WORKERS) --data build/data
 	$(MAKE) --no-print-directory write CELLS="$(SAMPLE)" DATA=build/data WRITE_CORNERS=$(CORNER)
 	$(MAKE) --no-print-directory write CELLS="$(REST)" WRITE_CORNERS=$(CORNER)
-	$(MAKE) --no-print-directory write WRITE_CORNERS="$(VALIDATION)"
+	$(MAKE) --no-print-directory write CELLS=dfrtp_1 DATA=build/data WRITE_CORNERS=ss_n55C_1v60
+	$(MAKE) --no-print-directory write CELLS="$(filter-out dfrtp_1,$(CELLS))" WRITE_CORNERS=ss_n55C_1v60
+	$(MAKE) --no-print-directory write WRITE_CORNERS="$(VALIDATION) ff_125C_1v95"
 
 # a fault's build: the committed library of CELLS written again by the code of this copy
 fault-lib:
@@ -108,7 +119,7 @@ test: $(VENV)/installed
 	$(STEP) sample $(MAKE) --no-print-directory sample
 	$(STEP) netlist-check $(MAKE) --no-print-directory netlist-check
 	$(STEP) signoff $(MAKE) --no-print-directory signoff
-	$(STEP) kit-gate $(MAKE) --no-print-directory kit-gate
+	$(STEP) kit-gate $(MAKE) --no-print-directory kit-gate admission
 	$(STEP) plain-acceptance $(MAKE) --no-print-directory plain-acceptance
 	$(STEP) unseen-pairs $(MAKE) --no-print-directory unseen-ci
 	$(STEP) pending $(VENV)/bin/python -m strecov.pending

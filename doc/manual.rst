@@ -159,6 +159,15 @@ The kit does not state how its constraint tables were measured. ``strecov conven
 
 No candidate met that rule. Measuring a clock pulse storing each state was adopted as the written method instead, because the stored data is a side state and the written table must hold at the worse state. The kit's tables are therefore compared at the worse state of every pulse. The recovery and removal misses of dfbbn_2, dlrtn_1 and sdfrtn_1 at tt, and most classes at ss_n40C_1v60 and ff_100C_1v95, stay unexplained by any convention tried, and stand on signoff/pending with their figures.
 
+Corners
+-------
+
+reports/corners.md lists the sixteen corners that the kit's Liberty folder ships, read from its file names, with what strecov characterises at each. The six cells are characterised at tt_025C_1v80 and at the two validation corners ss_n40C_1v60 and ff_100C_1v95, where the kit gate compares every class with the kit. The grid of each table keeps the kit's index values of that corner (0.01, 2.5 and 5.0 ns at ss_n40C_1v60).
+
+The added corners ss_n55C_1v60 and ff_125C_1v95 lie outside the kit's range of -40 C to 100 C. Their device models are the kit's ss and ff sections at a temperature the kit's libraries do not reach, so they are extrapolated there, and no kit table exists to compare with. Each takes its header and index values from the shipped library of the same process nearest in voltage and then temperature (``kit.nearest_shipped``), which is the validation corner, and writes its own operating conditions, nominal values and voltage map. Each written file says so in its header comment.
+
+An arc class is written at an added corner only if it meets the kit at tt_025C_1v80 and at the validation corner of the same process, that is, if signoff/pending holds it out of neither, and if it passes the unseen-pair gate at the added corner, which is the accuracy gate there. ``strecov admission`` applies the rule and fails when signoff/pending does not list each class that it refuses, or lists an admitted class for any reason but an unseen-pair miss. The characteriser measures at both added corners every class that either of them admits, so that each report can show every written arc at all five corners. reports/ss_n55C_1v60.md and reports/ff_125C_1v95.md give the admission table and the values at the five corners side by side.
+
 Simulation
 ----------
 

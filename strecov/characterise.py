@@ -415,10 +415,18 @@ def knee_points(jobs, outcomes, corner_name, step=grids.PULSE_STEP):
 
 
 def characterise(cells, corner_name, netlists, workers=None, progress=print, netlist_folder="",
-                 data_root=None):
+                 data_root=None, classes=None):
+    """measure CELLS at a corner; CLASSES (cell -> arc classes), where given, limits the constraint tables"""
     jobs = []
     for cell_name, netlist in itertools.product(cells, netlists):
-        jobs.extend(plan_jobs(cell_name, corner_name, netlist, netlist_folder))
+        planned = plan_jobs(cell_name, corner_name, netlist, netlist_folder)
+        if classes is not None:
+            wanted = classes.get(find_cell(cell_name).name, set())
+            planned = [job for job in planned if job.kind == "capacitance" or job.kind in wanted]
+            if all(job.kind == "capacitance" for job in planned):
+                raise CharacteriseError(f"{cell_name} has no table of {', '.join(sorted(wanted)) or 'no class'} "
+                                        "to measure")
+        jobs.extend(planned)
     outcomes = run_jobs(jobs, workers, progress)
     jobs = sorted(jobs, key=_order)
 

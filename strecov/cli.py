@@ -4,7 +4,7 @@ import time
 from pathlib import Path
 
 from . import characterise as characterise_module
-from . import kit, netlists, pending, writer
+from . import admission, kit, kitgate, netlists, pending, writer
 from .arcs import CONSTRAINT_LOAD, ArcError
 from .bench import BenchError
 from .cache import CacheError
@@ -43,9 +43,23 @@ def _command_netlist_check(arguments):
 
 def _command_characterise(arguments):
     start = time.time()
+    names = _cells(arguments.cells)
+    classes = None
+
+    # an added corner measures what the admission rule can write at some added corner
+    if not kit.corner(arguments.corner).shipped:
+        rows = pending.read()
+        corners = (arguments.corner,) if arguments.admitted_here else kit.ADDED_CORNERS
+        classes = admission.characterised_classes(names, corners, rows)
+        names = [name for name in names if name in classes]
+        print(f"{arguments.corner} is an added corner, where strecov admission allows:")
+        for name in names:
+            print(f"  {find_cell(name).short}: {', '.join(sorted(classes[name]))}")
+        if not names:
+            return
     written = characterise_module.characterise(
-        _cells(arguments.cells), arguments.corner, arguments.netlists, workers=arguments.workers,
-        data_root=Path(arguments.data))
+        names, arguments.corner, arguments.netlists, workers=arguments.workers,
+        data_root=Path(arguments.data), classes=classes)
     for path in written:
         print(f"wrote {path}")
     print(f"characterised in {(time.time() - start) / 60:.1f} min")
@@ -63,6 +77,9 @@ def _command_write(arguments):
                 print(f"no {target}: signoff/pending holds {name} out of {arguments.corner}")
                 continue
             omitted = pending.left_out(name, arguments.corner) if netlist == "extracted" else ()
+            # an added corner measures only the classes some added corner admits
+            if not kit.corner(arguments.corner).shipped:
+                omitted = tuple(item for item in omitted if writer.holds(source, item))
             writer.write_library(source, arguments.corner, target, left_out=omitted)
             print(f"wrote {target}")
 
@@ -94,7 +111,6 @@ def _command_bench(arguments):
 
 
 def _command_kit_gate(arguments):
-    from . import kitgate
     sys.exit(kitgate.main(arguments.corner, _cells(arguments.cells), arguments.limit, Path(arguments.data)))
 
 
@@ -118,6 +134,8 @@ def main(argv=None):
     run.add_argument("--netlists", nargs="+", default=["extracted"], choices=netlists.NETLIST_KINDS)
     run.add_argument("--workers", type=int, default=None)
     run.add_argument("--data", default=str(ROOT / "reports/data"))
+    run.add_argument("--admitted-here", action="store_true",
+                     help="at an added corner, only the classes written there (default: those of any added corner)")
     run.set_defaults(run=_command_characterise)
 
     write = commands.add_parser("write", help="write Liberty from the measurement tables")
@@ -156,14 +174,19 @@ def main(argv=None):
     gate.add_argument("--data", default=str(ROOT / "reports/data"), help="the measurements, every side state")
     gate.set_defaults(run=_command_kit_gate)
 
+    commands.add_parser("admission", help="the arc classes an added corner may write")
+
     given = sys.argv[1:] if argv is None else list(argv)
     if given[:1] == ["convention-study"]:
         from . import study
         return study.main(given[1:])
+    if given[:1] == ["admission"]:
+        return admission.main(given[1:])
     arguments = parser.parse_args(argv)
     try:
         arguments.run(arguments)
-    except (kit.KitError, writer.WriterError, pending.PendingError, netlists.NetlistError, CellError, ArcError, BenchError,
+    except (admission.AdmissionError, kitgate.GateError, kit.KitError, writer.WriterError, pending.PendingError,
+            netlists.NetlistError, CellError, ArcError, BenchError,
             CacheError, SpiceError, characterise_module.CharacteriseError) as error:
         message = error.args[0] if isinstance(error, KeyError) and error.args else error
         print(f"strecov: {message}", file=sys.stderr)

@@ -3,7 +3,7 @@ import csv
 import sys
 from pathlib import Path
 
-from . import grids, kit
+from . import grids, kit, pending
 from .cells import cell as find_cell
 from .characterise import data_path, worst_states
 from .grids import scan
@@ -27,9 +27,16 @@ def main(argv=None):
              "at | intervals that need a point (index_1; index_2) |",
              "|---|---|---|---|---|---|---|---|---|"]
     needed_1, needed_2 = set(), set()
+    skipped = []
     for name in arguments.cells:
         cell = find_cell(name)
-        with open(data_path(corner.name, cell.name, "extracted"), newline="") as stream:
+        path = data_path(corner.name, cell.name, "extracted")
+
+        # an added corner measures no cell that its admission refuses whole
+        if not path.is_file() and not corner.shipped and pending.cell_absent(cell.name, corner.name):
+            skipped.append(cell.short)
+            continue
+        with open(path, newline="") as stream:
             rows = worst_states([row for row in csv.DictReader(stream) if row["arc"] != "capacitance"])
         tables = {}
         for row in rows:
@@ -48,6 +55,9 @@ def main(argv=None):
             lines.append(f"| {cell.short} | {pin} | {timing_type} | {table} | {len(found)} | {len(misses)} | "
                          f"{abs(worst[3] - worst[2]) * 1e3:.1f} | {at} | "
                          f"{', '.join(map(str, intervals_1)) or '-'}; {', '.join(map(str, intervals_2)) or '-'} |")
+    if skipped:
+        lines += ["", f"Not measured here, since signoff/pending holds them out of {corner.name} whole: "
+                  f"{', '.join(skipped)}."]
     lines += ["", "Intervals are numbered from 1 along the kit's index. Intervals that need a point in some "
               "table, by timing type:", ""]
     for kind in sorted({kind for kind, _ in needed_1 | needed_2}):

@@ -368,6 +368,16 @@ def _cell_group(cell, corner, timing, capacitances, max_transition):
     return Group("cell", [EscapedString(cell.name)], attributes, [storage, *power_pins, *pins])
 
 
+def holds(csv_path, item):
+    """whether the measurements hold the left-out item TIMING_TYPE or TIMING_TYPE/PIN"""
+    frame = read_measurements(csv_path)
+    timing_type, _, pin = item.partition("/")
+    chosen = frame["timing_type"] == timing_type
+    if pin:
+        chosen &= frame["pin"] == pin
+    return bool(chosen.any())
+
+
 def write_library(csv_path, corner_name, out_path, criterion=WRITTEN_CRITERION,
                   generator="strecov write", left_out=()):
     """one cell's library; arcs in left_out (that miss the kit) are not written
@@ -425,6 +435,15 @@ def write_library(csv_path, corner_name, out_path, criterion=WRITTEN_CRITERION,
     if left_out:
         banner.append(f"   Left out while they miss the kit comparison (signoff/pending): "
                       f"{', '.join(item.replace('/', ' of ') for item in sorted(left_out))}.")
+    if not corner.shipped:
+        temperatures = [shipped.temperature for shipped in kit.shipped_corners()]
+        coldest, hottest = min(temperatures), max(temperatures)
+        placed = "outside, so the device models are extrapolated there"
+        if coldest <= corner.temperature <= hottest:
+            placed = "inside that range, but the kit ships no library at it"
+        banner += [f"   The kit's libraries stop at {coldest:g} C and {hottest:g} C. {corner.name} "
+                   f"({corner.temperature:g} C, {corner.voltage:.2f} V) lies {placed}.",
+                   f"   The header and index values come from the shipped {kit.library_path(corner).name}."]
     banner += ["   Do not edit: write it again from the measurements. */", ""]
     out_path = Path(out_path)
     out_path.parent.mkdir(parents=True, exist_ok=True)

@@ -12,7 +12,8 @@ from strecov.arcs import CONSTRAINT_LOAD
 pytestmark = pytest.mark.spice
 
 ROOT = Path(__file__).resolve().parent.parent
-CORNER = "ss_n40C_1v60"
+# ss_n55C_1v60 takes the index values of ss_n40C_1v60, so the point and the largest slew are the same
+TEMPERATURES = {"ss_n40C_1v60": -40, "ss_n55C_1v60": -55}
 VDD = 1.6
 CLOCK_SLEW = 2.5e-9
 RESET_SLEW = 0.01e-9
@@ -29,13 +30,13 @@ def _ramp(start_level, middle, slew):
     return f"pwl(0 {first} {middle - full / 2:.6e} {first} {middle + full / 2:.6e} {last})"
 
 
-def _value(criterion):
-    with open(ROOT / f"reports/data/{CORNER}/dfrtp_1.csv", newline="") as stream:
+def _value(corner, criterion):
+    with open(ROOT / f"reports/data/{corner}/dfrtp_1.csv", newline="") as stream:
         for row in csv.DictReader(stream):
             if (row["pin"], row["timing_type"], row["index_1"], row["index_2"], row["criterion"]) == (
                     "RESET_B", "recovery_rising", "2.5", "0.01", criterion):
                 return float(row["value"]) * 1e-9
-    raise AssertionError(f"no recovery {criterion} row at (2.5, 0.01) in reports/data/{CORNER}")
+    raise AssertionError(f"no recovery {criterion} row at (2.5, 0.01) in reports/data/{corner}")
 
 
 def _copy(name, offset):
@@ -47,19 +48,20 @@ def _copy(name, offset):
             f".meas tran rise_{name} when v(q_{name})={VDD / 2} rise=last"]
 
 
-@pytest.fixture(scope="module")
-def found(extracted, tmp_path_factory):
-    values = {criterion: _value(criterion) for criterion in ("pass_fail", "pushout")}
+@pytest.fixture(scope="module", params=sorted(TEMPERATURES))
+def found(request, extracted, tmp_path_factory):
+    corner = request.param
+    values = {criterion: _value(corner, criterion) for criterion in ("pass_fail", "pushout")}
     lines = _copy("reference", WIDE)
     for criterion, margin in (("pass_fail", 3e-12), ("pushout", 2e-12)):
         lines += _copy(f"{criterion}_early", values[criterion] + margin)
         lines += _copy(f"{criterion}_late", values[criterion] - margin)
-    folder = tmp_path_factory.mktemp("direct_ss")
+    folder = tmp_path_factory.mktemp(f"direct_{corner}")
     deck = folder / "direct_ss.sp"
     deck.write_text("\n".join(
-        [f"* direct recovery runs of {DFRTP} at {CORNER}",
+        [f"* direct recovery runs of {DFRTP} at {corner}",
          f'.lib "{os.environ["PDK_ROOT"]}/sky130A/libs.tech/combined/sky130.lib.spice" ss',
-         f'.include "{extracted / (DFRTP + ".spice")}"', ".temp -40",
+         f'.include "{extracted / (DFRTP + ".spice")}"', f".temp {TEMPERATURES[corner]}",
          f"vvdd vdd 0 {VDD}", "vvss vss 0 0", f"vd d 0 {VDD}"]
         + lines + [f".tran 20p {STOP:.6e} 0 20p", ".end"]) + "\n")
     done = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, timeout=900, cwd=folder)

@@ -84,6 +84,8 @@ def test_added_ff_corner_maps_to_ff_100C_1v95():
 def test_process_the_kit_lacks_raises():
     with pytest.raises(kit.KitError, match="nokit"):
         kit.corner("nokit_025C_1v80")
+    with pytest.raises(kit.KitError, match="ships no nokit libraries"):
+        kit.nearest_shipped("nokit_025C_1v80")
 
 
 @pytest.mark.parametrize("name", ["tt_25C", "tt_025C_1.80", "", "tt_025C_1v80_extra"])

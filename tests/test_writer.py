@@ -100,18 +100,34 @@ def test_header_names_the_corner(written):
     assert pin["max_transition"] == 1.4
 
 
-def test_added_corner_header(tmp_path):
+@pytest.mark.parametrize("corner, temperature, voltage, neighbour", [
+    ("ss_n55C_1v60", -55, 1.6, "ss_n40C_1v60"),
+    ("ff_125C_1v95", 125, 1.95, "ff_100C_1v95"),
+])
+def test_added_corner_header(tmp_path, corner, temperature, voltage, neighbour):
     frame = _case()
-    frame["corner"] = "ss_n55C_1v60"
-    out = writer.write_library(_variant(tmp_path, frame), "ss_n55C_1v60", tmp_path / "ss.lib")
+    frame["corner"] = corner
+    out = writer.write_library(_variant(tmp_path, frame), corner, tmp_path / "added.lib")
 
-    library = parse_liberty(out.read_text())
+    text = out.read_text()
+    library = parse_liberty(text)
     conditions = library.get_group("operating_conditions")
-    assert conditions.args[0].value == "ss_n55C_1v60"
-    assert (conditions["temperature"], conditions["voltage"]) == (-55, 1.6)
-    assert (library["nom_temperature"], library["nom_voltage"]) == (-55, 1.6)
+    assert conditions.args[0].value == corner
+    assert (conditions["temperature"], conditions["voltage"]) == (temperature, voltage)
+    assert (library["nom_temperature"], library["nom_voltage"]) == (temperature, voltage)
     supplies = {net.value: level for net, level in library.get_attributes("voltage_map")}
-    assert supplies["VPWR"] == 1.6 and supplies["VGND"] == 0
+    assert supplies["VPWR"] == voltage and supplies["VGND"] == 0
+
+    banner = " ".join(line.strip() for line in text.split("*/")[0].splitlines())
+    assert (f"The kit's libraries stop at -40 C and 100 C. {corner} ({temperature:g} C, {voltage:.2f} V) lies "
+            "outside, so the device models are extrapolated there.") in banner
+    assert f"The header and index values come from the shipped sky130_fd_sc_hd__{neighbour}.lib." in banner
+    assert "Do not edit" in banner
+
+
+def test_shipped_corner_banner_has_no_extrapolation(written):
+    banner = written.read_text().split("*/")[0]
+    assert "extrapolated" not in banner and "stop at" not in banner
 
 
 # refused inputs
