@@ -3,7 +3,7 @@ import json
 import statistics
 from pathlib import Path
 
-from . import admission, arcs, kit, kitgate, pending
+from . import admission, arcs, bisection, kit, kitgate, pending
 from .cells import cell as find_cell
 from .characterise import data_path, worst_states
 from .interpolate import InterpolationError, bilinear, linear
@@ -350,9 +350,10 @@ def grid_value(grid, point):
 
 
 def monotonic(values):
-    """whether the measured values (None where not measured) never decrease from left to right"""
+    """whether the measured values (None where not measured) move one way, equal neighbours allowed"""
     present = [value for value in values if value is not None]
-    return all(later >= earlier for earlier, later in zip(present, present[1:]))
+    steps = [later - earlier for earlier, later in zip(present, present[1:])]
+    return all(step >= 0 for step in steps) or all(step <= 0 for step in steps)
 
 
 def trend(cell_name, keys, data_root, corners=TREND_CORNERS):
@@ -451,9 +452,10 @@ def _trend_lines(written, data_root):
              "this corner, at one slew point, at five corners from the fastest to the slowest. The values are "
              "read from reports/data/CORNER and interpolated between grid points, bilinearly in a 2-D table "
              "and linearly in a pulse table. A 2-D point is (related slew, constrained slew) in ns. The column "
-             "monotonic says whether the measured values never decrease from left to right, the direction "
-             "expected of a width or a recovery time at slower corners. Equal neighbours pass, and removal "
-             "rows are given the same test.", "",
+             "monotonic says whether the measured values move one way from left to right, equal neighbours "
+             "allowed. A width or a removal time grows at slower corners, and a recovery time that is negative "
+             "grows more negative. A step against the direction of the whole row is compared with the kit's "
+             "own tables at the coldest and the hottest shipped temperature of that process and voltage.", "",
              "| cell | table | slew (ns) | " + " | ".join(TREND_CORNERS) + " | monotonic |",
              "|---|---|---|" + "---|" * len(TREND_CORNERS) + "---|"]
     absent, falling = {}, []
@@ -470,7 +472,7 @@ def _trend_lines(written, data_root):
                     absent.setdefault((corner_name, cell.short), set()).add(_table_name(key))
             if not rising:
                 falling.append(f"- {cell.short} {_table_name(key)} at {_point_name(point)}: "
-                               f"{', '.join(shown)}")
+                               f"{', '.join(shown)}. " + _falling_note(cell, key, point, values))
     lines.append("")
     for (corner_name, short), names in sorted(absent.items()):
         lines.append(f"reports/data/{corner_name}/{short}.csv holds no {', no '.join(sorted(names))}. ")
@@ -482,11 +484,67 @@ def _trend_lines(written, data_root):
                           "corner are measured (strecov admission).")
         lines.append("")
     if falling:
-        lines += ["Rows whose values decrease somewhere from left to right, each to be explained or "
-                  "investigated:", "", *falling, ""]
+        lines += ["Rows with a step against the direction of the row, each to be explained or investigated:",
+                  "", *falling, ""]
     else:
-        lines += ["No row decreases from left to right.", ""]
+        lines += ["Every row moves one way from left to right.", ""]
     return lines
+
+
+def kit_temperature_step(cell_name, key, point, process, voltage):
+    """the kit's own values at the coldest and the hottest shipped corner of one process and voltage
+
+    Returns ((corner, value), (corner, value)), or None where the kit ships
+    fewer than two temperatures there or the point is off the kit's grid.
+    """
+    shipped = sorted((corner for corner in kit.shipped_corners()
+                      if corner.process == process and abs(corner.voltage - voltage) < 1e-9),
+                     key=lambda corner: corner.temperature)
+    if len(shipped) < 2:
+        return None
+    found = []
+    for corner in (shipped[0], shipped[-1]):
+        tables = [table for table in kit.kit_tables(corner, cell_name)
+                  if (table.pin, table.related_pin, table.timing_type, table.table) == key]
+        if len(tables) != 1 or not tables[0].holds(*point):
+            return None
+        found.append((corner.name, tables[0].value(*point)))
+    return tuple(found)
+
+
+def _falling_note(cell, key, point, values):
+    """what the kit's own tables say of each step against the trend between corners of one process"""
+    notes = []
+    present = [value for value in values if value is not None]
+    direction = present[-1] - present[0]
+    for left, right, first, second in zip(TREND_CORNERS, TREND_CORNERS[1:], values, values[1:]):
+        if first is None or second is None or (second - first) * direction >= 0:
+            continue
+        cold, hot = sorted((kit.corner(left), kit.corner(right)), key=lambda corner: corner.temperature)
+        if abs(second - first) < bisection.RESOLUTION * 1e9:
+            notes.append(f"From {left} to {right} the step of {abs(second - first) * 1e3:.2f} ps is below the "
+                         f"bisection's resolution of {bisection.RESOLUTION * 1e12:g} ps.")
+            continue
+        if cold.process != hot.process or abs(cold.voltage - hot.voltage) > 1e-9:
+            notes.append(f"From {left} to {right} the step runs against the row across processes; "
+                         "to be investigated.")
+            continue
+        ours = "rises" if (second if right == hot.name else first) > (first if right == hot.name else second) \
+            else "falls"
+        step = kit_temperature_step(cell.name, key, point, hot.process, hot.voltage)
+        if step is None:
+            notes.append(f"From {cold.name} to {hot.name} it {ours} with temperature, and the kit's "
+                         f"{hot.process} tables at {hot.voltage:.2f} V have no point here to compare; "
+                         "to be investigated.")
+            continue
+        (kit_cold, kit_cold_value), (kit_hot, kit_hot_value) = step
+        theirs = "rises" if kit_hot_value > kit_cold_value else "falls"
+        same = ("the kit's own tables show the same order at this voltage" if theirs == ours else
+                "the kit's own tables show the opposite order, so this step is to be investigated")
+        notes.append(f"From {cold.name} to {hot.name} it {ours} with temperature, and from {kit_cold} to "
+                     f"{kit_hot} the kit's value {theirs} ({kit_cold_value:.4f} to {kit_hot_value:.4f} ns): "
+                     f"{same}.")
+    return " ".join(notes)
 
 
 def _written_table_lines(cell, rows, keys):

@@ -129,8 +129,8 @@ def test_a_table_not_measured_at_a_corner(data):
 
 
 @pytest.mark.parametrize("values, expected", [
-    ([0.1, 0.2], True), ([0.2, 0.1], False), ([0.1, 0.1], True),
-    ([0.1, None, 0.3, 0.3, 0.4], True), ([0.3, None, 0.1], False), ([None, 0.2, 0.1, None, 0.4], False),
+    ([0.1, 0.2], True), ([0.2, 0.1], True), ([0.1, 0.1], True), ([0.1, 0.3, 0.2], False), ([0.3, 0.1, 0.2], False),
+    ([0.1, None, 0.3, 0.3, 0.4], True), ([0.3, None, 0.1], True), ([None, 0.2, 0.1, None, 0.4], False),
 ])
 def test_monotonic(values, expected):
     assert report.monotonic(values) is expected
@@ -146,17 +146,17 @@ def test_a_falling_row_is_flagged_and_listed(data, faster, slower):
 
     lines = report._trend_lines({CELL: [RECOVERY]}, data)
     listed = [line for line in lines if line.startswith("- dfrtp_1 recovery_rising")]
-    assert len(listed) == 3 and listed[1].endswith("at (0.5, 0.5): " + ", ".join(
+    assert len(listed) == 3 and ("at (0.5, 0.5): " + ", ".join(
         f"{0.28 * SCALES[corner]:.4f}" for corner in
-        [{faster: slower, slower: faster}.get(corner, corner) for corner in report.TREND_CORNERS]))
-    assert "No row decreases" not in "\n".join(lines)
+        [{faster: slower, slower: faster}.get(corner, corner) for corner in report.TREND_CORNERS]) + ".") in listed[1]
+    assert "Every row moves one way" not in "\n".join(lines)
 
 
 def test_rising_rows_are_not_listed(data):
     lines = "\n".join(report._trend_lines({CELL: [RECOVERY, PULSE]}, data))
     assert "| dfrtp_1 | recovery_rising of RESET_B against CLK, rise_constraint | (1.5, 1.5) | 0.5880 | 0.6615 | " \
            "0.7350 | 0.9555 | 1.0290 | yes |" in lines
-    assert "No row decreases from left to right." in lines
+    assert "Every row moves one way from left to right." in lines
 
 
 # the whole report
@@ -197,3 +197,42 @@ def test_added_corner_report_needs_its_data(data, tmp_path):
 def test_a_shipped_corner_is_refused(data, tmp_path):
     with pytest.raises(ValueError, match="shipped"):
         report.write_added("tt_025C_1v80", ["dfrtp_1"], data, tmp_path / "lib", tmp_path / "reports", rows=[])
+
+
+# a step against the row, against the kit's own order in temperature
+
+CLOCK_PULSE = ("CLK", "CLK", "min_pulse_width", "rise_constraint")
+
+
+def test_the_kit_temperature_step_reads_the_coldest_and_hottest_table():
+    step = report.kit_temperature_step(CELL, CLOCK_PULSE, (0.01,), "ff", 1.95)
+    assert step == (("ff_n40C_1v95", pytest.approx(0.0742142)), ("ff_100C_1v95", pytest.approx(0.0841008)))
+    assert report.kit_temperature_step(CELL, CLOCK_PULSE, (0.1,), "ff", 1.95) is None
+    assert report.kit_temperature_step(CELL, CLOCK_PULSE, (0.01,), "ff", 1.56) is None
+
+
+@pytest.mark.parametrize("values, verdict", [
+    ([0.120, 0.116, 0.161, 0.303, 0.306], "the same order"),
+    ([0.110, 0.116, 0.161, 0.303, 0.306], None),
+    ([0.120, 0.116, 0.161, 0.303, 0.305], "the same order"),
+])
+def test_a_step_against_the_row_is_compared_with_the_kit(values, verdict):
+    note = report._falling_note(report.find_cell(CELL), CLOCK_PULSE, (0.01,), values)
+    if verdict is None:
+        assert note == ""
+    else:
+        assert "From ff_100C_1v95 to ff_125C_1v95 it rises with temperature" in note and verdict in note
+
+
+def test_a_step_the_kit_does_not_share_is_to_be_investigated():
+    removal = ("RESET_B", "CLK_N", "removal_falling", "rise_constraint")
+    note = report._falling_note(report.find_cell("sdfrtn_1"), removal, (0.01, 0.01),
+                                [0.2691, 0.2676, 0.3738, 0.7227, 0.7391])
+    assert "the kit's value falls (0.2352 to 0.2278 ns)" in note and "to be investigated" in note
+
+
+def test_a_step_below_the_resolution_is_named_so():
+    note = report._falling_note(report.find_cell(CELL), CLOCK_PULSE, (0.01,), [0.11640, 0.11630, 0.161, 0.303, 0.306])
+    assert "step of 0.10 ps is below the bisection's resolution of 0.5 ps" in note
+    note = report._falling_note(report.find_cell(CELL), CLOCK_PULSE, (0.01,), [0.11690, 0.11630, 0.161, 0.303, 0.306])
+    assert "resolution" not in note and "rises with temperature" in note
