@@ -16,6 +16,7 @@ CELLS := dfrtp_1 dfrtp_4 dfstp_2 dfbbn_2 sdfrtn_1 dlrtn_1
 SAMPLE := dfrtp_1 dlrtn_1
 REST := $(filter-out $(SAMPLE),$(CELLS))
 DATA ?= reports/data
+PLAIN_DATA ?= $(DATA)
 CONFIGS := signoff/strecov.toml signoff/strecov_extracted.toml
 
 .PHONY: lib test extract characterise write signoff kit-gate admission netlist-check plain-acceptance report \
@@ -42,7 +43,7 @@ write: $(VENV)/installed
 	set -e; for corner in $(WRITE_CORNERS); do \
 	    $(STRECOV) write $(CELLS) --corner $$corner --data $(DATA) --lib build/lib; \
 	done
-	$(if $(filter $(CORNER),$(WRITE_CORNERS)),$(STRECOV) write $(CELLS) --corner $(CORNER) --netlists plain --data $(DATA) --lib build/lib)
+	$(if $(filter $(CORNER),$(WRITE_CORNERS)),$(STRECOV) write $(CELLS) --corner $(CORNER) --netlists plain --data $(PLAIN_DATA) --lib build/lib)
 
 signoff:
 	set -e; for config in $(CONFIGS); do signoff run $$config; done
@@ -100,11 +101,15 @@ lib: characterise write
 	set -e; for corner in $(ALL_CORNERS); do $(STRECOV) write $(CELLS) --corner $$corner --data $(DATA) --lib lib; done
 	$(MAKE) netlist-check signoff kit-gate admission plain-acceptance unseen grid-scan histograms load-study conventions report
 
-# CI characterises the sample afresh at tt and dfrtp_1 at ss_n55C_1v60, and rebuilds the rest from the committed measurements
+# CI characterises a sample afresh (dlrtn_1 on both netlists and dfrtp_1 extracted at tt, dfrtp_1 at
+# ss_n55C_1v60) and rebuilds the rest from the committed measurements; dfrtp_1's plain run was cut to keep
+# CI under 80 core-minutes
 sample: extract
-	$(STRECOV) characterise $(SAMPLE) --corner $(CORNER) --netlists extracted plain --workers $(WORKERS) --data build/data
+	$(STRECOV) characterise dlrtn_1 --corner $(CORNER) --netlists extracted plain --workers $(WORKERS) --data build/data
+	$(STRECOV) characterise dfrtp_1 --corner $(CORNER) --netlists extracted --workers $(WORKERS) --data build/data
 	$(STRECOV) characterise dfrtp_1 --corner ss_n55C_1v60 --admitted-here --workers $(WORKERS) --data build/data
-	$(MAKE) --no-print-directory write CELLS="$(SAMPLE)" DATA=build/data WRITE_CORNERS=$(CORNER)
+	$(MAKE) --no-print-directory write CELLS=dlrtn_1 DATA=build/data WRITE_CORNERS=$(CORNER)
+	$(MAKE) --no-print-directory write CELLS=dfrtp_1 DATA=build/data PLAIN_DATA=reports/data WRITE_CORNERS=$(CORNER)
 	$(MAKE) --no-print-directory write CELLS="$(REST)" WRITE_CORNERS=$(CORNER)
 	$(MAKE) --no-print-directory write CELLS=dfrtp_1 DATA=build/data WRITE_CORNERS=ss_n55C_1v60
 	$(MAKE) --no-print-directory write CELLS="$(filter-out dfrtp_1,$(CELLS))" WRITE_CORNERS=ss_n55C_1v60

@@ -189,7 +189,7 @@ Sign-off
 
 An arc class that misses the kit comparison is left out of lib/ while its rows stand on signoff/pending. A row ``project:arc:CELL/CORNER/TIMING_TYPE`` holds back that timing type of every pin, and a row ending in ``min_pulse_width/PIN`` the pulse width of one pin, both tables of a clock pulse together. The writer reads those rows, and the kit gate fails when a left-out class would now meet the bound, so that the row is taken off and the table written.
 
-``signoff run`` judges what was built. signoff/strecov.toml holds the written library and signoff/strecov_extracted.toml the extracted pair with its 10% goal. Only SIGNOFF PASS is signed off. The pulse definition differs from the one signoff assumes and is declared in ``[models] differs`` in both. The project's own kit gate (``strecov kit-gate``, strecov/kitgate.py) reads reports/data and holds the median error against the kit to 10% for every cell, arc class and shipped corner, at the kit's own points and in the kit's own side state. A class over 10% must be left out and listed, and a listed class that meets the bound fails the gate until it is written again. The report also gives, from signoff's reference table, the median of the written values at the kit's points. A pulse point is judged where the kit's width or ours is not floored, since two floored widths agree by construction. Ours is floored when its bisection flagged it, never by its value, because reports/data prints 2.5/0.6 as 4.166667. The kit's is floored when it lies within 0.01% of index/0.6, because the kit prints 16.6666666 at 9.9999999 ns. A class with no judged point is undecided and fails the gate. signoff also compares the points that the refined grid adds with the kit's table interpolated there, which counts the kit's interpolation error (its pulse tables run straight from 0.01 to 0.5 ns across the bend where the width becomes floored), so those entries are left out of the gate and of the histograms. signoff/pending lists every cell, corner, part and fault that is not built or not met, and never an accuracy gate.
+``signoff run`` judges what was built. signoff/strecov.toml holds the written library and signoff/strecov_extracted.toml the extracted pair with its 10% goal. Only SIGNOFF PASS is signed off. The pulse definition differs from the one signoff assumes and is declared in ``[models] differs`` in both. The project's own kit gate (``strecov kit-gate``, strecov/kitgate.py) reads reports/data and holds the median error against the kit to 10% for every cell, arc class and shipped corner, at the kit's own points and in the kit's own side state. A class over 10% must be left out and listed, and a listed class that meets the bound fails the gate until it is written again. The report also gives, from signoff's reference table, the median of the written values at the kit's points. A pulse point is judged where the kit's width or ours is not floored, since two floored widths agree by construction. Ours is floored when its bisection flagged it, never by its value, because reports/data prints 2.5/0.6 as 4.166667. The kit's is floored when it lies within 0.01% of index/0.6, because the kit prints 16.6666666 at 9.9999999 ns. A class with no judged point is undecided and fails the gate. signoff also compares the points that the refined grid adds with the kit's table interpolated there, which counts the kit's interpolation error (its pulse tables run straight from 0.01 to 0.5 ns across the bend where the width becomes floored), so those entries are left out of the gate and of the histograms. signoff/pending lists every cell, corner, part and fault that is not built or not met, and never an accuracy gate. signoff's reference check compares only corners that the kit ships, so at the added corners it notes that it did not compare them. Each such corner stands on signoff/pending under a reason starting with 'tool:', and the unseen-pair gate and the admission rule stand in.
 
 Faults
 ------
@@ -224,7 +224,7 @@ Each fault of the specification is a patch that signoff applies to a copy of the
 Continuous integration
 ----------------------
 
-``.ci/run`` installs the package into .venv, runs ``make test`` and prints the minutes of every step and then the list of unmet figures. The minutes below are those of a run on a clean clone limited to two cores (``taskset -c 0,1``) on the development machine.
+``.ci/run`` installs the package into .venv, runs ``make test`` and prints the minutes of every step and then the list of unmet figures. CI is held under 80 core-minutes, 40 minutes on two cores. With dfrtp_1 at ss_n55C_1v60 added the run of commit 18c7b86 took 40.5 minutes (sample 28.9, of which 14.9 at tt and about 13.6 at ss_n55C_1v60), so the fresh sample was cut: dfrtp_1's plain run at tt is now written from reports/data, and the plain netlist stays exercised by dlrtn_1. The minutes below are those of a run on a clean clone limited to two cores (``taskset -c 0,1``) on the development machine.
 
 .. list-table::
    :header-rows: 1
@@ -235,17 +235,17 @@ Continuous integration
      - 1.2
    * - unit and ngspice tests (pytest)
      - 1.7
-   * - sample: dfrtp_1 and dlrtn_1 characterised afresh on both netlists, the rest written from reports/data
+   * - sample: dlrtn_1 characterised afresh at tt_025C_1v80 on both netlists, dfrtp_1 at tt_025C_1v80 extracted and at ss_n55C_1v60 (the classes written there), the rest of the five corners written from reports/data
      - 10.2
    * - netlist check of the six cells
      - 0.1
-   * - ``signoff run`` of both configurations, the three faults included
+   * - ``signoff run`` of both configurations at five corners, the three faults included
      - 2.0
-   * - kit gate
+   * - kit gate at the three shipped corners and admission at the two added ones
      - 0.1
    * - plain acceptance
      - 0.5
-   * - unseen pairs, fixed subset
+   * - unseen pairs, fixed subset at tt_025C_1v80, and dfrtp_1 at ss_n40C_1v60 and ss_n55C_1v60
      - 1.9
    * - total
      - 17.7

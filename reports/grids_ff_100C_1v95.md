@@ -43,4 +43,4 @@ Intervals are numbered from 1 along the kit's index. Intervals that need a point
 - recovery: index_1 1, 2; index_2 1, 2
 - removal: index_1 1, 2; index_2 1, 2
 
-Every interval of every table is halved, so the second interval of a pulse table, where the width is floored at slew/0.6 and linear in slew, gains a point the scan shows no need for. Beyond this scan the unseen-pair gate (reports/unseen_ff_100C_1v95.md) led to more points: recovery halves its second and last related intervals again and cuts the first interval of both axes into 4 steps, recovery and removal halve their last constrained interval again, and a pulse table cuts its first interval into 16 steps, or into steps no wider than 40 ps where that interval is wider (strecov/grids.py).
+Every interval of every table is halved, so the second interval of a pulse table, where the width is floored at slew/0.6 and linear in slew, gains a point the scan shows no need for. Beyond this scan the unseen-pair gate (reports/unseen_ff_100C_1v95.md) led to more points: recovery halves its second and last related intervals again and cuts the first interval of both axes into 4 steps, recovery and removal halve their last constrained interval again, and a pulse table cuts its first interval into 16 steps and, once measured, cuts again each step below the floor that is wider than 40 ps (strecov/grids.py, strecov/characterise.py).

@@ -30,7 +30,7 @@ Every constraint run of every cell and corner loads each output with 0.0248204 p
 | `signoff run signoff/strecov.toml` | kit_median_error_tt_025C_1v80_extracted_pct | 7.7 | 10 | met | OPEN |
 | `signoff run signoff/strecov_extracted.toml` | kit_median_error_tt_025C_1v80_constraints_pct | 5.1 | 10 | met | PASS |
 | `signoff run signoff/strecov_extracted.toml` | kit_median_error_tt_025C_1v80_extracted_pct | 5.1 | 10 | met | PASS |
-| `make plain-acceptance` (plain netlists) | kit_median_error_tt_025C_1v80_constraints_pct | 41.2 | 25 | missed | |
+| `make plain-acceptance` (plain netlists) | kit_median_error_tt_025C_1v80_constraints_pct | 40.7 | 25 | missed | |
 
 The written values per cell and arc class at the kit's own points, from the reference table of `signoff run signoff/strecov.toml` placed by strecov/kitgate.py. A pulse point is judged where the kit's width or ours is not floored at slew/0.6, because two floored widths agree by construction. Ours is floored where its bisection says so, the kit's where it lies within 0.01% of index/0.6.
 
@@ -163,6 +163,12 @@ Errors compare the extracted pushout value with the kit's. A pulse measured at s
 | 0.224375 | 0.4276 | 0.4276 | 0.4276 (CLK=1) | 0.4276 | 0.3740 | 0.3287 |  |  |  |  | CLK=1 |
 | 0.239687 | 0.4381 | 0.4384 | 0.4384 (CLK=1) | 0.4381 | 0.3995 | 0.3386 |  |  |  |  | CLK=1 |
 | 0.255 | 0.4491 | 0.4491 | 0.4491 (CLK=1) | 0.4491 | 0.4250 | 0.3486 |  |  |  |  | CLK=1 |
+| 0.29 | 0.4833 | 0.4833 (floored) | 0.4833 (floored) (CLK=0) | 0.4739 |  |  |  |  |  |  | CLK=0 |
+| 0.325 | 0.5417 | 0.5417 (floored) | 0.5417 (floored) (CLK=0) | 0.4980 |  |  |  |  |  |  | CLK=0 |
+| 0.36 | 0.6000 | 0.6000 (floored) | 0.6000 (floored) (CLK=0) | 0.5215 |  |  |  |  |  |  | CLK=0 |
+| 0.395 | 0.6583 | 0.6583 (floored) | 0.6583 (floored) (CLK=0) | 0.5445 |  |  |  |  |  |  | CLK=0 |
+| 0.43 | 0.7167 | 0.7167 (floored) | 0.7167 (floored) (CLK=0) | 0.5669 |  |  |  |  |  |  | CLK=0 |
+| 0.465 | 0.7750 | 0.7750 (floored) | 0.7750 (floored) (CLK=0) | 0.5884 |  |  |  |  |  |  | CLK=0 |
 | 0.5 | 0.8333 | 0.8333 (floored) | 0.8333 (floored) (CLK=0) | 0.6099 | 0.8333 | 0.4903 | 0.8333 | 0.0 | 0.0 | both floored | CLK=0 |
 | 1 | 1.6667 | 1.6667 (floored) | 1.6667 (floored) (CLK=0) | 0.8773 | 1.6667 | 0.7206 |  |  |  |  | CLK=0 |
 | 1.5 | 2.5000 | 2.5000 (floored) | 2.5000 (floored) (CLK=0) | 1.1008 | 2.5000 | 0.9143 | 2.5000 | 0.0 | 0.0 | both floored | CLK=0 |
@@ -383,6 +389,12 @@ Errors compare the extracted pushout value with the kit's. A pulse measured at s
 | 0.224375 | 0.4821 | 0.4955 | 0.4955 (CLK=1) | 0.4821 | 0.4436 | 0.4071 |  |  |  |  | CLK=1 |
 | 0.239687 | 0.4957 | 0.5114 | 0.5114 (CLK=1) | 0.4957 | 0.4596 | 0.4213 |  |  |  |  | CLK=1 |
 | 0.255 | 0.5096 | 0.5274 | 0.5274 (CLK=1) | 0.5096 | 0.4761 | 0.4354 |  |  |  |  | CLK=1 |
+| 0.29 | 0.5414 | 0.5639 | 0.5639 (CLK=1) | 0.5414 | 0.5126 | 0.4678 |  |  |  |  | CLK=1 |
+| 0.325 | 0.5731 | 0.6007 | 0.6007 (CLK=1) | 0.5731 | 0.5497 | 0.4988 |  |  |  |  | CLK=1 |
+| 0.36 | 0.6053 | 0.6370 | 0.6370 (CLK=1) | 0.6053 | 0.6000 | 0.5285 |  |  |  |  | CLK=1 |
+| 0.395 | 0.6583 | 0.6738 | 0.6738 (CLK=1) | 0.6374 | 0.6583 | 0.5571 |  |  |  |  | CLK=1 |
+| 0.43 | 0.7167 | 0.7167 (floored) | 0.7167 (floored) (CLK=0) | 0.6680 | 0.7167 | 0.5847 |  |  |  |  | CLK=0 |
+| 0.465 | 0.7750 | 0.7750 (floored) | 0.7750 (floored) (CLK=0) | 0.6982 | 0.7750 | 0.6115 |  |  |  |  | CLK=0 |
 | 0.5 | 0.8333 | 0.8333 (floored) | 0.8333 (floored) (CLK=0) | 0.7271 | 0.8333 | 0.6376 | 0.8333 | 0.0 | 0.0 | both floored | CLK=0 |
 | 1 | 1.6667 | 1.6667 (floored) | 1.6667 (floored) (CLK=0) | 1.0783 | 1.6667 | 0.9513 |  |  |  |  | CLK=0 |
 | 1.5 | 2.5000 | 2.5000 (floored) | 2.5000 (floored) (CLK=0) | 1.3623 | 2.5000 | 1.2064 | 2.5000 | 0.0 | 0.0 | both floored | CLK=0 |
@@ -603,6 +615,12 @@ Errors compare the extracted pushout value with the kit's. A pulse measured at s
 | 0.224375 | 0.3759 | 0.4461 | 0.4461 (CLK=1) | 0.3759 | 0.3740 | 0.3174 |  |  |  |  | CLK=1 |
 | 0.239687 | 0.3995 | 0.4619 | 0.4619 (CLK=1) | 0.3901 | 0.3995 | 0.3296 |  |  |  |  | CLK=1 |
 | 0.255 | 0.4250 | 0.4770 | 0.4770 (CLK=1) | 0.4042 | 0.4250 | 0.3416 |  |  |  |  | CLK=1 |
+| 0.29 | 0.4833 | 0.5117 | 0.5117 (CLK=1) | 0.4347 |  |  |  |  |  |  | CLK=1 |
+| 0.325 | 0.5417 | 0.5451 | 0.5451 (CLK=1) | 0.4636 |  |  |  |  |  |  | CLK=1 |
+| 0.36 | 0.6000 | 0.6000 (floored) | 0.6000 (floored) (CLK=0) | 0.4916 |  |  |  |  |  |  | CLK=0 |
+| 0.395 | 0.6583 | 0.6583 (floored) | 0.6583 (floored) (CLK=0) | 0.5185 |  |  |  |  |  |  | CLK=0 |
+| 0.43 | 0.7167 | 0.7167 (floored) | 0.7167 (floored) (CLK=0) | 0.5445 |  |  |  |  |  |  | CLK=0 |
+| 0.465 | 0.7750 | 0.7750 (floored) | 0.7750 (floored) (CLK=0) | 0.5695 |  |  |  |  |  |  | CLK=0 |
 | 0.5 | 0.8333 | 0.8333 (floored) | 0.8333 (floored) (CLK=0) | 0.5937 | 0.8333 | 0.5046 | 0.8333 | 0.0 | 0.0 | both floored | CLK=0 |
 | 1 | 1.6667 | 1.6667 (floored) | 1.6667 (floored) (CLK=0) | 0.8870 | 1.6667 | 0.7585 |  |  |  |  | CLK=0 |
 | 1.5 | 2.5000 | 2.5000 (floored) | 2.5000 (floored) (CLK=0) | 1.1258 | 2.5000 | 0.9674 | 2.5000 | 0.0 | 0.0 | both floored | CLK=0 |
@@ -848,6 +866,12 @@ Errors compare the extracted pushout value with the kit's. A pulse measured at s
 | 0.224375 | 0.4571 | 0.4932 | 0.4932 (CLK_N=1) | 0.4571 | 0.4150 | 0.3809 |  |  |  |  | CLK_N=1 |
 | 0.239687 | 0.4708 | 0.5083 | 0.5083 (CLK_N=1) | 0.4708 | 0.4312 | 0.3952 |  |  |  |  | CLK_N=1 |
 | 0.255 | 0.4844 | 0.5241 | 0.5241 (CLK_N=1) | 0.4844 | 0.4471 | 0.4088 |  |  |  |  | CLK_N=1 |
+| 0.29 | 0.5160 | 0.5594 | 0.5594 (CLK_N=1) | 0.5160 | 0.4833 | 0.4394 |  |  |  |  | CLK_N=1 |
+| 0.325 | 0.5481 | 0.5952 | 0.5952 (CLK_N=1) | 0.5481 | 0.5417 | 0.4684 |  |  |  |  | CLK_N=1 |
+| 0.36 | 0.6000 | 0.6318 | 0.6318 (CLK_N=1) | 0.5798 | 0.6000 | 0.4963 |  |  |  |  | CLK_N=1 |
+| 0.395 | 0.6583 | 0.6682 | 0.6682 (CLK_N=1) | 0.6104 | 0.6583 | 0.5230 |  |  |  |  | CLK_N=1 |
+| 0.43 | 0.7167 | 0.7167 (floored) | 0.7167 (floored) (CLK_N=0) | 0.6400 | 0.7167 | 0.5487 |  |  |  |  | CLK_N=0 |
+| 0.465 | 0.7750 | 0.7750 (floored) | 0.7750 (floored) (CLK_N=0) | 0.6687 | 0.7750 | 0.5737 |  |  |  |  | CLK_N=0 |
 | 0.5 | 0.8333 | 0.8333 (floored) | 0.8333 (floored) (CLK_N=0) | 0.6966 | 0.8333 | 0.5981 | 0.8333 | 0.0 | 0.0 | both floored | CLK_N=0 |
 | 1 | 1.6667 | 1.6667 (floored) | 1.6667 (floored) (CLK_N=0) | 1.0315 | 1.6667 | 0.8911 |  |  |  |  | CLK_N=0 |
 | 1.5 | 2.5000 | 2.5000 (floored) | 2.5000 (floored) (CLK_N=0) | 1.3022 | 2.5000 | 1.1298 | 2.5000 | 0.0 | 0.0 | both floored | CLK_N=0 |
@@ -1200,6 +1224,12 @@ Errors compare the extracted pushout value with the kit's. A pulse measured at s
 | 0.224375 | 0.4200 | 0.4200 | 0.4200 (CLK_N=0) | 0.4200 | 0.3740 | 0.3283 |  |  |  |  | CLK_N=0 |
 | 0.239687 | 0.4307 | 0.4307 | 0.4307 (CLK_N=0) | 0.4307 | 0.3995 | 0.3386 |  |  |  |  | CLK_N=0 |
 | 0.255 | 0.4413 | 0.4413 | 0.4413 (CLK_N=0) | 0.4413 | 0.4250 | 0.3486 |  |  |  |  | CLK_N=0 |
+| 0.29 | 0.4833 | 0.4833 (floored) | 0.4833 (floored) (CLK_N=0) | 0.4663 |  |  |  |  |  |  | CLK_N=0 |
+| 0.325 | 0.5417 | 0.5417 (floored) | 0.5417 (floored) (CLK_N=0) | 0.4901 |  |  |  |  |  |  | CLK_N=0 |
+| 0.36 | 0.6000 | 0.6000 (floored) | 0.6000 (floored) (CLK_N=0) | 0.5133 |  |  |  |  |  |  | CLK_N=0 |
+| 0.395 | 0.6583 | 0.6583 (floored) | 0.6583 (floored) (CLK_N=0) | 0.5362 |  |  |  |  |  |  | CLK_N=0 |
+| 0.43 | 0.7167 | 0.7167 (floored) | 0.7167 (floored) (CLK_N=0) | 0.5581 |  |  |  |  |  |  | CLK_N=0 |
+| 0.465 | 0.7750 | 0.7750 (floored) | 0.7750 (floored) (CLK_N=0) | 0.5797 |  |  |  |  |  |  | CLK_N=0 |
 | 0.5 | 0.8333 | 0.8333 (floored) | 0.8333 (floored) (CLK_N=0) | 0.6010 | 0.8333 | 0.4903 | 0.8333 | 0.0 | 0.0 | both floored | CLK_N=0 |
 | 1 | 1.6667 | 1.6667 (floored) | 1.6667 (floored) (CLK_N=0) | 0.8655 | 1.6667 | 0.7202 |  |  |  |  | CLK_N=0 |
 | 1.5 | 2.5000 | 2.5000 (floored) | 2.5000 (floored) (CLK_N=0) | 1.0867 | 2.5000 | 0.9143 | 2.5000 | 0.0 | 0.0 | both floored | CLK_N=0 |
