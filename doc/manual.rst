@@ -224,7 +224,7 @@ Each fault of the specification is a patch that signoff applies to a copy of the
 Continuous integration
 ----------------------
 
-``.ci/run`` installs the package into .venv, runs ``make test`` and prints the minutes of every step and then the list of unmet figures. CI is held under 80 core-minutes, 40 minutes on two cores. With dfrtp_1 at ss_n55C_1v60 added the run of commit 18c7b86 took 40.5 minutes (sample 28.9, of which 14.9 at tt and about 13.6 at ss_n55C_1v60), so the fresh sample was cut: dfrtp_1's plain run at tt is now written from reports/data, and the plain netlist stays exercised by dlrtn_1. The minutes below are those of a run on a clean clone limited to two cores (``taskset -c 0,1``) on the development machine.
+``.ci/run`` installs the package into .venv, runs ``make test`` and prints the minutes of every step and then the list of unmet figures. CI is held under 80 core-minutes, 40 minutes on two cores. With dfrtp_1 at ss_n55C_1v60 added the run of commit 18c7b86 took 40.5 minutes (sample 28.9, of which 14.9 at tt and about 13.6 at ss_n55C_1v60), so the fresh sample was cut: dfrtp_1's plain run at tt is now written from reports/data, and the plain netlist stays exercised by dlrtn_1. The minutes below are those of the run of commit 104b6ab on a clean clone limited to two cores (``taskset -c 0,1``) on the development machine, 35.8 minutes or 71.6 core-minutes in all.
 
 .. list-table::
    :header-rows: 1
@@ -232,20 +232,20 @@ Continuous integration
    * - step
      - minutes
    * - install
-     - 1.2
+     - 1.1
    * - unit and ngspice tests (pytest)
-     - 1.7
-   * - sample: dlrtn_1 characterised afresh at tt_025C_1v80 on both netlists, dfrtp_1 at tt_025C_1v80 extracted and at ss_n55C_1v60 (the classes written there), the rest of the five corners written from reports/data
-     - 10.2
+     - 3.0
+   * - sample: dlrtn_1 characterised afresh at tt_025C_1v80 on both netlists (4.6), dfrtp_1 at tt_025C_1v80 extracted (5.6) and at ss_n55C_1v60 for the classes written there (13.3), the rest of the five corners written from reports/data
+     - 24.2
    * - netlist check of the six cells
      - 0.1
    * - ``signoff run`` of both configurations at five corners, the three faults included
-     - 2.0
+     - 3.2
    * - kit gate at the three shipped corners and admission at the two added ones
-     - 0.1
+     - 0.2
    * - plain acceptance
-     - 0.5
+     - 0.6
    * - unseen pairs, fixed subset at tt_025C_1v80, and dfrtp_1 at ss_n40C_1v60 and ss_n55C_1v60
-     - 1.9
+     - 3.4
    * - total
-     - 17.7
+     - 35.8
