@@ -122,6 +122,12 @@ def corner(name):
     return _resolve(name)
 
 
+def temperature_range():
+    """(coldest, hottest) temperature of the kit's shipped libraries"""
+    temperatures = [shipped.temperature for shipped in shipped_corners()]
+    return min(temperatures), max(temperatures)
+
+
 # the other functions take a parameter named corner, which hides corner()
 def _resolve(name):
     if isinstance(name, Corner):

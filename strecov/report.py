@@ -384,8 +384,7 @@ def trend(cell_name, keys, data_root, corners=TREND_CORNERS):
 
 
 def _extrapolation_lines(corner):
-    temperatures = [shipped.temperature for shipped in kit.shipped_corners()]
-    coldest, hottest = min(temperatures), max(temperatures)
+    coldest, hottest = kit.temperature_range()
     neighbour = kit.library_path(corner).name
     here = f"This corner, {corner.temperature:g} C at {corner.voltage:.2f} V,"
     if coldest <= corner.temperature <= hottest:

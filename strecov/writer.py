@@ -436,8 +436,7 @@ def write_library(csv_path, corner_name, out_path, criterion=WRITTEN_CRITERION,
         banner.append(f"   Left out while they miss the kit comparison (signoff/pending): "
                       f"{', '.join(item.replace('/', ' of ') for item in sorted(left_out))}.")
     if not corner.shipped:
-        temperatures = [shipped.temperature for shipped in kit.shipped_corners()]
-        coldest, hottest = min(temperatures), max(temperatures)
+        coldest, hottest = kit.temperature_range()
         placed = "outside, so the device models are extrapolated there"
         if coldest <= corner.temperature <= hottest:
             placed = "inside that range, but the kit ships no library at it"
