@@ -1,3 +1,4 @@
+import itertools
 from dataclasses import dataclass, field
 from types import MappingProxyType
 
@@ -140,3 +141,147 @@ def cell(name):
     except KeyError:
         raise CellError(f"unknown cell {name}; the cell table holds "
                         + ", ".join(c.short for c in CELLS.values())) from None
+
+
+# logic of the storage group, for the side states of delay arcs
+
+def evaluate(expression, values):
+    """a Liberty boolean expression (!, &, |, parentheses) over 0/1 pin values"""
+    text = expression.replace("!", " not ").replace("&", " and ").replace("|", " or ")
+    names = {name: bool(level) for name, level in values.items()}
+    try:
+        return int(bool(eval(text, {"__builtins__": {}}, names)))
+    except (NameError, SyntaxError) as error:
+        raise CellError(f"cannot evaluate {expression!r} with {sorted(values)}: {error}") from None
+
+
+_PRESET_VALUES = {"H": 1, "L": 0}
+
+
+def settle(cell, inputs, state):
+    """(IQ, IQ_N) under static inputs, from the stored state"""
+    group = cell.storage_group
+    clear = "clear" in group and evaluate(group["clear"], inputs)
+    preset = "preset" in group and evaluate(group["preset"], inputs)
+    if clear and preset:
+        return (_PRESET_VALUES[group["clear_preset_var1"]], _PRESET_VALUES[group["clear_preset_var2"]])
+    if clear:
+        return (0, 1)
+    if preset:
+        return (1, 0)
+    if cell.storage == "latch" and evaluate(cell.group["enable"], inputs):
+        value = evaluate(group["data_in"], inputs)
+        return (value, 1 - value)
+    return (state[0], 1 - state[0])
+
+
+def step(cell, before, after, state):
+    """the state after the inputs move from before to after"""
+    state = settle(cell, before, state)
+    if cell.storage == "ff":
+        clock = cell.group["clocked_on"]
+        if not evaluate(clock, before) and evaluate(clock, after):
+            forced = settle(cell, before, (1 - state[0], state[0])) == settle(cell, before, state)
+            if not forced:
+                value = evaluate(cell.storage_group["next_state"], before)
+                state = (value, 1 - value)
+    return settle(cell, after, state)
+
+
+def output_value(cell, pin, state):
+    return state[0] if cell.outputs[pin] == "IQ" else state[1]
+
+
+@dataclass(frozen=True)
+class DelayArc:
+    output: str
+    related: str
+    timing_type: str  # rising_edge, falling_edge, clear, preset or combinational
+    sense: str
+
+    def related_edge(self, output_rises, cell):
+        """(level before, level after) of the related pin for an output edge"""
+        if self.timing_type in ("rising_edge", "falling_edge"):
+            return (0, 1) if self.timing_type == "rising_edge" else (1, 0)
+        rises = output_rises if self.sense == "positive_unate" else not output_rises
+        return (0, 1) if rises else (1, 0)
+
+
+def side_states(cell, arc, output_rises):
+    """every (input levels before the edge, stored state) whose related edge moves the output
+
+    Levels hold every input but the related pin, which sits at its level before
+    the edge. A state forced by the inputs appears once.
+    """
+    before_level, after_level = arc.related_edge(output_rises, cell)
+    others = [pin for pin in cell.inputs if pin != arc.related]
+    found = []
+    seen = set()
+    for levels in itertools.product((0, 1), repeat=len(others)):
+        before = dict(zip(others, levels))
+        before[arc.related] = before_level
+        after = dict(before, **{arc.related: after_level})
+        for stored in (0, 1):
+            state = settle(cell, before, (stored, 1 - stored))
+            if (levels, state) in seen:
+                continue
+            seen.add((levels, state))
+            start = output_value(cell, arc.output, state)
+            end = output_value(cell, arc.output, step(cell, before, after, state))
+            if start == (0 if output_rises else 1) and end == (1 if output_rises else 0):
+                found.append((dict(before), state))
+    return found
+
+
+DELAY_TABLES = {True: ("cell_rise", "rise_transition"), False: ("cell_fall", "fall_transition")}
+
+
+def delay_tables(cell, arc):
+    """the tables of a delay arc: those of each output edge that some side state can make"""
+    return tuple(table for rises in (True, False) if side_states(cell, arc, rises)
+                 for table in DELAY_TABLES[rises])
+
+
+def delay_arcs(cell):
+    """every delay arc of the cell, as the kit's Liberty gives them"""
+    found = []
+    edge = "rising_edge" if cell.launching_edge == "rise" else "falling_edge"
+    for output in cell.outputs:
+        if cell.storage == "latch":
+            found.append(DelayArc(output, cell.data, "combinational",
+                                  "positive_unate" if cell.outputs[output] == "IQ" else "negative_unate"))
+        found.append(DelayArc(output, cell.clock, edge, "non_unate"))
+        for pin in cell.asynchronous:
+            pulls = pin.asserted_q if cell.outputs[output] == "IQ" else 1 - pin.asserted_q
+            found.append(DelayArc(output, pin.name, "clear" if pulls == 0 else "preset",
+                                  "positive_unate" if pulls == 0 else "negative_unate"))
+    return tuple(found)
+
+
+@dataclass(frozen=True)
+class ConstraintArc:
+    pin: str
+    related: str
+    kind: str  # setup, hold, non_seq_setup or non_seq_hold
+
+    def timing_type(self, cell):
+        if self.kind.startswith("non_seq"):
+            return f"{self.kind}_rising"
+        return cell.constraint_type(self.kind)
+
+    @property
+    def tables(self):
+        # a non-sequential check is taken on the release of the constrained pin only
+        return ("rise_constraint",) if self.kind.startswith("non_seq") else ("rise_constraint", "fall_constraint")
+
+
+def data_constraints(cell):
+    """setup and hold of the data and scan pins, and the non-sequential checks between asynchronous pins"""
+    found = []
+    for pin in (cell.data, "SCD", "SCE"):
+        if pin in cell.inputs:
+            found += [ConstraintArc(pin, cell.clock, "setup"), ConstraintArc(pin, cell.clock, "hold")]
+    if len(cell.asynchronous) == 2:
+        for pin, other in itertools.permutations([pin.name for pin in cell.asynchronous]):
+            found += [ConstraintArc(pin, other, "non_seq_setup"), ConstraintArc(pin, other, "non_seq_hold")]
+    return tuple(found)
