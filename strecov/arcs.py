@@ -1,6 +1,7 @@
 from dataclasses import dataclass
 
 from .bench import Run
+from . import cells
 from .cells import cell as find_cell
 
 CRITERIA = ("pass_fail", "pushout")
@@ -138,10 +139,10 @@ class Arc:
     def _waves(self, state):
         return {pin: Wave(state[pin], self.conventions) for pin in self.cell.inputs}
 
-    def _run(self, waves, stop, shifts=()):
+    def _run(self, waves, stop, shifts=(), watch=0.0):
         return Run(waveforms=tuple((pin, wave.result(stop)) for pin, wave in waves.items()),
                    stop=stop, step=self.conventions.step, load=self.conventions.load,
-                   shifts=tuple(shifts))
+                   shifts=tuple(shifts), watch=watch)
 
     def reference_argument(self, point):
         raise NotImplementedError
@@ -438,3 +439,288 @@ def constraint_arcs(cell_name, conventions):
         for clock_level in cell.async_pulse_levels():
             arcs.append(AsyncPulse(cell.name, pin.name, clock_level, conventions))
     return arcs
+
+
+def prepared(cell, conventions, levels, stored, wait=None):
+    """waves that store a value, then hold every input at its level; returns them and the time they are ready
+
+    The value is taken by one wide pulse of the clock (a latch opens and
+    closes) with the data at it; the clock then moves to its level and the
+    other inputs follow together, each step WAIT (default the settling time)
+    after the last.
+    """
+    c = conventions
+    wait = wait or c.settle
+    inactive = 1 - cell.active_clock_level
+    start = {pin: 1 for pin in cell.inputs}
+    for pin in cell.asynchronous:
+        start[pin.name] = 1
+    start[cell.clock] = inactive
+    start[cell.data] = stored
+    if "SCE" in cell.inputs:
+        start.update(SCE=0, SCD=stored)
+    waves = {pin: Wave(start[pin], c) for pin in cell.inputs}
+    middle = c.lead + c.full(c.fast) / 2
+    waves[cell.clock].pulse(middle, wait, c.fast)
+    ready = middle + 2 * wait
+    if levels[cell.clock] != inactive:
+        waves[cell.clock].edge(ready, c.fast)
+        ready += wait
+    moved = [pin for pin in cell.inputs if pin != cell.clock and levels[pin] != start[pin]]
+    for pin in moved:
+        waves[pin].edge(ready, c.fast)
+    if moved:
+        ready += wait
+    return waves, ready
+
+
+class Delay:
+    """one output edge of a delay arc in one side state: delay at the output threshold, slew between the slew thresholds"""
+
+    family = "delay"
+
+    def __init__(self, cell_name, arc, rises, levels, state, conventions):
+        self.cell = find_cell(cell_name)
+        self.arc = arc
+        self.rises = rises
+        self.levels = dict(levels)
+        self.state = tuple(state)
+        self.conventions = conventions
+
+    @property
+    def tables(self):
+        return ("cell_rise", "rise_transition") if self.rises else ("cell_fall", "fall_transition")
+
+    @property
+    def side(self):
+        levels = {pin: level for pin, level in self.levels.items() if pin != self.arc.related}
+        return " ".join(f"{pin}={level}" for pin, level in sorted(levels.items())) + f" IQ={self.state[0]}"
+
+    @property
+    def wait(self):
+        """settling time of a loaded output: a full swing of the largest slew beyond the usual"""
+        return self.conventions.settle + self.conventions.unit
+
+    def trial(self, slew, load, step=None):
+        c = self.conventions
+        waves, ready = prepared(self.cell, c, self.levels, self.state[0], self.wait)
+        full = c.full(slew)
+        edge = ready + full / 2
+        waves[self.arc.related].edge(edge, slew)
+        stop = edge + full / 2 + self.wait
+        others = tuple((pin, 0.0) for pin in self.cell.outputs if pin != self.arc.output)
+        run = Run(waveforms=tuple((pin, wave.result(stop)) for pin, wave in waves.items()),
+                  stop=stop, step=step or c.step, load=load, loads=others,
+                  levels=(c.slew_low, c.slew_high))
+        return run, edge
+
+    def measure(self, record, edge, slew):
+        """(delay, transition) in seconds; ArcError where the output does not make its edge"""
+        c = self.conventions
+        output = record["outputs"][self.arc.output]
+        want = 1 if self.rises else 0
+        if abs(output["final"] - want * c.vdd) > 0.1 * c.vdd:
+            raise ArcError(f"{self.cell.short} {self.arc.output} from {self.arc.related} ({self.side}) ends at "
+                           f"{output['final']:.3f} V, not at {'vdd' if want else '0'}")
+        direction = 1 if self.rises else -1
+        begin = edge - c.full(slew) / 2
+
+        def times(level):
+            return [time for time, sense in output["crossings"][f"{level:g}"] if sense == direction and time >= begin]
+
+        middles = times(c.threshold)
+        if not middles:
+            raise ArcError(f"{self.cell.short} {self.arc.output} does not cross {c.threshold:g} of vdd after the edge")
+        middle = middles[0]
+        first, last = (c.slew_low, c.slew_high) if self.rises else (c.slew_high, c.slew_low)
+        before = [time for time in times(first) if time <= middle]
+        after = [time for time in times(last) if time >= middle]
+        if not before or not after:
+            raise ArcError(f"{self.cell.short} {self.arc.output}: no slew thresholds around its crossing")
+        return middle - edge, (after[0] - before[-1]) / c.derate
+
+
+class Sequenced(Arc):
+    """a constrained pin against a related edge, judged on the value stored after both
+
+    Where the output moves with the related or the constrained edge, the
+    pushout criterion takes that delay against a wide separation; where it must
+    not move, any excursion beyond the degrade share of the supply fails.
+    """
+
+    def __init__(self, cell_name, pin, rises, conventions, stored=None):
+        super().__init__(cell_name, pin, conventions, {} if stored is None else {"stores": stored})
+        self.rises = rises
+        self.stored = stored
+        self.table = "rise_constraint" if rises else "fall_constraint"
+
+    @property
+    def related_pin(self):
+        return self.cell.clock
+
+    @property
+    def timing_type(self):
+        return self.cell.constraint_type(self.name)
+
+    def _levels(self):
+        """(input levels before the constrained edge, its level after, the value captured)"""
+        cell = self.cell
+        levels = {pin: 1 for pin in cell.inputs}
+        levels[cell.clock] = self._clock_before()
+        after = 1 if self.rises else 0
+        before = 1 - after
+        if self.pin == "SCE":
+            # the select moves to the other source, which holds the other value
+            selected = self.stored if self.name == "setup" else 1 - self.stored
+            source, other = ("SCD", "D") if self.rises else ("D", "SCD")
+            levels[source], levels[other] = selected, 1 - selected
+            levels["SCE"] = before
+            captured = levels[source] if self.name == "setup" else levels[other]
+            return levels, after, captured
+        levels[self.pin] = before
+        if "SCE" in cell.inputs:
+            levels["SCE"] = 1 if self.pin == "SCD" else 0
+            levels["D" if self.pin == "SCD" else "SCD"] = before if self.name == "setup" else after
+        captured = after if self.name == "setup" else before
+        return levels, after, captured
+
+    def _clock_before(self):
+        """a flop's clock rests before its active edge; a latch is open before it closes"""
+        closing_from = 0 if self.cell.closing_edge == "rise" else 1
+        return closing_from
+
+    @property
+    def _latch(self):
+        return self.cell.storage == "latch"
+
+    def reference_argument(self, point):
+        return self.conventions.reference_share * self.conventions.unit
+
+    def seed(self, point):
+        span = self.conventions.full(point.related_slew) + self.conventions.full(point.constrained_slew)
+        return -span, span
+
+    def passes(self, record, trial, criterion, reference):
+        if criterion == "pass_fail":
+            return self.ends_in(record, trial.expect) and (trial.moves or self._still(record, trial, 0.5))
+        if criterion == "pushout":
+            if not self.ends_in(record, trial.expect):
+                return False
+            if not trial.moves:
+                return self._still(record, trial, self.conventions.degrade)
+            delay = self.delay(record, trial)
+            return delay is not None and delay <= (1 + self.conventions.degrade) * reference
+        raise ArcError(f"unknown criterion {criterion}")
+
+    def _still(self, record, trial, share):
+        levels = self.levels(record)
+        rail = self.observed_state(trial.expect) * self.conventions.vdd
+        excursion = max(abs(levels["high"] - rail), abs(levels["low"] - rail))
+        return excursion < share * self.conventions.vdd
+
+    def reference(self, simulate, point):
+        trial = self.trial(self.reference_argument(point), point)
+        if not trial.moves:
+            return None
+        return super().reference(simulate, point)
+
+
+@dataclass(frozen=True)
+class SequencedTrial(Trial):
+    moves: bool = True
+
+
+class Setup(Sequenced):
+    """the constrained pin moves before the closing edge; argument t_related - t_constrained"""
+
+    family = "setup"
+    name = "setup"
+
+    def trial(self, argument, point):
+        c = self.conventions
+        levels, after, captured = self._levels()
+        waves, ready = prepared(self.cell, c, levels, 1 - captured)
+        clock_full, data_full = c.full(point.related_slew), c.full(point.constrained_slew)
+        clock = ready + max(clock_full / 2, argument + data_full / 2)
+        data = clock - argument
+        waves[self.pin].edge(data, point.constrained_slew)
+        waves[self.cell.clock].edge(clock, point.related_slew)
+        stop = max(clock + clock_full / 2, data + data_full / 2) + c.settle
+        # an open latch passes the data on, so its delay is taken from the data edge
+        edge = data if self._latch else clock
+        return SequencedTrial(self._run(waves, stop, watch=ready), edge=edge, expect=captured, start=ready, moves=True)
+
+
+class Hold(Sequenced):
+    """the constrained pin moves after the closing edge; argument t_constrained - t_related"""
+
+    family = "hold"
+    name = "hold"
+
+    def trial(self, argument, point):
+        c = self.conventions
+        levels, after, captured = self._levels()
+        # a flop first holds the other value, so that the edge moves its output; an open latch already follows
+        stored = captured if self._latch else 1 - captured
+        waves, ready = prepared(self.cell, c, levels, stored)
+        clock_full, data_full = c.full(point.related_slew), c.full(point.constrained_slew)
+        clock = ready + max(clock_full / 2, -argument + data_full / 2)
+        data = clock + argument
+        waves[self.cell.clock].edge(clock, point.related_slew)
+        waves[self.pin].edge(data, point.constrained_slew)
+        stop = max(clock + clock_full / 2, data + data_full / 2) + c.settle
+        return SequencedTrial(self._run(waves, stop, watch=ready), edge=clock, expect=captured, start=ready,
+                              moves=not self._latch)
+
+
+class NonSequential(Sequenced):
+    """release of one asynchronous pin against the release of the other, both asserted before
+
+    The pin released last decides the state. Setup: the constrained pin is
+    released first by the argument; hold: it is released last by the argument.
+    """
+
+    def __init__(self, cell_name, pin, conventions):
+        super().__init__(cell_name, pin, True, conventions)
+        self.other = next(other.name for other in self.cell.asynchronous if other.name != pin)
+
+    @property
+    def related_pin(self):
+        return self.other
+
+    @property
+    def timing_type(self):
+        return f"{self.name}_rising"
+
+    def trial(self, argument, point):
+        c = self.conventions
+        cell = self.cell
+        levels = {pin: 1 for pin in cell.inputs}
+        levels[cell.clock] = 1 - cell.active_clock_level
+        levels[cell.data] = 0
+        for pin in cell.asynchronous:
+            levels[pin.name] = 0
+        both = cells.settle(cell, levels, (0, 1))
+        waves, ready = prepared(cell, c, levels, both[0])
+        related_full, constrained_full = c.full(point.related_slew), c.full(point.constrained_slew)
+        lead = argument if self.name == "non_seq_setup" else -argument
+        related = ready + max(related_full / 2, lead + constrained_full / 2)
+        constrained = related - lead
+        waves[self.pin].edge(constrained, point.constrained_slew)
+        waves[self.other].edge(related, point.related_slew)
+        stop = max(related + related_full / 2, constrained + constrained_full / 2) + c.settle
+        last = self.other if self.name == "non_seq_setup" else self.pin
+        final = cell.async_pin(last).asserted_q
+        moves = cells.output_value(cell, self.observed, both) != self.observed_state(final)
+        first = constrained if last == self.other else related
+        return SequencedTrial(self._run(waves, stop, watch=ready), edge=first, expect=final, start=ready, moves=moves)
+
+
+class NonSequentialSetup(NonSequential):
+    family = "setup"
+    name = "non_seq_setup"
+
+
+class NonSequentialHold(NonSequential):
+    family = "hold"
+    name = "non_seq_hold"

@@ -14,7 +14,7 @@ from .ngspice import NgSpice
 
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "decks"
-FAMILIES = ("recovery", "removal", "pulse", "capacitance")
+FAMILIES = ("recovery", "removal", "pulse", "capacitance", "delay", "setup", "hold")
 SUPPLIES = {"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0"}
 INSTANCE = "x1"
 LEVELS = (0.1, 0.5, 0.9)
@@ -75,6 +75,8 @@ class Run:
     watch: float = 0.0
     windows: tuple = ()  # ((pin, start, end), ...) for charge
     shifts: tuple = ()  # ((device name, volts), ...)
+    loads: tuple = ()  # ((output, farads), ...) where an output takes other than load
+    levels: tuple = ()  # shares of vdd crossed, beyond LEVELS
 
     def waveform(self, pin):
         for name, points in self.waveforms:
@@ -100,8 +102,11 @@ def plan(bench, run):
             raise BenchError(f"the waveform of {pin} must start at 0 and rise in time")
         flat = " ".join(f"{_number(time)} {_number(value)}" for time, value in points)
         lines.append(f"alter @v{pin.lower()}[pwl] = [ {flat} ]")
+    loads = dict(run.loads)
+    if set(loads) - set(cell.outputs):
+        raise BenchError(f"loads name pins that are no outputs: {sorted(set(loads) - set(cell.outputs))}")
     for pin in cell.outputs:
-        lines.append(f"alter c{pin.lower()} = {_number(run.load)}")
+        lines.append(f"alter c{pin.lower()} = {_number(loads.get(pin, run.load))}")
     shifts = dict(run.shifts)
     known = {device.name for device in bench.circuit.devices}
     if set(shifts) - known:
@@ -109,7 +114,7 @@ def plan(bench, run):
     for device in bench.circuit.devices:
         lines.append(f"delvto {device.name} nominal{shifts.get(device.name, 0.0):+.9g}")
     lines.append(f"tran {_number(run.step / 2)} {_number(run.stop)} 0 {_number(run.step)}")
-    lines.append(f"watch {_number(run.watch)} windows {run.windows}")
+    lines.append(f"watch {_number(run.watch)} windows {run.windows}" + (f" levels {run.levels}" if run.levels else ""))
     return lines
 
 
@@ -133,7 +138,8 @@ def measure(time, vectors, run, vdd, cell):
     for pin in cell.outputs:
         values = vectors[f"v({pin.lower()})"]
         record["outputs"][pin] = {
-            "crossings": {f"{level:g}": crossings(time, values, level * vdd) for level in LEVELS},
+            "crossings": {f"{level:g}": crossings(time, values, level * vdd)
+                          for level in sorted(set(LEVELS) | set(run.levels))},
             "final": float(values[-1]),
             "low": float(values[watched].min()),
             "high": float(values[watched].max()),

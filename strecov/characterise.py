@@ -11,10 +11,12 @@ from pathlib import Path
 
 from . import arcs as arc_module
 from . import grids, kit
-from .arcs import ArcError, AsyncPulse, ClockPulse, Conventions, Point, Recovery, Removal
+from .arcs import (ArcError, AsyncPulse, ClockPulse, Conventions, Delay, Hold, NonSequentialHold,
+                   NonSequentialSetup, Point, Recovery, Removal, Setup)
 from .bench import Bench, BenchError, Run, Worker
 from .cache import Cache
 from .bisection import BisectionError, bisect
+from . import cells as cell_module
 from .cells import cell as find_cell
 from .ngspice import SpiceError
 
@@ -22,6 +24,18 @@ ROOT = Path(__file__).resolve().parent.parent
 COLUMNS = ("cell", "corner", "netlist", "arc", "timing_type", "pin", "related_pin", "table", "side",
            "index_1", "index_2", "criterion", "value", "unit", "runs", "note")
 ARC_KINDS = {"recovery": Recovery, "removal": Removal}
+SEQUENCED_KINDS = {"setup": Setup, "hold": Hold}
+NON_SEQUENTIAL_KINDS = {"non_seq_setup": NonSequentialSetup, "non_seq_hold": NonSequentialHold}
+# an output edge shorter than FINE_SHARE time steps is run again at a tenth of
+# its length: at 20 ps the rise of dfrtp_1 at 0.5 fF came out 38.1 ps against
+# 32.4 ps at 1 ps, and 32.7 ps at 5 ps
+FINE_SHARE = 10
+FINEST_STEP = 0.5e-12
+TIMING_KINDS = ("delay", "setup", "hold", "non_seq_setup", "non_seq_hold")
+
+# delay, slew, setup, hold and the non-sequential checks are characterised at
+# these corners, on the extracted netlists
+TIMED_CORNERS = ("tt_025C_1v80",)
 
 
 class CharacteriseError(RuntimeError):
@@ -42,10 +56,13 @@ class Job:
     criteria: tuple = arc_module.CRITERIA
     netlist_folder: str = ""
     stored: int = None  # the state a clock pulse stores, where both are measured
+    related: str = ""  # a delay arc's input pin
+    side: tuple = ()  # a delay arc's input levels before the edge, and the stored state
 
     @property
     def family(self):
-        return {"clock_pulse": "pulse", "async_pulse": "pulse"}.get(self.kind, self.kind)
+        return {"clock_pulse": "pulse", "async_pulse": "pulse", "non_seq_setup": "setup",
+                "non_seq_hold": "hold"}.get(self.kind, self.kind)
 
 
 def data_path(corner, cell, netlist, data_root=None):
@@ -94,6 +111,15 @@ def arc_of(job):
         return ClockPulse(job.cell, job.level, job.conventions, job.stored)
     if job.kind == "async_pulse":
         return AsyncPulse(job.cell, job.pin, job.level, job.conventions)
+    if job.kind in SEQUENCED_KINDS:
+        return SEQUENCED_KINDS[job.kind](job.cell, job.pin, job.level == 1, job.conventions, job.stored)
+    if job.kind in NON_SEQUENTIAL_KINDS:
+        return NON_SEQUENTIAL_KINDS[job.kind](job.cell, job.pin, job.conventions)
+    if job.kind == "delay":
+        levels, state = job.side
+        arc = next(arc for arc in cell_module.delay_arcs(find_cell(job.cell))
+                   if (arc.output, arc.related) == (job.pin, job.related))
+        return Delay(job.cell, arc, job.level == 1, dict(levels), state, job.conventions)
     raise CharacteriseError(f"unknown job kind {job.kind}")
 
 
@@ -127,10 +153,80 @@ def plan_jobs(cell_name, corner_name, netlist, netlist_folder="", load=arc_modul
         for clock_level in cell.async_pulse_levels():
             jobs.append(Job(kind="async_pulse", pin=pin.name, level=clock_level, index_1=first,
                             index_2=(), criteria=arc_module.CRITERIA + ("triangular",), **common))
+    if corner.name in TIMED_CORNERS and netlist == "extracted":
+        jobs += timing_jobs(cell, corner, common, refine)
     first = (rules.smallest_slew,)
     jobs.append(Job(kind="capacitance", pin="", level=0, index_1=first, index_2=(), criteria=("charge",),
                     **common))
     return jobs
+
+
+def delay_index(corner, cell_name, output, related, table):
+    """(input slews, loads) in ns and pF of the kit's delay table of one arc"""
+    for kit_table in kit.delay_tables(corner, cell_name):
+        if (kit_table.pin, kit_table.related_pin, kit_table.table) == (output, related, table):
+            return kit_table.index_1, kit_table.index_2
+    raise kit.KitError(f"{kit.library_path(corner).name} {cell_name}: no {table} of {output} from {related}")
+
+
+def timing_jobs(cell, corner, common, refine=True):
+    """delay jobs, one for each side state of each output edge, and the setup, hold and non-sequential tables"""
+    jobs = []
+    for arc in cell_module.delay_arcs(cell):
+        for rises in (True, False):
+            states = cell_module.side_states(cell, arc, rises)
+            if not states:
+                continue
+            table = "cell_rise" if rises else "cell_fall"
+            slews, loads = delay_index(corner, cell.name, arc.output, arc.related, table)
+            if refine:
+                slews, loads = grids.delay_index(slews, loads)
+            for levels, state in states:
+                jobs.append(Job(kind="delay", pin=arc.output, level=1 if rises else 0,
+                                index_1=tuple(value * 1e-9 for value in slews),
+                                index_2=tuple(value * 1e-12 for value in loads), criteria=("thresholds",),
+                                related=arc.related, side=(tuple(sorted(levels.items())), state), **common))
+    for constraint in cell_module.data_constraints(cell):
+        timing_type = constraint.timing_type(cell)
+        for table in constraint.tables:
+            first, second = kit.constraint_index(corner, cell.name, constraint.pin, timing_type, table,
+                                                 constraint.related)
+            if refine:
+                first, second = grids.table_index(timing_type, first, second)
+            stored = (0, 1) if constraint.pin == "SCE" else (None,)
+            for state in stored:
+                jobs.append(Job(kind=constraint.kind, pin=constraint.pin, level=1 if table == "rise_constraint" else 0,
+                                index_1=tuple(value * 1e-9 for value in first),
+                                index_2=tuple(value * 1e-9 for value in second), stored=state,
+                                related=constraint.related, **common))
+    return jobs
+
+
+def measure_delay(worker, job):
+    """delay and slew of one output edge in one side state at every slew and load"""
+    bench = bench_of(job)
+    arc = arc_of(job)
+    rows, errors = [], []
+    for slew, load in itertools.product(job.index_1, job.index_2):
+        try:
+            run, edge = arc.trial(slew, load)
+            delay, transition = arc.measure(worker.run(bench, run), edge, slew)
+            # the time step limits a fast output edge: run again with a tenth of it
+            if transition < FINE_SHARE * run.step:
+                run, edge = arc.trial(slew, load, step=max(transition / FINE_SHARE, FINEST_STEP))
+                delay, transition = arc.measure(worker.run(bench, run), edge, slew)
+        except (ArcError, SpiceError, BenchError) as error:
+            errors.append(f"delay {job.pin} from {job.related} ({arc.side}) at {slew * 1e9:.6g} ns, "
+                          f"{load * 1e12:.6g} pF: {error}")
+            continue
+        for table, value in zip(arc.tables, (delay, transition)):
+            rows.append({
+                "cell": bench.cell, "corner": bench.corner, "netlist": job.netlist, "arc": "delay",
+                "timing_type": arc.arc.timing_type, "pin": job.pin, "related_pin": job.related,
+                "table": table, "side": arc.side, "index_1": f"{slew * 1e9:.6g}",
+                "index_2": f"{load * 1e12:.6g}", "criterion": "thresholds", "value": f"{value * 1e9:.6f}",
+                "unit": "ns", "runs": 1, "note": ""})
+    return rows, errors
 
 
 def _seed(arc, point, previous, conventions):
@@ -250,6 +346,8 @@ def bench_task(jobs, folder, cache_folder=None):
         before = worker.simulated
         if job.kind == "capacitance":
             rows, errors = measure_capacitance(worker, job)
+        elif job.kind == "delay":
+            rows, errors = measure_delay(worker, job)
         else:
             rows, errors = measure_table(worker, job)
         results.append((rows, errors, worker.simulated - before))
@@ -258,7 +356,14 @@ def bench_task(jobs, folder, cache_folder=None):
 
 def _order(job):
     stored = -1 if job.stored is None else job.stored
-    return (job.cell, job.netlist, job.family, job.kind, job.pin, job.level, stored)
+    return (job.cell, job.netlist, job.family, job.kind, job.pin, job.level, stored, job.related, str(job.side))
+
+
+def _group(job):
+    """jobs that share one process: a bench, or one table of the timing families, which are long"""
+    if job.kind in TIMING_KINDS:
+        return (bench_of(job), job.kind, job.pin, job.related, job.level)
+    return (bench_of(job),)
 
 
 def _points(job):
@@ -279,7 +384,7 @@ def run_jobs(jobs, workers=None, progress=print, run_root=None, cache_folder=Non
     run_root = Path(run_root or ROOT / "build/run")
     groups = {}
     for job in sorted(jobs, key=_order):
-        groups.setdefault(bench_of(job), []).append(job)
+        groups.setdefault(_group(job), []).append(job)
     results = {}
     attempts = dict.fromkeys(groups, 0)
     pending = list(groups)
@@ -290,20 +395,25 @@ def run_jobs(jobs, workers=None, progress=print, run_root=None, cache_folder=Non
     work, done = sum(weight.values()), 0
     while pending:
         broken = []
+        # the longest groups start first, so that no long one is left alone at the end
+        pending.sort(key=lambda key: -sum(weight[job] for job in groups[key]))
         with ProcessPoolExecutor(max_workers=workers, mp_context=context, max_tasks_per_child=1) as pool:
             futures = {}
-            for bench in pending:
-                folder = run_root / f"{find_cell(bench.cell).short}-{bench.corner}-{bench.netlist}-{bench.family}"
-                futures[pool.submit(bench_task, groups[bench], folder, cache_folder)] = bench
+            for key in pending:
+                bench = key[0]
+                name = "-".join([find_cell(bench.cell).short, bench.corner, bench.netlist, bench.family,
+                                 *(str(part) for part in key[1:])])
+                futures[pool.submit(bench_task, groups[key], run_root / name, cache_folder)] = key
             for future in as_completed(futures):
-                bench = futures[future]
+                key = futures[future]
+                bench = key[0]
                 try:
                     outcome = future.result()
                 except BrokenProcessPool:
-                    broken.append(bench)
+                    broken.append(key)
                     continue
                 runs = errors = 0
-                for job, (rows, job_errors, simulated) in zip(groups[bench], outcome):
+                for job, (rows, job_errors, simulated) in zip(groups[key], outcome):
                     results[job] = (rows, job_errors, simulated)
                     runs += simulated
                     errors += len(job_errors)
@@ -311,12 +421,12 @@ def run_jobs(jobs, workers=None, progress=print, run_root=None, cache_folder=Non
                 elapsed = time.monotonic() - start
                 left = elapsed * (work - done) / done
                 progress(f"[{len(results)}/{total} jobs, {_minutes(elapsed)} gone, {_minutes(left)} left] "
-                         f"{find_cell(bench.cell).short} {bench.netlist} {bench.family}: "
-                         f"{len(groups[bench])} jobs, {runs} runs" + (f", {errors} errors" if errors else ""))
-        for bench in broken:
-            attempts[bench] += 1
-            if attempts[bench] > 1:
-                raise CharacteriseError(f"a worker crashed twice on the {bench.family} bench of {bench.cell}")
+                         f"{find_cell(bench.cell).short} {bench.netlist} {' '.join([bench.family, *map(str, key[2:])])}: "
+                         f"{len(groups[key])} jobs, {runs} runs" + (f", {errors} errors" if errors else ""))
+        for key in broken:
+            attempts[key] += 1
+            if attempts[key] > 1:
+                raise CharacteriseError(f"a worker crashed twice on the {key[0].family} bench of {key[0].cell}")
         pending = broken
     return [results[job] for job in sorted(jobs, key=_order)]
 
@@ -414,12 +524,25 @@ def knee_points(jobs, outcomes, corner_name, step=grids.PULSE_STEP):
     return added
 
 
+def read_rows(path):
+    with open(path, newline="") as stream:
+        return list(csv.DictReader(stream))
+
+
 def characterise(cells, corner_name, netlists, workers=None, progress=print, netlist_folder="",
-                 data_root=None, classes=None):
-    """measure CELLS at a corner; CLASSES (cell -> arc classes), where given, limits the constraint tables"""
+                 data_root=None, classes=None, kinds=None):
+    """measure CELLS at a corner; CLASSES (cell -> arc classes), where given, limits the constraint tables
+
+    With KINDS only jobs of those kinds run, and their rows replace the rows of
+    the same arcs in the cell's existing measurements, which must exist.
+    """
     jobs = []
     for cell_name, netlist in itertools.product(cells, netlists):
         planned = plan_jobs(cell_name, corner_name, netlist, netlist_folder)
+        if kinds is not None:
+            planned = [job for job in planned if job.kind in kinds]
+            if not planned:
+                continue
         if classes is not None:
             wanted = classes.get(find_cell(cell_name).name, set())
             planned = [job for job in planned if job.kind == "capacitance" or job.kind in wanted]
@@ -447,6 +570,11 @@ def characterise(cells, corner_name, netlists, workers=None, progress=print, net
     written = []
     for (cell_name, netlist), rows in sorted(by_target.items()):
         path = data_path(corner_name, cell_name, netlist, data_root)
+        if kinds is not None:
+            if not path.is_file():
+                raise CharacteriseError(f"{path} does not exist, so only some kinds cannot be measured into it")
+            measured = {row["arc"] for row in rows}
+            rows = [row for row in read_rows(path) if row["arc"] not in measured] + rows
         write_rows(path, combine(rows))
         written.append(path)
     return written

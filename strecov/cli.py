@@ -59,7 +59,7 @@ def _command_characterise(arguments):
             return
     written = characterise_module.characterise(
         names, arguments.corner, arguments.netlists, workers=arguments.workers,
-        data_root=Path(arguments.data), classes=classes)
+        data_root=Path(arguments.data), classes=classes, kinds=arguments.only)
     for path in written:
         print(f"wrote {path}")
     print(f"characterised in {(time.time() - start) / 60:.1f} min")
@@ -134,6 +134,8 @@ def main(argv=None):
     run.add_argument("--netlists", nargs="+", default=["extracted"], choices=netlists.NETLIST_KINDS)
     run.add_argument("--workers", type=int, default=None)
     run.add_argument("--data", default=str(ROOT / "reports/data"))
+    run.add_argument("--only", nargs="+", default=None, choices=characterise_module.TIMING_KINDS,
+                     help="measure only these kinds, replacing their rows in the existing measurements")
     run.add_argument("--admitted-here", action="store_true",
                      help="at an added corner, only the classes written there (default: those of any added corner)")
     run.set_defaults(run=_command_characterise)

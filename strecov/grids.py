@@ -60,6 +60,12 @@ def table_index(timing_type, index_1, index_2):
     recovery also halves again the second and the last related interval.
     """
     first, second = refined(index_1), refined(index_2)
+    # setup is taken through the clock edge as recovery is, hold and the
+    # non-sequential checks like removal
+    if timing_type.startswith("setup"):
+        timing_type = "recovery"
+    elif timing_type.startswith(("hold", "non_seq")):
+        timing_type = "removal"
     if timing_type == "min_pulse_width" and len(first) > 1:
         first = _subdivide(first, 0, PULSE_STEPS)
     if timing_type.startswith(("recovery", "removal")) and len(second) > 1:
@@ -115,3 +121,14 @@ def scan(rows, kit_index_1, kit_index_2, criterion="pushout"):
         bound = max(BOUND_PCT / 100 * abs(measured), BOUND_PS * 1e-3)
         found.append((first, second, measured, interpolated, bound))
     return found
+
+
+def delay_index(slews, loads):
+    """the grid of a delay table: the kit's own (input slews by loads)
+
+    A probe of dfrtp_1's CLK-to-Q rise at tt, measured at the midpoint of every
+    interval of both axes, put linear interpolation at most 7.4 ps from the
+    measured delay (bound 24.7 ps) and 0.5 ps from the transition, so the
+    kit's geometric axes are kept.
+    """
+    return tuple(slews), tuple(loads)

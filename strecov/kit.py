@@ -360,3 +360,32 @@ def delay_loads(corner, cell_name, output="Q"):
 def tables_in(path, cell_name):
     """constraint tables of a cell in any Liberty file, such as one this project wrote"""
     return list(_kit_tables.__wrapped__(Path(path), _full_name(cell_name)))
+
+
+DELAY_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
+
+@functools.lru_cache(maxsize=None)
+def _delay_tables(path, cell_name):
+    tables = []
+    for pin in _cell(path, cell_name).get_groups("pin"):
+        pin_name = text_of(pin.args[0])
+        for timing in pin.get_groups("timing"):
+            where = f"{path} {cell_name} pin {pin_name}"
+            timing_type = _single(timing, "timing_type", where)
+            if CONSTRAINT_TYPE.fullmatch(timing_type):
+                continue
+            related_pin = _single(timing, "related_pin", f"{where} {timing_type}")
+            for table_group in timing.groups:
+                if table_group.group_name not in DELAY_TABLES:
+                    continue
+                index_1, index_2, values = _table(table_group, f"{where} {timing_type}")
+                tables.append(KitTable(pin=pin_name, related_pin=related_pin, timing_type=timing_type,
+                                       table=table_group.group_name, index_1=index_1, index_2=index_2,
+                                       values=values))
+    return tuple(tables)
+
+
+def delay_tables(corner, cell_name):
+    """delay and slew tables of the kit cell (slews in ns by loads in pF); for index values and comparison only"""
+    return list(_delay_tables(library_path(corner), _full_name(cell_name)))
