@@ -12,24 +12,39 @@ WRITABLE_CRITERIA = ("pass_fail", "pushout")
 
 COLUMNS = ("cell", "corner", "netlist", "arc", "timing_type", "pin", "related_pin", "table", "side",
            "index_1", "index_2", "criterion", "value", "unit", "runs", "note")
-CONSTRAINT_ARCS = ("recovery", "removal", "min_pulse_width")
+DATA_ARCS = ("setup", "hold", "non_seq_setup", "non_seq_hold")
+CONSTRAINT_ARCS = ("recovery", "removal", "min_pulse_width") + DATA_ARCS
+DELAY_ARC = "delay"
+TIMED_ARCS = CONSTRAINT_ARCS + (DELAY_ARC,)
 TIMING_TYPES = {
     "recovery": ("recovery_rising", "recovery_falling"),
     "removal": ("removal_rising", "removal_falling"),
     "min_pulse_width": ("min_pulse_width",),
+    "setup": ("setup_rising", "setup_falling"),
+    "hold": ("hold_rising", "hold_falling"),
+    "non_seq_setup": ("non_seq_setup_rising",),
+    "non_seq_hold": ("non_seq_hold_rising",),
+    DELAY_ARC: ("rising_edge", "falling_edge", "clear", "preset", "combinational"),
     "capacitance": ("",),
 }
 CONSTRAINT_TABLES = ("rise_constraint", "fall_constraint")
+DELAY_TABLES = ("cell_fall", "cell_rise", "fall_transition", "rise_transition")
+TRANSITIONS = {"cell_rise": "rise_transition", "cell_fall": "fall_transition"}
 TABLES = {arc: CONSTRAINT_TABLES for arc in CONSTRAINT_ARCS} | {
+    DELAY_ARC: DELAY_TABLES,
     "capacitance": ("rise_capacitance", "fall_capacitance"),
 }
-CRITERIA = {
-    "recovery": ("pass_fail", "pushout"),
-    "removal": ("pass_fail", "pushout"),
+DELAY_CRITERION = "thresholds"
+CRITERIA = {arc: ("pass_fail", "pushout") for arc in CONSTRAINT_ARCS} | {
     "min_pulse_width": ("pass_fail", "pushout", "triangular"),
+    DELAY_ARC: (DELAY_CRITERION,),
     "capacitance": ("charge",),
 }
-UNITS = {"recovery": "ns", "removal": "ns", "min_pulse_width": "ns", "capacitance": "pF"}
+UNITS = {arc: "ns" for arc in TIMED_ARCS} | {"capacitance": "pF"}
+TEMPLATE_VARIABLES = {
+    "constraint": ("related_pin_transition", "constrained_pin_transition"),
+    "delay": ("input_net_transition", "total_output_net_capacitance"),
+}
 
 POINT_KEY = ["cell", "corner", "netlist", "arc", "pin", "related_pin", "table", "index_1", "index_2",
              "criterion"]
@@ -74,11 +89,54 @@ def _check_row(row, path):
         raise WriterError(f"{where}: unit {row.unit!r}, a {row.arc} row is in {UNITS[row.arc]}")
     if not row.pin:
         raise WriterError(f"{where}: no pin")
-    if row.arc in CONSTRAINT_ARCS and not row.related_pin:
+    if row.arc in TIMED_ARCS and not row.related_pin:
         raise WriterError(f"{where}: no related_pin")
     if row.arc == "min_pulse_width" and row.related_pin != row.pin:
         raise WriterError(f"{where}: a min_pulse_width row must relate {row.pin} to itself, "
                           f"not to {row.related_pin}")
+
+
+def _check_cell_arcs(frame, path):
+    """delay and data constraint rows against the arcs of the cell table"""
+    known = {}
+    for row in frame[frame["arc"].isin((DELAY_ARC,) + DATA_ARCS)].itertuples():
+        where = f"{path} line {_line(row.Index)}"
+        if row.cell not in known:
+            try:
+                cell = cells.cell(row.cell)
+            except cells.CellError as error:
+                raise WriterError(f"{where}: {error.args[0]}") from None
+            tables = {(arc.output, arc.related, arc.timing_type): cells.delay_tables(cell, arc)
+                      for arc in cells.delay_arcs(cell)}
+            tables |= {(arc.pin, arc.related, arc.timing_type(cell)): arc.tables
+                       for arc in cells.data_constraints(cell)}
+            known[row.cell] = (cell, tables)
+        cell, tables = known[row.cell]
+        arc = (row.pin, row.related_pin, row.timing_type)
+        if arc not in tables:
+            raise WriterError(f"{where}: {cell.short} has no {row.timing_type} arc of {row.pin} "
+                              f"related to {row.related_pin}")
+        if row.table not in tables[arc]:
+            raise WriterError(f"{where}: the {row.timing_type} arc of {row.pin} related to {row.related_pin} "
+                              f"has no {row.table} in {cell.short} ({', '.join(tables[arc])})")
+
+
+def _check_transitions(delays, path):
+    """every side state of a delay table has its transition at each point, and the other way round"""
+    state = [column for column in STATE_KEY if column != "table"]
+    for delay, transition in TRANSITIONS.items():
+        paired = delays[delays["table"] == delay].reset_index().merge(
+            delays[delays["table"] == transition].reset_index(), on=state, how="outer",
+            suffixes=("_delay", "_transition"), indicator=True)
+        lonely = paired[paired["_merge"] != "both"]
+        if lonely.empty:
+            continue
+        lonely = lonely.assign(row=lonely["index_delay"].fillna(lonely["index_transition"]))
+        first = lonely.sort_values("row").iloc[0]
+        found, absent = (delay, transition) if first["_merge"] == "left_only" else (transition, delay)
+        raise WriterError(f"{path} line {_line(int(first['row']))}: {found} of {first['pin']} related to "
+                          f"{first['related_pin']} at side {first['side']!r}, index_1 {first['index_1']:g}, "
+                          f"index_2 {first['index_2']:g} has no {absent} row")
 
 
 def _check_grid(table, key, path):
@@ -116,14 +174,22 @@ def read_measurements(path):
         frame[column] = _numeric(frame, column, path)
     if frame["value"].isna().any():
         raise WriterError(f"{path} line {_line(frame['value'].isna().idxmax())}: no value")
-    constraint = frame["arc"].isin(CONSTRAINT_ARCS)
-    if (constraint & frame["index_1"].isna()).any():
-        row = (constraint & frame["index_1"].isna()).idxmax()
-        raise WriterError(f"{path} line {_line(row)}: a constraint row without index_1")
+    timed = frame["arc"].isin(TIMED_ARCS)
+    delay = frame["arc"] == DELAY_ARC
 
     # vocabulary
     for row in frame.itertuples():
         _check_row(row, path)
+    _check_cell_arcs(frame, path)
+
+    # indices
+    if (timed & frame["index_1"].isna()).any():
+        row = (timed & frame["index_1"].isna()).idxmax()
+        kind = "delay" if delay[row] else "constraint"
+        raise WriterError(f"{path} line {_line(row)}: a {kind} row without index_1")
+    if (delay & frame["index_2"].isna()).any():
+        row = (delay & frame["index_2"].isna()).idxmax()
+        raise WriterError(f"{path} line {_line(row)}: a delay row without index_2 (the load)")
 
     # duplicates
     duplicated = frame.duplicated(STATE_KEY, keep=False)
@@ -132,12 +198,15 @@ def read_measurements(path):
         raise WriterError(f"{path}: duplicate measurements on lines {rows}")
 
     # grids, every side state on every point
-    for key, table in frame[constraint].groupby(TABLE_KEY, sort=False):
+    for key, table in frame[timed].groupby(TABLE_KEY, sort=False):
         _check_grid(table, key, path)
         points = [set(zip(state["index_1"], state["index_2"].fillna(-1))) for _, state in table.groupby("side")]
         if any(found != points[0] for found in points[1:]):
             raise WriterError(f"{path}: table {' '.join(str(part) for part in key if part)} holds its side "
                               "states at different points")
+
+    # a transition with its own delay
+    _check_transitions(frame[delay], path)
     return frame
 
 
@@ -150,6 +219,24 @@ def worse_states(frame):
     """
     order = frame.sort_values("value", ascending=False, kind="stable")
     return order.drop_duplicates(POINT_KEY, keep="first").sort_index()
+
+
+def slowest_states(frame):
+    """the delay of the slowest side state at each point, and the transition of that same state
+
+    Of two states with equal delays the one with the larger transition is taken.
+    """
+    state = [column for column in STATE_KEY if column != "table"]
+    point = [column for column in POINT_KEY if column != "table"]
+    chosen = []
+    for delay, transition in TRANSITIONS.items():
+        paired = frame[frame["table"] == delay].reset_index().merge(
+            frame[frame["table"] == transition].reset_index()[state + ["index", "value"]],
+            on=state, how="left", suffixes=("", "_transition"))
+        slowest = (paired.sort_values(["value", "value_transition"], ascending=False, kind="stable")
+                   .drop_duplicates(point, keep="first"))
+        chosen += list(slowest["index"]) + [int(row) for row in slowest["index_transition"].dropna()]
+    return frame.loc[sorted(chosen)]
 
 
 def _number(value):
@@ -237,7 +324,9 @@ def _retarget(library, corner, name):
             supply.value = [net, corner.voltage]
 
 
-def _template_name(size_1, size_2):
+def _template_name(size_1, size_2, kind="constraint"):
+    if kind == "delay":
+        return f"del_1_{size_1}_{size_2}"
     if size_2:
         return f"vio_{size_1}_{size_2}_1"
     return f"constraint_{size_1}_0_1"
@@ -247,13 +336,14 @@ def _add_templates(library, shapes):
     present = {kit.text_of(group.args[0]) for group in library.get_groups("lu_table_template")}
     place = max((position + 1 for position, group in enumerate(library.groups)
                  if group.group_name == "lu_table_template"), default=len(library.groups))
-    for size_1, size_2 in sorted(shapes):
-        name = _template_name(size_1, size_2)
+    for kind, size_1, size_2 in sorted(shapes):
+        name = _template_name(size_1, size_2, kind)
         if name in present:
             continue
-        attributes = [Attribute("variable_1", EscapedString("related_pin_transition"))]
+        variable_1, variable_2 = TEMPLATE_VARIABLES[kind]
+        attributes = [Attribute("variable_1", EscapedString(variable_1))]
         if size_2:
-            attributes.append(Attribute("variable_2", EscapedString("constrained_pin_transition")))
+            attributes.append(Attribute("variable_2", EscapedString(variable_2)))
         attributes.append(Attribute("index_1", [_quoted_numbers(range(1, size_1 + 1))]))
         if size_2:
             attributes.append(Attribute("index_2", [_quoted_numbers(range(1, size_2 + 1))]))
@@ -262,7 +352,7 @@ def _add_templates(library, shapes):
         present.add(name)
 
 
-def _table_group(table, rows):
+def _table_group(table, rows, kind="constraint"):
     index_1 = tuple(sorted(rows["index_1"].unique()))
     index_2 = tuple(sorted(rows["index_2"].dropna().unique()))
     if index_2:
@@ -275,13 +365,11 @@ def _table_group(table, rows):
     if index_2:
         attributes.append(Attribute("index_2", [_quoted_numbers(index_2)]))
     attributes.append(Attribute("values", [_quoted_numbers(row) for row in values]))
-    return Group(table, [EscapedString(_template_name(len(index_1), len(index_2)))], attributes)
+    return Group(table, [EscapedString(_template_name(len(index_1), len(index_2), kind))], attributes)
 
 
 def _timing_groups(constraints, criterion, cell, degrade, path):
     """pin -> timing groups of the chosen criterion, with the table shapes used"""
-    if constraints.empty:
-        raise WriterError(f"{path}: no constraint rows")
     table_key = ["pin", "related_pin", "timing_type", "table"]
     written = constraints[constraints["criterion"] == criterion]
     absent = (set(constraints[table_key].itertuples(index=False, name=None))
@@ -310,8 +398,31 @@ def _timing_groups(constraints, criterion, cell, degrade, path):
             if table_rows.empty:
                 continue
             tables.append(_table_group(table, table_rows))
-            shapes.add((table_rows["index_1"].nunique(), table_rows["index_2"].nunique()))
+            shapes.add(("constraint", table_rows["index_1"].nunique(), table_rows["index_2"].nunique()))
         groups.setdefault(pin, []).append(Group("timing", [], attributes, tables))
+    return groups, shapes
+
+
+def _delay_groups(delays, cell):
+    """output pin -> delay timing groups in the order of the cell table, with the table shapes used"""
+    groups = {}
+    shapes = set()
+    for arc in cells.delay_arcs(cell):
+        rows = delays[(delays["pin"] == arc.output) & (delays["related_pin"] == arc.related)
+                      & (delays["timing_type"] == arc.timing_type)]
+        if rows.empty:
+            continue
+        attributes = [Attribute("related_pin", EscapedString(arc.related)),
+                      Attribute("timing_sense", EscapedString(arc.sense)),
+                      Attribute("timing_type", EscapedString(arc.timing_type))]
+        tables = []
+        for table in DELAY_TABLES:
+            table_rows = rows[rows["table"] == table]
+            if table_rows.empty:
+                continue
+            tables.append(_table_group(table, table_rows, "delay"))
+            shapes.add(("delay", table_rows["index_1"].nunique(), table_rows["index_2"].nunique()))
+        groups.setdefault(arc.output, []).append(Group("timing", [], attributes, tables))
     return groups, shapes
 
 
@@ -331,7 +442,7 @@ def _capacitances(rows, cell, path):
     return capacitances
 
 
-def _cell_group(cell, corner, timing, capacitances, max_transition):
+def _cell_group(cell, corner, timing, capacitances, max_transition, max_capacitance):
     kit_cell = kit.cell_group(corner, cell.name)
     where = f"kit cell {cell.name}"
     power_pins = kit_cell.get_groups("pg_pin")
@@ -347,8 +458,10 @@ def _cell_group(cell, corner, timing, capacitances, max_transition):
             attributes = [
                 Attribute("direction", EscapedString("output")),
                 Attribute("function", EscapedString(cell.outputs[name])),
-                Attribute("power_down_function", EscapedString(POWER_DOWN_FUNCTION)),
             ]
+            if name in max_capacitance:
+                attributes.append(Attribute("max_capacitance", max_capacitance[name]))
+            attributes.append(Attribute("power_down_function", EscapedString(POWER_DOWN_FUNCTION)))
         else:
             rise, fall = capacitances[name]
             attributes = [
@@ -368,21 +481,44 @@ def _cell_group(cell, corner, timing, capacitances, max_transition):
     return Group("cell", [EscapedString(cell.name)], attributes, [storage, *power_pins, *pins])
 
 
+def _check_item(item):
+    parts = item.split("/")
+    if len(parts) > 3 or not all(parts):
+        raise WriterError(f"left-out item {item!r} is not TIMING_TYPE, TIMING_TYPE/PIN or "
+                          "TIMING_TYPE/PIN/RELATED_PIN")
+
+
+def _named(frame, timing_type, pin, related_pin):
+    """rows of the timing groups of a left-out item, as a boolean array; an empty pin matches every pin"""
+    chosen = (frame["timing_type"] == timing_type).to_numpy()
+    if pin:
+        chosen = chosen & (frame["pin"] == pin).to_numpy()
+    if related_pin:
+        chosen = chosen & (frame["related_pin"] == related_pin).to_numpy()
+    return chosen
+
+
+def _shown_item(item):
+    parts = item.split("/")
+    return " ".join([parts[0], *(f"{word} {part}" for word, part in zip(("of", "related to"), parts[1:]))])
+
+
 def holds(csv_path, item):
-    """whether the measurements hold the left-out item TIMING_TYPE or TIMING_TYPE/PIN"""
+    """whether the measurements hold the left-out item TIMING_TYPE[/PIN[/RELATED_PIN]]"""
+    _check_item(item)
     frame = read_measurements(csv_path)
     timing_type, _, pin = item.partition("/")
-    chosen = frame["timing_type"] == timing_type
-    if pin:
-        chosen &= frame["pin"] == pin
-    return bool(chosen.any())
+    pin, _, related_pin = pin.partition("/")
+    return bool(_named(frame, timing_type, pin, related_pin).any())
 
 
 def write_library(csv_path, corner_name, out_path, criterion=WRITTEN_CRITERION,
                   generator="strecov write", left_out=()):
     """one cell's library; arcs in left_out (that miss the kit) are not written
 
-    An item of left_out is a timing type, for every pin, or TIMING_TYPE/PIN.
+    An item of left_out is a timing type, for every group of that type,
+    TIMING_TYPE/PIN for the groups on one pin, or TIMING_TYPE/PIN/RELATED_PIN
+    for one group.
     """
     if criterion not in WRITABLE_CRITERIA:
         raise WriterError(f"criterion {criterion!r} cannot be written; "
@@ -401,6 +537,13 @@ def write_library(csv_path, corner_name, out_path, criterion=WRITTEN_CRITERION,
         cell = cells.cell(frame["cell"].iloc[0])
     except cells.CellError as error:
         raise WriterError(f"{csv_path}: {error.args[0]}") from None
+    if not frame["arc"].isin(TIMED_ARCS).any():
+        raise WriterError(f"{csv_path}: no constraint or delay rows")
+    for item in left_out:
+        _check_item(item)
+    delays = slowest_states(frame[frame["arc"] == DELAY_ARC])
+    dropped_delays = np.zeros(len(delays), dtype=bool)
+    # tests/faults/dfrtp_4_swapped.patch applies to the lines below, so they keep their wording
     corner = kit.corner(corner_name)
 
     # cell contents
@@ -408,25 +551,32 @@ def write_library(csv_path, corner_name, out_path, criterion=WRITTEN_CRITERION,
     dropped = np.zeros(len(constraints), dtype=bool)
     for item in left_out:
         timing_type, _, pin = item.partition("/")
-        chosen = (constraints["timing_type"] == timing_type).to_numpy()
-        if pin:
-            chosen = chosen & (constraints["pin"] == pin).to_numpy()
-        if not chosen.any():
+        pin, _, related_pin = pin.partition("/")
+        chosen = _named(constraints, timing_type, pin, related_pin)
+        chosen_delays = _named(delays, timing_type, pin, related_pin)
+        if not (chosen.any() or chosen_delays.any()):
             raise WriterError(f"{csv_path} has no {item} to leave out")
         dropped |= chosen
+        dropped_delays |= chosen_delays
     constraints = constraints[~dropped]
-    if constraints.empty:
-        raise WriterError(f"{csv_path}: every constraint table is left out")
+    delays = delays[~dropped_delays]
+    if constraints.empty and delays.empty:
+        raise WriterError(f"{csv_path}: every constraint and delay table is left out")
     timing, shapes = _timing_groups(constraints, criterion, cell, kit.degrade_pct(corner), csv_path)
+    delay_timing, delay_shapes = _delay_groups(delays, cell)
+    for pin, groups in delay_timing.items():
+        timing.setdefault(pin, []).extend(groups)
     written = constraints[constraints["criterion"] == criterion]
-    max_transition = float(np.nanmax(written[["index_1", "index_2"]].to_numpy()))
+    slews = np.concatenate([written[["index_1", "index_2"]].to_numpy().ravel(), delays["index_1"].to_numpy()])
+    max_transition = float(np.nanmax(slews))
+    max_capacitance = delays.groupby("pin")["index_2"].max().to_dict()
     capacitances = _capacitances(frame[frame["arc"] == "capacitance"], cell, csv_path)
 
     # library
     library = kit.header(corner)
     _retarget(library, corner, f"strecov_{corner.name}_{cell.short}")
-    _add_templates(library, shapes)
-    library.groups.append(_cell_group(cell, corner, timing, capacitances, max_transition))
+    _add_templates(library, shapes | delay_shapes)
+    library.groups.append(_cell_group(cell, corner, timing, capacitances, max_transition, max_capacitance))
 
     source = Path(csv_path).resolve()
     root = Path(__file__).resolve().parent.parent
@@ -434,7 +584,7 @@ def write_library(csv_path, corner_name, out_path, criterion=WRITTEN_CRITERION,
     banner = [f"/* Generated by {generator} (strecov/writer.py) from {shown}."]
     if left_out:
         banner.append(f"   Left out while they miss the kit comparison (signoff/pending): "
-                      f"{', '.join(item.replace('/', ' of ') for item in sorted(left_out))}.")
+                      f"{', '.join(_shown_item(item) for item in sorted(left_out))}.")
     if not corner.shipped:
         coldest, hottest = kit.temperature_range()
         placed = "outside, so the device models are extrapolated there"

@@ -1,3 +1,6 @@
+import re
+import shutil
+import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -8,6 +11,7 @@ from liberty.parser import parse_liberty
 from strecov import kit, writer
 
 CASE = Path(__file__).parent / "cases" / "writer" / "dfrtp_1_tt.csv"
+DELAY_CASE = Path(__file__).parent / "cases" / "writer" / "dfrtp_1_delay.csv"
 CELL = "sky130_fd_sc_hd__dfrtp_1"
 
 
@@ -206,7 +210,7 @@ def test_left_out_must_name_a_measured_arc(tmp_path):
         writer.write_library(CASE, "tt_025C_1v80", tmp_path / "x.lib", left_out=("recovery_falling",))
     with pytest.raises(writer.WriterError, match="no min_pulse_width/SET_B"):
         writer.write_library(CASE, "tt_025C_1v80", tmp_path / "x.lib", left_out=("min_pulse_width/SET_B",))
-    with pytest.raises(writer.WriterError, match="every constraint table"):
+    with pytest.raises(writer.WriterError, match="every constraint and delay table"):
         writer.write_library(CASE, "tt_025C_1v80", tmp_path / "x.lib",
                              left_out=("recovery_rising", "removal_rising", "min_pulse_width"))
 
@@ -267,3 +271,296 @@ def test_header_at_ss_n40C_1v60():
     tables = kit.tables_in(path, CELL)
     pulse = next(table for table in tables if table.pin == "CLK" and table.table == "rise_constraint")
     assert {0.01, 2.5, 5.0} <= set(pulse.index_1)
+
+
+# delay arcs, setup and hold
+
+@pytest.fixture(scope="module")
+def delays_written(tmp_path_factory):
+    out = tmp_path_factory.mktemp("delays") / "dfrtp_1_delay.lib"
+    writer.write_library(DELAY_CASE, "tt_025C_1v80", out)
+    return out
+
+
+def _delay_case():
+    return pd.read_csv(DELAY_CASE, dtype=str, keep_default_na=False)
+
+
+def _delay_timing(library, related_pin, timing_type):
+    cell = library.get_group("cell", CELL)
+    (found,) = [timing for timing in cell.get_group("pin", "Q").get_groups("timing")
+                if timing["related_pin"].value == related_pin and timing["timing_type"].value == timing_type]
+    return found
+
+
+def _states(frame, related_pin, table):
+    """side -> {(slew, load): value} of one delay table in the case"""
+    found = {}
+    for row in frame[(frame["related_pin"] == related_pin) & (frame["table"] == table)].itertuples():
+        found.setdefault(row.side, {})[(float(row.index_1), float(row.index_2))] = float(row.value)
+    return found
+
+
+def _grid(table_group):
+    return _numbers(table_group, "index_1"), _numbers(table_group, "index_2"), table_group.get_array("values")
+
+
+def test_delay_groups_carry_the_kit_timing_type_and_sense(delays_written):
+    library = parse_liberty(delays_written.read_text())
+    pin = library.get_group("cell", CELL).get_group("pin", "Q")
+    found = [(timing["related_pin"].value, timing["timing_sense"].value, timing["timing_type"].value,
+              [group.group_name for group in timing.groups]) for timing in pin.get_groups("timing")]
+    assert found == [
+        ("CLK", "non_unate", "rising_edge", ["cell_fall", "cell_rise", "fall_transition", "rise_transition"]),
+        ("RESET_B", "positive_unate", "clear", ["cell_fall", "fall_transition"]),
+    ]
+    assert pin["max_capacitance"] == 0.05
+    template = library.get_group("lu_table_template", "del_1_2_3")
+    assert (template["variable_1"].value, template["variable_2"].value) == (
+        "input_net_transition", "total_output_net_capacitance")
+    assert [group.args[0].value for timing in pin.get_groups("timing") for group in timing.groups] == (
+        ["del_1_2_3"] * 6)
+
+
+@pytest.mark.parametrize("table", ["cell_rise", "cell_fall", "rise_transition", "fall_transition"])
+def test_delay_table_is_slews_by_loads(delays_written, table):
+    library = parse_liberty(delays_written.read_text())
+    slews, loads, values = _grid(_delay_timing(library, "CLK", "rising_edge").get_group(table))
+    (measured,) = _states(_delay_case(), "CLK", table).values()
+
+    assert list(slews) == [0.01, 0.5] and list(loads) == [0.0005, 0.01, 0.05]
+    assert values.shape == (2, 3)
+    assert len({values[0, 0], values[0, 2], values[1, 0], values[1, 2]}) == 4
+    for row, slew in enumerate(slews):
+        for column, load in enumerate(loads):
+            assert values[row, column] == pytest.approx(measured[(slew, load)])
+
+
+def test_setup_and_hold_are_written_as_constraints(delays_written):
+    library = parse_liberty(delays_written.read_text())
+    frame = writer.read_measurements(DELAY_CASE)
+    for timing_type in ("setup_rising", "hold_rising"):
+        timing = _timing(library, "D", timing_type)
+        assert timing["related_pin"].value == "CLK"
+        assert float(timing["violation_delay_degrade_pct"]) == 10.0
+        for table in ("rise_constraint", "fall_constraint"):
+            group = timing.get_group(table)
+            assert group.args[0].value == "vio_2_2_1"
+            related, constrained, values = _grid(group)
+            rows = frame[(frame["timing_type"] == timing_type) & (frame["table"] == table)]
+            pushout = {(row.index_1, row.index_2): row.value for row in rows.itertuples()
+                       if row.criterion == "pushout"}
+            pass_fail = {(row.index_1, row.index_2): row.value for row in rows.itertuples()
+                         if row.criterion == "pass_fail"}
+            for first, slew in enumerate(related):
+                for second, other in enumerate(constrained):
+                    assert values[first, second] == pytest.approx(pushout[(slew, other)])
+                    assert values[first, second] != pytest.approx(pass_fail[(slew, other)])
+    hold = _timing(library, "D", "hold_rising").get_group("fall_constraint").get_array("values")
+    assert (hold < 0).all()
+    assert library.get_group("cell", CELL).get_group("pin", "D")["max_transition"] == 0.5
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_slowest_state_sets_delay_and_transition(tmp_path, reverse):
+    frame = _delay_case()
+    clear = frame[frame["related_pin"] == "RESET_B"]
+    if reverse:
+        frame = pd.concat([frame.drop(clear.index), clear.iloc[::-1]], ignore_index=True)
+    out = writer.write_library(_variant(tmp_path, frame), "tt_025C_1v80", tmp_path / "states.lib")
+    timing = _delay_timing(parse_liberty(out.read_text()), "RESET_B", "clear")
+
+    delays = _states(frame, "RESET_B", "cell_fall")
+    transitions = _states(frame, "RESET_B", "fall_transition")
+    assert len(delays) == 2
+    slowest = {point: max(delays, key=lambda side: delays[side][point]) for point in delays[next(iter(delays))]}
+    # the case makes each state the slower one somewhere, and the slower one has the smaller transition
+    assert len(set(slowest.values())) == 2
+    assert all(transitions[side][point] < max(transitions[other][point] for other in transitions)
+               for point, side in slowest.items())
+
+    slews, loads, written_delays = _grid(timing.get_group("cell_fall"))
+    _, _, written_transitions = _grid(timing.get_group("fall_transition"))
+    for row, slew in enumerate(slews):
+        for column, load in enumerate(loads):
+            side = slowest[(slew, load)]
+            assert written_delays[row, column] == pytest.approx(delays[side][(slew, load)])
+            assert written_transitions[row, column] == pytest.approx(transitions[side][(slew, load)])
+
+
+def _rows(frame, related_pin, table, side=None):
+    chosen = (frame["related_pin"] == related_pin) & (frame["table"] == table)
+    if side is not None:
+        chosen &= frame["side"] == side
+    return chosen
+
+
+def _arc_not_in_cell(frame):
+    row = _rows(frame, "RESET_B", "cell_fall").idxmax()
+    frame.loc[row, "timing_type"] = "preset"
+    return frame, row, "dfrtp_1 has no preset arc of Q related to RESET_B"
+
+
+def _table_not_in_arc(frame):
+    row = _rows(frame, "RESET_B", "cell_fall").idxmax()
+    frame.loc[row, "table"] = "cell_rise"
+    return frame, row, "the clear arc of Q related to RESET_B has no cell_rise"
+
+
+def _transition_without_delay(frame):
+    frame = frame[~_rows(frame, "CLK", "cell_rise")].reset_index(drop=True)
+    row = _rows(frame, "CLK", "rise_transition").idxmax()
+    return frame, row, "rise_transition of Q related to CLK .* has no cell_rise row"
+
+
+def _delay_without_transition(frame):
+    frame = frame[~_rows(frame, "CLK", "fall_transition")].reset_index(drop=True)
+    row = _rows(frame, "CLK", "cell_fall").idxmax()
+    return frame, row, "cell_fall of Q related to CLK .* has no fall_transition row"
+
+
+def _state_without_transition(frame):
+    chosen = _rows(frame, "RESET_B", "fall_transition", "CLK=1 D=1 RESET_B=1 IQ=1")
+    frame.loc[chosen, "side"] = "CLK=1 D=0 RESET_B=1 IQ=1"
+    row = _rows(frame, "RESET_B", "cell_fall", "CLK=1 D=1 RESET_B=1 IQ=1").idxmax()
+    return frame, row, "cell_fall of Q related to RESET_B at side 'CLK=1 D=1 RESET_B=1 IQ=1'.* has no fall_transition"
+
+
+def _garbled_load(frame):
+    row = _rows(frame, "CLK", "cell_rise").idxmax()
+    frame.loc[row, "index_2"] = "0.0005pF"
+    return frame, row, "index_2 '0.0005pF' is not a number"
+
+
+def _missing_load(frame):
+    row = _rows(frame, "CLK", "cell_rise").idxmax()
+    frame.loc[row, "index_2"] = ""
+    return frame, row, "a delay row without index_2"
+
+
+def _unknown_setup_type(frame):
+    row = (frame["timing_type"] == "setup_rising").idxmax()
+    frame.loc[row, "timing_type"] = "setup_rise"
+    return frame, row, "timing_type 'setup_rise' does not belong to a setup row"
+
+
+def _setup_the_cell_lacks(frame):
+    row = (frame["timing_type"] == "setup_rising").idxmax()
+    frame.loc[row, "timing_type"] = "setup_falling"
+    return frame, row, "dfrtp_1 has no setup_falling arc of D related to CLK"
+
+
+@pytest.mark.parametrize("edit", [_arc_not_in_cell, _table_not_in_arc, _transition_without_delay,
+                                  _delay_without_transition, _state_without_transition, _garbled_load,
+                                  _missing_load, _unknown_setup_type, _setup_the_cell_lacks])
+def test_refused_delay_and_setup_rows_name_the_line(tmp_path, edit):
+    frame, row, message = edit(_delay_case())
+    path = _variant(tmp_path, frame)
+    with pytest.raises(writer.WriterError, match=f"{re.escape(str(path))} line {row + 2}: {message}"):
+        writer.write_library(path, "tt_025C_1v80", tmp_path / "x.lib")
+
+
+def test_delay_grid_point_missing_fails(tmp_path):
+    frame = _delay_case()
+    hole = ((frame["related_pin"] == "CLK") & frame["table"].isin(["cell_rise", "rise_transition"])
+            & (frame["index_1"] == "0.5") & (frame["index_2"] == "0.01"))
+    assert hole.sum() == 2
+    path = _variant(tmp_path, frame[~hole])
+    with pytest.raises(writer.WriterError, match=re.escape(f"{path}: table ") + ".*cell_rise.* is not a full grid; "
+                       r"missing index_1, index_2 points \(0.5, 0.01\)"):
+        writer.write_library(path, "tt_025C_1v80", tmp_path / "x.lib")
+
+
+def _groups(path):
+    library = parse_liberty(path.read_text())
+    cell = library.get_group("cell", CELL)
+    return {(pin.args[0].value, timing["timing_type"].value, timing["related_pin"].value)
+            for pin in cell.get_groups("pin") for timing in pin.get_groups("timing")}
+
+
+@pytest.mark.parametrize("item, dropped", [
+    ("clear/Q/RESET_B", ("Q", "clear", "RESET_B")),
+    ("hold_rising/D/CLK", ("D", "hold_rising", "CLK")),
+    ("rising_edge", ("Q", "rising_edge", "CLK")),
+])
+def test_left_out_group_by_pin_and_related_pin(tmp_path, delays_written, item, dropped):
+    out = writer.write_library(DELAY_CASE, "tt_025C_1v80", tmp_path / "left.lib", left_out=(item,))
+    assert _groups(out) == _groups(delays_written) - {dropped}
+    assert dropped in _groups(delays_written)
+    assert writer.holds(DELAY_CASE, item)
+
+
+def test_left_out_banner_names_the_related_pin(tmp_path):
+    out = writer.write_library(DELAY_CASE, "tt_025C_1v80", tmp_path / "left.lib", left_out=("clear/Q/RESET_B",))
+    assert ("Left out while they miss the kit comparison (signoff/pending): clear of Q related to RESET_B."
+            in out.read_text())
+
+
+@pytest.mark.parametrize("item, message", [
+    ("clear/Q/CLK", "has no clear/Q/CLK to leave out"),
+    ("setup_rising/Q/CLK", "has no setup_rising/Q/CLK to leave out"),
+    ("clear//RESET_B", "is not TIMING_TYPE"),
+    ("clear/Q/RESET_B/CLK", "is not TIMING_TYPE"),
+])
+def test_left_out_naming_nothing_fails(tmp_path, item, message):
+    with pytest.raises(writer.WriterError, match=re.escape(message)):
+        writer.write_library(DELAY_CASE, "tt_025C_1v80", tmp_path / "x.lib", left_out=(item,))
+
+
+def test_holds_reads_the_related_pin():
+    assert writer.holds(DELAY_CASE, "clear/Q/RESET_B")
+    assert not writer.holds(DELAY_CASE, "clear/Q/CLK")
+    assert writer.holds(DELAY_CASE, "setup_rising/D")
+    assert not writer.holds(DELAY_CASE, "recovery_rising")
+    with pytest.raises(writer.WriterError, match="is not TIMING_TYPE"):
+        writer.holds(DELAY_CASE, "clear/Q/RESET_B/CLK")
+
+
+# OpenSTA on the delay arcs
+
+STA_NETLIST = """module top (clk, d, rst, q);
+  input clk, d, rst;
+  output q;
+  sky130_fd_sc_hd__dfrtp_1 flop (.CLK(clk), .D(d), .RESET_B(rst), .Q(q));
+endmodule
+"""
+
+
+def test_opensta_times_the_delay_arcs(tmp_path, delays_written):
+    if shutil.which("sta") is None:
+        pytest.fail("OpenSTA (sta) is not on PATH")
+    (tmp_path / "top.v").write_text(STA_NETLIST)
+    script = tmp_path / "run.tcl"
+    # slow clock and reset edges against a fast D edge, so a swapped index would show
+    script.write_text(f"""read_liberty {delays_written}
+read_verilog {tmp_path / 'top.v'}
+link_design top
+create_clock -name clk -period 10 [get_ports clk]
+set_clock_transition 0.5 [all_clocks]
+set_input_transition 0.01 [get_ports d]
+set_input_transition 0.5 [get_ports rst]
+set_input_delay 0 -clock clk [get_ports {{d rst}}]
+set_output_delay 0 -clock clk [get_ports q]
+set_load 0.0005 [get_ports q]
+report_checks -to [get_ports q] -digits 4 -fields {{slew cap}}
+report_checks -to flop/D -path_delay max -digits 4
+report_checks -to flop/D -path_delay min -digits 4
+report_dcalc -from flop/RESET_B -to flop/Q -digits 4
+exit
+""")
+    done = subprocess.run(["sta", "-no_init", "-no_splash", str(script)], capture_output=True, text=True,
+                          timeout=120)
+    output = done.stdout + done.stderr
+    assert done.returncode == 0, output
+    assert "Warning" not in output and "Error" not in output, output
+
+    # clock to Q: the larger of cell_rise and cell_fall at (0.5 ns, 0.0005 pF)
+    arrival = re.search(r"0\.0005\s+([\d.]+)\s+([\d.]+)\s+[\d.]+ v flop/Q", output)
+    assert arrival, output
+    assert (float(arrival.group(1)), float(arrival.group(2))) == (0.03, 0.455)
+    # the data checks at a CLK slew of 0.5 ns and a D slew of 0.01 ns
+    assert re.search(r"-0\.1430\s+[\d.]+\s+library setup time", output), output
+    assert re.search(r"(?<![-\d])0\.0120\s+[-\d.]+\s+library hold time", output), output
+    # reset to Q: the slower state at a 0.5 ns edge and its own slew
+    assert "Arc type: Reg Set/Clr" in output
+    assert re.search(r"Delay = 0\.4150\b", output) and re.search(r"Slew = 0\.0360\b", output), output
