@@ -20,7 +20,7 @@ PLAIN_DATA ?= $(DATA)
 CONFIGS := signoff/strecov.toml signoff/strecov_extracted.toml
 
 .PHONY: lib test extract characterise write signoff kit-gate admission netlist-check plain-acceptance report \
-        unseen unseen-ci grid-scan histograms conventions load-study corners bench sample fault-lib clean
+        unseen unseen-ci grid-scan histograms conventions load-study corners bench sample fault-lib sta clean
 
 $(VENV)/installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -128,6 +128,11 @@ test: $(VENV)/installed
 	$(STEP) plain-acceptance $(MAKE) --no-print-directory plain-acceptance
 	$(STEP) unseen-pairs $(MAKE) --no-print-directory unseen-ci
 	$(STEP) pending $(VENV)/bin/python -m strecov.pending
+
+# OpenSTA times tests/cases/reset_sync, mapped onto one corner's written library; writes reports/sta_reset_sync.md
+STA_LIBRARIES ?= build/lib/$(CORNER)
+sta:
+	$(PYTHON) sta/reset_sync.py $(STA_LIBRARIES)
 
 bench: extract
 	$(STRECOV) bench --cell dfrtp_1 --corner $(CORNER)
