@@ -100,20 +100,21 @@ corners: $(VENV)/installed
 lib: characterise write
 	set -e; for corner in $(ALL_CORNERS); do $(STRECOV) write $(CELLS) --corner $$corner --data $(DATA) --lib lib; done
 	$(MAKE) netlist-check signoff kit-gate admission plain-acceptance unseen grid-scan histograms load-study conventions report
+	$(MAKE) sta STA_LIBRARIES=lib/$(CORNER)
 
-# CI characterises a sample afresh (dlrtn_1 on both netlists and dfrtp_1 extracted at tt, dfrtp_1 at
-# ss_n55C_1v60) and rebuilds the rest from the committed measurements; dfrtp_1's plain run was cut to keep
-# CI under 80 core-minutes
+# CI characterises a sample afresh at tt: every table of dlrtn_1 and dfrtp_1 but their setup tables, which
+# are taken from reports/data with the rest of the six cells and corners; dlrtn_1 on the plain netlist too.
+# dfrtp_1's plain run and its run at ss_n55C_1v60 were cut to keep CI under 80 core-minutes
+FRESH_KINDS := recovery removal clock_pulse async_pulse capacitance delay hold
 sample: extract
-	$(STRECOV) characterise dlrtn_1 --corner $(CORNER) --netlists extracted plain --workers $(WORKERS) --data build/data
-	$(STRECOV) characterise dfrtp_1 --corner $(CORNER) --netlists extracted --workers $(WORKERS) --data build/data
-	$(STRECOV) characterise dfrtp_1 --corner ss_n55C_1v60 --admitted-here --workers $(WORKERS) --data build/data
+	mkdir -p build/data/$(CORNER)
+	cp $(foreach cell,$(SAMPLE),reports/data/$(CORNER)/$(cell).csv) build/data/$(CORNER)/
+	$(STRECOV) characterise $(SAMPLE) --corner $(CORNER) --netlists extracted --only $(FRESH_KINDS) --workers $(WORKERS) --data build/data
+	$(STRECOV) characterise dlrtn_1 --corner $(CORNER) --netlists plain --workers $(WORKERS) --data build/data
 	$(MAKE) --no-print-directory write CELLS=dlrtn_1 DATA=build/data WRITE_CORNERS=$(CORNER)
 	$(MAKE) --no-print-directory write CELLS=dfrtp_1 DATA=build/data PLAIN_DATA=reports/data WRITE_CORNERS=$(CORNER)
 	$(MAKE) --no-print-directory write CELLS="$(REST)" WRITE_CORNERS=$(CORNER)
-	$(MAKE) --no-print-directory write CELLS=dfrtp_1 DATA=build/data WRITE_CORNERS=ss_n55C_1v60
-	$(MAKE) --no-print-directory write CELLS="$(filter-out dfrtp_1,$(CELLS))" WRITE_CORNERS=ss_n55C_1v60
-	$(MAKE) --no-print-directory write WRITE_CORNERS="$(VALIDATION) ff_125C_1v95"
+	$(MAKE) --no-print-directory write WRITE_CORNERS="$(VALIDATION) $(ADDED)"
 
 # a fault's build: the committed library of CELLS written again by the code of this copy
 fault-lib:
@@ -127,6 +128,8 @@ test: $(VENV)/installed
 	$(STEP) kit-gate $(MAKE) --no-print-directory kit-gate admission
 	$(STEP) plain-acceptance $(MAKE) --no-print-directory plain-acceptance
 	$(STEP) unseen-pairs $(MAKE) --no-print-directory unseen-ci
+	$(STEP) sta $(MAKE) --no-print-directory sta
+	git diff --exit-code reports/sta_reset_sync.md
 	$(STEP) pending $(VENV)/bin/python -m strecov.pending
 
 # OpenSTA times tests/cases/reset_sync, mapped onto one corner's written library; writes reports/sta_reset_sync.md

@@ -1,4 +1,7 @@
+import math
 from dataclasses import dataclass
+
+import numpy as np
 
 from .bench import Run
 from . import cells
@@ -474,6 +477,21 @@ def prepared(cell, conventions, levels, stored, wait=None):
     return waves, ready
 
 
+def densified(points, start, end, spacing):
+    """the same piecewise-linear wave with corners every SPACING from START to END"""
+    times = [time for time, _ in points]
+    values = [value for _, value in points]
+    count = max(1, math.ceil(round((end - start) / spacing, 9)))
+    added = [start + number * (end - start) / count for number in range(count + 1)]
+    merged = sorted(set(times) | {time for time in added if times[0] < time < times[-1]})
+    result = []
+    for time in merged:
+        if result and time - result[-1][0] < 1e-16:
+            continue
+        result.append((time, float(np.interp(time, times, values))))
+    return tuple(result)
+
+
 class Delay:
     """one output edge of a delay arc in one side state: delay at the output threshold, slew between the slew thresholds"""
 
@@ -501,7 +519,14 @@ class Delay:
         """settling time of a loaded output: a full swing of the largest slew beyond the usual"""
         return self.conventions.settle + self.conventions.unit
 
-    def trial(self, slew, load, step=None):
+    def trial(self, slew, load, dense=None):
+        """the run and its edge; DENSE (start, end, spacing) puts corners on the related wave there
+
+        ngspice steps over a fast output edge with the wide steps it takes
+        elsewhere, and a rise of 32.4 ps came out 38.1 ps. A corner of a PWL
+        source is a breakpoint, so corners that do not change the wave force
+        time points where the output moves.
+        """
         c = self.conventions
         waves, ready = prepared(self.cell, c, self.levels, self.state[0], self.wait)
         full = c.full(slew)
@@ -509,8 +534,10 @@ class Delay:
         waves[self.arc.related].edge(edge, slew)
         stop = edge + full / 2 + self.wait
         others = tuple((pin, 0.0) for pin in self.cell.outputs if pin != self.arc.output)
-        run = Run(waveforms=tuple((pin, wave.result(stop)) for pin, wave in waves.items()),
-                  stop=stop, step=step or c.step, load=load, loads=others,
+        shapes = {pin: wave.result(stop) for pin, wave in waves.items()}
+        if dense:
+            shapes[self.arc.related] = densified(shapes[self.arc.related], *dense)
+        run = Run(waveforms=tuple(shapes.items()), stop=stop, step=c.step, load=load, loads=others,
                   levels=(c.slew_low, c.slew_high))
         return run, edge
 

@@ -26,12 +26,13 @@ COLUMNS = ("cell", "corner", "netlist", "arc", "timing_type", "pin", "related_pi
 ARC_KINDS = {"recovery": Recovery, "removal": Removal}
 SEQUENCED_KINDS = {"setup": Setup, "hold": Hold}
 NON_SEQUENTIAL_KINDS = {"non_seq_setup": NonSequentialSetup, "non_seq_hold": NonSequentialHold}
-# an output edge shorter than FINE_SHARE time steps is run again at a tenth of
-# its length: at 20 ps the rise of dfrtp_1 at 0.5 fF came out 38.1 ps against
-# 32.4 ps at 1 ps, and 32.7 ps at 5 ps
+# an output edge shorter than FINE_SHARE time steps is run again with time
+# points a tenth of its length apart around it: with 20 ps steps the rise of
+# dfrtp_1 at 0.5 fF came out 38.1 ps, against 32.4 ps with 1 ps steps and
+# 32.4 ps with the added points
 FINE_SHARE = 10
-FINEST_STEP = 0.5e-12
 TIMING_KINDS = ("delay", "setup", "hold", "non_seq_setup", "non_seq_hold")
+KINDS = ("recovery", "removal", "clock_pulse", "async_pulse", "capacitance") + TIMING_KINDS
 
 # delay, slew, setup, hold and the non-sequential checks are characterised at
 # these corners, on the extracted netlists
@@ -211,9 +212,11 @@ def measure_delay(worker, job):
         try:
             run, edge = arc.trial(slew, load)
             delay, transition = arc.measure(worker.run(bench, run), edge, slew)
-            # the time step limits a fast output edge: run again with a tenth of it
+            # the time step limits a fast output edge: run again with time points a tenth of it apart there
             if transition < FINE_SHARE * run.step:
-                run, edge = arc.trial(slew, load, step=max(transition / FINE_SHARE, FINEST_STEP))
+                middle = edge + delay
+                run, edge = arc.trial(slew, load, dense=(middle - 2 * transition, middle + 2 * transition,
+                                                         transition / FINE_SHARE))
                 delay, transition = arc.measure(worker.run(bench, run), edge, slew)
         except (ArcError, SpiceError, BenchError) as error:
             errors.append(f"delay {job.pin} from {job.related} ({arc.side}) at {slew * 1e9:.6g} ns, "
@@ -524,6 +527,10 @@ def knee_points(jobs, outcomes, corner_name, step=grids.PULSE_STEP):
     return added
 
 
+def _table_of(row):
+    return (row["arc"], row["timing_type"], row["pin"], row["related_pin"], row["table"])
+
+
 def read_rows(path):
     with open(path, newline="") as stream:
         return list(csv.DictReader(stream))
@@ -534,7 +541,7 @@ def characterise(cells, corner_name, netlists, workers=None, progress=print, net
     """measure CELLS at a corner; CLASSES (cell -> arc classes), where given, limits the constraint tables
 
     With KINDS only jobs of those kinds run, and their rows replace the rows of
-    the same arcs in the cell's existing measurements, which must exist.
+    the same tables in the cell's existing measurements, which must exist.
     """
     jobs = []
     for cell_name, netlist in itertools.product(cells, netlists):
@@ -573,8 +580,8 @@ def characterise(cells, corner_name, netlists, workers=None, progress=print, net
         if kinds is not None:
             if not path.is_file():
                 raise CharacteriseError(f"{path} does not exist, so only some kinds cannot be measured into it")
-            measured = {row["arc"] for row in rows}
-            rows = [row for row in read_rows(path) if row["arc"] not in measured] + rows
+            measured = {_table_of(row) for row in rows}
+            rows = [row for row in read_rows(path) if _table_of(row) not in measured] + rows
         write_rows(path, combine(rows))
         written.append(path)
     return written

@@ -134,8 +134,8 @@ def main(argv=None):
     run.add_argument("--netlists", nargs="+", default=["extracted"], choices=netlists.NETLIST_KINDS)
     run.add_argument("--workers", type=int, default=None)
     run.add_argument("--data", default=str(ROOT / "reports/data"))
-    run.add_argument("--only", nargs="+", default=None, choices=characterise_module.TIMING_KINDS,
-                     help="measure only these kinds, replacing their rows in the existing measurements")
+    run.add_argument("--only", nargs="+", default=None, choices=characterise_module.KINDS,
+                     help="measure only these kinds, replacing their tables in the existing measurements")
     run.add_argument("--admitted-here", action="store_true",
                      help="at an added corner, only the classes written there (default: those of any added corner)")
     run.set_defaults(run=_command_characterise)

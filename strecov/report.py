@@ -69,7 +69,7 @@ def _table_lines(cell, corner, extracted, compared, plain, tables):
         key[0], key[2], key[3], float(key[4] or 0), float(key[5] or 0)))
     groups = {}
     for key in keys:
-        if key[0] == "capacitance":
+        if key[0] in ("capacitance", "delay"):
             continue
         groups.setdefault(key[:4], []).append(key)
     for (arc, timing_type, pin, table), members in groups.items():
@@ -109,6 +109,31 @@ def _table_lines(cell, corner, extracted, compared, plain, tables):
             lines.append("| " + " | ".join(cells) + " |")
         lines.append("")
     return lines
+
+
+def _delay_lines(cell, rows):
+    """the written delay arcs of a cell: grid, side states and the state written at the slowest point"""
+    arcs = {}
+    for row in rows:
+        if row["arc"] == "delay" and row["table"].startswith("cell_"):
+            arcs.setdefault((row["pin"], row["related_pin"], row["timing_type"], row["table"]), []).append(row)
+    if not arcs:
+        return []
+    lines = ["### Delay and slew tables", "",
+             "Each table is measured in every side state whose related edge moves the output, and written at "
+             "the slowest state of each point, with that state's transition. signoff's reference and arcs "
+             "checks judge these tables; its figures are in the medians above.", "",
+             "| output | related pin | timing type | table | slews x loads | side states | slowest state at the "
+             "largest slew and load | delay there (ns) |", "|---|---|---|---|---|---|---|---|"]
+    for (pin, related, timing_type, table), members in sorted(arcs.items()):
+        slews = sorted({float(row["index_1"]) for row in members})
+        loads = sorted({float(row["index_2"]) for row in members})
+        states = sorted({row["side"] for row in members})
+        corner = [row for row in members if float(row["index_1"]) == slews[-1] and float(row["index_2"]) == loads[-1]]
+        slowest = max(corner, key=lambda row: float(row["value"]))
+        lines.append(f"| {pin} | {related} | {timing_type} | {table} | {len(slews)} x {len(loads)} | {len(states)} | "
+                     f"{slowest['side']} | {float(slowest['value']):.4f} |")
+    return lines + [""]
 
 
 def _capacitance_lines(cell, corner, extracted, plain):
@@ -253,7 +278,19 @@ def _criteria_lines(degrade):
             "kit's full-swing convention: the shortest trial is slew/0.6, and a table value equal to it "
             "is marked floored. The shortest triangular pulse with the same slopes that still works is "
             "given beside it. An asynchronous pulse is measured with the clock held at each level, and a "
-            "clock pulse storing each state, and the table is written at the worse state of each point.", ""]
+            "clock pulse storing each state, and the table is written at the worse state of each point.", "",
+            "Setup and hold are bisected the same way. A flop first stores the value opposite to the one "
+            "the edge captures, so that its clock-to-Q delay can be pushed out; setup moves the data before "
+            "the closing edge, hold after it. An open latch follows its data, so its setup is timed from "
+            "the data edge and its hold, like a removal, may not move Q by 10% of the swing. The scan select "
+            "is measured storing each value and written at the worse. The non-sequential checks of dfbbn_2 "
+            "release both asynchronous pins from their joint assertion: the pin released last decides the "
+            "state, and where Q must move its delay from the first release is pushed out, otherwise Q may "
+            "not leave its rail by 10% of the swing.", "",
+            "Delays are taken between the 50% crossings of the related input and the output, slews between "
+            "the 20% and 80% crossings, with the output loaded by the table's load and any other output "
+            "unloaded. An output edge shorter than ten time steps is simulated again with a step of a tenth "
+            "of it.", ""]
 
 
 def write(corner_name, cells, data_root, plain_figure=None):
@@ -280,6 +317,7 @@ def write(corner_name, cells, data_root, plain_figure=None):
                   "states is written at the worse of them, and the kit gate compares the value in the kit's own "
                   "state, so both are given.", ""]
         lines += _table_lines(cell, corner, extracted, compared, plain, tables)
+        lines += _delay_lines(cell, rows)
         lines += _capacitance_lines(cell, corner, extracted, plain)
     path = ROOT / "reports" / f"{corner.name}.md"
     path.write_text("\n".join(lines).rstrip() + "\n")
