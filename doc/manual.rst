@@ -152,6 +152,67 @@ Some constraints depend on a pin that the arc does not name. Such a table is mea
 
 The written table holds one group per pin, without when, at the worse state of each point. OpenSTA ignores when on min_pulse_width and takes whichever group it reads last, and write_sdf drops sdf_cond, so a group per state would let the shorter width stand for both. The kit gate compares the kit's table with the value in the kit's own state where the convention study found one (KIT_STATE in strecov/kitgate.py), and with the worse state otherwise. reports/CORNER.md gives both values beside the kit's.
 
+Delay, slew, setup and hold
+---------------------------
+
+At tt_025C_1v80 every cell also carries the delay and slew tables, setup and hold, and the non-sequential checks that the kit's Liberty gives it, with the kit's timing_type and timing_sense. The arcs and their tables follow from the cell table's functions: strecov/cells.py evaluates the ff or latch group for every level of the other inputs and every stored state, and an output edge has a table where some such side state lets the related edge make it. This gives exactly the kit's tables, including the falling Q of dfbbn_2 when SET_B is released while RESET_B is still asserted and the rising Q of dlrtn_1 when RESET_B is released with the gate open. They are measured on the extracted netlists only. The plain acceptance run and the other four corners keep their constraint tables alone, and the other corners stand on signoff/pending as not built.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - delay and slew arcs
+     - constraints added
+   * - dfrtp_1, dfrtp_4
+     - Q from CLK (rising_edge, non_unate), Q from RESET_B (clear, positive_unate)
+     - setup_rising and hold_rising of D
+   * - dfstp_2
+     - Q from CLK (rising_edge), Q from SET_B (preset, negative_unate)
+     - setup_rising and hold_rising of D
+   * - dfbbn_2
+     - Q and Q_N from CLK_N (falling_edge), Q from RESET_B (clear) and SET_B (preset), Q_N from RESET_B (preset) and SET_B (clear)
+     - setup_falling and hold_falling of D, non_seq_setup_rising and non_seq_hold_rising of each asynchronous pin against the other
+   * - sdfrtn_1
+     - Q from CLK_N (falling_edge), Q from RESET_B (clear)
+     - setup_falling and hold_falling of D, SCD and SCE
+   * - dlrtn_1
+     - Q from D (combinational, positive_unate), Q from GATE_N (falling_edge), Q from RESET_B (clear)
+     - setup_rising and hold_rising of D against GATE_N
+
+A delay run first stores the state with one wide clock pulse (the latch opens and closes) with the data at it, then moves the clock and the other inputs to the side state, and then makes the related edge. Delays are taken between the 50% crossings, slews between 20% and 80% divided by the kit's derate. The arc's output carries the table's load and any other output is unloaded. The tables keep the kit's grid, seven input slews by seven loads of that cell and output, because a probe of dfrtp_1's CLK-to-Q rise at the midpoint of every interval of both axes put linear interpolation within 7.4 ps of a 24.7 ps bound. Each table is measured in every side state and written at the slowest state of each point, the transition of that same state beside it, because signoff judges a delay without when against its slowest side state. A rising Q of dfrtp_1 with 0.5 fF is 32.4 ps, while ngspice's time steps elsewhere reach 20 ps, and the edge came out 38.1 ps. An output edge shorter than ten steps is therefore simulated again with corners that do not change the related input's wave, a tenth of the edge apart around it, which forces ngspice's time points there.
+
+Setup and hold are bisected like recovery and removal, under both criteria, on the grids of recovery (setup) and removal (hold and the non-sequential checks).
+
+.. list-table:: Criteria of the data and non-sequential checks
+   :header-rows: 1
+
+   * - check
+     - stimulus
+     - pass-fail
+     - pushout
+   * - setup of a flop
+     - Q holds the other value, the data moves the argument before the closing edge
+     - Q ends at the new data
+     - the clock-to-Q delay is at most 1.10 times that with the data one largest full swing earlier
+   * - hold of a flop
+     - Q holds the other value, the data moves the argument after the closing edge
+     - Q ends at the captured data
+     - as setup, with the data one largest full swing later
+   * - setup of the latch
+     - the gate is open, the data moves the argument before it closes
+     - Q ends at the new data
+     - the data-to-Q delay is at most 1.10 times that with the data one largest full swing earlier
+   * - hold of the latch
+     - the gate is open with Q at the data, the data moves the argument after it closes
+     - Q never crosses 50% and ends at the captured data
+     - Q never leaves its rail by 10% of the swing
+   * - non-sequential setup and hold of dfbbn_2
+     - both asynchronous pins asserted (Q high), then released the argument apart
+     - the outputs end in the state of the pin released last
+     - where Q moves, its delay from the first release is at most 1.10 times that with the releases one largest full swing apart; where it must not move, it never leaves its rail by 10% of the swing
+
+On sdfrtn_1 the select moves to the other input, which holds the other value, and is measured storing each value and written at the worse. While D is measured SCD holds the value that a wrong selection would store, and the other way round.
+
 Conventions of the kit
 ----------------------
 

@@ -85,6 +85,11 @@ class Run:
         raise BenchError(f"the run drives no {pin}")
 
 
+# ngspice cuts a command at 1024 characters without a word, so a longer alter
+# would set a truncated waveform
+MAX_COMMAND = 1000
+
+
 def _number(value):
     return f"{value:.9g}"
 
@@ -115,6 +120,10 @@ def plan(bench, run):
         lines.append(f"delvto {device.name} nominal{shifts.get(device.name, 0.0):+.9g}")
     lines.append(f"tran {_number(run.step / 2)} {_number(run.stop)} 0 {_number(run.step)}")
     lines.append(f"watch {_number(run.watch)} windows {run.windows}" + (f" levels {run.levels}" if run.levels else ""))
+    for line in lines:
+        if line.startswith("alter") and len(line) > MAX_COMMAND:
+            raise BenchError(f"an alter command of {len(line)} characters is longer than ngspice takes "
+                             f"({MAX_COMMAND}): {line[:60]}...")
     return lines
 
 

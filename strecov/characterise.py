@@ -215,7 +215,7 @@ def measure_delay(worker, job):
             # the time step limits a fast output edge: run again with time points a tenth of it apart there
             if transition < FINE_SHARE * run.step:
                 middle = edge + delay
-                run, edge = arc.trial(slew, load, dense=(middle - 2 * transition, middle + 2 * transition,
+                run, edge = arc.trial(slew, load, dense=(middle - 1.5 * transition, middle + 1.5 * transition,
                                                          transition / FINE_SHARE))
                 delay, transition = arc.measure(worker.run(bench, run), edge, slew)
         except (ArcError, SpiceError, BenchError) as error:

@@ -85,3 +85,22 @@ def test_bad_run_fails_and_keeps_the_cache(extracted, tmp_path):
     with pytest.raises(BenchError, match="must drive exactly"):
         plan(bench, replace(run, waveforms=run.waveforms[:1]))
     assert cache.get("ab" * 32) == {"outputs": {}}
+
+
+def test_an_alter_longer_than_ngspice_takes_fails():
+    from strecov.bench import MAX_COMMAND, Bench, BenchError, Run, plan
+    bench = Bench(cell="sky130_fd_sc_hd__dfrtp_1", corner="tt_025C_1v80", section="tt", temperature=25, vdd=1.8,
+                  netlist="plain", family="delay")
+    cell_inputs = ("CLK", "D", "RESET_B")
+
+    def run(corners):
+        clock = tuple((number * 1e-12, 1.234567891 * (number % 2)) for number in range(corners))
+        waves = tuple((pin, clock if pin == "CLK" else ((0.0, 0.0), (1e-9, 0.0))) for pin in cell_inputs)
+        return Run(waveforms=waves, stop=1e-9, step=1e-11, load=1e-15)
+
+    fits = next(count for count in range(200, 1, -1)
+                if len(f"alter @vclk[pwl] = [ {' '.join(f'{t:.9g} {v:.9g}' for t, v in run(count).waveforms[0][1])} ]")
+                <= MAX_COMMAND)
+    assert len(plan(bench, run(fits))) > 0
+    with pytest.raises(BenchError, match="longer than ngspice takes"):
+        plan(bench, run(fits + 1))

@@ -133,7 +133,7 @@ def test_a_short_output_edge_is_run_again_with_time_points_around_it(monkeypatch
         coarse, dense = worker.clocks
         added = sorted(set(dense) - set(coarse))
         spacing = [later[0] - earlier[0] for earlier, later in zip(added, added[1:])]
-        assert len(added) >= 38 and max(spacing) <= transition / 10 * 1.001
+        assert len(added) >= 28 and max(spacing) <= transition / 10 * 1.001
         # the added corners lie on the wave, which is otherwise the same
         assert [value for _, value in added] == pytest.approx([np.interp(time, *zip(*coarse)) for time, _ in added])
 

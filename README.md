@@ -1,6 +1,6 @@
 # strecov
 
-strecov characterises the recovery, removal and minimum pulse width constraints of sky130_fd_sc_hd flip-flops and latches with asynchronous set or reset. Every table value comes from this project's own ngspice runs on the Magic extraction of the kit's layout, with the kit's device models, and is written as Liberty that OpenSTA and Yosys read. The kit's shipped Liberty is read for its header conventions and index values and, at the corners it ships, as the reference the tables are compared with.
+strecov characterises the recovery, removal and minimum pulse width constraints of sky130_fd_sc_hd flip-flops and latches with asynchronous set or reset, and at tt_025C_1v80 also their delay and slew tables, setup and hold and the non-sequential checks, so that the library times whole designs. Every table value comes from this project's own ngspice runs on the Magic extraction of the kit's layout, with the kit's device models, and is written as Liberty that OpenSTA and Yosys read. The kit's shipped Liberty is read for its header conventions and index values and, at the corners it ships, as the reference the tables are compared with.
 
 Built so far: the six cells (dfrtp_1, dfrtp_4, dfstp_2, dfbbn_2, sdfrtn_1 and dlrtn_1) at tt_025C_1v80, on the extracted netlist (the written library) and on the kit's plain SPICE (the acceptance run), at the shipped neighbours of the added corners, ss_n40C_1v60 and ff_100C_1v95, on the extracted netlist, and at the added corners ss_n55C_1v60 and ff_125C_1v95, which the kit does not ship, for the arc classes that meet the kit at tt_025C_1v80 and at the neighbour of the same process. Tables that miss the kit comparison are left out of lib/ and stand, with their measured errors, in signoff/pending, as does everything not built yet.
 
@@ -11,7 +11,7 @@ Two commands do everything on a fresh machine:
 | command | what it does |
 |---|---|
 | `make lib` | the main job: extracts the netlists, characterises, writes lib/, runs signoff and writes reports/ |
-| `make test` | what CI runs: unit and ngspice tests, a fresh characterisation of the sample, signoff on every configuration, the kit gate, the plain acceptance run and the list of unmet figures |
+| `make test` | what CI runs: unit and ngspice tests, a fresh characterisation of the sample, signoff on every configuration, the kit gate, the plain acceptance run, the STA of tests/cases/reset_sync and the list of unmet figures |
 
 Both create a virtual environment in .venv and install the package with its dependencies (numpy, scipy, pandas, liberty-parser, matplotlib, pytest) from PyPI.
 
@@ -23,7 +23,7 @@ The following must be on PATH. They are not installed by the project.
 |---|---|
 | ngspice 45 with libngspice | every simulation, through ctypes |
 | signoff | the project's sign-off; `signoff extract` writes the extracted netlists |
-| OpenSTA (`sta`) and Yosys | read the written Liberty; Yosys maps tests/cases/reset_sync |
+| OpenSTA (`sta`) and Yosys | read the written Liberty; Yosys maps tests/cases/reset_sync and OpenSTA times it |
 | sky130A at `$PDK_ROOT` | cell layouts, netlists, device models and the shipped Liberty |
 
 signoff is the sign-off of this project. It is configured in signoff/strecov.toml (the written library) and signoff/strecov_extracted.toml (the extracted pair and its 10% goal), each including its locked limits file. Only a run whose last line is SIGNOFF PASS is signed off. signoff/strecov_plain.toml is absent while the plain netlists miss their 25% goal; `make plain-acceptance` runs signoff on a configuration written into build/plain and records the figure.
@@ -44,6 +44,7 @@ signoff is the sign-off of this project. It is configured in signoff/strecov.tom
 | `python -m strecov.unseen CELL... --corner C` | direct runs at slew pairs off every written grid, against the tables |
 | `python -m strecov.gridscan CELL... --corner C` | the kit's grid against the refined one at the added points |
 | `python -m strecov.histograms --corner C` | error histograms per arc class against the kit |
+| `make sta` | Yosys maps tests/cases/reset_sync onto the tt library (`STA_LIBRARIES`, default build/lib/tt_025C_1v80) and sta/reset_sync.tcl times it; fails on any warning, unconstrained endpoint, violated or missing check, and writes reports/sta_reset_sync.md |
 | `make bench` | one recovery bisection through the loaded bench and through a fresh ngspice per run |
 
 ## Files
@@ -52,6 +53,7 @@ signoff is the sign-off of this project. It is configured in signoff/strecov.tom
 |---|---|
 | strecov/ | the package: cell table, kit reader, ngspice layer, benches, bisection, writer, reports |
 | decks/ | SPICE deck templates, one per arc family |
+| sta/ | the OpenSTA Tcl script that times tests/cases/reset_sync and its driver |
 | reports/data/CORNER/CELL.csv | every measured point under both criteria, extracted netlist |
 | reports/data/plain/CORNER/CELL.csv | the same for the kit's plain netlist |
 | lib/CORNER/CELL.lib | the written library, generated by `strecov write` |
@@ -59,6 +61,7 @@ signoff is the sign-off of this project. It is configured in signoff/strecov.tom
 | reports/corners.md | the corners the kit ships and the added ones, with what is characterised at each |
 | reports/unseen_CORNER.md, reports/unseen_CORNER.csv, reports/grids_CORNER.md | the unseen-pair gate (its table is what CI's subset reads to pick the worst pulse interval) and the midpoint scan |
 | reports/histograms/CORNER.png | error histograms per arc class, extracted and plain |
+| reports/sta_reset_sync.md | the STA of tests/cases/reset_sync with the written tt library, generated by `make sta` |
 | signoff/ | configurations, locked limits and the list of unmet figures (pending) |
 | doc/ | the reference manual and the design review table |
 
