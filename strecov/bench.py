@@ -1,6 +1,6 @@
 import os
 import re
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from functools import cached_property
 from pathlib import Path
 from string import Template
@@ -10,7 +10,7 @@ import numpy as np
 from . import cache as cache_module
 from . import netlists
 from .cells import cell as find_cell
-from .ngspice import NgSpice
+from .ngspice import NgSpice, SpiceError
 
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "decks"
@@ -163,6 +163,15 @@ def measure(time, vectors, run, vdd, cell):
     return record
 
 
+_STUCK = re.compile(r"timestep too small; time = ([-+0-9.eE]+)", re.IGNORECASE)
+
+
+def _stuck_at(error, stop):
+    """whether ngspice gave up on a too small time step at the stop time"""
+    found = _STUCK.search(str(error))
+    return bool(found) and abs(float(found.group(1)) - stop) <= 1e-4 * stop
+
+
 class Worker:
     """one libngspice instance, one run folder, the bench it has loaded"""
 
@@ -226,7 +235,17 @@ class Worker:
             spice.checked(f"alter @{device.spice_path(INSTANCE)}[delvto] = {value:.12g}")
         tran = next(line for line in commands if line.startswith("tran"))
         try:
-            spice.checked(tran)
+            try:
+                spice.checked(tran)
+            except SpiceError as error:
+                # the window after the last edge is a whole number of the largest steps, and ngspice
+                # can fail on the sliver of time its floating sum leaves before the stop; the sources
+                # hold their last value, so the run is taken half a step longer instead
+                if not _stuck_at(error, run.stop):
+                    raise
+                spice.command("destroy all")
+                run = replace(run, stop=run.stop + run.step / 2)
+                spice.checked(f"tran {_number(run.step / 2)} {_number(run.stop)} 0 {_number(run.step)}")
             time = spice.vector("time")
             vectors = {name: spice.vector(name) for name in self._saved(cell, bench)}
         finally:

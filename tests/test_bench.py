@@ -104,3 +104,14 @@ def test_an_alter_longer_than_ngspice_takes_fails():
     assert len(plan(bench, run(fits))) > 0
     with pytest.raises(BenchError, match="longer than ngspice takes"):
         plan(bench, run(fits + 1))
+
+
+def test_a_time_step_failure_at_the_stop_time_is_told_apart():
+    from strecov.bench import _stuck_at
+    from strecov.ngspice import SpiceError
+    message = ("ngspice, on 'tran 1e-11 8.36770833e-09 0 2e-11': doAnalyses: TRAN:  Timestep too small; "
+               "time = 8.36771e-09, timestep = 2.5e-23: trouble with node \"vset_b#branch\"")
+    assert _stuck_at(SpiceError(message), 8.36770833e-09)
+    # the same failure before the end, or another failure, is an error of the run
+    assert not _stuck_at(SpiceError(message.replace("time = 8.36771e-09", "time = 8.2e-09")), 8.36770833e-09)
+    assert not _stuck_at(SpiceError("ngspice could not load the deck: singular matrix"), 8.36770833e-09)
