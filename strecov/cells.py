@@ -211,7 +211,11 @@ def side_states(cell, arc, output_rises):
     """every (input levels before the edge, stored state) whose related edge moves the output
 
     Levels hold every input but the related pin, which sits at its level before
-    the edge. A state forced by the inputs appears once.
+    the edge. A state forced by the inputs appears once. An edge of one
+    asynchronous pin is taken with the other inactive wherever it can move the
+    output so: entering or leaving the joint assertion of dfbbn_2 is a fight
+    between both paths, slower than either, and it stands for an edge only
+    where no other state makes that edge.
     """
     before_level, after_level = arc.related_edge(output_rises, cell)
     others = [pin for pin in cell.inputs if pin != arc.related]
@@ -230,6 +234,10 @@ def side_states(cell, arc, output_rises):
             end = output_value(cell, arc.output, step(cell, before, after, state))
             if start == (0 if output_rises else 1) and end == (1 if output_rises else 0):
                 found.append((dict(before), state))
+    others = [pin.name for pin in cell.asynchronous if pin.name != arc.related]
+    if arc.related in {pin.name for pin in cell.asynchronous}:
+        alone = [(levels, state) for levels, state in found if all(levels[pin] == 1 for pin in others)]
+        return alone or found
     return found
 
 

@@ -102,3 +102,11 @@ def test_data_constraints():
         ("SET_B", "RESET_B", "non_seq_setup_rising"), ("SET_B", "RESET_B", "non_seq_hold_rising")}
     assert all(arc.tables == ("rise_constraint",) for arc in both)
     assert cells.cell("dlrtn_1").constraint_type("setup") == "setup_rising"
+
+
+def test_an_asynchronous_edge_is_taken_with_the_other_pin_inactive_where_it_can_be():
+    cell = cells.cell("dfbbn_2")
+    preset = next(arc for arc in cells.delay_arcs(cell) if (arc.output, arc.related) == ("Q", "SET_B"))
+    # Q rises on SET_B alone; it falls only on leaving the joint assertion, so that table keeps RESET_B low
+    assert {levels["RESET_B"] for levels, _ in cells.side_states(cell, preset, True)} == {1}
+    assert {levels["RESET_B"] for levels, _ in cells.side_states(cell, preset, False)} == {0}
