@@ -320,7 +320,12 @@ def main(argv=None):
     parser.add_argument("libraries", nargs="?", default=LIBRARIES, help="folder of the Liberty files to time with")
     parser.add_argument("--build", default=BUILD, help="folder for the netlist and the STA output")
     parser.add_argument("--report", default=REPORT, help="Markdown report")
+    parser.add_argument("--pending", default=None,
+                        help=f"list of unmet figures; a failure it holds as {LISTED} is a listed miss")
     args = parser.parse_args(argv)
+    listed = None
+    if args.pending:
+        listed = listed_reason(args.pending)
     try:
         problems = flow(args.libraries, args.build, args.report)
     except FlowError as error:
@@ -330,9 +335,33 @@ def main(argv=None):
         print(f"sta: FAIL on {shown(args.libraries)} ({shown(args.report)}):", file=sys.stderr)
         for problem in problems:
             print(f"  {problem}", file=sys.stderr)
+        if listed:
+            print(f"sta: a listed miss, {LISTED} on {shown(args.pending)}: {listed}")
+            return 0
         return 1
     print(f"sta: PASS on {shown(args.libraries)} ({shown(args.report)})")
+    if listed:
+        print(f"sta: {LISTED} stands on {shown(args.pending)} but the flow passes; take the row off",
+              file=sys.stderr)
+        return 1
     return 0
+
+
+LISTED = "project:sta:reset_sync"
+
+
+def listed_reason(path):
+    """the reason of the row that lists the STA of reset_sync as unmet, or None"""
+    path = Path(path)
+    if not path.is_file():
+        raise SystemExit(f"sta: {path} is missing")
+    for line in path.read_text().splitlines():
+        parts = line.split(maxsplit=1)
+        if parts and parts[0] == LISTED:
+            if len(parts) < 2:
+                raise SystemExit(f"sta: the row {LISTED} of {path} gives no reason")
+            return parts[1].strip()
+    return None
 
 
 if __name__ == "__main__":
