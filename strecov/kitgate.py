@@ -5,7 +5,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from .cells import CellError, cell
+from .cells import CellError, cell, data_constraints, delay_arcs
 
 # arc classes a timing engineer reads separately
 CLASSES = {
@@ -13,9 +13,13 @@ CLASSES = {
     "removal": "removal",
     "setup": "setup",
     "hold": "hold",
-    "non_seq_setup": "setup",
-    "non_seq_hold": "hold",
+    "non_seq_setup": "non_seq_setup",
+    "non_seq_hold": "non_seq_hold",
 }
+# setup and hold are judged per constrained pin, the data pin as the bare class and a scan pin as setup/SCD
+PIN_CLASSES = ("setup", "hold")
+# signoff judges delays and slews itself, so they enter no figure here
+UNJUDGED_CLASSES = ("delay", "slew")
 ROOT = Path(__file__).resolve().parent.parent
 REQUIRED = ("cell", "arc", "timing_type", "table", "index", "own_ps", "kit_ps")
 PULSE_CLASSES = ("clock_pulse", "async_pulse")
@@ -47,7 +51,7 @@ def arc_class(row):
         return "clock_pulse" if pin == related and _is_clock(row) else "async_pulse"
     for prefix, name in CLASSES.items():
         if timing_type.startswith(prefix + "_"):
-            return name
+            return _pin_class(row, name) if name in PIN_CLASSES else name
     if row["table"].endswith("transition"):
         return "slew"
     if row["table"].startswith("cell_"):
@@ -55,12 +59,25 @@ def arc_class(row):
     raise GateError(f"unknown timing type {timing_type} of {row['cell']} {row['arc']}")
 
 
-def _is_clock(row):
+def _owner(name):
     try:
-        clock = cell(row["cell"]).clock
+        return cell(name)
     except CellError:
-        raise GateError(f"{row['cell']} is not in the cell table") from None
-    return row["arc"].split("-", 1)[0] == clock
+        raise GateError(f"{name} is not in the cell table") from None
+
+
+def _is_clock(row):
+    return row["arc"].split("-", 1)[0] == _owner(row["cell"]).clock
+
+
+def _pin_class(row, name):
+    """setup or hold of the data pin, or setup/PIN and hold/PIN of another constrained pin"""
+    owner = _owner(row["cell"])
+    related, _, pin = row["arc"].partition("-")
+    pins = {arc.pin for arc in data_constraints(owner) if arc.kind == name and arc.related == related}
+    if pin not in pins:
+        raise GateError(f"{row['cell']} has no {name} of {pin or 'no pin'} against {related or 'no pin'}")
+    return name if pin == owner.data else f"{name}/{pin}"
 
 
 def _place(row, corner, lib_root, found):
@@ -198,8 +215,10 @@ def read(path, lib_root=None, data_root=None):
             raise GateError(f"{path} line {number}: own_ps and kit_ps must be finite")
         if theirs == 0:
             raise GateError(f"{path} line {number}: the kit's value is zero, so no relative error")
-        name = arc_class(row)
         try:
+            name = arc_class(row)
+            if name in UNJUDGED_CLASSES:
+                continue
             verdict = placer.verdict(row, name)
         except GateError as error:
             raise GateError(f"{path} line {number}: {error}") from None
@@ -300,8 +319,8 @@ def figures_of(rows, corner_name, cell_name, criterion="pushout", pooled=False, 
 def signed_errors(rows, corner_name, cell_name, criterion="pushout", rules=None):
     """(class, (ours - kit) / |kit| in percent) at each of the kit's points, None where both are floored"""
     from . import kit
-    rows = kit_states([row for row in rows if row["criterion"] == criterion and row["arc"] != "capacitance"],
-                      rules)
+    rows = kit_states([row for row in rows if row["criterion"] == criterion
+                       and row["arc"] not in ("capacitance", "delay")], rules)
     tables = {(table.pin, table.related_pin, table.timing_type, table.table): table
               for table in kit.kit_tables(corner_name, cell_name)}
     share = full_share(corner_name, cell_name)
@@ -327,15 +346,51 @@ def signed_errors(rows, corner_name, cell_name, criterion="pushout", rules=None)
 
 
 def left_out_class(cell_name, suffix):
-    """arc class of a left-out row's TIMING_TYPE or min_pulse_width/PIN"""
-    timing_type, _, pin = suffix.partition("/")
+    """arc class of a left-out row's TIMING_TYPE, TIMING_TYPE/PIN or min_pulse_width/PIN
+
+    A row leaves out exactly one class: a pulse and a setup or hold row name
+    their pin, and a recovery, removal or non-sequential row, whose class pools
+    the pins, names none.
+    """
+    parts = suffix.split("/")
+    timing_type, pins = parts[0], parts[1:]
+    if not all(parts) or len(parts) > 3:
+        raise GateError(f"{cell_name}: unreadable left-out item {suffix}")
+    if timing_type in {arc.timing_type for arc in delay_arcs(_owner(cell_name))}:
+        return "delay"
     if timing_type == "min_pulse_width":
-        if not pin:
+        if len(pins) != 1:
             raise GateError(f"{cell_name}: a left-out pulse row names its pin (min_pulse_width/PIN)")
-        return arc_class({"cell": cell_name, "arc": f"{pin}-{pin}", "timing_type": timing_type, "table": ""})
-    if pin:
-        raise GateError(f"{cell_name}: only a pulse row names a pin, not {suffix}")
+        return arc_class({"cell": cell_name, "arc": f"{pins[0]}-{pins[0]}", "timing_type": timing_type,
+                          "table": ""})
+    prefix = next((prefix for prefix in CLASSES if timing_type.startswith(prefix + "_")), None)
+    if prefix in PIN_CLASSES:
+        if len(pins) != 1:
+            raise GateError(f"{cell_name}: a left-out setup or hold row names its pin ({timing_type}/PIN)")
+        owner = _owner(cell_name)
+        constraint = next((arc for arc in data_constraints(owner) if arc.kind == prefix and arc.pin == pins[0]),
+                          None)
+        if constraint is None or constraint.timing_type(owner) != timing_type:
+            raise GateError(f"{cell_name} has no {timing_type} of {pins[0]}")
+        return arc_class({"cell": cell_name, "arc": f"{constraint.related}-{pins[0]}", "timing_type": timing_type,
+                          "table": ""})
+    if pins:
+        raise GateError(f"{cell_name}: a left-out {timing_type} row names no pin, since its class pools them")
+    if prefix is not None and prefix.startswith("non_seq"):
+        owner = _owner(cell_name)
+        if not any(arc.timing_type(owner) == timing_type for arc in data_constraints(owner)):
+            raise GateError(f"{cell_name} has no {timing_type}")
     return arc_class({"cell": cell_name, "arc": "-", "timing_type": timing_type, "table": ""})
+
+
+def left_out_item(timing_type, pin):
+    """the left-out item of signoff/pending that holds the class of one measured table"""
+    if timing_type == "min_pulse_width":
+        return f"min_pulse_width/{pin}"
+    prefix = next((prefix for prefix in CLASSES if timing_type.startswith(prefix + "_")), None)
+    if prefix in PIN_CLASSES:
+        return f"{timing_type}/{pin}"
+    return timing_type
 
 
 def left_out_classes(rows, corner_name):
@@ -349,7 +404,7 @@ def left_out_classes(rows, corner_name):
             raise GateError(f"{key}: a left-out row is project:arc:CELL/CORNER/ARC")
         cell_name, corner, suffix = parts
         if corner == corner_name:
-            found.setdefault((cell(cell_name).name, left_out_class(cell_name, suffix)), []).append(key)
+            found.setdefault((_owner(cell_name).name, left_out_class(cell_name, suffix)), []).append(key)
     return found
 
 
@@ -363,7 +418,8 @@ def gate(corner_name, cells, data_root, limit, rows):
     for name in cells:
         for arc_name, figure in measured(corner_name, name, data_root).items():
             figures[(corner_name, cell(name).name, arc_name)] = figure
-    listed = left_out_classes(rows, corner_name)
+    listed = {key: keys for key, keys in left_out_classes(rows, corner_name).items()
+              if key[1] not in UNJUDGED_CLASSES}
     for (cell_name, arc_name), keys in listed.items():
         if (corner_name, cell_name, arc_name) not in figures:
             raise GateError(f"{keys[0]}: no measured {arc_name} of {cell_name} to judge")
@@ -382,14 +438,14 @@ def left_out_rows(corner_name, misses, data_root):
     for (_, cell_name, name), figure in sorted(misses.items()):
         path = data_path(corner_name, cell_name, "extracted", data_root)
         with open(path, newline="") as stream:
-            tables = {(row["timing_type"], row["pin"]) for row in csv.DictReader(stream) if row["arc"] != "capacitance"}
+            tables = {(row["timing_type"], row["pin"], row["related_pin"]) for row in csv.DictReader(stream)
+                      if row["arc"] not in ("capacitance", "delay")}
         owner = cell(cell_name)
-        for timing_type, pin in sorted(tables):
-            entry = {"cell": cell_name, "arc": f"{pin}-{pin}" if timing_type == "min_pulse_width" else "-",
-                     "timing_type": timing_type, "table": ""}
+        for timing_type, pin, related in sorted(tables):
+            entry = {"cell": cell_name, "arc": f"{related}-{pin}", "timing_type": timing_type, "table": ""}
             if arc_class(entry) != name:
                 continue
-            suffix = f"min_pulse_width/{pin}" if timing_type == "min_pulse_width" else timing_type
+            suffix = left_out_item(timing_type, pin)
             row = (f"project:arc:{owner.name}/{corner_name}/{suffix}  misses the kit: median error "
                    f"{figure.median:.1f}% of {name} at {figure.judged} judged kit points (pushout, extracted, in the "
                    f"kit's state) against 10% (make kit-gate, reports/{corner_name}.md); left out of lib/")

@@ -1,12 +1,13 @@
 import argparse
 import csv
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 from . import grids, kit, netlists
 from .cells import cell as find_cell
-from .characterise import Job, _order, conventions, run_jobs, worst_states
+from .characterise import (NON_SEQUENTIAL_KINDS, SEQUENCED_KINDS, Job, _order, arc_of, conventions, plan_jobs,
+                           run_jobs, worst_states)
 from .interpolate import bilinear, linear
 from .writer import WRITTEN_CRITERION
 
@@ -14,6 +15,10 @@ ROOT = Path(__file__).resolve().parent.parent
 BOUND_PCT = 5.0
 BOUND_PS = 2.0
 CI_CELLS = ("dfrtp_1", "dfrtp_4", "dfstp_2", "dfbbn_2", "sdfrtn_1", "dlrtn_1")
+# the CI subset judges setup, hold and the non-sequential checks of these cells only, to bound its run time
+TIMING_CI_CELLS = ("dfrtp_1", "dlrtn_1")
+TIMING_KINDS = tuple(SEQUENCED_KINDS) + tuple(NON_SEQUENTIAL_KINDS)
+JUDGED_TYPES = ("recovery", "removal", "min_pulse_width", "setup", "hold", "non_seq")
 CSV_COLUMNS = ("cell", "pin", "timing_type", "table", "first", "second", "direct", "interpolated", "error_ps",
                "bound_ps", "verdict")
 
@@ -79,8 +84,39 @@ def _kind(cell, table, rules):
     return "async_pulse", tuple((level, None) for level in cell.async_pulse_levels())
 
 
+def timing_table(table):
+    return table.timing_type.startswith(("setup", "hold", "non_seq"))
+
+
+def _timing_jobs(table, planned):
+    """the characteriser's jobs of a written setup, hold or non-sequential table, one a side state"""
+    found = []
+    for job in planned:
+        arc = arc_of(job)
+        if (arc.pin, arc.related_pin, arc.timing_type, arc.table) == (table.pin, table.related_pin,
+                                                                      table.timing_type, table.table):
+            found.append(job)
+    if not found:
+        raise GateError(f"the characteriser plans no job of {table.timing_type} {table.table} of {table.pin} "
+                        f"related to {table.related_pin}")
+    return found
+
+
 def _table_key(cell, table):
     return (cell.short, table.pin, table.timing_type, table.table)
+
+
+def selected(table, only):
+    """whether a table is one of the items TIMING_TYPE[/PIN[/RELATED_PIN]], or every table without items"""
+    if not only:
+        return True
+    for item in only:
+        parts = item.split("/")
+        if len(parts) > 3 or not all(parts):
+            raise GateError(f"{item!r} is not TIMING_TYPE, TIMING_TYPE/PIN or TIMING_TYPE/PIN/RELATED_PIN")
+        if tuple(parts) == (table.timing_type, table.pin, table.related_pin)[:len(parts)]:
+            return True
+    return False
 
 
 def read_entries(path):
@@ -154,14 +190,15 @@ def _floored_flags(cell, corner_name, table, data_root):
     return [rows[value] for value in table.index_1]
 
 
-def targets(cell_name, corner_name, lib_root, subset, main_entries=None, data_root=None):
+def targets(cell_name, corner_name, lib_root, subset, main_entries=None, data_root=None, only=()):
     """(written table, slew pair) for every pair the gate runs
 
     The main job takes the first, second and last interval of each axis of a
     2-D table in every combination, and every interval of a 1-D table. The CI
     subset takes the first and last interval of both axes of a 2-D table, and
     of a pulse table the interval where the main job found the largest error
-    and the interval above the last point below the floor.
+    and the interval above the last point below the floor. Of the setup, hold
+    and non-sequential tables it takes those of TIMING_CI_CELLS only.
     """
     cell = find_cell(cell_name)
     path = lib_root / corner_name / f"{cell.short}.lib"
@@ -169,7 +206,9 @@ def targets(cell_name, corner_name, lib_root, subset, main_entries=None, data_ro
         raise GateError(f"{path} is missing")
     found = []
     for table in kit.tables_in(path, cell.name):
-        if not table.timing_type.startswith(("recovery", "removal", "min_pulse_width")):
+        if not table.timing_type.startswith(JUDGED_TYPES) or not selected(table, only):
+            continue
+        if subset and timing_table(table) and cell.short not in TIMING_CI_CELLS:
             continue
         if table.index_2:
             firsts, seconds = grids.unseen(table.index_1), grids.unseen(table.index_2)
@@ -190,12 +229,12 @@ def targets(cell_name, corner_name, lib_root, subset, main_entries=None, data_ro
         pairs += [pair for pair in FIXED_PAIRS.get(_table_key(cell, table), ()) if pair not in pairs]
         found.extend((table, pair) for pair in pairs)
     if not found:
-        raise GateError(f"{path} holds no constraint table")
+        raise GateError(f"{path} holds no constraint table" + (f" of {', '.join(only)}" if only else ""))
     return found
 
 
 def run(cells, corner_name, lib_root, folder, subset, workers=None, main_entries=None, data_root=None,
-        progress=print):
+        progress=print, only=()):
     from . import pending
     corner = kit.corner(corner_name)
     # a cell the list holds out of this corner has no written table to judge
@@ -208,17 +247,26 @@ def run(cells, corner_name, lib_root, folder, subset, workers=None, main_entries
     for name in cells:
         cell = find_cell(name)
         rules = conventions(corner.name, cell.name)
+        planned = None
         for table, (first, second) in targets(cell.name, corner.name, lib_root, subset, main_entries,
-                                              data_root):
-            kind, states = _kind(cell, table, rules)
-            for level, stored in states:
-                job = Job(cell=cell.name, corner=corner.name, netlist="extracted", kind=kind, pin=table.pin,
-                          level=level, index_1=(first * 1e-9,),
-                          index_2=() if second is None else (second * 1e-9,),
-                          conventions=rules, criteria=(WRITTEN_CRITERION,), netlist_folder=str(extracted),
-                          stored=stored)
-                jobs.append(job)
-            wanted.append((cell, table, first, second, [job for job in jobs[-len(states):]]))
+                                              data_root, only):
+            index_1, index_2 = (first * 1e-9,), () if second is None else (second * 1e-9,)
+            if timing_table(table):
+                # the characteriser's own jobs, so that the direct runs use its bench and side states
+                if planned is None:
+                    planned = [job for job in plan_jobs(cell.name, corner.name, "extracted", str(extracted),
+                                                        refine=False, rules=rules) if job.kind in TIMING_KINDS]
+                table_jobs = [replace(job, index_1=index_1, index_2=index_2, criteria=(WRITTEN_CRITERION,))
+                              for job in _timing_jobs(table, planned)]
+            else:
+                kind, states = _kind(cell, table, rules)
+                table_jobs = [Job(cell=cell.name, corner=corner.name, netlist="extracted", kind=kind,
+                                  pin=table.pin, level=level, index_1=index_1, index_2=index_2,
+                                  conventions=rules, criteria=(WRITTEN_CRITERION,), netlist_folder=str(extracted),
+                                  stored=stored)
+                              for level, stored in states]
+            jobs.extend(table_jobs)
+            wanted.append((cell, table, first, second, table_jobs))
     outcomes = run_jobs(jobs, workers, progress=progress, run_root=folder / "run")
     outcomes = dict(zip(sorted(jobs, key=_order), outcomes))
     entries, problems = [], []
@@ -244,7 +292,8 @@ def write_report(entries, path, command, subset=False):
     worst, misses = judge(entries)
     chosen = ("the first and the last interval of each axis of a 2-D table, and of a pulse table the interval "
               "with the largest error in the main job's table and the interval just above the last point "
-              "below the floor" if subset else
+              f"below the floor (of the setup, hold and non-sequential tables only those of "
+              f"{' and '.join(TIMING_CI_CELLS)})" if subset else
               "the first, the second and the last interval of each axis of a 2-D table in every combination, "
               "and every interval of a 1-D table")
     lines = [f"# Constraints at unseen slew pairs", "",
@@ -293,6 +342,8 @@ def main(argv=None):
     parser.add_argument("--table", default=None,
                         help="every entry as CSV; default reports/unseen_CORNER.csv for the main job")
     parser.add_argument("--workers", type=int, default=None)
+    parser.add_argument("--only", action="append", default=[], metavar="TIMING_TYPE[/PIN[/RELATED_PIN]]",
+                        help="judge only these tables (repeatable)")
     arguments = parser.parse_args(argv)
     cells = arguments.cells or (CI_CELLS if arguments.ci else ())
     if not cells:
@@ -301,12 +352,14 @@ def main(argv=None):
     data_root = Path(arguments.data)
     main_table = ROOT / "reports" / f"unseen_{arguments.corner}.csv"
     report = Path(arguments.report) if arguments.report else folder / "report.md"
-    table = Path(arguments.table) if arguments.table else (folder / "report.csv" if arguments.ci else main_table)
+    # a partial run never replaces the main job's table
+    partial = arguments.ci or arguments.only
+    table = Path(arguments.table) if arguments.table else (folder / "report.csv" if partial else main_table)
     command = "strecov unseen " + " ".join(argv if argv is not None else sys.argv[1:])
     try:
         main_entries = read_entries(main_table) if arguments.ci else None
         entries = run(cells, arguments.corner, Path(arguments.lib), folder, arguments.ci, arguments.workers,
-                      main_entries, data_root)
+                      main_entries, data_root, only=tuple(arguments.only))
         worst, misses = write_report(entries, report, command, arguments.ci)
         write_entries(entries, table)
     except (GateError, kit.KitError, netlists.NetlistError) as error:

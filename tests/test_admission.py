@@ -75,3 +75,20 @@ def test_the_union_over_added_corners_is_measured():
     assert admission.characterised_classes([DFRTP], kit.ADDED_CORNERS, rows) == {DFRTP: {"removal", "clock_pulse"}}
     held = [(f"strecov:liberty:{DFRTP}/{corner}/present", "every class misses") for corner in ("ss_n40C_1v60", "ff_100C_1v95")]
     assert admission.characterised_classes([DFRTP], kit.ADDED_CORNERS, held) == {}
+
+
+def test_timing_rows_at_tt_leave_the_added_corner_alone():
+    # setup, hold and the non-sequential checks are measured at tt only, so no added corner writes them
+    sdfrtn, dfbbn = "sky130_fd_sc_hd__sdfrtn_1", "sky130_fd_sc_hd__dfbbn_2"
+    rows = [_row("tt_025C_1v80", "setup_falling/SCD", sdfrtn), _row("tt_025C_1v80", "non_seq_setup_rising", dfbbn)]
+    for cell in (sdfrtn, dfbbn):
+        assert all(reason is None for reason in admission.admitted(cell, "ff_125C_1v95", rows).values())
+        assert admission.check([cell], "ff_125C_1v95", rows) == []
+
+
+@pytest.mark.parametrize("suffix", ["setup_falling", "setup_falling/SCX", "non_seq_setup_rising/RESET_B"])
+def test_garbled_timing_row_at_tt_fails(suffix):
+    from strecov.kitgate import GateError
+    cell = "sky130_fd_sc_hd__sdfrtn_1" if suffix.startswith("setup") else "sky130_fd_sc_hd__dfbbn_2"
+    with pytest.raises(GateError):
+        admission.admitted(cell, "ff_125C_1v95", [_row("tt_025C_1v80", suffix, cell)])

@@ -8,6 +8,7 @@ from strecov.kitgate import GateError
 DFRTP = "sky130_fd_sc_hd__dfrtp_1"
 DFRTP_4 = "sky130_fd_sc_hd__dfrtp_4"
 DFBBN = "sky130_fd_sc_hd__dfbbn_2"
+SDFRTN = "sky130_fd_sc_hd__sdfrtn_1"
 TT = "tt_025C_1v80"
 COLUMNS = ("cell", "arc", "timing_type", "table", "index", "own_ps", "kit_ps")
 
@@ -34,7 +35,11 @@ def write(folder, rows, corner=TT, columns=COLUMNS, name=None):
     (entry(1, 1, timing_type="removal_rising"), "removal"),
     (entry(1, 1, timing_type="setup_rising", arc="CLK-D"), "setup"),
     (entry(1, 1, timing_type="hold_rising", arc="CLK-D"), "hold"),
-    (entry(1, 1, timing_type="non_seq_setup_rising"), "setup"),
+    (entry(1, 1, cell=SDFRTN, timing_type="setup_falling", arc="CLK_N-D"), "setup"),
+    (entry(1, 1, cell=SDFRTN, timing_type="setup_falling", arc="CLK_N-SCD"), "setup/SCD"),
+    (entry(1, 1, cell=SDFRTN, timing_type="hold_falling", arc="CLK_N-SCE"), "hold/SCE"),
+    (entry(1, 1, cell=DFBBN, timing_type="non_seq_setup_rising", arc="SET_B-RESET_B"), "non_seq_setup"),
+    (entry(1, 1, cell=DFBBN, timing_type="non_seq_hold_rising", arc="RESET_B-SET_B"), "non_seq_hold"),
     (entry(1, 1, timing_type="min_pulse_width", arc="CLK-CLK"), "clock_pulse"),
     (entry(1, 1, timing_type="min_pulse_width", arc="RESET_B-RESET_B",
            table="fall_constraint"), "async_pulse"),
@@ -50,6 +55,18 @@ def test_arc_class(row, name):
 def test_unknown_timing_type_raises():
     with pytest.raises(GateError, match="unknown timing type"):
         kitgate.arc_class(entry(1, 1, timing_type="skew_rising", table="rise_constraint"))
+
+
+@pytest.mark.parametrize("row", [
+    # dfrtp_1 has no scan pins, setup is taken against the clock, and a row names its pins
+    entry(1, 1, timing_type="setup_rising", arc="CLK-SCD"),
+    entry(1, 1, timing_type="hold_rising", arc="RESET_B-D"),
+    entry(1, 1, timing_type="setup_rising", arc="CLK"),
+    entry(1, 1, cell="sky130_fd_sc_hd__nocell_1", timing_type="setup_rising", arc="CLK-D"),
+])
+def test_setup_of_no_constrained_pin_raises(row):
+    with pytest.raises(GateError):
+        kitgate.arc_class(row)
 
 
 # medians
@@ -406,3 +423,196 @@ def test_clock_pulse_kit_state_in_both_orders(reverse):
     assert [row["value"] for row in kitgate.kit_states(rows, {"clock_pulse": "fall"})] == ["0.15"]
     assert [row["value"] for row in kitgate.kit_states(rows, {"clock_pulse": "rise"})] == ["0.36"]
     assert [row["value"] for row in kitgate.kit_states(rows)] == ["0.36"]
+
+
+# setup, hold and the non-sequential checks
+
+@pytest.mark.parametrize("cell, suffix, name", [
+    (DFRTP, "setup_rising/D", "setup"),
+    (DFRTP, "hold_rising/D", "hold"),
+    (SDFRTN, "setup_falling/D", "setup"),
+    (SDFRTN, "setup_falling/SCD", "setup/SCD"),
+    (SDFRTN, "hold_falling/SCE", "hold/SCE"),
+    (DFBBN, "non_seq_setup_rising", "non_seq_setup"),
+    (DFBBN, "non_seq_hold_rising", "non_seq_hold"),
+    # delay items leave out no class of the gate
+    (DFRTP, "rising_edge", "delay"),
+    (DFRTP, "rising_edge/Q/CLK", "delay"),
+])
+def test_left_out_timing_row_names_its_class(cell, suffix, name):
+    assert kitgate.left_out_class(cell, suffix) == name
+
+
+@pytest.mark.parametrize("cell, suffix", [
+    # the class is per pin, so a bare timing type would leave out D, SCD and SCE together
+    (SDFRTN, "setup_falling"),
+    (DFRTP, "setup_rising"),
+    (DFRTP, "setup_rising/D/CLK"),
+    # the edge of the cell, and a pin that has the check
+    (SDFRTN, "setup_rising/D"),
+    (DFRTP, "setup_rising/SCD"),
+    (SDFRTN, "hold_falling/RESET_B"),
+    # the non-sequential classes pool both pins
+    (DFBBN, "non_seq_setup_rising/RESET_B"),
+    (DFBBN, "non_seq_hold_rising/SET_B/RESET_B"),
+    (DFRTP, "non_seq_setup_rising"),
+    (DFBBN, "non_seq_setup_falling"),
+    (DFRTP, "setup_rising//CLK"),
+    (DFRTP, "rising_edge/Q/CLK/D"),
+    ("sky130_fd_sc_hd__nocell_1", "setup_rising/D"),
+])
+def test_left_out_timing_row_garbled(cell, suffix):
+    with pytest.raises(GateError):
+        kitgate.left_out_class(cell, suffix)
+
+
+def _timing_root(tmp_path, cell, scales, states=None, delays=False):
+    """measurements of the cell's setup, hold and non-sequential tables at the kit's points
+
+    Each value is the kit's times scales[(kind, pin)] (1 by default). states,
+    where given, sets the value of each side state of SCE to the kit's plus
+    states[side] ns. delays adds delay rows far from any kit value.
+    """
+    from strecov import kit
+    from strecov.characterise import COLUMNS
+    folder = tmp_path / "data" / TT
+    folder.mkdir(parents=True, exist_ok=True)
+    rows = []
+    for table in kit.kit_tables(TT, cell):
+        kind = next((kind for kind in ("non_seq_setup", "non_seq_hold", "setup", "hold")
+                     if table.timing_type.startswith(kind + "_")), None)
+        if kind is None:
+            continue
+        sides = states if table.pin == "SCE" and states else {"": None}
+        for side, offset in sides.items():
+            for first, values in zip(table.index_1, table.values):
+                for second, value in zip(table.index_2, values):
+                    found = value * scales.get((kind, table.pin), 1.0) if offset is None else value + offset
+                    rows.append({"cell": cell, "corner": TT, "netlist": "extracted", "arc": kind,
+                                 "timing_type": table.timing_type, "pin": table.pin,
+                                 "related_pin": table.related_pin, "table": table.table, "side": side,
+                                 "index_1": first, "index_2": second, "criterion": "pushout",
+                                 "value": repr(found), "unit": "ns", "runs": 1, "note": ""})
+    if delays:
+        for table, value in (("cell_rise", "9.0"), ("rise_transition", "7.0")):
+            rows.append({"cell": cell, "corner": TT, "netlist": "extracted", "arc": "delay",
+                         "timing_type": "falling_edge", "pin": "Q", "related_pin": "CLK_N", "table": table,
+                         "side": "D=1 IQ=0", "index_1": 0.01, "index_2": 0.0005, "criterion": "thresholds",
+                         "value": value, "unit": "ns", "runs": 1, "note": ""})
+    with open(folder / f"{cell.removeprefix('sky130_fd_sc_hd__')}.csv", "w", newline="") as stream:
+        writer = csv.DictWriter(stream, fieldnames=COLUMNS)
+        writer.writeheader()
+        writer.writerows(rows)
+    return tmp_path / "data"
+
+
+def test_setup_and_hold_are_judged_per_pin(tmp_path):
+    root = _timing_root(tmp_path, SDFRTN, {("setup", "SCD"): 1.2})
+    figures = kitgate.measured(TT, SDFRTN, root)
+    assert set(figures) == {"setup", "setup/SCD", "setup/SCE", "hold", "hold/SCD", "hold/SCE"}
+    assert figures["setup/SCD"].median == pytest.approx(20.0, abs=1e-6)
+    assert figures["setup/SCD"].judged == 18
+    assert all(figure.median == pytest.approx(0.0, abs=1e-6) for name, figure in figures.items()
+               if name != "setup/SCD")
+
+
+@pytest.mark.parametrize("scale, verdict", [(1.1001, "miss"), (0.8999, "miss"), (1.0999, "pass"), (0.9001, "pass")])
+def test_setup_class_just_past_the_limit(tmp_path, capsys, scale, verdict):
+    root = _timing_root(tmp_path, SDFRTN, {("setup", "SCD"): scale})
+    code = kitgate.main(TT, [SDFRTN], 10.0, root, _pending(tmp_path))
+    lines = capsys.readouterr().out.splitlines()
+    assert code == (1 if verdict == "miss" else 0)
+    assert any(line.startswith(verdict) and line.endswith(")") and " setup/SCD: " in line for line in lines)
+
+
+def test_missed_pin_class_proposes_its_own_row(tmp_path, capsys):
+    from strecov import writer
+    root = _timing_root(tmp_path, SDFRTN, {("setup", "SCD"): 1.2, ("hold", "D"): 0.7}, delays=True)
+    assert kitgate.main(TT, [SDFRTN], 10.0, root, _pending(tmp_path)) == 1
+    proposed = [line.split()[0] for line in capsys.readouterr().err.splitlines() if line.startswith("project:")]
+    assert proposed == [f"project:arc:{SDFRTN}/{TT}/hold_falling/D", f"project:arc:{SDFRTN}/{TT}/setup_falling/SCD"]
+    # the writer finds each item in the measurements, and the gate takes the rows as given
+    for key in proposed:
+        assert writer.holds(root / TT / "sdfrtn_1.csv", key.rsplit("/", 2)[-2] + "/" + key.rsplit("/", 1)[-1])
+    pending = tmp_path / "listed"
+    pending.write_text("".join(f"{key}  misses the kit\n" for key in proposed))
+    assert kitgate.main(TT, [SDFRTN], 10.0, root, pending) == 0
+
+
+@pytest.mark.parametrize("limit, code", [(20.01, 1), (19.99, 0)])
+def test_left_out_pin_class_just_past_the_limit(tmp_path, capsys, limit, code):
+    root = _timing_root(tmp_path, SDFRTN, {("setup", "SCD"): 1.2})
+    listed = _pending(tmp_path, f"project:arc:{SDFRTN}/{TT}/setup_falling/SCD")
+    assert kitgate.main(TT, [SDFRTN], limit, root, listed) == code
+    verdict = "stale" if code else "left out"
+    assert any(line.startswith(verdict) and " setup/SCD: " in line for line in capsys.readouterr().out.splitlines())
+
+
+def test_non_sequential_checks_pool_both_pins(tmp_path, capsys):
+    # RESET_B 25% off at its 9 points and SET_B exact at its 9: the median of the 18 is 12.5%
+    root = _timing_root(tmp_path, DFBBN, {("non_seq_setup", "RESET_B"): 1.25})
+    figures = kitgate.measured(TT, DFBBN, root)
+    assert figures["non_seq_setup"].median == pytest.approx(12.5, abs=1e-6)
+    assert figures["non_seq_setup"].judged == 18
+    assert figures["non_seq_hold"].median == pytest.approx(0.0, abs=1e-6)
+    assert {"setup", "hold"} <= set(figures)
+    assert kitgate.main(TT, [DFBBN], 10.0, root, _pending(tmp_path)) == 1
+    proposed = [line.split()[0] for line in capsys.readouterr().err.splitlines() if line.startswith("project:")]
+    assert proposed == [f"project:arc:{DFBBN}/{TT}/non_seq_setup_rising"]
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_scan_enable_is_judged_in_the_written_state(tmp_path, reverse):
+    # the larger of the two stored states is written and judged
+    states = {"stores=0": 0.0, "stores=1": -0.05}
+    if reverse:
+        states = dict(reversed(states.items()))
+    figures = kitgate.measured(TT, SDFRTN, _timing_root(tmp_path, SDFRTN, {}, states))
+    assert figures["setup/SCE"].median == pytest.approx(0.0, abs=1e-6)
+    states = {"stores=0": 0.0, "stores=1": 0.05}
+    if reverse:
+        states = dict(reversed(states.items()))
+    figures = kitgate.measured(TT, SDFRTN, _timing_root(tmp_path / "late", SDFRTN, {}, states))
+    assert figures["setup/SCE"].median > 10.0
+
+
+def test_delay_rows_enter_no_figure(tmp_path):
+    plain = kitgate.measured(TT, SDFRTN, _timing_root(tmp_path, SDFRTN, {("setup", "D"): 1.05}))
+    delayed = kitgate.measured(TT, SDFRTN, _timing_root(tmp_path / "delays", SDFRTN, {("setup", "D"): 1.05},
+                                                        delays=True))
+    assert delayed == plain
+    assert not {"delay", "slew"} & set(delayed)
+
+
+def test_left_out_delay_row_is_no_class_of_the_gate(tmp_path):
+    root = _timing_root(tmp_path, SDFRTN, {})
+    assert kitgate.main(TT, [SDFRTN], 10.0, root, _pending(tmp_path, f"project:arc:{SDFRTN}/{TT}/falling_edge")) == 0
+
+
+@pytest.mark.parametrize("pin, related", [("SCX", "CLK_N"), ("D", "RESET_B")])
+def test_timing_row_the_cell_lacks_fails(tmp_path, pin, related):
+    root = _timing_root(tmp_path, SDFRTN, {})
+    path = root / TT / "sdfrtn_1.csv"
+    rows = path.read_text().splitlines()
+    rows[1] = rows[1].replace(",D,CLK_N,", f",{pin},{related},", 1)
+    path.write_text("\n".join(rows) + "\n")
+    assert ",D,CLK_N," not in rows[1]
+    with pytest.raises(GateError):
+        kitgate.measured(TT, SDFRTN, root)
+
+
+def test_garbled_left_out_timing_row_fails_the_gate(tmp_path):
+    root = _timing_root(tmp_path, SDFRTN, {})
+    assert kitgate.main(TT, [SDFRTN], 10.0, root, _pending(tmp_path, f"project:arc:{SDFRTN}/{TT}/setup_falling")) == 2
+
+
+def test_reference_table_judges_setup_per_pin_and_no_delay(tmp_path):
+    path = write(tmp_path, [entry(110, 100, cell=SDFRTN, arc="CLK_N-SCD", timing_type="setup_falling"),
+                            entry(100, 100, cell=SDFRTN, arc="CLK_N-D", timing_type="setup_falling"),
+                            entry(500, 100, cell=SDFRTN, arc="CLK_N-Q", timing_type="falling_edge",
+                                  table="cell_fall"),
+                            entry(500, 100, cell=SDFRTN, arc="CLK_N-Q", timing_type="falling_edge",
+                                  table="fall_transition")])
+    medians, misses, _ = kitgate.judge([path], 9.99)
+    assert set(medians) == {(TT, SDFRTN, "setup"), (TT, SDFRTN, "setup/SCD")}
+    assert set(misses) == {(TT, SDFRTN, "setup/SCD")}

@@ -183,3 +183,249 @@ def test_ci_subset_of_the_written_dfrtp_1(tmp_path):
 def test_ci_subset_needs_the_main_table():
     with pytest.raises(GateError, match="main gate"):
         targets("dfrtp_1", "tt_025C_1v80", ROOT / "lib", True, None, ROOT / "reports/data")
+
+
+# setup, hold and the non-sequential tables
+
+CASES = ROOT / "tests/cases/unseen"
+
+
+def case_value(first, second):
+    """the value of every table of the case libraries, linear in both slews (ns)"""
+    return 0.01 + 0.005 * first + 0.002 * second
+
+
+def _chosen(found):
+    chosen = {}
+    for table, pair in found:
+        chosen.setdefault((table.pin, table.timing_type, table.table), []).append(pair)
+    return chosen
+
+
+def test_timing_tables_are_judged_by_the_main_job():
+    chosen = _chosen(targets("dfrtp_1", "tt_025C_1v80", CASES, False))
+    middles = grids.unseen((0.01, 0.5, 1.0, 1.5))
+    pairs = [(first, second) for first in middles for second in middles]
+    assert chosen[("D", "setup_rising", "rise_constraint")] == pairs
+    assert chosen[("D", "hold_rising", "fall_constraint")] == pairs
+    assert ("RESET_B", "recovery_rising", "rise_constraint") in chosen
+
+
+@pytest.mark.parametrize("cell, timed", [("dfrtp_1", True), ("dfrtp_4", False)])
+def test_ci_subset_judges_timing_tables_of_its_cells_only(cell, timed):
+    chosen = _chosen(targets(cell, "tt_025C_1v80", CASES, True, []))
+    middles = grids.unseen((0.01, 0.5, 1.0, 1.5))
+    corners = [(first, second) for first in (middles[0], middles[-1]) for second in (middles[0], middles[-1])]
+    assert chosen.get(("D", "setup_rising", "rise_constraint")) == (corners if timed else None)
+    assert chosen[("RESET_B", "recovery_rising", "rise_constraint")][:4] == corners
+
+
+@pytest.mark.parametrize("only, tables", [
+    (("setup_rising",), {("D", "setup_rising", "rise_constraint")}),
+    (("hold_rising/D/CLK", "recovery_rising/RESET_B"), {("D", "hold_rising", "fall_constraint"),
+                                                        ("RESET_B", "recovery_rising", "rise_constraint")}),
+])
+def test_only_the_named_tables(only, tables):
+    assert set(_chosen(targets("dfrtp_1", "tt_025C_1v80", CASES, False, only=only))) == tables
+
+
+@pytest.mark.parametrize("only, match", [(("setup_rising/Q",), "no constraint table of"),
+                                         (("setup_rising//CLK",), "is not TIMING_TYPE"),
+                                         (("setup_rising/D/CLK/X",), "is not TIMING_TYPE")])
+def test_only_garbled_or_unmatched_fails(only, match):
+    with pytest.raises(GateError, match=match):
+        targets("dfrtp_1", "tt_025C_1v80", CASES, False, only=only)
+
+
+def _fake_runs(offsets, errors=()):
+    """run_jobs without ngspice: each job's table value at its pair, plus offsets[(pin, stored)] ns"""
+    from strecov.characterise import _order, arc_of
+
+    def run_jobs(jobs, workers=None, progress=print, run_root=None, cache_folder=None):
+        outcomes = []
+        for job in sorted(jobs, key=_order):
+            if (job.pin, job.stored) in errors:
+                outcomes.append(([], [f"{job.kind} {job.pin}: no bracket"], 1))
+                continue
+            first, second = job.index_1[0] * 1e9, job.index_2[0] * 1e9
+            found = case_value(first, second) + offsets.get((job.pin, job.stored), 0.0)
+            outcomes.append(([{"table": arc_of(job).table, "value": repr(found)}], [], 1))
+        return outcomes
+    return run_jobs
+
+
+def _run(monkeypatch, tmp_path, cell, offsets, errors=(), corner="tt_025C_1v80", only=()):
+    from strecov import netlists, unseen
+    monkeypatch.setattr(netlists, "extract", lambda cells, folder: None)
+    monkeypatch.setattr(unseen, "run_jobs", _fake_runs(offsets, errors))
+    return unseen.run([cell], corner, CASES, tmp_path, False, 1, progress=lambda text: None, only=only)
+
+
+@pytest.mark.parametrize("offset, passes", [(0.00199, True), (0.00201, False), (-0.00199, True), (-0.00201, False)])
+def test_timing_table_just_past_the_bound(monkeypatch, tmp_path, offset, passes):
+    # the case tables stay below 40 ps, so the 2 ps bound holds
+    entries = _run(monkeypatch, tmp_path, "dfbbn_2", {("RESET_B", None): offset})
+    assert {entry.timing_type for entry in entries} == {"non_seq_setup_rising"}
+    assert len(entries) == 9
+    assert all(entry.passes is passes for entry in entries)
+    assert all(entry.error == pytest.approx(abs(offset), abs=1e-9) for entry in entries)
+
+
+@pytest.mark.parametrize("late", [0, 1])
+def test_scan_enable_takes_the_worse_stored_state_in_both_orders(monkeypatch, tmp_path, late):
+    # SCE is measured storing 0 and storing 1, and the larger, as written, meets the direct run
+    entries = _run(monkeypatch, tmp_path, "sdfrtn_1", {("SCE", late): 0.003, ("SCE", 1 - late): 0.0})
+    assert len(entries) == 9
+    assert all(entry.direct == pytest.approx(case_value(entry.first, entry.second) + 0.003) for entry in entries)
+    assert not any(entry.passes for entry in entries)
+    entries = _run(monkeypatch, tmp_path, "sdfrtn_1", {("SCE", late): -0.003, ("SCE", 1 - late): 0.0})
+    assert all(entry.passes for entry in entries)
+
+
+def test_timing_jobs_are_the_characterisers():
+    from strecov import kit
+    from strecov.characterise import plan_jobs
+    from strecov.unseen import TIMING_KINDS, _timing_jobs
+    planned = [job for job in plan_jobs("sdfrtn_1", "tt_025C_1v80", "extracted", refine=False)
+               if job.kind in TIMING_KINDS]
+    tables = {(table.pin, table.timing_type, table.table): table
+              for table in kit.kit_tables("tt_025C_1v80", "sdfrtn_1")}
+    scan = _timing_jobs(tables[("SCE", "setup_falling", "rise_constraint")], planned)
+    assert sorted(job.stored for job in scan) == [0, 1]
+    assert {(job.kind, job.level, job.related) for job in scan} == {("setup", 1, "CLK_N")}
+    data = _timing_jobs(tables[("D", "hold_falling", "fall_constraint")], planned)
+    assert [(job.kind, job.level, job.stored) for job in data] == [("hold", 0, None)]
+
+
+def test_direct_run_without_a_result_fails(monkeypatch, tmp_path):
+    with pytest.raises(GateError, match="without a result"):
+        _run(monkeypatch, tmp_path, "sdfrtn_1", {}, errors={("SCE", 1)})
+
+
+@pytest.mark.parametrize("cell, corner", [("dfstp_2", "tt_025C_1v80"), ("dfrtp_1", "ss_n40C_1v60")])
+def test_timing_table_the_characteriser_does_not_plan_fails(monkeypatch, tmp_path, cell, corner):
+    with pytest.raises(GateError, match="plans no job"):
+        _run(monkeypatch, tmp_path, cell, {}, corner=corner)
+
+
+# the midpoint scan
+
+KIT_INDEX = (0.01, 0.5, 1.5)
+
+
+def scan_rows(cell="sky130_fd_sc_hd__dfrtp_1", pin="D", related="CLK", timing_type="setup_rising",
+              table="rise_constraint", bumps=None, side="", arc="setup"):
+    """one table on its refined grid, linear in both slews but at the bumped points (offsets in ns)"""
+    first, second = grids.table_index(timing_type, KIT_INDEX, KIT_INDEX)
+    rows = []
+    for x in first:
+        for y in second:
+            value = case_value(x, y) + (bumps or {}).get((x, y), 0.0)
+            rows.append({"cell": cell, "arc": arc, "pin": pin, "related_pin": related, "timing_type": timing_type,
+                         "table": table, "side": side, "index_1": f"{x:.6g}", "index_2": f"{y:.6g}",
+                         "criterion": "pushout", "value": repr(value), "note": ""})
+    return rows
+
+
+def _scan(rows, cell="dfrtp_1"):
+    from strecov import gridscan
+    from strecov.cells import cell as find_cell
+    return gridscan.scan_cell(kit_corner(), find_cell(cell), rows)
+
+
+def kit_corner():
+    from strecov import kit
+    return kit.corner("tt_025C_1v80")
+
+
+@pytest.mark.parametrize("offset, missing", [(0.00199, 0), (0.00201, 1), (-0.00201, 1)])
+def test_scan_of_a_setup_table_just_past_the_bound(offset, missing):
+    # (0.255, 0.255) lies in the first interval of both of the kit's axes
+    scans = _scan(scan_rows(bumps={(0.255, 0.255): offset}))
+    assert len(scans) == 1
+    scan = scans[0]
+    assert scan.kind == "setup"
+    assert len(scan.misses) == missing
+    assert (scan.intervals_1, scan.intervals_2) == (([1], [1]) if missing else ([], []))
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_scan_worst_midpoint_in_both_orders(reverse):
+    rows = scan_rows(timing_type="hold_rising", arc="hold", bumps={(0.255, 0.255): 0.0015, (1.0, 1.0): 0.0030})
+    if reverse:
+        rows.reverse()
+    scan = _scan(rows)[0]
+    assert scan.kind == "hold"
+    assert scan.worst[:2] == (1.0, 1.0)
+    assert scan.intervals_1 == [2] and scan.intervals_2 == [2]
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_scan_takes_the_written_side_state_in_both_orders(reverse):
+    cell = "sky130_fd_sc_hd__sdfrtn_1"
+    common = dict(cell=cell, pin="SCE", related="CLK_N", timing_type="setup_falling")
+    late = scan_rows(side="stores=0", bumps={(0.255, 0.255): 0.003}, **common)
+    exact = scan_rows(side="stores=1", **common)
+    rows = exact + late if reverse else late + exact
+    assert len(_scan(rows, "sdfrtn_1")[0].misses) == 1
+    early = scan_rows(side="stores=0", bumps={(0.255, 0.255): -0.003}, **common)
+    rows = exact + early if reverse else early + exact
+    assert _scan(rows, "sdfrtn_1")[0].misses == []
+
+
+def test_scan_of_the_non_sequential_checks_skips_delay_rows():
+    rows = scan_rows(cell="sky130_fd_sc_hd__dfbbn_2", pin="RESET_B", related="SET_B",
+                     timing_type="non_seq_hold_rising", arc="non_seq_hold")
+    delay = dict(rows[0], arc="delay", timing_type="falling_edge", pin="Q", related_pin="CLK_N", table="cell_rise",
+                 criterion="thresholds", value="9.0")
+    scans = _scan(rows + [delay], "dfbbn_2")
+    assert [(scan.kind, scan.related_pin) for scan in scans] == [("non_seq_hold", "SET_B")]
+
+
+def test_scan_needs_the_kits_points():
+    from strecov.gridscan import ScanError
+    rows = [row for row in scan_rows() if (row["index_1"], row["index_2"]) != ("0.5", "0.5")]
+    with pytest.raises(ScanError, match="kit's point"):
+        _scan(rows)
+    with pytest.raises(ScanError, match="no constraint rows"):
+        _scan([])
+
+
+def test_scan_of_a_table_the_kit_lacks_fails():
+    from strecov import kit
+    with pytest.raises(kit.KitError):
+        _scan(scan_rows(pin="RESET_B"))
+
+
+def test_scan_command_fails_on_missing_or_garbled_data(tmp_path, capsys):
+    from strecov import gridscan
+    report = tmp_path / "grids.md"
+    assert gridscan.main(["dfrtp_1", "--corner", "tt_025C_1v80", "--data", str(tmp_path),
+                          "--report", str(report)]) == 2
+    folder = tmp_path / "tt_025C_1v80"
+    folder.mkdir()
+    (folder / "dfrtp_1.csv").write_text("cell,arc,pin\nx,setup,D\n")
+    assert gridscan.main(["dfrtp_1", "--corner", "tt_025C_1v80", "--data", str(tmp_path),
+                          "--report", str(report)]) == 2
+    assert "columns" in capsys.readouterr().err
+    assert not report.exists()
+
+
+def test_scan_command_reports_the_new_classes(tmp_path, capsys):
+    import csv
+    from strecov import gridscan
+    folder = tmp_path / "tt_025C_1v80"
+    folder.mkdir()
+    rows = scan_rows(bumps={(0.255, 0.255): 0.003}) + scan_rows(timing_type="hold_rising", table="fall_constraint",
+                                                                arc="hold")
+    with open(folder / "dfrtp_1.csv", "w", newline="") as stream:
+        writer = csv.DictWriter(stream, fieldnames=list(rows[0]))
+        writer.writeheader()
+        writer.writerows(rows)
+    report = tmp_path / "grids.md"
+    assert gridscan.main(["dfrtp_1", "--corner", "tt_025C_1v80", "--data", str(tmp_path),
+                          "--report", str(report)]) == 0
+    text = report.read_text()
+    assert "| dfrtp_1 | D | CLK | setup_rising | rise_constraint |" in text
+    assert "- setup: index_1 1; index_2 1" in text
+    assert "- hold:" not in text
