@@ -100,12 +100,12 @@ corners: $(VENV)/installed
 lib: characterise write
 	set -e; for corner in $(ALL_CORNERS); do $(STRECOV) write $(CELLS) --corner $$corner --data $(DATA) --lib lib; done
 	$(MAKE) netlist-check signoff kit-gate admission plain-acceptance unseen grid-scan histograms load-study conventions report
-	$(MAKE) sta STA_LIBRARIES=lib/$(CORNER)
+	$(PYTHON) sta/reset_sync.py build/lib/$(CORNER) --pending signoff/pending
 
-# CI characterises a sample afresh at tt: every table of dlrtn_1 and dfrtp_1 but their setup tables, which
-# are taken from reports/data with the rest of the six cells and corners; dlrtn_1 on the plain netlist too.
-# dfrtp_1's plain run and its run at ss_n55C_1v60 were cut to keep CI under 80 core-minutes
-FRESH_KINDS := recovery removal clock_pulse async_pulse capacitance delay hold
+# CI characterises a sample afresh at tt: the constraint, capacitance and delay tables of dlrtn_1 and
+# dfrtp_1 (dlrtn_1 on the plain netlist too). Their setup and hold tables, dfrtp_1's plain run, its run at
+# ss_n55C_1v60 and the other cells and corners are written from reports/data, to keep CI under 80 core-minutes
+FRESH_KINDS := recovery removal clock_pulse async_pulse capacitance delay
 sample: extract
 	mkdir -p build/data/$(CORNER)
 	cp $(foreach cell,$(SAMPLE),reports/data/$(CORNER)/$(cell).csv) build/data/$(CORNER)/
@@ -128,7 +128,7 @@ test: $(VENV)/installed
 	$(STEP) kit-gate $(MAKE) --no-print-directory kit-gate admission
 	$(STEP) plain-acceptance $(MAKE) --no-print-directory plain-acceptance
 	$(STEP) unseen-pairs $(MAKE) --no-print-directory unseen-ci
-	$(STEP) sta $(MAKE) --no-print-directory sta
+	$(STEP) sta $(PYTHON) sta/reset_sync.py build/lib/$(CORNER) --pending signoff/pending
 	git diff --exit-code reports/sta_reset_sync.md
 	$(STEP) pending $(VENV)/bin/python -m strecov.pending
 

@@ -1,7 +1,7 @@
 strecov reference manual
 ========================
 
-strecov measures the recovery, removal and minimum pulse width of sky130_fd_sc_hd cells with an asynchronous set or reset, and writes them as Liberty. Each value is bisected in ngspice on a transistor netlist of the kit's cell with the kit's device models (libs.tech/combined/sky130.lib.spice). The written library is characterised on the Magic extraction that ``signoff extract`` writes, the netlist that signoff itself simulates. The kit's plain SPICE is characterised at tt as an acceptance run.
+strecov measures the recovery, removal and minimum pulse width of sky130_fd_sc_hd cells with an asynchronous set or reset, at tt_025C_1v80 also their delay and slew tables, setup, hold and non-sequential checks, and writes them as Liberty. Each value is bisected in ngspice on a transistor netlist of the kit's cell with the kit's device models (libs.tech/combined/sky130.lib.spice). The written library is characterised on the Magic extraction that ``signoff extract`` writes, the netlist that signoff itself simulates. The kit's plain SPICE is characterised at tt as an acceptance run.
 
 Cells
 -----
@@ -213,6 +213,10 @@ Setup and hold are bisected like recovery and removal, under both criteria, on t
 
 On sdfrtn_1 the select moves to the other input, which holds the other value, and is measured storing each value and written at the worse. While D is measured SCD holds the value that a wrong selection would store, and the other way round.
 
+An edge of one asynchronous pin of dfbbn_2 is timed with the other pin inactive wherever that moves the output. Entering or leaving the joint assertion is a fight between both paths and slower, and signoff takes the slowest state without it, so the joint assertion stands only for the two tables that exist through it alone (Q falling on the release of SET_B while RESET_B is low, and Q_N rising on the same release). Its internal nodes float while both pins are asserted, so the non-sequential limits depend on how long the assertion lasted: the bench releases the pins 1.5 ns after asserting them, and a run that starts from the operating point puts the limits 4 to 9 ps away (tests/test_direct_timing.py, a listed miss).
+
+Results at tt_025C_1v80, from the characterisation of these arcs (``strecov characterise`` with ``--only delay setup hold non_seq_setup non_seq_hold``) and ``signoff run`` on the written library: every delay and slew table passes signoff's arcs check, on the grid, between points and at the slowest side state, and the kit median of delays and slews is 5.2% against 10%. Every setup, hold and non-sequential class misses the kit gate, under both criteria, with pushout medians of 10.1% (setup of SCD on sdfrtn_1) to 32.7% (setup of dfbbn_2). On dfrtp_1 the misses are largest at the largest clock slew, 1.5 ns, where our setup times are up to 42 ps longer and our hold times up to 36 ps shorter than the kit's, much as the kit's recovery windows of dfbbn_2 and dlrtn_1 are shifted against ours. These tables are left out of lib/ and stand on signoff/pending with their figures, and reports/tt_025C_1v80.md gives both criteria beside the kit's value at every point. With them left out, OpenSTA times the clock-to-Q and reset paths of tests/cases/reset_sync but no register-to-register setup or hold check, so ``make sta`` fails and stands on signoff/pending as a listed miss.
+
 Conventions of the kit
 ----------------------
 
@@ -248,7 +252,7 @@ reports/data/CORNER/CELL.csv is the writer's only input. A library is written pe
 Sign-off
 --------
 
-An arc class that misses the kit comparison is left out of lib/ while its rows stand on signoff/pending. A row ``project:arc:CELL/CORNER/TIMING_TYPE`` holds back that timing type of every pin, and a row ending in ``min_pulse_width/PIN`` the pulse width of one pin, both tables of a clock pulse together. The writer reads those rows, and the kit gate fails when a left-out class would now meet the bound, so that the row is taken off and the table written.
+An arc class that misses the kit comparison is left out of lib/ while its rows stand on signoff/pending. A row ``project:arc:CELL/CORNER/TIMING_TYPE`` holds back that timing type of every pin, a row ending in ``min_pulse_width/PIN`` the pulse width of one pin, both tables of a clock pulse together, and a row ending in ``setup_rising/D`` or ``hold_falling/SCE`` the setup or hold of one constrained pin. The writer also takes ``TIMING_TYPE/PIN/RELATED_PIN`` for one timing group, which a delay arc that misses signoff's arcs check would use. The writer reads those rows, and the kit gate fails when a left-out class would now meet the bound, so that the row is taken off and the table written.
 
 ``signoff run`` judges what was built. signoff/strecov.toml holds the written library and signoff/strecov_extracted.toml the extracted pair with its 10% goal. Only SIGNOFF PASS is signed off. The pulse definition differs from the one signoff assumes and is declared in ``[models] differs`` in both. The project's own kit gate (``strecov kit-gate``, strecov/kitgate.py) reads reports/data and holds the median error against the kit to 10% for every cell, arc class and shipped corner, at the kit's own points and in the kit's own side state. A class over 10% must be left out and listed, and a listed class that meets the bound fails the gate until it is written again. The report also gives, from signoff's reference table, the median of the written values at the kit's points. A pulse point is judged where the kit's width or ours is not floored, since two floored widths agree by construction. Ours is floored when its bisection flagged it, never by its value, because reports/data prints 2.5/0.6 as 4.166667. The kit's is floored when it lies within 0.01% of index/0.6, because the kit prints 16.6666666 at 9.9999999 ns. A class with no judged point is undecided and fails the gate. signoff also compares the points that the refined grid adds with the kit's table interpolated there, which counts the kit's interpolation error (its pulse tables run straight from 0.01 to 0.5 ns across the bend where the width becomes floored), so those entries are left out of the gate and of the histograms. signoff/pending lists every cell, corner, part and fault that is not built or not met, and never an accuracy gate. signoff's reference check compares only corners that the kit ships, so at the added corners it notes that it did not compare them. Each such corner stands on signoff/pending under a reason starting with 'tool:', and the unseen-pair gate and the admission rule stand in.
 
@@ -269,7 +273,7 @@ Each fault of the specification is a patch that signoff applies to a copy of the
      - ``make fault-lib CELLS=dfrtp_4``
      - signoff arcs: the cell still fails at the removal table's value
    * - the clock of dfbbn_2 treated as rising
-     - the cell table gives dfbbn_2 rising edges, so its ff group reads clocked_on "CLK_N"
+     - the writer drops the inversion from clocked_on, so the ff group of dfbbn_2 reads clocked_on "CLK_N"
      - ``make fault-lib CELLS=dfbbn_2``
      - signoff logic: Q departs from the function
    * - one nfet length doubled in the set path of dfstp_2

@@ -200,7 +200,8 @@ def _median_lines(corner, plain_figure, cells, data_root):
         left = {kitgate.left_out_class(name, suffix) for suffix in pending.left_out(name, corner)}
         plain = kitgate.measured(corner, name, data_root, netlist="plain") if has_plain else {}
         for arc_class, figure in kitgate.measured(corner, name, data_root).items():
-            other = _median(plain[arc_class]) if has_plain else "not run"
+            other = ("not run" if not has_plain else
+                     _median(plain[arc_class]) if arc_class in plain else "not measured")
             lines.append(f"| {find_cell(name).short} | {arc_class} | {figure.judged} | {figure.floored} | "
                          f"{_median(figure)} | {other} | {'no' if arc_class in left else 'yes'} |")
         figure = kitgate.measured(corner, name, data_root, pooled=True)["all"]
@@ -440,7 +441,7 @@ def _extrapolation_lines(corner):
 
 def _class_of(cell, key):
     pin, related_pin, timing_type, table = key
-    return kitgate.arc_class({"cell": cell.name, "arc": f"{pin}-{related_pin}", "timing_type": timing_type,
+    return kitgate.arc_class({"cell": cell.name, "arc": f"{related_pin}-{pin}", "timing_type": timing_type,
                               "table": table})
 
 

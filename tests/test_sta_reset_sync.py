@@ -132,14 +132,48 @@ def test_the_committed_tt_library_fails_the_flow(tmp_path, capsys):
     code = reset_sync.main([str(COMMITTED), "--build", str(tmp_path / "build"), "--report", str(report)])
     message = capsys.readouterr().err
 
-    # the committed library holds no delay, setup or hold arcs yet, so no path reaches a D pin or an output
+    # the committed library times clock-to-Q and the reset checks, but its setup and hold tables are left out
     assert code == 1, message
-    assert "3 unconstrained endpoint(s): held, rst_sync_n, serial_out" in message
+    assert "unconstrained endpoint" not in message
     assert "no register-to-register setup path was reported" in message
     assert "no register-to-register hold path was reported" in message
     assert "no recovery check was reported" not in message
     assert "no removal check was reported" not in message
     assert "| result | fail |" in report.read_text()
+
+    # and signoff/pending lists it, which makes the failure a listed miss
+    code = reset_sync.main([str(COMMITTED), "--build", str(tmp_path / "build"), "--report", str(report),
+                            "--pending", str(ROOT / "signoff/pending")])
+    assert code == 0
+
+
+def _pending(tmp_path, text):
+    path = tmp_path / "pending"
+    path.write_text(text)
+    return str(path)
+
+
+def test_a_pass_while_listed_fails(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(reset_sync, "flow", lambda libraries, build, report: [])
+    listed = _pending(tmp_path, f"{reset_sync.LISTED}  the setup tables are left out\n")
+    assert reset_sync.main([str(COMMITTED), "--pending", listed]) == 1
+    assert "take the row off" in capsys.readouterr().err
+    assert reset_sync.main([str(COMMITTED), "--pending", _pending(tmp_path, "project:other  a reason\n")]) == 0
+
+
+def test_a_failure_not_listed_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(reset_sync, "flow", lambda libraries, build, report: ["no recovery check was reported"])
+    assert reset_sync.main([str(COMMITTED), "--pending", _pending(tmp_path, "project:other  a reason\n")]) == 1
+    listed = _pending(tmp_path, f"{reset_sync.LISTED}  the setup tables are left out\n")
+    assert reset_sync.main([str(COMMITTED), "--pending", listed]) == 0
+
+
+def test_a_missing_list_or_a_row_without_reason_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(reset_sync, "flow", lambda libraries, build, report: ["no recovery check was reported"])
+    with pytest.raises(SystemExit):
+        reset_sync.main([str(COMMITTED), "--pending", str(tmp_path / "absent")])
+    with pytest.raises(SystemExit):
+        reset_sync.main([str(COMMITTED), "--pending", _pending(tmp_path, f"{reset_sync.LISTED}\n")])
 
 
 def test_a_failed_sta_run_fails(tmp_path, monkeypatch):

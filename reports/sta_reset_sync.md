@@ -1,0 +1,153 @@
+# Static timing of reset_sync
+
+The design tests/cases/reset_sync is mapped by Yosys onto the Liberty files of build/lib/tt_025C_1v80 and timed by OpenSTA with the constraints of sta/reset_sync.tcl. This report is written again by `make sta STA_LIBRARIES=build/lib/tt_025C_1v80`.
+
+| item | value |
+|---|---|
+| library folder | build/lib/tt_025C_1v80 |
+| Liberty files | dfbbn_2.lib, dfrtp_1.lib, dfrtp_4.lib, dfstp_2.lib, dlrtn_1.lib, sdfrtn_1.lib |
+| tools | OpenSTA 3.1.0, Yosys 0.69+post |
+| command | `STA_LIBRARIES=build/lib/tt_025C_1v80 STA_NETLIST=build/sta/reset_sync.v sta -no_init -no_splash -exit sta/reset_sync.tcl` |
+| result | fail |
+
+## Problems
+
+- no register-to-register setup path was reported
+- no register-to-register hold path was reported
+
+## Slack
+
+Slack is in ns, the least over the paths of each check and route.
+
+| check | route | paths | worst slack | endpoint |
+|---|---|---|---|---|
+| setup | register to output | 3 | 2.471 | held |
+| hold | register to output | 3 | 2.430 | serial_out |
+| recovery | input to register | 2 | 8.237 | _5_/RESET_B |
+| recovery | register to register | 4 | 9.644 | _1_/RESET_B |
+| removal | input to register | 2 | 1.673 | _5_/RESET_B |
+| removal | register to register | 4 | 0.161 | _1_/RESET_B |
+
+## Worst setup path
+
+```
+Startpoint: _0_ (negative level-sensitive latch clocked by hold_n)
+Endpoint: held (output port clocked by clk)
+Path Group: clk
+Path Type: max
+
+   Delay     Time   Description
+-----------------------------------------------------------
+   5.000    5.000   clock hold_n (fall edge)
+   0.000    5.000   clock network delay (ideal)
+   0.000    5.000 v _0_/GATE_N (sky130_fd_sc_hd__dlrtn_1)
+   0.529    5.529 ^ _0_/Q (sky130_fd_sc_hd__dlrtn_1)
+   0.000    5.529 ^ held (out)
+            5.529   data arrival time
+
+  10.000   10.000   clock clk (rise edge)
+   0.000   10.000   clock network delay (ideal)
+   0.000   10.000   clock reconvergence pessimism
+  -2.000    8.000   output external delay
+            8.000   data required time
+-----------------------------------------------------------
+            8.000   data required time
+           -5.529   data arrival time
+-----------------------------------------------------------
+            2.471   slack (MET)
+```
+
+## Worst hold path
+
+```
+Startpoint: _4_ (rising edge-triggered flip-flop clocked by clk)
+Endpoint: serial_out (output port clocked by clk)
+Path Group: clk
+Path Type: min
+
+   Delay     Time   Description
+-----------------------------------------------------------
+   0.000    0.000   clock clk (rise edge)
+   0.000    0.000   clock network delay (ideal)
+   0.000    0.000 ^ _4_/CLK (sky130_fd_sc_hd__dfrtp_1)
+   0.430    0.430 ^ _4_/Q (sky130_fd_sc_hd__dfrtp_1)
+   0.000    0.430 ^ serial_out (out)
+            0.430   data arrival time
+
+   0.000    0.000   clock clk (rise edge)
+   0.000    0.000   clock network delay (ideal)
+   0.000    0.000   clock reconvergence pessimism
+  -2.000   -2.000   output external delay
+           -2.000   data required time
+-----------------------------------------------------------
+           -2.000   data required time
+           -0.430   data arrival time
+-----------------------------------------------------------
+            2.430   slack (MET)
+```
+
+## Worst recovery path
+
+```
+Startpoint: rst_n (input port clocked by clk)
+Endpoint: _5_ (recovery check against rising-edge clock clk)
+Path Group: asynchronous
+Path Type: max
+
+   Delay     Time   Description
+-----------------------------------------------------------
+   0.000    0.000   clock clk (rise edge)
+   0.000    0.000   clock network delay (ideal)
+   2.000    2.000 ^ input external delay
+   0.000    2.000 ^ rst_n (in)
+   0.000    2.000 ^ _5_/RESET_B (sky130_fd_sc_hd__dfrtp_1)
+            2.000   data arrival time
+
+  10.000   10.000   clock clk (rise edge)
+   0.000   10.000   clock network delay (ideal)
+   0.000   10.000   clock reconvergence pessimism
+           10.000 ^ _5_/CLK (sky130_fd_sc_hd__dfrtp_1)
+   0.237   10.237   library recovery time
+           10.237   data required time
+-----------------------------------------------------------
+           10.237   data required time
+           -2.000   data arrival time
+-----------------------------------------------------------
+            8.237   slack (MET)
+```
+
+## Worst removal path
+
+```
+Startpoint: _5_ (rising edge-triggered flip-flop clocked by clk)
+Endpoint: _1_ (removal check against rising-edge clock clk)
+Path Group: asynchronous
+Path Type: min
+
+   Delay     Time   Description
+-----------------------------------------------------------
+   0.000    0.000   clock clk (rise edge)
+   0.000    0.000   clock network delay (ideal)
+   0.000    0.000 ^ _5_/CLK (sky130_fd_sc_hd__dfrtp_1)
+   0.544    0.544 ^ _5_/Q (sky130_fd_sc_hd__dfrtp_1)
+   0.000    0.544 ^ _1_/RESET_B (sky130_fd_sc_hd__dfrtp_1)
+            0.544   data arrival time
+
+   0.000    0.000   clock clk (rise edge)
+   0.000    0.000   clock network delay (ideal)
+   0.000    0.000   clock reconvergence pessimism
+            0.000 ^ _1_/CLK (sky130_fd_sc_hd__dfrtp_1)
+   0.383    0.383   library removal time
+            0.383   data required time
+-----------------------------------------------------------
+            0.383   data required time
+           -0.544   data arrival time
+-----------------------------------------------------------
+            0.161   slack (MET)
+```
+
+## check_setup -verbose
+
+```
+(no findings)
+```
