@@ -289,7 +289,7 @@ Each fault of the specification is a patch that signoff applies to a copy of the
 Continuous integration
 ----------------------
 
-``.ci/run`` installs the package into .venv, runs ``make test`` and prints the minutes of every step and then the list of unmet figures. CI is held under 80 core-minutes, 40 minutes on two cores. With dfrtp_1 at ss_n55C_1v60 added the run of commit 18c7b86 took 40.5 minutes (sample 28.9, of which 14.9 at tt and about 13.6 at ss_n55C_1v60), so the fresh sample was cut: dfrtp_1's plain run at tt is now written from reports/data, and the plain netlist stays exercised by dlrtn_1. The minutes below are those of the run of commit 104b6ab on a clean clone limited to two cores (``taskset -c 0,1``) on the development machine, 35.8 minutes or 71.6 core-minutes in all.
+``.ci/run`` installs the package into .venv, runs ``make test`` and prints the minutes of every step and then the list of unmet figures. CI is held under 80 core-minutes, 40 minutes on two cores. With dfrtp_1 at ss_n55C_1v60 added the run of commit 18c7b86 took 40.5 minutes, so dfrtp_1's plain run at tt was cut. The delay, slew, setup and hold tables then added their own fresh characterisation, the direct timing tests, a larger signoff run and the STA of reset_sync, so the sample was cut again: dfrtp_1 at ss_n55C_1v60 (13.3 minutes) is written from reports/data, as are the setup and hold tables of the sample cells, and the sample measures the delay tables of dfrtp_1 and dlrtn_1 afresh. The setup and hold bench is still run in CI by the direct timing tests, by signoff's arcs check at one point of every written table and by the unseen-pair subset of any written table. The minutes below are those of the run of commit 410c55b on a clean clone limited to two cores (``taskset -c 0,1``) on the development machine, 30.9 minutes or 62 core-minutes in all.
 
 .. list-table::
    :header-rows: 1
@@ -297,20 +297,24 @@ Continuous integration
    * - step
      - minutes
    * - install
-     - 1.1
-   * - unit and ngspice tests (pytest)
-     - 3.0
-   * - sample: dlrtn_1 characterised afresh at tt_025C_1v80 on both netlists (4.6), dfrtp_1 at tt_025C_1v80 extracted (5.6) and at ss_n55C_1v60 for the classes written there (13.3), the rest of the five corners written from reports/data
-     - 24.2
+     - 1.2
+   * - unit and ngspice tests (pytest), the direct timing tests included
+     - 4.3
+   * - sample: dfrtp_1 and dlrtn_1 characterised afresh at tt_025C_1v80 on the extracted netlist for their constraint, capacitance and delay tables (13.5), dlrtn_1 on the plain netlist (2.2), the rest of the five corners written from reports/data
+     - 16.3
    * - netlist check of the six cells
      - 0.1
-   * - ``signoff run`` of both configurations at five corners, the three faults included
-     - 3.2
+   * - ``signoff run`` of both configurations at five corners with the tt delay tables, the three faults included
+     - 4.7
    * - kit gate at the three shipped corners and admission at the two added ones
      - 0.2
    * - plain acceptance
      - 0.6
    * - unseen pairs, fixed subset at tt_025C_1v80, and dfrtp_1 at ss_n40C_1v60 and ss_n55C_1v60
-     - 3.4
+     - 3.6
+   * - STA of tests/cases/reset_sync with the rebuilt tt library, and its report compared with the committed one
+     - 0.0
    * - total
-     - 35.8
+     - 30.9
+
+The delay, slew, setup and hold part costs CI about 8 minutes on two cores, 16 core-minutes: the extracted run of the sample took 13.4 minutes against about 8.0 for the same constraint tables before (5.6 for dfrtp_1 and the extracted share of dlrtn_1's 4.6), so its 1148 delay runs took about 5.4, the signoff step grew from 3.2 to 4.7 minutes, pytest from 3.0 (4.1 in the run of f55ee18) to 4.3 minutes with the direct timing tests, and the STA step takes under 0.1 minutes. The ss_n55C_1v60 sample it replaced had cost 13.3 minutes.
