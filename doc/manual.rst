@@ -289,7 +289,7 @@ Each fault of the specification is a patch that signoff applies to a copy of the
 Continuous integration
 ----------------------
 
-``.ci/run`` installs the package into .venv, runs ``make test`` and prints the minutes of every step and then the list of unmet figures. CI is held under 80 core-minutes, 40 minutes on two cores. With dfrtp_1 at ss_n55C_1v60 added the run of commit 18c7b86 took 40.5 minutes, so dfrtp_1's plain run at tt was cut. The delay, slew, setup and hold tables then added their own fresh characterisation, the direct timing tests, a larger signoff run and the STA of reset_sync, so the sample was cut again: dfrtp_1 at ss_n55C_1v60 (13.3 minutes) is written from reports/data, as are the setup and hold tables of the sample cells, and the sample measures the delay tables of dfrtp_1 and dlrtn_1 afresh. The setup and hold bench is still run in CI by the direct timing tests, by signoff's arcs check at one point of every written table and by the unseen-pair subset of any written table. The minutes below are those of the run of commit 410c55b on a clean clone limited to two cores (``taskset -c 0,1``) on the development machine, 30.9 minutes or 62 core-minutes in all.
+``.ci/run`` installs the package into .venv, runs ``make test`` and prints the minutes of every step and then the list of unmet figures. CI is held under 80 core-minutes, 40 minutes on two cores. With dfrtp_1 at ss_n55C_1v60 added the run of commit 18c7b86 took 40.5 minutes, so dfrtp_1's plain run at tt was cut. The delay, slew, setup and hold tables then added their own fresh characterisation, the direct timing tests, a larger signoff run and the STA of reset_sync, so the sample was cut again: dfrtp_1 at ss_n55C_1v60 (13.3 minutes) is written from reports/data, as are the setup and hold tables of the sample cells, and the sample measures the delay tables of dfrtp_1 and dlrtn_1 afresh. While every setup and hold table stays left out, CI runs the setup and hold stimulus through its unit tests only (tests/test_timing_arcs.py), and the direct timing tests compare the committed values of one setup point of dfrtp_1 and one non-sequential point of dfbbn_2 with decks of their own. signoff's arcs check and the unseen-pair subset will judge those tables once they are written. The minutes below are those of the run of commit 410c55b on a clean clone limited to two cores (``taskset -c 0,1``) on the development machine, 30.9 minutes or 62 core-minutes in all.
 
 .. list-table::
    :header-rows: 1

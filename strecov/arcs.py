@@ -613,8 +613,7 @@ class Sequenced(Arc):
 
     def _clock_before(self):
         """a flop's clock rests before its active edge; a latch is open before it closes"""
-        closing_from = 0 if self.cell.closing_edge == "rise" else 1
-        return closing_from
+        return 0 if self.cell.closing_edge == "rise" else 1
 
     @property
     def _latch(self):

@@ -33,7 +33,7 @@ signoff is the sign-off of this project. It is configured in signoff/strecov.tom
 | command | use |
 |---|---|
 | `strecov extract CELL...` | `signoff extract` into build/extracted |
-| `strecov characterise CELL... --corner C --netlists extracted plain` | measure every table into reports/data (at an added corner, the classes that its admission allows) |
+| `strecov characterise CELL... --corner C --netlists extracted plain` | measure every table into reports/data (at an added corner, the classes that its admission allows); `--only KIND...` measures those kinds alone and replaces their tables in the existing file |
 | `strecov write CELL... --corner C` | Liberty from reports/data, the writer's only input |
 | `strecov report CELL... --corner C` | reports/C.md |
 | `strecov kit-gate CELL... --corner C` | median error against the kit per cell and arc class at the kit's points, from reports/data, at most 10% unless left out and listed |
