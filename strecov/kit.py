@@ -14,6 +14,7 @@ ADDED_CORNERS = ("ss_n55C_1v60", "ff_125C_1v95")
 
 CONSTRAINT_TYPE = re.compile(r"(recovery|removal|setup|hold|non_seq)_\w+|min_pulse_width")
 CONSTRAINT_TABLES = ("rise_constraint", "fall_constraint")
+DELAY_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
 _CORNER_NAME = re.compile(r"(?P<process>[a-z]+)_(?P<temperature>n?\d+)C_(?P<volts>\d+)v(?P<fraction>\d+)")
 _LIBRARY_FILE = re.compile(re.escape(PREFIX) + r"(?P<corner>.+?)(?P<variant>_ccsnoise)?\.lib")
@@ -280,18 +281,20 @@ def _table(table_group, where):
 
 
 @functools.lru_cache(maxsize=None)
-def _kit_tables(path, cell_name):
+def _timing_tables(path, cell_name, constraints):
+    """the constraint tables of a cell, or with constraints false its delay and slew tables"""
+    names = CONSTRAINT_TABLES if constraints else DELAY_TABLES
     tables = []
     for pin in _cell(path, cell_name).get_groups("pin"):
         pin_name = text_of(pin.args[0])
         for timing in pin.get_groups("timing"):
             where = f"{path} {cell_name} pin {pin_name}"
             timing_type = _single(timing, "timing_type", where)
-            if not CONSTRAINT_TYPE.fullmatch(timing_type):
+            if bool(CONSTRAINT_TYPE.fullmatch(timing_type)) != constraints:
                 continue
             related_pin = _single(timing, "related_pin", f"{where} {timing_type}")
             for table_group in timing.groups:
-                if table_group.group_name not in CONSTRAINT_TABLES:
+                if table_group.group_name not in names:
                     continue
                 index_1, index_2, values = _table(table_group, f"{where} {timing_type}")
                 tables.append(KitTable(pin=pin_name, related_pin=related_pin,
@@ -302,7 +305,7 @@ def _kit_tables(path, cell_name):
 
 def kit_tables(corner, cell_name):
     """constraint tables of the kit cell; their values serve comparison only"""
-    return list(_kit_tables(library_path(corner), _full_name(cell_name)))
+    return list(_timing_tables(library_path(corner), _full_name(cell_name), True))
 
 
 def constraint_index(corner, cell_name, pin, timing_type, table, related_pin=None):
@@ -359,33 +362,10 @@ def delay_loads(corner, cell_name, output="Q"):
 
 def tables_in(path, cell_name):
     """constraint tables of a cell in any Liberty file, such as one this project wrote"""
-    return list(_kit_tables.__wrapped__(Path(path), _full_name(cell_name)))
+    return list(_timing_tables.__wrapped__(Path(path), _full_name(cell_name), True))
 
-
-DELAY_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
-
-
-@functools.lru_cache(maxsize=None)
-def _delay_tables(path, cell_name):
-    tables = []
-    for pin in _cell(path, cell_name).get_groups("pin"):
-        pin_name = text_of(pin.args[0])
-        for timing in pin.get_groups("timing"):
-            where = f"{path} {cell_name} pin {pin_name}"
-            timing_type = _single(timing, "timing_type", where)
-            if CONSTRAINT_TYPE.fullmatch(timing_type):
-                continue
-            related_pin = _single(timing, "related_pin", f"{where} {timing_type}")
-            for table_group in timing.groups:
-                if table_group.group_name not in DELAY_TABLES:
-                    continue
-                index_1, index_2, values = _table(table_group, f"{where} {timing_type}")
-                tables.append(KitTable(pin=pin_name, related_pin=related_pin, timing_type=timing_type,
-                                       table=table_group.group_name, index_1=index_1, index_2=index_2,
-                                       values=values))
-    return tuple(tables)
 
 
 def delay_tables(corner, cell_name):
     """delay and slew tables of the kit cell (slews in ns by loads in pF); for index values and comparison only"""
-    return list(_delay_tables(library_path(corner), _full_name(cell_name)))
+    return list(_timing_tables(library_path(corner), _full_name(cell_name), False))

@@ -111,7 +111,7 @@ def _table_lines(cell, corner, extracted, compared, plain, tables):
     return lines
 
 
-def _delay_lines(cell, rows):
+def _delay_lines(rows):
     """the written delay arcs of a cell: grid, side states and the state written at the slowest point"""
     arcs = {}
     for row in rows:
@@ -318,7 +318,7 @@ def write(corner_name, cells, data_root, plain_figure=None):
                   "states is written at the worse of them, and the kit gate compares the value in the kit's own "
                   "state, so both are given.", ""]
         lines += _table_lines(cell, corner, extracted, compared, plain, tables)
-        lines += _delay_lines(cell, rows)
+        lines += _delay_lines(rows)
         lines += _capacitance_lines(cell, corner, extracted, plain)
     path = ROOT / "reports" / f"{corner.name}.md"
     path.write_text("\n".join(lines).rstrip() + "\n")
