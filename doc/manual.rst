@@ -254,7 +254,7 @@ Sign-off
 
 An arc class that misses the kit comparison is left out of lib/ while its rows stand on signoff/pending. A row ``project:arc:CELL/CORNER/TIMING_TYPE`` holds back that timing type of every pin, a row ending in ``min_pulse_width/PIN`` the pulse width of one pin, both tables of a clock pulse together, and a row ending in ``setup_rising/D`` or ``hold_falling/SCE`` the setup or hold of one constrained pin. The writer also takes ``TIMING_TYPE/PIN/RELATED_PIN`` for one timing group, which a delay arc that misses signoff's arcs check would use. The writer reads those rows, and the kit gate fails when a left-out class would now meet the bound, so that the row is taken off and the table written.
 
-``signoff run`` judges what was built. signoff/strecov.toml holds the written library and signoff/strecov_extracted.toml the extracted pair with its 10% goal. Only SIGNOFF PASS is signed off. The pulse definition differs from the one signoff assumes and is declared in ``[models] differs`` in both. The project's own kit gate (``strecov kit-gate``, strecov/kitgate.py) reads reports/data and holds the median error against the kit to 10% for every cell, arc class and shipped corner, at the kit's own points and in the kit's own side state. A class over 10% must be left out and listed, and a listed class that meets the bound fails the gate until it is written again. The report also gives, from signoff's reference table, the median of the written values at the kit's points. A pulse point is judged where the kit's width or ours is not floored, since two floored widths agree by construction. Ours is floored when its bisection flagged it, never by its value, because reports/data prints 2.5/0.6 as 4.166667. The kit's is floored when it lies within 0.01% of index/0.6, because the kit prints 16.6666666 at 9.9999999 ns. A class with no judged point is undecided and fails the gate. signoff also compares the points that the refined grid adds with the kit's table interpolated there, which counts the kit's interpolation error (its pulse tables run straight from 0.01 to 0.5 ns across the bend where the width becomes floored), so those entries are left out of the gate and of the histograms. signoff/pending lists every cell, corner, part and fault that is not built or not met, and never an accuracy gate. signoff's reference check compares only corners that the kit ships, so at the added corners it notes that it did not compare them. Each such corner stands on signoff/pending under a reason starting with 'tool:', and the unseen-pair gate and the admission rule stand in.
+``signoff run`` judges what was built. signoff/strecov.toml holds the written library and signoff/strecov_extracted.toml the extracted pair with its 10% goal. Only SIGNOFF PASS is signed off. The pulse definition differs from the one signoff assumes and is declared in ``[models] differs`` in both. The project's own kit gate (``strecov kit-gate``, strecov/kitgate.py) reads reports/data and holds the median error against the kit to 10% for every cell, arc class and shipped corner, at the kit's own points and in the kit's own side state. A class over 10% must be left out and listed, and a listed class that meets the bound fails the gate until it is written again. The report also gives, from signoff's reference table, the median of the written values at the kit's points. A pulse point is judged where the kit's width or ours is not floored, since two floored widths agree by construction. Ours is floored when its bisection flagged it, never by its value, because reports/data prints 2.5/0.6 as 4.166667. The kit's is floored when it lies within 0.01% of index/0.6, because the kit prints 16.6666666 at 9.9999999 ns. A class with no judged point is undecided and fails the gate. signoff also compares the points that the refined grid adds with the kit's table interpolated there, which counts the kit's interpolation error (its pulse tables run straight from 0.01 to 0.5 ns across the bend where the width becomes floored), so those entries are left out of the gate and of the histograms. signoff/pending lists every cell, corner, part and fault that is not built or not met, and never an accuracy gate. signoff's reference check compares only corners that the kit ships, and at the added corners it reports the check as not applicable, with that reason, which counts as a pass. No row stands for it on signoff/pending. There the unseen-pair gate is the accuracy gate, with the admission rule. A row whose reason starts with 'tool:' is kept for something signoff does wrong or cannot do for this design, as seen in its output.
 
 Faults
 ------

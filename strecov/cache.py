@@ -59,9 +59,14 @@ def key(deck_text, commands, version, section):
     return digest.hexdigest()
 
 
+def default_folder():
+    """build/cache, or the folder that STRECOV_CACHE names"""
+    return Path(os.environ.get("STRECOV_CACHE") or ROOT / "build/cache")
+
+
 class Cache:
     def __init__(self, folder=None):
-        self.folder = Path(folder or ROOT / "build/cache")
+        self.folder = Path(folder or default_folder())
 
     def path(self, digest):
         return self.folder / digest[:2] / f"{digest}.json"

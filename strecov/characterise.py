@@ -357,7 +357,7 @@ def bench_task(jobs, folder, cache_folder=None):
     return results
 
 
-def _order(job):
+def job_order(job):
     stored = -1 if job.stored is None else job.stored
     return (job.cell, job.netlist, job.family, job.kind, job.pin, job.level, stored, job.related, str(job.side))
 
@@ -386,7 +386,7 @@ def run_jobs(jobs, workers=None, progress=print, run_root=None, cache_folder=Non
     workers = workers or max(1, os.cpu_count() or 1)
     run_root = Path(run_root or ROOT / "build/run")
     groups = {}
-    for job in sorted(jobs, key=_order):
+    for job in sorted(jobs, key=job_order):
         groups.setdefault(_group(job), []).append(job)
     results = {}
     attempts = dict.fromkeys(groups, 0)
@@ -431,7 +431,7 @@ def run_jobs(jobs, workers=None, progress=print, run_root=None, cache_folder=Non
             if attempts[key] > 1:
                 raise CharacteriseError(f"a worker crashed twice on the {key[0].family} bench of {key[0].cell}")
         pending = broken
-    return [results[job] for job in sorted(jobs, key=_order)]
+    return [results[job] for job in sorted(jobs, key=job_order)]
 
 
 def _point(row):
@@ -558,14 +558,14 @@ def characterise(cells, corner_name, netlists, workers=None, progress=print, net
                                         "to measure")
         jobs.extend(planned)
     outcomes = run_jobs(jobs, workers, progress)
-    jobs = sorted(jobs, key=_order)
+    jobs = sorted(jobs, key=job_order)
 
     # points near the bend of each pulse table, in a second pass
     extra = [replace(job, index_1=points) for job, points in knee_points(jobs, outcomes, corner_name)]
     if extra:
         progress(f"{len(extra)} pulse jobs gain points below the floor")
         outcomes = outcomes + run_jobs(extra, workers, progress)
-        jobs = jobs + sorted(extra, key=_order)
+        jobs = jobs + sorted(extra, key=job_order)
     by_target = {}
     problems = []
     for job, (rows, errors, _) in zip(jobs, outcomes):

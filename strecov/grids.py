@@ -1,3 +1,8 @@
+# the bound between grid points, 5% or 2 ps, whichever is larger
+BOUND_PCT = 5.0
+BOUND_PS = 2.0
+
+
 def midpoints(index):
     return tuple((first + second) / 2 for first, second in zip(index, index[1:]))
 
@@ -100,7 +105,6 @@ def scan(rows, kit_index_1, kit_index_2, criterion="pushout"):
     bound) in ns, the kit's grid interpolated bilinearly.
     """
     from .interpolate import bilinear, linear
-    from .unseen import BOUND_PCT, BOUND_PS
 
     values = {(float(row["index_1"]), float(row["index_2"]) if row["index_2"] else None): float(row["value"])
               for row in rows if row["criterion"] == criterion}

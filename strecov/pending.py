@@ -6,8 +6,8 @@ ROOT = Path(__file__).resolve().parent.parent
 PATH = ROOT / "signoff/pending"
 
 # accuracy gates are never waived: a missed one fails CI instead of standing here
-ACCURACY_KEYS = ("*:goals:kit_median_error_*", "*:goals", "*:reference", "*:reference:*", "*:arcs",
-                 "*:arcs:*", "project:gate:*", "project:accuracy:*")
+ACCURACY_KEYS = ("*:goals:kit_median_error_*", "*:goals", "*:reference", "*:reference:*", "*:reference/*",
+                 "*:arcs", "*:arcs:*", "project:gate:*", "project:accuracy:*")
 
 
 class PendingError(RuntimeError):

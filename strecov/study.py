@@ -12,7 +12,7 @@ from pathlib import Path
 from . import kit, kitgate
 from .cells import CELLS
 from .cells import cell as find_cell
-from .characterise import COLUMNS, CharacteriseError, _order, conventions, plan_jobs, run_jobs
+from .characterise import COLUMNS, CharacteriseError, job_order, conventions, plan_jobs, run_jobs
 
 ROOT = Path(__file__).resolve().parent.parent
 STUDY_CORNERS = ("tt_025C_1v80", "ss_n40C_1v60", "ff_100C_1v95")
@@ -167,7 +167,7 @@ def run(corner_name, chosen, cells, workers, folder=FOLDER, progress=print):
     for entry in chosen:
         for name in cells:
             planned += [(entry.name, job) for job in _jobs(entry, corner.name, find_cell(name).name, extracted)]
-    jobs = sorted({job for _, job in planned}, key=_order)
+    jobs = sorted({job for _, job in planned}, key=job_order)
     # a cache of the study's own, emptied first, so that the cost it reports is that of every run
     cache = folder / "cache" / corner.name
     shutil.rmtree(cache, ignore_errors=True)

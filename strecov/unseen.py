@@ -6,14 +6,13 @@ from pathlib import Path
 
 from . import grids, kit, netlists
 from .cells import cell as find_cell
-from .characterise import (NON_SEQUENTIAL_KINDS, SEQUENCED_KINDS, Job, _order, arc_of, conventions, plan_jobs,
+from .characterise import (NON_SEQUENTIAL_KINDS, SEQUENCED_KINDS, Job, job_order, arc_of, conventions, plan_jobs,
                            run_jobs, worst_states)
+from .grids import BOUND_PCT, BOUND_PS
 from .interpolate import bilinear, linear
 from .writer import WRITTEN_CRITERION
 
 ROOT = Path(__file__).resolve().parent.parent
-BOUND_PCT = 5.0
-BOUND_PS = 2.0
 CI_CELLS = ("dfrtp_1", "dfrtp_4", "dfstp_2", "dfbbn_2", "sdfrtn_1", "dlrtn_1")
 # the CI subset judges setup, hold and the non-sequential checks of these cells only, to bound its run time
 TIMING_CI_CELLS = ("dfrtp_1", "dlrtn_1")
@@ -268,7 +267,7 @@ def run(cells, corner_name, lib_root, folder, subset, workers=None, main_entries
             jobs.extend(table_jobs)
             wanted.append((cell, table, first, second, table_jobs))
     outcomes = run_jobs(jobs, workers, progress=progress, run_root=folder / "run")
-    outcomes = dict(zip(sorted(jobs, key=_order), outcomes))
+    outcomes = dict(zip(sorted(jobs, key=job_order), outcomes))
     entries, problems = [], []
     for cell, table, first, second, table_jobs in wanted:
         values = []

@@ -8,7 +8,7 @@ import pytest
 from conftest import DFRTP, DLRTN
 from strecov import netlists
 from strecov.arcs import CONSTRAINT_LOAD
-from strecov.characterise import Job, _order, conventions, run_jobs
+from strecov.characterise import Job, job_order, conventions, run_jobs
 from test_direct import Wave
 
 pytestmark = pytest.mark.spice
@@ -121,7 +121,7 @@ def measured(extracted, tmp_path_factory):
     jobs = [replace(job, netlist_folder=str(extracted)) for job, *_ in CASES.values()]
     # the same point timed on Q, which the Q_N candidate must differ from
     jobs.append(replace(CASES["observe_q_n"][0], conventions=conventions(TT, DFBBN), netlist_folder=str(extracted)))
-    outcomes = dict(zip(sorted(jobs, key=_order), run_jobs(jobs, 2, progress=lambda line: None,
+    outcomes = dict(zip(sorted(jobs, key=job_order), run_jobs(jobs, 2, progress=lambda line: None,
                                                            run_root=tmp_path_factory.mktemp("run"))))
     values = {}
     for (name, (job, copy, output, sense, criterion, reference)), planned in zip(CASES.items(), jobs):

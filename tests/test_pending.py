@@ -93,6 +93,7 @@ def test_comments_and_blank_lines_are_skipped(tmp_path):
     "strecov:reference",
     "strecov:goals",
     "strecov:reference:tt_025C_1v80",
+    "project:tool:reference/ss_n55C_1v60",
     "strecov_extracted:arcs",
     "project:gate:kit",
     "project:accuracy:recovery",

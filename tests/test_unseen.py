@@ -239,11 +239,11 @@ def test_only_garbled_or_unmatched_fails(only, match):
 
 def _fake_runs(offsets, errors=()):
     """run_jobs without ngspice: each job's table value at its pair, plus offsets[(pin, stored)] ns"""
-    from strecov.characterise import _order, arc_of
+    from strecov.characterise import job_order, arc_of
 
     def run_jobs(jobs, workers=None, progress=print, run_root=None, cache_folder=None):
         outcomes = []
-        for job in sorted(jobs, key=_order):
+        for job in sorted(jobs, key=job_order):
             if (job.pin, job.stored) in errors:
                 outcomes.append(([], [f"{job.kind} {job.pin}: no bracket"], 1))
                 continue
