@@ -80,9 +80,9 @@ Every table keeps the index values of the same cell's table in that library and 
      - constrained pin (index_2, ns)
      - template
    * - recovery
-     - 0.01, 0.07125, 0.1325, 0.19375, 0.255, 0.3775, 0.5, 1.0, 1.25, 1.5
+     - 0.01, 0.07125, 0.1325, 0.19375, 0.255, 0.3775, 0.5, 0.75, 1.0, 1.25, 1.5
      - 0.01, 0.07125, 0.1325, 0.19375, 0.255, 0.5, 1.0, 1.25, 1.5
-     - vio_10_9_1
+     - vio_11_9_1
    * - removal
      - 0.01, 0.255, 0.5, 1.0, 1.5
      - 0.01, 0.255, 0.5, 1.0, 1.25, 1.5
@@ -92,7 +92,7 @@ Every table keeps the index values of the same cell's table in that library and 
      -
      - constraint_20_0_1
 
-The table gives the grid of the tt and ff libraries. The ss_n40C_1v60 library indexes 0.01, 2.5 and 5.0 ns, and the same rules give recovery 10 by 9 and removal 5 by 6 points on its index. Its first pulse interval, 0.01 to 1.255 ns, is cut into 16 steps of 78 ps, and once a pulse table is measured, each step whose lower end lies below the floor is cut again into steps no wider than 40 ps, because the bend where the width becomes floored lies among them. Above the floor the width is slew/0.6, a straight line that needs no point between. A pulse table therefore has its own index, and each of its side states is measured on it.
+The table gives the grid of the tt and ff libraries. The ss_n40C_1v60 library indexes 0.01, 2.5 and 5.0 ns, and the same rules give recovery 11 by 9 and removal 5 by 6 points on its index. Its first pulse interval, 0.01 to 1.255 ns, is cut into 16 steps of 78 ps, and once a pulse table is measured, each step whose lower end lies below the floor is cut again into steps no wider than 40 ps, because the bend where the width becomes floored lies among them. Above the floor the width is slew/0.6, a straight line that needs no point between. A pulse table therefore has its own index, and each of its side states is measured on it.
 
 Recovery bends most at large constrained slews, where it comes near zero and the 2 ps bound holds, and a pulse width bends where it becomes floored at slew/0.6, below 0.255 ns. The midpoint scan (``python -m strecov.gridscan``, reports/grids_tt_025C_1v80.md) shows that the kit's three points miss 5% or 2 ps between points in both intervals of both axes of the recovery and removal tables, and in the first interval of the pulse tables. The further points were added where the unseen-pair gate still found misses. Recovery at large constrained slews is nearly flat in the related slew up to about 0.08 ns and then falls, and at small related slews it bends in the constrained slew below about 0.1 ns, so the first interval of both recovery axes is cut into four equal steps. Sweeps along each axis for the six cells at tt put the worst error between these points at 0.65 (related) and 0.83 (constrained) of the bound.
 

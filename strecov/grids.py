@@ -62,7 +62,10 @@ def table_index(timing_type, index_1, index_2):
     unseen-pair gate found 4.3 ps between points on dfrtp_1 recovery at
     (0.3775, 1.25) and 3.3 ps on dfrtp_4 at (1.25, 1.25), and with the last
     constrained interval halved again still 4.3 ps at (0.3775, 1.375), so
-    recovery also halves again the second and the last related interval.
+    recovery halved again the second and the last related interval. At
+    ff_125C_1v95 the middle one then left dfrtp_1 at (0.6162, 1.4447) 3.4 ps
+    from a direct run against 2 ps (about 1.7 ps with it halved), so recovery
+    halves again every related interval but the first.
     """
     first, second = refined(index_1), refined(index_2)
     # setup is taken through the clock edge as recovery is, hold and the
@@ -76,7 +79,7 @@ def table_index(timing_type, index_1, index_2):
     if timing_type.startswith(("recovery", "removal")) and len(second) > 1:
         second = _halve(second, [len(second) - 2])
     if timing_type.startswith("recovery") and len(first) > 2:
-        first = _halve(first, [1, len(first) - 2])
+        first = _halve(first, range(1, len(first) - 1))
         first = _subdivide(first, 0, RECOVERY_FIRST_STEPS)
     if timing_type.startswith("recovery") and len(second) > 2:
         second = _subdivide(second, 0, RECOVERY_FIRST_STEPS)
@@ -87,6 +90,13 @@ def unseen(index):
     """off-grid slews the gate judges: the middle of the first, the second and the last interval"""
     middle = midpoints(index)
     return tuple(sorted({middle[0], middle[min(1, len(middle) - 1)], middle[-1]}))
+
+
+def widest(index):
+    """the middle of the widest interval, the first of equal ones"""
+    middle = midpoints(index)
+    widths = [round(second - first, 12) for first, second in zip(index, index[1:])]
+    return middle[widths.index(max(widths))]
 
 
 def interval_of(index, value):

@@ -21,10 +21,17 @@ JUDGED_TYPES = ("recovery", "removal", "min_pulse_width", "setup", "hold", "non_
 CSV_COLUMNS = ("cell", "pin", "timing_type", "table", "first", "second", "direct", "interpolated", "error_ps",
                "bound_ps", "verdict")
 
-# a slew pair where an independent bench found the table 6.7 ps from a direct
-# run against a 5.5 ps bound, before recovery gained points in its first interval
+# Slew pairs where an independent bench found a table off by more than the
+# bound, by table and corner. At tt_025C_1v80 dfrtp_1 recovery was 6.7 ps from
+# a direct run at (0.1516, 1.4992) against a 5.5 ps bound, before recovery
+# gained points in its first interval, and that pair is judged at every corner
+# it was judged at before. At ff_125C_1v95 the table gave 0.0001 ns at
+# (0.6162, 1.4447) against -0.0059 ns, where 2 ps is allowed.
+_DFRTP_1_RECOVERY = ("dfrtp_1", "RESET_B", "recovery_rising", "rise_constraint")
 FIXED_PAIRS = {
-    ("dfrtp_1", "RESET_B", "recovery_rising", "rise_constraint"): ((0.1516, 1.4992),),
+    **{(*_DFRTP_1_RECOVERY, corner): ((0.1516, 1.4992),)
+       for corner in ("tt_025C_1v80", "ss_n40C_1v60", "ff_100C_1v95", "ss_n55C_1v60")},
+    (*_DFRTP_1_RECOVERY, "ff_125C_1v95"): ((0.1516, 1.4992), (0.6162, 1.4447)),
 }
 
 
@@ -103,6 +110,23 @@ def _timing_jobs(table, planned):
 
 def _table_key(cell, table):
     return (cell.short, table.pin, table.timing_type, table.table)
+
+
+def fixed_pairs(cell, table, corner_name):
+    return FIXED_PAIRS.get((*_table_key(cell, table), corner_name), ())
+
+
+def around(table, pair):
+    """the grid points of a 2-D table at the corners of the cell that holds an off-grid pair"""
+    first, second = pair
+    if second is None or not table.index_2:
+        return ()
+    try:
+        low, high = grids.interval_of(table.index_1, first), grids.interval_of(table.index_2, second)
+    except ValueError:
+        raise GateError(f"{table.timing_type} of {table.pin}: ({first:g}, {second:g}) is no off-grid pair") from None
+    return tuple((table.index_1[row], table.index_2[column], table.values[row][column])
+                 for row in (low, low + 1) for column in (high, high + 1))
 
 
 def selected(table, only):
@@ -192,12 +216,13 @@ def _floored_flags(cell, corner_name, table, data_root):
 def targets(cell_name, corner_name, lib_root, subset, main_entries=None, data_root=None, only=()):
     """(written table, slew pair) for every pair the gate runs
 
-    The main job takes the first, second and last interval of each axis of a
-    2-D table in every combination, and every interval of a 1-D table. The CI
-    subset takes the first and last interval of both axes of a 2-D table, and
-    of a pulse table the interval where the main job found the largest error
-    and the interval above the last point below the floor. Of the setup, hold
-    and non-sequential tables it takes those of TIMING_CI_CELLS only.
+    The main job takes the first, second, widest and last interval of each
+    axis of a 2-D table in every combination, and every interval of a 1-D
+    table. The CI subset takes the first and last interval of both axes of a
+    2-D table, and of a pulse table the interval where the main job found the
+    largest error and the interval above the last point below the floor. Of
+    the setup, hold and non-sequential tables it takes those of
+    TIMING_CI_CELLS only. Both add the table's fixed pairs at the corner.
     """
     cell = find_cell(cell_name)
     path = lib_root / corner_name / f"{cell.short}.lib"
@@ -213,6 +238,10 @@ def targets(cell_name, corner_name, lib_root, subset, main_entries=None, data_ro
             firsts, seconds = grids.unseen(table.index_1), grids.unseen(table.index_2)
             if subset:
                 firsts, seconds = (firsts[0], firsts[-1]), (seconds[0], seconds[-1])
+            else:
+                # a middle interval of an axis is judged where it is widest
+                firsts = tuple(sorted(set(firsts) | {grids.widest(table.index_1)}))
+                seconds = tuple(sorted(set(seconds) | {grids.widest(table.index_2)}))
             pairs = [(first, second) for first in firsts for second in seconds]
         else:
             middles = grids.midpoints(table.index_1)
@@ -225,7 +254,7 @@ def targets(cell_name, corner_name, lib_root, subset, main_entries=None, data_ro
                 if above is not None:
                     numbers.add(above)
             pairs = [(middles[number], None) for number in sorted(numbers)]
-        pairs += [pair for pair in FIXED_PAIRS.get(_table_key(cell, table), ()) if pair not in pairs]
+        pairs += [pair for pair in fixed_pairs(cell, table, corner_name) if pair not in pairs]
         found.extend((table, pair) for pair in pairs)
     if not found:
         raise GateError(f"{path} holds no constraint table" + (f" of {', '.join(only)}" if only else ""))
@@ -247,8 +276,14 @@ def run(cells, corner_name, lib_root, folder, subset, workers=None, main_entries
         cell = find_cell(name)
         rules = conventions(corner.name, cell.name)
         planned = None
-        for table, (first, second) in targets(cell.name, corner.name, lib_root, subset, main_entries,
-                                              data_root, only):
+        chosen = [(table, pair, "unseen") for table, pair in
+                  targets(cell.name, corner.name, lib_root, subset, main_entries, data_root, only)]
+        # the main job runs a fixed pair's four grid points too, to tell the bench from the interpolation
+        for table, pair, _ in list(chosen):
+            if not subset and pair in fixed_pairs(cell, table, corner.name):
+                chosen += [(table, (first, second), "grid") for first, second, _ in around(table, pair)
+                           if (table, (first, second), "grid") not in chosen]
+        for table, (first, second), role in chosen:
             index_1, index_2 = (first * 1e-9,), () if second is None else (second * 1e-9,)
             if timing_table(table):
                 # the characteriser's own jobs, so that the direct runs use its bench and side states
@@ -265,11 +300,11 @@ def run(cells, corner_name, lib_root, folder, subset, workers=None, main_entries
                                   stored=stored)
                               for level, stored in states]
             jobs.extend(table_jobs)
-            wanted.append((cell, table, first, second, table_jobs))
+            wanted.append((cell, table, first, second, table_jobs, role))
     outcomes = run_jobs(jobs, workers, progress=progress, run_root=folder / "run")
     outcomes = dict(zip(sorted(jobs, key=job_order), outcomes))
-    entries, problems = [], []
-    for cell, table, first, second, table_jobs in wanted:
+    entries, grid_entries, problems = [], [], []
+    for cell, table, first, second, table_jobs, role in wanted:
         values = []
         for job in table_jobs:
             rows, errors, _ = outcomes[job]
@@ -280,21 +315,82 @@ def run(cells, corner_name, lib_root, folder, subset, workers=None, main_entries
             interpolated = bilinear(table.index_1, table.index_2, table.values, first, second)
         else:
             interpolated = linear(table.index_1, table.values[0], first)
-        entries.append(Entry(cell.short, table.pin, table.timing_type, table.table, first, second, direct,
-                             interpolated))
+        found = Entry(cell.short, table.pin, table.timing_type, table.table, first, second, direct, interpolated)
+        (grid_entries if role == "grid" else entries).append(found)
     if problems:
         raise GateError("direct runs without a result:\n  " + "\n  ".join(problems))
-    return entries
+    return entries, grid_entries
 
 
-def write_report(entries, path, command, subset=False):
+def apart(entry, grid_entries):
+    """(direct runs at the four grid points around an off-grid pair, their bilinear value at the pair)
+
+    The difference between the pair's direct run and the bilinear value of the
+    direct runs around it is the part of its error that lies between grid
+    points; the difference of each grid point from the table is the bench's.
+    """
+    if entry.second is None:
+        raise GateError(f"{entry.cell} {entry.timing_type} of {entry.pin}: a 1-D table has no cell around a pair")
+    points = {(grid.first, grid.second): grid for grid in grid_entries
+              if (grid.cell, grid.pin, grid.timing_type, grid.table) ==
+              (entry.cell, entry.pin, entry.timing_type, entry.table)}
+    firsts = sorted({first for first, _ in points})
+    seconds = sorted({second for _, second in points})
+    low_1 = [value for value in firsts if value < entry.first]
+    high_1 = [value for value in firsts if value > entry.first]
+    low_2 = [value for value in seconds if value < entry.second]
+    high_2 = [value for value in seconds if value > entry.second]
+    if not (low_1 and high_1 and low_2 and high_2):
+        raise GateError(f"{entry.cell} {entry.timing_type} of {entry.pin} at ({entry.first:g}, {entry.second:g}): "
+                        "no direct run at the grid points around it")
+    index_1, index_2 = (low_1[-1], high_1[0]), (low_2[-1], high_2[0])
+    try:
+        cell = [[points[(first, second)] for second in index_2] for first in index_1]
+    except KeyError as missing:
+        raise GateError(f"{entry.cell} {entry.timing_type} of {entry.pin}: no direct run at the grid point "
+                        f"{missing}") from None
+    if any(grid.direct is None for row in cell for grid in row):
+        raise GateError(f"{entry.cell} {entry.timing_type} of {entry.pin}: a grid point has no direct run")
+    value = bilinear(index_1, index_2, [[grid.direct for grid in row] for row in cell], entry.first, entry.second)
+    return [grid for row in cell for grid in row], value
+
+
+def _fixed_lines(entries, grid_entries, corner_name):
+    lines = []
+    for entry in entries:
+        fixed = FIXED_PAIRS.get((entry.cell, entry.pin, entry.timing_type, entry.table, corner_name), ())
+        if entry.second is None or (entry.first, entry.second) not in fixed:
+            continue
+        grid, value = apart(entry, grid_entries)
+        lines += [f"### {entry.cell} {entry.timing_type} of {entry.pin}, {entry.table}, at "
+                  f"({entry.first:g}, {entry.second:g})", "",
+                  "| related slew | constrained slew | direct (ns) | table (ns) | direct less table (ps) |",
+                  "|---|---|---|---|---|"]
+        for point in grid:
+            lines.append(f"| {point.first:g} | {point.second:g} | {point.direct:.4f} | {point.interpolated:.4f} | "
+                         f"{(point.direct - point.interpolated) * 1e3:+.1f} |")
+        lines += [f"| {entry.first:g} | {entry.second:g} | {entry.direct:.4f} | {entry.interpolated:.4f} | "
+                  f"{(entry.direct - entry.interpolated) * 1e3:+.1f} |", "",
+                  f"Interpolated bilinearly, the direct runs at the four grid points give {value:.4f} ns at the "
+                  f"pair, so {(entry.direct - value) * 1e3:+.1f} ps of the pair's direct value lies between grid "
+                  f"points, and the direct runs sit {min(point.direct - point.interpolated for point in grid) * 1e3:+.1f} "
+                  f"to {max(point.direct - point.interpolated for point in grid) * 1e3:+.1f} ps from the table at "
+                  "the grid points.", ""]
+    if lines:
+        lines = ["## Fixed pairs and the grid points around them", "",
+                 "Around each fixed pair of a 2-D table the gate also runs the direct bisection at the four grid "
+                 "points of the table's cell that holds it. These runs are reported, not judged.", ""] + lines
+    return lines
+
+
+def write_report(entries, path, command, subset=False, grid_entries=(), corner_name=None):
     worst, misses = judge(entries)
     chosen = ("the first and the last interval of each axis of a 2-D table, and of a pulse table the interval "
               "with the largest error in the main job's table and the interval just above the last point "
               f"below the floor (of the setup, hold and non-sequential tables only those of "
               f"{' and '.join(TIMING_CI_CELLS)})" if subset else
-              "the first, the second and the last interval of each axis of a 2-D table in every combination, "
-              "and every interval of a 1-D table")
+              "the first, the second, the widest and the last interval of each axis of a 2-D table in every "
+              "combination, and every interval of a 1-D table")
     lines = [f"# Constraints at unseen slew pairs", "",
              f"Generated by `{command}` (strecov/unseen.py). Each written table is interpolated bilinearly "
              f"at slew pairs off its grid, in the middle of {chosen}, and compared with a direct bisection "
@@ -312,9 +408,10 @@ def write_report(entries, path, command, subset=False):
     lines += ["", f"Worst: {worst.cell} {worst.timing_type} of {worst.pin} ({worst.table}) at "
               f"({worst.first:g}, {'' if worst.second is None else f'{worst.second:g}'}), "
               f"{worst.error * 1e3:.1f} ps against {worst.bound * 1e3:.1f} ps. "
-              f"{len(misses)} of {len(entries)} pairs miss."]
+              f"{len(misses)} of {len(entries)} pairs miss.", ""]
+    lines += _fixed_lines(entries, grid_entries, corner_name)
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text("\n".join(lines) + "\n")
+    path.write_text("\n".join(lines).rstrip("\n") + "\n")
     return worst, misses
 
 
@@ -357,9 +454,9 @@ def main(argv=None):
     command = "strecov unseen " + " ".join(argv if argv is not None else sys.argv[1:])
     try:
         main_entries = read_entries(main_table) if arguments.ci else None
-        entries = run(cells, arguments.corner, Path(arguments.lib), folder, arguments.ci, arguments.workers,
-                      main_entries, data_root, only=tuple(arguments.only))
-        worst, misses = write_report(entries, report, command, arguments.ci)
+        entries, grid_entries = run(cells, arguments.corner, Path(arguments.lib), folder, arguments.ci,
+                                    arguments.workers, main_entries, data_root, only=tuple(arguments.only))
+        worst, misses = write_report(entries, report, command, arguments.ci, grid_entries, arguments.corner)
         write_entries(entries, table)
     except (GateError, kit.KitError, netlists.NetlistError) as error:
         print(f"unseen pairs: {error}", file=sys.stderr)

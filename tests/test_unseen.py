@@ -258,7 +258,8 @@ def _run(monkeypatch, tmp_path, cell, offsets, errors=(), corner="tt_025C_1v80",
     from strecov import netlists, unseen
     monkeypatch.setattr(netlists, "extract", lambda cells, folder: None)
     monkeypatch.setattr(unseen, "run_jobs", _fake_runs(offsets, errors))
-    return unseen.run([cell], corner, CASES, tmp_path, False, 1, progress=lambda text: None, only=only)
+    entries, _ = unseen.run([cell], corner, CASES, tmp_path, False, 1, progress=lambda text: None, only=only)
+    return entries
 
 
 @pytest.mark.parametrize("offset, passes", [(0.00199, True), (0.00201, False), (-0.00199, True), (-0.00201, False)])
@@ -429,3 +430,84 @@ def test_scan_command_reports_the_new_classes(tmp_path, capsys):
     assert "| dfrtp_1 | D | CLK | setup_rising | rise_constraint |" in text
     assert "- setup: index_1 1; index_2 1" in text
     assert "- hold:" not in text
+
+
+# fixed pairs by table and corner, and the grid points around them
+
+def test_widest_interval_is_the_first_of_equal_ones_in_both_orders():
+    assert grids.widest((0.01, 0.1, 0.6, 0.7)) == pytest.approx(0.35)
+    assert grids.widest((0.01, 0.5, 0.6, 0.7)) == pytest.approx(0.255)
+    assert grids.widest((0.0, 0.5, 0.7, 1.2)) == pytest.approx(0.25)
+
+
+def test_main_job_judges_the_widest_middle_interval():
+    chosen = _chosen(targets("dfrtp_1", "ff_125C_1v95", CASES, False))
+    firsts = {first for first, _ in chosen[("RESET_B", "recovery_rising", "rise_constraint")]}
+    # 0.2 to 0.7 ns is neither the first, the second nor the last interval
+    assert sorted(round(first, 9) for first in firsts) == [0.055, 0.15, 0.1516, 0.45, 0.6162, 1.25]
+
+
+def test_fixed_pair_is_judged_at_its_own_corner_only():
+    from strecov.unseen import FIXED_PAIRS
+    key = ("dfrtp_1", "RESET_B", "recovery_rising", "rise_constraint")
+    assert (0.6162, 1.4447) in FIXED_PAIRS[(*key, "ff_125C_1v95")]
+    assert (0.6162, 1.4447) not in FIXED_PAIRS[(*key, "tt_025C_1v80")]
+    here = _chosen(targets("dfrtp_1", "ff_125C_1v95", CASES, False))[key[1:]]
+    there = _chosen(targets("dfrtp_1", "tt_025C_1v80", CASES, False))[key[1:]]
+    assert (0.6162, 1.4447) in here and (0.1516, 1.4992) in here
+    assert (0.6162, 1.4447) not in there and (0.1516, 1.4992) in there
+    # the CI subset keeps the fixed pairs of its corner as well
+    subset = _chosen(targets("dfrtp_1", "ff_125C_1v95", CASES, True, []))[key[1:]]
+    assert (0.6162, 1.4447) in subset
+
+
+def _case_recovery():
+    from strecov import kit
+    tables = kit.tables_in(CASES / "ff_125C_1v95" / "dfrtp_1.lib", "sky130_fd_sc_hd__dfrtp_1")
+    return next(table for table in tables if table.timing_type == "recovery_rising")
+
+
+def test_grid_points_around_a_pair():
+    from strecov.unseen import around
+    table = _case_recovery()
+    assert around(table, (0.6162, 1.4447)) == ((0.2, 1.25, -0.068), (0.2, 1.5, -0.016),
+                                               (0.7, 1.25, -0.075), (0.7, 1.5, -0.022))
+    assert around(table, (0.6162, None)) == ()
+    with pytest.raises(GateError, match="no off-grid pair"):
+        around(table, (0.7, 1.4447))
+
+
+def test_the_pair_split_into_bench_and_interpolation_by_hand():
+    from strecov.unseen import apart
+    # direct runs 1 ps above the table at every grid point, and 4 ps below its bilinear value at the pair
+    grid = [Entry("dfrtp_1", "RESET_B", "recovery_rising", "rise_constraint", first, second, value + 0.001, value)
+            for first, second, value in ((0.2, 1.25, -0.068), (0.2, 1.5, -0.016), (0.7, 1.25, -0.075),
+                                         (0.7, 1.5, -0.022))]
+    pair = entry(-0.030, 0.0, "RESET_B")
+    pair = Entry(pair.cell, pair.pin, pair.timing_type, pair.table, 0.45, 1.375, -0.030, -0.0445)
+    points, value = apart(pair, grid)
+    # by hand: halfway on both axes, (-0.068 - 0.016 - 0.075 - 0.022) / 4 + 0.001 = -0.04425
+    assert value == pytest.approx(-0.04425, abs=1e-9)
+    assert len(points) == 4
+    with pytest.raises(GateError, match="grid point"):
+        apart(pair, grid[:3])
+    with pytest.raises(GateError, match="1-D"):
+        apart(Entry("dfrtp_1", "CLK", "min_pulse_width", "rise_constraint", 0.3, None, 0.2, 0.2), grid)
+
+
+def test_report_gives_the_fixed_pair_beside_its_grid_points(tmp_path):
+    from strecov.unseen import write_report
+    grid = [Entry("dfrtp_1", "RESET_B", "recovery_rising", "rise_constraint", first, second, value, value)
+            for first, second, value in ((0.5, 1.25, -0.0302), (0.5, 1.5, 0.0166), (1.0, 1.25, -0.0555),
+                                         (1.0, 1.5, -0.0104))]
+    pair = Entry("dfrtp_1", "RESET_B", "recovery_rising", "rise_constraint", 0.6162, 1.4447, -0.0034, 0.0001)
+    path = tmp_path / "report.md"
+    worst, misses = write_report([pair], path, "strecov unseen", False, grid, "ff_125C_1v95")
+    text = path.read_text()
+    assert misses == [pair]
+    assert "## Fixed pairs and the grid points around them" in text
+    assert "| 0.6162 | 1.4447 | -0.0034 | 0.0001 | -3.5 |" in text
+    assert "| 1 | 1.5 | -0.0104 | -0.0104 | +0.0 |" in text
+    # the same pair at another corner is no fixed pair there
+    write_report([pair], path, "strecov unseen", False, grid, "tt_025C_1v80")
+    assert "Fixed pairs" not in path.read_text()
