@@ -1,4 +1,4 @@
-# the main job characterises CELLS at CORNERS and writes lib/; make test is what CI runs
+# the main job (make lib) characterises CELLS at every corner and writes lib/; make test is what CI runs
 
 PYTHON ?= python3
 VENV := .venv
@@ -19,7 +19,7 @@ DATA ?= reports/data
 PLAIN_DATA ?= $(DATA)
 CONFIGS := signoff/strecov.toml signoff/strecov_extracted.toml
 
-.PHONY: lib test extract characterise write signoff kit-gate admission netlist-check plain-acceptance report \
+.PHONY: lib studies cell test extract characterise write signoff kit-gate admission netlist-check plain-acceptance report \
         unseen unseen-ci grid-scan histograms conventions load-study corners bench sample fault-lib sta clean
 
 $(VENV)/installed: pyproject.toml
@@ -33,10 +33,17 @@ extract: $(VENV)/installed
 
 # the plain netlists are the acceptance run at tt only; an added corner measures what its admission allows
 characterise: extract
-	$(STRECOV) characterise $(CELLS) --corner $(CORNER) --netlists extracted plain --workers $(WORKERS) --data $(DATA)
+	$(STEP) characterise-$(CORNER) \
+	    $(STRECOV) characterise $(CELLS) --corner $(CORNER) --netlists extracted plain --workers $(WORKERS) --data $(DATA)
 	set -e; for corner in $(VALIDATION) $(ADDED); do \
-	    $(STRECOV) characterise $(CELLS) --corner $$corner --netlists extracted --workers $(WORKERS) --data $(DATA); \
+	    $(STEP) characterise-$$corner \
+	        $(STRECOV) characterise $(CELLS) --corner $$corner --netlists extracted --workers $(WORKERS) --data $(DATA); \
 	done
+
+# one cell at one corner: its measurements into DATA and its Liberty into build/lib
+cell: extract
+	$(STRECOV) characterise $(CELL) --corner $(AT) --workers $(WORKERS) --data $(DATA)
+	$(STRECOV) write $(CELL) --corner $(AT) --data $(DATA) --lib build/lib
 
 # lib/ holds the committed library, build/lib the copy that signoff's rebuilt check compares with it
 write: $(VENV)/installed
@@ -70,7 +77,7 @@ report: $(VENV)/installed
 # direct runs at slew pairs off every written grid, and the fixed subset CI runs
 unseen: $(VENV)/installed
 	set -e; for corner in $(ALL_CORNERS); do \
-	    $(VENV)/bin/python -m strecov.unseen $(CELLS) --corner $$corner --workers $(WORKERS) \
+	    $(STEP) unseen-$$corner $(VENV)/bin/python -m strecov.unseen $(CELLS) --corner $$corner --workers $(WORKERS) \
 	        --report reports/unseen_$$corner.md; \
 	done
 
@@ -97,10 +104,15 @@ conventions: extract
 corners: $(VENV)/installed
 	$(VENV)/bin/python -m strecov.corners
 
+# the studies that chose the conventions are not part of it: their committed results are the reports' inputs
 lib: characterise write
 	set -e; for corner in $(ALL_CORNERS); do $(STRECOV) write $(CELLS) --corner $$corner --data $(DATA) --lib lib; done
-	$(MAKE) netlist-check signoff kit-gate admission plain-acceptance unseen grid-scan histograms load-study conventions report
+	$(MAKE) netlist-check signoff kit-gate admission plain-acceptance unseen grid-scan histograms report
 	$(PYTHON) sta/reset_sync.py build/lib/$(CORNER) --pending signoff/pending
+
+# the load and convention studies, hours of core time; they rewrite reports/data/CORNER/load_study.csv and
+# reports/conventions_tt_025C_1v80.md, which the reports read
+studies: load-study conventions
 
 # CI characterises a sample afresh at tt: the constraint, capacitance and delay tables of dlrtn_1 and
 # dfrtp_1 (dlrtn_1 on the plain netlist too). Their setup and hold tables, dfrtp_1's plain run, its run at
