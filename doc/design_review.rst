@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-strecov characterises the recovery, removal and minimum pulse width of sky130_fd_sc_hd flops and a latch with ngspice, and its design was checked against worked cases before it was built. Each row of the table below gives a failing case found in that review, its severity, the fix or the reason there is none, and the test or run that covers it. Rows R1 to R15 come from the review of the architecture, S1 and S2 from a second review of the revised design with the written library on extracted netlists, T1 to T5 from a review of the revision made after the six cells were characterised at tt, and U1 to U3 from a review of side-state constraints tried in OpenSTA 3.1.0.
+strecov characterises the recovery, removal and minimum pulse width of sky130_fd_sc_hd flops and a latch with ngspice, and its design was checked against worked cases before it was built. Each row of the table below gives a failing case found in that review, its severity, the fix or the reason there is none, and the test or run that covers it. Rows R1 to R15 come from the review of the architecture, S1 and S2 from a second review of the revised design with the written library on extracted netlists, T1 to T5 from a review of the revision made after the six cells were characterised at tt, U1 to U3 from a review of side-state constraints tried in OpenSTA 3.1.0, V1 to V4 from a review of the first five corners that ran independent benches against the written tables, and W1 to W5 from a review of the plan revision that followed it.
 
 .. list-table::
    :header-rows: 1
@@ -31,7 +31,7 @@ strecov characterises the recovery, removal and minimum pulse width of sky130_fd
      - The kit's 3x3 grids break the bound between points. Bilinear interpolation of dfrtp_1 recovery at tt with RESET_B at 1.5 ns is 41 ps off at CLK 1.0 ns where 7 ps is allowed, and dlrtn_1 setup misses by a factor of 14.
      - high
      - A midpoint scan at tt and ss_n55C_1v60 decides which tables gain points, the kit's points are kept and the refined templates are committed. Brackets are seeded from neighbouring points and bisection stops at 0.5 ps.
-     - Every interval of the kit's grid is halved at tt, the midpoint scan in ``reports/grids_tt_025C_1v80.md`` showing the need. Where the unseen-pair gate still found misses, recovery halves again its second and last related intervals and recovery and removal their last constrained interval, and pulse tables cut 0.01 to 0.255 ns into 16 steps (``strecov/grids.py``). The gate first skipped the first interval of each axis, where dfrtp_1 recovery at (0.1516, 1.4992) missed by 7.1 ps against 5.4 ps, so recovery now cuts the first interval of both axes into four steps. All 254 pairs of ``reports/unseen_tt_025C_1v80.md`` pass, first intervals and that pair included; CI runs a fixed subset. ``tests/test_interpolate.py`` and ``tests/test_unseen.py`` test the interpolation and the bounds. The ss_n55C_1v60 scan waits for that corner.
+     - Every interval of the kit's grid is halved at tt, the midpoint scan in ``reports/grids_tt_025C_1v80.md`` showing the need. Where the unseen-pair gate still found misses, recovery halves again every related interval but the first (the middle one since V2) and recovery and removal their last constrained interval, and pulse tables cut 0.01 to 0.255 ns into 16 steps (``strecov/grids.py``). The gate first skipped the first interval of each axis, where dfrtp_1 recovery at (0.1516, 1.4992) missed by 7.1 ps against 5.4 ps, so recovery now cuts the first interval of both axes into four steps. All 254 pairs of ``reports/unseen_tt_025C_1v80.md`` pass, first intervals and that pair included; CI runs a fixed subset. ``tests/test_interpolate.py`` and ``tests/test_unseen.py`` test the interpolation and the bounds. The ss_n55C_1v60 scan waits for that corner.
    * - R5
      - The kit draws its AGAUSS values when the deck is parsed, which made 200 reference samples cost 200 model loads (about 24 core-minutes). Two independent 200-sample sigmas also differ by 0.071 sigma of noise, and at a sigma of 10 to 20 ps that leaves the 1 ps bound to chance.
      - high
@@ -137,3 +137,48 @@ strecov characterises the recovery, removal and minimum pulse width of sky130_fd
      - medium
      - With one group the readers see one table again. The kit gate reads reports/data and compares the value in the kit's state as its own figure, apart from signoff's reference table.
      - ``tests/test_kitgate.py::test_kit_state_and_written_worse_state_in_both_orders`` and ``make kit-gate`` in CI.
+   * - V1
+     - signoff/pending held two rows starting with 'tool:' for the reference check at ss_n55C_1v60 and ff_125C_1v95. signoff reports that check as not applicable, with its reason, at a corner the kit does not ship, which is no fault of the command, and a row that can never close would hold every release.
+     - medium
+     - The rows are gone. A 'tool:' row is kept for what signoff does wrong or cannot do for this design, as seen in its output. A row that names the reference check of a corner counts as an accuracy gate on the list and fails it.
+     - ``tests/test_pending.py::test_accuracy_row_fails`` with the key ``project:tool:reference/ss_n55C_1v60``, and ``python -m strecov.pending`` in CI.
+   * - V2
+     - A random off-grid pair at ff_125C_1v95, dfrtp_1 recovery at CLK 0.6162 ns and RESET_B 1.4447 ns. The table gave 0.0001 ns and an independent bench -0.0059 ns, where 2 ps is allowed, and about 3.5 ps of the miss lay between grid points. The project's own direct run gave -0.0034 ns, 3.4 ps off, with its runs at the four grid points within 0.3 ps of the table, so the miss lay between points. The unseen-pair gate had never judged that related interval (0.5 to 1.0 ns).
+     - medium
+     - FIXED_PAIRS of strecov/unseen.py is keyed by table and corner and holds the pair at ff_125C_1v95, and the main job runs the direct bisection at the four grid points around each fixed pair and reports it beside the table. Recovery halves again its middle related interval (0.75 ns on the tt and ff grids) at every corner, and the main job's gate also takes the middle of the widest interval of each axis of a 2-D table.
+     - ``reports/unseen_ff_125C_1v95.md`` from ``make unseen``. ``tests/test_unseen.py::test_fixed_pair_is_judged_at_its_own_corner_only``, ``test_main_job_judges_the_widest_middle_interval`` and ``test_the_pair_split_into_bench_and_interpolation_by_hand``.
+   * - V3
+     - The plain row blamed missing diffusion and wiring alike. With junctions estimated from the kit's layout rules, dfrtp_1 recovery moved only from 64.9% to 51.8%, and the extracted netlist with its wiring capacitors removed gave 56.8%, so the wiring (96 capacitors, 14.8 fF) is what separates plain from the kit.
+     - low
+     - The plain row and reports/tt_025C_1v80.md give the medians of dfrtp_1 and dlrtn_1 measured on the extracted netlist without its wiring capacitors, beside the plain and extracted ones. The plain run stays the kit's SPICE, and its row stays on the list.
+     - ``make plain-acceptance``, which runs the wiring-free study at the kit's points, and the tests of the wiring-free netlist in ``tests/test_netlists.py``.
+   * - V4
+     - At ss_n40C_1v60 and ff_100C_1v95 the kit's delay tables miss ngspice on the installed models by 13% to 45% at the smallest slew and load, and the kit's clock delay rises 0.30 ns more over the ss slew axis. Compared raw, the neighbour's kit gate refuses nearly every class at both added corners for a model difference, not a method error.
+     - high
+     - A class is admitted at an added corner on the kit gate at tt, where the kit follows the installed models, and on the unseen-pair gate at the neighbour and at the added corner. The neighbour's raw kit figure is reported beside the cell's delay comparison there, and the kit gate of every shipped corner stays raw. A shift of the kit's values by the clock offset was tried and dropped, because a held-back prediction moved dfstp_2 at ss from 12.8% to 23.5%.
+     - Not built yet. The delay and slew tables at the four other corners and this admission rule come with a later issue.
+   * - W1
+     - With the setup, hold, recovery and removal groups that miss the kit left out, OpenSTA reports no path to those pins, and the first flop of reset_sync has D tied high, so a gate that fails on an unreported endpoint or a pin that never switches could never pass.
+     - high
+     - Arrivals are read with ``report_checks -unconstrained`` at every driven cell input and primary output, and a pin tied to a constant is no endpoint.
+     - Not built yet. The timed-path comparison with ngspice at tt comes with a later issue, with its tests of a left-out group and a tied pin.
+   * - W2
+     - An added-corner library whose flops lack recovery and removal groups times in OpenSTA with no error and no warning, so a sign-off at -55 C would check no reset release without saying so.
+     - high
+     - The STA script reports every written flop's missing recovery, removal, setup and hold groups and fails while any is missing, and that failure stands on the pending list with the left-out groups.
+     - Partly built. ``sta/reset_sync.py`` fails at tt when the design reports no recovery or removal check or no register-to-register setup or hold path (``project:sta:reset_sync``). The report per flop and ``make sta`` at each corner come with the delay tables at the other corners, a later issue.
+   * - W3
+     - The CI budget counted signoff at the four other corners for three cells each and dropped the 13 remaining shipped corners. Six cells give 9 core-minutes and the 13 corners about 30 more, 111 in all against 80.
+     - high
+     - Both lines are back in the budget. The part that adds the delay tables at four corners measures signoff's real cost and cuts the sample, and the 13 corners wait for a measured revision of the plan.
+     - ``.ci/run`` prints each step's minutes, and the manual keeps the measured total. The 13 corners stand on signoff/pending as ``project:corner`` rows.
+   * - W4
+     - Yosys's write_spice writes ``X0 clk d q rst_n sky130_fd_sc_hd__dfrtp_1``, four nodes in the Liberty's order and no pg pins, while the extracted subcircuit is ``CLK D RESET_B VGND VNB VPB VPWR Q``.
+     - medium
+     - The project writes the path netlist from Yosys's JSON netlist and connects each instance by port name to its extracted .subckt line.
+     - Not built yet. The timed-path comparison comes with a later issue, with a test that one mapped cell's instance matches its subcircuit's ports by name.
+   * - W5
+     - A wrong device scale cancels in the paired mismatch check. A shift read back, divided by a scale and multiplied by it again agrees whatever the scale, so a missed geometry factor (55.4 mV against 13.4 mV on a 0.42/0.15 um nfet_01v8) would pass.
+     - medium
+     - The scale is gated on its own. The read-back shifts of each device type divided by the project's scale must have a standard deviation within 15% of one, and one device's scale is compared with a hand calculation from the kit's constants.
+     - Not built yet. The mismatch part comes with a later issue, with the scale gate and its unit test.

@@ -94,11 +94,11 @@ Every table keeps the index values of the same cell's table in that library and 
 
 The table gives the grid of the tt and ff libraries. The ss_n40C_1v60 library indexes 0.01, 2.5 and 5.0 ns, and the same rules give recovery 11 by 9 and removal 5 by 6 points on its index. Its first pulse interval, 0.01 to 1.255 ns, is cut into 16 steps of 78 ps, and once a pulse table is measured, each step whose lower end lies below the floor is cut again into steps no wider than 40 ps, because the bend where the width becomes floored lies among them. Above the floor the width is slew/0.6, a straight line that needs no point between. A pulse table therefore has its own index, and each of its side states is measured on it.
 
-Recovery bends most at large constrained slews, where it comes near zero and the 2 ps bound holds, and a pulse width bends where it becomes floored at slew/0.6, below 0.255 ns. The midpoint scan (``python -m strecov.gridscan``, reports/grids_tt_025C_1v80.md) shows that the kit's three points miss 5% or 2 ps between points in both intervals of both axes of the recovery and removal tables, and in the first interval of the pulse tables. The further points were added where the unseen-pair gate still found misses. Recovery at large constrained slews is nearly flat in the related slew up to about 0.08 ns and then falls, and at small related slews it bends in the constrained slew below about 0.1 ns, so the first interval of both recovery axes is cut into four equal steps. Sweeps along each axis for the six cells at tt put the worst error between these points at 0.65 (related) and 0.83 (constrained) of the bound.
+Recovery bends most at large constrained slews, where it comes near zero and the 2 ps bound holds, and a pulse width bends where it becomes floored at slew/0.6, below 0.255 ns. The midpoint scan (``python -m strecov.gridscan``, reports/grids_tt_025C_1v80.md) shows that the kit's three points miss 5% or 2 ps between points in both intervals of both axes of the recovery and removal tables, and in the first interval of the pulse tables. The further points were added where the unseen-pair gate still found misses. Recovery halves again every related interval but the first, the last one since dfrtp_4 missed at (1.25, 1.25) ns at tt and the middle one (0.5 to 1.0 ns) since dfrtp_1 missed by 3.4 ps against 2 ps at (0.6162, 1.4447) ns at ff_125C_1v95. Recovery at large constrained slews is nearly flat in the related slew up to about 0.08 ns and then falls, and at small related slews it bends in the constrained slew below about 0.1 ns, so the first interval of both recovery axes is cut into four equal steps. Sweeps along each axis for the six cells at tt put the worst error between these points at 0.65 (related) and 0.83 (constrained) of the bound.
 
-The unseen-pair gate (``python -m strecov.unseen``) interpolates each written table bilinearly (strecov/interpolate.py) at slew pairs off its grid and compares it with a direct bisection under the written criterion. The direct runs use a netlist written by ``signoff extract`` into build/unseen, apart from the characteriser's copy. The worst error must stay within 5% or 2 ps, whichever is larger. The main job (``make unseen``) takes the middle of the first, the second and the last interval of each axis of a 2-D table in every combination, and the middle of every interval of a 1-D table. It also judges the pairs listed in FIXED_PAIRS of strecov/unseen.py, which holds a pair where an independent bench found dfrtp_1 recovery off by more than the bound. It writes reports/unseen_CORNER.md and every entry to reports/unseen_CORNER.csv.
+The unseen-pair gate (``python -m strecov.unseen``) interpolates each written table bilinearly (strecov/interpolate.py) at slew pairs off its grid and compares it with a direct bisection under the written criterion. The direct runs use a netlist written by ``signoff extract`` into build/unseen, apart from the characteriser's copy. The worst error must stay within 5% or 2 ps, whichever is larger. The main job (``make unseen``) takes the middle of the first, the second, the widest and the last interval of each axis of a 2-D table in every combination, and the middle of every interval of a 1-D table. It also judges the pairs listed by table and corner in FIXED_PAIRS of strecov/unseen.py, where an independent bench found a table off by more than the bound (dfrtp_1 recovery at (0.1516, 1.4992) at tt_025C_1v80, judged at every corner, and at (0.6162, 1.4447) at ff_125C_1v95). Around each fixed pair it also runs the direct bisection at the four grid points of the table's cell and reports them beside the table's values, with the direct values interpolated to the pair, so that a miss between points is told from a bench that differs from the characteriser. These grid points are reported, not judged. It writes reports/unseen_CORNER.md and every judged entry to reports/unseen_CORNER.csv.
 
-CI runs a fixed subset (``make unseen-ci``) on the six cells: the middle of the first and of the last interval of both axes of each 2-D table, with the fixed pairs, and for each pulse table the interval where the main job's table holds the largest error over its bound and the interval just above the last point below the floor. The last interval of a pulse table is floored and linear, so a check there could not fail.
+CI runs a fixed subset (``make unseen-ci``) on the six cells: the middle of the first and of the last interval of both axes of each 2-D table, with the fixed pairs of the corner but not their grid points, and for each pulse table the interval where the main job's table holds the largest error over its bound and the interval just above the last point below the floor. The last interval of a pulse table is floored and linear, so a check there could not fail.
 
 Measurement
 -----------
@@ -220,7 +220,7 @@ Results at tt_025C_1v80, from the characterisation of these arcs (``strecov char
 Conventions of the kit
 ----------------------
 
-The kit does not state how its constraint tables were measured. ``strecov convention-study`` applies candidate conventions to every constraint table of the six cells at the kit's own points of tt_025C_1v80, ss_n40C_1v60 and ff_100C_1v95, and writes reports/conventions_tt_025C_1v80.md. A candidate is adopted as the kit's convention only if it brings a class within 10% at all three corners and pushes no class over 10% at a corner where it met the bound. The adopted conventions are then run, unchanged, at the kit's points of tt_100C_1v80, ss_100C_1v60 and ff_n40C_1v95, which the study never used. The study belongs to the main job and runs in a cache of its own, emptied first, so that its report gives the cost of every run.
+The kit does not state how its constraint tables were measured. ``strecov convention-study`` applies candidate conventions to every constraint table of the six cells at the kit's own points of tt_025C_1v80, ss_n40C_1v60 and ff_100C_1v95, and writes reports/conventions_tt_025C_1v80.md. A candidate is adopted as the kit's convention only if it brings a class within 10% at all three corners and pushes no class over 10% at a corner where it met the bound. The adopted conventions are then run, unchanged, at the kit's points of tt_100C_1v80, ss_100C_1v60 and ff_n40C_1v95, which the study never used. The study runs with the load study under ``make studies``, apart from the main job, because it takes hours of core time and builds no table, and the reports read its committed results. It runs in a cache of its own, emptied first, so that its report gives the cost of every run.
 
 No candidate met that rule. Measuring a clock pulse storing each state was adopted as the written method instead, because the stored data is a side state and the written table must hold at the worse state. The kit's tables are therefore compared at the worse state of every pulse. The recovery and removal misses of dfbbn_2, dlrtn_1 and sdfrtn_1 at tt, and most classes at ss_n40C_1v60 and ff_100C_1v95, stay unexplained by any convention tried, and stand on signoff/pending with their figures.
 
@@ -242,7 +242,7 @@ Before a characterisation is trusted, ``strecov netlist-check`` compares the net
 
 After the load the nominal ``delvto`` of every transistor is read, and every run writes nominal plus shift for every transistor, nominal runs included, so that no shift can leak from one run into the next. Transistors are named by kind, gate net and channel nets with a finger index, because Magic renumbers devices.
 
-Every run's measured numbers are cached in build/cache under the sha256 of the deck text, the run's alter and tran commands, the ngspice version and the contents of the model files of the corner. An entry is written beside its place and renamed into it.
+Every run's measured numbers are cached in build/cache (or the folder that the environment variable STRECOV_CACHE names) under the sha256 of the deck text, the run's alter and tran commands, the ngspice version and the contents of the model files of the corner. An entry is written beside its place and renamed into it.
 
 Liberty
 -------

@@ -10,10 +10,14 @@ Two commands do everything on a fresh machine:
 
 | command | what it does |
 |---|---|
-| `make lib` | the main job: extracts the netlists, characterises, writes lib/, runs signoff and writes reports/ |
+| `make lib` | the main job: extracts the netlists, characterises every corner, writes lib/, runs signoff and the gates and writes reports/ |
 | `make test` | what CI runs: unit and ngspice tests, a fresh characterisation of the sample, signoff on every configuration, the kit gate, the plain acceptance run, the STA of tests/cases/reset_sync and the list of unmet figures |
 
 Both create a virtual environment in .venv and install the package with its dependencies (numpy, scipy, pandas, liberty-parser, matplotlib, pytest) from PyPI.
+
+MAIN_JOB_TIMES
+
+One cell at one corner is measured into reports/data and written to build/lib by `make cell CELL=dfrtp_1 AT=tt_025C_1v80` (any cell and characterised corner). The studies that chose the conventions, the constraint load and the kit's measurement conventions, are not part of the main job, because they take hours of core time and build no table. `make studies` runs them again, and their committed results (reports/data/CORNER/load_study.csv and reports/conventions_tt_025C_1v80.md) are read by the reports.
 
 ## Tools
 
@@ -26,7 +30,7 @@ The following must be on PATH. They are not installed by the project.
 | OpenSTA (`sta`) and Yosys | read the written Liberty; Yosys maps tests/cases/reset_sync and OpenSTA times it |
 | sky130A at `$PDK_ROOT` | cell layouts, netlists, device models and the shipped Liberty |
 
-signoff is the sign-off of this project. It is configured in signoff/strecov.toml (the written library) and signoff/strecov_extracted.toml (the extracted pair and its 10% goal), each including its locked limits file. Only a run whose last line is SIGNOFF PASS is signed off. signoff/strecov_plain.toml is absent while the plain netlists miss their 25% goal; `make plain-acceptance` runs signoff on a configuration written into build/plain and records the figure.
+signoff is the sign-off of this project and must be installed for both commands. It is configured in signoff/strecov.toml (the written library) and signoff/strecov_extracted.toml (the extracted pair and its 10% goal), each including its locked limits file. The last line of `signoff run` is its verdict, and only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on signoff/pending. signoff/strecov_plain.toml is absent while the plain netlists miss their 25% goal; `make plain-acceptance` runs signoff on a configuration written into build/plain and records the figure.
 
 ## Commands
 
@@ -39,6 +43,8 @@ signoff is the sign-off of this project. It is configured in signoff/strecov.tom
 | `strecov kit-gate CELL... --corner C` | median error against the kit per cell and arc class at the kit's points, from reports/data, at most 10% unless left out and listed |
 | `strecov admission CELL... --corner C` | at an added corner, the arc classes that may be written, against signoff/pending |
 | `strecov netlist-check CELL...` | the netlist that is characterised against the kit's SPICE, device by device |
+| `make cell CELL=X AT=C` | one cell at one corner, measured into reports/data and written to build/lib |
+| `make studies` | the load study and the convention study below |
 | `strecov load-study CELL --corner C` | pushout recovery at each load of the kit's delay axis |
 | `strecov convention-study` | every candidate convention at the kit's points of three corners, the adopted ones at three more, written to reports/conventions_tt_025C_1v80.md |
 | `python -m strecov.unseen CELL... --corner C` | direct runs at slew pairs off every written grid, against the tables |
