@@ -1,6 +1,8 @@
 # the main job (make lib) characterises CELLS at every corner and writes lib/; make test is what CI runs
 
 PYTHON ?= python3
+# progress lines reach a log or a CI console as they are printed
+export PYTHONUNBUFFERED := 1
 VENV := .venv
 STRECOV := $(VENV)/bin/python -m strecov.cli
 PYTEST := $(VENV)/bin/pytest
