@@ -58,8 +58,10 @@ admission: $(VENV)/installed
 netlist-check: extract
 	$(STRECOV) netlist-check $(CELLS)
 
-plain-acceptance: $(VENV)/installed
-	$(VENV)/bin/python -m strecov.plain --corner $(CORNER) --lib build/lib
+# the wiring study measures dfrtp_1 and dlrtn_1 on the extracted netlist without its capacitors, at the kit's points
+plain-acceptance: extract
+	$(STRECOV) wiring-study dfrtp_1 dlrtn_1 --corner $(CORNER) --workers $(WORKERS) --data $(DATA)
+	$(VENV)/bin/python -m strecov.plain --corner $(CORNER) --lib build/lib --data $(DATA)
 
 report: $(VENV)/installed
 	set -e; for corner in $(ALL_CORNERS); do \

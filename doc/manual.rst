@@ -63,7 +63,7 @@ The shipped corners are read from the file names of the kit's Liberty folder, a 
      - netlists
    * - tt_025C_1v80
      - the method against the kit, and the plain acceptance run
-     - extracted, plain
+     - extracted, plain, and for dfrtp_1 and dlrtn_1 extracted without wiring
    * - ss_n40C_1v60, ff_100C_1v95
      - shipped neighbours of the added corners, compared with the kit over whole tables
      - extracted
@@ -256,6 +256,59 @@ An arc class that misses the kit comparison is left out of lib/ while its rows s
 
 ``signoff run`` judges what was built. signoff/strecov.toml holds the written library and signoff/strecov_extracted.toml the extracted pair with its 10% goal. Only SIGNOFF PASS is signed off. The pulse definition differs from the one signoff assumes and is declared in ``[models] differs`` in both. The project's own kit gate (``strecov kit-gate``, strecov/kitgate.py) reads reports/data and holds the median error against the kit to 10% for every cell, arc class and shipped corner, at the kit's own points and in the kit's own side state. A class over 10% must be left out and listed, and a listed class that meets the bound fails the gate until it is written again. The report also gives, from signoff's reference table, the median of the written values at the kit's points. A pulse point is judged where the kit's width or ours is not floored, since two floored widths agree by construction. Ours is floored when its bisection flagged it, never by its value, because reports/data prints 2.5/0.6 as 4.166667. The kit's is floored when it lies within 0.01% of index/0.6, because the kit prints 16.6666666 at 9.9999999 ns. A class with no judged point is undecided and fails the gate. signoff also compares the points that the refined grid adds with the kit's table interpolated there, which counts the kit's interpolation error (its pulse tables run straight from 0.01 to 0.5 ns across the bend where the width becomes floored), so those entries are left out of the gate and of the histograms. signoff/pending lists every cell, corner, part and fault that is not built or not met, and never an accuracy gate. signoff's reference check compares only corners that the kit ships, and at the added corners it reports the check as not applicable, with that reason, which counts as a pass. No row stands for it on signoff/pending. There the unseen-pair gate is the accuracy gate, with the admission rule. A row whose reason starts with 'tool:' is kept for something signoff does wrong or cannot do for this design, as seen in its output.
 
+The plain acceptance run (``make plain-acceptance``, strecov/plain.py) writes a signoff configuration for the plain Liberty into build/plain and records signoff's constraints figure against the 25% goal. While that goal is missed, the row ``strecov_plain:liberty:tt_025C_1v80/present`` stands on signoff/pending. The same target first runs the wiring study (``strecov wiring-study dfrtp_1 dlrtn_1``), which separates the two things the kit's SPICE lacks against the extraction: diffusion areas and wiring. It measures the recovery, removal and pulse tables of both cells at the kit's own points, without the refined grid and without the second pass near the pulse floor, on the netlist that ``signoff extract`` writes with every capacitor line removed. The transistors keep their ad, as, pd and ps. A capacitor line that cannot be read, or an extraction without any capacitor, is an error, because Magic writes the wiring as capacitors only. The measurements go to reports/data/unwired/tt_025C_1v80, and reports/tt_025C_1v80.md gives their kit gate medians beside the plain ones. strecov/plain.py then fails unless the plain row quotes signoff's figure and the study's medians exactly as measured.
+
+.. list-table:: Pushout medians against the kit at its own points, tt_025C_1v80 (``make plain-acceptance``)
+   :header-rows: 1
+
+   * - cell
+     - arc class
+     - plain (%)
+     - extracted without wiring (%)
+     - extracted (%)
+   * - dfrtp_1
+     - recovery
+     - 64.9
+     - 56.8
+     - 8.4
+   * - dfrtp_1
+     - removal
+     - 28.4
+     - 22.9
+     - 4.1
+   * - dfrtp_1
+     - clock pulse
+     - 44.1
+     - 36.1
+     - 7.9
+   * - dfrtp_1
+     - asynchronous pulse
+     - 3.4
+     - 22.3
+     - 65.3
+   * - dlrtn_1
+     - recovery
+     - 65.6
+     - 58.2
+     - 16.1
+   * - dlrtn_1
+     - removal
+     - 64.6
+     - 55.4
+     - 15.0
+   * - dlrtn_1
+     - clock pulse
+     - 20.6
+     - 36.8
+     - 91.3
+   * - dlrtn_1
+     - asynchronous pulse
+     - 30.4
+     - 23.2
+     - 0.6
+
+Removing the 96 wiring capacitors of dfrtp_1 (14.8 fF) and the 73 of dlrtn_1 (9.0 fF) moves every median 70% to 86% of the way from the extracted value towards the plain one. The wiring is therefore what chiefly separates the plain netlist from the extraction, and from the kit wherever the extraction meets it, while the diffusion areas account for the smaller rest. The plain run itself stays on the kit's SPICE, so its row stays on signoff/pending. The two pulse classes that the extraction misses, the asynchronous pulse of dfrtp_1 and the clock pulse of dlrtn_1, are judged at one point each.
+
 Faults
 ------
 
@@ -318,3 +371,5 @@ Continuous integration
      - 30.9
 
 The delay, slew, setup and hold part costs CI about 8 minutes on two cores, 16 core-minutes: the extracted run of the sample took 13.4 minutes against about 8.0 for the same constraint tables before (5.6 for dfrtp_1 and the extracted share of dlrtn_1's 4.6), so its 1148 delay runs took about 5.4, the signoff step grew from 3.2 to 4.7 minutes, pytest from 3.0 (4.1 in the run of f55ee18) to 4.3 minutes with the direct timing tests, and the STA step takes under 0.1 minutes. The ss_n55C_1v60 sample it replaced had cost 13.3 minutes.
+
+The wiring study came later and is not in the table. It adds 2.1 minutes to the plain acceptance step with two workers (``strecov wiring-study dfrtp_1 dlrtn_1 --corner tt_025C_1v80 --workers 2``, 1333 runs, timed on its own on the development machine), so the steps above would total about 33 minutes on two cores, within the 40.

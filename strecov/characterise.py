@@ -18,6 +18,7 @@ from .cache import Cache
 from .bisection import BisectionError, bisect
 from . import cells as cell_module
 from .cells import cell as find_cell
+from .netlists import NETLIST_KINDS
 from .ngspice import SpiceError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -33,6 +34,7 @@ NON_SEQUENTIAL_KINDS = {"non_seq_setup": NonSequentialSetup, "non_seq_hold": Non
 FINE_SHARE = 10
 TIMING_KINDS = ("delay", "setup", "hold", "non_seq_setup", "non_seq_hold")
 KINDS = ("recovery", "removal", "clock_pulse", "async_pulse", "capacitance") + TIMING_KINDS
+STUDY_KINDS = ("recovery", "removal", "clock_pulse", "async_pulse")
 
 # delay, slew, setup, hold and the non-sequential checks are characterised at
 # these corners, on the extracted netlists
@@ -67,8 +69,10 @@ class Job:
 
 
 def data_path(corner, cell, netlist, data_root=None):
+    if netlist not in NETLIST_KINDS:
+        raise CharacteriseError(f"unknown netlist kind {netlist}; use one of {NETLIST_KINDS}")
     root = data_root or ROOT / "reports/data"
-    folder = root / "plain" / corner if netlist == "plain" else root / corner
+    folder = root / corner if netlist == "extracted" else root / netlist / corner
     return folder / f"{find_cell(cell).short}.csv"
 
 
@@ -566,6 +570,22 @@ def characterise(cells, corner_name, netlists, workers=None, progress=print, net
         progress(f"{len(extra)} pulse jobs gain points below the floor")
         outcomes = outcomes + run_jobs(extra, workers, progress)
         jobs = jobs + sorted(extra, key=job_order)
+    return _write_outcomes(jobs, outcomes, corner_name, data_root, kinds)
+
+
+def study(cells, corner_name, netlist, workers=None, progress=print, data_root=None):
+    """the recovery, removal and pulse tables at the kit's own points, with no knee pass
+
+    A study compares a netlist with the kit at the kit's points only, so it
+    needs neither the refined grid nor the points near the floor.
+    """
+    jobs = [job for cell_name in cells for job in plan_jobs(cell_name, corner_name, netlist, refine=False)
+            if job.kind in STUDY_KINDS]
+    outcomes = run_jobs(jobs, workers, progress)
+    return _write_outcomes(sorted(jobs, key=job_order), outcomes, corner_name, data_root)
+
+
+def _write_outcomes(jobs, outcomes, corner_name, data_root, kinds=None):
     by_target = {}
     problems = []
     for job, (rows, errors, _) in zip(jobs, outcomes):

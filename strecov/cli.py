@@ -1,6 +1,7 @@
 import argparse
 import sys
 import time
+from functools import partial
 from pathlib import Path
 
 from . import characterise as characterise_module
@@ -85,8 +86,19 @@ def _command_write(arguments):
 
 
 def library_path(corner, cell_name, netlist, lib_root):
-    folder = lib_root / "plain" / corner if netlist == "plain" else lib_root / corner
+    folder = lib_root / corner if netlist == "extracted" else lib_root / netlist / corner
     return folder / f"{find_cell(cell_name).short}.lib"
+
+
+def _command_wiring_study(arguments):
+    start = time.time()
+    # each finished bench prints at once, also when make's output goes to a pipe
+    written = characterise_module.study(_cells(arguments.cells), arguments.corner, "unwired",
+                                        workers=arguments.workers, data_root=Path(arguments.data),
+                                        progress=partial(print, flush=True))
+    for path in written:
+        print(f"wrote {path}")
+    print(f"measured without wiring in {(time.time() - start) / 60:.1f} min")
 
 
 def _command_load_study(arguments):
@@ -154,6 +166,14 @@ def main(argv=None):
     study.add_argument("--loads", nargs="*", type=float, default=None, help="farads; default the kit's load axis")
     study.add_argument("--workers", type=int, default=None)
     study.set_defaults(run=_command_load_study)
+
+    wiring = commands.add_parser("wiring-study", help="the constraint tables at the kit's points on the "
+                                 "extracted netlists without their wiring capacitors")
+    wiring.add_argument("cells", nargs="+")
+    wiring.add_argument("--corner", required=True)
+    wiring.add_argument("--workers", type=int, default=None)
+    wiring.add_argument("--data", default=str(ROOT / "reports/data"))
+    wiring.set_defaults(run=_command_wiring_study)
 
     report = commands.add_parser("report", help="write reports/CORNER.md")
     report.add_argument("cells", nargs="+")

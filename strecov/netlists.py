@@ -7,7 +7,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/strecov.toml"
-NETLIST_KINDS = ("extracted", "plain")
+NETLIST_KINDS = ("extracted", "plain", "unwired")
 _UNIT = {"": 1.0, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "m": 1e-3, "k": 1e3}
 
 
@@ -154,7 +154,39 @@ def name_devices(devices):
     return named
 
 
+def without_wiring(text, cell):
+    """the extracted subcircuit with every capacitor removed, each other line as it was
+
+    Magic writes the wiring as capacitors only, so an extraction without any
+    is an error rather than a netlist that is already free of wiring.
+    """
+    groups = []
+    for line in text.splitlines():
+        if line.startswith("+") and groups:
+            groups[-1].append(line)
+        else:
+            groups.append([line])
+    kept, removed = [], 0
+    for group in groups:
+        words = " ".join([group[0], *(line[1:] for line in group[1:])]).split()
+        if not words or words[0][0] not in "cC":
+            kept += group
+            continue
+        if len(words) != 4:
+            raise NetlistError(f"{cell}: unrecognised capacitor line: {' '.join(words)}")
+        try:
+            _number(words[3])
+        except NetlistError:
+            raise NetlistError(f"{cell}: unrecognised capacitor line: {' '.join(words)}") from None
+        removed += 1
+    if not removed:
+        raise NetlistError(f"{cell}: the extracted netlist holds no capacitor, so there is no wiring to remove")
+    return "\n".join(kept) + "\n"
+
+
 def load(cell, kind, folder=None):
+    if kind == "unwired":
+        return parse(without_wiring(load(cell, "extracted", folder).text, cell), cell, kind)
     if kind == "extracted":
         path = extracted_path(cell, folder)
         if not path.is_file():

@@ -190,25 +190,39 @@ def _median_lines(corner, plain_figure, cells, data_root):
     for (_, name, arc_class), figure in result.items():
         lines.append(f"| {find_cell(name).short} | {arc_class} | {figure.judged} | {figure.floored} | "
                      f"{_median(figure)} |")
-    lines += ["", "The kit gate's figures: every measured table, written or left out, in the kit's own side "
-              "state (`strecov kit-gate`, pushout, extracted, the same rule for pulse points, bound 10%; a class "
-              "over the bound is left out of lib/ and stands on signoff/pending). The plain netlist's median at "
-              "the same points is given beside it.", "",
-              "| cell | arc class | judged entries | floored on both sides | median error (%) | plain median (%) "
-              "| in lib/ |", "|---|---|---|---|---|---|---|"]
+    return lines + _gate_lines(corner, cells, data_root, has_plain)
+
+
+def _gate_lines(corner, cells, data_root, has_plain):
+    # the wiring study's column appears at a corner where some cell was measured without wiring
+    studied = any(data_path(corner, name, "unwired", data_root).is_file() for name in cells)
+    lines = ["", "The kit gate's figures: every measured table, written or left out, in the kit's own side "
+             "state (`strecov kit-gate`, pushout, extracted, the same rule for pulse points, bound 10%; a class "
+             "over the bound is left out of lib/ and stands on signoff/pending). The plain netlist's median at "
+             "the same points is given beside it" + (
+                 ", and that of the extracted netlist without its wiring capacitors where the wiring study "
+                 "measured the cell (`strecov wiring-study`, run by `make plain-acceptance`)." if studied else "."),
+             "",
+             "| cell | arc class | judged entries | floored on both sides | median error (%) | plain median (%) "
+             + ("| extracted without wiring median (%) " if studied else "") + "| in lib/ |",
+             "|---|---|---|---|---|---|" + ("---|" if studied else "") + "---|"]
     for name in cells:
         left = {kitgate.left_out_class(name, suffix) for suffix in pending.left_out(name, corner)}
-        plain = kitgate.measured(corner, name, data_root, netlist="plain") if has_plain else {}
+        runs = [("plain", has_plain)]
+        if studied:
+            runs.append(("unwired", data_path(corner, name, "unwired", data_root).is_file()))
+        others = [kitgate.measured(corner, name, data_root, netlist=netlist) if run else None
+                  for netlist, run in runs]
         for arc_class, figure in kitgate.measured(corner, name, data_root).items():
-            other = ("not run" if not has_plain else
-                     _median(plain[arc_class]) if arc_class in plain else "not measured")
+            columns = ["not run" if other is None else _median(other[arc_class]) if arc_class in other
+                       else "not measured" for other in others]
             lines.append(f"| {find_cell(name).short} | {arc_class} | {figure.judged} | {figure.floored} | "
-                         f"{_median(figure)} | {other} | {'no' if arc_class in left else 'yes'} |")
+                         f"{_median(figure)} | {' | '.join(columns)} | {'no' if arc_class in left else 'yes'} |")
         figure = kitgate.measured(corner, name, data_root, pooled=True)["all"]
-        other = (_median(kitgate.measured(corner, name, data_root, pooled=True, netlist="plain")["all"])
-                 if has_plain else "not run")
+        columns = [_median(kitgate.measured(corner, name, data_root, pooled=True, netlist=netlist)["all"])
+                   if run else "not run" for netlist, run in runs]
         lines.append(f"| {find_cell(name).short} | all constraints | {figure.judged} | {figure.floored} | "
-                     f"{_median(figure)} | {other} | |")
+                     f"{_median(figure)} | {' | '.join(columns)} | |")
     return lines + [""]
 
 

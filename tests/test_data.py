@@ -7,7 +7,8 @@ from strecov import admission, kit, kitgate, pending, writer
 from strecov.cells import CELLS
 
 ROOT = Path(__file__).resolve().parent.parent
-FILES = sorted({*ROOT.glob("reports/data/*/*.csv"), *ROOT.glob("reports/data/plain/*/*.csv")} -
+FILES = sorted({*ROOT.glob("reports/data/*/*.csv"), *ROOT.glob("reports/data/plain/*/*.csv"),
+                *ROOT.glob("reports/data/unwired/*/*.csv")} -
                set(ROOT.glob("reports/data/*/load_study.csv")))
 
 

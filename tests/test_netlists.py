@@ -1,6 +1,6 @@
 import pytest
 
-from conftest import DFRTP
+from conftest import DFRTP, DLRTN
 from strecov import netlists
 from strecov.netlists import NetlistError
 
@@ -67,3 +67,52 @@ def test_output_fingers_of_dfrtp_4_keep_their_own_names(tmp_path):
     assert len(names) == len(set(names)) == 34
     assert len(by_connection) == 28
     assert sum(name.startswith("nfet_01v8:a_1283_21:Q:VGND:") for name in names) == 4
+
+
+# the extracted netlist without its wiring
+
+def _device_lines(text):
+    return [line for line in text.splitlines() if line[:1] in "xX"]
+
+
+@pytest.mark.parametrize("cell", [DFRTP, DLRTN])
+def test_unwired_keeps_every_device_line(extracted, cell):
+    ours = netlists.load(cell, "extracted", extracted)
+    unwired = netlists.load(cell, "unwired", extracted)
+    devices = _device_lines(unwired.text)
+    assert devices == _device_lines(ours.text)
+    assert len(devices) == len(unwired.devices)
+    assert all(all(f" {name}=" in line for name in ("ad", "as", "pd", "ps")) for line in devices)
+    assert unwired.devices == ours.devices
+
+    # only the capacitors go, every other line stays as it was
+    lines = ours.text.splitlines()
+    capacitors = [line for line in lines if line[:1] in "cC"]
+    assert capacitors
+    assert unwired.text.splitlines() == [line for line in lines if line not in capacitors]
+
+
+def test_wiring_on_continuation_lines_goes_whole():
+    text = FINGERS.replace("Cw0 Y VGND 1e-16", "Cw0 Y\n+ VGND 1e-16").replace(
+        "X4 Y A VPWR VPB", "X4 Y A VPWR\n+ VPB")
+    unwired = netlists.without_wiring(text, "made_up")
+    assert "Cw0" not in unwired and "+ VGND" not in unwired
+    assert "X4 Y A VPWR\n+ VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15\n" in unwired
+    assert len(netlists.parse(unwired, "made_up", "unwired").devices) == 5
+
+
+@pytest.mark.parametrize("line", ["Cw0 Y VGND", "Cw0 Y VGND one", "Cw0 Y VGND 1e-16 extra", "C"])
+def test_garbled_capacitor_fails(line):
+    with pytest.raises(NetlistError, match="unrecognised capacitor line"):
+        netlists.without_wiring(FINGERS.replace("Cw0 Y VGND 1e-16", line), "made_up")
+
+
+def test_extraction_without_capacitors_fails(tmp_path, extracted):
+    text = (extracted / f"{DFRTP}.spice").read_text()
+    (tmp_path / f"{DFRTP}.spice").write_text(
+        "\n".join(line for line in text.splitlines() if line[:1] not in "cC") + "\n")
+    assert netlists.load(DFRTP, "extracted", tmp_path).devices
+    with pytest.raises(NetlistError, match="no capacitor"):
+        netlists.load(DFRTP, "unwired", tmp_path)
+    with pytest.raises(NetlistError, match="is missing"):
+        netlists.load(DLRTN, "unwired", tmp_path)

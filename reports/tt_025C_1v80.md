@@ -57,58 +57,58 @@ The written values per cell and arc class at the kit's own points, from the refe
 | sdfrtn_1 | async_pulse | 1 | 2 | 4.9 |
 | sdfrtn_1 | removal | 9 | 0 | 5.3 |
 
-The kit gate's figures: every measured table, written or left out, in the kit's own side state (`strecov kit-gate`, pushout, extracted, the same rule for pulse points, bound 10%; a class over the bound is left out of lib/ and stands on signoff/pending). The plain netlist's median at the same points is given beside it.
+The kit gate's figures: every measured table, written or left out, in the kit's own side state (`strecov kit-gate`, pushout, extracted, the same rule for pulse points, bound 10%; a class over the bound is left out of lib/ and stands on signoff/pending). The plain netlist's median at the same points is given beside it, and that of the extracted netlist without its wiring capacitors where the wiring study measured the cell (`strecov wiring-study`, run by `make plain-acceptance`).
 
-| cell | arc class | judged entries | floored on both sides | median error (%) | plain median (%) | in lib/ |
-|---|---|---|---|---|---|---|
-| dfrtp_1 | async_pulse | 1 | 2 | 65.3 | 3.4 | no |
-| dfrtp_1 | clock_pulse | 2 | 4 | 7.9 | 44.1 | yes |
-| dfrtp_1 | hold | 18 | 0 | 11.1 | not measured | no |
-| dfrtp_1 | recovery | 9 | 0 | 8.4 | 64.9 | yes |
-| dfrtp_1 | removal | 9 | 0 | 4.1 | 28.4 | yes |
-| dfrtp_1 | setup | 18 | 0 | 15.2 | not measured | no |
-| dfrtp_1 | all constraints | 57 | 6 | 8.6 | 43.7 | |
-| dfrtp_4 | async_pulse | 1 | 2 | 1.9 | 26.0 | yes |
-| dfrtp_4 | clock_pulse | 2 | 4 | 6.1 | 39.6 | yes |
-| dfrtp_4 | hold | 18 | 0 | 11.2 | not measured | no |
-| dfrtp_4 | recovery | 9 | 0 | 6.6 | 76.1 | yes |
-| dfrtp_4 | removal | 9 | 0 | 4.0 | 28.4 | yes |
-| dfrtp_4 | setup | 18 | 0 | 12.5 | not measured | no |
-| dfrtp_4 | all constraints | 57 | 6 | 8.2 | 42.9 | |
-| dfstp_2 | async_pulse | 1 | 2 | 6.5 | 29.6 | yes |
-| dfstp_2 | clock_pulse | 2 | 4 | 6.4 | 39.4 | yes |
-| dfstp_2 | hold | 18 | 0 | 24.6 | not measured | no |
-| dfstp_2 | recovery | 9 | 0 | 3.5 | 49.4 | yes |
-| dfstp_2 | removal | 9 | 0 | 3.8 | 48.4 | yes |
-| dfstp_2 | setup | 18 | 0 | 25.3 | not measured | no |
-| dfstp_2 | all constraints | 57 | 6 | 13.4 | 48.4 | |
-| dfbbn_2 | async_pulse | 2 | 4 | 1.2 | 31.6 | yes |
-| dfbbn_2 | clock_pulse | 2 | 4 | 3.2 | 36.4 | yes |
-| dfbbn_2 | hold | 18 | 0 | 25.6 | not measured | no |
-| dfbbn_2 | non_seq_hold | 18 | 0 | 14.4 | not measured | no |
-| dfbbn_2 | non_seq_setup | 18 | 0 | 14.4 | not measured | no |
-| dfbbn_2 | recovery | 18 | 0 | 24.9 | 34.1 | no |
-| dfbbn_2 | removal | 18 | 0 | 19.3 | 24.1 | no |
-| dfbbn_2 | setup | 18 | 0 | 32.7 | not measured | no |
-| dfbbn_2 | all constraints | 112 | 8 | 20.4 | 30.6 | |
-| sdfrtn_1 | async_pulse | 1 | 2 | 4.9 | 39.1 | yes |
-| sdfrtn_1 | clock_pulse | 2 | 4 | 18.0 | 37.3 | no |
-| sdfrtn_1 | hold | 18 | 0 | 25.1 | not measured | no |
-| sdfrtn_1 | hold/SCD | 18 | 0 | 24.7 | not measured | no |
-| sdfrtn_1 | hold/SCE | 18 | 0 | 20.5 | not measured | no |
-| sdfrtn_1 | recovery | 9 | 0 | 10.6 | 37.3 | no |
-| sdfrtn_1 | removal | 9 | 0 | 5.3 | 21.5 | yes |
-| sdfrtn_1 | setup | 18 | 0 | 18.1 | not measured | no |
-| sdfrtn_1 | setup/SCD | 18 | 0 | 10.1 | not measured | no |
-| sdfrtn_1 | setup/SCE | 18 | 0 | 12.1 | not measured | no |
-| sdfrtn_1 | all constraints | 129 | 6 | 15.2 | 30.2 | |
-| dlrtn_1 | async_pulse | 1 | 2 | 0.6 | 30.4 | yes |
-| dlrtn_1 | clock_pulse | 1 | 2 | 91.3 | 20.6 | no |
-| dlrtn_1 | hold | 18 | 0 | 16.2 | not measured | no |
-| dlrtn_1 | recovery | 9 | 0 | 16.1 | 65.6 | no |
-| dlrtn_1 | removal | 9 | 0 | 15.0 | 64.6 | no |
-| dlrtn_1 | setup | 18 | 0 | 14.8 | not measured | no |
-| dlrtn_1 | all constraints | 56 | 4 | 15.7 | 64.2 | |
+| cell | arc class | judged entries | floored on both sides | median error (%) | plain median (%) | extracted without wiring median (%) | in lib/ |
+|---|---|---|---|---|---|---|---|
+| dfrtp_1 | async_pulse | 1 | 2 | 65.3 | 3.4 | 22.3 | no |
+| dfrtp_1 | clock_pulse | 2 | 4 | 7.9 | 44.1 | 36.1 | yes |
+| dfrtp_1 | hold | 18 | 0 | 11.1 | not measured | not measured | no |
+| dfrtp_1 | recovery | 9 | 0 | 8.4 | 64.9 | 56.8 | yes |
+| dfrtp_1 | removal | 9 | 0 | 4.1 | 28.4 | 22.9 | yes |
+| dfrtp_1 | setup | 18 | 0 | 15.2 | not measured | not measured | no |
+| dfrtp_1 | all constraints | 57 | 6 | 8.6 | 43.7 | 37.5 | |
+| dfrtp_4 | async_pulse | 1 | 2 | 1.9 | 26.0 | not run | yes |
+| dfrtp_4 | clock_pulse | 2 | 4 | 6.1 | 39.6 | not run | yes |
+| dfrtp_4 | hold | 18 | 0 | 11.2 | not measured | not run | no |
+| dfrtp_4 | recovery | 9 | 0 | 6.6 | 76.1 | not run | yes |
+| dfrtp_4 | removal | 9 | 0 | 4.0 | 28.4 | not run | yes |
+| dfrtp_4 | setup | 18 | 0 | 12.5 | not measured | not run | no |
+| dfrtp_4 | all constraints | 57 | 6 | 8.2 | 42.9 | not run | |
+| dfstp_2 | async_pulse | 1 | 2 | 6.5 | 29.6 | not run | yes |
+| dfstp_2 | clock_pulse | 2 | 4 | 6.4 | 39.4 | not run | yes |
+| dfstp_2 | hold | 18 | 0 | 24.6 | not measured | not run | no |
+| dfstp_2 | recovery | 9 | 0 | 3.5 | 49.4 | not run | yes |
+| dfstp_2 | removal | 9 | 0 | 3.8 | 48.4 | not run | yes |
+| dfstp_2 | setup | 18 | 0 | 25.3 | not measured | not run | no |
+| dfstp_2 | all constraints | 57 | 6 | 13.4 | 48.4 | not run | |
+| dfbbn_2 | async_pulse | 2 | 4 | 1.2 | 31.6 | not run | yes |
+| dfbbn_2 | clock_pulse | 2 | 4 | 3.2 | 36.4 | not run | yes |
+| dfbbn_2 | hold | 18 | 0 | 25.6 | not measured | not run | no |
+| dfbbn_2 | non_seq_hold | 18 | 0 | 14.4 | not measured | not run | no |
+| dfbbn_2 | non_seq_setup | 18 | 0 | 14.4 | not measured | not run | no |
+| dfbbn_2 | recovery | 18 | 0 | 24.9 | 34.1 | not run | no |
+| dfbbn_2 | removal | 18 | 0 | 19.3 | 24.1 | not run | no |
+| dfbbn_2 | setup | 18 | 0 | 32.7 | not measured | not run | no |
+| dfbbn_2 | all constraints | 112 | 8 | 20.4 | 30.6 | not run | |
+| sdfrtn_1 | async_pulse | 1 | 2 | 4.9 | 39.1 | not run | yes |
+| sdfrtn_1 | clock_pulse | 2 | 4 | 18.0 | 37.3 | not run | no |
+| sdfrtn_1 | hold | 18 | 0 | 25.1 | not measured | not run | no |
+| sdfrtn_1 | hold/SCD | 18 | 0 | 24.7 | not measured | not run | no |
+| sdfrtn_1 | hold/SCE | 18 | 0 | 20.5 | not measured | not run | no |
+| sdfrtn_1 | recovery | 9 | 0 | 10.6 | 37.3 | not run | no |
+| sdfrtn_1 | removal | 9 | 0 | 5.3 | 21.5 | not run | yes |
+| sdfrtn_1 | setup | 18 | 0 | 18.1 | not measured | not run | no |
+| sdfrtn_1 | setup/SCD | 18 | 0 | 10.1 | not measured | not run | no |
+| sdfrtn_1 | setup/SCE | 18 | 0 | 12.1 | not measured | not run | no |
+| sdfrtn_1 | all constraints | 129 | 6 | 15.2 | 30.2 | not run | |
+| dlrtn_1 | async_pulse | 1 | 2 | 0.6 | 30.4 | 23.2 | yes |
+| dlrtn_1 | clock_pulse | 1 | 2 | 91.3 | 20.6 | 36.8 | no |
+| dlrtn_1 | hold | 18 | 0 | 16.2 | not measured | not measured | no |
+| dlrtn_1 | recovery | 9 | 0 | 16.1 | 65.6 | 58.2 | no |
+| dlrtn_1 | removal | 9 | 0 | 15.0 | 64.6 | 55.4 | no |
+| dlrtn_1 | setup | 18 | 0 | 14.8 | not measured | not measured | no |
+| dlrtn_1 | all constraints | 56 | 4 | 15.7 | 64.2 | 56.3 | |
 
 ## sky130_fd_sc_hd__dfrtp_1
 
