@@ -20,7 +20,7 @@ PLAIN_DATA ?= $(DATA)
 CONFIGS := signoff/strecov.toml signoff/strecov_extracted.toml
 
 .PHONY: lib test extract characterise write signoff kit-gate admission netlist-check plain-acceptance report \
-        unseen unseen-ci grid-scan histograms conventions load-study corners bench sample fault-lib sta clean
+        unseen unseen-ci grid-scan histograms conventions load-study trend corners bench sample fault-lib sta clean
 
 $(VENV)/installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -89,6 +89,10 @@ histograms: $(VENV)/installed
 
 load-study: $(VENV)/installed
 	set -e; for corner in $(CORNERS); do $(STRECOV) load-study dfrtp_1 --corner $$corner --workers $(WORKERS); done
+
+# removal of three points from -40 C to 140 C at ff and 1.95 V, written to reports/trend_ff_1v95.md
+trend: $(VENV)/installed
+	$(VENV)/bin/python -m strecov.trend --workers $(WORKERS)
 
 # the kit's conventions at three corners and the adopted ones at three more; hours of core time
 conventions: extract
