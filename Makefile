@@ -22,7 +22,7 @@ PLAIN_DATA ?= $(DATA)
 CONFIGS := signoff/strecov.toml signoff/strecov_extracted.toml
 
 .PHONY: lib studies cell test extract characterise write signoff kit-gate admission netlist-check plain-acceptance report \
-        unseen unseen-ci grid-scan histograms conventions load-study corners bench sample fault-lib sta clean
+        unseen unseen-ci grid-scan histograms conventions load-study trend corners bench sample fault-lib sta clean
 
 $(VENV)/installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -101,6 +101,10 @@ histograms: $(VENV)/installed
 load-study: $(VENV)/installed
 	set -e; for corner in $(CORNERS); do $(STRECOV) load-study dfrtp_1 --corner $$corner --workers $(WORKERS); done
 
+# removal of three points from -40 C to 140 C at ff and 1.95 V, written to reports/trend_ff_1v95.md
+trend: $(VENV)/installed
+	$(VENV)/bin/python -m strecov.trend --workers $(WORKERS)
+
 # the kit's conventions at three corners and the adopted ones at three more; hours of core time
 conventions: extract
 	$(STRECOV) convention-study --workers $(WORKERS)
@@ -114,9 +118,9 @@ lib: characterise write
 	$(MAKE) netlist-check signoff kit-gate admission plain-acceptance unseen grid-scan histograms report
 	$(PYTHON) sta/reset_sync.py build/lib/$(CORNER) --pending signoff/pending
 
-# the load and convention studies, hours of core time; they rewrite reports/data/CORNER/load_study.csv and
-# reports/conventions_tt_025C_1v80.md, which the reports read
-studies: load-study conventions
+# the load and convention studies, hours of core time, and the temperature runs at ff; they rewrite
+# reports/data/CORNER/load_study.csv, reports/conventions_tt_025C_1v80.md and reports/trend_ff_1v95.md
+studies: load-study conventions trend
 
 # CI characterises a sample afresh at tt: the constraint, capacitance and delay tables of dlrtn_1 and
 # dfrtp_1 (dlrtn_1 on the plain netlist too). Their setup and hold tables, dfrtp_1's plain run, its run at
