@@ -369,3 +369,24 @@ def tables_in(path, cell_name):
 def delay_tables(corner, cell_name):
     """delay and slew tables of the kit cell (slews in ns by loads in pF); for index values and comparison only"""
     return list(_timing_tables(library_path(corner), _full_name(cell_name), False))
+
+
+def temperature_step(cell_name, key, point, process, voltage):
+    """the kit's own values at the coldest and the hottest shipped corner of one process and voltage
+
+    Returns ((corner, value), (corner, value)), or None where the kit ships
+    fewer than two temperatures there or the point is off the kit's grid.
+    """
+    shipped = sorted((corner for corner in shipped_corners()
+                      if corner.process == process and abs(corner.voltage - voltage) < 1e-9),
+                     key=lambda corner: corner.temperature)
+    if len(shipped) < 2:
+        return None
+    found = []
+    for corner in (shipped[0], shipped[-1]):
+        tables = [table for table in kit_tables(corner, cell_name)
+                  if (table.pin, table.related_pin, table.timing_type, table.table) == key]
+        if len(tables) != 1 or not tables[0].holds(*point):
+            return None
+        found.append((corner.name, tables[0].value(*point)))
+    return tuple(found)

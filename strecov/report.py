@@ -4,6 +4,7 @@ import statistics
 from pathlib import Path
 
 from . import admission, arcs, bisection, kit, kitgate, pending
+from . import trend as trend_module
 from .cells import cell as find_cell
 from .characterise import data_path, worst_states
 from .interpolate import InterpolationError, bilinear, linear
@@ -543,27 +544,6 @@ def _trend_lines(written, data_root):
     return lines
 
 
-def kit_temperature_step(cell_name, key, point, process, voltage):
-    """the kit's own values at the coldest and the hottest shipped corner of one process and voltage
-
-    Returns ((corner, value), (corner, value)), or None where the kit ships
-    fewer than two temperatures there or the point is off the kit's grid.
-    """
-    shipped = sorted((corner for corner in kit.shipped_corners()
-                      if corner.process == process and abs(corner.voltage - voltage) < 1e-9),
-                     key=lambda corner: corner.temperature)
-    if len(shipped) < 2:
-        return None
-    found = []
-    for corner in (shipped[0], shipped[-1]):
-        tables = [table for table in kit.kit_tables(corner, cell_name)
-                  if (table.pin, table.related_pin, table.timing_type, table.table) == key]
-        if len(tables) != 1 or not tables[0].holds(*point):
-            return None
-        found.append((corner.name, tables[0].value(*point)))
-    return tuple(found)
-
-
 def _falling_note(cell, key, point, values):
     """what the kit's own tables say of each step against the trend between corners of one process"""
     notes = []
@@ -583,7 +563,7 @@ def _falling_note(cell, key, point, values):
             continue
         ours = "rises" if (second if right == hot.name else first) > (first if right == hot.name else second) \
             else "falls"
-        step = kit_temperature_step(cell.name, key, point, hot.process, hot.voltage)
+        step = kit.temperature_step(cell.name, key, point, hot.process, hot.voltage)
         if step is None:
             notes.append(f"From {cold.name} to {hot.name} it {ours} with temperature, and the kit's "
                          f"{hot.process} tables at {hot.voltage:.2f} V have no point here to compare; "
@@ -591,7 +571,14 @@ def _falling_note(cell, key, point, values):
             continue
         (kit_cold, kit_cold_value), (kit_hot, kit_hot_value) = step
         theirs = "rises" if kit_hot_value > kit_cold_value else "falls"
+        studied = any((point_of.cell, point_of.pin, (point_of.related_slew, point_of.constrained_slew))
+                      == (cell.short, key[0], tuple(point)) and key[2].startswith(point_of.kind)
+                      for point_of in trend_module.POINTS) and \
+            (hot.process, round(hot.voltage, 6)) == (trend_module.PROCESS, trend_module.VOLTAGE)
         same = ("the kit's own tables show the same order at this voltage" if theirs == ours else
+                "the kit's own tables show the opposite order, and direct runs of this point from -40 C to "
+                "140 C give its value against temperature (python -m strecov.trend, reports/trend_ff_1v95.md)"
+                if studied else
                 "the kit's own tables show the opposite order, so this step is to be investigated")
         notes.append(f"From {cold.name} to {hot.name} it {ours} with temperature, and from {kit_cold} to "
                      f"{kit_hot} the kit's value {theirs} ({kit_cold_value:.4f} to {kit_hot_value:.4f} ns): "

@@ -15,7 +15,6 @@ from .cells import cell as find_cell
 from .characterise import (CharacteriseError, Job, arc_of, bench_of, conventions, data_path, job_order,
                            read_rows, run_jobs, worst_states)
 from .ngspice import SpiceError
-from .report import kit_temperature_step
 from .writer import WRITTEN_CRITERION
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -350,7 +349,7 @@ def write_report(values, simulated_temperatures, data_root, path, command, runs,
 
         least, least_value = lowest(everything, [series[temperature][WRITTEN_CRITERION] for temperature in everything])
         key = (arc.pin, arc.related_pin, arc.timing_type, arc.table)
-        step = kit_temperature_step(cell.name, key, (point.related_slew, point.constrained_slew), PROCESS, VOLTAGE)
+        step = kit.temperature_step(cell.name, key, (point.related_slew, point.constrained_slew), PROCESS, VOLTAGE)
         theirs = "no point" if step is None else \
             f"{step[0][1]:.4f} at {step[0][0]} to {step[1][1]:.4f} at {step[1][0]}"
         turns.append(f"| {point.name} | {_ns(least_value)} | {_place(everything, least)} | "
@@ -402,6 +401,7 @@ def main(argv=None):
     if scattered:
         print(f"trend: {len(scattered)} of {len(fits)} points scatter by more than {RESOLUTION_PS:g} ps: "
               + "; ".join(scattered), file=sys.stderr)
+        return 1
     return 0
 
 

@@ -2,7 +2,7 @@ import csv
 
 import pytest
 
-from strecov import report, writer
+from strecov import kit, report, writer
 from strecov.interpolate import InterpolationError
 
 CELL = "sky130_fd_sc_hd__dfrtp_1"
@@ -205,10 +205,10 @@ CLOCK_PULSE = ("CLK", "CLK", "min_pulse_width", "rise_constraint")
 
 
 def test_the_kit_temperature_step_reads_the_coldest_and_hottest_table():
-    step = report.kit_temperature_step(CELL, CLOCK_PULSE, (0.01,), "ff", 1.95)
+    step = kit.temperature_step(CELL, CLOCK_PULSE, (0.01,), "ff", 1.95)
     assert step == (("ff_n40C_1v95", pytest.approx(0.0742142)), ("ff_100C_1v95", pytest.approx(0.0841008)))
-    assert report.kit_temperature_step(CELL, CLOCK_PULSE, (0.1,), "ff", 1.95) is None
-    assert report.kit_temperature_step(CELL, CLOCK_PULSE, (0.01,), "ff", 1.56) is None
+    assert kit.temperature_step(CELL, CLOCK_PULSE, (0.1,), "ff", 1.95) is None
+    assert kit.temperature_step(CELL, CLOCK_PULSE, (0.01,), "ff", 1.56) is None
 
 
 @pytest.mark.parametrize("values, verdict", [
@@ -226,9 +226,18 @@ def test_a_step_against_the_row_is_compared_with_the_kit(values, verdict):
 
 def test_a_step_the_kit_does_not_share_is_to_be_investigated():
     removal = ("RESET_B", "CLK_N", "removal_falling", "rise_constraint")
+    note = report._falling_note(report.find_cell("sdfrtn_1"), removal, (0.5, 0.5),
+                                [0.4691, 0.4676, 0.5738, 0.9227, 0.9391])
+    assert "the kit's value falls (0.5171 to 0.4524 ns)" in note and "to be investigated" in note
+    assert "strecov.trend" not in note
+
+
+def test_a_step_the_kit_does_not_share_cites_the_temperature_runs_of_its_point():
+    removal = ("RESET_B", "CLK_N", "removal_falling", "rise_constraint")
     note = report._falling_note(report.find_cell("sdfrtn_1"), removal, (0.01, 0.01),
                                 [0.2691, 0.2676, 0.3738, 0.7227, 0.7391])
-    assert "the kit's value falls (0.2352 to 0.2278 ns)" in note and "to be investigated" in note
+    assert "the kit's value falls (0.2352 to 0.2278 ns)" in note
+    assert "reports/trend_ff_1v95.md" in note and "to be investigated" not in note
 
 
 def test_a_step_below_the_resolution_is_named_so():
