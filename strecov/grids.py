@@ -64,8 +64,10 @@ def table_index(timing_type, index_1, index_2):
     constrained interval halved again still 4.3 ps at (0.3775, 1.375), so
     recovery halved again the second and the last related interval. At
     ff_125C_1v95 the middle one then left dfrtp_1 at (0.6162, 1.4447) 3.4 ps
-    from a direct run against 2 ps (about 1.7 ps with it halved), so recovery
-    halves again every related interval but the first.
+    from a direct run against 2 ps (1.6 ps with it halved), and at tt the
+    middle constrained interval left dfrtp_4 at (0.101875, 0.75) 2.4 ps off
+    against 2 ps, so recovery halves again every interval of both axes but
+    the first.
     """
     first, second = refined(index_1), refined(index_2)
     # setup is taken through the clock edge as recovery is, hold and the
@@ -76,12 +78,13 @@ def table_index(timing_type, index_1, index_2):
         timing_type = "removal"
     if timing_type == "min_pulse_width" and len(first) > 1:
         first = _subdivide(first, 0, PULSE_STEPS)
-    if timing_type.startswith(("recovery", "removal")) and len(second) > 1:
+    if timing_type.startswith("removal") and len(second) > 1:
         second = _halve(second, [len(second) - 2])
     if timing_type.startswith("recovery") and len(first) > 2:
         first = _halve(first, range(1, len(first) - 1))
         first = _subdivide(first, 0, RECOVERY_FIRST_STEPS)
     if timing_type.startswith("recovery") and len(second) > 2:
+        second = _halve(second, range(1, len(second) - 1))
         second = _subdivide(second, 0, RECOVERY_FIRST_STEPS)
     return first, second
 

@@ -73,7 +73,7 @@ def test_dfrtp_plan():
     # the kit's 0.01, 0.5 and 1.5 ns stay and every interval gains its midpoint
     constrained = ns(0.01, 0.255, 0.5, 1.0, 1.25, 1.5)
     assert by_kind["recovery"][0].index_1 == ns(0.01, 0.07125, 0.1325, 0.19375, 0.255, 0.3775, 0.5, 0.75, 1.0, 1.25, 1.5)
-    assert by_kind["recovery"][0].index_2 == ns(0.01, 0.07125, 0.1325, 0.19375, 0.255, 0.5, 1.0, 1.25, 1.5)
+    assert by_kind["recovery"][0].index_2 == by_kind["recovery"][0].index_1
     assert by_kind["removal"][0].index_1 == ns(0.01, 0.255, 0.5, 1.0, 1.5)
     assert by_kind["removal"][0].index_2 == constrained
     for kind in ("recovery", "removal"):
