@@ -44,8 +44,8 @@ Each row gives the written value (pushout, worse side state, in ns) of one table
 | cell | table | slew (ns) | ff_125C_1v95 | ff_100C_1v95 | tt_025C_1v80 | ss_n40C_1v60 | ss_n55C_1v60 | monotonic |
 |---|---|---|---|---|---|---|---|---|
 | dfrtp_1 | recovery_rising of RESET_B against CLK, rise_constraint | (0.01, 0.01) | -0.1534 | -0.1532 | -0.2215 | -0.3861 | -0.3863 | no |
-| dfrtp_1 | recovery_rising of RESET_B against CLK, rise_constraint | (0.5, 0.5) | -0.1662 | -0.1634 | -0.2512 | -0.4797 | -0.4862 | no |
-| dfrtp_1 | recovery_rising of RESET_B against CLK, rise_constraint | (1.5, 1.5) | -0.0152 | -0.0100 | -0.1280 | -0.4736 | -0.4845 | no |
+| dfrtp_1 | recovery_rising of RESET_B against CLK, rise_constraint | (0.5, 0.5) | -0.1661 | -0.1634 | -0.2509 | -0.4797 | -0.4861 | no |
+| dfrtp_1 | recovery_rising of RESET_B against CLK, rise_constraint | (1.5, 1.5) | -0.0152 | -0.0099 | -0.1279 | -0.4738 | -0.4845 | no |
 | dfrtp_1 | removal_rising of RESET_B against CLK, rise_constraint | (0.01, 0.01) | 0.1913 | 0.1905 | 0.2756 | 0.5141 | 0.5205 | no |
 | dfrtp_1 | removal_rising of RESET_B against CLK, rise_constraint | (0.5, 0.5) | 0.3750 | 0.3759 | 0.5452 | 0.9223 | 0.9390 | yes |
 | dfrtp_1 | removal_rising of RESET_B against CLK, rise_constraint | (1.5, 1.5) | 0.5985 | 0.5959 | 0.8994 | 1.7258 | 1.7670 | no |
@@ -56,8 +56,8 @@ Each row gives the written value (pushout, worse side state, in ns) of one table
 | dfrtp_4 | min_pulse_width of RESET_B, fall_constraint | 0.1 | 0.2680 | 0.2698 | 0.3761 | 0.6935 | 0.7045 | yes |
 | dfrtp_4 | min_pulse_width of RESET_B, fall_constraint | 0.5 | 0.8333 | 0.8333 | 0.8333 | 1.1416 | 1.1613 | yes |
 | dfstp_2 | recovery_rising of SET_B against CLK, rise_constraint | (0.01, 0.01) | -0.1010 | -0.0993 | -0.1429 | -0.2971 | -0.3071 | no |
-| dfstp_2 | recovery_rising of SET_B against CLK, rise_constraint | (0.5, 0.5) | -0.1741 | -0.1722 | -0.2253 | -0.3729 | -0.3812 | no |
-| dfstp_2 | recovery_rising of SET_B against CLK, rise_constraint | (1.5, 1.5) | -0.2519 | -0.2489 | -0.3306 | -0.5090 | -0.5144 | no |
+| dfstp_2 | recovery_rising of SET_B against CLK, rise_constraint | (0.5, 0.5) | -0.1742 | -0.1722 | -0.2253 | -0.3729 | -0.3812 | no |
+| dfstp_2 | recovery_rising of SET_B against CLK, rise_constraint | (1.5, 1.5) | -0.2519 | -0.2490 | -0.3304 | -0.5068 | -0.5122 | no |
 | dfstp_2 | removal_rising of SET_B against CLK, rise_constraint | (0.01, 0.01) | 0.1131 | 0.1118 | 0.1608 | 0.3256 | 0.3345 | no |
 | dfstp_2 | removal_rising of SET_B against CLK, rise_constraint | (0.5, 0.5) | 0.1856 | 0.1840 | 0.2441 | 0.3986 | 0.4058 | no |
 | dfstp_2 | removal_rising of SET_B against CLK, rise_constraint | (1.5, 1.5) | 0.2639 | 0.2613 | 0.3519 | 0.5367 | 0.5407 | no |
@@ -65,16 +65,16 @@ Each row gives the written value (pushout, worse side state, in ns) of one table
 Rows with a step against the direction of the row, each to be explained or investigated:
 
 - dfrtp_1 recovery_rising of RESET_B against CLK, rise_constraint at (0.01, 0.01): -0.1534, -0.1532, -0.2215, -0.3861, -0.3863. From ff_125C_1v95 to ff_100C_1v95 the step of 0.21 ps is below the bisection's resolution of 0.5 ps.
-- dfrtp_1 recovery_rising of RESET_B against CLK, rise_constraint at (0.5, 0.5): -0.1662, -0.1634, -0.2512, -0.4797, -0.4862. From ff_100C_1v95 to ff_125C_1v95 it falls with temperature, and from ff_n40C_1v95 to ff_100C_1v95 the kit's value falls (-0.1359 to -0.1494 ns): the kit's own tables show the same order at this voltage.
-- dfrtp_1 recovery_rising of RESET_B against CLK, rise_constraint at (1.5, 1.5): -0.0152, -0.0100, -0.1280, -0.4736, -0.4845. From ff_100C_1v95 to ff_125C_1v95 it falls with temperature, and from ff_n40C_1v95 to ff_100C_1v95 the kit's value falls (0.0252 to -0.0114 ns): the kit's own tables show the same order at this voltage.
+- dfrtp_1 recovery_rising of RESET_B against CLK, rise_constraint at (0.5, 0.5): -0.1661, -0.1634, -0.2509, -0.4797, -0.4861. From ff_100C_1v95 to ff_125C_1v95 it falls with temperature, and from ff_n40C_1v95 to ff_100C_1v95 the kit's value falls (-0.1359 to -0.1494 ns): the kit's own tables show the same order at this voltage.
+- dfrtp_1 recovery_rising of RESET_B against CLK, rise_constraint at (1.5, 1.5): -0.0152, -0.0099, -0.1279, -0.4738, -0.4845. From ff_100C_1v95 to ff_125C_1v95 it falls with temperature, and from ff_n40C_1v95 to ff_100C_1v95 the kit's value falls (0.0252 to -0.0114 ns): the kit's own tables show the same order at this voltage.
 - dfrtp_1 removal_rising of RESET_B against CLK, rise_constraint at (0.01, 0.01): 0.1913, 0.1905, 0.2756, 0.5141, 0.5205. From ff_100C_1v95 to ff_125C_1v95 it rises with temperature, and from ff_n40C_1v95 to ff_100C_1v95 the kit's value rises (0.1888 to 0.1924 ns): the kit's own tables show the same order at this voltage.
-- dfrtp_1 removal_rising of RESET_B against CLK, rise_constraint at (1.5, 1.5): 0.5985, 0.5959, 0.8994, 1.7258, 1.7670. From ff_100C_1v95 to ff_125C_1v95 it rises with temperature, and from ff_n40C_1v95 to ff_100C_1v95 the kit's value falls (0.5940 to 0.5928 ns): the kit's own tables show the opposite order, so this step is to be investigated.
+- dfrtp_1 removal_rising of RESET_B against CLK, rise_constraint at (1.5, 1.5): 0.5985, 0.5959, 0.8994, 1.7258, 1.7670. From ff_100C_1v95 to ff_125C_1v95 it rises with temperature, and from ff_n40C_1v95 to ff_100C_1v95 the kit's value falls (0.5940 to 0.5928 ns): the kit's own tables show the opposite order, and direct runs of this point from -40 C to 140 C give its value against temperature (python -m strecov.trend, reports/trend_ff_1v95.md).
 - dfrtp_4 removal_rising of RESET_B against CLK, rise_constraint at (0.01, 0.01): 0.1915, 0.1907, 0.2759, 0.5088, 0.5148. From ff_100C_1v95 to ff_125C_1v95 it rises with temperature, and from ff_n40C_1v95 to ff_100C_1v95 the kit's value rises (0.1900 to 0.1924 ns): the kit's own tables show the same order at this voltage.
-- dfrtp_4 removal_rising of RESET_B against CLK, rise_constraint at (1.5, 1.5): 0.5986, 0.5958, 0.8996, 1.7211, 1.7608. From ff_100C_1v95 to ff_125C_1v95 it rises with temperature, and from ff_n40C_1v95 to ff_100C_1v95 the kit's value falls (0.5940 to 0.5928 ns): the kit's own tables show the opposite order, so this step is to be investigated.
+- dfrtp_4 removal_rising of RESET_B against CLK, rise_constraint at (1.5, 1.5): 0.5986, 0.5958, 0.8996, 1.7211, 1.7608. From ff_100C_1v95 to ff_125C_1v95 it rises with temperature, and from ff_n40C_1v95 to ff_100C_1v95 the kit's value falls (0.5940 to 0.5928 ns): the kit's own tables show the opposite order, and direct runs of this point from -40 C to 140 C give its value against temperature (python -m strecov.trend, reports/trend_ff_1v95.md).
 - dfrtp_4 min_pulse_width of RESET_B, fall_constraint at 0.01: 0.2146, 0.2143, 0.3154, 0.6240, 0.6338. From ff_125C_1v95 to ff_100C_1v95 the step of 0.30 ps is below the bisection's resolution of 0.5 ps.
 - dfstp_2 recovery_rising of SET_B against CLK, rise_constraint at (0.01, 0.01): -0.1010, -0.0993, -0.1429, -0.2971, -0.3071. From ff_100C_1v95 to ff_125C_1v95 it falls with temperature, and from ff_n40C_1v95 to ff_100C_1v95 the kit's value falls (-0.0810 to -0.0871 ns): the kit's own tables show the same order at this voltage.
-- dfstp_2 recovery_rising of SET_B against CLK, rise_constraint at (0.5, 0.5): -0.1741, -0.1722, -0.2253, -0.3729, -0.3812. From ff_100C_1v95 to ff_125C_1v95 it falls with temperature, and from ff_n40C_1v95 to ff_100C_1v95 the kit's value falls (-0.1530 to -0.1640 ns): the kit's own tables show the same order at this voltage.
-- dfstp_2 recovery_rising of SET_B against CLK, rise_constraint at (1.5, 1.5): -0.2519, -0.2489, -0.3306, -0.5090, -0.5144. From ff_100C_1v95 to ff_125C_1v95 it falls with temperature, and from ff_n40C_1v95 to ff_100C_1v95 the kit's value falls (-0.2373 to -0.2580 ns): the kit's own tables show the same order at this voltage.
+- dfstp_2 recovery_rising of SET_B against CLK, rise_constraint at (0.5, 0.5): -0.1742, -0.1722, -0.2253, -0.3729, -0.3812. From ff_100C_1v95 to ff_125C_1v95 it falls with temperature, and from ff_n40C_1v95 to ff_100C_1v95 the kit's value falls (-0.1530 to -0.1640 ns): the kit's own tables show the same order at this voltage.
+- dfstp_2 recovery_rising of SET_B against CLK, rise_constraint at (1.5, 1.5): -0.2519, -0.2490, -0.3304, -0.5068, -0.5122. From ff_100C_1v95 to ff_125C_1v95 it falls with temperature, and from ff_n40C_1v95 to ff_100C_1v95 the kit's value falls (-0.2373 to -0.2580 ns): the kit's own tables show the same order at this voltage.
 - dfstp_2 removal_rising of SET_B against CLK, rise_constraint at (0.01, 0.01): 0.1131, 0.1118, 0.1608, 0.3256, 0.3345. From ff_100C_1v95 to ff_125C_1v95 it rises with temperature, and from ff_n40C_1v95 to ff_100C_1v95 the kit's value rises (0.0972 to 0.1033 ns): the kit's own tables show the same order at this voltage.
 - dfstp_2 removal_rising of SET_B against CLK, rise_constraint at (0.5, 0.5): 0.1856, 0.1840, 0.2441, 0.3986, 0.4058. From ff_100C_1v95 to ff_125C_1v95 it rises with temperature, and from ff_n40C_1v95 to ff_100C_1v95 the kit's value rises (0.1692 to 0.1802 ns): the kit's own tables show the same order at this voltage.
 - dfstp_2 removal_rising of SET_B against CLK, rise_constraint at (1.5, 1.5): 0.2639, 0.2613, 0.3519, 0.5367, 0.5407. From ff_100C_1v95 to ff_125C_1v95 it rises with temperature, and from ff_n40C_1v95 to ff_100C_1v95 the kit's value rises (0.2559 to 0.2754 ns): the kit's own tables show the same order at this voltage.
@@ -82,6 +82,10 @@ Rows with a step against the direction of the row, each to be explained or inves
 ## Criteria
 
 Each constraint is bisected to 0.5 ps under two criteria. Under pass-fail the cell must end in the right state within 10% of the rail. Under pushout the clock-to-Q delay (or the asynchronous-to-Q delay of a pulse) may grow by at most 10%, the kit's violation_delay_degrade_pct, over its value with the release one full ramp of the largest slew earlier (or with a pulse one such ramp wider), and for removal Q may not leave its rail by 10% of the swing. The Liberty tables carry the pushout values. Pulse tables use the kit's full-swing convention: the shortest trial is slew/0.6, and a table value equal to it is marked floored. The shortest triangular pulse with the same slopes that still works is given beside it. An asynchronous pulse is measured with the clock held at each level, and a clock pulse storing each state, and the table is written at the worse state of each point.
+
+Setup and hold are bisected the same way. A flop first stores the value opposite to the one the edge captures, so that its clock-to-Q delay can be pushed out; setup moves the data before the closing edge, hold after it. An open latch follows its data, so its setup is timed from the data edge and its hold, like a removal, may not move Q by 10% of the swing. The scan select is measured storing each value and written at the worse. The non-sequential checks of dfbbn_2 release both asynchronous pins from their joint assertion: the pin released last decides the state, and where Q must move its delay from the first release is pushed out, otherwise Q may not leave its rail by 10% of the swing.
+
+Delays are taken between the 50% crossings of the related input and the output, slews between the 20% and 80% crossings, with the output loaded by the table's load and any other output unloaded. An output edge shorter than ten time steps is simulated again with a step of a tenth of it.
 
 ## sky130_fd_sc_hd__dfrtp_1
 
@@ -96,90 +100,121 @@ The written tables of lib/ff_125C_1v95/dfrtp_1.lib with the measured values they
 | 0.01 | 0.1325 | -0.2127 | -0.1419 |
 | 0.01 | 0.19375 | -0.2278 | -0.1328 |
 | 0.01 | 0.255 | -0.2439 | -0.1233 |
+| 0.01 | 0.3775 | -0.2751 | -0.1009 |
 | 0.01 | 0.5 | -0.3036 | -0.0775 |
-| 0.01 | 1 | -0.4071 | 0.0244 |
-| 0.01 | 1.25 | -0.4548 | 0.0766 |
-| 0.01 | 1.5 | -0.5008 | 0.1297 |
+| 0.01 | 0.75 | -0.3573 | -0.0275 |
+| 0.01 | 1 | -0.4071 | 0.0240 |
+| 0.01 | 1.25 | -0.4548 | 0.0767 |
+| 0.01 | 1.5 | -0.5008 | 0.1298 |
 | 0.07125 | 0.01 | -0.2072 | -0.1717 |
 | 0.07125 | 0.07125 | -0.2157 | -0.1672 |
-| 0.07125 | 0.1325 | -0.2291 | -0.1605 |
+| 0.07125 | 0.1325 | -0.2291 | -0.1606 |
 | 0.07125 | 0.19375 | -0.2443 | -0.1515 |
 | 0.07125 | 0.255 | -0.2604 | -0.1424 |
-| 0.07125 | 0.5 | -0.3200 | -0.0983 |
-| 0.07125 | 1 | -0.4231 | 0.0007 |
-| 0.07125 | 1.25 | -0.4707 | 0.0516 |
-| 0.07125 | 1.5 | -0.5167 | 0.1031 |
-| 0.1325 | 0.01 | -0.2224 | -0.1883 |
-| 0.1325 | 0.07125 | -0.2307 | -0.1839 |
-| 0.1325 | 0.1325 | -0.2438 | -0.1780 |
-| 0.1325 | 0.19375 | -0.2594 | -0.1690 |
-| 0.1325 | 0.255 | -0.2751 | -0.1601 |
-| 0.1325 | 0.5 | -0.3346 | -0.1176 |
-| 0.1325 | 1 | -0.4371 | -0.0212 |
-| 0.1325 | 1.25 | -0.4845 | 0.0288 |
+| 0.07125 | 0.3775 | -0.2919 | -0.1208 |
+| 0.07125 | 0.5 | -0.3198 | -0.0983 |
+| 0.07125 | 0.75 | -0.3735 | -0.0496 |
+| 0.07125 | 1 | -0.4232 | 0.0005 |
+| 0.07125 | 1.25 | -0.4708 | 0.0518 |
+| 0.07125 | 1.5 | -0.5168 | 0.1028 |
+| 0.1325 | 0.01 | -0.2222 | -0.1885 |
+| 0.1325 | 0.07125 | -0.2305 | -0.1840 |
+| 0.1325 | 0.1325 | -0.2440 | -0.1777 |
+| 0.1325 | 0.19375 | -0.2594 | -0.1691 |
+| 0.1325 | 0.255 | -0.2751 | -0.1602 |
+| 0.1325 | 0.3775 | -0.3063 | -0.1392 |
+| 0.1325 | 0.5 | -0.3347 | -0.1175 |
+| 0.1325 | 0.75 | -0.3878 | -0.0702 |
+| 0.1325 | 1 | -0.4370 | -0.0212 |
+| 0.1325 | 1.25 | -0.4845 | 0.0287 |
 | 0.1325 | 1.5 | -0.5305 | 0.0786 |
-| 0.19375 | 0.01 | -0.2335 | -0.2000 |
+| 0.19375 | 0.01 | -0.2334 | -0.2000 |
 | 0.19375 | 0.07125 | -0.2419 | -0.1956 |
-| 0.19375 | 0.1325 | -0.2553 | -0.1895 |
+| 0.19375 | 0.1325 | -0.2552 | -0.1894 |
 | 0.19375 | 0.19375 | -0.2701 | -0.1811 |
-| 0.19375 | 0.255 | -0.2860 | -0.1720 |
-| 0.19375 | 0.5 | -0.3454 | -0.1306 |
-| 0.19375 | 1 | -0.4474 | -0.0363 |
-| 0.19375 | 1.25 | -0.4949 | 0.0127 |
-| 0.19375 | 1.5 | -0.5409 | 0.0616 |
-| 0.255 | 0.01 | -0.2421 | -0.2093 |
-| 0.255 | 0.07125 | -0.2499 | -0.2053 |
-| 0.255 | 0.1325 | -0.2633 | -0.1995 |
-| 0.255 | 0.19375 | -0.2785 | -0.1907 |
-| 0.255 | 0.255 | -0.2945 | -0.1821 |
-| 0.255 | 0.5 | -0.3534 | -0.1408 |
-| 0.255 | 1 | -0.4557 | -0.0479 |
-| 0.255 | 1.25 | -0.5031 | -0.0001 |
-| 0.255 | 1.5 | -0.5486 | 0.0484 |
-| 0.3775 | 0.01 | -0.2552 | -0.2229 |
-| 0.3775 | 0.07125 | -0.2635 | -0.2191 |
-| 0.3775 | 0.1325 | -0.2764 | -0.2130 |
-| 0.3775 | 0.19375 | -0.2912 | -0.2048 |
-| 0.3775 | 0.255 | -0.3070 | -0.1963 |
-| 0.3775 | 0.5 | -0.3656 | -0.1559 |
-| 0.3775 | 1 | -0.4676 | -0.0650 |
-| 0.3775 | 1.25 | -0.5151 | -0.0181 |
-| 0.3775 | 1.5 | -0.5606 | 0.0292 |
-| 0.5 | 0.01 | -0.2648 | -0.2321 |
-| 0.5 | 0.07125 | -0.2726 | -0.2282 |
-| 0.5 | 0.1325 | -0.2861 | -0.2228 |
-| 0.5 | 0.19375 | -0.3008 | -0.2144 |
-| 0.5 | 0.255 | -0.3165 | -0.2056 |
-| 0.5 | 0.5 | -0.3748 | -0.1662 |
-| 0.5 | 1 | -0.4766 | -0.0765 |
-| 0.5 | 1.25 | -0.5238 | -0.0302 |
+| 0.19375 | 0.255 | -0.2860 | -0.1724 |
+| 0.19375 | 0.3775 | -0.3168 | -0.1521 |
+| 0.19375 | 0.5 | -0.3453 | -0.1306 |
+| 0.19375 | 0.75 | -0.3982 | -0.0840 |
+| 0.19375 | 1 | -0.4476 | -0.0362 |
+| 0.19375 | 1.25 | -0.4950 | 0.0123 |
+| 0.19375 | 1.5 | -0.5407 | 0.0618 |
+| 0.255 | 0.01 | -0.2420 | -0.2091 |
+| 0.255 | 0.07125 | -0.2500 | -0.2053 |
+| 0.255 | 0.1325 | -0.2634 | -0.1993 |
+| 0.255 | 0.19375 | -0.2783 | -0.1908 |
+| 0.255 | 0.255 | -0.2943 | -0.1820 |
+| 0.255 | 0.3775 | -0.3249 | -0.1621 |
+| 0.255 | 0.5 | -0.3533 | -0.1407 |
+| 0.255 | 0.75 | -0.4064 | -0.0953 |
+| 0.255 | 1 | -0.4556 | -0.0480 |
+| 0.255 | 1.25 | -0.5030 | -0.0001 |
+| 0.255 | 1.5 | -0.5487 | 0.0484 |
+| 0.3775 | 0.01 | -0.2551 | -0.2229 |
+| 0.3775 | 0.07125 | -0.2634 | -0.2190 |
+| 0.3775 | 0.1325 | -0.2767 | -0.2131 |
+| 0.3775 | 0.19375 | -0.2911 | -0.2047 |
+| 0.3775 | 0.255 | -0.3073 | -0.1960 |
+| 0.3775 | 0.3775 | -0.3378 | -0.1769 |
+| 0.3775 | 0.5 | -0.3656 | -0.1558 |
+| 0.3775 | 0.75 | -0.4182 | -0.1113 |
+| 0.3775 | 1 | -0.4678 | -0.0651 |
+| 0.3775 | 1.25 | -0.5150 | -0.0182 |
+| 0.3775 | 1.5 | -0.5607 | 0.0291 |
+| 0.5 | 0.01 | -0.2646 | -0.2323 |
+| 0.5 | 0.07125 | -0.2728 | -0.2284 |
+| 0.5 | 0.1325 | -0.2859 | -0.2227 |
+| 0.5 | 0.19375 | -0.3006 | -0.2142 |
+| 0.5 | 0.255 | -0.3165 | -0.2055 |
+| 0.5 | 0.3775 | -0.3468 | -0.1865 |
+| 0.5 | 0.5 | -0.3747 | -0.1661 |
+| 0.5 | 0.75 | -0.4272 | -0.1221 |
+| 0.5 | 1 | -0.4767 | -0.0764 |
+| 0.5 | 1.25 | -0.5238 | -0.0301 |
 | 0.5 | 1.5 | -0.5694 | 0.0166 |
-| 1 | 0.01 | -0.2872 | -0.2518 |
-| 1 | 0.07125 | -0.2950 | -0.2477 |
-| 1 | 0.1325 | -0.3078 | -0.2421 |
-| 1 | 0.19375 | -0.3221 | -0.2338 |
-| 1 | 0.255 | -0.3370 | -0.2255 |
-| 1 | 0.5 | -0.3949 | -0.1867 |
-| 1 | 1 | -0.4969 | -0.1003 |
-| 1 | 1.25 | -0.5442 | -0.0555 |
-| 1 | 1.5 | -0.5897 | -0.0104 |
+| 0.75 | 0.01 | -0.2785 | -0.2450 |
+| 0.75 | 0.07125 | -0.2865 | -0.2407 |
+| 0.75 | 0.1325 | -0.2997 | -0.2353 |
+| 0.75 | 0.19375 | -0.3141 | -0.2268 |
+| 0.75 | 0.255 | -0.3293 | -0.2188 |
+| 0.75 | 0.3775 | -0.3591 | -0.1998 |
+| 0.75 | 0.5 | -0.3872 | -0.1794 |
+| 0.75 | 0.75 | -0.4400 | -0.1366 |
+| 0.75 | 1 | -0.4889 | -0.0921 |
+| 0.75 | 1.25 | -0.5362 | -0.0465 |
+| 0.75 | 1.5 | -0.5817 | -0.0009 |
+| 1 | 0.01 | -0.2870 | -0.2520 |
+| 1 | 0.07125 | -0.2951 | -0.2475 |
+| 1 | 0.1325 | -0.3079 | -0.2419 |
+| 1 | 0.19375 | -0.3222 | -0.2338 |
+| 1 | 0.255 | -0.3372 | -0.2253 |
+| 1 | 0.3775 | -0.3667 | -0.2066 |
+| 1 | 0.5 | -0.3951 | -0.1868 |
+| 1 | 0.75 | -0.4476 | -0.1445 |
+| 1 | 1 | -0.4969 | -0.1002 |
+| 1 | 1.25 | -0.5442 | -0.0554 |
+| 1 | 1.5 | -0.5896 | -0.0104 |
 | 1.25 | 0.01 | -0.2923 | -0.2550 |
 | 1.25 | 0.07125 | -0.3004 | -0.2507 |
 | 1.25 | 0.1325 | -0.3126 | -0.2448 |
 | 1.25 | 0.19375 | -0.3268 | -0.2365 |
 | 1.25 | 0.255 | -0.3418 | -0.2283 |
-| 1.25 | 0.5 | -0.3996 | -0.1896 |
-| 1.25 | 1 | -0.5015 | -0.1035 |
-| 1.25 | 1.25 | -0.5490 | -0.0594 |
-| 1.25 | 1.5 | -0.5947 | -0.0147 |
-| 1.5 | 0.01 | -0.2955 | -0.2560 |
+| 1.25 | 0.3775 | -0.3715 | -0.2096 |
+| 1.25 | 0.5 | -0.3995 | -0.1894 |
+| 1.25 | 0.75 | -0.4525 | -0.1476 |
+| 1.25 | 1 | -0.5017 | -0.1035 |
+| 1.25 | 1.25 | -0.5488 | -0.0593 |
+| 1.25 | 1.5 | -0.5950 | -0.0148 |
+| 1.5 | 0.01 | -0.2955 | -0.2557 |
 | 1.5 | 0.07125 | -0.3032 | -0.2507 |
-| 1.5 | 0.1325 | -0.3156 | -0.2446 |
+| 1.5 | 0.1325 | -0.3156 | -0.2447 |
 | 1.5 | 0.19375 | -0.3296 | -0.2366 |
-| 1.5 | 0.255 | -0.3443 | -0.2284 |
-| 1.5 | 0.5 | -0.4020 | -0.1894 |
-| 1.5 | 1 | -0.5045 | -0.1037 |
-| 1.5 | 1.25 | -0.5516 | -0.0597 |
+| 1.5 | 0.255 | -0.3441 | -0.2282 |
+| 1.5 | 0.3775 | -0.3737 | -0.2097 |
+| 1.5 | 0.5 | -0.4019 | -0.1895 |
+| 1.5 | 0.75 | -0.4549 | -0.1473 |
+| 1.5 | 1 | -0.5045 | -0.1040 |
+| 1.5 | 1.25 | -0.5516 | -0.0598 |
 | 1.5 | 1.5 | -0.5979 | -0.0152 |
 
 ### removal_rising of RESET_B against CLK, rise_constraint
@@ -316,91 +351,122 @@ The written tables of lib/ff_125C_1v95/dfstp_2.lib with the measured values they
 | 0.01 | 0.1325 | -0.1050 | -0.0931 |
 | 0.01 | 0.19375 | -0.1054 | -0.0933 |
 | 0.01 | 0.255 | -0.1071 | -0.0944 |
-| 0.01 | 0.5 | -0.1186 | -0.1045 |
-| 0.01 | 1 | -0.1538 | -0.1376 |
-| 0.01 | 1.25 | -0.1739 | -0.1576 |
-| 0.01 | 1.5 | -0.1954 | -0.1784 |
-| 0.07125 | 0.01 | -0.1292 | -0.1185 |
-| 0.07125 | 0.07125 | -0.1218 | -0.1116 |
-| 0.07125 | 0.1325 | -0.1215 | -0.1100 |
-| 0.07125 | 0.19375 | -0.1219 | -0.1104 |
-| 0.07125 | 0.255 | -0.1237 | -0.1117 |
-| 0.07125 | 0.5 | -0.1348 | -0.1219 |
-| 0.07125 | 1 | -0.1701 | -0.1552 |
+| 0.01 | 0.3775 | -0.1120 | -0.0986 |
+| 0.01 | 0.5 | -0.1183 | -0.1043 |
+| 0.01 | 0.75 | -0.1349 | -0.1198 |
+| 0.01 | 1 | -0.1537 | -0.1378 |
+| 0.01 | 1.25 | -0.1743 | -0.1577 |
+| 0.01 | 1.5 | -0.1955 | -0.1785 |
+| 0.07125 | 0.01 | -0.1293 | -0.1179 |
+| 0.07125 | 0.07125 | -0.1219 | -0.1118 |
+| 0.07125 | 0.1325 | -0.1216 | -0.1101 |
+| 0.07125 | 0.19375 | -0.1220 | -0.1105 |
+| 0.07125 | 0.255 | -0.1235 | -0.1116 |
+| 0.07125 | 0.3775 | -0.1285 | -0.1157 |
+| 0.07125 | 0.5 | -0.1347 | -0.1219 |
+| 0.07125 | 0.75 | -0.1513 | -0.1374 |
+| 0.07125 | 1 | -0.1701 | -0.1553 |
 | 0.07125 | 1.25 | -0.1903 | -0.1752 |
-| 0.07125 | 1.5 | -0.2116 | -0.1962 |
-| 0.1325 | 0.01 | -0.1443 | -0.1342 |
-| 0.1325 | 0.07125 | -0.1364 | -0.1270 |
-| 0.1325 | 0.1325 | -0.1364 | -0.1261 |
-| 0.1325 | 0.19375 | -0.1369 | -0.1263 |
-| 0.1325 | 0.255 | -0.1387 | -0.1274 |
-| 0.1325 | 0.5 | -0.1495 | -0.1373 |
-| 0.1325 | 1 | -0.1845 | -0.1709 |
-| 0.1325 | 1.25 | -0.2046 | -0.1906 |
-| 0.1325 | 1.5 | -0.2261 | -0.2118 |
-| 0.19375 | 0.01 | -0.1544 | -0.1437 |
-| 0.19375 | 0.07125 | -0.1472 | -0.1376 |
-| 0.19375 | 0.1325 | -0.1464 | -0.1358 |
+| 0.07125 | 1.5 | -0.2115 | -0.1961 |
+| 0.1325 | 0.01 | -0.1446 | -0.1342 |
+| 0.1325 | 0.07125 | -0.1363 | -0.1272 |
+| 0.1325 | 0.1325 | -0.1363 | -0.1258 |
+| 0.1325 | 0.19375 | -0.1371 | -0.1264 |
+| 0.1325 | 0.255 | -0.1385 | -0.1273 |
+| 0.1325 | 0.3775 | -0.1434 | -0.1311 |
+| 0.1325 | 0.5 | -0.1497 | -0.1373 |
+| 0.1325 | 0.75 | -0.1659 | -0.1528 |
+| 0.1325 | 1 | -0.1846 | -0.1710 |
+| 0.1325 | 1.25 | -0.2048 | -0.1907 |
+| 0.1325 | 1.5 | -0.2260 | -0.2117 |
+| 0.19375 | 0.01 | -0.1545 | -0.1436 |
+| 0.19375 | 0.07125 | -0.1469 | -0.1374 |
+| 0.19375 | 0.1325 | -0.1464 | -0.1357 |
 | 0.19375 | 0.19375 | -0.1467 | -0.1359 |
 | 0.19375 | 0.255 | -0.1480 | -0.1370 |
-| 0.19375 | 0.5 | -0.1588 | -0.1469 |
-| 0.19375 | 1 | -0.1935 | -0.1799 |
-| 0.19375 | 1.25 | -0.2136 | -0.2002 |
-| 0.19375 | 1.5 | -0.2350 | -0.2209 |
-| 0.255 | 0.01 | -0.1618 | -0.1523 |
-| 0.255 | 0.07125 | -0.1545 | -0.1459 |
-| 0.255 | 0.1325 | -0.1539 | -0.1445 |
-| 0.255 | 0.19375 | -0.1549 | -0.1444 |
-| 0.255 | 0.255 | -0.1560 | -0.1455 |
-| 0.255 | 0.5 | -0.1672 | -0.1554 |
+| 0.19375 | 0.3775 | -0.1526 | -0.1407 |
+| 0.19375 | 0.5 | -0.1589 | -0.1467 |
+| 0.19375 | 0.75 | -0.1749 | -0.1623 |
+| 0.19375 | 1 | -0.1937 | -0.1800 |
+| 0.19375 | 1.25 | -0.2138 | -0.2001 |
+| 0.19375 | 1.5 | -0.2349 | -0.2211 |
+| 0.255 | 0.01 | -0.1617 | -0.1522 |
+| 0.255 | 0.07125 | -0.1544 | -0.1458 |
+| 0.255 | 0.1325 | -0.1538 | -0.1444 |
+| 0.255 | 0.19375 | -0.1548 | -0.1447 |
+| 0.255 | 0.255 | -0.1559 | -0.1455 |
+| 0.255 | 0.3775 | -0.1609 | -0.1496 |
+| 0.255 | 0.5 | -0.1670 | -0.1556 |
+| 0.255 | 0.75 | -0.1829 | -0.1705 |
 | 0.255 | 1 | -0.2014 | -0.1886 |
-| 0.255 | 1.25 | -0.2215 | -0.2083 |
-| 0.255 | 1.5 | -0.2425 | -0.2293 |
-| 0.3775 | 0.01 | -0.1729 | -0.1637 |
-| 0.3775 | 0.07125 | -0.1656 | -0.1571 |
+| 0.255 | 1.25 | -0.2215 | -0.2082 |
+| 0.255 | 1.5 | -0.2427 | -0.2292 |
+| 0.3775 | 0.01 | -0.1728 | -0.1637 |
+| 0.3775 | 0.07125 | -0.1655 | -0.1570 |
 | 0.3775 | 0.1325 | -0.1648 | -0.1555 |
-| 0.3775 | 0.19375 | -0.1657 | -0.1557 |
-| 0.3775 | 0.255 | -0.1670 | -0.1570 |
-| 0.3775 | 0.5 | -0.1777 | -0.1669 |
-| 0.3775 | 1 | -0.2119 | -0.1998 |
-| 0.3775 | 1.25 | -0.2319 | -0.2193 |
-| 0.3775 | 1.5 | -0.2527 | -0.2401 |
-| 0.5 | 0.01 | -0.1804 | -0.1712 |
-| 0.5 | 0.07125 | -0.1730 | -0.1646 |
-| 0.5 | 0.1325 | -0.1721 | -0.1633 |
-| 0.5 | 0.19375 | -0.1730 | -0.1637 |
-| 0.5 | 0.255 | -0.1746 | -0.1646 |
-| 0.5 | 0.5 | -0.1850 | -0.1741 |
-| 0.5 | 1 | -0.2190 | -0.2070 |
-| 0.5 | 1.25 | -0.2387 | -0.2267 |
-| 0.5 | 1.5 | -0.2595 | -0.2474 |
-| 1 | 0.01 | -0.1916 | -0.1830 |
-| 1 | 0.07125 | -0.1842 | -0.1761 |
-| 1 | 0.1325 | -0.1835 | -0.1746 |
-| 1 | 0.19375 | -0.1843 | -0.1748 |
-| 1 | 0.255 | -0.1856 | -0.1761 |
-| 1 | 0.5 | -0.1960 | -0.1856 |
-| 1 | 1 | -0.2288 | -0.2178 |
-| 1 | 1.25 | -0.2484 | -0.2370 |
-| 1 | 1.5 | -0.2688 | -0.2576 |
-| 1.25 | 0.01 | -0.1906 | -0.1821 |
-| 1.25 | 0.07125 | -0.1830 | -0.1753 |
-| 1.25 | 0.1325 | -0.1825 | -0.1737 |
-| 1.25 | 0.19375 | -0.1835 | -0.1743 |
+| 0.3775 | 0.19375 | -0.1660 | -0.1560 |
+| 0.3775 | 0.255 | -0.1669 | -0.1570 |
+| 0.3775 | 0.3775 | -0.1717 | -0.1608 |
+| 0.3775 | 0.5 | -0.1778 | -0.1669 |
+| 0.3775 | 0.75 | -0.1937 | -0.1817 |
+| 0.3775 | 1 | -0.2119 | -0.1997 |
+| 0.3775 | 1.25 | -0.2317 | -0.2194 |
+| 0.3775 | 1.5 | -0.2528 | -0.2402 |
+| 0.5 | 0.01 | -0.1804 | -0.1713 |
+| 0.5 | 0.07125 | -0.1730 | -0.1647 |
+| 0.5 | 0.1325 | -0.1721 | -0.1634 |
+| 0.5 | 0.19375 | -0.1731 | -0.1635 |
+| 0.5 | 0.255 | -0.1745 | -0.1647 |
+| 0.5 | 0.3775 | -0.1790 | -0.1687 |
+| 0.5 | 0.5 | -0.1852 | -0.1742 |
+| 0.5 | 0.75 | -0.2006 | -0.1895 |
+| 0.5 | 1 | -0.2189 | -0.2070 |
+| 0.5 | 1.25 | -0.2386 | -0.2265 |
+| 0.5 | 1.5 | -0.2594 | -0.2472 |
+| 0.75 | 0.01 | -0.1887 | -0.1802 |
+| 0.75 | 0.07125 | -0.1815 | -0.1734 |
+| 0.75 | 0.1325 | -0.1809 | -0.1718 |
+| 0.75 | 0.19375 | -0.1819 | -0.1721 |
+| 0.75 | 0.255 | -0.1829 | -0.1733 |
+| 0.75 | 0.3775 | -0.1872 | -0.1772 |
+| 0.75 | 0.5 | -0.1931 | -0.1825 |
+| 0.75 | 0.75 | -0.2086 | -0.1977 |
+| 0.75 | 1 | -0.2266 | -0.2152 |
+| 0.75 | 1.25 | -0.2464 | -0.2346 |
+| 0.75 | 1.5 | -0.2670 | -0.2552 |
+| 1 | 0.01 | -0.1915 | -0.1828 |
+| 1 | 0.07125 | -0.1841 | -0.1763 |
+| 1 | 0.1325 | -0.1833 | -0.1748 |
+| 1 | 0.19375 | -0.1845 | -0.1751 |
+| 1 | 0.255 | -0.1858 | -0.1759 |
+| 1 | 0.3775 | -0.1900 | -0.1801 |
+| 1 | 0.5 | -0.1959 | -0.1856 |
+| 1 | 0.75 | -0.2112 | -0.2003 |
+| 1 | 1 | -0.2290 | -0.2177 |
+| 1 | 1.25 | -0.2481 | -0.2367 |
+| 1 | 1.5 | -0.2690 | -0.2573 |
+| 1.25 | 0.01 | -0.1903 | -0.1818 |
+| 1.25 | 0.07125 | -0.1831 | -0.1750 |
+| 1.25 | 0.1325 | -0.1822 | -0.1735 |
+| 1.25 | 0.19375 | -0.1832 | -0.1743 |
 | 1.25 | 0.255 | -0.1847 | -0.1752 |
-| 1.25 | 0.5 | -0.1950 | -0.1843 |
-| 1.25 | 1 | -0.2274 | -0.2160 |
+| 1.25 | 0.3775 | -0.1891 | -0.1790 |
+| 1.25 | 0.5 | -0.1950 | -0.1844 |
+| 1.25 | 0.75 | -0.2098 | -0.1989 |
+| 1.25 | 1 | -0.2274 | -0.2161 |
 | 1.25 | 1.25 | -0.2470 | -0.2353 |
-| 1.25 | 1.5 | -0.2671 | -0.2558 |
-| 1.5 | 0.01 | -0.1871 | -0.1785 |
-| 1.5 | 0.07125 | -0.1799 | -0.1717 |
-| 1.5 | 0.1325 | -0.1791 | -0.1706 |
-| 1.5 | 0.19375 | -0.1800 | -0.1705 |
-| 1.5 | 0.255 | -0.1814 | -0.1716 |
-| 1.5 | 0.5 | -0.1912 | -0.1809 |
-| 1.5 | 1 | -0.2237 | -0.2122 |
-| 1.5 | 1.25 | -0.2429 | -0.2311 |
-| 1.5 | 1.5 | -0.2633 | -0.2519 |
+| 1.25 | 1.5 | -0.2671 | -0.2559 |
+| 1.5 | 0.01 | -0.1872 | -0.1785 |
+| 1.5 | 0.07125 | -0.1800 | -0.1717 |
+| 1.5 | 0.1325 | -0.1789 | -0.1704 |
+| 1.5 | 0.19375 | -0.1800 | -0.1706 |
+| 1.5 | 0.255 | -0.1812 | -0.1717 |
+| 1.5 | 0.3775 | -0.1856 | -0.1754 |
+| 1.5 | 0.5 | -0.1913 | -0.1808 |
+| 1.5 | 0.75 | -0.2060 | -0.1951 |
+| 1.5 | 1 | -0.2239 | -0.2123 |
+| 1.5 | 1.25 | -0.2431 | -0.2314 |
+| 1.5 | 1.5 | -0.2630 | -0.2519 |
 
 ### removal_rising of SET_B against CLK, rise_constraint
 

@@ -60,11 +60,15 @@ Rows with a step against the direction of the row, each to be explained or inves
 
 - dfrtp_1 min_pulse_width of CLK, fall_constraint at 0.01: 0.1597, 0.1591, 0.2348, 0.5075, 0.5250. From ff_100C_1v95 to ff_125C_1v95 it rises with temperature, and from ff_n40C_1v95 to ff_100C_1v95 the kit's value rises (0.0984 to 0.0995 ns): the kit's own tables show the same order at this voltage.
 - dfrtp_1 min_pulse_width of CLK, rise_constraint at 0.01: 0.1183, 0.1164, 0.1609, 0.3025, 0.3055. From ff_100C_1v95 to ff_125C_1v95 it rises with temperature, and from ff_n40C_1v95 to ff_100C_1v95 the kit's value rises (0.0742 to 0.0841 ns): the kit's own tables show the same order at this voltage.
-- sdfrtn_1 removal_falling of RESET_B against CLK_N, rise_constraint at (0.01, 0.01): 0.2691, 0.2676, 0.3738, 0.7227, 0.7391. From ff_100C_1v95 to ff_125C_1v95 it rises with temperature, and from ff_n40C_1v95 to ff_100C_1v95 the kit's value falls (0.2352 to 0.2278 ns): the kit's own tables show the opposite order, so this step is to be investigated.
+- sdfrtn_1 removal_falling of RESET_B against CLK_N, rise_constraint at (0.01, 0.01): 0.2691, 0.2676, 0.3738, 0.7227, 0.7391. From ff_100C_1v95 to ff_125C_1v95 it rises with temperature, and from ff_n40C_1v95 to ff_100C_1v95 the kit's value falls (0.2352 to 0.2278 ns): the kit's own tables show the opposite order, and direct runs of this point from -40 C to 140 C give its value against temperature (python -m strecov.trend, reports/trend_ff_1v95.md).
 
 ## Criteria
 
 Each constraint is bisected to 0.5 ps under two criteria. Under pass-fail the cell must end in the right state within 10% of the rail. Under pushout the clock-to-Q delay (or the asynchronous-to-Q delay of a pulse) may grow by at most 10%, the kit's violation_delay_degrade_pct, over its value with the release one full ramp of the largest slew earlier (or with a pulse one such ramp wider), and for removal Q may not leave its rail by 10% of the swing. The Liberty tables carry the pushout values. Pulse tables use the kit's full-swing convention: the shortest trial is slew/0.6, and a table value equal to it is marked floored. The shortest triangular pulse with the same slopes that still works is given beside it. An asynchronous pulse is measured with the clock held at each level, and a clock pulse storing each state, and the table is written at the worse state of each point.
+
+Setup and hold are bisected the same way. A flop first stores the value opposite to the one the edge captures, so that its clock-to-Q delay can be pushed out; setup moves the data before the closing edge, hold after it. An open latch follows its data, so its setup is timed from the data edge and its hold, like a removal, may not move Q by 10% of the swing. The scan select is measured storing each value and written at the worse. The non-sequential checks of dfbbn_2 release both asynchronous pins from their joint assertion: the pin released last decides the state, and where Q must move its delay from the first release is pushed out, otherwise Q may not leave its rail by 10% of the swing.
+
+Delays are taken between the 50% crossings of the related input and the output, slews between the 20% and 80% crossings, with the output loaded by the table's load and any other output unloaded. An output edge shorter than ten time steps is simulated again with a step of a tenth of it.
 
 ## sky130_fd_sc_hd__dfrtp_1
 

@@ -24,7 +24,7 @@ Slack is in ns, the least over the paths of each check and route.
 | setup | register to output | 3 | 2.471 | held |
 | hold | register to output | 3 | 2.430 | serial_out |
 | recovery | input to register | 2 | 8.237 | _5_/RESET_B |
-| recovery | register to register | 4 | 9.644 | _1_/RESET_B |
+| recovery | register to register | 4 | 9.645 | _1_/RESET_B |
 | removal | input to register | 2 | 1.673 | _5_/RESET_B |
 | removal | register to register | 4 | 0.161 | _1_/RESET_B |
 
