@@ -341,6 +341,38 @@ Each fault of the specification is a patch that signoff applies to a copy of the
      - listed in signoff/pending
 
 
+The main job
+------------
+
+``make lib`` extracts the netlists, characterises the five corners, writes lib/ and build/lib, and runs signoff, the kit gate, the admission, the plain acceptance run with its wiring study, the unseen-pair gate at every corner, the midpoint scans, the histograms, the reports and the STA of reset_sync. The studies that chose the conventions run apart (``make studies``). Its time was taken from a clean clone of commit ac7dbb1 on the development machine (8 cores), with the per-corner minutes printed by ``.ci/step``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - step
+     - workers
+     - minutes
+   * - characterise tt_025C_1v80 (extracted and plain)
+     - 6
+     - 72.3
+   * - characterise ss_n40C_1v60
+     - 6, then 7
+     - 12.4 + 50.6
+   * - characterise ff_100C_1v95
+     - 7
+     - 14.9
+   * - characterise ss_n55C_1v60
+     - 7
+     - 27.1
+   * - characterise ff_125C_1v95
+     - 7
+     - 4.3
+   * - write, signoff, kit gate, admission, plain acceptance, unseen-pair gate, scans, histograms, reports
+     - 7
+     - about 36
+
+The run was interrupted 12.4 minutes into ss_n40C_1v60 and started again with ``make -k lib WORKERS=7`` in the same clone, which took tt_025C_1v80 from its own cache in 0.9 minutes and ss_n40C_1v60's first 7974 runs likewise. Two further ngspice processes of other work shared the machine during the last three corners and the gates, so those minutes are an upper bound for 7 workers. At tt_025C_1v80 the run reproduced the committed tables byte for byte but recovery and setup, whose grid it changed. At grid points that those tables share with the former grid a few values moved by up to 3 ps, because the bisection's bracket is seeded from the previous point of the table (plain dfrtp_4 recovery pushout at (0.19375, 1.0) ns by -2.94 ps). The unseen-pair runs took 6.8 (tt_025C_1v80), 7.1, 1.4, 6.1 and 1.3 minutes, and signoff's faults check alone 9.0 minutes.
+
 Continuous integration
 ----------------------
 
