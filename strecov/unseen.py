@@ -409,7 +409,9 @@ def write_report(entries, path, command, subset=False, grid_entries=(), corner_n
               f"({worst.first:g}, {'' if worst.second is None else f'{worst.second:g}'}), "
               f"{worst.error * 1e3:.1f} ps against {worst.bound * 1e3:.1f} ps. "
               f"{len(misses)} of {len(entries)} pairs miss.", ""]
-    lines += _fixed_lines(entries, grid_entries, corner_name)
+    # the CI subset judges the fixed pairs but runs no grid points around them
+    if not subset:
+        lines += _fixed_lines(entries, grid_entries, corner_name)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(lines).rstrip("\n") + "\n")
     return worst, misses

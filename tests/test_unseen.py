@@ -511,3 +511,14 @@ def test_report_gives_the_fixed_pair_beside_its_grid_points(tmp_path):
     # the same pair at another corner is no fixed pair there
     write_report([pair], path, "strecov unseen", False, grid, "tt_025C_1v80")
     assert "Fixed pairs" not in path.read_text()
+
+
+def test_the_ci_subset_reports_a_fixed_pair_without_grid_points(tmp_path):
+    """make unseen-ci judges the fixed pairs and runs no grid point around them"""
+    from strecov.unseen import write_report
+    pair = Entry("dfrtp_1", "RESET_B", "recovery_rising", "rise_constraint", 0.1516, 1.4992, 0.0732, 0.0734)
+    path = tmp_path / "report.md"
+    worst, misses = write_report([pair], path, "strecov unseen --ci", True, (), "tt_025C_1v80")
+    text = path.read_text()
+    assert misses == [] and "| 0.1516 | 1.4992 |" in text
+    assert "Fixed pairs and the grid points" not in text
