@@ -406,4 +406,4 @@ Continuous integration
 
 The delay, slew, setup and hold part costs CI about 8 minutes on two cores, 16 core-minutes: the extracted run of the sample took 13.4 minutes against about 8.0 for the same constraint tables before (5.6 for dfrtp_1 and the extracted share of dlrtn_1's 4.6), so its 1148 delay runs took about 5.4, the signoff step grew from 3.2 to 4.7 minutes, pytest from 3.0 (4.1 in the run of f55ee18) to 4.3 minutes with the direct timing tests, and the STA step takes under 0.1 minutes. The ss_n55C_1v60 sample it replaced had cost 13.3 minutes.
 
-The wiring study came later and is not in the table. It adds 2.1 minutes to the plain acceptance step with two workers (``strecov wiring-study dfrtp_1 dlrtn_1 --corner tt_025C_1v80 --workers 2``, 1333 runs, timed on its own on the development machine), so the steps above would total about 33 minutes on two cores, within the 40.
+The wiring study came later and is not in the table. It adds 2.1 minutes to the plain acceptance step with two workers (``strecov wiring-study dfrtp_1 dlrtn_1 --corner tt_025C_1v80 --workers 2``, 1333 runs, timed on its own on the development machine), so the steps above would total about 33 minutes on two cores, within the 40. The run of commit 8fdc4bc, with the recovery grid of 11 by 11 points and the wiring study, took 32.1 minutes on a clean clone limited to two cores: install 1.0, pytest 5.0, sample 15.9, netlist check 0.1, signoff 4.0, kit gate 0.2, plain acceptance with the wiring study 2.1 and unseen pairs 3.8 minutes, 64 core-minutes in all.
