@@ -243,6 +243,28 @@ def _seed(arc, point, previous, conventions):
     return previous - span, previous + span
 
 
+def search(arc, point, simulate, criterion, reference, rules, previous=None, found=None):
+    """one criterion at one point, seeded from PREVIOUS (the last point's value) and the criteria FOUND there"""
+    found = found or {}
+    judged = "pass_fail" if criterion == "triangular" else criterion
+
+    def passes(argument):
+        trial = arc.trial(argument, point)
+        return arc.passes(simulate(trial.run), trial, judged, reference)
+
+    full = rules.full(point.related_slew)
+    if criterion == "triangular":
+        if not found["pass_fail"].floored:
+            return found["pass_fail"]
+        return bisect(passes, 0.0, full)
+    low, high = _seed(arc, point, previous, rules)
+    if criterion == "pushout" and "pass_fail" in found:
+        # a width that fails the pass-fail test fails the pushout test too
+        low = found["pass_fail"].failing
+        high = max(high, found["pass_fail"].value + 0.1 * full + 10e-12)
+    return bisect(passes, low, high, floor=full if arc.floor_at_full else None)
+
+
 def measure_table(worker, job):
     """bisect every point of one table under each criterion, seeding from the last point"""
     bench = bench_of(job)
@@ -261,26 +283,8 @@ def measure_table(worker, job):
             continue
         found = {}
         for criterion in job.criteria:
-            judged = "pass_fail" if criterion == "triangular" else criterion
-
-            def passes(argument, judged=judged):
-                trial = arc.trial(argument, point)
-                return arc.passes(simulate(trial.run), trial, judged, reference)
-
-            full = rules.full(point.related_slew)
             try:
-                if criterion == "triangular":
-                    if not found["pass_fail"].floored:
-                        result = found["pass_fail"]
-                    else:
-                        result = bisect(passes, 0.0, full)
-                else:
-                    low, high = _seed(arc, point, last.get(criterion), rules)
-                    if criterion == "pushout" and "pass_fail" in found:
-                        # a width that fails the pass-fail test fails the pushout test too
-                        low = found["pass_fail"].failing
-                        high = max(high, found["pass_fail"].value + 0.1 * full + 10e-12)
-                    result = bisect(passes, low, high, floor=full if arc.floor_at_full else None)
+                result = search(arc, point, simulate, criterion, reference, rules, last.get(criterion), found)
             except (BisectionError, ArcError, SpiceError, BenchError, KeyError) as error:
                 errors.append(f"{job.kind} {job.pin} {criterion} at {point}: {error}")
                 continue
