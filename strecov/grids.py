@@ -1,3 +1,5 @@
+import math
+
 # the bound between grid points, 5% or 2 ps, whichever is larger
 BOUND_PCT = 5.0
 BOUND_PS = 2.0
@@ -46,12 +48,27 @@ def _subdivide(index, number, steps):
 # Recovery at large constrained slews is nearly flat in the related slew up to
 # about 0.08 ns at tt and then falls, and at small related slews it bends in
 # the constrained slew below about 0.1 ns, so the first interval of both axes
-# is cut into this many equal steps. Halved once, the related axis left
-# dfrtp_1 at (0.1516, 1.4992) 7.1 ps from a direct run against a 5.4 ps bound,
-# and the constrained axis left dlrtn_1 at (0.01, 0.05) 4.7 ps off against
-# 2.8 ps. Sweeps of all six cells along each axis at tt put the worst error at
-# 0.65 (related) and 0.83 (constrained) of the bound with four steps.
+# is cut into at least this many equal steps. Halved once, the related axis
+# left dfrtp_1 at (0.1516, 1.4992) 7.1 ps from a direct run against a 5.4 ps
+# bound, and the constrained axis left dlrtn_1 at (0.01, 0.05) 4.7 ps off
+# against 2.8 ps. Sweeps of all six cells along each axis at tt put the worst
+# error at 0.65 (related) and 0.83 (constrained) of the bound with four steps.
 RECOVERY_FIRST_STEPS = 4
+
+# No step of the first interval of a recovery or removal axis is wider than
+# this (ns). The ss libraries index 0.01, 2.5 and 5.0 ns, and on the first
+# interval of 0.01 to 1.255 ns the unseen-pair gate found removal of dfstp_2,
+# dfbbn_2 and dlrtn_1 up to 38 ps from direct runs (2 to 5.5 ps allowed) and
+# recovery of dfbbn_2 4.1 ps off against 2 ps. Sweeps of that interval in 17
+# points at ss_n40C_1v60 put the worst error of removal between equal steps at
+# 1.54 of the bound with four or five steps and 0.63 with eight (dfstp_2 along
+# the CLK slew).
+FIRST_STEP = 0.16
+
+
+def _first_steps(index, least=1):
+    steps = max(least, math.ceil(round((index[1] - index[0]) / FIRST_STEP, 9)))
+    return _subdivide(index, 0, steps) if steps > 1 else tuple(index)
 
 
 def table_index(timing_type, index_1, index_2):
@@ -80,12 +97,15 @@ def table_index(timing_type, index_1, index_2):
         first = _subdivide(first, 0, PULSE_STEPS)
     if timing_type.startswith("removal") and len(second) > 1:
         second = _halve(second, [len(second) - 2])
+    if timing_type.startswith("removal"):
+        first = _first_steps(first) if len(first) > 1 else first
+        second = _first_steps(second) if len(second) > 1 else second
     if timing_type.startswith("recovery") and len(first) > 2:
         first = _halve(first, range(1, len(first) - 1))
-        first = _subdivide(first, 0, RECOVERY_FIRST_STEPS)
+        first = _first_steps(first, RECOVERY_FIRST_STEPS)
     if timing_type.startswith("recovery") and len(second) > 2:
         second = _halve(second, range(1, len(second) - 1))
-        second = _subdivide(second, 0, RECOVERY_FIRST_STEPS)
+        second = _first_steps(second, RECOVERY_FIRST_STEPS)
     return first, second
 
 

@@ -70,11 +70,12 @@ def test_dfrtp_plan():
     for job in jobs:
         by_kind.setdefault(job.kind, []).append(job)
 
-    # the kit's 0.01, 0.5 and 1.5 ns stay and every interval gains its midpoint
-    constrained = ns(0.01, 0.255, 0.5, 1.0, 1.25, 1.5)
+    # the kit's 0.01, 0.5 and 1.5 ns stay and every interval gains its midpoint; no step of a
+    # removal axis's first interval is wider than 0.16 ns
+    constrained = ns(0.01, 0.1325, 0.255, 0.5, 1.0, 1.25, 1.5)
     assert by_kind["recovery"][0].index_1 == ns(0.01, 0.07125, 0.1325, 0.19375, 0.255, 0.3775, 0.5, 0.75, 1.0, 1.25, 1.5)
     assert by_kind["recovery"][0].index_2 == by_kind["recovery"][0].index_1
-    assert by_kind["removal"][0].index_1 == ns(0.01, 0.255, 0.5, 1.0, 1.5)
+    assert by_kind["removal"][0].index_1 == ns(0.01, 0.1325, 0.255, 0.5, 1.0, 1.5)
     assert by_kind["removal"][0].index_2 == constrained
     for kind in ("recovery", "removal"):
         assert [job.pin for job in by_kind[kind]] == ["RESET_B"]
