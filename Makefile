@@ -22,7 +22,7 @@ PLAIN_DATA ?= $(DATA)
 CONFIGS := signoff/strecov.toml signoff/strecov_extracted.toml
 
 .PHONY: lib studies cell test extract characterise write signoff kit-gate admission netlist-check plain-acceptance report \
-        unseen unseen-ci grid-scan histograms conventions load-study trend corners bench sample fault-lib sta clean
+        unseen unseen-ci grid-scan histograms conventions load-study trend crossing corners bench sample fault-lib sta clean
 
 $(VENV)/installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -78,11 +78,13 @@ report: $(VENV)/installed
 	done
 	$(VENV)/bin/python -m strecov.corners
 
-# direct runs at slew pairs off every written grid, and the fixed subset CI runs
+# direct runs at slew pairs off every written grid, and the fixed subset CI runs; away from tt every
+# measured table is judged, written or not, because the admission at an added corner rests on it
 unseen: $(VENV)/installed
 	set -e; for corner in $(ALL_CORNERS); do \
+	    measured=$$([ $$corner = $(CORNER) ] || echo --measured); \
 	    $(STEP) unseen-$$corner $(VENV)/bin/python -m strecov.unseen $(CELLS) --corner $$corner --workers $(WORKERS) \
-	        --report reports/unseen_$$corner.md; \
+	        $$measured --report reports/unseen_$$corner.md; \
 	done
 
 unseen-ci: $(VENV)/installed
@@ -118,9 +120,16 @@ lib: characterise write
 	$(MAKE) netlist-check signoff kit-gate admission plain-acceptance unseen grid-scan histograms report
 	$(PYTHON) sta/reset_sync.py build/lib/$(CORNER) --pending signoff/pending
 
-# the load and convention studies, hours of core time, and the temperature runs at ff; they rewrite
-# reports/data/CORNER/load_study.csv, reports/conventions_tt_025C_1v80.md and reports/trend_ff_1v95.md
-studies: load-study conventions trend
+# pass and fail in lattice steps around the values that moved with their seed, and every table against
+# the measurements of BEFORE, the last commit whose search had no guard; writes reports/search.md
+BEFORE ?= 45c66e3
+crossing: $(VENV)/installed
+	$(VENV)/bin/python -m strecov.crossing --workers $(WORKERS) --before $(BEFORE)
+
+# the load and convention studies, hours of core time, the temperature runs at ff and the crossing study;
+# they rewrite reports/data/CORNER/load_study.csv, reports/conventions_tt_025C_1v80.md,
+# reports/trend_ff_1v95.md and reports/search.md
+studies: load-study conventions trend crossing
 
 # CI characterises a sample afresh at tt: the constraint, capacitance and delay tables of dlrtn_1 and
 # dfrtp_1 (dlrtn_1 on the plain netlist too). Their setup and hold tables, dfrtp_1's plain run, its run at

@@ -4,7 +4,7 @@ import sys
 from dataclasses import dataclass, replace
 from pathlib import Path
 
-from . import grids, kit, netlists
+from . import grids, kit, netlists, pending
 from .cells import cell as find_cell
 from .characterise import (NON_SEQUENTIAL_KINDS, SEQUENCED_KINDS, Job, job_order, arc_of, conventions, plan_jobs,
                            run_jobs, worst_states)
@@ -20,6 +20,8 @@ TIMING_KINDS = tuple(SEQUENCED_KINDS) + tuple(NON_SEQUENTIAL_KINDS)
 JUDGED_TYPES = ("recovery", "removal", "min_pulse_width", "setup", "hold", "non_seq")
 CSV_COLUMNS = ("cell", "pin", "timing_type", "table", "first", "second", "direct", "interpolated", "error_ps",
                "bound_ps", "verdict")
+# a column the main job's table gains where it judges measured tables that lib/ leaves out
+WRITTEN_COLUMN = "written"
 
 # Slew pairs where an independent bench found a table off by more than the
 # bound, by table and corner. At tt_025C_1v80 dfrtp_1 recovery was 6.7 ps from
@@ -49,6 +51,7 @@ class Entry:
     second: float  # constrained slew, ns; None on a 1-D table
     direct: float  # ns
     interpolated: float  # ns
+    written: bool = True  # the table stands in lib/, not only in reports/data
 
     @property
     def error(self):
@@ -164,8 +167,11 @@ def read_entries(path):
             raise GateError(f"{path} line {number}: unreadable number") from None
         if any(not row[column] for column in ("cell", "pin", "timing_type", "table")):
             raise GateError(f"{path} line {number}: the row is short")
+        written = row.get(WRITTEN_COLUMN, "yes")
+        if written not in ("yes", "no"):
+            raise GateError(f"{path} line {number}: written is {written!r}, not yes or no")
         entries.append(Entry(row["cell"], row["pin"], row["timing_type"], row["table"], numbers[0], second,
-                             numbers[1], numbers[2]))
+                             numbers[1], numbers[2], written == "yes"))
     return entries
 
 
@@ -261,19 +267,56 @@ def targets(cell_name, corner_name, lib_root, subset, main_entries=None, data_ro
     return found
 
 
+def measured_library(cells, corner_name, data_root, folder):
+    """every measured table of the cells, written whole into FOLDER/CORNER whatever signoff/pending leaves out
+
+    Returns the cells written. A cell that the list holds out of the corner
+    and that has no measurements there is skipped; any other missing file fails.
+    """
+    from .characterise import data_path
+    from .writer import WriterError, write_library
+    found = []
+    for name in cells:
+        cell = find_cell(name)
+        source = data_path(corner_name, cell.name, "extracted", data_root)
+        if not source.is_file():
+            if pending.cell_absent(cell.name, corner_name):
+                continue
+            raise GateError(f"{source} is missing")
+        try:
+            write_library(source, corner_name, folder / corner_name / f"{cell.short}.lib",
+                          generator="strecov unseen --measured")
+        except WriterError as error:
+            raise GateError(str(error)) from None
+        found.append(name)
+    return found
+
+
+def _written_tables(cell, corner_name, lib_root):
+    path = lib_root / corner_name / f"{cell.short}.lib"
+    return {_table_key(cell, table) for table in kit.tables_in(path, cell.name)} if path.is_file() else set()
+
+
 def run(cells, corner_name, lib_root, folder, subset, workers=None, main_entries=None, data_root=None,
-        progress=print, only=()):
-    from . import pending
+        progress=print, only=(), measured=False):
     corner = kit.corner(corner_name)
-    # a cell the list holds out of this corner has no written table to judge
-    cells = [name for name in cells if not pending.cell_absent(find_cell(name).name, corner.name)]
+    written_root = lib_root
+    if measured:
+        # the tables left out of lib/ are judged too, from a library of everything measured
+        lib_root = folder / "measured"
+        cells = measured_library(cells, corner.name, data_root or ROOT / "reports/data", lib_root)
+    else:
+        # a cell the list holds out of this corner has no written table to judge
+        cells = [name for name in cells if not pending.cell_absent(find_cell(name).name, corner.name)]
     if not cells:
-        raise GateError(f"no cell is written at {corner.name}")
+        raise GateError(f"no cell is {'measured' if measured else 'written'} at {corner.name}")
     extracted = folder / "extracted"
     netlists.extract([find_cell(name).name for name in cells], extracted)
     jobs, wanted = [], []
+    written = {}
     for name in cells:
         cell = find_cell(name)
+        written[cell.short] = _written_tables(cell, corner.name, written_root)
         rules = conventions(corner.name, cell.name)
         planned = None
         chosen = [(table, pair, "unseen") for table, pair in
@@ -315,7 +358,8 @@ def run(cells, corner_name, lib_root, folder, subset, workers=None, main_entries
             interpolated = bilinear(table.index_1, table.index_2, table.values, first, second)
         else:
             interpolated = linear(table.index_1, table.values[0], first)
-        found = Entry(cell.short, table.pin, table.timing_type, table.table, first, second, direct, interpolated)
+        found = Entry(cell.short, table.pin, table.timing_type, table.table, first, second, direct, interpolated,
+                      _table_key(cell, table) in written[cell.short])
         (grid_entries if role == "grid" else entries).append(found)
     if problems:
         raise GateError("direct runs without a result:\n  " + "\n  ".join(problems))
@@ -383,7 +427,7 @@ def _fixed_lines(entries, grid_entries, corner_name):
     return lines
 
 
-def write_report(entries, path, command, subset=False, grid_entries=(), corner_name=None):
+def write_report(entries, path, command, subset=False, grid_entries=(), corner_name=None, measured=False):
     worst, misses = judge(entries)
     chosen = ("the first and the last interval of each axis of a 2-D table, and of a pulse table the interval "
               "with the largest error in the main job's table and the interval just above the last point "
@@ -391,20 +435,24 @@ def write_report(entries, path, command, subset=False, grid_entries=(), corner_n
               f"{' and '.join(TIMING_CI_CELLS)})" if subset else
               "the first, the second, the widest and the last interval of each axis of a 2-D table in every "
               "combination, and every interval of a 1-D table")
+    judged = ("Each measured table, written to lib/ or left out of it, is written whole from reports/data "
+              "into the gate's own folder and interpolated bilinearly" if measured else
+              "Each written table is interpolated bilinearly")
     lines = [f"# Constraints at unseen slew pairs", "",
-             f"Generated by `{command}` (strecov/unseen.py). Each written table is interpolated bilinearly "
+             f"Generated by `{command}` (strecov/unseen.py). {judged} "
              f"at slew pairs off its grid, in the middle of {chosen}, and compared with a direct bisection "
              "under the written criterion on a netlist freshly written by `signoff extract` into the gate's "
              f"own folder. The bound is {BOUND_PCT:g}% or {BOUND_PS:g} ps, whichever is larger. Pairs listed "
              "in strecov/unseen.py (FIXED_PAIRS) are judged as well.", "",
              "| cell | pin | timing type | table | related slew | constrained slew | direct (ns) | "
-             "table (ns) | error (ps) | bound (ps) | verdict |",
-             "|---|---|---|---|---|---|---|---|---|---|---|"]
+             "table (ns) | error (ps) | bound (ps) | verdict |" + (" in lib/ |" if measured else ""),
+             "|---|---|---|---|---|---|---|---|---|---|---|" + ("---|" if measured else "")]
     for entry in entries:
         lines.append(f"| {entry.cell} | {entry.pin} | {entry.timing_type} | {entry.table} | {entry.first:g} | "
                      f"{'' if entry.second is None else f'{entry.second:g}'} | {entry.direct:.4f} | "
                      f"{entry.interpolated:.4f} | {entry.error * 1e3:.1f} | {entry.bound * 1e3:.1f} | "
-                     f"{'pass' if entry.passes else 'miss'} |")
+                     f"{'pass' if entry.passes else 'miss'} |" + (f" {'yes' if entry.written else 'no'} |"
+                                                                  if measured else ""))
     lines += ["", f"Worst: {worst.cell} {worst.timing_type} of {worst.pin} ({worst.table}) at "
               f"({worst.first:g}, {'' if worst.second is None else f'{worst.second:g}'}), "
               f"{worst.error * 1e3:.1f} ps against {worst.bound * 1e3:.1f} ps. "
@@ -421,12 +469,12 @@ def write_entries(entries, path):
     path.parent.mkdir(parents=True, exist_ok=True)
     with open(path, "w", newline="") as stream:
         writer = csv.writer(stream)
-        writer.writerow(CSV_COLUMNS)
+        writer.writerow(CSV_COLUMNS + (WRITTEN_COLUMN,))
         for entry in entries:
             writer.writerow([entry.cell, entry.pin, entry.timing_type, entry.table, f"{entry.first:.9g}",
                              "" if entry.second is None else f"{entry.second:.9g}", f"{entry.direct:.6f}",
                              f"{entry.interpolated:.6f}", f"{entry.error * 1e3:.2f}", f"{entry.bound * 1e3:.2f}",
-                             "pass" if entry.passes else "miss"])
+                             "pass" if entry.passes else "miss", "yes" if entry.written else "no"])
 
 
 def main(argv=None):
@@ -442,6 +490,8 @@ def main(argv=None):
     parser.add_argument("--workers", type=int, default=None)
     parser.add_argument("--only", action="append", default=[], metavar="TIMING_TYPE[/PIN[/RELATED_PIN]]",
                         help="judge only these tables (repeatable)")
+    parser.add_argument("--measured", action="store_true",
+                        help="judge every measured table in reports/data, also those lib/ leaves out")
     arguments = parser.parse_args(argv)
     cells = arguments.cells or (CI_CELLS if arguments.ci else ())
     if not cells:
@@ -457,17 +507,53 @@ def main(argv=None):
     try:
         main_entries = read_entries(main_table) if arguments.ci else None
         entries, grid_entries = run(cells, arguments.corner, Path(arguments.lib), folder, arguments.ci,
-                                    arguments.workers, main_entries, data_root, only=tuple(arguments.only))
-        worst, misses = write_report(entries, report, command, arguments.ci, grid_entries, arguments.corner)
+                                    arguments.workers, main_entries, data_root, only=tuple(arguments.only),
+                                    measured=arguments.measured)
+        worst, misses = write_report(entries, report, command, arguments.ci, grid_entries, arguments.corner,
+                                     arguments.measured)
         write_entries(entries, table)
     except (GateError, kit.KitError, netlists.NetlistError) as error:
         print(f"unseen pairs: {error}", file=sys.stderr)
         return 2
     print(report.read_text())
-    if misses:
-        print(f"unseen pairs: {len(misses)} pairs over {BOUND_PCT:g}% or {BOUND_PS:g} ps", file=sys.stderr)
+    try:
+        failing = unlisted(misses, arguments.corner, pending.read())
+    except pending.PendingError as error:
+        print(f"unseen pairs: {error}", file=sys.stderr)
+        return 2
+    for entry in misses:
+        if entry not in failing:
+            print(f"unseen pairs: {entry.cell} {entry.timing_type} of {entry.pin} misses at ({entry.first:g}, "
+                  f"{'' if entry.second is None else f'{entry.second:g}'}), left out of lib/ and listed")
+    if failing:
+        print(f"unseen pairs: {len(failing)} pairs over {BOUND_PCT:g}% or {BOUND_PS:g} ps in tables that lib/ holds "
+              "or that signoff/pending does not list with their unseen-pair miss", file=sys.stderr)
         return 1
     return 0
+
+
+def pending_suffix(entry):
+    """the end of the signoff/pending key that leaves the entry's table out"""
+    if entry.timing_type == "min_pulse_width" or entry.timing_type.startswith(("setup", "hold")):
+        return f"{entry.timing_type}/{entry.pin}"
+    return entry.timing_type
+
+
+def unlisted(misses, corner_name, rows):
+    """the misses that fail the gate: in a written table, or in a left-out one whose row names no unseen-pair miss
+
+    A measured table that lib/ leaves out may miss while its class stands on
+    signoff/pending with a reason that quotes the unseen-pair gate.
+    """
+    failing = []
+    for entry in misses:
+        cell = find_cell(entry.cell)
+        keys = (f"project:arc:{cell.name}/{corner_name}/{pending_suffix(entry)}",
+                f"strecov:liberty:{cell.name}/{corner_name}/present")
+        listed = [reason for key, reason in rows if key in keys and "unseen" in reason]
+        if entry.written or not listed:
+            failing.append(entry)
+    return failing
 
 
 if __name__ == "__main__":

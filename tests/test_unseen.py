@@ -522,3 +522,95 @@ def test_the_ci_subset_reports_a_fixed_pair_without_grid_points(tmp_path):
     text = path.read_text()
     assert misses == [] and "| 0.1516 | 1.4992 |" in text
     assert "Fixed pairs and the grid points" not in text
+
+
+# every measured table, written or not
+
+def test_measured_mode_judges_the_tables_lib_leaves_out(monkeypatch, tmp_path):
+    from strecov import netlists, unseen
+    from strecov.writer import write_library
+    source = ROOT / "reports/data/ss_n40C_1v60/dfrtp_1.csv"
+    write_library(source, "ss_n40C_1v60", tmp_path / "lib/ss_n40C_1v60/dfrtp_1.lib", left_out=("removal_rising",))
+    monkeypatch.setattr(netlists, "extract", lambda cells, folder: None)
+    monkeypatch.setattr(unseen, "run_jobs", _fake_runs({}))
+    entries, _ = unseen.run(["dfrtp_1"], "ss_n40C_1v60", tmp_path / "lib", tmp_path / "gate", False, 1,
+                            data_root=ROOT / "reports/data", progress=lambda text: None,
+                            only=("removal_rising", "recovery_rising"), measured=True)
+    written = {(entry.timing_type, entry.written) for entry in entries}
+    assert written == {("removal_rising", False), ("recovery_rising", True)}
+    # without the measured mode the left-out table is not judged
+    entries, _ = unseen.run(["dfrtp_1"], "ss_n40C_1v60", tmp_path / "lib", tmp_path / "gate", False, 1,
+                            progress=lambda text: None, only=("removal_rising", "recovery_rising"))
+    assert {entry.timing_type for entry in entries} == {"recovery_rising"}
+
+
+def test_measured_mode_needs_the_measurements(tmp_path):
+    from strecov.unseen import measured_library
+    with pytest.raises(GateError, match="missing"):
+        measured_library(["dfrtp_1"], "ss_n40C_1v60", tmp_path / "data", tmp_path / "measured")
+
+
+def test_measured_mode_skips_a_cell_the_list_holds_out_unmeasured(monkeypatch, tmp_path):
+    from strecov import pending, unseen
+    monkeypatch.setattr(pending, "cell_absent", lambda cell, corner: cell.endswith("dlrtn_1"))
+    assert unseen.measured_library(["dlrtn_1"], "ss_n55C_1v60", tmp_path / "data", tmp_path / "measured") == []
+
+
+def test_written_column_read_back_and_garbled(tmp_path):
+    path = tmp_path / "unseen.csv"
+    left_out = Entry("dfrtp_1", "RESET_B", "removal_rising", "rise_constraint", 0.6325, 1.8775, 0.1, 0.1, False)
+    write_entries([left_out, entry(0.5, 0.5)], path)
+    assert [found.written for found in read_entries(path)] == [False, True]
+    path.write_text(path.read_text().replace(",no\n", ",maybe\n"))
+    with pytest.raises(GateError, match="line 2: written"):
+        read_entries(path)
+
+
+def miss(written, pin="RESET_B", timing_type="removal_rising"):
+    return Entry("dfstp_2", pin, timing_type, "rise_constraint", 0.6325, 3.125, 0.08, 0.04, written)
+
+
+@pytest.mark.parametrize("written, reason, fails", [
+    (True, "unseen-pair gate: 34 ps at (0.6325, 3.125)", True),
+    (False, "unseen-pair gate: 34 ps at (0.6325, 3.125)", False),
+    (False, "misses the kit: median error 11.3%", True),
+])
+def test_a_miss_passes_only_left_out_and_listed_with_its_unseen_figure(written, reason, fails):
+    from strecov.unseen import unlisted
+    rows = [("project:arc:sky130_fd_sc_hd__dfstp_2/ss_n40C_1v60/removal_rising", reason)]
+    assert (unlisted([miss(written)], "ss_n40C_1v60", rows) != []) is fails
+    # the row of another corner or class does not list it
+    assert unlisted([miss(written)], "ss_n55C_1v60", rows) == [miss(written)]
+    pulse_miss = miss(written, "SET_B", "min_pulse_width")
+    assert unlisted([pulse_miss], "ss_n40C_1v60", rows) == [pulse_miss]
+
+
+def test_a_cell_held_out_whole_lists_its_tables():
+    from strecov.unseen import unlisted
+    rows = [("strecov:liberty:sky130_fd_sc_hd__dfstp_2/ss_n40C_1v60/present", "unseen-pair gate misses removal")]
+    assert unlisted([miss(False)], "ss_n40C_1v60", rows) == []
+
+
+# the first interval of recovery and removal
+
+@pytest.mark.parametrize("width, steps", [(0.16, 1), (0.1601, 2), (0.32, 2), (0.3201, 3)])
+def test_removal_first_interval_steps_just_past_each_width(width, steps):
+    kit_index = (0.01, 0.01 + 2 * width, 0.01 + 4 * width)
+    first, second = grids.table_index("removal_rising", kit_index, kit_index)
+    for index in (first, second):
+        inside = [value for value in index if 0.01 < value < 0.01 + width - 1e-12]
+        assert len(inside) == steps - 1
+        assert max(b - a for a, b in zip(index, index[1:]) if b <= 0.01 + width + 1e-12) <= grids.FIRST_STEP + 1e-12
+
+
+def test_recovery_first_interval_keeps_four_steps_at_least():
+    tt, _ = grids.table_index("recovery_rising", (0.01, 0.5, 1.5), (0.01, 0.5, 1.5))
+    assert tt[:5] == pytest.approx((0.01, 0.07125, 0.1325, 0.19375, 0.255))
+    ss, _ = grids.table_index("recovery_rising", (0.01, 2.5, 5.0), (0.01, 2.5, 5.0))
+    assert ss[:9] == pytest.approx(tuple(0.01 + 1.245 * step / 8 for step in range(9)))
+
+
+def test_ss_removal_grid_keeps_the_kit_and_cuts_both_first_intervals():
+    first, second = grids.table_index("removal_rising", (0.01, 2.5, 5.0), (0.01, 2.5, 5.0))
+    assert first == pytest.approx((*(0.01 + 1.245 * step / 8 for step in range(9)), 2.5, 3.75, 5.0))
+    assert second == pytest.approx((*(0.01 + 1.245 * step / 8 for step in range(9)), 2.5, 3.75, 4.375, 5.0))
