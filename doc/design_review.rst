@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-strecov characterises the recovery, removal and minimum pulse width of sky130_fd_sc_hd flops and a latch with ngspice, and its design was checked against worked cases before it was built. Each row of the table below gives a failing case found in that review, its severity, the fix or the reason there is none, and the test or run that covers it. Rows R1 to R15 come from the review of the architecture, S1 and S2 from a second review of the revised design with the written library on extracted netlists, T1 to T5 from a review of the revision made after the six cells were characterised at tt, U1 to U3 from a review of side-state constraints tried in OpenSTA 3.1.0, V1 to V4 from a review of the first five corners that ran independent benches against the written tables, and W1 to W5 from a review of the plan revision that followed it.
+strecov characterises the recovery, removal and minimum pulse width of sky130_fd_sc_hd flops and a latch with ngspice, and its design was checked against worked cases before it was built. Each row of the table below gives a failing case found in that review, its severity, the fix or the reason there is none, and the test or run that covers it. Rows R1 to R15 come from the review of the architecture, S1 and S2 from a second review of the revised design with the written library on extracted netlists, T1 to T5 from a review of the revision made after the six cells were characterised at tt, U1 to U3 from a review of side-state constraints tried in OpenSTA 3.1.0, V1 to V4 from a review of the first five corners that ran independent benches against the written tables, W1 to W5 from a review of the plan revision that followed it, and X1 to X5 from a review of the revision that made the boundary search independent of its seed and laid out the guard-band of dfrtp_1.
 
 .. list-table::
    :header-rows: 1
@@ -182,3 +182,28 @@ strecov characterises the recovery, removal and minimum pulse width of sky130_fd
      - medium
      - The scale is gated on its own. The read-back shifts of each device type divided by the project's scale must have a standard deviation within 15% of one, and one device's scale is compared with a hand calculation from the kit's constants.
      - Not built yet. The mismatch part comes with a later issue, with the scale gate and its unit test.
+   * - X1
+     - The guard-band point was the point of largest pilot sigma, but the bound follows the nominal value, which crosses zero in the grid (dfrtp_1 pushout recovery at tt, RESET_B 1.5 ns: 0.183, 0.001 and -0.128 ns, bounds 9.2, 2.0 and 6.4 ps). A surface with every sensitivity halved (worst error about 1.25 sigma over 100 samples) then passes wherever sigma is small against the bound. Judged unpaired, two correct 100-sample estimates differ by more than 10% in sigma one time in six, and on 10 samples most of the time.
+     - high
+     - The guard-band point is the one of largest pilot sigma relative to its bound. Sigma and the 99th quantile are judged paired, with the surface evaluated at each check sample's own shifts, within 10% of the ngspice values over the same samples.
+     - Not built yet. The guard-band comes with a later issue, with the surface gate in CI and ``make guardband`` and a test of the point's pick with unequal ratios in both orders.
+   * - X2
+     - The margin table takes nine values from nine surfaces, but only the guard-band point's surface was checked. At (0.01, 0.01) ns at tt, where sigma is about 2 ps, a surface with halved sensitivities gives a 2.3 ps margin instead of 4.7 ps, and no gate looks at it.
+     - high
+     - Every surface is checked, paired, on its own point's 50 pilot samples, which its fit never saw. A margin whose surface misses is left out and its arc listed with the measured error.
+     - Not built yet. The guard-band issue covers it with ``make guardband``, and each row of the margin table names its check.
+   * - X3
+     - The 8-run goal leaned on sharing brackets between the criteria and on secant steps, but pass-fail answers only pass or fail and lies 37 to 882 ps from the pushout boundary at the kit's tt points, so the shared bracket barely narrows the second search. A guard of 6 trials a criterion at 0.5 ps steps would add about 3800 runs to about 6000 on dfrtp_1 at tt. The guard-band's cost at ss was put at 3.2 core-hours with 12 runs a bisection, while at ss a criterion takes 13 to 17 runs plus a reference run.
+     - medium
+     - The guard is sized from the crossing study, and every cost counts it. The seed bracket is to be predicted from the two previous points of the row, a few resolution steps wide. The ss guard-band cost is about 8 core-hours until the search is faster.
+     - Partly built. The crossing study (``python -m strecov.crossing``, reports/search.md) sized the guard at six lattice points, and the runs column of reports/data and the main job's minutes in the manual count it. The predicted seed and the runs a point before and after in ``make bench`` come with the search issue that follows.
+   * - X4
+     - The paired mismatch check allows each sample 1.0 ps from its reference copy at (0.5, 0.5) ns under pushout, where the delay excess builds up over about 300 ps, so a 0.3 ps change in a measured delay moves the crossing by 3 ps or more, and a copy in a 25-copy deck steps at every copy's edges.
+     - medium
+     - One sample is run alone and as a deck copy with the same maximum time step before the tolerance is relied on. Where the difference exceeds it, the per-sample check is listed with its figure and not widened, and the sigmas within 1 ps remain the gate.
+     - Not built yet. The mismatch issue reports the single-against-copy difference of its run. The crossing study shows the same effect on the nominal cell: failing trials between lattice points up to 1.5 ps above the boundary (reports/search.md).
+   * - X5
+     - CI reran surface samples at tt only, and the ss check ran only in ``make guardband``, so a miss at -55 C (15 ps at (5, 5) ns against 12.8 ps, say) would reach neither CI nor the list, and the -55 C margin would ship with CI green.
+     - medium
+     - CI runs 10 fresh samples at ss_n55C_1v60 as well (about 3 core-minutes) and fails on any miss recorded in the committed reports/guardband.md.
+     - Not built yet. The guard-band issue adds the surface gate in CI at both corners.

@@ -107,7 +107,11 @@ All times are taken between 50% crossings. Every input edge is a straight ramp w
 
 Each output is loaded with 0.0248204 pF in every constraint run of every cell and corner. The kit does not state the load of its constraint runs. A scan of pushout recovery over the seven loads of dfrtp_1's delay tables at tt (``strecov load-study``) put this load closest to the kit's recovery table, with a median error of 8.3% against 14.4% at 0.5 fF, so it is a convention fitted on that one table. The number is the convention, not its place on an axis, because the load axes differ between cells and corners. Removal does not depend on it.
 
-The search is a bisection on the offset between the constrained and the related edge, bounded by count. The bracket is seeded from the previous point of the table, both ends are simulated and must disagree, at most 6 expansions may find a bracket and at most 24 halvings bring it under 0.5 ps. A bracket that is never found, an inverted bracket or a failed run is an error for that point, and a table with an error is not written.
+The search is a bisection on the offset between the constrained and the related edge, bounded by count. Every trial but a pulse's floor lies on a lattice of 0.5 ps steps from zero offset, the resolution, so that two searches of one point ask the cell the same questions whatever their seed. The bracket is seeded from the previous point of the table, both ends are simulated and must disagree, at most 6 expansions may find a bracket and at most 24 halvings bring it to one lattice step.
+
+Near its boundary a criterion can pass, fail and pass again. Plain dfrtp_4 recovery under pushout at (0.19375, 1.0) ns at tt passes from 0.2165 ns, fails at 0.2185 ns and passes from 0.2190 ns (``python -m strecov.crossing``, reports/search.md), and the search without the guard stopped at 0.2192 ns on the grid of commit 104b6ab and at 0.2162 ns on that of commit ac7dbb1, seeded from different points before it. The written value is therefore the conservative crossing, beyond which every trial on the passing side passes. Once the bracket is one step wide, a guard tries the next 6 lattice points above its passing end, 3.0 ps, where the study found the last failing trial at most 2.0 ps above the lowest crossing. A guard trial that fails becomes the failing end of a new search, at most 4 times. The guard's runs are counted in the runs column of reports/data and in every cost figure below. The lattice matters as much as the guard. Between lattice points the study found trials that fail up to 1.5 ps above the boundary (plain sdfrtn_1 recovery under pushout at (0.19375, 1.25) ns), so a search off the lattice could stop in such a pocket, and its seed would decide the value again.
+
+A bracket that is never found, an inverted bracket, a guard that still fails after 4 restarts or a failed run is an error for that point, and a table with an error is not written.
 
 .. list-table:: Criteria
    :header-rows: 1
