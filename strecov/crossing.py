@@ -43,6 +43,7 @@ class StudyPoint:
     values: tuple  # ((criterion, (first value, second value)), ...) in ns, both held in the scan's window
     seen: str  # where the two values come from
     seeds: tuple = ()  # ((grid, ((criterion, the previous point's value in ns), ...)), ...)
+    table: float = None  # the written table's value at an off-grid pair, ns
 
     @property
     def title(self):
@@ -54,7 +55,8 @@ class StudyPoint:
 # recovery grids share, and the worst unseen-pair miss of each removal table of ss_n40C_1v60 that lib/
 # leaves out, from the gate run over every measured table before the ss removal grids gained points
 _MOVED = "reports/data of commits 104b6ab and 45c66e3 (the run of commit ac7dbb1)"
-_MISSED = "strecov unseen --measured at ss_n40C_1v60 on the grid of commit ac7dbb1: direct run, table"
+_MISSED = ("strecov unseen --measured over the removal tables of ss_n40C_1v60 with the search and the grid of commit "
+           "bf0d40f: direct run, table")
 POINTS = (
     StudyPoint("dfrtp_4", "tt_025C_1v80", "plain", "recovery", "RESET_B", 0.19375, 1.0,
                (("pass_fail", (-0.506411, -0.506548)), ("pushout", (0.219159, 0.216215))), _MOVED,
@@ -69,13 +71,13 @@ POINTS = (
                (("of commit 104b6ab, after (0.1325, 1.0) ns", (("pass_fail", -0.032811), ("pushout", -0.025747))),
                 ("of commit ac7dbb1, after (0.1325, 1.0) ns", (("pass_fail", -0.032002), ("pushout", -0.025818))))),
     StudyPoint("dfstp_2", "ss_n40C_1v60", "extracted", "removal", "SET_B", 0.6325, 4.6875,
-               (("pass_fail", (-0.0709, -0.1075)), ("pushout", (-0.0709, -0.1075))), _MISSED),
+               (("pass_fail", (-0.0709, -0.1075)), ("pushout", (-0.0709, -0.1075))), _MISSED, table=-0.1075),
     StudyPoint("dfbbn_2", "ss_n40C_1v60", "extracted", "removal", "RESET_B", 0.6325, 1.8775,
-               (("pass_fail", (0.0273, 0.0362)), ("pushout", (0.0273, 0.0362))), _MISSED),
+               (("pass_fail", (0.0273, 0.0362)), ("pushout", (0.0273, 0.0362))), _MISSED, table=0.0362),
     StudyPoint("dfbbn_2", "ss_n40C_1v60", "extracted", "removal", "SET_B", 0.6325, 0.6325,
-               (("pass_fail", (0.3577, 0.3977)), ("pushout", (0.3577, 0.3977))), _MISSED),
+               (("pass_fail", (0.3577, 0.3977)), ("pushout", (0.3577, 0.3977))), _MISSED, table=0.3977),
     StudyPoint("dlrtn_1", "ss_n40C_1v60", "extracted", "removal", "RESET_B", 0.6325, 3.125,
-               (("pass_fail", (-0.0046, -0.0399)), ("pushout", (-0.0046, -0.0399))), _MISSED),
+               (("pass_fail", (-0.0046, -0.0399)), ("pushout", (-0.0046, -0.0399))), _MISSED, table=-0.0399),
 )
 
 
@@ -260,6 +262,10 @@ def point_lines(point, result):
         lines += _runs_table(scanned) + [""]
         if len(found) == 1:
             lines.append(f"On the lattice {criterion} crosses once, at {_ns(found[0])} ns.")
+            if point.table is not None:
+                lines.append(f"The table gives {point.table:.4f} ns there, {abs(point.table * 1e-9 - found[0]) * 1e12:.1f} "
+                             "ps from the one crossing, so its miss is the table's curvature between its points, "
+                             "not a second crossing.")
         else:
             lines.append(f"On the lattice {criterion} crosses {len(found)} times, at "
                          f"{', '.join(_ns(value) for value in found)} ns. The crossings lie "

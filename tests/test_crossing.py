@@ -109,3 +109,18 @@ def test_measurements_that_no_commit_holds_fail(tmp_path):
         crossing.compare("HEAD", folder)
     with pytest.raises(StudyError, match="nocommit"):
         crossing.compare("nocommit", crossing.ROOT / "reports/data")
+
+
+def test_report_tells_curvature_from_a_second_crossing():
+    point = crossing.StudyPoint("dlrtn_1", "ss_n40C_1v60", "extracted", "removal", "RESET_B", 0.6325, 3.125,
+                                (("pushout", (-0.0046, -0.0399)),), "a gate run", table=-0.0399)
+    held = window((-0.0046, -0.0399))
+    once = [(argument, argument >= -0.0045e-9 - 1e-16) for argument in held]
+    text = "\n".join(crossing.point_lines(point, {"lattice": {"pushout": once}, "fine": {"pushout": []},
+                                                   "seeds": []}))
+    assert "crosses once, at -0.0045 ns" in text
+    assert "35.4 ps from the one crossing, so its miss is the table's curvature" in text
+    twice = [(argument, outcome and abs(argument + 0.0030e-9) > 1e-16) for argument, outcome in once]
+    text = "\n".join(crossing.point_lines(point, {"lattice": {"pushout": twice}, "fine": {"pushout": []},
+                                                   "seeds": []}))
+    assert "crosses 2 times" in text and "curvature" not in text
