@@ -45,8 +45,9 @@ def bisect(passes, low, high, resolution=RESOLUTION, max_expansions=MAX_EXPANSIO
     disagree; a bracket that agrees is widened away from the side that agrees,
     at most max_expansions times. After the bracket is one lattice step wide,
     the guard tries the next guard points above its passing end. A guard
-    trial that fails becomes the failing end of a new search, at most
-    max_restarts times. With a floor the search never tries below it, and a
+    trial that fails, or a seed whose high end fails above a passing low
+    end, becomes the failing end of a new search, at most max_restarts
+    times. With a floor the search never tries below it, and a
     floor that passes is the result.
     """
     if not high > low:
@@ -96,12 +97,29 @@ def bisect(passes, low, high, resolution=RESOLUTION, max_expansions=MAX_EXPANSIO
             low, low_passes = high, False
             high = lattice(_up(high + 2 * width, resolution))
             high_passes = trial(high)
-    if low_passes and not high_passes:
-        raise BisectionError(
-            f"not monotonic: {low:.4g} passes and {high:.4g} fails")
-
+    # a seed whose failing end lies above its passing end starts beyond that failure, as a failing guard trial does
+    failed = high if low_passes and not high_passes else None
     restarts = 0
     while True:
+        if failed is not None:
+            if restarts == max_restarts:
+                raise BisectionError(
+                    f"the guard still fails at {failed:.4g} after {max_restarts} restarts")
+            restarts += 1
+            above = [argument for argument, outcome in known.items() if outcome and argument > failed]
+            high = min(above) if above else lattice(_down(failed, resolution) + guard)
+            low = failed
+            expansions = 0
+            while not trial(high):
+                if expansions == max_expansions:
+                    raise BisectionError(
+                        f"no passing end above the failure at {failed:.4g} after {max_expansions} expansions")
+                width = high - low
+                low = high
+                high = lattice(_up(high + 2 * width, resolution))
+                expansions += 1
+            low = max(argument for argument, outcome in known.items() if not outcome and argument < high)
+
         # halving on the lattice
         halvings = 0
         while True:
@@ -123,20 +141,3 @@ def bisect(passes, low, high, resolution=RESOLUTION, max_expansions=MAX_EXPANSIO
                        if not trial(lattice(_up(high, resolution) + step))), None)
         if failed is None:
             return Result(high, low, len(trials), trials=trials, restarts=restarts)
-        if restarts == max_restarts:
-            raise BisectionError(
-                f"the guard still fails at {failed:.4g} after {max_restarts} restarts")
-        restarts += 1
-        above = [argument for argument, outcome in known.items() if outcome and argument > failed]
-        high = min(above) if above else lattice(_down(failed, resolution) + guard)
-        low = failed
-        expansions = 0
-        while not trial(high):
-            if expansions == max_expansions:
-                raise BisectionError(
-                    f"no passing end above the guard's failure at {failed:.4g} after {max_expansions} expansions")
-            width = high - low
-            low = high
-            high = lattice(_up(high + 2 * width, resolution))
-            expansions += 1
-        low = max(argument for argument, outcome in known.items() if not outcome and argument < high)

@@ -272,7 +272,8 @@ def point_lines(point, result):
                          f"{(found[-1] - found[0]) * 1e12:.1f} ps apart, the last failing trial lies "
                          f"{reach * 1e12:.1f} ps above the lowest crossing, and the conservative crossing is "
                          f"{_ns(found[-1])} ns.")
-        fine = sorted(result["fine"][criterion])
+        own = set(fine_window(values))
+        fine = sorted((argument, outcome) for argument, outcome in result["fine"][criterion] if argument in own)
         above, below = pockets(fine, found)
         lines += ["", f"Between lattice points, {FINE_STEP * 1e12:g} ps apart within {FINE_SPAN * 1e12:g} ps of "
                   f"each value, {len(fine)} trials were run. "

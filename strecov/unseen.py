@@ -539,18 +539,29 @@ def pending_suffix(entry):
     return entry.timing_type
 
 
+def pair_text(entry):
+    return f"({entry.first:g}, {entry.second:g})" if entry.second is not None else f"{entry.first:g} ns"
+
+
 def unlisted(misses, corner_name, rows):
-    """the misses that fail the gate: in a written table, or in a left-out one whose row names no unseen-pair miss
+    """the misses that fail the gate: in a written table, or in a left-out one whose row does not quote them
 
     A measured table that lib/ leaves out may miss while its class stands on
-    signoff/pending with a reason that quotes the unseen-pair gate.
+    signoff/pending with a reason that names the unseen-pair gate and the
+    table's worst pair.
     """
+    worst = {}
+    for entry in misses:
+        key = (entry.cell, entry.pin, entry.timing_type, entry.table)
+        if key not in worst or entry.error / entry.bound > worst[key].error / worst[key].bound:
+            worst[key] = entry
     failing = []
     for entry in misses:
         cell = find_cell(entry.cell)
         keys = (f"project:arc:{cell.name}/{corner_name}/{pending_suffix(entry)}",
                 f"strecov:liberty:{cell.name}/{corner_name}/present")
-        listed = [reason for key, reason in rows if key in keys and "unseen" in reason]
+        quoted = pair_text(worst[(entry.cell, entry.pin, entry.timing_type, entry.table)])
+        listed = [reason for key, reason in rows if key in keys and "unseen-pair" in reason and quoted in reason]
         if entry.written or not listed:
             failing.append(entry)
     return failing

@@ -219,7 +219,7 @@ def test_constant_pass_function_raises(outcome, word):
 def test_guard_failing_above_every_pass_raises():
     # passes only on one lattice point: the guard fails, and no passing end is found above it
     passes = lambda argument: abs(argument - 50e-12) < 1e-16
-    with pytest.raises(BisectionError, match="no passing end above the guard"):
+    with pytest.raises(BisectionError, match="no passing end above the failure"):
         bisect(passes, 49e-12, 50e-12)
 
 
@@ -231,10 +231,18 @@ def test_low_failing_high_passing_works():
     assert result.value == pytest.approx(0.5, abs=0.01)
 
 
-def test_low_passing_high_failing_raises():
+def test_passing_below_and_failing_above_raises():
     falling = lambda argument: argument < 0.5
-    with pytest.raises(BisectionError, match="not monotonic"):
+    with pytest.raises(BisectionError, match="no passing end above the failure at 1"):
         bisect(falling, 0.0, 1.0, resolution=0.01)
+
+
+@pytest.mark.parametrize("seed", [(102 * 0.5e-12, 103 * 0.5e-12), (90 * 0.5e-12, 120 * 0.5e-12),
+                                  (101 * 0.5e-12, 110 * 0.5e-12)])
+def test_seed_that_passes_below_a_failure_starts_beyond_it(seed):
+    # passes from step 100 but at step 103; a seed of (102, 103) passes low and fails high
+    passes = pocket(100 * 0.5e-12, [103 * 0.5e-12])
+    assert bisect(passes, *seed).value == pytest.approx(104 * 0.5e-12, abs=1e-18)
 
 
 # floor
@@ -253,6 +261,13 @@ def test_failing_floor_is_never_undercut():
     assert not result.floored
     assert result.trials[0] == (0.5003, False)
     assert all(argument >= 0.5003 for argument in arguments(result))
+    assert result.failing < 0.62 <= result.value
+
+
+def test_seed_just_above_a_floor_off_the_lattice_never_undercuts_it():
+    # the seed's low end snaps down to 0.500, below the floor at 0.5003, so the floor takes its place
+    result = bisect(step(0.62), 0.5006, 0.9, resolution=0.001, floor=0.5003)
+    assert min(arguments(result)) == 0.5003
     assert result.failing < 0.62 <= result.value
 
 

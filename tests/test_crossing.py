@@ -124,3 +124,10 @@ def test_report_tells_curvature_from_a_second_crossing():
     text = "\n".join(crossing.point_lines(point, {"lattice": {"pushout": twice}, "fine": {"pushout": []},
                                                    "seeds": []}))
     assert "crosses 2 times" in text and "curvature" not in text
+
+
+def test_pockets_count_failures_above_the_conservative_crossing_only():
+    # crossings at steps 10 and 14: a failure at 12.5 lies between them, one at 14.5 above the upper
+    found = [10 * STEP, 14 * STEP]
+    above, _ = pockets([(12.5 * STEP, False), (14.5 * STEP, False)], found)
+    assert above == [pytest.approx(14.5 * STEP)]

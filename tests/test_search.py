@@ -18,5 +18,7 @@ def test_one_point_gives_one_value_from_the_seeds_of_both_grids(tmp_path):
     assert (point.cell, point.netlist, point.related, point.constrained) == ("dfrtp_4", "plain", 0.19375, 1.0)
     former, latter = in_fresh_processes([(_search, (point, seed, tmp_path / f"w{number}"))
                                          for number, (_, seed) in enumerate(point.seeds)])
+    # every trial lies on the lattice, so both searches end on the very same point
     for criterion in ("pass_fail", "pushout"):
-        assert abs(former[criterion][0] - latter[criterion][0]) <= RESOLUTION + 1e-18
+        assert former[criterion][0] == latter[criterion][0]
+        assert abs(former[criterion][0] / RESOLUTION - round(former[criterion][0] / RESOLUTION)) < 1e-6

@@ -566,16 +566,17 @@ def test_written_column_read_back_and_garbled(tmp_path):
         read_entries(path)
 
 
-def miss(written, pin="RESET_B", timing_type="removal_rising"):
-    return Entry("dfstp_2", pin, timing_type, "rise_constraint", 0.6325, 3.125, 0.08, 0.04, written)
+def miss(written, pin="RESET_B", timing_type="removal_rising", second=3.125, table=0.04):
+    return Entry("dfstp_2", pin, timing_type, "rise_constraint", 0.6325, second, 0.08, table, written)
 
 
 @pytest.mark.parametrize("written, reason, fails", [
-    (True, "unseen-pair gate: 34 ps at (0.6325, 3.125)", True),
-    (False, "unseen-pair gate: 34 ps at (0.6325, 3.125)", False),
-    (False, "misses the kit: median error 11.3%", True),
+    (True, "the unseen-pair gate misses by 40 ps at (0.6325, 3.125)", True),
+    (False, "the unseen-pair gate misses by 40 ps at (0.6325, 3.125)", False),
+    (False, "the unseen-pair gate misses by 40 ps", True),
+    (False, "misses the kit: median error 11.3%; unseen pairs not run", True),
 ])
-def test_a_miss_passes_only_left_out_and_listed_with_its_unseen_figure(written, reason, fails):
+def test_a_miss_passes_only_left_out_and_listed_with_its_worst_pair(written, reason, fails):
     from strecov.unseen import unlisted
     rows = [("project:arc:sky130_fd_sc_hd__dfstp_2/ss_n40C_1v60/removal_rising", reason)]
     assert (unlisted([miss(written)], "ss_n40C_1v60", rows) != []) is fails
@@ -585,9 +586,30 @@ def test_a_miss_passes_only_left_out_and_listed_with_its_unseen_figure(written, 
     assert unlisted([pulse_miss], "ss_n40C_1v60", rows) == [pulse_miss]
 
 
+def test_the_row_must_quote_the_worst_pair_of_the_table_in_both_orders():
+    from strecov.unseen import unlisted
+    small, large = miss(False, second=3.125, table=0.075), miss(False, second=4.6875, table=0.04)
+    quoting_small = [("project:arc:sky130_fd_sc_hd__dfstp_2/ss_n40C_1v60/removal_rising",
+                      "the unseen-pair gate misses by 5 ps at (0.6325, 3.125)")]
+    quoting_large = [("project:arc:sky130_fd_sc_hd__dfstp_2/ss_n40C_1v60/removal_rising",
+                      "the unseen-pair gate misses by 40 ps at (0.6325, 4.6875)")]
+    for order in ([small, large], [large, small]):
+        assert unlisted(order, "ss_n40C_1v60", quoting_small) == order
+        assert unlisted(order, "ss_n40C_1v60", quoting_large) == []
+
+
+@pytest.mark.parametrize("timing_type, suffix", [("setup_rising", "setup_rising/D"), ("hold_falling", "hold_falling/D"),
+                                                 ("min_pulse_width", "min_pulse_width/D"),
+                                                 ("recovery_rising", "recovery_rising")])
+def test_pending_keys_of_each_kind_of_table(timing_type, suffix):
+    from strecov.unseen import pending_suffix
+    assert pending_suffix(miss(False, "D", timing_type)) == suffix
+
+
 def test_a_cell_held_out_whole_lists_its_tables():
     from strecov.unseen import unlisted
-    rows = [("strecov:liberty:sky130_fd_sc_hd__dfstp_2/ss_n40C_1v60/present", "unseen-pair gate misses removal")]
+    rows = [("strecov:liberty:sky130_fd_sc_hd__dfstp_2/ss_n40C_1v60/present",
+             "the unseen-pair gate misses removal by 40 ps at (0.6325, 3.125)")]
     assert unlisted([miss(False)], "ss_n40C_1v60", rows) == []
 
 
