@@ -131,3 +131,19 @@ def test_pockets_count_failures_above_the_conservative_crossing_only():
     found = [10 * STEP, 14 * STEP]
     above, _ = pockets([(12.5 * STEP, False), (14.5 * STEP, False)], found)
     assert above == [pytest.approx(14.5 * STEP)]
+
+
+def test_the_values_that_moved_most_are_scanned_in_both_orders():
+    def item(arc, criterion, old, now, first=0.01):
+        return (("sky130_fd_sc_hd__dfrtp_1", arc, "RESET_B", "CLK", "rise_constraint", "", first, 0.5, criterion),
+                old, now)
+    small, large = item("recovery", "pushout", 0.1, 0.1012), item("removal", "pass_fail", 0.2, 0.197, 0.255)
+    pulse = item("min_pulse_width", "pushout", 0.3, 0.31)
+    triangle = item("recovery", "triangular", 0.3, 0.32)
+    for items in ([small, large, pulse, triangle], [triangle, pulse, large, small]):
+        found = [("reports/data/plain/tt_025C_1v80/dfrtp_1.csv", 9, items)]
+        points = crossing.moved_points(found, "abc1234", count=2)
+        assert [(point.kind, point.related) for point in points] == [("removal", 0.255), ("recovery", 0.01)]
+        assert all(point.netlist == "plain" and point.corner == "tt_025C_1v80" for point in points)
+    found = [("reports/data/ss_n40C_1v60/dfrtp_1.csv", 9, [small])]
+    assert crossing.moved_points(found, "abc1234")[0].netlist == "extracted"
