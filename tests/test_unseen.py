@@ -22,6 +22,8 @@ def entry(direct, interpolated, pin="RESET_B"):
     (0.04, 0.00199, True), (0.04, 0.00201, False),
     # a negative constraint is bounded by its size
     (-0.5, 0.02499, True), (-0.5, 0.02501, False),
+    # lattice values exactly 2 ps apart meet the bound, although their difference rounds above it
+    (-0.0385, 0.002, True), (-0.0385, 0.002001, False),
 ])
 def test_bound_just_past_each_side(direct, error, passes):
     assert entry(direct, direct + error).passes is passes
