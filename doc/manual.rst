@@ -276,44 +276,44 @@ The plain acceptance run (``make plain-acceptance``, strecov/plain.py) writes a 
      - recovery
      - 64.9
      - 56.8
-     - 8.4
+     - 8.3
    * - dfrtp_1
      - removal
      - 28.4
      - 22.9
-     - 4.1
+     - 4.0
    * - dfrtp_1
      - clock pulse
-     - 44.1
-     - 36.1
-     - 7.9
+     - 44.0
+     - 35.9
+     - 8.0
    * - dfrtp_1
      - asynchronous pulse
      - 3.4
      - 22.3
-     - 65.3
+     - 65.4
    * - dlrtn_1
      - recovery
      - 65.6
-     - 58.2
-     - 16.1
+     - 60.0
+     - 16.0
    * - dlrtn_1
      - removal
-     - 64.6
-     - 55.4
-     - 15.0
+     - 64.7
+     - 55.3
+     - 14.9
    * - dlrtn_1
      - clock pulse
-     - 20.6
-     - 36.8
-     - 91.3
+     - 20.7
+     - 37.0
+     - 91.5
    * - dlrtn_1
      - asynchronous pulse
-     - 30.4
-     - 23.2
-     - 0.6
+     - 31.0
+     - 22.9
+     - 0.8
 
-Removing the 96 wiring capacitors of dfrtp_1 (14.8 fF) and the 73 of dlrtn_1 (9.0 fF) moves every median 70% to 86% of the way from the extracted value towards the plain one. The wiring is therefore what chiefly separates the plain netlist from the extraction, and from the kit wherever the extraction meets it, while the diffusion areas account for the smaller rest. The plain run itself stays on the kit's SPICE, so its row stays on signoff/pending. The two pulse classes that the extraction misses, the asynchronous pulse of dfrtp_1 and the clock pulse of dlrtn_1, are judged at one point each.
+Removing the 96 wiring capacitors of dfrtp_1 (14.8 fF) and the 73 of dlrtn_1 (9.0 fF) moves every median 70% to 89% of the way from the extracted value towards the plain one. The wiring is therefore what chiefly separates the plain netlist from the extraction, and from the kit wherever the extraction meets it, while the diffusion areas account for the smaller rest. The plain run itself stays on the kit's SPICE, so its row stays on signoff/pending. The two pulse classes that the extraction misses, the asynchronous pulse of dfrtp_1 and the clock pulse of dlrtn_1, are judged at one point each.
 
 Faults
 ------

@@ -166,7 +166,7 @@ def test_series_with_mixed_conventions_fails(monkeypatch, tmp_path):
 def test_committed_value_is_read_at_the_point():
     point = trend.Point("dfrtp_1", "removal", "RESET_B", 1.5, 1.5)
     value, arc = trend.committed_value(point, "ff_100C_1v95", ROOT / "reports/data")
-    assert value == pytest.approx(0.5959, abs=5e-5)
+    assert value == pytest.approx(0.5960, abs=5e-5)
     assert (arc.timing_type, arc.related_pin, arc.table) == ("removal_rising", "CLK", "rise_constraint")
 
 

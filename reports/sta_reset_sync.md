@@ -25,8 +25,8 @@ Slack is in ns, the least over the paths of each check and route.
 | hold | register to output | 3 | 2.430 | serial_out |
 | recovery | input to register | 2 | 8.237 | _5_/RESET_B |
 | recovery | register to register | 4 | 9.645 | _1_/RESET_B |
-| removal | input to register | 2 | 1.673 | _5_/RESET_B |
-| removal | register to register | 4 | 0.161 | _1_/RESET_B |
+| removal | input to register | 2 | 1.676 | _5_/RESET_B |
+| removal | register to register | 4 | 0.158 | _1_/RESET_B |
 
 ## Worst setup path
 
@@ -137,13 +137,13 @@ Path Type: min
    0.000    0.000   clock network delay (ideal)
    0.000    0.000   clock reconvergence pessimism
             0.000 ^ _1_/CLK (sky130_fd_sc_hd__dfrtp_1)
-   0.383    0.383   library removal time
-            0.383   data required time
+   0.386    0.386   library removal time
+            0.386   data required time
 -----------------------------------------------------------
-            0.383   data required time
+            0.386   data required time
            -0.544   data arrival time
 -----------------------------------------------------------
-            0.161   slack (MET)
+            0.158   slack (MET)
 ```
 
 ## check_setup -verbose
