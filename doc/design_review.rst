@@ -145,7 +145,7 @@ strecov characterises the recovery, removal and minimum pulse width of sky130_fd
    * - V2
      - A random off-grid pair at ff_125C_1v95, dfrtp_1 recovery at CLK 0.6162 ns and RESET_B 1.4447 ns. The table gave 0.0001 ns and an independent bench -0.0059 ns, where 2 ps is allowed, and about 3.5 ps of the miss lay between grid points. The project's own direct run gave -0.0034 ns, 3.4 ps off, with its runs at the four grid points within 0.3 ps of the table, so the miss lay between points. The unseen-pair gate had never judged that related interval (0.5 to 1.0 ns).
      - medium
-     - FIXED_PAIRS of strecov/unseen.py is keyed by table and corner and holds the pair at ff_125C_1v95, and the main job runs the direct bisection at the four grid points around each fixed pair and reports it beside the table. Recovery halves again its middle related interval (0.75 ns on the tt and ff grids) at every corner, and the main job's gate also takes the middle of the widest interval of each axis of a 2-D table. That check then found dfrtp_4 recovery at tt 2.4 ps off at (0.101875, 0.75) ns in the middle constrained interval, so recovery halves again every interval of both axes but the first. On that grid the main job's gate (run of commit ac7dbb1) gives the pair -0.0034 ns direct against -0.0018 ns in the table, 1.6 ps against 2 ps, with the four grid points around it within 0.3 ps of the table, and every pair at every corner passes.
+     - FIXED_PAIRS of strecov/unseen.py is keyed by table and corner and holds the pair at ff_125C_1v95, and the main job runs the direct bisection at the four grid points around each fixed pair and reports it beside the table. Recovery halves again its middle related interval (0.75 ns on the tt and ff grids) at every corner, and the main job's gate also takes the middle of the widest interval of each axis of a 2-D table. That check then found dfrtp_4 recovery at tt 2.4 ps off at (0.101875, 0.75) ns in the middle constrained interval, so recovery halves again every interval of both axes but the first. On that grid the main job's gate (run of commit ac7dbb1) gives the pair -0.0034 ns direct against -0.0018 ns in the table, 1.6 ps against 2 ps, with the four grid points around it within 0.3 ps of the table, and every pair at every corner passes. With the guarded search on its lattice (run of commit 2cca3e9) the pair gives -0.0035 ns direct against -0.0016 ns, 1.9 ps against 2 ps, and the direct runs at the four grid points equal the table.
      - ``reports/unseen_ff_125C_1v95.md`` from ``make unseen``. ``tests/test_unseen.py::test_fixed_pair_is_judged_at_its_own_corner_only``, ``test_main_job_judges_the_widest_middle_interval`` and ``test_the_pair_split_into_bench_and_interpolation_by_hand``.
    * - V3
      - The plain row blamed missing diffusion and wiring alike. With junctions estimated from the kit's layout rules, dfrtp_1 recovery moved only from 64.9% to 51.8%, and the extracted netlist with its wiring capacitors removed gave 56.8%, so the wiring (96 capacitors, 14.8 fF) is what separates plain from the kit.

@@ -109,7 +109,7 @@ Each output is loaded with 0.0248204 pF in every constraint run of every cell an
 
 The search is a bisection on the offset between the constrained and the related edge, bounded by count. Every trial but a pulse's floor lies on a lattice of 0.5 ps steps from zero offset, the resolution, so that two searches of one point ask the cell the same questions whatever their seed. The bracket is seeded from the previous point of the table, both ends are simulated and must disagree, at most 6 expansions may find a bracket and at most 24 halvings bring it to one lattice step.
 
-Near its boundary a criterion can pass, fail and pass again. Plain dfrtp_4 recovery under pushout at (0.19375, 1.0) ns at tt passes from 0.2165 ns, fails at 0.2185 ns and passes from 0.2190 ns (``python -m strecov.crossing``, reports/search.md), and the search without the guard stopped at 0.2192 ns on the grid of commit 104b6ab and at 0.2162 ns on that of commit ac7dbb1, seeded from different points before it. The written value is therefore the conservative crossing, beyond which every trial on the passing side passes. Once the bracket is one step wide, a guard tries the next 6 lattice points above its passing end, 3.0 ps, where the study found the last failing trial at most 2.0 ps above the lowest crossing. A guard trial that fails becomes the failing end of a new search, at most 4 times. The guard's runs are counted in the runs column of reports/data and in every cost figure below. The lattice matters as much as the guard. Between lattice points the study found trials that fail up to 1.5 ps above the boundary (plain sdfrtn_1 recovery under pushout at (0.19375, 1.25) ns), so a search off the lattice could stop in such a pocket, and its seed would decide the value again.
+Near its boundary a criterion can pass, fail and pass again. Plain dfrtp_4 recovery under pushout at (0.19375, 1.0) ns at tt passes from 0.2165 ns, fails at 0.2185 ns and passes from 0.2190 ns (``python -m strecov.crossing``, reports/search.md), and the search without the guard stopped at 0.2192 ns on the grid of commit 104b6ab and at 0.2162 ns on that of commit ac7dbb1, seeded from different points before it. The written value is therefore the conservative crossing, beyond which every trial on the passing side passes. Once the bracket is one step wide, a guard tries the next 6 lattice points above its passing end, 3.0 ps, where the study found the last failing trial at most 2.0 ps above the lowest crossing. A guard trial that fails becomes the failing end of a new search, at most 4 times. The guard's runs are counted in the runs column of reports/data and in every cost figure below. In the run of commit 2cca3e9 a point that is not floored took on average 14.5 (pulse, pushout) to 16.6 (removal, pass-fail) runs a criterion at tt_025C_1v80 and 15.5 to 17.9 at ss_n40C_1v60, guard included, against 10.5 to 12.6 and 11.8 to 14.7 in the run of commit ac7dbb1 without it, and each point takes one reference run besides. The lattice matters as much as the guard. Between lattice points the study found trials that fail up to 1.5 ps above the boundary (plain sdfrtn_1 recovery under pushout at (0.19375, 1.25) ns), so a search off the lattice could stop in such a pocket, and its seed would decide the value again.
 
 A bracket that is never found, an inverted bracket, a guard that still fails after 4 restarts or a failed run is an error for that point, and a table with an error is not written.
 
@@ -348,7 +348,7 @@ Each fault of the specification is a patch that signoff applies to a copy of the
 The main job
 ------------
 
-``make lib`` extracts the netlists, characterises the five corners, writes lib/ and build/lib, and runs signoff, the kit gate, the admission, the plain acceptance run with its wiring study, the unseen-pair gate at every corner, the midpoint scans, the histograms, the reports and the STA of reset_sync. The studies that chose the conventions run apart (``make studies``). Its time was taken from a clean clone of commit ac7dbb1 on the development machine (8 cores), with the per-corner minutes printed by ``.ci/step``:
+``make lib`` extracts the netlists, characterises the five corners, writes lib/ and build/lib, and runs signoff, the kit gate, the admission, the plain acceptance run with its wiring study, the unseen-pair gate at every corner, the midpoint scans, the histograms, the reports and the STA of reset_sync. The studies that chose the conventions and the crossing study run apart (``make studies``). Its time was taken from a clean clone of commit 2cca3e9 on the development machine (8 cores), run as ``make -k lib WORKERS=7``, with the per-corner minutes printed by ``.ci/step``:
 
 .. list-table::
    :header-rows: 1
@@ -357,25 +357,30 @@ The main job
      - workers
      - minutes
    * - characterise tt_025C_1v80 (extracted and plain)
-     - 6
-     - 72.3
+     - 7
+     - 49.3
    * - characterise ss_n40C_1v60
-     - 6, then 7
-     - 12.4 + 50.6
+     - 7
+     - 75.1
    * - characterise ff_100C_1v95
      - 7
-     - 14.9
+     - 9.6
    * - characterise ss_n55C_1v60
      - 7
-     - 27.1
+     - 30.0
    * - characterise ff_125C_1v95
      - 7
-     - 4.3
-   * - write, signoff, kit gate, admission, plain acceptance, unseen-pair gate, scans, histograms, reports
+     - 4.4
+   * - write, signoff, kit gate, admission, plain acceptance, unseen-pair gate at tt_025C_1v80 (4.9), ss_n40C_1v60 (18.6) and ff_100C_1v95 (3.5), scans, histograms, reports
      - 7
-     - about 36
+     - about 42
+   * - unseen-pair gate at ss_n55C_1v60 and ff_125C_1v95
+     - 7
+     - 7.4 + 1.2
 
-The run was interrupted 12.4 minutes into ss_n40C_1v60 and started again with ``make -k lib WORKERS=7`` in the same clone, which took tt_025C_1v80 from its own cache in 0.9 minutes and ss_n40C_1v60's first 7974 runs likewise. Two further ngspice processes of other work shared the machine during the last three corners and the gates, so those minutes are an upper bound for 7 workers. At tt_025C_1v80 the run reproduced the committed tables byte for byte but recovery and setup, whose grid it changed. At grid points that those tables share with the former grid a few values moved by up to 3 ps, because the bisection's bracket is seeded from the previous point of the table (plain dfrtp_4 recovery pushout at (0.19375, 1.0) ns by -2.94 ps). The unseen-pair runs took 6.8 (tt_025C_1v80), 7.1, 1.4, 6.1 and 1.3 minutes, and signoff's faults check alone 9.0 minutes.
+The plain acceptance step failed in that run, because the plain row of signoff/pending still quoted the former figures, and the unseen-pair gate stopped at ff_100C_1v95 on misses in tables left out of lib/ that the row of their class did not yet quote. Both rows were updated, and the plain acceptance step, the gate at ff_100C_1v95 (0.2 minutes from the run's cache) and the two gates that the stop had left out were run again in the same clone with the code of commit 40679dc. That commit changes only how the gate compares an error with its bound at a tie. The gates at tt_025C_1v80 and ss_n40C_1v60 had no miss, and so no tie, and the one tie at ff_100C_1v95 (dfbbn_2 SET_B recovery, exactly 2.0 ps against 2.0 ps) passes in the gate that was run again. A crossing study on one core and a gate over the ss_n40C_1v60 recovery and removal tables on one more shared the machine for about 15 minutes each, so the minutes of tt_025C_1v80, ss_n40C_1v60 and ff_100C_1v95 are an upper bound for 7 workers. The characterisation took 168 minutes in all, against 182 for the run of commit ac7dbb1 on 6 to 7 workers, although the guard adds about 4 runs a point and criterion and the ss tables gained their first-interval points.
+
+The unseen-pair gate judged 403 pairs of the written tables at tt_025C_1v80 and every measured table at the other corners: 775 pairs at ss_n40C_1v60, 567 at ff_100C_1v95, 246 at ss_n55C_1v60 and 174 at ff_125C_1v95. Every pair passes at tt_025C_1v80 and at both ss corners. At ff_100C_1v95 eight pairs in the removal tables of dfbbn_2 and dlrtn_1 and the recovery tables of sdfrtn_1 and dlrtn_1 miss, all in the first interval and all in tables left out of lib/ for missing the kit, and the rows of those classes quote them.
 
 Continuous integration
 ----------------------

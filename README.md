@@ -15,7 +15,7 @@ Two commands do everything on a fresh machine:
 
 Both create a virtual environment in .venv and install the package with its dependencies (numpy, scipy, pandas, liberty-parser, matplotlib, pytest) from PyPI.
 
-`make lib` takes about 3.6 hours on 8 cores (the run of commit ac7dbb1, named in doc/manual.rst, "The main job"). The characterisation took, per corner: tt_025C_1v80 72.3 minutes on 6 workers, ss_n40C_1v60 about 63 minutes (12.4 on 6 workers and, after an interruption, 50.6 on 7 from the run's own cache), ff_100C_1v95 14.9, ss_n55C_1v60 27.1 and ff_125C_1v95 4.3 minutes on 7 workers. The gates, the unseen-pair runs at all five corners and the reports after it took about 36 minutes on 7 workers. Set the workers with `make lib WORKERS=N`.
+`make lib` takes about 3.7 hours on 8 cores (the run of commit 2cca3e9, named in doc/manual.rst, "The main job"). The characterisation took, per corner, on 7 workers: tt_025C_1v80 49.3 minutes, ss_n40C_1v60 75.1, ff_100C_1v95 9.6, ss_n55C_1v60 30.0 and ff_125C_1v95 4.4 minutes. The gates, the unseen-pair runs at all five corners and the reports after it took about 51 minutes on 7 workers. Set the workers with `make lib WORKERS=N`.
 
 One cell at one corner is measured into reports/data and written to build/lib by `make cell CELL=dfrtp_1 AT=tt_025C_1v80` (any cell and characterised corner). The studies that chose the conventions, the constraint load and the kit's measurement conventions, are not part of the main job, because they take hours of core time and build no table. `make studies` runs them again, and their committed results (reports/data/CORNER/load_study.csv and reports/conventions_tt_025C_1v80.md) are read by the reports. It also runs the crossing study (`make crossing`), which sized the search's guard and compares every table with those of the search before it (reports/search.md).
 
