@@ -107,7 +107,7 @@ def bisect(passes, low, high, resolution=RESOLUTION, max_expansions=MAX_EXPANSIO
                     f"the guard still fails at {failed:.4g} after {max_restarts} restarts")
             restarts += 1
             above = [argument for argument, outcome in known.items() if outcome and argument > failed]
-            high = min(above) if above else lattice(_down(failed, resolution) + guard)
+            high = min(above) if above else lattice(_down(failed, resolution) + max(guard, 1))
             low = failed
             expansions = 0
             while not trial(high):

@@ -293,3 +293,8 @@ def test_empty_bracket_raises(low, high):
     with pytest.raises(BisectionError, match="empty bracket"):
         bisect(lambda argument: calls.append(argument) or True, low, high)
     assert calls == []
+
+
+def test_seed_failing_above_a_pass_without_a_guard_still_finds_a_passing_end():
+    passes = pocket(100 * 0.5e-12, [103 * 0.5e-12])
+    assert bisect(passes, 102 * 0.5e-12, 103 * 0.5e-12, guard=0).value == pytest.approx(104 * 0.5e-12, abs=1e-18)
