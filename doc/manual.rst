@@ -378,14 +378,14 @@ The main job
      - 7
      - 7.4 + 1.2
 
-The plain acceptance step failed in that run, because the plain row of signoff/pending still quoted the former figures, and the unseen-pair gate stopped at ff_100C_1v95 on misses in tables left out of lib/ that the row of their class did not yet quote. Both rows were updated, and the plain acceptance step, the gate at ff_100C_1v95 (0.2 minutes from the run's cache) and the two gates that the stop had left out were run again in the same clone with the code of commit 40679dc. That commit changes only how the gate compares an error with its bound at a tie. The gates at tt_025C_1v80 and ss_n40C_1v60 had no miss, and so no tie, and the one tie at ff_100C_1v95 (dfbbn_2 SET_B recovery, exactly 2.0 ps against 2.0 ps) passes in the gate that was run again. A crossing study on one core and a gate over the ss_n40C_1v60 recovery and removal tables on one more shared the machine for about 15 minutes each, so the minutes of tt_025C_1v80, ss_n40C_1v60 and ff_100C_1v95 are an upper bound for 7 workers. The characterisation took 168 minutes in all, against 182 for the run of commit ac7dbb1 on 6 to 7 workers, although the guard adds about 4 runs a point and criterion and the ss tables gained their first-interval points.
+The plain acceptance step failed in that run, because the plain row of signoff/pending still quoted the former figures, and the unseen-pair gate stopped at ff_100C_1v95 on misses in tables left out of lib/ that the row of their class did not yet quote. Both rows were updated, and the plain acceptance step, the gate at ff_100C_1v95 (0.2 minutes from the run's cache) and the two gates that the stop had left out were run again in the same clone with the code of commit 40679dc. That commit changes only how the gate compares an error with its bound at a tie. The gates at tt_025C_1v80 and ss_n40C_1v60 had no miss, and so no tie, and the one tie at ff_100C_1v95 (dfbbn_2 SET_B recovery, exactly 2.0 ps against 2.0 ps) passes in the gate that was run again. A crossing study on one core and a gate over the ss_n40C_1v60 recovery and removal tables on one more shared the machine for about 15 minutes each, so the minutes of tt_025C_1v80, ss_n40C_1v60 and ff_100C_1v95 are an upper bound for 7 workers. The characterisation took 168 minutes in all. The run of commit ac7dbb1, without the guard and the ss first-interval points, took 182 minutes on 6 to 7 workers in an earlier session, on a machine not known to be this one, so the two figures do not measure the guard's cost.
 
 The unseen-pair gate judged 403 pairs of the written tables at tt_025C_1v80 and every measured table at the other corners: 775 pairs at ss_n40C_1v60, 567 at ff_100C_1v95, 246 at ss_n55C_1v60 and 174 at ff_125C_1v95. Every pair passes at tt_025C_1v80 and at both ss corners. At ff_100C_1v95 eight pairs in the removal tables of dfbbn_2 and dlrtn_1 and the recovery tables of sdfrtn_1 and dlrtn_1 miss, all in the first interval and all in tables left out of lib/ for missing the kit, and the rows of those classes quote them.
 
 Continuous integration
 ----------------------
 
-``.ci/run`` installs the package into .venv, runs ``make test`` and prints the minutes of every step and then the list of unmet figures. CI is held under 80 core-minutes, 40 minutes on two cores. With dfrtp_1 at ss_n55C_1v60 added the run of commit 18c7b86 took 40.5 minutes, so dfrtp_1's plain run at tt was cut. The delay, slew, setup and hold tables then added their own fresh characterisation, the direct timing tests, a larger signoff run and the STA of reset_sync, so the sample was cut again: dfrtp_1 at ss_n55C_1v60 (13.3 minutes) is written from reports/data, as are the setup and hold tables of the sample cells, and the sample measures the delay tables of dfrtp_1 and dlrtn_1 afresh. While every setup and hold table stays left out, CI runs the setup and hold stimulus through its unit tests only (tests/test_timing_arcs.py), and the direct timing tests compare the committed values of one setup point of dfrtp_1 and one non-sequential point of dfbbn_2 with decks of their own. signoff's arcs check and the unseen-pair subset will judge those tables once they are written. The minutes below are those of the run of commit 410c55b on a clean clone limited to two cores (``taskset -c 0,1``) on the development machine, 30.9 minutes or 62 core-minutes in all.
+``.ci/run`` installs the package into .venv, runs ``make test`` and prints the minutes of every step and then the list of unmet figures. CI is held under 80 core-minutes, 40 minutes on two cores. With dfrtp_1 at ss_n55C_1v60 added the run of commit 18c7b86 took 40.5 minutes, so dfrtp_1's plain run at tt was cut. The delay, slew, setup and hold tables then added their own fresh characterisation, the direct timing tests, a larger signoff run and the STA of reset_sync, so the sample was cut again: dfrtp_1 at ss_n55C_1v60 (13.3 minutes) is written from reports/data, as are the setup and hold tables of the sample cells, and the sample measures the delay tables of dfrtp_1 and dlrtn_1 afresh. While every setup and hold table stays left out, CI runs the setup and hold stimulus through its unit tests only (tests/test_timing_arcs.py), and the direct timing tests compare the committed values of one setup point of dfrtp_1 and one non-sequential point of dfbbn_2 with decks of their own. signoff's arcs check and the unseen-pair subset will judge those tables once they are written. The minutes below are those of the run of commit e037244 (the data of the guarded search) on a clean clone limited to two cores (``taskset -c 0,1``) on the development machine with an empty HOME, 18.3 minutes or 37 core-minutes in all. The guard's runs are in them.
 
 .. list-table::
    :header-rows: 1
@@ -393,26 +393,24 @@ Continuous integration
    * - step
      - minutes
    * - install
-     - 1.2
-   * - unit and ngspice tests (pytest), the direct timing tests included
-     - 4.3
-   * - sample: dfrtp_1 and dlrtn_1 characterised afresh at tt_025C_1v80 on the extracted netlist for their constraint, capacitance and delay tables (13.5), dlrtn_1 on the plain netlist (2.2), the rest of the five corners written from reports/data
-     - 16.3
+     - 0.5
+   * - unit and ngspice tests (pytest), the direct timing tests and the search from two seeds included
+     - 2.1
+   * - sample: dfrtp_1 and dlrtn_1 characterised afresh at tt_025C_1v80 on the extracted netlist for their constraint, capacitance and delay tables (8.3), dlrtn_1 on the plain netlist (1.5), the rest of the five corners written from reports/data
+     - 10.2
    * - netlist check of the six cells
      - 0.1
    * - ``signoff run`` of both configurations at five corners with the tt delay tables, the three faults included
-     - 4.7
+     - 2.2
    * - kit gate at the three shipped corners and admission at the two added ones
-     - 0.2
-   * - plain acceptance
-     - 0.6
+     - 0.1
+   * - plain acceptance with the wiring study (1.0)
+     - 1.4
    * - unseen pairs, fixed subset at tt_025C_1v80, and dfrtp_1 at ss_n40C_1v60 and ss_n55C_1v60
-     - 3.6
+     - 1.7
    * - STA of tests/cases/reset_sync with the rebuilt tt library, and its report compared with the committed one
      - 0.0
    * - total
-     - 30.9
+     - 18.3
 
-The delay, slew, setup and hold part costs CI about 8 minutes on two cores, 16 core-minutes: the extracted run of the sample took 13.4 minutes against about 8.0 for the same constraint tables before (5.6 for dfrtp_1 and the extracted share of dlrtn_1's 4.6), so its 1148 delay runs took about 5.4, the signoff step grew from 3.2 to 4.7 minutes, pytest from 3.0 (4.1 in the run of f55ee18) to 4.3 minutes with the direct timing tests, and the STA step takes under 0.1 minutes. The ss_n55C_1v60 sample it replaced had cost 13.3 minutes.
-
-The wiring study came later and is not in the table. It adds 2.1 minutes to the plain acceptance step with two workers (``strecov wiring-study dfrtp_1 dlrtn_1 --corner tt_025C_1v80 --workers 2``, 1333 runs, timed on its own on the development machine), so the steps above would total about 33 minutes on two cores, within the 40. The run of commit 8fdc4bc, with the recovery grid of 11 by 11 points and the wiring study, took 32.1 minutes on a clean clone limited to two cores: install 1.0, pytest 5.0, sample 15.9, netlist check 0.1, signoff 4.0, kit gate 0.2, plain acceptance with the wiring study 2.1 and unseen pairs 3.8 minutes, 64 core-minutes in all.
+The same steps took 32.1 minutes in the run of commit 8fdc4bc, before the guard, on two cores of the machine of that time (install 1.0, pytest 5.0, sample 15.9, netlist check 0.1, signoff 4.0, kit gate 0.2, plain acceptance 2.1 and unseen pairs 3.8 minutes). That run was made in an earlier session, on a machine not known to be this one, so the difference is not the guard's cost. The runs a point under "Measurement" give that cost instead: 25% to 38% more runs a point and criterion at tt_025C_1v80.
