@@ -94,7 +94,7 @@ Every table keeps the index values of the same cell's table in that library and 
 
 The table gives the grid of the tt and ff libraries. The ss_n40C_1v60 library indexes 0.01, 2.5 and 5.0 ns, and the same rules give recovery 15 by 15 and removal 12 by 13 points on its index, the first interval of each axis, 0.01 to 1.255 ns, cut into 8 steps of 0.155625 ns. Its first pulse interval, 0.01 to 1.255 ns, is cut into 16 steps of 78 ps, and once a pulse table is measured, each step whose lower end lies below the floor is cut again into steps no wider than 40 ps, because the bend where the width becomes floored lies among them. Above the floor the width is slew/0.6, a straight line that needs no point between. A pulse table therefore has its own index, and each of its side states is measured on it.
 
-Recovery bends most at large constrained slews, where it comes near zero and the 2 ps bound holds, and a pulse width bends where it becomes floored at slew/0.6, below 0.255 ns. The midpoint scan (``python -m strecov.gridscan``, reports/grids_tt_025C_1v80.md) shows that the kit's three points miss 5% or 2 ps between points in both intervals of both axes of the recovery and removal tables, and in the first interval of the pulse tables. The further points were added where the unseen-pair gate still found misses. Recovery halves again every interval of both axes but the first. On the related axis the last interval was halved since dfrtp_4 missed at (1.25, 1.25) ns at tt, and the middle one (0.5 to 1.0 ns) since dfrtp_1 missed by 3.4 ps against 2 ps at (0.6162, 1.4447) ns at ff_125C_1v95. On the constrained axis the middle interval left dfrtp_4 2.4 ps off at (0.101875, 0.75) ns at tt against 2 ps, found once the gate judged the widest interval of each axis. Recovery at large constrained slews is nearly flat in the related slew up to about 0.08 ns and then falls, and at small related slews it bends in the constrained slew below about 0.1 ns, so the first interval of both recovery axes is cut into four equal steps. Sweeps along each axis for the six cells at tt put the worst error between these points at 0.65 (related) and 0.83 (constrained) of the bound. No step of the first interval of a recovery or removal axis is wider than 0.16 ns. At ss_n40C_1v60 that interval runs from 0.01 to 1.255 ns, and there the gate over every measured table found removal of dfstp_2, dfbbn_2 and dlrtn_1 up to 38 ps from direct runs against 2 to 5.5 ps, and recovery of dfbbn_2 4.1 ps off against 2 ps. The crossing study scanned the worst miss of each of those removal tables and found a single crossing at the direct value, so the error is the table's curvature, not a second crossing. Sweeps of the interval in 17 points put the worst removal error at 1.54 of the bound with four or five equal steps and 0.63 with eight. At tt and ff the rule adds the point 0.1325 ns to removal and leaves recovery as it was.
+Recovery bends most at large constrained slews, where it comes near zero and the 2 ps bound holds, and a pulse width bends where it becomes floored at slew/0.6, below 0.255 ns. The midpoint scan (``python -m strecov.gridscan``, reports/grids_tt_025C_1v80.md) shows that the kit's three points miss 5% or 2 ps between points in both intervals of both axes of the recovery and removal tables, and in the first interval of the pulse tables. The further points were added where the unseen-pair gate still found misses. Recovery halves again every interval of both axes but the first. On the related axis the last interval was halved since dfrtp_4 missed at (1.25, 1.25) ns at tt, and the middle one (0.5 to 1.0 ns) since dfrtp_1 missed by 3.4 ps against 2 ps at (0.6162, 1.4447) ns at ff_125C_1v95. On the constrained axis the middle interval left dfrtp_4 2.4 ps off at (0.101875, 0.75) ns at tt against 2 ps, found once the gate judged the widest interval of each axis. Recovery at large constrained slews is nearly flat in the related slew up to about 0.08 ns and then falls, and at small related slews it bends in the constrained slew below about 0.1 ns, so the first interval of both recovery axes is cut into four equal steps. Sweeps along each axis for the six cells at tt put the worst error between these points at 0.65 (related) and 0.83 (constrained) of the bound. No step of the first interval of a recovery or removal axis is wider than 0.16 ns. At ss_n40C_1v60 that interval runs from 0.01 to 1.255 ns, and there the gate over every measured table found removal of dfstp_2, dfbbn_2 and dlrtn_1 up to 40 ps from direct runs (35 ps where 2 ps was allowed), and recovery of dfbbn_2 4.1 ps off against 2 ps. The crossing study scanned the worst miss of each of those removal tables and found a single crossing at the direct value, so the error is the table's curvature, not a second crossing. Sweeps of the interval in 17 points put the worst removal error at 1.54 of the bound with four or five equal steps and 0.63 with eight. At tt and ff the rule adds the point 0.1325 ns to removal and leaves recovery as it was.
 
 The unseen-pair gate (``python -m strecov.unseen``) interpolates each written table bilinearly (strecov/interpolate.py) at slew pairs off its grid and compares it with a direct bisection under the written criterion. At every corner but tt_025C_1v80 the main job runs it with ``--measured`` over every table in reports/data, written or left out, because the admission at an added corner rests on the gate at the neighbour and at the added corner. A left-out table may miss while its class stands on signoff/pending with a reason that quotes the miss, and a miss in a written table fails the gate. The direct runs use a netlist written by ``signoff extract`` into build/unseen, apart from the characteriser's copy. The worst error must stay within 5% or 2 ps, whichever is larger. The main job (``make unseen``) takes the middle of the first, the second, the widest and the last interval of each axis of a 2-D table in every combination, and the middle of every interval of a 1-D table. It also judges the pairs listed by table and corner in FIXED_PAIRS of strecov/unseen.py, where an independent bench found a table off by more than the bound (dfrtp_1 recovery at (0.1516, 1.4992) at tt_025C_1v80, judged at every corner, and at (0.6162, 1.4447) at ff_125C_1v95). Around each fixed pair it also runs the direct bisection at the four grid points of the table's cell and reports them beside the table's values, with the direct values interpolated to the pair, so that a miss between points is told from a bench that differs from the characteriser. These grid points are reported, not judged. It writes reports/unseen_CORNER.md and every judged entry to reports/unseen_CORNER.csv.
 

@@ -58,8 +58,8 @@ RECOVERY_FIRST_STEPS = 4
 # No step of the first interval of a recovery or removal axis is wider than
 # this (ns). The ss libraries index 0.01, 2.5 and 5.0 ns, and on the first
 # interval of 0.01 to 1.255 ns the unseen-pair gate found removal of dfstp_2,
-# dfbbn_2 and dlrtn_1 up to 38 ps from direct runs (2 to 5.5 ps allowed) and
-# recovery of dfbbn_2 4.1 ps off against 2 ps. Sweeps of that interval in 17
+# dfbbn_2 and dlrtn_1 up to 40 ps from direct runs (35 ps where 2 ps was
+# allowed) and recovery of dfbbn_2 4.1 ps off against 2 ps. Sweeps of that interval in 17
 # points at ss_n40C_1v60 put the worst error of removal between equal steps at
 # 1.54 of the bound with four or five steps and 0.63 with eight (dfstp_2 along
 # the CLK slew).
