@@ -5,6 +5,16 @@ BOUND_PCT = 5.0
 BOUND_PS = 2.0
 
 
+def within(error, bound):
+    """whether an error (ns) meets its bound (ns)
+
+    Both are compared at a thousandth of the measurements' femtosecond, so
+    that an error of exactly the bound (two lattice values 2 ps apart) is not
+    failed by the rounding of their difference.
+    """
+    return round(error, 9) <= round(bound, 9)
+
+
 def midpoints(index):
     return tuple((first + second) / 2 for first, second in zip(index, index[1:]))
 
@@ -59,10 +69,10 @@ RECOVERY_FIRST_STEPS = 4
 # this (ns). The ss libraries index 0.01, 2.5 and 5.0 ns, and on the first
 # interval of 0.01 to 1.255 ns the unseen-pair gate found removal of dfstp_2,
 # dfbbn_2 and dlrtn_1 up to 40 ps from direct runs (35 ps where 2 ps was
-# allowed) and recovery of dfbbn_2 4.1 ps off against 2 ps. Sweeps of that interval in 17
-# points at ss_n40C_1v60 put the worst error of removal between equal steps at
-# 1.54 of the bound with four or five steps and 0.63 with eight (dfstp_2 along
-# the CLK slew).
+# allowed) and recovery of dfbbn_2 4.1 ps off against 2 ps. Sweeps of that
+# interval in 17 points at ss_n40C_1v60 put the worst error of removal between
+# equal steps at 1.54 of the bound with four or five steps and 0.63 with eight
+# (dfstp_2 along the CLK slew).
 FIRST_STEP = 0.16
 
 

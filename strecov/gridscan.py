@@ -28,7 +28,7 @@ class TableScan:
 
     @property
     def misses(self):
-        return [point for point in self.found if abs(point[3] - point[2]) > point[4]]
+        return [point for point in self.found if not grids.within(abs(point[3] - point[2]), point[4])]
 
     @property
     def worst(self):

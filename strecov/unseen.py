@@ -64,9 +64,7 @@ class Entry:
 
     @property
     def passes(self):
-        # both are compared at a thousandth of the measurements' femtosecond, so that an error of exactly the
-        # bound (two lattice values 2 ps apart) is not failed by the rounding of their difference
-        return round(self.error, 9) <= round(self.bound, 9)
+        return grids.within(self.error, self.bound)
 
 
 def judge(entries):

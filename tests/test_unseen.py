@@ -638,3 +638,12 @@ def test_ss_removal_grid_keeps_the_kit_and_cuts_both_first_intervals():
     first, second = grids.table_index("removal_rising", (0.01, 2.5, 5.0), (0.01, 2.5, 5.0))
     assert first == pytest.approx((*(0.01 + 1.245 * step / 8 for step in range(9)), 2.5, 3.75, 5.0))
     assert second == pytest.approx((*(0.01 + 1.245 * step / 8 for step in range(9)), 2.5, 3.75, 4.375, 5.0))
+
+
+@pytest.mark.parametrize("measured, misses", [(-0.0385, 0), (-0.038499, 1)])
+def test_midpoint_scan_meets_the_bound_at_a_tie(measured, misses):
+    from strecov.gridscan import TableScan
+    # the interpolation lies 2 ps from a lattice value, exactly the bound, or just past it
+    found = [(0.040625, 0.040625, measured, -0.0405, 0.002)]
+    scanned = TableScan("SET_B", "CLK_N", "recovery_falling", "rise_constraint", found, [], [])
+    assert len(scanned.misses) == misses
