@@ -36,9 +36,9 @@ TIMING_KINDS = ("delay", "setup", "hold", "non_seq_setup", "non_seq_hold")
 KINDS = ("recovery", "removal", "clock_pulse", "async_pulse", "capacitance") + TIMING_KINDS
 STUDY_KINDS = ("recovery", "removal", "clock_pulse", "async_pulse")
 
-# delay, slew, setup, hold and the non-sequential checks are characterised at
-# these corners, on the extracted netlists
-TIMED_CORNERS = ("tt_025C_1v80",)
+# delay and slew tables are characterised at every corner, on the extracted
+# netlists; setup, hold and the non-sequential checks at these corners only
+SEQUENCED_CORNERS = ("tt_025C_1v80",)
 
 
 class CharacteriseError(RuntimeError):
@@ -158,8 +158,10 @@ def plan_jobs(cell_name, corner_name, netlist, netlist_folder="", load=arc_modul
         for clock_level in cell.async_pulse_levels():
             jobs.append(Job(kind="async_pulse", pin=pin.name, level=clock_level, index_1=first,
                             index_2=(), criteria=arc_module.CRITERIA + ("triangular",), **common))
-    if corner.name in TIMED_CORNERS and netlist == "extracted":
-        jobs += timing_jobs(cell, corner, common, refine)
+    if netlist == "extracted":
+        jobs += delay_jobs(cell, corner, common, refine)
+        if corner.name in SEQUENCED_CORNERS:
+            jobs += data_constraint_jobs(cell, corner, common, refine)
     first = (rules.smallest_slew,)
     jobs.append(Job(kind="capacitance", pin="", level=0, index_1=first, index_2=(), criteria=("charge",),
                     **common))
@@ -174,8 +176,8 @@ def delay_index(corner, cell_name, output, related, table):
     raise kit.KitError(f"{kit.library_path(corner).name} {cell_name}: no {table} of {output} from {related}")
 
 
-def timing_jobs(cell, corner, common, refine=True):
-    """delay jobs, one for each side state of each output edge, and the setup, hold and non-sequential tables"""
+def delay_jobs(cell, corner, common, refine=True):
+    """delay jobs, one for each side state of each output edge, on the kit's grid of the nearest shipped library"""
     jobs = []
     for arc in cell_module.delay_arcs(cell):
         for rises in (True, False):
@@ -191,6 +193,12 @@ def timing_jobs(cell, corner, common, refine=True):
                                 index_1=tuple(value * 1e-9 for value in slews),
                                 index_2=tuple(value * 1e-12 for value in loads), criteria=("thresholds",),
                                 related=arc.related, side=(tuple(sorted(levels.items())), state), **common))
+    return jobs
+
+
+def data_constraint_jobs(cell, corner, common, refine=True):
+    """the setup, hold and non-sequential tables"""
+    jobs = []
     for constraint in cell_module.data_constraints(cell):
         timing_type = constraint.timing_type(cell)
         for table in constraint.tables:

@@ -45,22 +45,10 @@ def _command_netlist_check(arguments):
 def _command_characterise(arguments):
     start = time.time()
     names = _cells(arguments.cells)
-    classes = None
-
-    # an added corner measures what the admission rule can write at some added corner
-    if not kit.corner(arguments.corner).shipped:
-        rows = pending.read()
-        corners = (arguments.corner,) if arguments.admitted_here else kit.ADDED_CORNERS
-        classes = admission.characterised_classes(names, corners, rows)
-        names = [name for name in names if name in classes]
-        print(f"{arguments.corner} is an added corner, where strecov admission allows:")
-        for name in names:
-            print(f"  {find_cell(name).short}: {', '.join(sorted(classes[name]))}")
-        if not names:
-            return
+    # an added corner measures every class too: its admission rests on the unseen-pair gate there
     written = characterise_module.characterise(
         names, arguments.corner, arguments.netlists, workers=arguments.workers,
-        data_root=Path(arguments.data), classes=classes, kinds=arguments.only)
+        data_root=Path(arguments.data), kinds=arguments.only)
     for path in written:
         print(f"wrote {path}")
     print(f"characterised in {(time.time() - start) / 60:.1f} min")
@@ -140,7 +128,7 @@ def main(argv=None):
     check.add_argument("--folder", default=None, help="extracted netlists; default build/extracted")
     check.set_defaults(run=_command_netlist_check)
 
-    run = commands.add_parser("characterise", help="measure every constraint table of the cells")
+    run = commands.add_parser("characterise", help="measure the constraint, delay and slew tables of the cells")
     run.add_argument("cells", nargs="+")
     run.add_argument("--corner", required=True)
     run.add_argument("--netlists", nargs="+", default=["extracted"], choices=netlists.NETLIST_KINDS)
@@ -148,8 +136,6 @@ def main(argv=None):
     run.add_argument("--data", default=str(ROOT / "reports/data"))
     run.add_argument("--only", nargs="+", default=None, choices=characterise_module.KINDS,
                      help="measure only these kinds, replacing their tables in the existing measurements")
-    run.add_argument("--admitted-here", action="store_true",
-                     help="at an added corner, only the classes written there (default: those of any added corner)")
     run.set_defaults(run=_command_characterise)
 
     write = commands.add_parser("write", help="write Liberty from the measurement tables")
