@@ -33,7 +33,8 @@ $(VENV)/installed: pyproject.toml
 extract: $(VENV)/installed
 	signoff extract signoff/strecov.toml $(addprefix sky130_fd_sc_hd__,$(CELLS))
 
-# the plain netlists are the acceptance run at tt only; an added corner measures what its admission allows
+# the plain netlists are the acceptance run at tt only; every other corner measures every constraint class
+# and the delay and slew tables, since an added corner's admission rests on the unseen-pair gate of each class
 characterise: extract
 	$(STEP) characterise-$(CORNER) \
 	    $(STRECOV) characterise $(CELLS) --corner $(CORNER) --netlists extracted plain --workers $(WORKERS) --data $(DATA)
@@ -60,7 +61,8 @@ signoff:
 kit-gate: $(VENV)/installed
 	set -e; for corner in $(CORNERS); do $(STRECOV) kit-gate $(CELLS) --corner $$corner --data $(DATA); done
 
-# no kit table exists at an added corner: a class is written there only where it meets the kit at tt and the neighbour
+# no kit table exists at an added corner: a class is written there where it meets the kit at tt and passes
+# the unseen-pair gate at the neighbour and at the added corner (reports/unseen_CORNER.csv)
 admission: $(VENV)/installed
 	set -e; for corner in $(ADDED); do $(STRECOV) admission $(CELLS) --corner $$corner; done
 
@@ -117,8 +119,7 @@ corners: $(VENV)/installed
 # the studies that chose the conventions are not part of it: their committed results are the reports' inputs
 lib: characterise write
 	set -e; for corner in $(ALL_CORNERS); do $(STRECOV) write $(CELLS) --corner $$corner --data $(DATA) --lib lib; done
-	$(MAKE) netlist-check signoff kit-gate admission plain-acceptance unseen grid-scan histograms report
-	$(PYTHON) sta/reset_sync.py build/lib/$(CORNER) --pending signoff/pending
+	$(MAKE) netlist-check kit-gate unseen admission signoff plain-acceptance grid-scan histograms report sta
 
 # pass and fail in lattice steps around the values that moved with their seed, and every table against
 # the measurements of BEFORE, the last commit whose search had no guard; writes reports/search.md

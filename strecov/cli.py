@@ -66,9 +66,6 @@ def _command_write(arguments):
                 print(f"no {target}: signoff/pending holds {name} out of {arguments.corner}")
                 continue
             omitted = pending.left_out(name, arguments.corner) if netlist == "extracted" else ()
-            # an added corner measures only the classes some added corner admits
-            if not kit.corner(arguments.corner).shipped:
-                omitted = tuple(item for item in omitted if writer.holds(source, item))
             writer.write_library(source, arguments.corner, target, left_out=omitted)
             print(f"wrote {target}")
 

@@ -460,34 +460,41 @@ def _class_of(cell, key):
                               "table": table})
 
 
-def _admission_lines(corner, cells, lib_root, rows):
+def _admission_lines(corner, cells, lib_root, rows, data_root, gates=None):
     other = admission.neighbour(corner.name)
     library = f"lib/{corner.name}"
+    gates = gates or {name: admission.unseen_table(name) for name in (other, corner.name)}
     lines = ["## Admission", "",
-             f"An arc class is written at this corner only where it meets the kit both at "
-             f"{admission.REFERENCE_CORNER} and at {other}, the shipped corner this corner is validated "
-             f"through (strecov/admission.py). A class misses where signoff/pending keeps it out of lib/ at "
-             f"that corner. The last column reads the written file {library}/CELL.lib.", "",
-             f"| cell | arc class | {admission.REFERENCE_CORNER} | {other} | rule at {corner.name} | "
-             f"in {library} |", "|---|---|---|---|---|---|"]
+             f"A constraint class is written at this corner where it meets the kit at "
+             f"{admission.REFERENCE_CORNER}, where the kit's tables follow the installed models, and passes the "
+             f"unseen-pair gate at {other}, the shipped neighbour, and here, on every measured table "
+             f"(strecov/admission.py). The kit median at {other} is computed at the kit's points in the kit's "
+             f"state and shown for comparison, but it is no condition. Delay and slew tables are written where "
+             f"the cell's delay tables meet the kit at {admission.REFERENCE_CORNER} and pass signoff's arcs "
+             f"check here. The last column reads the written file {library}/CELL.lib.", "",
+             f"| cell | arc class | kit at {admission.REFERENCE_CORNER} | unseen pairs at {other} | "
+             f"unseen pairs here | rule | kit median at {other} | in {library} |",
+             "|---|---|---|---|---|---|---|---|"]
     listed = kitgate.left_out_classes(rows, corner.name)
     notes = []
     for name in cells:
         cell = find_cell(name)
         tables = written_tables(lib_root / corner.name / f"{cell.short}.lib", cell.name)
         held = {_class_of(cell, key) for key in tables or ()}
-        misses = {reference: admission.refused(cell.name, reference, rows)
-                  for reference in (admission.REFERENCE_CORNER, other)}
-        for arc_class, reason in sorted(admission.admitted(cell.name, corner.name, rows).items()):
-            verdicts = ["misses the kit" if arc_class in misses[reference] else "meets the kit"
-                        for reference in (admission.REFERENCE_CORNER, other)]
+        raw = kitgate.measured(other, cell.name, data_root)
+        for arc_class, verdict in sorted(admission.verdicts(cell.name, corner.name, rows, gates).items()):
+            judged = [gates[where][(cell.name, arc_class)] for where in (other, corner.name)]
+            shown = [("passes" if found.passes else f"{found.misses} of {found.pairs} miss") for found in judged]
+            figure = raw.get(arc_class)
+            median = "not judged" if figure is None or figure.median is None else f"{figure.median:.1f}%"
             written = "no file" if tables is None else ("yes" if arc_class in held else "no")
-            lines.append(f"| {cell.short} | {arc_class} | {' | '.join(verdicts)} | "
-                         f"{'admitted' if reason is None else 'refused'} | {written} |")
-            if reason is not None and arc_class in held:
+            lines.append(f"| {cell.short} | {arc_class} | {'misses' if verdict.kit else 'meets'} | "
+                         f"{shown[0]} | {shown[1]} | {'admitted' if verdict.admitted else 'refused'} | "
+                         f"{median} | {written} |")
+            if not verdict.admitted and arc_class in held:
                 notes.append(f"- {cell.short} {arc_class} is written although the rule refuses it; "
                              f"to be investigated.")
-            if reason is None and arc_class not in held:
+            if verdict.admitted and arc_class not in held:
                 present = f"strecov:liberty:{cell.name}/{corner.name}/present"
                 keys = listed.get((cell.name, arc_class), []) + [key for key, _ in rows if key == present]
                 notes.append(f"- {cell.short} {arc_class} is admitted and not written; "
@@ -529,12 +536,7 @@ def _trend_lines(written, data_root):
     lines.append("")
     for (corner_name, short), names in sorted(absent.items()):
         lines.append(f"reports/data/{corner_name}/{short}.csv holds no {', no '.join(sorted(names))}. ")
-        if kit.corner(corner_name).shipped:
-            lines[-1] += ("Every class is measured at a shipped corner, so the missing table is to be "
-                          "investigated.")
-        else:
-            lines[-1] += ("At an added corner only the classes that the admission rule admits at some added "
-                          "corner are measured (strecov admission).")
+        lines[-1] += "Every class is measured at every corner, so the missing table is to be investigated."
         lines.append("")
     if falling:
         lines += ["Rows with a step against the direction of the row, each to be explained or investigated:",
@@ -618,7 +620,8 @@ def _written_table_lines(cell, rows, keys):
     return lines + [""]
 
 
-def write_added(corner_name, cells, data_root, lib_root=ROOT / "lib", report_root=ROOT / "reports", rows=None):
+def write_added(corner_name, cells, data_root, lib_root=ROOT / "lib", report_root=ROOT / "reports", rows=None,
+                gates=None):
     """reports/CORNER.md at a corner the kit does not ship, where no kit table exists to compare with"""
     corner = kit.corner(corner_name)
     if corner.shipped:
@@ -638,7 +641,7 @@ def write_added(corner_name, cells, data_root, lib_root=ROOT / "lib", report_roo
              f"the Magic extraction written by `signoff extract`. Times are in ns between 50% crossings, "
              f"slews are 20% to 80% of straight ramps.", ""]
     lines += _extrapolation_lines(corner)
-    lines += _admission_lines(corner, names, lib_root, rows)
+    lines += _admission_lines(corner, names, lib_root, rows, data_root, gates)
     if written:
         lines += _trend_lines(written, data_root)
     else:

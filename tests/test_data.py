@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from strecov import admission, kit, kitgate, pending, writer
+from strecov import kit, writer
 from strecov.cells import CELLS
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -27,17 +27,9 @@ def test_every_kit_point_has_both_criteria(path):
     found = {(row["pin"], row["related_pin"], row["timing_type"], row["table"], float(row["index_1"]),
               float(row["index_2"]) if row["index_2"] else None, row["criterion"]) for row in rows
              if row["arc"] != "capacitance"}
-    # an added corner measures the classes that some added corner admits
-    measured = None
-    if not kit.corner(corner).shipped:
-        measured = admission.characterised_classes([cell], kit.ADDED_CORNERS, pending.read()).get(cell, set())
     wanted = set()
     for table in kit.kit_tables(corner, cell):
         if not table.timing_type.startswith(("recovery", "removal", "min_pulse_width")):
-            continue
-        entry = {"cell": cell, "arc": f"{table.pin}-{table.related_pin}", "timing_type": table.timing_type,
-                 "table": table.table}
-        if measured is not None and kitgate.arc_class(entry) not in measured:
             continue
         if table.pin == CELLS[cell].clock and table.table == "rise_constraint" and CELLS[cell].storage == "latch":
             continue

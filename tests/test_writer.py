@@ -193,7 +193,7 @@ def test_left_out_arcs_are_not_written(tmp_path):
     text = out.read_text()
     assert 'timing_type : "recovery_rising"' not in text
     assert 'timing_type : "removal_rising"' in text
-    assert "Left out while they miss the kit comparison (signoff/pending): recovery_rising." in text
+    assert "Left out, each for the reason signoff/pending gives: recovery_rising." in text
 
 
 def test_left_out_pulse_of_one_pin(tmp_path):
@@ -201,7 +201,7 @@ def test_left_out_pulse_of_one_pin(tmp_path):
     library = kit.tables_in(out, "sky130_fd_sc_hd__dfrtp_1")
     pulses = {table.pin for table in library if table.timing_type == "min_pulse_width"}
     assert pulses == {"CLK"}
-    assert "Left out while they miss the kit comparison (signoff/pending): min_pulse_width of RESET_B." in (
+    assert "Left out, each for the reason signoff/pending gives: min_pulse_width of RESET_B." in (
         out.read_text())
 
 
@@ -492,7 +492,7 @@ def test_left_out_group_by_pin_and_related_pin(tmp_path, delays_written, item, d
 
 def test_left_out_banner_names_the_related_pin(tmp_path):
     out = writer.write_library(DELAY_CASE, "tt_025C_1v80", tmp_path / "left.lib", left_out=("clear/Q/RESET_B",))
-    assert ("Left out while they miss the kit comparison (signoff/pending): clear of Q related to RESET_B."
+    assert ("Left out, each for the reason signoff/pending gives: clear of Q related to RESET_B."
             in out.read_text())
 
 
