@@ -54,6 +54,7 @@ signoff is the sign-off of this project and must be installed for both commands.
 | `python -m strecov.gridscan CELL... --corner C` | the kit's grid against the refined one at the added points |
 | `python -m strecov.trend` | removal of three points bisected directly at ff and 1.95 V from -40 C to 140 C, judged for scatter against temperature, written to reports/trend_ff_1v95.md |
 | `python -m strecov.histograms --corner C` | error histograms per arc class against the kit |
+| `python -m strecov.delaycompare CELL... --corner C` | one line per cell: asynchronous-to-Q and clock-to-Q delays at the smallest slew and load of the kit's tables, ours at the slowest side state against the kit's, and the change of clock-to-Q over the kit's slew axis |
 | `make sta` | Yosys maps tests/cases/reset_sync onto the tt library (`STA_LIBRARIES`, default build/lib/tt_025C_1v80) and sta/reset_sync.tcl times it; fails on any warning, unconstrained endpoint, violated or missing check, and writes reports/sta_reset_sync.md |
 | `make bench` | one recovery bisection through the loaded bench and through a fresh ngspice per run |
 
