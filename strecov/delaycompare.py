@@ -259,6 +259,53 @@ def summary(found):
     return text
 
 
+def _direction(values):
+    if all(value < 0 for value in values):
+        return "faster than"
+    if all(value > 0 for value in values):
+        return "slower than"
+    return "on both sides of"
+
+
+def short(found):
+    """the figure in a table cell: error ranges at the smallest point and the slope difference"""
+    pieces = []
+    for kind, name in (("asynchronous", "asynchronous"), ("clock", "clock")):
+        percent = [point.error_pct for point in found.points if point.kind == kind]
+        if percent:
+            pieces.append(f"{name} {min(percent):+.1f}% to {max(percent):+.1f}%" if len(percent) > 1 else
+                          f"{name} {percent[0]:+.1f}%")
+    if found.changes:
+        differences = [change.difference * 1e3 for change in found.changes]
+        pieces.append(f"slope {min(differences):+.0f} to {max(differences):+.0f} ps" if len(differences) > 1 else
+                      f"slope {differences[0]:+.0f} ps")
+    return ", ".join(pieces)
+
+
+def statement(figures, corner):
+    """how the installed models sit against the kit's library at a corner, over the cells' figures"""
+    lines = []
+    for kind, name in (("asynchronous", "asynchronous-to-output"), ("clock", "clock-to-output")):
+        points = [point for found in figures for point in found.points if point.kind == kind]
+        if not points:
+            continue
+        picoseconds = [point.error_ps for point in points]
+        percent = [point.error_pct for point in points]
+        lines.append(f"ngspice on the installed models puts the {name} delays at the smallest slew and load "
+                     f"{_direction(picoseconds)} the kit's library at {corner}, by {min(picoseconds):+.0f} to "
+                     f"{max(picoseconds):+.0f} ps ({min(percent):+.1f}% to {max(percent):+.1f}%) over "
+                     f"{len(points)} tables.")
+    changes = [change for found in figures for change in found.changes]
+    if changes:
+        ours = [change.ours for change in changes]
+        theirs = [change.kit for change in changes]
+        lines.append(f"Over the slew axis the clock-to-output delay changes by {min(ours):.3f} to "
+                     f"{max(ours):.3f} ns in ngspice and by {min(theirs):.3f} to {max(theirs):.3f} ns in the kit's "
+                     f"library, {min(change.difference for change in changes) * 1e3:+.0f} to "
+                     f"{max(change.difference for change in changes) * 1e3:+.0f} ps apart.")
+    return " ".join(lines)
+
+
 def line(cell_name, corner, data_root=None):
     return summary(figure(cell_name, corner, data_root))
 

@@ -3,7 +3,7 @@ import json
 import statistics
 from pathlib import Path
 
-from . import admission, arcs, bisection, kit, kitgate, pending
+from . import admission, arcs, bisection, delaycompare, kit, kitgate, pending
 from . import trend as trend_module
 from .cells import cell as find_cell
 from .characterise import data_path, worst_states
@@ -473,8 +473,8 @@ def _admission_lines(corner, cells, lib_root, rows, data_root, gates=None):
              f"the cell's delay tables meet the kit at {admission.REFERENCE_CORNER} and pass signoff's arcs "
              f"check here. The last column reads the written file {library}/CELL.lib.", "",
              f"| cell | arc class | kit at {admission.REFERENCE_CORNER} | unseen pairs at {other} | "
-             f"unseen pairs here | rule | kit median at {other} | in {library} |",
-             "|---|---|---|---|---|---|---|---|"]
+             f"unseen pairs here | rule | kit median at {other} | delays at {other} | in {library} |",
+             "|---|---|---|---|---|---|---|---|---|"]
     listed = kitgate.left_out_classes(rows, corner.name)
     notes = []
     for name in cells:
@@ -482,6 +482,7 @@ def _admission_lines(corner, cells, lib_root, rows, data_root, gates=None):
         tables = written_tables(lib_root / corner.name / f"{cell.short}.lib", cell.name)
         held = {_class_of(cell, key) for key in tables or ()}
         raw = kitgate.measured(other, cell.name, data_root)
+        delays = delaycompare.short(delaycompare.figure(cell.name, other, data_root))
         for arc_class, verdict in sorted(admission.verdicts(cell.name, corner.name, rows, gates).items()):
             judged = [gates[where][(cell.name, arc_class)] for where in (other, corner.name)]
             shown = [("passes" if found.passes else f"{found.misses} of {found.pairs} miss") for found in judged]
@@ -490,7 +491,7 @@ def _admission_lines(corner, cells, lib_root, rows, data_root, gates=None):
             written = "no file" if tables is None else ("yes" if arc_class in held else "no")
             lines.append(f"| {cell.short} | {arc_class} | {'misses' if verdict.kit else 'meets'} | "
                          f"{shown[0]} | {shown[1]} | {'admitted' if verdict.admitted else 'refused'} | "
-                         f"{median} | {written} |")
+                         f"{median} | {delays} | {written} |")
             if not verdict.admitted and arc_class in held:
                 notes.append(f"- {cell.short} {arc_class} is written although the rule refuses it; "
                              f"to be investigated.")
@@ -503,7 +504,20 @@ def _admission_lines(corner, cells, lib_root, rows, data_root, gates=None):
     lines.append("")
     if notes:
         lines += ["Where the written file and the rule differ:", "", *notes, ""]
-    return lines
+    return lines + _neighbour_lines(other, cells, data_root)
+
+
+def _neighbour_lines(other, cells, data_root):
+    figures = [delaycompare.figure(find_cell(name).name, other, data_root) for name in cells]
+    return ["## The kit's tables at the neighbour", "",
+            f"The column delays at {other} gives the error of our delays against the kit's at the smallest slew "
+            f"and load, and the difference of the clock-to-output change over the kit's slew axis at the "
+            f"smallest load (python -m strecov.delaycompare). {delaycompare.statement(figures, other)} No "
+            f"constraint criterion enters these figures, so the kit's tables at {other} and the installed "
+            f"models part there. The tables of this corner follow the installed models, which signoff "
+            f"simulates with, and the kit's tables at {admission.REFERENCE_CORNER}, which follow the same "
+            f"models, validate the method.", "",
+            *(f"- {delaycompare.summary(found)}" for found in figures), ""]
 
 
 def _trend_lines(written, data_root):
