@@ -118,7 +118,7 @@ corners: $(VENV)/installed
 lib: characterise write
 	set -e; for corner in $(ALL_CORNERS); do $(STRECOV) write $(CELLS) --corner $$corner --data $(DATA) --lib lib; done
 	$(MAKE) netlist-check signoff kit-gate admission plain-acceptance unseen grid-scan histograms report
-	$(PYTHON) sta/reset_sync.py build/lib/$(CORNER) --pending signoff/pending
+	$(MAKE) sta STA_PENDING=signoff/pending
 
 # pass and fail in lattice steps around the values that moved with their seed, and every table against
 # the measurements of BEFORE, the last commit whose search had no guard; writes reports/search.md
@@ -157,14 +157,21 @@ test: $(VENV)/installed
 	$(STEP) kit-gate $(MAKE) --no-print-directory kit-gate admission
 	$(STEP) plain-acceptance $(MAKE) --no-print-directory plain-acceptance
 	$(STEP) unseen-pairs $(MAKE) --no-print-directory unseen-ci
-	$(STEP) sta $(PYTHON) sta/reset_sync.py build/lib/$(CORNER) --pending signoff/pending
-	git diff --exit-code reports/sta_reset_sync.md
+	$(STEP) sta $(MAKE) --no-print-directory sta STA_PENDING=signoff/pending
+	git diff --exit-code -- $(STA_REPORTS)
+	test -z "$$(git status --porcelain -- $(STA_REPORTS))"
 	$(STEP) pending $(VENV)/bin/python -m strecov.pending
 
-# OpenSTA times tests/cases/reset_sync, mapped onto one corner's written library; writes reports/sta_reset_sync.md
-STA_LIBRARIES ?= build/lib/$(CORNER)
+# OpenSTA times tests/cases/reset_sync on the written library of every corner, or on the folders of
+# STA_LIBRARIES, and writes reports/sta_reset_sync_CORNER.md after each folder; every folder is run
+# before a failure stops make. With STA_PENDING a failure listed for its corner is a listed miss
+STA_LIBRARIES ?= $(addprefix build/lib/,$(ALL_CORNERS))
+STA_PENDING ?=
+STA_REPORTS := $(foreach corner,$(ALL_CORNERS),reports/sta_reset_sync_$(corner).md)
 sta:
-	$(PYTHON) sta/reset_sync.py $(STA_LIBRARIES)
+	status=0; for folder in $(STA_LIBRARIES); do \
+	    $(PYTHON) sta/reset_sync.py $$folder $(if $(STA_PENDING),--pending $(STA_PENDING)) || status=1; \
+	done; exit $$status
 
 bench: extract
 	$(STRECOV) bench --cell dfrtp_1 --corner $(CORNER)

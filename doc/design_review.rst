@@ -166,7 +166,7 @@ strecov characterises the recovery, removal and minimum pulse width of sky130_fd
      - An added-corner library whose flops lack recovery and removal groups times in OpenSTA with no error and no warning, so a sign-off at -55 C would check no reset release without saying so.
      - high
      - The STA script reports every written flop's missing recovery, removal, setup and hold groups and fails while any is missing, and that failure stands on the pending list with the left-out groups.
-     - Partly built. ``sta/reset_sync.py`` fails at tt when the design reports no recovery or removal check or no register-to-register setup or hold path (``project:sta:reset_sync``). The report per flop and ``make sta`` at each corner come with the delay tables at the other corners, a later issue.
+     - Built. ``sta/reset_sync.py`` reports the recovery, removal, setup and hold groups of every flop and latch as OpenSTA reads the library and fails while any is lacking, and ``make sta`` runs it at every corner. A failure is a listed miss only under ``project:sta:reset_sync/CORNER``, whose reason must name the lacking groups. The tt row stands, and the rows of the other corners come with their delay tables.
    * - W3
      - The CI budget counted signoff at the four other corners for three cells each and dropped the 13 remaining shipped corners. Six cells give 9 core-minutes and the 13 corners about 30 more, 111 in all against 80.
      - high

@@ -221,6 +221,8 @@ An edge of one asynchronous pin of dfbbn_2 is timed with the other pin inactive 
 
 Results at tt_025C_1v80, from the characterisation of these arcs (``strecov characterise`` with ``--only delay setup hold non_seq_setup non_seq_hold``) and ``signoff run`` on the written library: every delay and slew table passes signoff's arcs check, on the grid, between points and at the slowest side state, and the kit median of delays and slews is 5.2% against 10%. Every setup, hold and non-sequential class misses the kit gate, under both criteria, with pushout medians of 10.1% (setup of SCD on sdfrtn_1) to 32.7% (setup of dfbbn_2). On dfrtp_1 the misses are largest at the largest clock slew, 1.5 ns, where our setup times are up to 42 ps longer and our hold times up to 36 ps shorter than the kit's, much as the kit's recovery windows of dfbbn_2 and dlrtn_1 are shifted against ours. These tables are left out of lib/ and stand on signoff/pending with their figures, and reports/tt_025C_1v80.md gives both criteria beside the kit's value at every point. With them left out, OpenSTA times the clock-to-Q and reset paths of tests/cases/reset_sync but no register-to-register setup or hold check, so ``make sta`` fails and stands on signoff/pending as a listed miss.
 
+``make sta`` runs the flow on build/lib/CORNER at every corner and writes reports/sta_reset_sync_CORNER.md. A folder without a latch cell is timed on the design without its latch, which Yosys cannot map onto the flops. After the timing reports, sta/reset_sync.tcl lists every cell of the library as OpenSTA read it, with its state ports and the role of every timing arc set. A cell with state ports is a flop or latch, and it must hold recovery, removal, setup and hold groups, each on any of its pins. The report gives every group as present or lacking, and the flow fails while any is lacking. OpenSTA's Tcl cannot ask for a ff or latch group directly, so the script also checks that the cells with state ports are exactly those with a ff or latch group in the Liberty text. A failure is a listed miss only under the row ``project:sta:reset_sync/CORNER`` of its corner, and the reason of that row must name the lacking groups of every cell in the form "sky130_fd_sc_hd__dfrtp_1 lacks setup and hold", and no others. A row under which the flow passes is an error.
+
 Conventions of the kit
 ----------------------
 

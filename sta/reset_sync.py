@@ -13,10 +13,11 @@ TOP = "reset_sync"
 SCRIPT = ROOT / "sta/reset_sync.tcl"
 LIBRARIES = ROOT / "build/lib/tt_025C_1v80"
 BUILD = ROOT / "build/sta"
-REPORT = ROOT / "reports/sta_reset_sync.md"
+REPORTS = ROOT / "reports"
 
-SECTIONS = ("check_setup", "max", "min", "end")
+SECTIONS = ("check_setup", "max", "min", "inventory", "end")
 KINDS = ("setup", "hold", "recovery", "removal")
+GROUPS = ("recovery", "removal", "setup", "hold")
 FIELDS = ("Startpoint", "Endpoint", "Path Group", "Path Type")
 
 MARKER = re.compile(r"^### (\S+)\s*$")
@@ -25,6 +26,13 @@ UNCONSTRAINED = re.compile(r"There (?:is|are) (\d+) unconstrained endpoints?")
 FIELD = re.compile(r"^(Startpoint|Endpoint|Path Group|Path Type): (\S+)(?: \((.*)\))?\s*$")
 SLACK = re.compile(r"^\s*(-?\d+(?:\.\d+)?)\s+slack \((MET|VIOLATED)\)\s*$")
 ARRIVAL = re.compile(r"^\s*-?[\d.]+\s+-?[\d.]+\s+[v^]\s+(\S+)\s+\(.*\)\s*$")
+INVENTORY_CELL = re.compile(r"^cell (\S+) file (\S+) state(?: (\S+))? ?$")
+INVENTORY_ARC = re.compile(r"^  arc (\S+) (\S+) (\S.*?)\s*$")
+LIBERTY_CELL = re.compile(r'^\s*cell\s*\(\s*"?([^"\s)]+)"?\s*\)', re.MULTILINE)
+STORAGE = re.compile(r"^\s*(ff|latch|ff_bank|latch_bank)\s*\(", re.MULTILINE)
+LACKING = re.compile(r"^(\S+) lacks its (\w+) group$")
+GROUP = rf"(?:{'|'.join(GROUPS)})\b"
+NAMED = re.compile(rf"(\w+) lacks ({GROUP}(?:(?:, | and ){GROUP})*)")
 # the design's one latch is meant
 LATCH_WARNING = re.compile(r"Latch inferred for signal `\\reset_sync\.\\held'")
 
@@ -51,6 +59,18 @@ class TimingPath:
     @property
     def route(self):
         return f"{self.launch} to {self.capture}"
+
+
+@dataclass
+class LibraryCell:
+    name: str
+    file: str
+    state: tuple
+    roles: set
+
+    @property
+    def storage(self):
+        return bool(self.state)
 
 
 def _role(description):
@@ -151,6 +171,46 @@ def _paths(lines, section):
     return [_path(block, section) for block in blocks]
 
 
+def _inventory(lines):
+    cells = []
+    for line in lines:
+        if not line.strip():
+            continue
+        cell, arc = INVENTORY_CELL.match(line), INVENTORY_ARC.match(line)
+        if cell:
+            if any(listed.name == cell.group(1) for listed in cells):
+                raise FlowError(f"the inventory lists {cell.group(1)} twice")
+            state = tuple(cell.group(3).split(",")) if cell.group(3) else ()
+            cells.append(LibraryCell(cell.group(1), cell.group(2), state, set()))
+        elif arc and cells:
+            cells[-1].roles.add(arc.group(3))
+        else:
+            raise FlowError(f"unparsed line of the inventory: {line.strip()}")
+    if not cells:
+        raise FlowError("the inventory lists no library cell")
+    if not any(cell.storage for cell in cells):
+        raise FlowError("the inventory holds no flop or latch")
+    return cells
+
+
+def read_inventory(text):
+    """the library cells as OpenSTA read them, from the inventory section of its output"""
+    return _inventory(_sections(text.splitlines())["inventory"])
+
+
+def lacking(cells):
+    """(cell, group) for every recovery, removal, setup or hold group that a flop or latch lacks"""
+    return [(cell.name, group) for cell in sorted(cells, key=lambda cell: cell.name) if cell.storage
+            for group in GROUPS if group not in cell.roles]
+
+
+def clause(cell, groups):
+    """the words that name a cell's lacking groups, as a pending row must give them"""
+    ordered = [group for group in GROUPS if group in groups]
+    listed = ordered[0] if len(ordered) == 1 else f"{', '.join(ordered[:-1])} and {ordered[-1]}"
+    return f"{cell} lacks {listed}"
+
+
 def check(text):
     """timing paths, unconstrained endpoints and the problems found in OpenSTA's output of reset_sync.tcl"""
     if not text.strip():
@@ -162,6 +222,7 @@ def check(text):
         sections = _sections(lines)
         unconstrained = _unconstrained(sections["check_setup"])
         paths = _paths(sections["max"], "max") + _paths(sections["min"], "min")
+        cells = _inventory(sections["inventory"])
     except FlowError as error:
         return [], [], problems + [str(error)]
 
@@ -175,6 +236,7 @@ def check(text):
             problems.append(f"no {kind} check was reported")
     problems += [f"{path.kind} check at {path.end} is violated: slack {path.slack:g} ns"
                  for path in paths if path.violated]
+    problems += [f"{cell} lacks its {group} group" for cell, group in lacking(cells)]
     return paths, unconstrained, problems
 
 
@@ -193,6 +255,40 @@ def shown(path):
     return path.relative_to(ROOT).as_posix() if path.is_relative_to(ROOT) else path.as_posix()
 
 
+def report_for(libraries):
+    """reports/sta_reset_sync_CORNER.md, named after the library folder"""
+    return REPORTS / f"sta_reset_sync_{Path(libraries).name}.md"
+
+
+def liberty_storage(files):
+    """the ff or latch group of every cell of the Liberty files that has one, by cell name"""
+    storage = {}
+    for path in files:
+        text = path.read_text()
+        starts = list(LIBERTY_CELL.finditer(text))
+        for start, stop in zip(starts, [*starts[1:], None]):
+            found = STORAGE.search(text, start.end(), stop.start() if stop else len(text))
+            if found:
+                storage[start.group(1)] = found.group(1)
+    return storage
+
+
+def _against_files(files, storage, text):
+    """where the inventory read by OpenSTA and the Liberty files disagree"""
+    try:
+        cells = read_inventory(text)
+    except FlowError:
+        return []
+    listed = {cell.file for cell in cells}
+    problems = [f"the inventory lists no cell of {path.name}" for path in files if path.name not in listed]
+    read = {cell.name for cell in cells if cell.storage}
+    problems += [f"{name} has a {storage[name]} group but OpenSTA reads no state port on it"
+                 for name in sorted(storage.keys() - read)]
+    problems += [f"OpenSTA reads state ports on {name}, which has no ff or latch group"
+                 for name in sorted(read - storage.keys())]
+    return problems
+
+
 def _tool(name):
     found = shutil.which(name)
     if found is None:
@@ -206,14 +302,18 @@ def _version(command):
     return " ".join(words[:2]) if done.returncode == 0 and words else "unknown"
 
 
-def map_design(libraries, build):
-    """the design mapped by Yosys onto the libraries' flops and latch, written as a netlist"""
+def map_design(libraries, build, latch=True):
+    """the design mapped by Yosys onto the libraries' flops and latch, written as a netlist
+
+    Without a latch cell the design is read without its latch, which Yosys
+    cannot legalise onto the flops.
+    """
     yosys = _tool("yosys")
     netlist = build / f"{TOP}.v"
     script = build / "map.ys"
     liberty = " ".join(f'-liberty "{shown(library)}"' for library in libraries)
     script.write_text("\n".join((
-        f'read_verilog "{shown(DESIGN)}"',
+        f'read_verilog {"" if latch else "-DNO_LATCH "}"{shown(DESIGN)}"',
         f"synth -flatten -top {TOP}",
         f"dfflibmap {liberty}",
         "opt_clean",
@@ -245,7 +345,8 @@ def run_sta(libraries, netlist, output):
                                                    *command])
 
 
-def report(libraries, files, command, versions, paths, problems, text):
+def report(libraries, files, command, versions, paths, problems, text, latch=True):
+    design = "reset_sync" if latch else "reset_sync without its latch, as no cell of the folder has a latch group"
     lines = [
         "# Static timing of reset_sync",
         "",
@@ -257,6 +358,7 @@ def report(libraries, files, command, versions, paths, problems, text):
         "|---|---|",
         f"| library folder | {shown(libraries)} |",
         f"| Liberty files | {', '.join(path.name for path in files)} |",
+        f"| design | {design} |",
         f"| tools | {versions} |",
         f"| command | `{command}` |",
         f"| result | {'fail' if problems else 'pass'} |",
@@ -270,6 +372,19 @@ def report(libraries, files, command, versions, paths, problems, text):
               "| check | route | paths | worst slack | endpoint |", "|---|---|---|---|---|"]
     lines += [f"| {kind} | {route} | {count} | {path.slack:.3f} | {path.end} |"
               for kind, route, count, path in worst(paths)] or ["| none | | 0 | | |"]
+    lines.append("")
+
+    # groups of the flops and latches
+    lines += ["## Constraint groups", "",
+              "Every flop and latch of the library folder, as OpenSTA reads it, must hold recovery, removal, "
+              "setup and hold groups. A group is present when any pin of the cell has it.", ""]
+    try:
+        cells = sorted((cell for cell in read_inventory(text) if cell.storage), key=lambda cell: cell.name)
+        lines += ["| cell | group | status |", "|---|---|---|"]
+        lines += [f"| {cell.name} | {group} | {'present' if group in cell.roles else 'lacking'} |"
+                  for cell in cells for group in GROUPS]
+    except FlowError as error:
+        lines.append(f"The inventory of the STA output cannot be read: {error}.")
     lines.append("")
 
     # worst paths
@@ -291,7 +406,7 @@ def report(libraries, files, command, versions, paths, problems, text):
     return "\n".join(lines)
 
 
-def flow(libraries=LIBRARIES, build=BUILD, report_path=REPORT):
+def flow(libraries=LIBRARIES, build=BUILD, report_path=None):
     """map, time and check reset_sync on a library folder; the problems found, none on a pass"""
     libraries = Path(libraries)
     files = sorted(libraries.glob("*.lib"))
@@ -301,48 +416,59 @@ def flow(libraries=LIBRARIES, build=BUILD, report_path=REPORT):
     _tool("sta")
     build = Path(build)
     build.mkdir(parents=True, exist_ok=True)
+    storage = liberty_storage(files)
+    latch = any(group.startswith("latch") for group in storage.values())
 
-    netlist = map_design(files, build)
+    netlist = map_design(files, build, latch=latch)
     returncode, text, command = run_sta(libraries, netlist, build / f"{TOP}.log")
     paths, _, problems = check(text)
     if returncode != 0:
         problems.insert(0, f"sta exited with status {returncode}")
+    problems += _against_files(files, storage, text)
 
     versions = f"OpenSTA {_version(['sta', '-version'])}, {_version(['yosys', '-V'])}"
-    report_path = Path(report_path)
+    report_path = Path(report_path or report_for(libraries))
     report_path.parent.mkdir(parents=True, exist_ok=True)
-    report_path.write_text(report(libraries, files, command, versions, paths, problems, text))
+    report_path.write_text(report(libraries, files, command, versions, paths, problems, text, latch=latch))
     return problems
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python sta/reset_sync.py")
-    parser.add_argument("libraries", nargs="?", default=LIBRARIES, help="folder of the Liberty files to time with")
+    parser.add_argument("libraries", nargs="?", default=LIBRARIES,
+                        help="folder of the Liberty files to time with, named after its corner")
     parser.add_argument("--build", default=BUILD, help="folder for the netlist and the STA output")
-    parser.add_argument("--report", default=REPORT, help="Markdown report")
+    parser.add_argument("--report", default=None, help="Markdown report, reports/sta_reset_sync_CORNER.md unless given")
     parser.add_argument("--pending", default=None,
-                        help=f"list of unmet figures; a failure it holds as {LISTED} is a listed miss")
+                        help=f"list of unmet figures; a failure it holds as {LISTED}/CORNER is a listed miss")
     args = parser.parse_args(argv)
-    listed = None
-    if args.pending:
-        listed = listed_reason(args.pending)
+    corner = Path(args.libraries).name
+    report_path = args.report or report_for(args.libraries)
+    key = f"{LISTED}/{corner}"
+    listed = listed_reason(args.pending, corner) if args.pending else None
     try:
-        problems = flow(args.libraries, args.build, args.report)
+        problems = flow(args.libraries, args.build, report_path)
     except FlowError as error:
         print(f"sta: FAIL: {error}", file=sys.stderr)
         return 1
     if problems:
-        print(f"sta: FAIL on {shown(args.libraries)} ({shown(args.report)}):", file=sys.stderr)
+        print(f"sta: FAIL on {shown(args.libraries)} ({shown(report_path)}):", file=sys.stderr)
         for problem in problems:
             print(f"  {problem}", file=sys.stderr)
-        if listed:
-            print(f"sta: a listed miss, {LISTED} on {shown(args.pending)}: {listed}")
-            return 0
-        return 1
-    print(f"sta: PASS on {shown(args.libraries)} ({shown(args.report)})")
-    if listed:
-        print(f"sta: {LISTED} stands on {shown(args.pending)} but the flow passes; take the row off",
-              file=sys.stderr)
+        if listed is None:
+            return 1
+        wanted = lacking_groups(problems)
+        if named_groups(listed) != wanted:
+            expected = ", ".join(clause(cell, groups) for cell, groups in sorted(wanted.items()))
+            print(f"sta: the row {key} of {shown(args.pending)} must name the lacking groups of every cell as "
+                  f"\"CELL lacks GROUP, GROUP and GROUP\", and no other: {expected or 'none lack a group'}",
+                  file=sys.stderr)
+            return 1
+        print(f"sta: a listed miss, {key} on {shown(args.pending)}: {listed}")
+        return 0
+    print(f"sta: PASS on {shown(args.libraries)} ({shown(report_path)})")
+    if listed is not None:
+        print(f"sta: {key} stands on {shown(args.pending)} but the flow passes; take the row off", file=sys.stderr)
         return 1
     return 0
 
@@ -350,18 +476,39 @@ def main(argv=None):
 LISTED = "project:sta:reset_sync"
 
 
-def listed_reason(path):
-    """the reason of the row that lists the STA of reset_sync as unmet, or None"""
+def listed_reason(path, corner):
+    """the reason of the row that lists the STA of reset_sync at a corner as unmet, or None"""
     path = Path(path)
+    key = f"{LISTED}/{corner}"
     if not path.is_file():
         raise SystemExit(f"sta: {path} is missing")
+    reason = None
     for line in path.read_text().splitlines():
         parts = line.split(maxsplit=1)
         if parts and parts[0] == LISTED:
+            raise SystemExit(f"sta: the row {LISTED} of {path} names no corner, the key is {LISTED}/CORNER")
+        if parts and parts[0] == key:
             if len(parts) < 2:
-                raise SystemExit(f"sta: the row {LISTED} of {path} gives no reason")
-            return parts[1].strip()
-    return None
+                raise SystemExit(f"sta: the row {key} of {path} gives no reason")
+            reason = parts[1].strip()
+    return reason
+
+
+def lacking_groups(problems):
+    """the lacking groups named by the problems, by cell"""
+    groups = {}
+    for problem in problems:
+        if match := LACKING.match(problem):
+            groups.setdefault(match.group(1), set()).add(match.group(2))
+    return groups
+
+
+def named_groups(reason):
+    """the groups a pending row's reason names as lacking, by cell"""
+    groups = {}
+    for cell, listed in NAMED.findall(reason):
+        groups.setdefault(cell, set()).update(re.split(r", | and ", listed))
+    return groups
 
 
 if __name__ == "__main__":

@@ -26,4 +26,22 @@ puts "### max"
 report_checks -path_delay max -group_path_count 100 -digits 3
 puts "### min"
 report_checks -path_delay min -group_path_count 100 -digits 3
+
+# inventory of the library cells, their state ports and the role of every timing arc set
+# The Tcl cannot ask whether a cell has a ff or latch group, and all_registers finds a flop only through
+# its clock-to-output arcs, which a library without delay tables lacks. The Liberty reader makes every
+# ff and latch state variable an internal port, so a cell with internal ports is taken as a flop or latch.
+puts "### inventory"
+foreach cell [get_lib_cells */*] {
+    set state {}
+    foreach port [get_lib_pins -of_objects $cell] {
+        if {[get_property $port direction] == "internal"} {
+            lappend state [get_name $port]
+        }
+    }
+    puts "cell [get_name $cell] file [file tail [get_property $cell filename]] state [join $state ,]"
+    foreach arcs [$cell timing_arc_sets] {
+        puts "  arc [[$arcs from] name] [[$arcs to] name] [$arcs role]"
+    }
+}
 puts "### end"

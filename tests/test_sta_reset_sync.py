@@ -8,6 +8,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases" / "sta"
 COMMITTED = ROOT / "lib/tt_025C_1v80"
+LISTED = "project:sta:reset_sync/tt_025C_1v80"
 
 _spec = importlib.util.spec_from_file_location("sta_reset_sync", ROOT / "sta/reset_sync.py")
 reset_sync = importlib.util.module_from_spec(_spec)
@@ -30,6 +31,9 @@ def test_a_good_report_passes():
     assert Counter(path.kind for path in paths) == {"setup": 2, "hold": 2, "recovery": 1, "removal": 1}
     assert all(path.between_registers for path in paths)
     assert {path.end for path in paths if path.kind in ("recovery", "removal")} == {"_1_/RESET_B"}
+    (cell,) = reset_sync.read_inventory(_case("good.txt"))
+    assert (cell.name, cell.state) == ("sky130_fd_sc_hd__dfrtp_1", ("IQ", "IQ_N"))
+    assert {"recovery", "removal", "setup", "hold"} <= cell.roles
 
 
 def test_the_least_slack_is_picked_in_either_order():
@@ -75,6 +79,31 @@ def test_a_report_without_a_register_to_register_hold_path_fails():
     assert problems == ["no register-to-register hold path was reported"]
 
 
+def test_a_flop_without_its_removal_group_fails():
+    _, _, problems = reset_sync.check(_case("no_removal.txt"))
+    assert problems == ["no removal check was reported", "sky130_fd_sc_hd__dfrtp_1 lacks its removal group"]
+
+
+@pytest.mark.parametrize("old, new, problem", [
+    ("  arc CLK D setup\n", "  arc CLK D\n", "unparsed line of the inventory: arc CLK D"),
+    ("state IQ,IQ_N\n", "state\n", "the inventory holds no flop or latch"),
+    ("### inventory\ncell sky130_fd_sc_hd__dfrtp_1 file dfrtp_1.lib state IQ,IQ_N\n", "### inventory\n",
+     "unparsed line of the inventory: arc CLK CLK width"),
+])
+def test_a_garbled_inventory_fails(old, new, problem):
+    paths, _, problems = reset_sync.check(_replaced(_case("good.txt"), old, new))
+    assert paths == []
+    assert problems == [problem]
+
+
+def test_a_missing_inventory_fails():
+    head, tail = _case("good.txt").split("### inventory\n")
+    paths, _, problems = reset_sync.check(head + tail[tail.index("### end"):])
+    assert paths == []
+    assert problems == ["the STA output is cut short or garbled: sections check_setup, max, min, end "
+                        "where check_setup, max, min, inventory, end are expected"]
+
+
 @pytest.mark.parametrize("name", ["empty.txt", "truncated.txt"])
 def test_an_empty_or_cut_report_fails(name):
     paths, _, problems = reset_sync.check(_case(name))
@@ -108,6 +137,7 @@ def test_the_report_names_no_absolute_path():
     written = reset_sync.report(COMMITTED, files, command, "OpenSTA 3.1.0, Yosys 0.69+post", paths, problems, text)
     assert str(ROOT) not in written and "/tmp" not in written
     assert "| setup | register to register | 2 | 7.900 | _5_/D |" in written
+    assert "| sky130_fd_sc_hd__dfrtp_1 | removal | present |" in written
     assert "| result | pass |" in written
 
 
@@ -141,6 +171,11 @@ def test_the_committed_tt_library_fails_the_flow(tmp_path, capsys):
     assert "no removal check was reported" not in message
     assert "| result | fail |" in report.read_text()
 
+    # and, as OpenSTA reads it, dfbbn_2 lacks the recovery and removal groups that miss the kit
+    assert "sky130_fd_sc_hd__dfbbn_2 lacks its removal group" in message
+    assert "sky130_fd_sc_hd__dfrtp_1 lacks its removal group" not in message
+    assert "| sky130_fd_sc_hd__dfbbn_2 | removal | lacking |" in report.read_text()
+
     # and signoff/pending lists it, which makes the failure a listed miss
     code = reset_sync.main([str(COMMITTED), "--build", str(tmp_path / "build"), "--report", str(report),
                             "--pending", str(ROOT / "signoff/pending")])
@@ -155,7 +190,7 @@ def _pending(tmp_path, text):
 
 def test_a_pass_while_listed_fails(tmp_path, monkeypatch, capsys):
     monkeypatch.setattr(reset_sync, "flow", lambda libraries, build, report: [])
-    listed = _pending(tmp_path, f"{reset_sync.LISTED}  the setup tables are left out\n")
+    listed = _pending(tmp_path, f"{LISTED}  the setup tables are left out\n")
     assert reset_sync.main([str(COMMITTED), "--pending", listed]) == 1
     assert "take the row off" in capsys.readouterr().err
     assert reset_sync.main([str(COMMITTED), "--pending", _pending(tmp_path, "project:other  a reason\n")]) == 0
@@ -164,7 +199,7 @@ def test_a_pass_while_listed_fails(tmp_path, monkeypatch, capsys):
 def test_a_failure_not_listed_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(reset_sync, "flow", lambda libraries, build, report: ["no recovery check was reported"])
     assert reset_sync.main([str(COMMITTED), "--pending", _pending(tmp_path, "project:other  a reason\n")]) == 1
-    listed = _pending(tmp_path, f"{reset_sync.LISTED}  the setup tables are left out\n")
+    listed = _pending(tmp_path, f"{LISTED}  the setup tables are left out\n")
     assert reset_sync.main([str(COMMITTED), "--pending", listed]) == 0
 
 
@@ -173,14 +208,67 @@ def test_a_missing_list_or_a_row_without_reason_fails(tmp_path, monkeypatch):
     with pytest.raises(SystemExit):
         reset_sync.main([str(COMMITTED), "--pending", str(tmp_path / "absent")])
     with pytest.raises(SystemExit):
-        reset_sync.main([str(COMMITTED), "--pending", _pending(tmp_path, f"{reset_sync.LISTED}\n")])
+        reset_sync.main([str(COMMITTED), "--pending", _pending(tmp_path, f"{LISTED}\n")])
+    with pytest.raises(SystemExit):
+        reset_sync.main([str(COMMITTED), "--pending", _pending(tmp_path, f"{reset_sync.LISTED}  a reason\n")])
 
 
-def test_a_failed_sta_run_fails(tmp_path, monkeypatch):
+def test_a_row_of_another_corner_does_not_list_the_failure(tmp_path, monkeypatch):
+    monkeypatch.setattr(reset_sync, "flow", lambda libraries, build, report: ["no recovery check was reported"])
+    other = _pending(tmp_path, f"{reset_sync.LISTED}/ss_n40C_1v60  the setup tables are left out\n")
+    assert reset_sync.main([str(COMMITTED), "--pending", other]) == 1
+
+
+@pytest.mark.parametrize("reason, code", [
+    ("dfbbn_2 misses the kit", 1),
+    ("sky130_fd_sc_hd__dfbbn_2 lacks removal", 1),
+    ("sky130_fd_sc_hd__dfbbn_2 lacks recovery, removal and hold, sky130_fd_sc_hd__dfrtp_1 lacks removal", 1),
+    ("sky130_fd_sc_hd__dfbbn_2 lacks recovery and removal, sky130_fd_sc_hd__dfrtp_1 lacks removal", 0),
+])
+def test_a_listed_row_must_name_exactly_the_lacking_groups(tmp_path, monkeypatch, capsys, reason, code):
+    problems = ["sky130_fd_sc_hd__dfbbn_2 lacks its recovery group", "sky130_fd_sc_hd__dfbbn_2 lacks its removal group",
+                "sky130_fd_sc_hd__dfrtp_1 lacks its removal group"]
+    monkeypatch.setattr(reset_sync, "flow", lambda libraries, build, report: problems)
+    assert reset_sync.main([str(COMMITTED), "--pending", _pending(tmp_path, f"{LISTED}  {reason}\n")]) == code
+    if code:
+        assert ("sky130_fd_sc_hd__dfbbn_2 lacks recovery and removal, sky130_fd_sc_hd__dfrtp_1 lacks removal"
+                in capsys.readouterr().err)
+
+
+def _timed(tmp_path, monkeypatch, names, code=0):
+    """flow on a folder of committed tt files, mapped without Yosys and timed as good.txt; problems and latch"""
     for tool in ("yosys", "sta"):
         if shutil.which(tool) is None:
             pytest.fail(f"{tool} is not on PATH")
-    monkeypatch.setattr(reset_sync, "map_design", lambda libraries, build: build / "reset_sync.v")
-    monkeypatch.setattr(reset_sync, "run_sta", lambda libraries, netlist, output: (1, _case("good.txt"), "sta"))
-    problems = reset_sync.flow(COMMITTED, tmp_path / "build", tmp_path / "report.md")
+    folder = tmp_path / "tt_025C_1v80"
+    folder.mkdir()
+    for name in names:
+        shutil.copy(COMMITTED / name, folder / name)
+    mapped = {}
+
+    def map_design(libraries, build, latch):
+        mapped["latch"] = latch
+        return build / "reset_sync.v"
+
+    monkeypatch.setattr(reset_sync, "map_design", map_design)
+    monkeypatch.setattr(reset_sync, "run_sta", lambda libraries, netlist, output: (code, _case("good.txt"), "sta"))
+    return reset_sync.flow(folder, tmp_path / "build", tmp_path / "report.md"), mapped["latch"]
+
+
+def test_a_failed_sta_run_fails(tmp_path, monkeypatch):
+    problems, latch = _timed(tmp_path, monkeypatch, ["dfrtp_1.lib"], code=1)
     assert problems == ["sta exited with status 1"]
+    assert latch is False
+
+
+def test_the_inventory_must_hold_every_file_and_flop(tmp_path, monkeypatch):
+    problems, latch = _timed(tmp_path, monkeypatch, ["dfrtp_1.lib", "dlrtn_1.lib"])
+    assert problems == ["the inventory lists no cell of dlrtn_1.lib",
+                        "sky130_fd_sc_hd__dlrtn_1 has a latch group but OpenSTA reads no state port on it"]
+    assert latch is True
+
+
+def test_the_liberty_text_gives_each_cell_its_storage():
+    storage = reset_sync.liberty_storage(sorted(COMMITTED.glob("*.lib")))
+    assert storage == {f"sky130_fd_sc_hd__{name}": "latch" if name == "dlrtn_1" else "ff"
+                       for name in ("dfbbn_2", "dfrtp_1", "dfrtp_4", "dfstp_2", "dlrtn_1", "sdfrtn_1")}

@@ -6,6 +6,7 @@ The design tests/cases/reset_sync is mapped by Yosys onto the Liberty files of b
 |---|---|
 | library folder | build/lib/tt_025C_1v80 |
 | Liberty files | dfbbn_2.lib, dfrtp_1.lib, dfrtp_4.lib, dfstp_2.lib, dlrtn_1.lib, sdfrtn_1.lib |
+| design | reset_sync |
 | tools | OpenSTA 3.1.0, Yosys 0.69+post |
 | command | `STA_LIBRARIES=build/lib/tt_025C_1v80 STA_NETLIST=build/sta/reset_sync.v sta -no_init -no_splash -exit sta/reset_sync.tcl` |
 | result | fail |
@@ -14,6 +15,23 @@ The design tests/cases/reset_sync is mapped by Yosys onto the Liberty files of b
 
 - no register-to-register setup path was reported
 - no register-to-register hold path was reported
+- sky130_fd_sc_hd__dfbbn_2 lacks its recovery group
+- sky130_fd_sc_hd__dfbbn_2 lacks its removal group
+- sky130_fd_sc_hd__dfbbn_2 lacks its setup group
+- sky130_fd_sc_hd__dfbbn_2 lacks its hold group
+- sky130_fd_sc_hd__dfrtp_1 lacks its setup group
+- sky130_fd_sc_hd__dfrtp_1 lacks its hold group
+- sky130_fd_sc_hd__dfrtp_4 lacks its setup group
+- sky130_fd_sc_hd__dfrtp_4 lacks its hold group
+- sky130_fd_sc_hd__dfstp_2 lacks its setup group
+- sky130_fd_sc_hd__dfstp_2 lacks its hold group
+- sky130_fd_sc_hd__dlrtn_1 lacks its recovery group
+- sky130_fd_sc_hd__dlrtn_1 lacks its removal group
+- sky130_fd_sc_hd__dlrtn_1 lacks its setup group
+- sky130_fd_sc_hd__dlrtn_1 lacks its hold group
+- sky130_fd_sc_hd__sdfrtn_1 lacks its recovery group
+- sky130_fd_sc_hd__sdfrtn_1 lacks its setup group
+- sky130_fd_sc_hd__sdfrtn_1 lacks its hold group
 
 ## Slack
 
@@ -27,6 +45,37 @@ Slack is in ns, the least over the paths of each check and route.
 | recovery | register to register | 4 | 9.645 | _1_/RESET_B |
 | removal | input to register | 2 | 1.676 | _5_/RESET_B |
 | removal | register to register | 4 | 0.158 | _1_/RESET_B |
+
+## Constraint groups
+
+Every flop and latch of the library folder, as OpenSTA reads it, must hold recovery, removal, setup and hold groups. A group is present when any pin of the cell has it.
+
+| cell | group | status |
+|---|---|---|
+| sky130_fd_sc_hd__dfbbn_2 | recovery | lacking |
+| sky130_fd_sc_hd__dfbbn_2 | removal | lacking |
+| sky130_fd_sc_hd__dfbbn_2 | setup | lacking |
+| sky130_fd_sc_hd__dfbbn_2 | hold | lacking |
+| sky130_fd_sc_hd__dfrtp_1 | recovery | present |
+| sky130_fd_sc_hd__dfrtp_1 | removal | present |
+| sky130_fd_sc_hd__dfrtp_1 | setup | lacking |
+| sky130_fd_sc_hd__dfrtp_1 | hold | lacking |
+| sky130_fd_sc_hd__dfrtp_4 | recovery | present |
+| sky130_fd_sc_hd__dfrtp_4 | removal | present |
+| sky130_fd_sc_hd__dfrtp_4 | setup | lacking |
+| sky130_fd_sc_hd__dfrtp_4 | hold | lacking |
+| sky130_fd_sc_hd__dfstp_2 | recovery | present |
+| sky130_fd_sc_hd__dfstp_2 | removal | present |
+| sky130_fd_sc_hd__dfstp_2 | setup | lacking |
+| sky130_fd_sc_hd__dfstp_2 | hold | lacking |
+| sky130_fd_sc_hd__dlrtn_1 | recovery | lacking |
+| sky130_fd_sc_hd__dlrtn_1 | removal | lacking |
+| sky130_fd_sc_hd__dlrtn_1 | setup | lacking |
+| sky130_fd_sc_hd__dlrtn_1 | hold | lacking |
+| sky130_fd_sc_hd__sdfrtn_1 | recovery | lacking |
+| sky130_fd_sc_hd__sdfrtn_1 | removal | present |
+| sky130_fd_sc_hd__sdfrtn_1 | setup | lacking |
+| sky130_fd_sc_hd__sdfrtn_1 | hold | lacking |
 
 ## Worst setup path
 
