@@ -2,7 +2,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import kit, kitgate, pending, unseen
+from . import delaycompare, kit, kitgate, pending, unseen
 from .cells import cell as find_cell
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -171,11 +171,32 @@ def check(cells, corner_name, rows, gates):
     return problems
 
 
+def delay_note(cell_name, corner_name, data_root=None):
+    """the cell's delay comparison at a corner, as a row of signoff/pending quotes it"""
+    found = delaycompare.figure(find_cell(cell_name).name, corner_name, data_root)
+    return f"at {corner_name} " + delaycompare.summary(found).split(": ", 1)[1]
+
+
+def neighbour_problems(cells, corner_name, rows, data_root=None):
+    """rows of the neighbour's list that do not quote the cell's delay comparison there"""
+    other = neighbour(corner_name)
+    problems = []
+    for cell_name in cells:
+        cell = find_cell(cell_name)
+        note = delay_note(cell.name, other, data_root)
+        for key, reason in rows:
+            if key.startswith((f"project:arc:{cell.name}/{other}/", f"strecov:liberty:{cell.name}/{other}/")) \
+                    and note not in reason:
+                problems.append(f"{key} does not give the cell's delay comparison: {note}")
+    return problems
+
+
 def main(argv=None):
     import argparse
     parser = argparse.ArgumentParser(prog="strecov admission")
     parser.add_argument("cells", nargs="+")
     parser.add_argument("--corner", required=True)
+    parser.add_argument("--rows", action="store_true", help="print the rows signoff/pending needs at the corner")
     arguments = parser.parse_args(argv)
     try:
         rows = pending.read()
@@ -189,8 +210,16 @@ def main(argv=None):
             for arc_class, verdict in sorted(verdicts(name, arguments.corner, rows, gates).items()):
                 shown = "admitted" if verdict.admitted else f"refused, {verdict.reason()}"
                 print(f"{arguments.corner}  {name}  {arc_class}: {shown}")
+        if arguments.rows:
+            for cell_name in arguments.cells:
+                for key, reason in required_rows(cell_name, arguments.corner, rows, gates).items():
+                    print(f"{key}  not admitted at {arguments.corner}: {reason} (make admission, "
+                          f"reports/{arguments.corner}.md); left out of lib/")
+            return 0
         problems = check(arguments.cells, arguments.corner, rows, gates)
-    except (AdmissionError, kit.KitError, kitgate.GateError, pending.PendingError) as error:
+        problems += neighbour_problems(arguments.cells, arguments.corner, rows)
+    except (AdmissionError, delaycompare.DelayCompareError, kit.KitError, kitgate.GateError,
+            pending.PendingError) as error:
         print(f"admission: {error}", file=sys.stderr)
         return 2
     for problem in problems:

@@ -162,3 +162,25 @@ def _constraint_tables(cell_name):
                   ("async_pulse", "min_pulse_width", "fall_constraint", pin)]
     found.append(("clock_pulse", "min_pulse_width", "rise_constraint", cell.asynchronous[0]))
     return found
+
+
+@pytest.fixture
+def fixed_delays(monkeypatch):
+    """one delay figure for every cell, which tests/test_delay_compare.py covers on its own"""
+    from strecov import delaycompare
+    point = delaycompare.PointDelay("Q", "RESET_B", "clear", "cell_fall", "asynchronous", 0.01, 0.0005, 0.6, 0.51)
+    monkeypatch.setattr(admission.delaycompare, "figure",
+                        lambda cell, corner, data_root=None: delaycompare.Figure(cell, corner, (point,), ()))
+
+
+def test_a_neighbour_row_quotes_the_cells_delay_comparison(fixed_delays):
+    note = admission.delay_note(DFRTP, "ss_n40C_1v60")
+    assert note.startswith("at ss_n40C_1v60 delays at the smallest slew and load")
+    assert "RESET_B-to-Q fall 0.510 against 0.600 ns (-90 ps, -15.0%)" in note
+    rows = [_row("ss_n40C_1v60", "recovery_rising"), _row("tt_025C_1v80", "recovery_rising")]
+    problems = admission.neighbour_problems([DFRTP], "ss_n55C_1v60", rows)
+    assert len(problems) == 1 and "ss_n40C_1v60/recovery_rising" in problems[0]
+    rows[0] = (rows[0][0], f"misses the kit; the cell's delays {note}")
+    assert admission.neighbour_problems([DFRTP], "ss_n55C_1v60", rows) == []
+    # the other process's neighbour is not this corner's
+    assert admission.neighbour_problems([DFRTP], "ff_125C_1v95", rows) == []

@@ -37,11 +37,11 @@ signoff is the sign-off of this project and must be installed for both commands.
 | command | use |
 |---|---|
 | `strecov extract CELL...` | `signoff extract` into build/extracted |
-| `strecov characterise CELL... --corner C --netlists extracted plain` | measure every table into reports/data (at an added corner, the classes that its admission allows); `--only KIND...` measures those kinds alone and replaces their tables in the existing file |
+| `strecov characterise CELL... --corner C --netlists extracted plain` | measure every table into reports/data (setup, hold and the non-sequential checks at tt_025C_1v80 only); `--only KIND...` measures those kinds alone and replaces their tables in the existing file |
 | `strecov write CELL... --corner C` | Liberty from reports/data, the writer's only input |
 | `strecov report CELL... --corner C` | reports/C.md |
 | `strecov kit-gate CELL... --corner C` | median error against the kit per cell and arc class at the kit's points, from reports/data, at most 10% unless left out and listed |
-| `strecov admission CELL... --corner C` | at an added corner, the arc classes that may be written, against signoff/pending |
+| `strecov admission CELL... --corner C` | at an added corner, the arc classes that may be written (kit gate at tt_025C_1v80, unseen-pair gate at the neighbour and here), against signoff/pending; `--rows` prints the rows it needs |
 | `strecov netlist-check CELL...` | the netlist that is characterised against the kit's SPICE, device by device |
 | `make cell CELL=X AT=C` | one cell at one corner, measured into reports/data and written to build/lib |
 | `make studies` | the load study and the convention study below |
