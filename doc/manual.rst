@@ -1,7 +1,7 @@
 strecov reference manual
 ========================
 
-strecov measures the recovery, removal and minimum pulse width of sky130_fd_sc_hd cells with an asynchronous set or reset, at tt_025C_1v80 also their delay and slew tables, setup, hold and non-sequential checks, and writes them as Liberty. Each value is bisected in ngspice on a transistor netlist of the kit's cell with the kit's device models (libs.tech/combined/sky130.lib.spice). The written library is characterised on the Magic extraction that ``signoff extract`` writes, the netlist that signoff itself simulates. The kit's plain SPICE is characterised at tt as an acceptance run.
+strecov measures the recovery, removal and minimum pulse width of sky130_fd_sc_hd cells with an asynchronous set or reset, their delay and slew tables, and at tt_025C_1v80 also their setup, hold and non-sequential checks, and writes them as Liberty. Each value is bisected in ngspice on a transistor netlist of the kit's cell with the kit's device models (libs.tech/combined/sky130.lib.spice). The written library is characterised on the Magic extraction that ``signoff extract`` writes, the netlist that signoff itself simulates. The kit's plain SPICE is characterised at tt as an acceptance run.
 
 Cells
 -----
@@ -159,7 +159,7 @@ The written table holds one group per pin, without when, at the worse state of e
 Delay, slew, setup and hold
 ---------------------------
 
-At tt_025C_1v80 every cell also carries the delay and slew tables, setup and hold, and the non-sequential checks that the kit's Liberty gives it, with the kit's timing_type and timing_sense. The arcs and their tables follow from the cell table's functions: strecov/cells.py evaluates the ff or latch group for every level of the other inputs and every stored state, and an output edge has a table where some such side state lets the related edge make it. This gives exactly the kit's tables, including the falling Q of dfbbn_2 when SET_B is released while RESET_B is still asserted and the rising Q of dlrtn_1 when RESET_B is released with the gate open. They are measured on the extracted netlists only. The plain acceptance run and the other four corners keep their constraint tables alone, and the other corners stand on signoff/pending as not built.
+Every cell also carries the delay and slew tables that the kit's Liberty gives it at every corner, and at tt_025C_1v80 its setup and hold and the non-sequential checks, with the kit's timing_type and timing_sense. The arcs and their tables follow from the cell table's functions: strecov/cells.py evaluates the ff or latch group for every level of the other inputs and every stored state, and an output edge has a table where some such side state lets the related edge make it. This gives exactly the kit's tables, including the falling Q of dfbbn_2 when SET_B is released while RESET_B is still asserted and the rising Q of dlrtn_1 when RESET_B is released with the gate open. They are measured on the extracted netlists only, on the del_1_7_7 grid of the nearest shipped library of the same process. The plain acceptance run keeps its constraint tables alone. Setup, hold and the non-sequential checks at the other four corners stand on signoff/pending as not built.
 
 .. list-table::
    :header-rows: 1

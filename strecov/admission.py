@@ -19,16 +19,17 @@ class Judged:
     """the unseen-pair gate over the tables of one class at one corner"""
     pairs: int
     misses: int
-    worst: unseen.Entry  # largest error over its bound
+    worst: tuple  # the entry of largest error over its bound in each table, worst table first
 
     @property
     def passes(self):
         return self.misses == 0
 
     def text(self):
-        worst = self.worst
-        return (f"{self.misses} of {self.pairs} pairs miss, worst {worst.table} of {worst.pin} by "
-                f"{worst.error * 1e3:.1f} ps against {worst.bound * 1e3:.1f} ps at {unseen.pair_text(worst)}")
+        missed = [entry for entry in self.worst if not entry.passes]
+        return (f"{self.misses} of {self.pairs} pairs miss, worst " + ", ".join(
+            f"{entry.timing_type} {entry.table} of {entry.pin} by {entry.error * 1e3:.1f} ps against "
+            f"{entry.bound * 1e3:.1f} ps at {unseen.pair_text(entry)}" for entry in missed))
 
 
 @dataclass(frozen=True)
@@ -90,7 +91,12 @@ def unseen_classes(entries):
         grouped.setdefault((find_cell(entry.cell).name, entry_class(entry)), []).append(entry)
     judged = {}
     for key, members in grouped.items():
-        worst = max(members, key=lambda entry: entry.error / entry.bound)
+        tables = {}
+        for entry in members:
+            table = (entry.pin, entry.timing_type, entry.table)
+            if table not in tables or entry.error / entry.bound > tables[table].error / tables[table].bound:
+                tables[table] = entry
+        worst = tuple(sorted(tables.values(), key=lambda entry: -entry.error / entry.bound))
         judged[key] = Judged(len(members), sum(not entry.passes for entry in members), worst)
     return judged
 

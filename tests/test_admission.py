@@ -184,3 +184,12 @@ def test_a_neighbour_row_quotes_the_cells_delay_comparison(fixed_delays):
     assert admission.neighbour_problems([DFRTP], "ss_n55C_1v60", rows) == []
     # the other process's neighbour is not this corner's
     assert admission.neighbour_problems([DFRTP], "ff_125C_1v95", rows) == []
+
+
+def test_each_missed_table_of_a_class_is_quoted_with_its_worst_pair():
+    # the unseen-pair gate lets a left-out table miss only where its row quotes that table's worst pair
+    entries = [_entry("removal_falling", "RESET_B", 3.25, "dfbbn_2"), _entry("removal_falling", "SET_B", 12.0, "dfbbn_2"),
+               _entry("removal_falling", "RESET_B", 11.0, "dfbbn_2")]
+    text = admission.unseen_classes(entries)[("sky130_fd_sc_hd__dfbbn_2", "removal")].text()
+    assert text.startswith("2 of 3 pairs miss, worst removal_falling rise_constraint of SET_B by 12.0 ps")
+    assert "of RESET_B by 11.0 ps against 10.0 ps at (0.1, 0.2)" in text
