@@ -106,6 +106,10 @@ def plan(bench, run):
         if times[0] != 0 or any(later <= earlier for earlier, later in zip(times, times[1:])):
             raise BenchError(f"the waveform of {pin} must start at 0 and rise in time")
         flat = " ".join(f"{_number(time)} {_number(value)}" for time, value in points)
+        # a slow ramp with the corners of a fast output edge on it can pass the limit; 7 digits still
+        # place a corner within 0.01 ps at 20 ns
+        if len(f"alter @v{pin.lower()}[pwl] = [ {flat} ]") > MAX_COMMAND:
+            flat = " ".join(f"{time:.7g} {value:.7g}" for time, value in points)
         lines.append(f"alter @v{pin.lower()}[pwl] = [ {flat} ]")
     loads = dict(run.loads)
     if set(loads) - set(cell.outputs):

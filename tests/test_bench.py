@@ -98,12 +98,21 @@ def test_an_alter_longer_than_ngspice_takes_fails():
         waves = tuple((pin, clock if pin == "CLK" else ((0.0, 0.0), (1e-9, 0.0))) for pin in cell_inputs)
         return Run(waveforms=waves, stop=1e-9, step=1e-11, load=1e-15)
 
-    fits = next(count for count in range(200, 1, -1)
-                if len(f"alter @vclk[pwl] = [ {' '.join(f'{t:.9g} {v:.9g}' for t, v in run(count).waveforms[0][1])} ]")
-                <= MAX_COMMAND)
-    assert len(plan(bench, run(fits))) > 0
+    def length(count, digits):
+        flat = " ".join(f"{t:.{digits}g} {v:.{digits}g}" for t, v in run(count).waveforms[0][1])
+        return len(f"alter @vclk[pwl] = [ {flat} ]")
+
+    fits = next(count for count in range(200, 1, -1) if length(count, 9) <= MAX_COMMAND)
+    assert "1.23456789 " in plan(bench, run(fits))[0]
+
+    # just past the limit at 9 digits the wave is written to 7
+    shortened = plan(bench, run(fits + 1))[0]
+    assert "1.234568 " in shortened and "1.23456789" not in shortened
+
+    beyond = next(count for count in range(fits, 400) if length(count, 7) > MAX_COMMAND)
+    assert len(plan(bench, run(beyond - 1))[0]) <= MAX_COMMAND
     with pytest.raises(BenchError, match="longer than ngspice takes"):
-        plan(bench, run(fits + 1))
+        plan(bench, run(beyond))
 
 
 def test_a_time_step_failure_at_the_stop_time_is_told_apart():
