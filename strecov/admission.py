@@ -180,7 +180,7 @@ def check(cells, corner_name, rows, gates):
 def delay_note(cell_name, corner_name, data_root=None):
     """the cell's delay comparison at a corner, as a row of signoff/pending quotes it"""
     found = delaycompare.figure(find_cell(cell_name).name, corner_name, data_root)
-    return f"at {corner_name} " + delaycompare.summary(found).split(": ", 1)[1]
+    return delaycompare.summary(found).split(" ", 1)[1]
 
 
 def neighbour_problems(cells, corner_name, rows, data_root=None):

@@ -175,12 +175,12 @@ def fixed_delays(monkeypatch):
 
 def test_a_neighbour_row_quotes_the_cells_delay_comparison(fixed_delays):
     note = admission.delay_note(DFRTP, "ss_n40C_1v60")
-    assert note.startswith("at ss_n40C_1v60 delays at the smallest slew and load")
+    assert note.startswith("ss_n40C_1v60: delays at the smallest slew and load")
     assert "RESET_B-to-Q fall 0.510 against 0.600 ns (-90 ps, -15.0%)" in note
     rows = [_row("ss_n40C_1v60", "recovery_rising"), _row("tt_025C_1v80", "recovery_rising")]
     problems = admission.neighbour_problems([DFRTP], "ss_n55C_1v60", rows)
     assert len(problems) == 1 and "ss_n40C_1v60/recovery_rising" in problems[0]
-    rows[0] = (rows[0][0], f"misses the kit; the cell's delays {note}")
+    rows[0] = (rows[0][0], f"misses the kit; the cell's criterion-free delay comparison at {note}")
     assert admission.neighbour_problems([DFRTP], "ss_n55C_1v60", rows) == []
     # the other process's neighbour is not this corner's
     assert admission.neighbour_problems([DFRTP], "ff_125C_1v95", rows) == []
