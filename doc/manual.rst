@@ -237,6 +237,8 @@ reports/corners.md lists the sixteen corners that the kit's Liberty folder ships
 
 The added corners ss_n55C_1v60 and ff_125C_1v95 lie outside the kit's range of -40 C to 100 C. Their device models are the kit's ss and ff sections at a temperature the kit's libraries do not reach, so they are extrapolated there, and no kit table exists to compare with. Each takes its header and index values from the shipped library of the same process nearest in voltage and then temperature (``kit.nearest_shipped``), which is the validation corner, and writes its own operating conditions, nominal values and voltage map. Each written file says so in its header comment.
 
+At a shipped corner the kit gate judges the constraint classes and signoff's reference check the delay and slew tables, whose median over the written library must stay within 10%. A cell's delay and slew tables are written at a shipped corner where their own median against the kit's tables, over the entries that signoff's reference check lists for that cell (models/reference.CORNER.csv of a run with every cell's tables written), is within the same 10%. Otherwise every delay arc of the cell is left out and listed with that figure, and a cell with no table left is held out whole. The rule is the same at every shipped corner. At tt_025C_1v80 every cell meets it (5.2% over the six cells). At ss_n40C_1v60 the installed models are faster than the kit's library, and the asynchronous-to-output delays at the smallest slew and load are 13 to 252 ps (5.0% to 31.1%) shorter than the kit's, so dfrtp_1 (12.3%), dfrtp_4 (13.2%) and sdfrtn_1 (12.9%) miss while dfstp_2 (7.5%), dfbbn_2 (8.3%) and dlrtn_1 (5.0%) are written. At ff_100C_1v95 they are slower, the clock-to-output delays there 22 to 64 ps (8.9% to 26.4%) longer than the kit's, and only dfrtp_1 (9.1%) is written. These figures come from the characterisation of the issue that added the tables (reports/data) and signoff's reference entries of the six cells' tables written whole.
+
 A constraint class is written at an added corner where it meets the kit at tt_025C_1v80 and passes the unseen-pair gate both at the validation corner of the same process and at the added corner, over every measured table of the class. The kit's tables follow the installed models at tt_025C_1v80 only. At ss_n40C_1v60 and ff_100C_1v95 they part from ngspice even in delay, where no constraint criterion enters, so the validation corner's raw kit median is computed and reported beside the cell's delay comparison there but is no condition. The delay comparison (``python -m strecov.delaycompare``) gives the kit's asynchronous-to-output and clock-to-output delays against ours at the smallest slew and load of the kit's table, at the slowest side state, and the change of the clock-to-output delay from the first to the last slew of the kit's axis at the smallest load, kit and ours. Delay and slew tables are written at an added corner where the cell's delay tables meet the kit at tt_025C_1v80 and pass signoff's arcs check at the added corner. A cell whose constraint classes are all refused is still written there with its delay and slew tables, and its header comment names every left-out arc. ``strecov admission`` applies the rule from signoff/pending and reports/unseen_CORNER.csv of both corners. It fails when signoff/pending does not list each refused class with the rule's reasons, lists an admitted class or the delay tables for anything but a miss of signoff's arcs check, or holds a row at the validation corner that does not quote the cell's delay comparison there. ``strecov admission --rows`` prints the rows the rule needs. The characteriser measures every class at every corner. reports/ss_n55C_1v60.md and reports/ff_125C_1v95.md give the admission table with the three conditions, the validation corner's kit median and delay comparison, and the values at the five corners side by side.
 
 In the trend tables of those reports the removal of sdfrtn_1 at (0.01, 0.01) ns and of dfrtp_1 and dfrtp_4 at (1.5, 1.5) ns rises from ff_100C_1v95 to ff_125C_1v95, while the kit's values at the same points fall from ff_n40C_1v95 to ff_100C_1v95. ``python -m strecov.trend`` (``make trend``) bisects the three points directly at ff and 1.95 V, from -40 C to 100 C in steps of 20 C and from 100 C to 140 C in steps of 5 C, with each temperature named as a corner (ff_110C_1v95), and writes reports/trend_ff_1v95.md. It fails unless every deck sets .temp to the temperature of its corner and ngspice reports that temperature after a short transient. From 100 C to 140 C a least-squares quadratic in temperature leaves no residual above 0.10 ps at any of the three points, well within the bisection's 0.5 ps, so the step is no numerical scatter. Each point turns over smoothly. It falls to its lowest value at 40 C (sdfrtn_1) or 60 C (dfrtp_1, dfrtp_4) and rises above it, and from -40 C to 100 C it falls as the kit's values do. The direct runs at 100 C and 125 C come within 0.34 ps of the committed tables. The kit ships the ff libraries at 1.95 V at -40 C and 100 C alone, on either side of the turn, so its order between them says nothing of the step above 100 C. The step is therefore explained and stands on no list, and the trend tables of the reports cite these runs for the three points. The fall from -40 C to 100 C is about 22 ps on dfrtp_1 and dfrtp_4 against the kit's 1.2 ps, a difference between the kit's ff_n40C_1v95 library and the installed models, which is not characterised here (project:corner:ff_n40C_1v95). The study fails when a point scatters by more than 0.5 ps.
