@@ -156,7 +156,7 @@ strecov characterises the recovery, removal and minimum pulse width of sky130_fd
      - At ss_n40C_1v60 and ff_100C_1v95 the kit's delay tables miss ngspice on the installed models by 13% to 45% at the smallest slew and load, and the kit's clock delay rises 0.30 ns more over the ss slew axis. Compared raw, the neighbour's kit gate refuses nearly every class at both added corners for a model difference, not a method error.
      - high
      - A class is admitted at an added corner on the kit gate at tt, where the kit follows the installed models, and on the unseen-pair gate at the neighbour and at the added corner. The neighbour's raw kit figure is reported beside the cell's delay comparison there, and the kit gate of every shipped corner stays raw. A shift of the kit's values by the clock offset was tried and dropped, because a held-back prediction moved dfstp_2 at ss from 12.8% to 23.5%.
-     - Not built yet. The delay and slew tables at the four other corners and this admission rule come with a later issue.
+     - Built. ``strecov admission`` judges each class on the kit gate at tt_025C_1v80 and on reports/unseen_CORNER.csv at the neighbour and at the added corner, and its tests refuse a class on each condition failing alone and admit one that misses the kit only at the neighbour. The unseen-pair gate runs with ``--measured`` at both neighbours, and each added-corner report gives the neighbour's raw kit median and the cell's delay comparison there.
    * - W1
      - With the setup, hold, recovery and removal groups that miss the kit left out, OpenSTA reports no path to those pins, and the first flop of reset_sync has D tied high, so a gate that fails on an unreported endpoint or a pin that never switches could never pass.
      - high

@@ -540,7 +540,11 @@ def pending_suffix(entry):
 
 
 def pair_text(entry):
-    return f"({entry.first:g}, {entry.second:g})" if entry.second is not None else f"{entry.first:g} ns"
+    # rounded as reports/unseen_CORNER.csv keeps it, so a fresh run and the committed table quote alike
+    first = float(f"{entry.first:.9g}")
+    if entry.second is None:
+        return f"{first:g} ns"
+    return f"({first:g}, {float(f'{entry.second:.9g}'):g})"
 
 
 def unlisted(misses, corner_name, rows):

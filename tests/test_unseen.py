@@ -647,3 +647,14 @@ def test_midpoint_scan_meets_the_bound_at_a_tie(measured, misses):
     found = [(0.040625, 0.040625, measured, -0.0405, 0.002)]
     scanned = TableScan("SET_B", "CLK_N", "recovery_falling", "rise_constraint", found, [], [])
     assert len(scanned.misses) == misses
+
+
+def test_a_pair_is_quoted_alike_from_a_fresh_run_and_from_the_committed_table():
+    from strecov.unseen import Entry, pair_text
+    fresh = Entry("dfbbn_2", "RESET_B", "recovery_falling", "rise_constraint", 0.0878125, 0.24343749999999997,
+                  0.057, 0.05375)
+    committed = Entry("dfbbn_2", "RESET_B", "recovery_falling", "rise_constraint", 0.0878125, 0.2434375,
+                      0.057, 0.05375)
+    assert pair_text(fresh) == pair_text(committed) == "(0.0878125, 0.243438)"
+    assert pair_text(Entry("dfrtp_1", "CLK", "min_pulse_width", "rise_constraint", 0.04062499999999999, None,
+                           0.3, 0.3)) == "0.040625 ns"

@@ -1,8 +1,8 @@
 # strecov
 
-strecov characterises the recovery, removal and minimum pulse width constraints of sky130_fd_sc_hd flip-flops and latches with asynchronous set or reset, and at tt_025C_1v80 also their delay and slew tables, setup and hold and the non-sequential checks, so that the library times whole designs. Every table value comes from this project's own ngspice runs on the Magic extraction of the kit's layout, with the kit's device models, and is written as Liberty that OpenSTA and Yosys read. The kit's shipped Liberty is read for its header conventions and index values and, at the corners it ships, as the reference the tables are compared with.
+strecov characterises the recovery, removal and minimum pulse width constraints of sky130_fd_sc_hd flip-flops and latches with asynchronous set or reset, their delay and slew tables, and at tt_025C_1v80 also their setup and hold and the non-sequential checks, so that the library times whole designs. Every table value comes from this project's own ngspice runs on the Magic extraction of the kit's layout, with the kit's device models, and is written as Liberty that OpenSTA and Yosys read. The kit's shipped Liberty is read for its header conventions and index values and, at the corners it ships, as the reference the tables are compared with.
 
-Built so far: the six cells (dfrtp_1, dfrtp_4, dfstp_2, dfbbn_2, sdfrtn_1 and dlrtn_1) at tt_025C_1v80, on the extracted netlist (the written library) and on the kit's plain SPICE (the acceptance run), at the shipped neighbours of the added corners, ss_n40C_1v60 and ff_100C_1v95, on the extracted netlist, and at the added corners ss_n55C_1v60 and ff_125C_1v95, which the kit does not ship, for the arc classes that meet the kit at tt_025C_1v80 and at the neighbour of the same process. At tt_025C_1v80 the six cells also carry their delay and slew tables; their setup, hold and non-sequential tables are measured but miss the kit comparison and are left out. Tables that miss the kit comparison are left out of lib/ and stand, with their measured errors, in signoff/pending, as does everything not built yet.
+Built so far: the six cells (dfrtp_1, dfrtp_4, dfstp_2, dfbbn_2, sdfrtn_1 and dlrtn_1) with their constraint, delay and slew tables at tt_025C_1v80, on the extracted netlist (the written library) and on the kit's plain SPICE (the acceptance run, constraints only), at the shipped neighbours of the added corners, ss_n40C_1v60 and ff_100C_1v95, and at the added corners ss_n55C_1v60 and ff_125C_1v95, which the kit does not ship. At a shipped corner a table is written where it meets the kit comparison. At an added corner a constraint class is written where it meets the kit at tt_025C_1v80 and passes the unseen-pair gate at the neighbour and at the added corner, and the delay and slew tables where they meet the kit at tt_025C_1v80 and pass signoff's arcs check there. Setup, hold and the non-sequential checks are measured at tt_025C_1v80 only and miss the kit comparison there. Whatever is left out of lib/ stands, with its measured figure, in signoff/pending, as does everything not built yet.
 
 ## Set-up
 
