@@ -171,7 +171,7 @@ strecov characterises the recovery, removal and minimum pulse width of sky130_fd
      - The CI budget counted signoff at the four other corners for three cells each and dropped the 13 remaining shipped corners. Six cells give 9 core-minutes and the 13 corners about 30 more, 111 in all against 80.
      - high
      - Both lines are back in the budget. The part that adds the delay tables at four corners measures signoff's real cost and cuts the sample, and the 13 corners wait for a measured revision of the plan.
-     - ``.ci/run`` prints each step's minutes, and the manual keeps the measured total. The 13 corners stand on signoff/pending as ``project:corner`` rows.
+     - ``.ci/run`` prints each step's minutes, and the manual keeps the measured total. With the delay tables at all five corners the run of commit 1d718c9 took 17.6 minutes on two cores, 35 core-minutes, of which signoff took 3.1 minutes (logic and arcs about 11 core-seconds a cell and corner), so the sample was not cut. The 13 corners stand on signoff/pending as ``project:corner`` rows.
    * - W4
      - Yosys's write_spice writes ``X0 clk d q rst_n sky130_fd_sc_hd__dfrtp_1``, four nodes in the Liberty's order and no pg pins, while the extracted subcircuit is ``CLK D RESET_B VGND VNB VPB VPWR Q``.
      - medium

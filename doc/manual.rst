@@ -237,7 +237,7 @@ reports/corners.md lists the sixteen corners that the kit's Liberty folder ships
 
 The added corners ss_n55C_1v60 and ff_125C_1v95 lie outside the kit's range of -40 C to 100 C. Their device models are the kit's ss and ff sections at a temperature the kit's libraries do not reach, so they are extrapolated there, and no kit table exists to compare with. Each takes its header and index values from the shipped library of the same process nearest in voltage and then temperature (``kit.nearest_shipped``), which is the validation corner, and writes its own operating conditions, nominal values and voltage map. Each written file says so in its header comment.
 
-At a shipped corner the kit gate judges the constraint classes and signoff's reference check the delay and slew tables, whose median over the written library must stay within 10%. A cell's delay and slew tables are written at a shipped corner where their own median against the kit's tables, over the entries that signoff's reference check lists for that cell (models/reference.CORNER.csv of a run with every cell's tables written), is within the same 10%. Otherwise every delay arc of the cell is left out and listed with that figure, and a cell with no table left is held out whole. The rule is the same at every shipped corner. At tt_025C_1v80 every cell meets it (5.2% over the six cells). At ss_n40C_1v60 the installed models are faster than the kit's library, and the asynchronous-to-output delays at the smallest slew and load are 13 to 252 ps (5.0% to 31.1%) shorter than the kit's, so dfrtp_1 (12.3%), dfrtp_4 (13.2%) and sdfrtn_1 (12.9%) miss while dfstp_2 (7.5%), dfbbn_2 (8.3%) and dlrtn_1 (5.0%) are written. At ff_100C_1v95 they are slower, the clock-to-output delays there 22 to 64 ps (8.9% to 26.4%) longer than the kit's, and only dfrtp_1 (9.1%) is written. These figures come from the characterisation of the issue that added the tables (reports/data) and signoff's reference entries of the six cells' tables written whole.
+At a shipped corner the kit gate judges the constraint classes and signoff's reference check the delay and slew tables, whose median over the written library must stay within 10%. A cell's delay and slew tables are written at a shipped corner where their own median against the kit's tables, over the entries that signoff's reference check lists for that cell (models/reference.CORNER.csv of a run with every cell's tables written), is within the same 10%. Otherwise every delay arc of the cell is left out and listed with that figure, and a cell with no table left is held out whole. The rule is the same at every shipped corner. At tt_025C_1v80 every cell meets it (5.2% over the six cells). At ss_n40C_1v60 the installed models are faster than the kit's library, and the asynchronous-to-output delays at the smallest slew and load are 13 to 252 ps (5.0% to 31.1%) shorter than the kit's, so dfrtp_1 (12.3%), dfrtp_4 (13.2%) and sdfrtn_1 (12.9%) miss while dfstp_2 (7.5%), dfbbn_2 (8.3%) and dlrtn_1 (5.0%) are written. At ff_100C_1v95 they are slower, the clock-to-output delays there 22 to 64 ps (8.9% to 26.4%) longer than the kit's, and only dfrtp_1 (9.1%) is written. These figures come from the measurements committed in d92299b and from signoff's reference entries of a run with the six cells' delay tables written whole at both corners, which the rows of signoff/pending quote per cell. At tt_025C_1v80 the furthest cell is dlrtn_1 at 8.1%.
 
 A constraint class is written at an added corner where it meets the kit at tt_025C_1v80 and passes the unseen-pair gate both at the validation corner of the same process and at the added corner, over every measured table of the class. The kit's tables follow the installed models at tt_025C_1v80 only. At ss_n40C_1v60 and ff_100C_1v95 they part from ngspice even in delay, where no constraint criterion enters, so the validation corner's raw kit median is computed and reported beside the cell's delay comparison there but is no condition. The delay comparison (``python -m strecov.delaycompare``) gives the kit's asynchronous-to-output and clock-to-output delays against ours at the smallest slew and load of the kit's table, at the slowest side state, and the change of the clock-to-output delay from the first to the last slew of the kit's axis at the smallest load, kit and ours. Delay and slew tables are written at an added corner where the cell's delay tables meet the kit at tt_025C_1v80 and pass signoff's arcs check at the added corner. A cell whose constraint classes are all refused is still written there with its delay and slew tables, and its header comment names every left-out arc. ``strecov admission`` applies the rule from signoff/pending and reports/unseen_CORNER.csv of both corners. It fails when signoff/pending does not list each refused class with the rule's reasons, lists an admitted class or the delay tables for anything but a miss of signoff's arcs check, or holds a row at the validation corner that does not quote the cell's delay comparison there. ``strecov admission --rows`` prints the rows the rule needs. The characteriser measures every class at every corner. reports/ss_n55C_1v60.md and reports/ff_125C_1v95.md give the admission table with the three conditions, the validation corner's kit median and delay comparison, and the values at the five corners side by side.
 
@@ -386,10 +386,14 @@ The plain acceptance step failed in that run, because the plain row of signoff/p
 
 The unseen-pair gate judged 403 pairs of the written tables at tt_025C_1v80 and every measured table at the other corners: 775 pairs at ss_n40C_1v60, 567 at ff_100C_1v95, 246 at ss_n55C_1v60 and 174 at ff_125C_1v95. Every pair passes at tt_025C_1v80 and at both ss corners. At ff_100C_1v95 eight pairs in the removal tables of dfbbn_2 and dlrtn_1 and the recovery tables of sdfrtn_1 and dlrtn_1 miss, all in the first interval and all in tables left out of lib/ for missing the kit, and the rows of those classes quote them.
 
+The delay and slew tables of the four corners beyond tt_025C_1v80, and every constraint class at the two added corners, were measured afterwards in a clean clone of commit ca9b2cb with 7 workers and the cache of the run above, so that only the new tables were simulated: the delay tables of ff_100C_1v95 in 7.1 minutes, ff_125C_1v95 whole in 13.1 minutes, the delay tables of ss_n40C_1v60 in 21.9 minutes (nine points of dfbbn_2's CLK_N-to-Q tables at 5 ns slew failed there, because the waveform with the dense corners of the output edge passed ngspice's 1000-character command, and were run again with the fix of commit bd713bd, which writes such a waveform to 7 digits), and ss_n55C_1v60 whole in 73.0 minutes, of which dfbbn_2's recovery bench took about 60 minutes alone on one worker while the others had finished. The unseen-pair gate then took 12.9 minutes at ss_n55C_1v60 on 8 workers and 7.1 minutes at ff_125C_1v95 on 3 workers while ss_n40C_1v60 was characterised beside it. The whole main job was not run again from a clean clone after these changes. The gate judged 782 pairs at ss_n55C_1v60 and 568 at ff_125C_1v95, every measured table. At ss_n55C_1v60 one pair misses, in dfbbn_2's RESET_B recovery, and at ff_125C_1v95 six, in the removal tables of dfbbn_2 and dlrtn_1 and the recovery tables of sdfrtn_1 and dlrtn_1. All of them lie in classes that also miss the kit at tt_025C_1v80, which the admission refuses and whose rows quote them.
+
+With these tables, ``signoff run signoff/strecov.toml`` on the written library gives the reference medians of delays and slews as 5.2% at tt_025C_1v80 (six cells), 7.4% at ss_n40C_1v60 (dfstp_2, dfbbn_2 and dlrtn_1) and 9.1% at ff_100C_1v95 (dfrtp_1), and passes its arcs check on every delay, slew and constraint table of the five corners, 533 items. At ss_n40C_1v60 the arcs check of a library with every cell's delays written missed once, dfrtp_1's RESET_B-to-Q fall transition between points (68.62 ps in the table against 65.13 ps at 1.202 ns and 2.817 fF), but that cell's delays are left out there for their kit median. The same check passes at ss_n55C_1v60. The recovery and removal classes now written at the added corners are the recovery of dfrtp_1, dfrtp_4 and dfstp_2 and the removal of dfrtp_1, dfrtp_4, dfstp_2 and sdfrtn_1, at both ss_n55C_1v60 and ff_125C_1v95, with every cell's delay and slew tables.
+
 Continuous integration
 ----------------------
 
-``.ci/run`` installs the package into .venv, runs ``make test`` and prints the minutes of every step and then the list of unmet figures. CI is held under 80 core-minutes, 40 minutes on two cores. With dfrtp_1 at ss_n55C_1v60 added the run of commit 18c7b86 took 40.5 minutes, so dfrtp_1's plain run at tt was cut. The delay, slew, setup and hold tables then added their own fresh characterisation, the direct timing tests, a larger signoff run and the STA of reset_sync, so the sample was cut again: dfrtp_1 at ss_n55C_1v60 (13.3 minutes) is written from reports/data, as are the setup and hold tables of the sample cells, and the sample measures the delay tables of dfrtp_1 and dlrtn_1 afresh. While every setup and hold table stays left out, CI runs the setup and hold stimulus through its unit tests only (tests/test_timing_arcs.py), and the direct timing tests compare the committed values of one setup point of dfrtp_1 and one non-sequential point of dfbbn_2 with decks of their own. signoff's arcs check and the unseen-pair subset will judge those tables once they are written. The minutes below are those of the run of commit e037244 (the data of the guarded search) on a clean clone limited to two cores (``taskset -c 0,1``) on the development machine with an empty HOME, 18.3 minutes or 37 core-minutes in all. The guard's runs are in them.
+``.ci/run`` installs the package into .venv, runs ``make test`` and prints the minutes of every step and then the list of unmet figures. CI is held under 80 core-minutes, 40 minutes on two cores. With dfrtp_1 at ss_n55C_1v60 added the run of commit 18c7b86 took 40.5 minutes, so dfrtp_1's plain run at tt was cut. The delay, slew, setup and hold tables then added their own fresh characterisation, the direct timing tests, a larger signoff run and the STA of reset_sync, so the sample was cut again: dfrtp_1 at ss_n55C_1v60 (13.3 minutes) is written from reports/data, as are the setup and hold tables of the sample cells, and the sample measures the delay tables of dfrtp_1 and dlrtn_1 afresh. While every setup and hold table stays left out, CI runs the setup and hold stimulus through its unit tests only (tests/test_timing_arcs.py), and the direct timing tests compare the committed values of one setup point of dfrtp_1 and one non-sequential point of dfbbn_2 with decks of their own. signoff's arcs check and the unseen-pair subset will judge those tables once they are written. The minutes below are those of the run of commit 1d718c9, with the delay and slew tables at all five corners, on a clean clone limited to two cores (``taskset -c 0,1``) on the development machine with an empty HOME, 17.6 minutes or 35 core-minutes in all, so the fresh sample was not cut further.
 
 .. list-table::
    :header-rows: 1
@@ -399,22 +403,24 @@ Continuous integration
    * - install
      - 0.5
    * - unit and ngspice tests (pytest), the direct timing tests and the search from two seeds included
-     - 2.1
-   * - sample: dfrtp_1 and dlrtn_1 characterised afresh at tt_025C_1v80 on the extracted netlist for their constraint, capacitance and delay tables (8.3), dlrtn_1 on the plain netlist (1.5), the rest of the five corners written from reports/data
-     - 10.2
+     - 2.0
+   * - sample: dfrtp_1 and dlrtn_1 characterised afresh at tt_025C_1v80 on the extracted netlist for their constraint, capacitance and delay tables, dlrtn_1 on the plain netlist, the rest of the five corners written from reports/data
+     - 8.8
    * - netlist check of the six cells
      - 0.1
-   * - ``signoff run`` of both configurations at five corners with the tt delay tables, the three faults included
-     - 2.2
+   * - ``signoff run`` of both configurations, 26 cells and corners with their delay tables in signoff/strecov.toml, the three faults included
+     - 3.1
    * - kit gate at the three shipped corners and admission at the two added ones
      - 0.1
-   * - plain acceptance with the wiring study (1.0)
-     - 1.4
+   * - plain acceptance with the wiring study
+     - 1.2
    * - unseen pairs, fixed subset at tt_025C_1v80, and dfrtp_1 at ss_n40C_1v60 and ss_n55C_1v60
-     - 1.7
-   * - STA of tests/cases/reset_sync with the rebuilt tt library, and its report compared with the committed one
+     - 1.8
+   * - STA of tests/cases/reset_sync at the five corners, and its reports compared with the committed ones
      - 0.0
    * - total
-     - 18.3
+     - 17.6
 
-The same steps took 32.1 minutes in the run of commit 8fdc4bc, before the guard, on two cores of the machine of that time (install 1.0, pytest 5.0, sample 15.9, netlist check 0.1, signoff 4.0, kit gate 0.2, plain acceptance 2.1 and unseen pairs 3.8 minutes). That run was made in an earlier session, on a machine not known to be this one, so the difference is not the guard's cost. The runs a point under "Measurement" give that cost instead: 25% to 38% more runs a point and criterion at tt_025C_1v80.
+signoff's own cost in that run, on two cores: the logic check took 72 s and the arcs check 74 s over the 26 cells and corners of signoff/strecov.toml, about 5.6 s of wall time or 11 core-seconds a cell and corner, the faults 108 s and the reference check 9 s, and signoff/strecov_extracted.toml 10 s. The 13 shipped corners not yet characterised would add about 78 cells and corners, some 15 core-minutes at that rate.
+
+The previous table, of the run of commit e037244 with delay tables at tt_025C_1v80 only, gave 18.3 minutes on two cores (install 0.5, pytest 2.1, sample 10.2, netlist check 0.1, signoff 2.2, kit gate 0.1, plain acceptance 1.4, unseen pairs 1.7 and STA 0.0 minutes). This change leaves the sample as it was, so the sample's shorter time in the later run is no saving of it. The same steps took 32.1 minutes in the run of commit 8fdc4bc, before the guard, on two cores of the machine of that time (install 1.0, pytest 5.0, sample 15.9, netlist check 0.1, signoff 4.0, kit gate 0.2, plain acceptance 2.1 and unseen pairs 3.8 minutes). That run was made in an earlier session, on a machine not known to be this one, so the difference is not the guard's cost. The runs a point under "Measurement" give that cost instead: 25% to 38% more runs a point and criterion at tt_025C_1v80.
