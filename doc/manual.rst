@@ -237,7 +237,7 @@ reports/corners.md lists the sixteen corners that the kit's Liberty folder ships
 
 The added corners ss_n55C_1v60 and ff_125C_1v95 lie outside the kit's range of -40 C to 100 C. Their device models are the kit's ss and ff sections at a temperature the kit's libraries do not reach, so they are extrapolated there, and no kit table exists to compare with. Each takes its header and index values from the shipped library of the same process nearest in voltage and then temperature (``kit.nearest_shipped``), which is the validation corner, and writes its own operating conditions, nominal values and voltage map. Each written file says so in its header comment.
 
-At a shipped corner the kit gate judges the constraint classes and signoff's reference check the delay and slew tables, whose median over the written library must stay within 10%. A cell's delay and slew tables are written at a shipped corner where their own median against the kit's tables, over the entries that signoff's reference check lists for that cell (models/reference.CORNER.csv of a run with every cell's tables written), is within the same 10%. Otherwise every delay arc of the cell is left out and listed with that figure, and a cell with no table left is held out whole. The rule is the same at every shipped corner. At tt_025C_1v80 every cell meets it (5.2% over the six cells). At ss_n40C_1v60 the installed models are faster than the kit's library, and the asynchronous-to-output delays at the smallest slew and load are 13 to 252 ps (5.0% to 31.1%) shorter than the kit's, so dfrtp_1 (12.3%), dfrtp_4 (13.2%) and sdfrtn_1 (12.9%) miss while dfstp_2 (7.5%), dfbbn_2 (8.3%) and dlrtn_1 (5.0%) are written. At ff_100C_1v95 they are slower, the clock-to-output delays there 22 to 64 ps (8.9% to 26.4%) longer than the kit's, and only dfrtp_1 (9.1%) is written. These figures come from the measurements committed in d92299b and from signoff's reference entries of a run with the six cells' delay tables written whole at both corners, which the rows of signoff/pending quote per cell. At tt_025C_1v80 the furthest cell is dlrtn_1 at 8.1%.
+At a shipped corner the kit gate judges the constraint classes and signoff's reference check the delay and slew tables, whose median over the written library must stay within 10%. A cell's delay and slew tables are written at a shipped corner where their own median against the kit's tables, over the entries that signoff's reference check lists for that cell (models/reference.CORNER.csv of a run with every cell's tables written), is within the same 10%. Otherwise every delay arc of the cell is left out and listed with that figure, and a cell with no table left is held out whole. The rule is the same at every shipped corner. At tt_025C_1v80 every cell meets it (5.2% over the six cells). At ss_n40C_1v60 ngspice puts the asynchronous-to-output delays at the smallest slew and load 13 to 252 ps (5.0% to 31.1%) below the kit's, while its clock-to-output delays lie on both sides of the kit's (-22.1% to +2.2%), and dfrtp_1 (12.3%), dfrtp_4 (13.2%) and sdfrtn_1 (12.9%) miss while dfstp_2 (7.5%), dfbbn_2 (8.3%) and dlrtn_1 (5.0%) are written. At ff_100C_1v95 its clock-to-output delays are 22 to 64 ps (8.9% to 26.4%) above the kit's, while the asynchronous-to-output delays lie on both sides (-0.7% to +44.6%), and only dfrtp_1 (9.1%) is written. These figures come from the measurements committed in d92299b and from signoff's reference entries of a run with the six cells' delay tables written whole at both corners, which the rows of signoff/pending quote per cell. At tt_025C_1v80 the furthest cell is dlrtn_1 at 8.1%.
 
 A constraint class is written at an added corner where it meets the kit at tt_025C_1v80 and passes the unseen-pair gate both at the validation corner of the same process and at the added corner, over every measured table of the class. The kit's tables follow the installed models at tt_025C_1v80 only. At ss_n40C_1v60 and ff_100C_1v95 they part from ngspice even in delay, where no constraint criterion enters, so the validation corner's raw kit median is computed and reported beside the cell's delay comparison there but is no condition. The delay comparison (``python -m strecov.delaycompare``) gives the kit's asynchronous-to-output and clock-to-output delays against ours at the smallest slew and load of the kit's table, at the slowest side state, and the change of the clock-to-output delay from the first to the last slew of the kit's axis at the smallest load, kit and ours. Delay and slew tables are written at an added corner where the cell's delay tables meet the kit at tt_025C_1v80 and pass signoff's arcs check at the added corner. A cell whose constraint classes are all refused is still written there with its delay and slew tables, and its header comment names every left-out arc. ``strecov admission`` applies the rule from signoff/pending and reports/unseen_CORNER.csv of both corners. It fails when signoff/pending does not list each refused class with the rule's reasons, lists an admitted class or the delay tables for anything but a miss of signoff's arcs check, or holds a row at the validation corner that does not quote the cell's delay comparison there. ``strecov admission --rows`` prints the rows the rule needs. The characteriser measures every class at every corner. reports/ss_n55C_1v60.md and reports/ff_125C_1v95.md give the admission table with the three conditions, the validation corner's kit median and delay comparison, and the values at the five corners side by side.
 

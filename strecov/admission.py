@@ -208,6 +208,12 @@ def main(argv=None):
         rows = pending.read()
         other = neighbour(arguments.corner)
         gates = {corner: unseen_table(corner) for corner in (other, arguments.corner)}
+        if arguments.rows:
+            for cell_name in arguments.cells:
+                for key, reason in required_rows(cell_name, arguments.corner, rows, gates).items():
+                    print(f"{key}  not admitted at {arguments.corner}: {reason} (make admission, "
+                          f"reports/{arguments.corner}.md); left out of lib/")
+            return 0
         for cell_name in arguments.cells:
             name = find_cell(cell_name).name
             delays = delay_reason(name, rows)
@@ -216,12 +222,6 @@ def main(argv=None):
             for arc_class, verdict in sorted(verdicts(name, arguments.corner, rows, gates).items()):
                 shown = "admitted" if verdict.admitted else f"refused, {verdict.reason()}"
                 print(f"{arguments.corner}  {name}  {arc_class}: {shown}")
-        if arguments.rows:
-            for cell_name in arguments.cells:
-                for key, reason in required_rows(cell_name, arguments.corner, rows, gates).items():
-                    print(f"{key}  not admitted at {arguments.corner}: {reason} (make admission, "
-                          f"reports/{arguments.corner}.md); left out of lib/")
-            return 0
         problems = check(arguments.cells, arguments.corner, rows, gates)
         problems += neighbour_problems(arguments.cells, arguments.corner, rows)
     except (AdmissionError, delaycompare.DelayCompareError, kit.KitError, kitgate.GateError,

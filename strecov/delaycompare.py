@@ -27,20 +27,24 @@ class Table:
 
 
 @dataclass(frozen=True)
-class PointDelay:
+class Arc:
     output: str
     related: str
     timing_type: str
     table: str
+
+    @property
+    def name(self):
+        return f"{self.related}-to-{self.output} {EDGES[self.table]}"
+
+
+@dataclass(frozen=True)
+class PointDelay(Arc):
     kind: str  # asynchronous or clock
     slew: float
     load: float
     kit: float
     ours: float
-
-    @property
-    def name(self):
-        return f"{self.related}-to-{self.output} {EDGES[self.table]}"
 
     @property
     def error_ps(self):
@@ -52,20 +56,12 @@ class PointDelay:
 
 
 @dataclass(frozen=True)
-class SlewChange:
-    output: str
-    related: str
-    timing_type: str
-    table: str
+class SlewChange(Arc):
     low: float
     high: float
     load: float
     kit: float
     ours: float
-
-    @property
-    def name(self):
-        return f"{self.related}-to-{self.output} {EDGES[self.table]}"
 
     @property
     def difference(self):

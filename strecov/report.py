@@ -480,13 +480,14 @@ def _admission_lines(corner, cells, lib_root, rows, data_root, gates=None):
              f"unseen pairs here | rule | kit median at {other} | delays at {other} | in {library} |",
              "|---|---|---|---|---|---|---|---|---|"]
     listed = kitgate.left_out_classes(rows, corner.name)
+    figures = {find_cell(name).name: delaycompare.figure(find_cell(name).name, other, data_root) for name in cells}
     notes = []
     for name in cells:
         cell = find_cell(name)
         tables = written_tables(lib_root / corner.name / f"{cell.short}.lib", cell.name)
         held = {_class_of(cell, key) for key in tables or ()}
         raw = kitgate.measured(other, cell.name, data_root)
-        delays = delaycompare.short(delaycompare.figure(cell.name, other, data_root))
+        delays = delaycompare.short(figures[cell.name])
         for arc_class, verdict in sorted(admission.verdicts(cell.name, corner.name, rows, gates).items()):
             judged = [gates[where][(cell.name, arc_class)] for where in (other, corner.name)]
             shown = [("passes" if found.passes else f"{found.misses} of {found.pairs} miss") for found in judged]
@@ -508,11 +509,10 @@ def _admission_lines(corner, cells, lib_root, rows, data_root, gates=None):
     lines.append("")
     if notes:
         lines += ["Where the written file and the rule differ:", "", *notes, ""]
-    return lines + _neighbour_lines(other, cells, data_root)
+    return lines + _neighbour_lines(other, list(figures.values()))
 
 
-def _neighbour_lines(other, cells, data_root):
-    figures = [delaycompare.figure(find_cell(name).name, other, data_root) for name in cells]
+def _neighbour_lines(other, figures):
     return ["## The kit's tables at the neighbour", "",
             f"The column delays at {other} gives the error of our delays against the kit's at the smallest slew "
             f"and load, and the difference of the clock-to-output change over the kit's slew axis at the "
