@@ -17,6 +17,10 @@ DECKS = ROOT / "decks"
 FAMILIES = ("recovery", "removal", "pulse", "capacitance", "delay", "setup", "hold")
 SUPPLIES = {"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0"}
 INSTANCE = "x1"
+# the kit's mismatch moves these parameters of a per-instance model card, so they are
+# changed with altermod; every other device type varies its instance delvto
+MODEL_PARAMETERS = {"special_nfet_01v8": ("vth0", "toxe", "voff"),
+                    "special_pfet_01v8_hvt": ("vth0", "toxe", "voff", "nfactor")}
 LEVELS = (0.1, 0.5, 0.9)
 OPTIONS = "reltol=1e-3"
 
@@ -74,7 +78,9 @@ class Run:
     load: float
     watch: float = 0.0
     windows: tuple = ()  # ((pin, start, end), ...) for charge
-    shifts: tuple = ()  # ((device name, volts), ...)
+    shifts: tuple = ()  # ((device name, volts), ...) on delvto
+    model_shifts: tuple = ()  # ((device name, model parameter, shift), ...)
+    length_shifts: tuple = ()  # ((device name, metres), ...)
     loads: tuple = ()  # ((output, farads), ...) where an output takes other than load
     levels: tuple = ()  # shares of vdd crossed, beyond LEVELS
 
@@ -122,6 +128,12 @@ def plan(bench, run):
         raise BenchError(f"shifts name devices the netlist lacks: {sorted(set(shifts) - known)[:3]}")
     for device in bench.circuit.devices:
         lines.append(f"delvto {device.name} nominal{shifts.get(device.name, 0.0):+.9g}")
+    # model parameters enter the key where they leave nominal, so that the keys of runs made
+    # before they were varied still hold; the worker writes all of them on every run
+    for (name, parameter), shift in sorted(_model_shifts(bench, run).items()):
+        if shift:
+            lines.append(f"{parameter} {name} nominal{shift:+.9g}")
+    _length_shifts(bench, run)
     lines.append(f"tran {_number(run.step / 2)} {_number(run.stop)} 0 {_number(run.step)}")
     lines.append(f"watch {_number(run.watch)} windows {run.windows}" + (f" levels {run.levels}" if run.levels else ""))
     for line in lines:
@@ -129,6 +141,35 @@ def plan(bench, run):
             raise BenchError(f"an alter command of {len(line)} characters is longer than ngspice takes "
                              f"({MAX_COMMAND}): {line[:60]}...")
     return lines
+
+
+def _model_shifts(bench, run):
+    devices = {device.name: device for device in bench.circuit.devices}
+    shifts = {}
+    for name, parameter, shift in run.model_shifts:
+        device = devices.get(name)
+        if device is None or parameter not in MODEL_PARAMETERS.get(device.kind, ()):
+            raise BenchError(f"model shifts name a device or parameter the netlist lacks: {name} {parameter}")
+        shifts[(name, parameter)] = float(shift)
+    return shifts
+
+
+def _length_shifts(bench, run):
+    """lengths stay as loaded: ngspice picks a new model bin when alter changes l, and finds none"""
+    known = {device.name for device in bench.circuit.devices}
+    shifts = dict(run.length_shifts)
+    if set(shifts) - known:
+        raise BenchError(f"length shifts name devices the netlist lacks: {sorted(set(shifts) - known)[:3]}")
+    moved = sorted(name for name, shift in shifts.items() if shift)
+    if moved:
+        raise BenchError(f"a length shift cannot be applied on the loaded bench ({moved[0]}): ngspice "
+                         "looks for a new model bin when alter changes l and finds none")
+    return shifts
+
+
+def model_path(device, cell_instance, bin_number):
+    """the per-instance model card that ngspice makes for a device whose model depends on its geometry"""
+    return f"{cell_instance}.{device.instance}:{device.model}__model.{bin_number}".lower()
 
 
 def crossings(time, values, level):
@@ -185,6 +226,7 @@ class Worker:
         self.cache = cache or cache_module.Cache()
         self.loaded = None
         self.nominal = {}
+        self.models = {}  # (device name, parameter): (model path, nominal value)
         self.spice = None
         self.simulated = 0
 
@@ -206,20 +248,8 @@ class Worker:
             spice.command("remcirc")
             self.loaded = None
         spice.load(bench.deck)
-        self.nominal = self._read_nominal(bench)
+        self.nominal, self.models = read_nominal(spice, bench.circuit, INSTANCE)
         self.loaded = bench
-
-    def _read_nominal(self, bench):
-        spice = self.spice
-        nominal = {}
-        for device in bench.circuit.devices:
-            path = device.spice_path(INSTANCE)
-            text = " ".join(spice.checked(f"print @{path}[delvto]"))
-            found = re.search(r"=\s*([-+0-9.eE]+)", text)
-            if not found:
-                raise BenchError(f"ngspice gives no delvto for {path}: {text.strip()}")
-            nominal[device.name] = float(found.group(1))
-        return nominal
 
     def run(self, bench, run):
         cell = find_cell(bench.cell)
@@ -233,10 +263,8 @@ class Worker:
         for line in commands:
             if line.startswith("alter"):
                 spice.checked(line)
-        shifts = dict(run.shifts)
-        for device in bench.circuit.devices:
-            value = self.nominal[device.name] + shifts.get(device.name, 0.0)
-            spice.checked(f"alter @{device.spice_path(INSTANCE)}[delvto] = {value:.12g}")
+        write_parameters(spice, bench.circuit, INSTANCE, (self.nominal, self.models),
+                         dict(run.shifts), _model_shifts(bench, run))
         tran = next(line for line in commands if line.startswith("tran"))
         try:
             try:
@@ -269,5 +297,63 @@ class Worker:
     def read_delvto(self, device_name):
         """the instance's delvto as ngspice holds it now"""
         device = next(d for d in self.loaded.circuit.devices if d.name == device_name)
-        text = " ".join(self.spice.checked(f"print @{device.spice_path(INSTANCE)}[delvto]"))
-        return float(re.search(r"=\s*([-+0-9.eE]+)", text).group(1))
+        return read_value(self.spice, f"@{device.spice_path(INSTANCE)}[delvto]")
+
+    def read_model(self, device_name, parameter):
+        return read_value(self.spice, f"@{self.models[(device_name, parameter)][0]}[{parameter}]")
+
+
+def read_value(spice, vector):
+    text = " ".join(spice.checked(f"print {vector}"))
+    found = re.search(r"=\s*([-+0-9.eE]+)\s*$", text.strip())
+    if not found:
+        raise BenchError(f"ngspice gives no value for {vector}: {text.strip()}")
+    return float(found.group(1))
+
+
+MODEL_BINS = 64
+
+
+def _model_bin(spice, device, cell_instance, length, width):
+    """the bin of the device's per-instance model, which ngspice copies for the selected bin alone"""
+    found = []
+    for number in range(MODEL_BINS):
+        path = model_path(device, cell_instance, number)
+        try:
+            limits = [read_value(spice, f"@{path}[{name}]") for name in ("lmin", "lmax", "wmin", "wmax")]
+        except SpiceError:
+            continue
+        low_length, high_length, low_width, high_width = limits
+        slack = 1e-12
+        if low_length - slack <= length < high_length - slack and low_width - slack <= width < high_width - slack:
+            found.append(path)
+    if len(found) != 1:
+        raise BenchError(f"{len(found)} model bins of {device.model} hold {device.name} "
+                         f"({width:.4g} by {length:.4g} m)")
+    return found[0]
+
+
+def read_nominal(spice, circuit, cell_instance):
+    """delvto and the varied model parameters of every device, as loaded"""
+    delvto, models = {}, {}
+    for device in circuit.devices:
+        path = device.spice_path(cell_instance)
+        delvto[device.name] = read_value(spice, f"@{path}[delvto]")
+        parameters = MODEL_PARAMETERS.get(device.kind, ())
+        if parameters:
+            length = read_value(spice, f"@{path}[l]")
+            width = read_value(spice, f"@{path}[w]") / read_value(spice, f"@{path}[nf]")
+            card = _model_bin(spice, device, cell_instance, length, width)
+            for parameter in parameters:
+                models[(device.name, parameter)] = (card, read_value(spice, f"@{card}[{parameter}]"))
+    return delvto, models
+
+
+def write_parameters(spice, circuit, cell_instance, nominal, shifts, model_shifts):
+    """every varied parameter of every device at nominal plus its shift"""
+    delvto, models = nominal
+    for device in circuit.devices:
+        path = device.spice_path(cell_instance)
+        spice.checked(f"alter @{path}[delvto] = {delvto[device.name] + shifts.get(device.name, 0.0):.15g}")
+    for (name, parameter), (card, value) in models.items():
+        spice.checked(f"altermod @{card}[{parameter}] = {value + model_shifts.get((name, parameter), 0.0):.15g}")

@@ -81,6 +81,8 @@ class NgSpice:
         lib.ngSpice_Init(*self._callbacks, None)
         self.command("set num_threads=1")
         self.command("set ngbehavior=hs")
+        # print gives parameters read back for alter to full precision
+        self.command("set numdgt=15")
         self.version = self._read_version()
 
     def _on_char(self, text, ident, user):
