@@ -23,11 +23,10 @@ def models_file():
     return path
 
 
-@lru_cache(maxsize=None)
-def models_identity(section):
-    """sha256 over every model file that the section of the combined library includes"""
+def section_files(section):
+    """the combined library and every model file its section includes, in the order they are read"""
     top = models_file()
-    digest = hashlib.sha256()
+    files = []
     seen = set()
 
     def walk(path, within=None):
@@ -36,8 +35,7 @@ def models_identity(section):
             return
         seen.add((path, within))
         text = path.read_text(errors="replace")
-        digest.update(str(path).encode())
-        digest.update(hashlib.sha256(text.encode()).digest())
+        files.append(path)
         if within is not None:
             found = re.search(rf"^\.lib\s+{re.escape(within)}\s*$(.*?)^\.endl", text,
                               re.MULTILINE | re.DOTALL | re.IGNORECASE)
@@ -48,6 +46,16 @@ def models_identity(section):
             walk(path.parent / include)
 
     walk(top, section)
+    return files
+
+
+@lru_cache(maxsize=None)
+def models_identity(section):
+    """sha256 over every model file that the section of the combined library includes"""
+    digest = hashlib.sha256()
+    for path in section_files(section):
+        digest.update(str(path).encode())
+        digest.update(hashlib.sha256(path.read_text(errors="replace").encode()).digest())
     return digest.hexdigest()
 
 
