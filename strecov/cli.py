@@ -180,6 +180,7 @@ def main(argv=None):
     gate.set_defaults(run=_command_kit_gate)
 
     commands.add_parser("admission", help="the arc classes an added corner may write")
+    commands.add_parser("mismatch", help="explicit mismatch shifts against ngspice's own draws (its own options)")
 
     given = sys.argv[1:] if argv is None else list(argv)
     if given[:1] == ["convention-study"]:
@@ -187,6 +188,9 @@ def main(argv=None):
         return study.main(given[1:])
     if given[:1] == ["admission"]:
         return admission.main(given[1:])
+    if given[:1] == ["mismatch"]:
+        from .variation import compare
+        return compare.main(given[1:])
     arguments = parser.parse_args(argv)
     try:
         arguments.run(arguments)
