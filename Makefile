@@ -22,7 +22,8 @@ PLAIN_DATA ?= $(DATA)
 CONFIGS := signoff/strecov.toml signoff/strecov_extracted.toml
 
 .PHONY: lib studies cell test extract characterise write signoff kit-gate admission netlist-check plain-acceptance report \
-        unseen unseen-ci grid-scan histograms conventions load-study trend crossing corners bench sample fault-lib sta clean
+        unseen unseen-ci grid-scan histograms conventions load-study trend crossing corners bench sample fault-lib sta \
+        mismatch mismatch-ci clean
 
 $(VENV)/installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -119,8 +120,20 @@ corners: $(VENV)/installed
 # the studies that chose the conventions are not part of it: their committed results are the reports' inputs
 lib: characterise write
 	set -e; for corner in $(ALL_CORNERS); do $(STRECOV) write $(CELLS) --corner $$corner --data $(DATA) --lib lib; done
-	$(MAKE) netlist-check kit-gate unseen admission signoff plain-acceptance grid-scan histograms report
+	$(MAKE) netlist-check kit-gate unseen admission signoff plain-acceptance grid-scan histograms report mismatch
 	$(MAKE) sta STA_PENDING=signoff/pending
+
+# dfrtp_1 recovery under mismatch at the kit's middle point: 200 explicit samples paired with ngspice's
+# own draws in 8 decks of 25 copies, an unpaired explicit run and the first sigma at ss_n55C_1v60
+mismatch: extract
+	$(STEP) mismatch $(STRECOV) mismatch dfrtp_1 --corner $(CORNER) --samples 200 --seed 1 --unpaired 200 \
+	    --unpaired-seed 1001 --workers $(WORKERS) --report reports/mismatch.md
+
+# one reference deck and its 25 paired samples afresh, and the gates of the committed 200-sample run
+mismatch-ci: extract
+	$(STRECOV) mismatch dfrtp_1 --corner $(CORNER) --samples 25 --seed 1 --unpaired 0 --workers $(WORKERS) \
+	    --report build/mismatch/ci.md
+	$(VENV)/bin/python -m strecov.variation.mismatch_report reports/mismatch.md
 
 # pass and fail in lattice steps around the values that moved with their seed, and every table against
 # the measurements of BEFORE, the last commit whose search had no guard; writes reports/search.md
@@ -159,6 +172,7 @@ test: $(VENV)/installed
 	$(STEP) kit-gate $(MAKE) --no-print-directory kit-gate admission
 	$(STEP) plain-acceptance $(MAKE) --no-print-directory plain-acceptance
 	$(STEP) unseen-pairs $(MAKE) --no-print-directory unseen-ci
+	$(STEP) mismatch $(MAKE) --no-print-directory mismatch-ci
 	$(STEP) sta $(MAKE) --no-print-directory sta STA_PENDING=signoff/pending
 	git diff --exit-code -- $(STA_REPORTS)
 	test -z "$$(git status --porcelain -- $(STA_REPORTS))"

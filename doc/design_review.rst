@@ -16,7 +16,7 @@ strecov characterises the recovery, removal and minimum pulse width of sky130_fd
      - ``alter delvto`` overwrote the delvto that the kit sets on each instance instead of adding to it. The ss, -55 C shifts (+62.2 mV on a 0.42/0.15 nfet_01v8, -100.6 mV on pfet_01v8_hvt) and the tt geometry term of pfet_01v8_hvt (-10 to -14 mV) were lost, and a nominal job after a sample on the same worker kept the sample's shifts.
      - high
      - The nominal delvto of each instance and the special_nfet model values are read after the load. Each job, nominal ones included, writes nominal plus shift for all devices, with the whole vector in the cache key and the scale taken as the model at random term one less the model at zero.
-     - ``tests/test_bench.py::test_nominal_after_shift_equals_fresh_load`` runs nominal, shifted and nominal jobs on one worker and compares them with a fresh load. The zero-shift test at ss_n55C_1v60 is not built yet because that corner comes in a later issue.
+     - ``tests/test_bench.py::test_nominal_after_shift_equals_fresh_load`` runs nominal, shifted and nominal jobs on one worker and compares them with a fresh load, and ``tests/test_mismatch.py`` does the same with the special_nfet_01v8 model shifts of a read-back sample. ``tests/test_mismatch.py::test_zero_shift_at_ss_n55_keeps_the_kit_thresholds`` checks that a zero shift at ss_n55C_1v60 leaves every delvto as loaded (+62.2 mV on a 0.42/0.15 nfet_01v8), and ``tests/test_mismatch_scale.py`` compares the scale with a hand calculation.
    * - R2
      - With RESET_B released 5 ns before the closing edge, dlrtn_1 is transparent and Q rises 4.9 ns ahead of the edge, so there is no clock-to-Q pushout reference and no bracket is found. A high GATE_N pulse cannot fail, and a rising_edge delay arc never moves Q.
      - high
@@ -36,7 +36,7 @@ strecov characterises the recovery, removal and minimum pulse width of sky130_fd
      - The kit draws its AGAUSS values when the deck is parsed, which made 200 reference samples cost 200 model loads (about 24 core-minutes). Two independent 200-sample sigmas also differ by 0.071 sigma of noise, and at a sigma of 10 to 20 ps that leaves the 1 ps bound to chance.
      - high
      - Eight reference decks of 25 copies each are bisected in lockstep, and the explicit run reuses the values each copy drew. The scale of each device is compared with the drawn spread, and the unpaired run is reported with its standard error.
-     - Not built yet, since mismatch is a later issue.
+     - ``strecov mismatch`` (``make mismatch``) runs the 8 decks and the 200 paired samples and writes reports/mismatch.md. CI runs the deck of seed 1 with its 25 paired samples (``make mismatch-ci``) and checks the committed report's gates. ``tests/test_mismatch_scale.py`` compares the nfet_01v8 and pfet_01v8_hvt scales of 0.42/0.15 um with a hand calculation.
    * - R6
      - At the fastest slew pair sigma is about 2 ps, and a 5% check on 30 samples passes a surface with all its sensitivities halved. With 36 parameters on dfrtp_1 and 64 Sobol dimensions, Latin hypercube sampling was never reached.
      - high
@@ -181,7 +181,7 @@ strecov characterises the recovery, removal and minimum pulse width of sky130_fd
      - A wrong device scale cancels in the paired mismatch check. A shift read back, divided by a scale and multiplied by it again agrees whatever the scale, so a missed geometry factor (55.4 mV against 13.4 mV on a 0.42/0.15 um nfet_01v8) would pass.
      - medium
      - The scale is gated on its own. The read-back shifts of each device type divided by the project's scale must have a standard deviation within 15% of one, and one device's scale is compared with a hand calculation from the kit's constants.
-     - Not built yet. The mismatch part comes with a later issue, with the scale gate and its unit test.
+     - The scale gate of reports/mismatch.md and of ``make mismatch-ci``, ``tests/test_mismatch.py`` (the gate just inside and past 15% on either side) and ``tests/test_mismatch_scale.py`` (the 0.42/0.15 um nfet_01v8 scale against the kit's constants, tight enough to catch the geometry factor left out or applied twice).
    * - X1
      - The guard-band point was the point of largest pilot sigma, but the bound follows the nominal value, which crosses zero in the grid (dfrtp_1 pushout recovery at tt, RESET_B 1.5 ns: 0.183, 0.001 and -0.128 ns, bounds 9.2, 2.0 and 6.4 ps). A surface with every sensitivity halved (worst error about 1.25 sigma over 100 samples) then passes wherever sigma is small against the bound. Judged unpaired, two correct 100-sample estimates differ by more than 10% in sigma one time in six, and on 10 samples most of the time.
      - high
@@ -201,7 +201,7 @@ strecov characterises the recovery, removal and minimum pulse width of sky130_fd
      - The paired mismatch check allows each sample 1.0 ps from its reference copy at (0.5, 0.5) ns under pushout, where the delay excess builds up over about 300 ps, so a 0.3 ps change in a measured delay moves the crossing by 3 ps or more, and a copy in a 25-copy deck steps at every copy's edges.
      - medium
      - One sample is run alone and as a deck copy with the same maximum time step before the tolerance is relied on. Where the difference exceeds it, the per-sample check is listed with its figure and not widened, and the sigmas within 1 ps remain the gate.
-     - Not built yet. The mismatch issue reports the single-against-copy difference of its run. The crossing study shows the same effect on the nominal cell: failing trials between lattice points up to 1.5 ps above the boundary (reports/search.md).
+     - Every pair of reports/mismatch.md is a sample run alone against the same draw as a deck copy at the same maximum time step. The worst difference of the 200 pairs is one lattice step, 0.5 ps, within the 1.0 ps tolerance, so the per-sample check stands as a gate. The crossing study shows the same effect on the nominal cell: failing trials between lattice points up to 1.5 ps above the boundary (reports/search.md).
    * - X5
      - CI reran surface samples at tt only, and the ss check ran only in ``make guardband``, so a miss at -55 C (15 ps at (5, 5) ns against 12.8 ps, say) would reach neither CI nor the list, and the -55 C margin would ship with CI green.
      - medium

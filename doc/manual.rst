@@ -250,9 +250,46 @@ ngspice runs as libngspice through ctypes (strecov/ngspice.py), single-threaded.
 
 Before a characterisation is trusted, ``strecov netlist-check`` compares the netlist the characteriser reads with the kit's plain SPICE device by device (kind, gate net, channel nets and length, widths summed over fingers). The two agree for all six cells, since the kit's SPICE carries the layout's net names.
 
-After the load the nominal ``delvto`` of every transistor is read, and every run writes nominal plus shift for every transistor, nominal runs included, so that no shift can leak from one run into the next. Transistors are named by kind, gate net and channel nets with a finger index, because Magic renumbers devices.
+After the load the nominal ``delvto`` of every transistor is read, with the model parameters that the kit's mismatch varies in the per-instance model card of a special_nfet_01v8 (vth0, toxe and voff, set with ``altermod``). Every run writes nominal plus shift for each of them, nominal runs included, so that no shift can leak from one run into the next. A model parameter enters the cache key only where it leaves nominal, so the keys of runs made before these parameters were varied still hold. Transistors are named by kind, gate net and channel nets with a finger index, because Magic renumbers devices. ``print`` reads parameters at 15 digits (``set numdgt=15``).
 
 Every run's measured numbers are cached in build/cache (or the folder that the environment variable STRECOV_CACHE names) under the sha256 of the deck text, the run's alter and tran commands, the ngspice version and the contents of the model files of the corner. An entry is written beside its place and renamed into it.
+
+Mismatch
+--------
+
+Mismatch is applied as explicit per-transistor shifts on the loaded bench, so that every measurement of a sample shares one deck and one load of the models. The kit's own mismatch models draw their AGAUSS values when a deck is parsed, which gives neither a steerable sample nor a cheap one, so they serve as the reference. ``strecov mismatch`` (strecov/variation/compare.py) compares the two on dfrtp_1's pushout recovery of RESET_B at the middle of the kit's grid, CLK and RESET_B at 0.5 ns, tt_025C_1v80, on the extracted netlist, and writes reports/mismatch.md.
+
+The sigmas are read at run time from the sky130_fd_pr mismatch definitions ($PDK_ROOT/sky130A/libs.ref/sky130_fd_pr/spice/sky130_fd_pr__TYPE__mismatch.corner.spice) of every device type in the cell, vth0_slope and lint_slope of each. A missing file, a missing parameter or a value that does not parse is an error. The six cells use nfet_01v8, pfet_01v8_hvt and special_nfet_01v8 only. The kit gives lint_slope = 0 for all three, so every sample's length shift is zero. A nonzero one is refused by the bench, because ngspice looks for a new model bin when ``alter`` changes ``l`` on a kit device and finds none (project:unbuilt:length-shift).
+
+The shift of each varied quantity for a unit draw, its scale, is taken from the kit's model text itself (strecov/variation/mismatch.py). The device's subcircuit is copied with each ``AGAUSS(0,1.0,1)`` replaced by a parameter, every device of the cell is instanced twice under the copy with the parameter at zero and at one, and the difference of the two values is the scale. The value at zero must equal the unmodified model on the cell bench of the plain section, or the run fails. The quantities are those whose assignment carries a draw: delvto on nfet_01v8 and pfet_01v8_hvt, and vth0, toxe and voff of the special_nfet_01v8 model card. The combined nfet_01v8 model multiplies its draw by a geometry factor of l and w, 4.147 on a 0.42/0.15 um device (55.4 mV a unit draw against 13.4 mV for the Pelgrom term alone), while pfet_01v8_hvt and special_nfet_01v8 add theirs unscaled.
+
+The reference is ngspice's own mismatch run with the kit's tt_mm section: 8 decks with seeds 1 to 8 (ngspice ``setseed``, since ``set rndseed`` does not repeat a draw), 25 copies of the cell in each from the template decks/copies.sp, every copy with its own sources and load. The copies of a deck are bisected in lockstep (strecov/variation/reference.py): each copy's search runs in a thread of its own, and one transient runs the next trial of every unfinished copy. Each copy's drawn delvto and model values are read back, less the nominal values of the explicit bench, and applied as the explicit shifts of its paired sample. Both runs use the same search, the pushout reference run and then the bisection on the 0.5 ps lattice, and the explicit samples are simulated afresh, never read from the cache.
+
+Three gates are accuracy gates, never pending rows. Every paired sample must lie within the bisection's resolution plus 0.5 ps (1.0 ps) of its copy, which catches an alter that misses a device or a bench that differs from the reference. The sigmas of the paired explicit samples and of the reference must agree within 1 ps. Because a wrong scale cancels in the pairs, the read-back shifts of each device type and quantity divided by the project's scale must have a standard deviation within 15% of one. A copy in a deck of 25 takes time steps at every other copy's edges, so the pairs show the difference between a sample run alone and as a copy at the same maximum time step. In the run below it is 0.5 ps at most, one lattice step.
+
+An unpaired explicit run of 200 samples with its own seed (numpy's default generator, seed 1001, each quantity a unit normal times its scale) is reported beside the reference with the standard error of the difference of the two sigmas. Two independent 200-sample sigmas differ by about 0.071 sigma of noise, more than 1 ps at these sigmas, so this run is a figure and not a gate. The same 200 draws with the scales of the ss_mm models give the first sigma at ss_n55C_1v60, at the middle point of its own grid (2.5 ns on both pins), with no acceptance bound yet.
+
+.. list-table:: ``make mismatch``, run of commit RUNCOMMIT with 7 workers (reports/mismatch.md)
+   :header-rows: 1
+
+   * - figure
+     - value
+   * - nominal recovery at (0.5, 0.5) ns
+     - NOMINAL
+   * - sigma of the reference and of the paired explicit samples, 200 each
+     - SIGMAS
+   * - worst paired sample
+     - WORST
+   * - scale gate, read-back shifts over the scale
+     - SCALEGATE
+   * - unpaired explicit run, 200 samples
+     - UNPAIRED
+   * - ss_n55C_1v60, (2.5, 2.5) ns, 200 unpaired samples
+     - USERS
+   * - cost a sample
+     - COST
+
+CI runs the paired comparison on the deck of seed 1 with its 25 explicit samples and the scale gate on that deck's draws (``make mismatch-ci``), and fails on any gate that the committed reports/mismatch.md records as missed. The unpaired runs belong to the main job.
 
 Liberty
 -------

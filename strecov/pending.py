@@ -7,7 +7,8 @@ PATH = ROOT / "signoff/pending"
 
 # accuracy gates are never waived: a missed one fails CI instead of standing here
 ACCURACY_KEYS = ("*:goals:kit_median_error_*", "*:goals", "*:reference", "*:reference:*", "*:reference/*",
-                 "*:arcs", "*:arcs:*", "project:gate:*", "project:accuracy:*")
+                 "*:arcs", "*:arcs:*", "project:gate:*", "project:accuracy:*", "project:mismatch",
+                 "project:mismatch:*")
 
 
 class PendingError(RuntimeError):

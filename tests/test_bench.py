@@ -69,7 +69,13 @@ def test_cache_key_follows_shifts_and_deck(extracted):
     plain = key(bench.deck, plan(bench, run), "45", bench.section)
     moved = key(bench.deck, plan(bench, replace(run, shifts=((device, 0.01),))), "45", bench.section)
     other = key(bench.deck.replace("reltol", "reltol "), plan(bench, run), "45", bench.section)
-    assert len({plain, moved, other}) == 3
+    special = next(device.name for device in bench.circuit.devices if device.kind == "special_nfet_01v8")
+    modelled = key(bench.deck, plan(bench, replace(run, model_shifts=((special, "voff", 0.01),))), "45",
+                   bench.section)
+    unmoved = key(bench.deck, plan(bench, replace(run, model_shifts=((special, "voff", 0.0),))), "45",
+                  bench.section)
+    assert len({plain, moved, other, modelled}) == 4
+    assert unmoved == plain
 
 
 def test_bad_run_fails_and_keeps_the_cache(extracted, tmp_path):
@@ -82,6 +88,12 @@ def test_bad_run_fails_and_keeps_the_cache(extracted, tmp_path):
         plan(bench, replace(run, waveforms=late))
     with pytest.raises(BenchError, match="shifts name devices"):
         plan(bench, replace(run, shifts=(("nfet_01v8:nonet:a:b:0", 0.01),)))
+    special = next(device.name for device in bench.circuit.devices if device.kind == "special_nfet_01v8")
+    with pytest.raises(BenchError, match="model shifts name"):
+        plan(bench, replace(run, model_shifts=((special, "u0", 0.01),)))
+    with pytest.raises(BenchError, match="a length shift cannot be applied"):
+        plan(bench, replace(run, length_shifts=((special, 1e-9),)))
+    assert plan(bench, replace(run, length_shifts=((special, 0.0),))) == plan(bench, run)
     with pytest.raises(BenchError, match="must drive exactly"):
         plan(bench, replace(run, waveforms=run.waveforms[:1]))
     assert cache.get("ab" * 32) == {"outputs": {}}

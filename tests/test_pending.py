@@ -97,6 +97,7 @@ def test_comments_and_blank_lines_are_skipped(tmp_path):
     "strecov_extracted:arcs",
     "project:gate:kit",
     "project:accuracy:recovery",
+    "project:mismatch:sigma",
 ])
 def test_accuracy_row_fails(tmp_path, capsys, key):
     path = write(tmp_path, f"project:cell:x  not built\n{key}  missed by a little\n")
@@ -105,7 +106,7 @@ def test_accuracy_row_fails(tmp_path, capsys, key):
     assert key in capsys.readouterr().err
 
 
-@pytest.mark.parametrize("key", ["project:unbuilt:arcs-doc", "project:reference-grids:x",
+@pytest.mark.parametrize("key", ["project:unbuilt:arcs-doc", "project:reference-grids:x", "project:unbuilt:mismatch",
                                  "strecov:goalsetter"])
 def test_near_accuracy_key_passes(tmp_path, key):
     path = write(tmp_path, f"{key}  not built\n")

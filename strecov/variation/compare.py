@@ -58,7 +58,7 @@ def nominal_task(point, folder):
     worker = Worker(folder, NoCache())
     worker.load(point.bench)
     result = point_module.search(point, lambda run: worker.run(point.bench, run))
-    return {"delvto": worker.nominal, "models": worker.models, "value": result.value, "runs": result.runs}
+    return {"delvto": worker.nominal, "models": worker.models, "value": result.value, "runs": result.runs + 1}
 
 
 def reference_task(point, section, seed, count, folder):
@@ -69,7 +69,8 @@ def reference_task(point, section, seed, count, folder):
     draws, bins = reference_module.read_draws(runner.spice, copies)
     found = reference_module.lockstep([lambda simulate: point_module.search(point, simulate)] * count,
                                       runner.round)
-    results = [str(result) if isinstance(result, Exception) else (result.value, result.runs) for result in found]
+    # a copy's runs count its reference run
+    results = [str(result) if isinstance(result, Exception) else (result.value, result.runs + 1) for result in found]
     return {"draws": draws, "bins": bins, "results": results, "rounds": runner.runs,
             "seconds": time.process_time() - start}
 
@@ -86,7 +87,7 @@ def explicit_task(point, samples, folder):
         try:
             result = point_module.search(point, point_module.with_shifts(simulate, sample.shifts,
                                                                          sample.model_shifts))
-            results.append((result.value, result.runs))
+            results.append((result.value, result.runs + 1))
         except Exception as error:
             results.append(str(error))
     return {"results": results, "seconds": time.process_time() - start, "runs": worker.simulated}
@@ -307,7 +308,7 @@ class Outcome:
             index, difference = worst_pair(references, explicit)
             rows.append(("every paired sample within the bisection's resolution plus 0.5 ps of its copy",
                          f"worst {abs(difference) * 1e12:.2f} ps (sample {index + 1})",
-                         f"{PAIR_BOUND * 1e12:.1f} ps", abs(difference) <= PAIR_BOUND + 1e-15))
+                         f"{PAIR_BOUND * 1e12:.1f} ps", abs(difference) <= PAIR_BOUND * (1 + 1e-9)))
             gap = sigma(explicit) - sigma(references)
             rows.append((f"sigma of the {len(explicit)} paired explicit samples against the reference",
                          f"{gap * 1e12:+.3f} ps", f"{SIGMA_BOUND * 1e12:.1f} ps", abs(gap) <= SIGMA_BOUND))

@@ -88,6 +88,16 @@ def _summary(values):
     return float(np.mean(values)), compare.sigma(values)
 
 
+def _spread(runs):
+    rows = []
+    for label, values in runs:
+        low, middle, high = np.percentile(values, [0, 50, 100])
+        rows.append((label, len(values), _ns(float(np.mean(values))), _ps(compare.sigma(values)), _ns(low),
+                     _ns(middle), _ns(high)))
+    return _table(("run", "samples", "mean (ns)", "sigma (ps)", "least (ns)", "median (ns)", "greatest (ns)"),
+                  rows)
+
+
 def _decks(seeds):
     if len(seeds) == 1:
         return f"one deck with seed {seeds[0]}"
@@ -128,14 +138,12 @@ def render(outcome, command):
                          for gate, figure, bound, passed in outcome.gates()]))
 
     lines += ["", "## Paired samples", ""]
+    reference_sigma = None
     try:
-        reference_mean, reference_sigma = _summary(references)
-        explicit_mean, explicit_sigma = _summary(explicit)
-        lines.append(_table(("run", "samples", "mean (ns)", "sigma (ps)"), [
-            ("reference (kit's draws)", len(references), _ns(reference_mean), _ps(reference_sigma)),
-            ("explicit (read-back shifts)", len(explicit), _ns(explicit_mean), _ps(explicit_sigma))]))
+        reference_sigma = compare.sigma(references)
+        lines.append(_spread([("reference, the kit's draws", references),
+                              ("explicit, the read-back shifts", explicit)]))
     except (compare.CompareError, TypeError) as error:
-        reference_sigma = None
         lines.append(f"No sigma: {error}")
     rows = []
     for index, (theirs, ours) in enumerate(zip(references, explicit)):
@@ -151,6 +159,7 @@ def render(outcome, command):
         lines += ["", "## Unpaired explicit run", ""]
         values = outcome.values(outcome.unpaired[0])
         mean, spread = _summary(values)
+        lines += [_spread([("unpaired explicit", values)]), ""]
         text = (f"{len(values)} samples drawn with numpy's default generator, seed {outcome.unpaired_seed}, "
                 f"each quantity a unit normal times its scale: mean {_ns(mean)} ns, sigma {_ps(spread)} ps.")
         if reference_sigma is not None:
@@ -166,11 +175,15 @@ def render(outcome, command):
         lines += ["", f"## {outcome.users_point.corner}", ""]
         values = outcome.values(outcome.users[0])
         mean, spread = _summary(values)
+        lines += [_spread([("unpaired explicit", values)]), ""]
         lines.append(f"{outcome.users_point.describe()}, the middle point of its own grid. Nominal "
                      f"{_ns(outcome.users_nominal['value'])} ns; {len(values)} unpaired explicit samples, seed "
                      f"{outcome.unpaired_seed}, scales of the {compare.mismatch_section(outcome.users_point.corner)} "
                      f"models: mean {_ns(mean)} ns, sigma {_ps(spread)} ps. No acceptance bound is set at this "
-                     f"corner yet. The kit ships no models for -55 C, so they are extrapolated here.")
+                     f"corner yet. The kit ships no models for -55 C, so they are extrapolated here. A threshold shift "
+                     f"moves a gate's switching time by the shift over the slope of its input edge, and the edges "
+                     f"here are {outcome.users_point.constrained_slew / outcome.point.constrained_slew:g} times "
+                     f"slower than at {outcome.corner}.")
 
     lines += ["", "## Cost", ""]
     rows = []
@@ -179,7 +192,7 @@ def render(outcome, command):
     rounds = [deck["rounds"] for deck in outcome.decks]
     reference_seconds = sum(deck["seconds"] for deck in outcome.decks)
     rows.append(("reference decks", len(references), f"{np.mean(copy_runs):.1f} trials a copy, "
-                 f"{np.mean(rounds):.1f} transients a deck", f"{reference_seconds / 60:.1f}",
+                 f"{np.mean(rounds):.1f} transients of {compare.COPIES} copies a deck", f"{reference_seconds / 60:.1f}",
                  f"{reference_seconds / len(references):.2f}"))
     for label, gathered in (("paired explicit samples", outcome.explicit),
                             ("unpaired explicit samples", outcome.unpaired),
@@ -191,7 +204,9 @@ def render(outcome, command):
                          f"{gathered[1] / 60:.1f}", f"{gathered[1] / len(gathered[0]):.2f}"))
     lines.append(_table(("run", "samples", "simulations", "core-minutes", "core-seconds a sample"), rows))
     lines.append("")
-    lines.append("Core time is each task's process time, model loads included.")
+    lines.append("Core time is each task's process time, model loads included. A sample's runs and a copy's "
+                 "trials count its pushout reference run. The explicit runs are simulated afresh, never read "
+                 "from the cache.")
     return "\n".join(lines) + "\n"
 
 

@@ -2,7 +2,7 @@
 
 strecov characterises the recovery, removal and minimum pulse width constraints of sky130_fd_sc_hd flip-flops and latches with asynchronous set or reset, their delay and slew tables, and at tt_025C_1v80 also their setup and hold and the non-sequential checks, so that the library times whole designs. Every table value comes from this project's own ngspice runs on the Magic extraction of the kit's layout, with the kit's device models, and is written as Liberty that OpenSTA and Yosys read. The kit's shipped Liberty is read for its header conventions and index values and, at the corners it ships, as the reference the tables are compared with.
 
-Built so far: the six cells (dfrtp_1, dfrtp_4, dfstp_2, dfbbn_2, sdfrtn_1 and dlrtn_1) with their constraint, delay and slew tables at tt_025C_1v80, on the extracted netlist (the written library) and on the kit's plain SPICE (the acceptance run, constraints only), at the shipped neighbours of the added corners, ss_n40C_1v60 and ff_100C_1v95, and at the added corners ss_n55C_1v60 and ff_125C_1v95, which the kit does not ship. At a shipped corner a table is written where it meets the kit comparison. At an added corner a constraint class is written where it meets the kit at tt_025C_1v80 and passes the unseen-pair gate at the neighbour and at the added corner, and the delay and slew tables where they meet the kit at tt_025C_1v80 and pass signoff's arcs check there. Setup, hold and the non-sequential checks are measured at tt_025C_1v80 only and miss the kit comparison there. Whatever is left out of lib/ stands, with its measured figure, in signoff/pending, as does everything not built yet.
+Built so far: the six cells (dfrtp_1, dfrtp_4, dfstp_2, dfbbn_2, sdfrtn_1 and dlrtn_1) with their constraint, delay and slew tables at tt_025C_1v80, on the extracted netlist (the written library) and on the kit's plain SPICE (the acceptance run, constraints only), at the shipped neighbours of the added corners, ss_n40C_1v60 and ff_100C_1v95, and at the added corners ss_n55C_1v60 and ff_125C_1v95, which the kit does not ship. At a shipped corner a table is written where it meets the kit comparison. At an added corner a constraint class is written where it meets the kit at tt_025C_1v80 and passes the unseen-pair gate at the neighbour and at the added corner, and the delay and slew tables where they meet the kit at tt_025C_1v80 and pass signoff's arcs check there. Setup, hold and the non-sequential checks are measured at tt_025C_1v80 only and miss the kit comparison there. Mismatch is applied as explicit per-transistor threshold and model shifts on the loaded bench, with sigmas read from the sky130_fd_pr mismatch definitions, and dfrtp_1's recovery under 200 such samples is compared, sample by sample, with ngspice's own mismatch run of the kit's models (reports/mismatch.md). Whatever is left out of lib/ stands, with its measured figure, in signoff/pending, as does everything not built yet.
 
 ## Set-up
 
@@ -10,8 +10,8 @@ Two commands do everything on a fresh machine:
 
 | command | what it does |
 |---|---|
-| `make lib` | the main job: extracts the netlists, characterises every corner, writes lib/, runs signoff and the gates and writes reports/ |
-| `make test` | what CI runs: unit and ngspice tests, a fresh characterisation of the sample, signoff on every configuration, the kit gate, the plain acceptance run with its wiring study, the STA of tests/cases/reset_sync and the list of unmet figures |
+| `make lib` | the main job: extracts the netlists, characterises every corner, writes lib/, runs signoff and the gates, the mismatch comparison and writes reports/ |
+| `make test` | what CI runs: unit and ngspice tests, a fresh characterisation of the sample, signoff on every configuration, the kit gate, the plain acceptance run with its wiring study, the paired mismatch check on one reference deck, the STA of tests/cases/reset_sync and the list of unmet figures |
 
 Both create a virtual environment in .venv and install the package with its dependencies (numpy, scipy, pandas, liberty-parser, matplotlib, pytest) from PyPI.
 
@@ -55,6 +55,7 @@ signoff is the sign-off of this project and must be installed for both commands.
 | `python -m strecov.trend` | removal of three points bisected directly at ff and 1.95 V from -40 C to 140 C, judged for scatter against temperature, written to reports/trend_ff_1v95.md |
 | `python -m strecov.histograms --corner C` | error histograms per arc class against the kit |
 | `python -m strecov.delaycompare CELL... --corner C` | one line per cell: asynchronous-to-Q and clock-to-Q delays at the smallest slew and load of the kit's tables, ours at the slowest side state against the kit's, and the change of clock-to-Q over the kit's slew axis |
+| `strecov mismatch CELL --corner C --samples N --seed S` | explicit mismatch shifts against ngspice's own draws at the middle of the kit's recovery grid: N paired samples from decks of 25 copies with seeds S onwards, an unpaired run (`--unpaired 200 --unpaired-seed 1001`) and its sigma at ss_n55C_1v60, written to reports/mismatch.md; `make mismatch` runs the main job's 200 samples |
 | `make sta` | Yosys maps tests/cases/reset_sync onto the written library of every corner (build/lib/CORNER, or the folders of `STA_LIBRARIES`) and sta/reset_sync.tcl times it; fails on any warning, unconstrained endpoint, violated or missing check and on any flop or latch without its recovery, removal, setup or hold group, and writes reports/sta_reset_sync_CORNER.md |
 | `make bench` | one recovery bisection through the loaded bench and through a fresh ngspice per run |
 
@@ -63,7 +64,7 @@ signoff is the sign-off of this project and must be installed for both commands.
 | path | content |
 |---|---|
 | strecov/ | the package: cell table, kit reader, ngspice layer, benches, bisection, writer, reports |
-| decks/ | SPICE deck templates, one per arc family |
+| decks/ | SPICE deck templates, one per arc family, and the copies deck of the mismatch reference |
 | sta/ | the OpenSTA Tcl script that times tests/cases/reset_sync and its driver |
 | reports/data/CORNER/CELL.csv | every measured point under both criteria, extracted netlist |
 | reports/data/plain/CORNER/CELL.csv | the same for the kit's plain netlist |
@@ -75,6 +76,7 @@ signoff is the sign-off of this project and must be installed for both commands.
 | reports/unseen_CORNER.md, reports/unseen_CORNER.csv, reports/grids_CORNER.md | the unseen-pair gate (its table is what CI's subset reads to pick the worst pulse interval) and the midpoint scan |
 | reports/histograms/CORNER.png | error histograms per arc class, extracted and plain |
 | reports/sta_reset_sync_CORNER.md | the STA of tests/cases/reset_sync with the written library of a corner and the constraint groups of its flops and latches, generated by `make sta` |
+| reports/mismatch.md | the mismatch sigmas, scales, gates and every paired sample, generated by `strecov mismatch` in `make mismatch` |
 | signoff/ | configurations, locked limits and the list of unmet figures (pending) |
 | doc/ | the reference manual and the design review table |
 
