@@ -269,25 +269,25 @@ Three gates are accuracy gates, never pending rows. Every paired sample must lie
 
 An unpaired explicit run of 200 samples with its own seed (numpy's default generator, seed 1001, each quantity a unit normal times its scale) is reported beside the reference with the standard error of the difference of the two sigmas. Two independent 200-sample sigmas differ by about 0.071 sigma of noise, more than 1 ps at these sigmas, so this run is a figure and not a gate. The same 200 draws with the scales of the ss_mm models give the first sigma at ss_n55C_1v60, at the middle point of its own grid (2.5 ns on both pins), with no acceptance bound yet.
 
-.. list-table:: ``make mismatch``, run of commit RUNCOMMIT with 7 workers (reports/mismatch.md)
+.. list-table:: ``make mismatch``, run of commit 3f82db5 with 7 workers (reports/mismatch.md)
    :header-rows: 1
 
    * - figure
      - value
    * - nominal recovery at (0.5, 0.5) ns
-     - NOMINAL
+     - -0.2510 ns (19 runs, the reference run included)
    * - sigma of the reference and of the paired explicit samples, 200 each
-     - SIGMAS
+     - 46.07 ps and 46.03 ps, a difference of -0.039 ps against the bound of 1 ps (means -0.2526 ns)
    * - worst paired sample
-     - WORST
+     - 0.50 ps (167 pairs agree exactly, 32 lie one lattice step later and one a step earlier)
    * - scale gate, read-back shifts over the scale
-     - SCALEGATE
+     - nfet_01v8 delvto 1.007 (2000 draws), pfet_01v8_hvt delvto 1.018 (2800), special_nfet_01v8 vth0 1.005, voff 0.997 and toxe 0.942 (800 each), against 1 +- 0.15
    * - unpaired explicit run, 200 samples
-     - UNPAIRED
+     - sigma 40.91 ps, 5.15 ps below the reference with a standard error of the difference of 3.09 ps (-1.67 standard errors)
    * - ss_n55C_1v60, (2.5, 2.5) ns, 200 unpaired samples
-     - USERS
+     - nominal -0.4350 ns, sigma 226.40 ps (least -0.9835 ns, greatest 0.2770 ns), the edges five times slower than at tt_025C_1v80
    * - cost a sample
-     - COST
+     - the reference 20.5 trials a copy in 22 transients of 25 copies a deck, 9.8 core-minutes for the 200 copies (2.95 core-seconds a sample); the paired explicit run 20.5 runs a sample, 3.0 core-minutes (0.91 core-seconds a sample); 5.8 minutes of wall time in all on 7 workers, the 200 samples at ss_n55C_1v60 (9.4 core-minutes) included
 
 CI runs the paired comparison on the deck of seed 1 with its 25 explicit samples and the scale gate on that deck's draws (``make mismatch-ci``), and fails on any gate that the committed reports/mismatch.md records as missed. The unpaired runs belong to the main job.
 

@@ -2,7 +2,6 @@ import argparse
 import math
 import multiprocessing
 import os
-import re
 import sys
 import time
 from concurrent.futures import ProcessPoolExecutor, as_completed

@@ -1,6 +1,6 @@
 import queue
 import threading
-from dataclasses import dataclass, replace
+from dataclasses import dataclass
 from functools import cached_property
 from string import Template
 
