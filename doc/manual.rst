@@ -458,6 +458,8 @@ Continuous integration
    * - total
      - 17.6
 
+The mismatch step (``make mismatch-ci``: the netlists extracted again, the reference deck of seed 1 with 25 copies, the nominal run, the scales and the 25 paired samples, then the gates of the committed reports/mismatch.md) came after that run. Alone on two cores (``taskset -c 0,1``) with the code of commit 4095f85 it took 1.8 minutes, 2.1 core-minutes of user time, which brings the total to about 19.4 minutes or 39 core-minutes.
+
 signoff's own cost in that run, on two cores: the logic check took 72 s and the arcs check 74 s over the 26 cells and corners of signoff/strecov.toml, about 5.6 s of wall time or 11 core-seconds a cell and corner, the faults 108 s and the reference check 9 s, and signoff/strecov_extracted.toml 10 s. The 13 shipped corners not yet characterised would add about 78 cells and corners, some 15 core-minutes at that rate.
 
 The previous table, of the run of commit e037244 with delay tables at tt_025C_1v80 only, gave 18.3 minutes on two cores (install 0.5, pytest 2.1, sample 10.2, netlist check 0.1, signoff 2.2, kit gate 0.1, plain acceptance 1.4, unseen pairs 1.7 and STA 0.0 minutes). This change leaves the sample as it was, so the sample's shorter time in the later run is no saving of it. The same steps took 32.1 minutes in the run of commit 8fdc4bc, before the guard, on two cores of the machine of that time (install 1.0, pytest 5.0, sample 15.9, netlist check 0.1, signoff 4.0, kit gate 0.2, plain acceptance 2.1 and unseen pairs 3.8 minutes). That run was made in an earlier session, on a machine not known to be this one, so the difference is not the guard's cost. The runs a point under "Measurement" give that cost instead: 25% to 38% more runs a point and criterion at tt_025C_1v80.
