@@ -29,6 +29,10 @@ class BenchError(RuntimeError):
     pass
 
 
+def supplies(vdd):
+    return "\n".join(f"v{port} {port} 0 {vdd if level == 'vdd' else 0}" for port, level in SUPPLIES.items())
+
+
 @dataclass(frozen=True)
 class Bench:
     cell: str
@@ -54,8 +58,6 @@ class Bench:
         unknown = set(circuit.ports) - set(cell.inputs) - set(cell.outputs) - set(SUPPLIES)
         if unknown:
             raise BenchError(f"{self.cell} has ports the cell table does not know: {sorted(unknown)}")
-        supplies = "\n".join(
-            f"v{port} {port} 0 {self.vdd if level == 'vdd' else 0}" for port, level in SUPPLIES.items())
         sources = "\n".join(f"v{pin} {pin} 0 pwl(0 0 1 0)" for pin in cell.inputs)
         loads = "\n".join(f"c{pin} {pin} 0 0.5f" for pin in cell.outputs)
         saves = " ".join(f"v({pin})" for pin in cell.outputs)
@@ -64,7 +66,7 @@ class Bench:
         return template.substitute(
             cell=self.cell, corner=self.corner, netlist=self.netlist,
             models=cache_module.models_file(), section=self.section,
-            temperature=f"{self.temperature:g}", options=OPTIONS, supplies=supplies,
+            temperature=f"{self.temperature:g}", options=OPTIONS, supplies=supplies(self.vdd),
             sources=sources, loads=loads,
             instance=f"{INSTANCE} {' '.join(circuit.ports)} {self.cell}",
             subckt=circuit.text.strip(), saves=saves)
@@ -217,6 +219,25 @@ def _stuck_at(error, stop):
     return bool(found) and abs(float(found.group(1)) - stop) <= 1e-4 * stop
 
 
+def transient(spice, step, stop, names):
+    """(stop reached, time, {name: vector}) of one tran at most step apart, its plot destroyed after"""
+    try:
+        try:
+            spice.checked(f"tran {_number(step / 2)} {_number(stop)} 0 {_number(step)}")
+        except SpiceError as error:
+            # the window after the last edge is a whole number of the largest steps, and ngspice
+            # can fail on the sliver of time its floating sum leaves before the stop; the sources
+            # hold their last value, so the run is taken half a step longer instead
+            if not _stuck_at(error, stop):
+                raise
+            spice.command("destroy all")
+            stop += step / 2
+            spice.checked(f"tran {_number(step / 2)} {_number(stop)} 0 {_number(step)}")
+        return stop, spice.vector("time"), {name: spice.vector(name) for name in names}
+    finally:
+        spice.command("destroy all")
+
+
 class Worker:
     """one libngspice instance, one run folder, the bench it has loaded"""
 
@@ -265,24 +286,8 @@ class Worker:
                 spice.checked(line)
         write_parameters(spice, bench.circuit, INSTANCE, (self.nominal, self.models),
                          dict(run.shifts), _model_shifts(bench, run))
-        tran = next(line for line in commands if line.startswith("tran"))
-        try:
-            try:
-                spice.checked(tran)
-            except SpiceError as error:
-                # the window after the last edge is a whole number of the largest steps, and ngspice
-                # can fail on the sliver of time its floating sum leaves before the stop; the sources
-                # hold their last value, so the run is taken half a step longer instead
-                if not _stuck_at(error, run.stop):
-                    raise
-                spice.command("destroy all")
-                run = replace(run, stop=run.stop + run.step / 2)
-                spice.checked(f"tran {_number(run.step / 2)} {_number(run.stop)} 0 {_number(run.step)}")
-            time = spice.vector("time")
-            vectors = {name: spice.vector(name) for name in self._saved(cell, bench)}
-        finally:
-            spice.command("destroy all")
-        record = measure(time, vectors, run, bench.vdd, cell)
+        stop, time, vectors = transient(spice, run.step, run.stop, self._saved(cell, bench))
+        record = measure(time, vectors, replace(run, stop=stop), bench.vdd, cell)
         self.simulated += 1
         self.cache.put(digest, record)
         return record
@@ -314,22 +319,25 @@ def read_value(spice, vector):
 MODEL_BINS = 64
 
 
-def _model_bin(spice, device, cell_instance, length, width):
-    """the bin of the device's per-instance model, which ngspice copies for the selected bin alone"""
+def pick_card(spice, candidates, length, width, where):
+    """the one candidate model card that ngspice holds and whose size range holds the device
+
+    ngspice copies a geometry-dependent model for each instance, and for the selected bin alone.
+    """
     found = []
-    for number in range(MODEL_BINS):
-        path = model_path(device, cell_instance, number)
+    for card in candidates:
         try:
-            limits = [read_value(spice, f"@{path}[{name}]") for name in ("lmin", "lmax", "wmin", "wmax")]
-        except SpiceError:
+            low_length, high_length, low_width, high_width = (
+                read_value(spice, f"@{card}[{name}]") for name in ("lmin", "lmax", "wmin", "wmax"))
+        except SpiceError as error:
+            if "no such device or model" not in str(error):
+                raise
             continue
-        low_length, high_length, low_width, high_width = limits
-        slack = 1e-12
+        slack = 1e-9 * length
         if low_length - slack <= length < high_length - slack and low_width - slack <= width < high_width - slack:
-            found.append(path)
+            found.append(card)
     if len(found) != 1:
-        raise BenchError(f"{len(found)} model bins of {device.model} hold {device.name} "
-                         f"({width:.4g} by {length:.4g} m)")
+        raise BenchError(f"{len(found)} model bins hold {where} ({width:.4g} by {length:.4g} m)")
     return found[0]
 
 
@@ -343,7 +351,8 @@ def read_nominal(spice, circuit, cell_instance):
         if parameters:
             length = read_value(spice, f"@{path}[l]")
             width = read_value(spice, f"@{path}[w]") / read_value(spice, f"@{path}[nf]")
-            card = _model_bin(spice, device, cell_instance, length, width)
+            candidates = [model_path(device, cell_instance, number) for number in range(MODEL_BINS)]
+            card = pick_card(spice, candidates, length, width, device.name)
             for parameter in parameters:
                 models[(device.name, parameter)] = (card, read_value(spice, f"@{card}[{parameter}]"))
     return delvto, models

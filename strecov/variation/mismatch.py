@@ -5,8 +5,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .. import cache, netlists
-from ..bench import INSTANCE
-from ..ngspice import NgSpice, SpiceError
+from ..bench import INSTANCE, pick_card, read_value
+from ..ngspice import NgSpice
 
 PREFIX = "sky130_fd_pr__"
 COPY = "strecov_drawn__"
@@ -145,40 +145,13 @@ def drawn_copy(text, device_type):
     return f"{header} {DRAW}=0\n{body}\n.ends {COPY}{device_type}"
 
 
-def _read(spice, name):
-    text = " ".join(spice.checked(f"print {name}"))
-    found = re.search(r"=\s*(\S+)\s*$", text)
-    try:
-        return float(found.group(1))
-    except (AttributeError, ValueError):
-        raise MismatchError(f"ngspice gives no number for {name}: {text.strip()}") from None
-
-
-def _model_owner(spice, prefix, models, device):
-    """the per-instance copy of the bin model ngspice picked for the device"""
-    picked = []
-    for model in models:
-        owner = f"{prefix}:{model}".lower()
-        try:
-            low, high, narrow, wide = (_read(spice, f"@{owner}[{name}]") for name in ("lmin", "lmax", "wmin", "wmax"))
-        except SpiceError as error:
-            if "no such device or model" not in str(error):
-                raise
-            continue
-        length, width = device.length * 1e-6, device.width * 1e-6
-        if low * (1 - 1e-9) <= length <= high * (1 + 1e-9) and narrow * (1 - 1e-9) <= width <= wide * (1 + 1e-9):
-            picked.append(owner)
-    if len(picked) != 1:
-        raise MismatchError(f"{prefix}: ngspice holds {len(picked)} bin models for l={device.length} w={device.width}")
-    return picked[0]
-
-
 def _values(spice, prefix, device, quantities, models):
     """{quantity: (owner, value)} of the device instanced under prefix"""
     owners = {False: f"m.{prefix}.m{device.model}".lower()}
     if any(quantities.values()):
-        owners[True] = _model_owner(spice, prefix, models, device)
-    return {quantity: (owners[model], _read(spice, f"@{owners[model]}[{quantity}]"))
+        owners[True] = pick_card(spice, [f"{prefix}:{model}".lower() for model in models], device.length * 1e-6,
+                                 device.width * 1e-6, f"{prefix} ({device.name})")
+    return {quantity: (owners[model], read_value(spice, f"@{owners[model]}[{quantity}]"))
             for quantity, model in quantities.items()}
 
 

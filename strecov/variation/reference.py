@@ -5,10 +5,10 @@ from functools import cached_property
 from string import Template
 
 from .. import cache as cache_module
-from ..bench import (DECKS, OPTIONS, SUPPLIES, BenchError, _number, _stuck_at,
-                     measure, plan, read_nominal, read_value)
+from ..bench import (DECKS, OPTIONS, SUPPLIES, BenchError, measure, plan, read_nominal, read_value, supplies,
+                     transient)
 from ..cells import cell as find_cell
-from ..ngspice import NgSpice, SpiceError
+from ..ngspice import NgSpice
 
 
 @dataclass(frozen=True)
@@ -30,8 +30,6 @@ class Copies:
         bench = self.bench
         cell = find_cell(bench.cell)
         circuit = bench.circuit
-        supplies = "\n".join(
-            f"v{port} {port} 0 {bench.vdd if level == 'vdd' else 0}" for port, level in SUPPLIES.items())
         blocks = []
         for copy in range(self.count):
             lines = [f"* copy {copy + 1}"]
@@ -44,7 +42,7 @@ class Copies:
         return Template((DECKS / "copies.sp").read_text()).substitute(
             count=self.count, cell=bench.cell, corner=bench.corner, netlist=bench.netlist,
             models=cache_module.models_file(), section=self.section,
-            temperature=f"{bench.temperature:g}", options=OPTIONS, supplies=supplies,
+            temperature=f"{bench.temperature:g}", options=OPTIONS, supplies=supplies(bench.vdd),
             copies="\n\n".join(blocks), subckt=circuit.text.strip(), saves=saves)
 
 
@@ -98,20 +96,10 @@ class CopiesRunner:
                 elif line.startswith("alter c"):
                     pin, value = line.removeprefix("alter c").split(" = ")
                     spice.checked(f"alter c{copies.node(pin, copy)} = {value}")
-        try:
-            try:
-                spice.checked(f"tran {_number(step / 2)} {_number(stop)} 0 {_number(step)}")
-            except SpiceError as error:
-                if not _stuck_at(error, stop):
-                    raise
-                spice.command("destroy all")
-                stop += step / 2
-                spice.checked(f"tran {_number(step / 2)} {_number(stop)} 0 {_number(step)}")
-            time = spice.vector("time")
-            vectors = {copy: {f"v({pin.lower()})": spice.vector(f"v({copies.node(pin, copy)})")
-                              for pin in cell.outputs} for copy in trials}
-        finally:
-            spice.command("destroy all")
+        names = {copy: {f"v({pin.lower()})": f"v({copies.node(pin, copy)})" for pin in cell.outputs}
+                 for copy in trials}
+        _, time, found = transient(spice, step, stop, [name for own in names.values() for name in own.values()])
+        vectors = {copy: {pin: found[name] for pin, name in own.items()} for copy, own in names.items()}
         self.runs += 1
         records = {}
         for copy, run in trials.items():
