@@ -102,8 +102,8 @@ def _number(value):
     return f"{value:.9g}"
 
 
-def plan(bench, run):
-    """the alter and tran commands of a run, with shifts given relative to nominal"""
+def stimulus(bench, run, node=str.lower):
+    """the alter commands of a run's sources and loads, on the nets node(pin)"""
     cell = find_cell(bench.cell)
     driven = {pin for pin, _ in run.waveforms}
     if driven != set(cell.inputs):
@@ -116,14 +116,24 @@ def plan(bench, run):
         flat = " ".join(f"{_number(time)} {_number(value)}" for time, value in points)
         # a slow ramp with the corners of a fast output edge on it can pass the limit; 7 digits still
         # place a corner within 0.01 ps at 20 ns
-        if len(f"alter @v{pin.lower()}[pwl] = [ {flat} ]") > MAX_COMMAND:
+        if len(f"alter @v{node(pin)}[pwl] = [ {flat} ]") > MAX_COMMAND:
             flat = " ".join(f"{time:.7g} {value:.7g}" for time, value in points)
-        lines.append(f"alter @v{pin.lower()}[pwl] = [ {flat} ]")
+        lines.append(f"alter @v{node(pin)}[pwl] = [ {flat} ]")
     loads = dict(run.loads)
     if set(loads) - set(cell.outputs):
         raise BenchError(f"loads name pins that are no outputs: {sorted(set(loads) - set(cell.outputs))}")
     for pin in cell.outputs:
-        lines.append(f"alter c{pin.lower()} = {_number(loads.get(pin, run.load))}")
+        lines.append(f"alter c{node(pin)} = {_number(loads.get(pin, run.load))}")
+    for line in lines:
+        if len(line) > MAX_COMMAND:
+            raise BenchError(f"an alter command of {len(line)} characters is longer than ngspice takes "
+                             f"({MAX_COMMAND}): {line[:60]}...")
+    return lines
+
+
+def plan(bench, run):
+    """the alter and tran commands of a run, with shifts given relative to nominal"""
+    lines = stimulus(bench, run)
     shifts = dict(run.shifts)
     known = {device.name for device in bench.circuit.devices}
     if set(shifts) - known:
@@ -138,10 +148,6 @@ def plan(bench, run):
     _length_shifts(bench, run)
     lines.append(f"tran {_number(run.step / 2)} {_number(run.stop)} 0 {_number(run.step)}")
     lines.append(f"watch {_number(run.watch)} windows {run.windows}" + (f" levels {run.levels}" if run.levels else ""))
-    for line in lines:
-        if line.startswith("alter") and len(line) > MAX_COMMAND:
-            raise BenchError(f"an alter command of {len(line)} characters is longer than ngspice takes "
-                             f"({MAX_COMMAND}): {line[:60]}...")
     return lines
 
 

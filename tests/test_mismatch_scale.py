@@ -82,3 +82,9 @@ def test_sigma_file_faults(tmp_path, text, words):
     with pytest.raises(MismatchError, match=words) as caught:
         read_sigmas(["nfet_01v8"], root=tmp_path)
     assert str(tmp_path) in str(caught.value)
+
+
+def test_bench_parameters_must_be_those_the_kit_draws(extracted, monkeypatch):
+    monkeypatch.setattr(mismatch, "MODEL_PARAMETERS", {"special_nfet_01v8": ("vth0", "voff")})
+    with pytest.raises(MismatchError, match="special_nfet_01v8: the kit draws"):
+        mismatch.scales(DFRTP, "tt", extracted)

@@ -5,7 +5,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .. import cache, netlists
-from ..bench import INSTANCE, pick_card, read_value
+from ..bench import INSTANCE, MODEL_PARAMETERS, pick_card, read_value
 from ..ngspice import NgSpice
 
 PREFIX = "sky130_fd_pr__"
@@ -176,6 +176,12 @@ def scales(cell, section, folder=None):
     circuit = netlists.load(cell, "extracted", folder)
     texts = {kind: definition(kind, f"{plain}_mm") for kind in device_types(circuit)}
     quantities = {kind: varied(text) for kind, text in texts.items()}
+    for kind, found in quantities.items():
+        modelled = sorted(quantity for quantity, model in found.items() if model)
+        instance = sorted(quantity for quantity, model in found.items() if not model)
+        if modelled != sorted(MODEL_PARAMETERS.get(kind, ())) or set(instance) - {"delvto"}:
+            raise MismatchError(f"{kind}: the kit draws {sorted(found)}, but the bench writes delvto and "
+                                f"{sorted(MODEL_PARAMETERS.get(kind, ())) or 'no model parameter'}")
     models = {kind: [statement.split()[1] for statement in _statements(text) if statement.lower().startswith(".model")]
               for kind, text in texts.items()}
     library = cache.models_file()

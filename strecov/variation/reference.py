@@ -5,8 +5,8 @@ from functools import cached_property
 from string import Template
 
 from .. import cache as cache_module
-from ..bench import (DECKS, OPTIONS, SUPPLIES, BenchError, measure, plan, read_nominal, read_value, supplies,
-                     transient)
+from ..bench import (DECKS, OPTIONS, SUPPLIES, BenchError, measure, read_nominal, read_value, stimulus,
+                     supplies, transient)
 from ..cells import cell as find_cell
 from ..ngspice import NgSpice
 
@@ -89,13 +89,8 @@ class CopiesRunner:
         for copy, run in trials.items():
             if run.shifts or run.model_shifts or run.length_shifts:
                 raise BenchError("a reference copy takes its mismatch from its own draw, not from shifts")
-            for line in plan(bench, run):
-                if line.startswith("alter @v"):
-                    pin = line.split("[")[0].removeprefix("alter @v")
-                    spice.checked(line.replace(f"@v{pin}[", f"@v{copies.node(pin, copy)}[", 1))
-                elif line.startswith("alter c"):
-                    pin, value = line.removeprefix("alter c").split(" = ")
-                    spice.checked(f"alter c{copies.node(pin, copy)} = {value}")
+            for line in stimulus(bench, run, lambda pin: copies.node(pin, copy)):
+                spice.checked(line)
         names = {copy: {f"v({pin.lower()})": f"v({copies.node(pin, copy)})" for pin in cell.outputs}
                  for copy in trials}
         _, time, found = transient(spice, step, stop, [name for own in names.values() for name in own.values()])
