@@ -22,7 +22,7 @@ PLAIN_DATA ?= $(DATA)
 CONFIGS := signoff/strecov.toml signoff/strecov_extracted.toml
 
 .PHONY: lib studies cell test extract characterise write signoff kit-gate admission netlist-check plain-acceptance report \
-        unseen unseen-ci grid-scan histograms conventions load-study trend crossing corners bench sample fault-lib sta \
+        unseen unseen-ci delays delays-ci grid-scan histograms conventions load-study trend crossing corners bench sample fault-lib sta \
         mismatch mismatch-ci clean
 
 $(VENV)/installed: pyproject.toml
@@ -97,6 +97,18 @@ unseen-ci: $(VENV)/installed
 	$(VENV)/bin/python -m strecov.unseen dfrtp_1 --ci --corner ss_n55C_1v60 --workers $(WORKERS) \
 	    --report build/unseen/report_ss_n55C_1v60.md --table build/unseen/report_ss_n55C_1v60.csv
 
+# direct runs in the middle of every interval of the written delay and slew tables that have more than
+# one side state, at every corner, against the state that each group's when allows; CI takes the first and
+# last interval of each axis at tt and at ss_n55C_1v60 for dfbbn_2 and dfrtp_4, with the fixed points
+delays: $(VENV)/installed
+	set -e; for corner in $(ALL_CORNERS); do \
+	    $(STEP) delays-$$corner $(VENV)/bin/python -m strecov.delaygate $(CELLS) --corner $$corner --workers $(WORKERS); \
+	done
+
+delays-ci: $(VENV)/installed
+	$(VENV)/bin/python -m strecov.delaygate $(CELLS) --corner $(CORNER) --ci --workers $(WORKERS)
+	$(VENV)/bin/python -m strecov.delaygate dfbbn_2 dfrtp_4 --corner ss_n55C_1v60 --ci --workers $(WORKERS)
+
 grid-scan: $(VENV)/installed
 	set -e; for corner in $(CORNERS) ss_n55C_1v60; do $(VENV)/bin/python -m strecov.gridscan $(CELLS) --corner $$corner; done
 
@@ -120,7 +132,7 @@ corners: $(VENV)/installed
 # the studies that chose the conventions are not part of it: their committed results are the reports' inputs
 lib: characterise write
 	set -e; for corner in $(ALL_CORNERS); do $(STRECOV) write $(CELLS) --corner $$corner --data $(DATA) --lib lib; done
-	$(MAKE) netlist-check kit-gate unseen admission signoff plain-acceptance grid-scan histograms report mismatch
+	$(MAKE) netlist-check kit-gate unseen delays admission signoff plain-acceptance grid-scan histograms report mismatch
 	$(MAKE) sta STA_PENDING=signoff/pending
 
 # dfrtp_1 recovery under mismatch at the kit's middle point: 200 explicit samples paired with ngspice's
@@ -172,6 +184,7 @@ test: $(VENV)/installed
 	$(STEP) kit-gate $(MAKE) --no-print-directory kit-gate admission
 	$(STEP) plain-acceptance $(MAKE) --no-print-directory plain-acceptance
 	$(STEP) unseen-pairs $(MAKE) --no-print-directory unseen-ci
+	$(STEP) delay-midpoints $(MAKE) --no-print-directory delays-ci
 	$(STEP) mismatch $(MAKE) --no-print-directory mismatch-ci
 	$(STEP) sta $(MAKE) --no-print-directory sta STA_PENDING=signoff/pending
 	git diff --exit-code -- $(STA_REPORTS)

@@ -293,3 +293,19 @@ def data_constraints(cell):
         for pin, other in itertools.permutations([pin.name for pin in cell.asynchronous]):
             found += [ConstraintArc(pin, other, "non_seq_setup"), ConstraintArc(pin, other, "non_seq_hold")]
     return tuple(found)
+
+
+# side states
+
+def side_levels(text):
+    """(input levels, stored IQ) of a side column such as 'CLK=0 D=1 IQ=1'"""
+    levels = {}
+    for item in text.split():
+        pin, equals, level = item.partition("=")
+        if not equals or not pin or level not in ("0", "1") or pin in levels:
+            raise CellError(f"garbled side state {text!r}")
+        levels[pin] = int(level)
+    if "IQ" not in levels:
+        raise CellError(f"side state {text!r} names no stored IQ")
+    return levels, levels.pop("IQ")
+

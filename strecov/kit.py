@@ -44,6 +44,7 @@ class KitTable:
     index_1: tuple
     index_2: tuple
     values: tuple
+    when: str = ""  # the group's condition, where it has one
 
     def holds(self, first, second=None):
         """whether (first, second) is a point of the kit's grid"""
@@ -293,13 +294,14 @@ def _timing_tables(path, cell_name, constraints):
             if bool(CONSTRAINT_TYPE.fullmatch(timing_type)) != constraints:
                 continue
             related_pin = _single(timing, "related_pin", f"{where} {timing_type}")
+            when = _single(timing, "when", f"{where} {timing_type}") if timing.get_attributes("when") else ""
             for table_group in timing.groups:
                 if table_group.group_name not in names:
                     continue
                 index_1, index_2, values = _table(table_group, f"{where} {timing_type}")
                 tables.append(KitTable(pin=pin_name, related_pin=related_pin,
                                        timing_type=timing_type, table=table_group.group_name,
-                                       index_1=index_1, index_2=index_2, values=values))
+                                       index_1=index_1, index_2=index_2, values=values, when=when))
     return tuple(tables)
 
 
@@ -364,6 +366,11 @@ def tables_in(path, cell_name):
     """constraint tables of a cell in any Liberty file, such as one this project wrote"""
     return list(_timing_tables.__wrapped__(Path(path), _full_name(cell_name), True))
 
+
+
+def delay_tables_in(path, cell_name):
+    """delay and slew tables of a cell in any Liberty file, each with its group's when"""
+    return list(_timing_tables.__wrapped__(Path(path), _full_name(cell_name), False))
 
 
 def delay_tables(corner, cell_name):

@@ -110,3 +110,13 @@ def test_an_asynchronous_edge_is_taken_with_the_other_pin_inactive_where_it_can_
     # Q rises on SET_B alone; it falls only on leaving the joint assertion, so that table keeps RESET_B low
     assert {levels["RESET_B"] for levels, _ in cells.side_states(cell, preset, True)} == {1}
     assert {levels["RESET_B"] for levels, _ in cells.side_states(cell, preset, False)} == {0}
+
+
+# side states
+
+def test_side_levels_read_the_side_column():
+    assert cells.side_levels("CLK=0 D=1 IQ=1") == ({"CLK": 0, "D": 1}, 1)
+    for garbled in ("CLK=0 D=1", "CLK=x D=1 IQ=1", "CLK D=1 IQ=0", "CLK=0 CLK=1 IQ=0", "=1 IQ=0"):
+        with pytest.raises(cells.CellError, match="side state"):
+            cells.side_levels(garbled)
+
