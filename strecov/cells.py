@@ -309,3 +309,29 @@ def side_levels(text):
         raise CellError(f"side state {text!r} names no stored IQ")
     return levels, levels.pop("IQ")
 
+
+# conditions of the delay groups
+
+def condition_pins(cell, edges):
+    """the inputs whose level tells the side states of one output edge apart, in the cell's pin order
+
+    EDGES holds, for each output edge of an arc, the input levels of its side
+    states. A pin that is fixed within every edge (the other asynchronous pin
+    of dfbbn_2, say) is implied by the edge and enters no condition.
+    """
+    varying = set()
+    for states in edges:
+        for pin in {pin for levels in states for pin in levels}:
+            if len({levels.get(pin) for levels in states}) > 1:
+                varying.add(pin)
+    return tuple(pin for pin in cell.inputs if pin in varying)
+
+
+def when(pins, levels):
+    """Liberty condition of the levels of PINS, such as '!CLK&D'"""
+    return "&".join(pin if levels[pin] else f"!{pin}" for pin in pins)
+
+
+def sdf_cond(pins, levels):
+    """the same condition as SDF writes it, such as "CLK == 1'b0 && D == 1'b1" """
+    return " && ".join(f"{pin} == 1'b{levels[pin]}" for pin in pins)

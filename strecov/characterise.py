@@ -187,7 +187,8 @@ def delay_jobs(cell, corner, common, refine=True):
             table = "cell_rise" if rises else "cell_fall"
             slews, loads = delay_index(corner, cell.name, arc.output, arc.related, table)
             if refine:
-                slews, loads = grids.delay_index(slews, loads)
+                steps = grids.DELAY_STEPS.get((cell.short, arc.output, arc.related, corner.process))
+                slews, loads = grids.delay_index(slews, loads, steps)
             for levels, state in states:
                 jobs.append(Job(kind="delay", pin=arc.output, level=1 if rises else 0,
                                 index_1=tuple(value * 1e-9 for value in slews),
@@ -379,7 +380,13 @@ def job_order(job):
 
 
 def _group(job):
-    """jobs that share one process: a bench, or one table of the timing families, which are long"""
+    """jobs that share one process: a bench, or one table of the timing families, which are long
+
+    Each side state of a delay table takes a process of its own, because
+    sdfrtn_1 has 16 states on one edge of its clear arc.
+    """
+    if job.kind == "delay":
+        return (bench_of(job), job.kind, job.pin, job.related, job.level, arc_of(job).side.replace(" ", "_"))
     if job.kind in TIMING_KINDS:
         return (bench_of(job), job.kind, job.pin, job.related, job.level)
     return (bench_of(job),)

@@ -170,12 +170,43 @@ def scan(rows, kit_index_1, kit_index_2, criterion="pushout"):
     return found
 
 
-def delay_index(slews, loads):
-    """the grid of a delay table: the kit's own (input slews by loads)
+# Delay tables whose own side states missed the bound in the middle of an
+# interval (python -m strecov.delaygate, every state a timing group), keyed by
+# cell, output, related pin and the corner's process, whose corners share their
+# index values. Each such interval of the kit's slew and load axes (0 is the
+# first) is cut into the fewest equal steps that left a sweep of 17 points
+# across it, at the grid's other index and in every state, within half the
+# bound: with CLK high, dfrtp_4's Q fall transition rises and falls again over
+# the slowest RESET_B ramps (worst 0.30 of the bound with 4 slew steps at tt
+# and 8 at ss, against 0.72 with 2 and 1.01 with 4), its transition with CLK low bends in the load
+# between 0.021 and 0.073 pF at ss (0.44 with 2 steps, 1.11 uncut), and the
+# fall transitions of dfrtp_1 and sdfrtn_1 at ss bend upward between 0.63 and
+# 1.77 ns (0.28 and 0.26 with 2 steps).
+DELAY_STEPS = {
+    ("dfrtp_4", "Q", "RESET_B", "tt"): ({5: 4}, {}),
+    ("dfrtp_4", "Q", "RESET_B", "ss"): ({5: 8}, {3: 2}),
+    ("dfrtp_1", "Q", "RESET_B", "ss"): ({4: 2}, {}),
+    ("sdfrtn_1", "Q", "RESET_B", "ss"): ({4: 2}, {}),
+}
 
-    A probe of dfrtp_1's CLK-to-Q rise at tt, measured at the midpoint of every
-    interval of both axes, put linear interpolation at most 7.4 ps from the
-    measured delay (bound 24.7 ps) and 0.5 ps from the transition, so the
-    kit's geometric axes are kept.
+
+def _cut(index, steps, name):
+    for number, count in sorted((steps or {}).items(), reverse=True):
+        if not 0 <= number < len(index) - 1 or count < 1:
+            raise ValueError(f"interval {number} of a {len(index)}-point {name} axis cannot be cut into {count} steps")
+        index = _subdivide(index, number, count)
+    return tuple(index)
+
+
+def delay_index(slews, loads, steps=None):
+    """the grid of a delay table: the kit's own (input slews by loads), with the intervals of STEPS cut
+
+    STEPS holds two maps, of the slew and of the load axis, from the number of
+    an interval of the kit's axis to the equal steps it is cut into. A probe of
+    dfrtp_1's CLK-to-Q rise at tt, measured at the midpoint of every interval
+    of both axes, put linear interpolation at most 7.4 ps from the measured
+    delay (bound 24.7 ps) and 0.5 ps from the transition, so the kit's
+    geometric axes are kept elsewhere.
     """
-    return tuple(slews), tuple(loads)
+    slew_steps, load_steps = steps or ({}, {})
+    return _cut(slews, slew_steps, "slew"), _cut(loads, load_steps, "load")

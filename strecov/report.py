@@ -113,7 +113,7 @@ def _table_lines(cell, corner, extracted, compared, plain, tables):
 
 
 def _delay_lines(rows):
-    """the written delay arcs of a cell: grid, side states and the state written at the slowest point"""
+    """the written delay arcs of a cell: grid, side states and the slowest state at the largest point"""
     arcs = {}
     for row in rows:
         if row["arc"] == "delay" and row["table"].startswith("cell_"):
@@ -121,9 +121,11 @@ def _delay_lines(rows):
     if not arcs:
         return []
     lines = ["### Delay and slew tables", "",
-             "Each table is measured in every side state whose related edge moves the output, and written at "
-             "the slowest state of each point, with that state's transition. signoff's reference and arcs "
-             "checks judge these tables; its figures are in the medians above.", "",
+             "Each table is measured in every side state whose related edge moves the output. An arc with "
+             "more than one state on an output edge is written as a timing group for each state, with its when "
+             "and sdf_cond, so that each table holds one state over its whole grid. signoff's reference and "
+             "arcs checks judge these tables, and its figures are in the medians above. reports/delays_CORNER.md "
+             "judges them between grid points.", "",
              "| output | related pin | timing type | table | slews x loads | side states | slowest state at the "
              "largest slew and load | delay there (ns) |", "|---|---|---|---|---|---|---|---|"]
     for (pin, related, timing_type, table), members in sorted(arcs.items()):

@@ -221,24 +221,6 @@ def worse_states(frame):
     return order.drop_duplicates(POINT_KEY, keep="first").sort_index()
 
 
-def slowest_states(frame):
-    """the delay of the slowest side state at each point, and the transition of that same state
-
-    Of two states with equal delays the one with the larger transition is taken.
-    """
-    state = [column for column in STATE_KEY if column != "table"]
-    point = [column for column in POINT_KEY if column != "table"]
-    chosen = []
-    for delay, transition in TRANSITIONS.items():
-        paired = frame[frame["table"] == delay].reset_index().merge(
-            frame[frame["table"] == transition].reset_index()[state + ["index", "value"]],
-            on=state, how="left", suffixes=("", "_transition"))
-        slowest = (paired.sort_values(["value", "value_transition"], ascending=False, kind="stable")
-                   .drop_duplicates(point, keep="first"))
-        chosen += list(slowest["index"]) + [int(row) for row in slowest["index_transition"].dropna()]
-    return frame.loc[sorted(chosen)]
-
-
 def _number(value):
     return f"{value:.10g}"
 
@@ -403,6 +385,40 @@ def _timing_groups(constraints, criterion, cell, degrade, path):
     return groups, shapes
 
 
+def _conditions(rows, cell):
+    """(when pins, {levels of those pins: rows}) of one delay arc, a group for each side state
+
+    A group holds the tables of one side state of each output edge, so every
+    table follows one state over its whole grid. An arc whose edges have one
+    state each keeps a single group without a condition.
+    """
+    sides = {}
+    for side in rows["side"].unique():
+        try:
+            levels, _ = cells.side_levels(side)
+        except cells.CellError as error:
+            raise WriterError(f"{cell.name}: {error.args[0]}") from None
+        sides[side] = levels
+    edges = [[sides[side] for side in rows[rows["table"] == table]["side"].unique()]
+             for table in TRANSITIONS]
+    pins = cells.condition_pins(cell, [states for states in edges if states])
+    groups = {}
+    for side, levels in sides.items():
+        key = tuple(levels[pin] for pin in pins)
+        groups.setdefault(key, []).append(side)
+    chosen = {}
+    for key, members in sorted(groups.items()):
+        group_rows = rows[rows["side"].isin(members)]
+        for table in DELAY_TABLES:
+            found = group_rows[group_rows["table"] == table]["side"].unique()
+            if len(found) > 1:
+                raise WriterError(f"{cell.name}: {table} of {rows['pin'].iloc[0]} from "
+                                  f"{rows['related_pin'].iloc[0]} has side states {', '.join(found)} "
+                                  "under one condition")
+        chosen[key] = group_rows
+    return pins, chosen
+
+
 def _delay_groups(delays, cell):
     """output pin -> delay timing groups in the order of the cell table, with the table shapes used"""
     groups = {}
@@ -412,17 +428,23 @@ def _delay_groups(delays, cell):
                       & (delays["timing_type"] == arc.timing_type)]
         if rows.empty:
             continue
-        attributes = [Attribute("related_pin", EscapedString(arc.related)),
-                      Attribute("timing_sense", EscapedString(arc.sense)),
-                      Attribute("timing_type", EscapedString(arc.timing_type))]
-        tables = []
-        for table in DELAY_TABLES:
-            table_rows = rows[rows["table"] == table]
-            if table_rows.empty:
-                continue
-            tables.append(_table_group(table, table_rows, "delay"))
-            shapes.add(("delay", table_rows["index_1"].nunique(), table_rows["index_2"].nunique()))
-        groups.setdefault(arc.output, []).append(Group("timing", [], attributes, tables))
+        pins, chosen = _conditions(rows, cell)
+        for key, group_rows in chosen.items():
+            attributes = [Attribute("related_pin", EscapedString(arc.related))]
+            if pins:
+                levels = dict(zip(pins, key))
+                attributes += [Attribute("sdf_cond", EscapedString(cells.sdf_cond(pins, levels))),
+                               Attribute("when", EscapedString(cells.when(pins, levels)))]
+            attributes += [Attribute("timing_sense", EscapedString(arc.sense)),
+                           Attribute("timing_type", EscapedString(arc.timing_type))]
+            tables = []
+            for table in DELAY_TABLES:
+                table_rows = group_rows[group_rows["table"] == table]
+                if table_rows.empty:
+                    continue
+                tables.append(_table_group(table, table_rows, "delay"))
+                shapes.add(("delay", table_rows["index_1"].nunique(), table_rows["index_2"].nunique()))
+            groups.setdefault(arc.output, []).append(Group("timing", [], attributes, tables))
     return groups, shapes
 
 
@@ -541,7 +563,7 @@ def write_library(csv_path, corner_name, out_path, criterion=WRITTEN_CRITERION,
         raise WriterError(f"{csv_path}: no constraint or delay rows")
     for item in left_out:
         _check_item(item)
-    delays = slowest_states(frame[frame["arc"] == DELAY_ARC])
+    delays = frame[frame["arc"] == DELAY_ARC]
     dropped_delays = np.zeros(len(delays), dtype=bool)
     # tests/faults/dfrtp_4_swapped.patch applies to the lines below, so they keep their wording
     corner = kit.corner(corner_name)

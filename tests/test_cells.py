@@ -120,3 +120,19 @@ def test_side_levels_read_the_side_column():
         with pytest.raises(cells.CellError, match="side state"):
             cells.side_levels(garbled)
 
+
+# conditions of the delay groups
+
+def test_condition_names_the_pins_that_tell_states_apart():
+    dfbbn = cells.cell("dfbbn_2")
+    # RESET_B is fixed within each edge of Q from SET_B, so it enters no condition
+    rise = [{"CLK_N": 0, "D": 0, "RESET_B": 1}, {"CLK_N": 1, "D": 0, "RESET_B": 1}, {"CLK_N": 1, "D": 1, "RESET_B": 1}]
+    fall = [{"CLK_N": 0, "D": 1, "RESET_B": 0}, {"CLK_N": 0, "D": 0, "RESET_B": 0}]
+    assert cells.condition_pins(dfbbn, [rise, fall]) == ("CLK_N", "D")
+    assert cells.condition_pins(dfbbn, [fall, rise]) == ("CLK_N", "D")
+    assert cells.condition_pins(dfbbn, [rise[:1], fall[:1]]) == ()
+    levels = {"CLK_N": 1, "D": 0}
+    assert cells.when(("CLK_N", "D"), levels) == "CLK_N&!D"
+    assert cells.sdf_cond(("CLK_N", "D"), levels) == "CLK_N == 1'b1 && D == 1'b0"
+    assert cells.evaluate(cells.when(("CLK_N", "D"), levels), levels) == 1
+    assert cells.evaluate(cells.when(("CLK_N", "D"), levels), {"CLK_N": 1, "D": 1}) == 0

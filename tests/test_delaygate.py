@@ -4,7 +4,8 @@ from pathlib import Path
 
 import pytest
 
-from strecov import delaygate
+from strecov import cells, delaygate, grids
+from strecov.cells import cell as find_cell
 from strecov.delaygate import Entry, GateError, allowed, judge, slowest, targets
 from strecov.kit import KitTable
 
@@ -240,3 +241,27 @@ def test_rows_find_their_point_through_six_digits():
     assert delaygate._nearest(grid, 1.20237, 0.00103245) == grid[1]
     with pytest.raises(GateError, match="no judged point asked for"):
         delaygate._nearest(grid, 0.5, 0.00103246)
+
+
+def test_delay_index_cuts_the_listed_intervals():
+    slews, loads = (0.01, 0.0281727, 0.0793701, 0.223607, 0.629961, 1.77477, 5.0), (0.0005, 0.0017, 0.006, 0.021, 0.073)
+    assert grids.delay_index(slews, loads) == (slews, loads)
+    refined, heavier = grids.delay_index(slews, loads, ({5: 8, 4: 2}, {3: 2}))
+    # the kit's points stay, the next to last interval gains its middle and the last seven points
+    assert set(slews) <= set(refined) and len(refined) == 7 + 1 + 7
+    assert refined[5] == pytest.approx((0.629961 + 1.77477) / 2)
+    assert refined[-2] == pytest.approx(5.0 - (5.0 - 1.77477) / 8)
+    # the last load interval, the one cut, gains its middle
+    assert heavier == (0.0005, 0.0017, 0.006, 0.021, pytest.approx(0.047), 0.073)
+    for number, count in ((6, 2), (-1, 2), (2, 0)):
+        with pytest.raises(ValueError, match="cannot be cut"):
+            grids.delay_index(slews, loads, ({number: count}, {}))
+    with pytest.raises(ValueError, match="load axis cannot be cut"):
+        grids.delay_index(slews, loads, ({}, {3: 2, 4: 2}))
+
+
+def test_the_refined_tables_are_arcs_of_their_cells():
+    for cell_name, output, related, process in grids.DELAY_STEPS:
+        cell = find_cell(cell_name)
+        assert any((arc.output, arc.related) == (output, related) for arc in cells.delay_arcs(cell))
+        assert process in ("tt", "ss", "ff")

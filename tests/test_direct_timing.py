@@ -343,48 +343,59 @@ def test_constraint_against_direct_runs(direct, kind):
 
 # the delay gate's direct runs against a deck of this file's own
 
-def _clear_in_state(name, ports, side, slew, load):
-    """dfrtp_4 storing 1 with CLK and D moved to a side state, RESET_B falling at EDGE"""
+def _clear_in_state(name, ports, side, slew, load, hold):
+    """dfrtp_4 storing 1 with CLK and D moved to a side state, then RESET_B falling; (lines, edge, stop)
+
+    The RESET_B ramp starts HOLD after the side inputs have moved. With CLK high and the slowest
+    ramps Q's fall transition depends on it (at 1.394 ns and 1.05 fF: 66.3 ps after 0.5 ns, 67.4 ps
+    after 3 ns, 68.1 ps after 6 ns, 68.8 ps after 12 ns), so the deck holds the state as the
+    characteriser's bench does.
+    """
     levels, stored = _side(side)
     assert stored == 1
+    edge = SIDE + hold + slew / 0.6 / 2
+    stop = edge + slew / 0.6 / 2 + 2e-9
     sources = {"CLK": Source(0).to(1, CAPTURE[0]).to(0, CAPTURE[1]), "D": Source(1), "RESET_B": Source(1)}
     for pin, level in levels.items():
         sources[pin].to(level, SIDE)
-    sources["RESET_B"].to(0, EDGE, slew)
+    sources["RESET_B"].to(0, edge, slew)
     node = f"{name}_q"
-    begin = EDGE - slew / 0.6 / 2
+    begin = edge - slew / 0.6 / 2
     lines = _copy(name, "dfrtp_4", ports, sources, {"Q": load})
-    lines += [f".meas tran {name}_final find v({node}) at={STOP - 1e-11:.6e}"]
+    lines += [f".meas tran {name}_final find v({node}) at={stop - 1e-11:.6e}"]
     for label, share in (("middle", 0.5), ("low", 0.2), ("high", 0.8)):
         lines.append(f".meas tran {name}_{label} when v({node})={share * VDD:.4f} fall=1 td={begin:.6e}")
-    return lines
+    return lines, edge, stop
 
 
 def test_delay_gate_against_a_direct_run(extracted, tmp_path):
     from strecov import delaygate
+    from strecov.characterise import conventions
 
-    # the gate's first and last intervals of dfrtp_4's clear arc, where the slowest state's
-    # transition once missed by 2.5 times the bound
+    # the middle of the gate's last slew and first load interval of dfrtp_4's clear arc with CLK high
     entries = delaygate.run(["dfrtp_4"], "tt_025C_1v80", ROOT / "lib", tmp_path / "gate", subset=True, workers=2)
-    chosen = [entry for entry in entries if entry.side == "CLK=1 D=1 IQ=1" and entry.slew > 1
-              and entry.load < 0.002]
-    assert {entry.table for entry in chosen} == {"cell_fall", "fall_transition"}
-    figures = {entry.table: entry for entry in chosen}
+    ours = [entry for entry in entries if entry.side == "CLK=1 D=1 IQ=1"]
+    slowest_ramp, lightest = max(entry.slew for entry in ours), min(entry.load for entry in ours)
+    figures = {entry.table: entry for entry in ours if (entry.slew, entry.load) == (slowest_ramp, lightest)}
+    assert sorted(figures) == ["cell_fall", "fall_transition"]
     slew, load = figures["cell_fall"].slew * 1e-9, figures["cell_fall"].load * 1e-12
 
+    rules = conventions("tt_025C_1v80", "sky130_fd_sc_hd__dfrtp_4")
+    lines, edge, stop = _clear_in_state("clear", _ports(extracted, "dfrtp_4"), "CLK=1 D=1 IQ=1", slew, load,
+                                        rules.settle + rules.unit)
     deck = tmp_path / "clear.sp"
     deck.write_text("\n".join(
         ["* dfrtp_4 RESET_B to Q with CLK high, at the middle of the last slew and first load interval",
          f'.lib "{os.environ["PDK_ROOT"]}/sky130A/libs.tech/combined/sky130.lib.spice" tt',
          f'.include "{extracted / "sky130_fd_sc_hd__dfrtp_4.spice"}"', ".temp 25", f"vvdd vdd 0 {VDD}"]
-        + _clear_in_state("clear", _ports(extracted, "dfrtp_4"), "CLK=1 D=1 IQ=1", slew, load)
-        + [f".tran {STEP / 5:.3e} {STOP:.6e} 0 {STEP / 5:.3e}", ".end"]) + "\n")
+        + lines + [f".tran {STEP / 5:.3e} {stop:.6e} 0 {STEP / 5:.3e}", ".end"]) + "\n")
     done = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, timeout=300,
                           cwd=tmp_path, env=dict(os.environ, OMP_NUM_THREADS="1"))
     assert done.returncode == 0, done.stderr[-2000:]
     found = {name: float(value) for name, value in
              re.findall(r"^(\w+)\s*=\s*([-+0-9.eE]+)", done.stdout, re.MULTILINE)}
-    delay, transition = _delay_result(found, "clear", False)
+    assert abs(found["clear_final"]) <= 0.1 * VDD, f"Q ends at {found['clear_final']:.3f} V"
+    delay, transition = found["clear_middle"] - edge, found["clear_low"] - found["clear_high"]
     # a halved or doubled figure, or the other edge, would be far outside 2% or 1 ps
     for table, measured in (("cell_fall", delay), ("fall_transition", transition)):
         gate = figures[table].direct * 1e-9

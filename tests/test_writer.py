@@ -286,10 +286,11 @@ def _delay_case():
     return pd.read_csv(DELAY_CASE, dtype=str, keep_default_na=False)
 
 
-def _delay_timing(library, related_pin, timing_type):
+def _delay_timing(library, related_pin, timing_type, when=None):
     cell = library.get_group("cell", CELL)
     (found,) = [timing for timing in cell.get_group("pin", "Q").get_groups("timing")
-                if timing["related_pin"].value == related_pin and timing["timing_type"].value == timing_type]
+                if timing["related_pin"].value == related_pin and timing["timing_type"].value == timing_type
+                and (timing["when"].value if "when" in timing else None) == when]
     return found
 
 
@@ -309,17 +310,22 @@ def test_delay_groups_carry_the_kit_timing_type_and_sense(delays_written):
     library = parse_liberty(delays_written.read_text())
     pin = library.get_group("cell", CELL).get_group("pin", "Q")
     found = [(timing["related_pin"].value, timing["timing_sense"].value, timing["timing_type"].value,
+              timing["when"].value if "when" in timing else None,
+              timing["sdf_cond"].value if "sdf_cond" in timing else None,
               [group.group_name for group in timing.groups]) for timing in pin.get_groups("timing")]
+    # one group a side state of the clear arc, whose states differ in CLK alone; CLK to Q has one state an edge
     assert found == [
-        ("CLK", "non_unate", "rising_edge", ["cell_fall", "cell_rise", "fall_transition", "rise_transition"]),
-        ("RESET_B", "positive_unate", "clear", ["cell_fall", "fall_transition"]),
+        ("CLK", "non_unate", "rising_edge", None, None,
+         ["cell_fall", "cell_rise", "fall_transition", "rise_transition"]),
+        ("RESET_B", "positive_unate", "clear", "!CLK", "CLK == 1'b0", ["cell_fall", "fall_transition"]),
+        ("RESET_B", "positive_unate", "clear", "CLK", "CLK == 1'b1", ["cell_fall", "fall_transition"]),
     ]
     assert pin["max_capacitance"] == 0.05
     template = library.get_group("lu_table_template", "del_1_2_3")
     assert (template["variable_1"].value, template["variable_2"].value) == (
         "input_net_transition", "total_output_net_capacitance")
     assert [group.args[0].value for timing in pin.get_groups("timing") for group in timing.groups] == (
-        ["del_1_2_3"] * 6)
+        ["del_1_2_3"] * 8)
 
 
 @pytest.mark.parametrize("table", ["cell_rise", "cell_fall", "rise_transition", "fall_transition"])
@@ -362,13 +368,13 @@ def test_setup_and_hold_are_written_as_constraints(delays_written):
 
 
 @pytest.mark.parametrize("reverse", [False, True])
-def test_slowest_state_sets_delay_and_transition(tmp_path, reverse):
+def test_each_side_state_is_a_group_of_its_own(tmp_path, reverse):
     frame = _delay_case()
     clear = frame[frame["related_pin"] == "RESET_B"]
     if reverse:
         frame = pd.concat([frame.drop(clear.index), clear.iloc[::-1]], ignore_index=True)
     out = writer.write_library(_variant(tmp_path, frame), "tt_025C_1v80", tmp_path / "states.lib")
-    timing = _delay_timing(parse_liberty(out.read_text()), "RESET_B", "clear")
+    library = parse_liberty(out.read_text())
 
     delays = _states(frame, "RESET_B", "cell_fall")
     transitions = _states(frame, "RESET_B", "fall_transition")
@@ -379,13 +385,34 @@ def test_slowest_state_sets_delay_and_transition(tmp_path, reverse):
     assert all(transitions[side][point] < max(transitions[other][point] for other in transitions)
                for point, side in slowest.items())
 
-    slews, loads, written_delays = _grid(timing.get_group("cell_fall"))
-    _, _, written_transitions = _grid(timing.get_group("fall_transition"))
-    for row, slew in enumerate(slews):
-        for column, load in enumerate(loads):
-            side = slowest[(slew, load)]
-            assert written_delays[row, column] == pytest.approx(delays[side][(slew, load)])
-            assert written_transitions[row, column] == pytest.approx(transitions[side][(slew, load)])
+    # every table follows its own state over the whole grid, delay and transition alike
+    for when, side in (("!CLK", "CLK=0 D=1 RESET_B=1 IQ=1"), ("CLK", "CLK=1 D=1 RESET_B=1 IQ=1")):
+        timing = _delay_timing(library, "RESET_B", "clear", when)
+        slews, loads, written_delays = _grid(timing.get_group("cell_fall"))
+        _, _, written_transitions = _grid(timing.get_group("fall_transition"))
+        for row, slew in enumerate(slews):
+            for column, load in enumerate(loads):
+                assert written_delays[row, column] == pytest.approx(delays[side][(slew, load)])
+                assert written_transitions[row, column] == pytest.approx(transitions[side][(slew, load)])
+
+
+def test_states_under_one_condition_fail(tmp_path):
+    # a clear state that differs from another in no input the condition names
+    frame = _delay_case()
+    chosen = _rows(frame, "RESET_B", "cell_fall", "CLK=1 D=1 RESET_B=1 IQ=1") | _rows(
+        frame, "RESET_B", "fall_transition", "CLK=1 D=1 RESET_B=1 IQ=1")
+    frame.loc[chosen, "side"] = "CLK=0 D=1 RESET_B=1 IQ=0"
+    with pytest.raises(writer.WriterError, match="under one condition"):
+        writer.write_library(_variant(tmp_path, frame), "tt_025C_1v80", tmp_path / "x.lib")
+
+
+def test_garbled_side_state_fails(tmp_path):
+    frame = _delay_case()
+    chosen = _rows(frame, "RESET_B", "cell_fall", "CLK=1 D=1 RESET_B=1 IQ=1") | _rows(
+        frame, "RESET_B", "fall_transition", "CLK=1 D=1 RESET_B=1 IQ=1")
+    frame.loc[chosen, "side"] = "CLK=high D=1 RESET_B=1 IQ=1"
+    with pytest.raises(writer.WriterError, match="garbled side state"):
+        writer.write_library(_variant(tmp_path, frame), "tt_025C_1v80", tmp_path / "x.lib")
 
 
 def _rows(frame, related_pin, table, side=None):
@@ -546,6 +573,9 @@ report_checks -to [get_ports q] -digits 4 -fields {{slew cap}}
 report_checks -to flop/D -path_delay max -digits 4
 report_checks -to flop/D -path_delay min -digits 4
 report_dcalc -from flop/RESET_B -to flop/Q -digits 4
+set sta_preset_clear_arcs_enabled 1
+report_checks -from [get_ports rst] -to [get_ports q] -path_delay max -digits 4 -fields {{slew}}
+report_checks -from [get_ports rst] -to [get_ports q] -path_delay min -digits 4 -fields {{slew}}
 exit
 """)
     done = subprocess.run(["sta", "-no_init", "-no_splash", str(script)], capture_output=True, text=True,
@@ -561,6 +591,10 @@ exit
     # the data checks at a CLK slew of 0.5 ns and a D slew of 0.01 ns
     assert re.search(r"-0\.1430\s+[\d.]+\s+library setup time", output), output
     assert re.search(r"(?<![-\d])0\.0120\s+[-\d.]+\s+library hold time", output), output
-    # reset to Q: the slower state at a 0.5 ns edge and its own slew
-    assert "Arc type: Reg Set/Clr" in output
-    assert re.search(r"Delay = 0\.4150\b", output) and re.search(r"Slew = 0\.0360\b", output), output
+    # reset to Q: each clock level's group at a 0.5 ns edge with its own slew
+    assert output.count("Arc type: Reg Set/Clr") == 2
+    found = re.findall(r"Delay = ([\d.]+).*?Slew = ([\d.]+)", output[output.index("Reg Set/Clr"):], re.DOTALL)
+    assert sorted(found) == [("0.3920", "0.0410"), ("0.4150", "0.0360")], output
+    # a late path takes the larger delay and the larger slew of the two groups, an early one the smaller delay
+    late, early = re.findall(r"([\d.]+)\s+([\d.]+)\s+[\d.]+ v flop/Q", output[output.index("Startpoint: rst"):])
+    assert late == ("0.0410", "0.4150") and early[1] == "0.3920", output

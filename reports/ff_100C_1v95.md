@@ -34,7 +34,7 @@ Every constraint run of every cell and corner loads each output with 0.0248204 p
 | run | figure | value (%) | bound (%) | figure against bound | verdict of the run |
 |---|---|---|---|---|---|
 | `signoff run signoff/strecov.toml` | kit_median_error_ff_100C_1v95_constraints_pct | 6.9 | 25 | met | OPEN |
-| `signoff run signoff/strecov.toml` | kit_median_error_ff_100C_1v95_extracted_pct | 9.1 | 10 | met | OPEN |
+| `signoff run signoff/strecov.toml` | kit_median_error_ff_100C_1v95_extracted_pct | 7.7 | 10 | met | OPEN |
 
 The written values per cell and arc class at the kit's own points, from the reference table of `signoff run signoff/strecov.toml` placed by strecov/kitgate.py. A pulse point is judged where the kit's width or ours is not floored at slew/0.6, because two floored widths agree by construction. Ours is floored where its bisection says so, the kit's where it lies within 0.01% of index/0.6.
 
@@ -337,7 +337,7 @@ Errors compare the extracted pushout value with the kit's. A pulse measured at s
 
 ### Delay and slew tables
 
-Each table is measured in every side state whose related edge moves the output, and written at the slowest state of each point, with that state's transition. signoff's reference and arcs checks judge these tables; its figures are in the medians above.
+Each table is measured in every side state whose related edge moves the output. An arc with more than one state on an output edge is written as a timing group for each state, with its when and sdf_cond, so that each table holds one state over its whole grid. signoff's reference and arcs checks judge these tables, and its figures are in the medians above. reports/delays_CORNER.md judges them between grid points.
 
 | output | related pin | timing type | table | slews x loads | side states | slowest state at the largest slew and load | delay there (ns) |
 |---|---|---|---|---|---|---|---|
@@ -614,7 +614,7 @@ Errors compare the extracted pushout value with the kit's. A pulse measured at s
 
 ### Delay and slew tables
 
-Each table is measured in every side state whose related edge moves the output, and written at the slowest state of each point, with that state's transition. signoff's reference and arcs checks judge these tables; its figures are in the medians above.
+Each table is measured in every side state whose related edge moves the output. An arc with more than one state on an output edge is written as a timing group for each state, with its when and sdf_cond, so that each table holds one state over its whole grid. signoff's reference and arcs checks judge these tables, and its figures are in the medians above. reports/delays_CORNER.md judges them between grid points.
 
 | output | related pin | timing type | table | slews x loads | side states | slowest state at the largest slew and load | delay there (ns) |
 |---|---|---|---|---|---|---|---|
@@ -891,7 +891,7 @@ Errors compare the extracted pushout value with the kit's. A pulse measured at s
 
 ### Delay and slew tables
 
-Each table is measured in every side state whose related edge moves the output, and written at the slowest state of each point, with that state's transition. signoff's reference and arcs checks judge these tables; its figures are in the medians above.
+Each table is measured in every side state whose related edge moves the output. An arc with more than one state on an output edge is written as a timing group for each state, with its when and sdf_cond, so that each table holds one state over its whole grid. signoff's reference and arcs checks judge these tables, and its figures are in the medians above. reports/delays_CORNER.md judges them between grid points.
 
 | output | related pin | timing type | table | slews x loads | side states | slowest state at the largest slew and load | delay there (ns) |
 |---|---|---|---|---|---|---|---|
@@ -1366,7 +1366,7 @@ Errors compare the extracted pushout value with the kit's. A pulse measured at s
 
 ### Delay and slew tables
 
-Each table is measured in every side state whose related edge moves the output, and written at the slowest state of each point, with that state's transition. signoff's reference and arcs checks judge these tables; its figures are in the medians above.
+Each table is measured in every side state whose related edge moves the output. An arc with more than one state on an output edge is written as a timing group for each state, with its when and sdf_cond, so that each table holds one state over its whole grid. signoff's reference and arcs checks judge these tables, and its figures are in the medians above. reports/delays_CORNER.md judges them between grid points.
 
 | output | related pin | timing type | table | slews x loads | side states | slowest state at the largest slew and load | delay there (ns) |
 |---|---|---|---|---|---|---|---|
@@ -1652,7 +1652,7 @@ Errors compare the extracted pushout value with the kit's. A pulse measured at s
 
 ### Delay and slew tables
 
-Each table is measured in every side state whose related edge moves the output, and written at the slowest state of each point, with that state's transition. signoff's reference and arcs checks judge these tables; its figures are in the medians above.
+Each table is measured in every side state whose related edge moves the output. An arc with more than one state on an output edge is written as a timing group for each state, with its when and sdf_cond, so that each table holds one state over its whole grid. signoff's reference and arcs checks judge these tables, and its figures are in the medians above. reports/delays_CORNER.md judges them between grid points.
 
 | output | related pin | timing type | table | slews x loads | side states | slowest state at the largest slew and load | delay there (ns) |
 |---|---|---|---|---|---|---|---|
@@ -1908,7 +1908,7 @@ Errors compare the extracted pushout value with the kit's. A pulse measured at s
 
 ### Delay and slew tables
 
-Each table is measured in every side state whose related edge moves the output, and written at the slowest state of each point, with that state's transition. signoff's reference and arcs checks judge these tables; its figures are in the medians above.
+Each table is measured in every side state whose related edge moves the output. An arc with more than one state on an output edge is written as a timing group for each state, with its when and sdf_cond, so that each table holds one state over its whole grid. signoff's reference and arcs checks judge these tables, and its figures are in the medians above. reports/delays_CORNER.md judges them between grid points.
 
 | output | related pin | timing type | table | slews x loads | side states | slowest state at the largest slew and load | delay there (ns) |
 |---|---|---|---|---|---|---|---|

@@ -32,7 +32,7 @@ Every constraint run of every cell and corner loads each output with 0.0248204 p
 | run | figure | value (%) | bound (%) | figure against bound | verdict of the run |
 |---|---|---|---|---|---|
 | `signoff run signoff/strecov.toml` | kit_median_error_ss_n40C_1v60_constraints_pct | 5.1 | 25 | met | OPEN |
-| `signoff run signoff/strecov.toml` | kit_median_error_ss_n40C_1v60_extracted_pct | 7.4 | 10 | met | OPEN |
+| `signoff run signoff/strecov.toml` | kit_median_error_ss_n40C_1v60_extracted_pct | 8.7 | 10 | met | OPEN |
 
 The written values per cell and arc class at the kit's own points, from the reference table of `signoff run signoff/strecov.toml` placed by strecov/kitgate.py. A pulse point is judged where the kit's width or ours is not floored at slew/0.6, because two floored widths agree by construction. Ours is floored where its bisection says so, the kit's where it lies within 0.01% of index/0.6.
 
@@ -571,13 +571,13 @@ Errors compare the extracted pushout value with the kit's. A pulse measured at s
 
 ### Delay and slew tables
 
-Each table is measured in every side state whose related edge moves the output, and written at the slowest state of each point, with that state's transition. signoff's reference and arcs checks judge these tables; its figures are in the medians above.
+Each table is measured in every side state whose related edge moves the output. An arc with more than one state on an output edge is written as a timing group for each state, with its when and sdf_cond, so that each table holds one state over its whole grid. signoff's reference and arcs checks judge these tables, and its figures are in the medians above. reports/delays_CORNER.md judges them between grid points.
 
 | output | related pin | timing type | table | slews x loads | side states | slowest state at the largest slew and load | delay there (ns) |
 |---|---|---|---|---|---|---|---|
 | Q | CLK | rising_edge | cell_fall | 7 x 7 | 1 | D=0 RESET_B=1 IQ=1 | 3.1535 |
 | Q | CLK | rising_edge | cell_rise | 7 x 7 | 1 | D=1 RESET_B=1 IQ=0 | 5.9166 |
-| Q | RESET_B | clear | cell_fall | 7 x 7 | 4 | CLK=1 D=0 IQ=1 | 4.2443 |
+| Q | RESET_B | clear | cell_fall | 8 x 7 | 4 | CLK=1 D=0 IQ=1 | 4.2443 |
 
 Delays at the smallest slew and load and the clock-to-output change over the slew axis, ours against the kit's (python -m strecov.delaycompare):
 
@@ -1124,13 +1124,13 @@ Errors compare the extracted pushout value with the kit's. A pulse measured at s
 
 ### Delay and slew tables
 
-Each table is measured in every side state whose related edge moves the output, and written at the slowest state of each point, with that state's transition. signoff's reference and arcs checks judge these tables; its figures are in the medians above.
+Each table is measured in every side state whose related edge moves the output. An arc with more than one state on an output edge is written as a timing group for each state, with its when and sdf_cond, so that each table holds one state over its whole grid. signoff's reference and arcs checks judge these tables, and its figures are in the medians above. reports/delays_CORNER.md judges them between grid points.
 
 | output | related pin | timing type | table | slews x loads | side states | slowest state at the largest slew and load | delay there (ns) |
 |---|---|---|---|---|---|---|---|
 | Q | CLK | rising_edge | cell_fall | 7 x 7 | 1 | D=0 RESET_B=1 IQ=1 | 3.2122 |
 | Q | CLK | rising_edge | cell_rise | 7 x 7 | 1 | D=1 RESET_B=1 IQ=0 | 5.0604 |
-| Q | RESET_B | clear | cell_fall | 7 x 7 | 4 | CLK=0 D=0 IQ=1 | 4.4879 |
+| Q | RESET_B | clear | cell_fall | 14 x 8 | 4 | CLK=0 D=0 IQ=1 | 4.4879 |
 
 Delays at the smallest slew and load and the clock-to-output change over the slew axis, ours against the kit's (python -m strecov.delaycompare):
 
@@ -1646,7 +1646,7 @@ Errors compare the extracted pushout value with the kit's. A pulse measured at s
 
 ### Delay and slew tables
 
-Each table is measured in every side state whose related edge moves the output, and written at the slowest state of each point, with that state's transition. signoff's reference and arcs checks judge these tables; its figures are in the medians above.
+Each table is measured in every side state whose related edge moves the output. An arc with more than one state on an output edge is written as a timing group for each state, with its when and sdf_cond, so that each table holds one state over its whole grid. signoff's reference and arcs checks judge these tables, and its figures are in the medians above. reports/delays_CORNER.md judges them between grid points.
 
 | output | related pin | timing type | table | slews x loads | side states | slowest state at the largest slew and load | delay there (ns) |
 |---|---|---|---|---|---|---|---|
@@ -2624,7 +2624,7 @@ Errors compare the extracted pushout value with the kit's. A pulse measured at s
 
 ### Delay and slew tables
 
-Each table is measured in every side state whose related edge moves the output, and written at the slowest state of each point, with that state's transition. signoff's reference and arcs checks judge these tables; its figures are in the medians above.
+Each table is measured in every side state whose related edge moves the output. An arc with more than one state on an output edge is written as a timing group for each state, with its when and sdf_cond, so that each table holds one state over its whole grid. signoff's reference and arcs checks judge these tables, and its figures are in the medians above. reports/delays_CORNER.md judges them between grid points.
 
 | output | related pin | timing type | table | slews x loads | side states | slowest state at the largest slew and load | delay there (ns) |
 |---|---|---|---|---|---|---|---|
@@ -3149,13 +3149,13 @@ Errors compare the extracted pushout value with the kit's. A pulse measured at s
 
 ### Delay and slew tables
 
-Each table is measured in every side state whose related edge moves the output, and written at the slowest state of each point, with that state's transition. signoff's reference and arcs checks judge these tables; its figures are in the medians above.
+Each table is measured in every side state whose related edge moves the output. An arc with more than one state on an output edge is written as a timing group for each state, with its when and sdf_cond, so that each table holds one state over its whole grid. signoff's reference and arcs checks judge these tables, and its figures are in the medians above. reports/delays_CORNER.md judges them between grid points.
 
 | output | related pin | timing type | table | slews x loads | side states | slowest state at the largest slew and load | delay there (ns) |
 |---|---|---|---|---|---|---|---|
 | Q | CLK_N | falling_edge | cell_fall | 7 x 7 | 4 | D=0 RESET_B=1 SCD=0 SCE=0 IQ=1 | 4.4187 |
 | Q | CLK_N | falling_edge | cell_rise | 7 x 7 | 4 | D=1 RESET_B=1 SCD=0 SCE=0 IQ=0 | 7.4233 |
-| Q | RESET_B | clear | cell_fall | 7 x 7 | 16 | CLK_N=0 D=0 SCD=0 SCE=0 IQ=1 | 4.2886 |
+| Q | RESET_B | clear | cell_fall | 8 x 7 | 16 | CLK_N=0 D=0 SCD=0 SCE=0 IQ=1 | 4.2886 |
 
 Delays at the smallest slew and load and the clock-to-output change over the slew axis, ours against the kit's (python -m strecov.delaycompare):
 
@@ -3636,7 +3636,7 @@ Errors compare the extracted pushout value with the kit's. A pulse measured at s
 
 ### Delay and slew tables
 
-Each table is measured in every side state whose related edge moves the output, and written at the slowest state of each point, with that state's transition. signoff's reference and arcs checks judge these tables; its figures are in the medians above.
+Each table is measured in every side state whose related edge moves the output. An arc with more than one state on an output edge is written as a timing group for each state, with its when and sdf_cond, so that each table holds one state over its whole grid. signoff's reference and arcs checks judge these tables, and its figures are in the medians above. reports/delays_CORNER.md judges them between grid points.
 
 | output | related pin | timing type | table | slews x loads | side states | slowest state at the largest slew and load | delay there (ns) |
 |---|---|---|---|---|---|---|---|

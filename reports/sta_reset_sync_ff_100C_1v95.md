@@ -5,7 +5,7 @@ The design tests/cases/reset_sync is mapped by Yosys onto the Liberty files of b
 | item | value |
 |---|---|
 | library folder | build/lib/ff_100C_1v95 |
-| Liberty files | dfrtp_1.lib, dfrtp_4.lib, dfstp_2.lib |
+| Liberty files | dfrtp_1.lib, dfrtp_4.lib, dfstp_2.lib, sdfrtn_1.lib |
 | design | reset_sync without its latch, as no cell of the folder has a latch group |
 | tools | OpenSTA 3.1.0, Yosys 0.69+post |
 | command | `STA_LIBRARIES=build/lib/ff_100C_1v95 STA_NETLIST=build/sta/reset_sync.v sta -no_init -no_splash -exit sta/reset_sync.tcl` |
@@ -22,6 +22,10 @@ The design tests/cases/reset_sync is mapped by Yosys onto the Liberty files of b
 - sky130_fd_sc_hd__dfrtp_4 lacks its hold group
 - sky130_fd_sc_hd__dfstp_2 lacks its setup group
 - sky130_fd_sc_hd__dfstp_2 lacks its hold group
+- sky130_fd_sc_hd__sdfrtn_1 lacks its recovery group
+- sky130_fd_sc_hd__sdfrtn_1 lacks its removal group
+- sky130_fd_sc_hd__sdfrtn_1 lacks its setup group
+- sky130_fd_sc_hd__sdfrtn_1 lacks its hold group
 
 ## Slack
 
@@ -54,6 +58,10 @@ Every flop and latch of the library folder, as OpenSTA reads it, must hold recov
 | sky130_fd_sc_hd__dfstp_2 | removal | present |
 | sky130_fd_sc_hd__dfstp_2 | setup | lacking |
 | sky130_fd_sc_hd__dfstp_2 | hold | lacking |
+| sky130_fd_sc_hd__sdfrtn_1 | recovery | lacking |
+| sky130_fd_sc_hd__sdfrtn_1 | removal | lacking |
+| sky130_fd_sc_hd__sdfrtn_1 | setup | lacking |
+| sky130_fd_sc_hd__sdfrtn_1 | hold | lacking |
 
 ## Worst setup path
 

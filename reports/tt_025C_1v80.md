@@ -31,9 +31,9 @@ Every constraint run of every cell and corner loads each output with 0.0248204 p
 | run | figure | value (%) | bound (%) | figure against bound | verdict of the run |
 |---|---|---|---|---|---|
 | `signoff run signoff/strecov.toml` | kit_median_error_tt_025C_1v80_constraints_pct | 7.2 | 25 | met | OPEN |
-| `signoff run signoff/strecov.toml` | kit_median_error_tt_025C_1v80_extracted_pct | 5.2 | 10 | met | OPEN |
+| `signoff run signoff/strecov.toml` | kit_median_error_tt_025C_1v80_extracted_pct | 4.1 | 10 | met | OPEN |
 | `signoff run signoff/strecov_extracted.toml` | kit_median_error_tt_025C_1v80_constraints_pct | 5.0 | 10 | met | PASS |
-| `signoff run signoff/strecov_extracted.toml` | kit_median_error_tt_025C_1v80_extracted_pct | 4.6 | 10 | met | PASS |
+| `signoff run signoff/strecov_extracted.toml` | kit_median_error_tt_025C_1v80_extracted_pct | 3.5 | 10 | met | PASS |
 | `make plain-acceptance` (plain netlists) | kit_median_error_tt_025C_1v80_constraints_pct | 42.7 | 25 | missed | |
 
 The written values per cell and arc class at the kit's own points, from the reference table of `signoff run signoff/strecov.toml` placed by strecov/kitgate.py. A pulse point is judged where the kit's width or ours is not floored at slew/0.6, because two floored widths agree by construction. Ours is floored where its bisection says so, the kit's where it lies within 0.01% of index/0.6.
@@ -716,7 +716,7 @@ Errors compare the extracted pushout value with the kit's. A pulse measured at s
 
 ### Delay and slew tables
 
-Each table is measured in every side state whose related edge moves the output, and written at the slowest state of each point, with that state's transition. signoff's reference and arcs checks judge these tables; its figures are in the medians above.
+Each table is measured in every side state whose related edge moves the output. An arc with more than one state on an output edge is written as a timing group for each state, with its when and sdf_cond, so that each table holds one state over its whole grid. signoff's reference and arcs checks judge these tables, and its figures are in the medians above. reports/delays_CORNER.md judges them between grid points.
 
 | output | related pin | timing type | table | slews x loads | side states | slowest state at the largest slew and load | delay there (ns) |
 |---|---|---|---|---|---|---|---|
@@ -1345,13 +1345,13 @@ Errors compare the extracted pushout value with the kit's. A pulse measured at s
 
 ### Delay and slew tables
 
-Each table is measured in every side state whose related edge moves the output, and written at the slowest state of each point, with that state's transition. signoff's reference and arcs checks judge these tables; its figures are in the medians above.
+Each table is measured in every side state whose related edge moves the output. An arc with more than one state on an output edge is written as a timing group for each state, with its when and sdf_cond, so that each table holds one state over its whole grid. signoff's reference and arcs checks judge these tables, and its figures are in the medians above. reports/delays_CORNER.md judges them between grid points.
 
 | output | related pin | timing type | table | slews x loads | side states | slowest state at the largest slew and load | delay there (ns) |
 |---|---|---|---|---|---|---|---|
 | Q | CLK | rising_edge | cell_fall | 7 x 7 | 1 | D=0 RESET_B=1 IQ=1 | 1.2420 |
 | Q | CLK | rising_edge | cell_rise | 7 x 7 | 1 | D=1 RESET_B=1 IQ=0 | 1.6524 |
-| Q | RESET_B | clear | cell_fall | 7 x 7 | 4 | CLK=0 D=0 IQ=1 | 1.4825 |
+| Q | RESET_B | clear | cell_fall | 10 x 7 | 4 | CLK=0 D=0 IQ=1 | 1.4825 |
 
 Delays at the smallest slew and load and the clock-to-output change over the slew axis, ours against the kit's (python -m strecov.delaycompare):
 
@@ -1974,7 +1974,7 @@ Errors compare the extracted pushout value with the kit's. A pulse measured at s
 
 ### Delay and slew tables
 
-Each table is measured in every side state whose related edge moves the output, and written at the slowest state of each point, with that state's transition. signoff's reference and arcs checks judge these tables; its figures are in the medians above.
+Each table is measured in every side state whose related edge moves the output. An arc with more than one state on an output edge is written as a timing group for each state, with its when and sdf_cond, so that each table holds one state over its whole grid. signoff's reference and arcs checks judge these tables, and its figures are in the medians above. reports/delays_CORNER.md judges them between grid points.
 
 | output | related pin | timing type | table | slews x loads | side states | slowest state at the largest slew and load | delay there (ns) |
 |---|---|---|---|---|---|---|---|
@@ -2989,7 +2989,7 @@ Errors compare the extracted pushout value with the kit's. A pulse measured at s
 
 ### Delay and slew tables
 
-Each table is measured in every side state whose related edge moves the output, and written at the slowest state of each point, with that state's transition. signoff's reference and arcs checks judge these tables; its figures are in the medians above.
+Each table is measured in every side state whose related edge moves the output. An arc with more than one state on an output edge is written as a timing group for each state, with its when and sdf_cond, so that each table holds one state over its whole grid. signoff's reference and arcs checks judge these tables, and its figures are in the medians above. reports/delays_CORNER.md judges them between grid points.
 
 | output | related pin | timing type | table | slews x loads | side states | slowest state at the largest slew and load | delay there (ns) |
 |---|---|---|---|---|---|---|---|
@@ -4319,7 +4319,7 @@ Errors compare the extracted pushout value with the kit's. A pulse measured at s
 
 ### Delay and slew tables
 
-Each table is measured in every side state whose related edge moves the output, and written at the slowest state of each point, with that state's transition. signoff's reference and arcs checks judge these tables; its figures are in the medians above.
+Each table is measured in every side state whose related edge moves the output. An arc with more than one state on an output edge is written as a timing group for each state, with its when and sdf_cond, so that each table holds one state over its whole grid. signoff's reference and arcs checks judge these tables, and its figures are in the medians above. reports/delays_CORNER.md judges them between grid points.
 
 | output | related pin | timing type | table | slews x loads | side states | slowest state at the largest slew and load | delay there (ns) |
 |---|---|---|---|---|---|---|---|
@@ -4921,7 +4921,7 @@ Errors compare the extracted pushout value with the kit's. A pulse measured at s
 
 ### Delay and slew tables
 
-Each table is measured in every side state whose related edge moves the output, and written at the slowest state of each point, with that state's transition. signoff's reference and arcs checks judge these tables; its figures are in the medians above.
+Each table is measured in every side state whose related edge moves the output. An arc with more than one state on an output edge is written as a timing group for each state, with its when and sdf_cond, so that each table holds one state over its whole grid. signoff's reference and arcs checks judge these tables, and its figures are in the medians above. reports/delays_CORNER.md judges them between grid points.
 
 | output | related pin | timing type | table | slews x loads | side states | slowest state at the largest slew and load | delay there (ns) |
 |---|---|---|---|---|---|---|---|
