@@ -183,7 +183,13 @@ Every cell also carries the delay and slew tables that the kit's Liberty gives i
      - Q from D (combinational, positive_unate), Q from GATE_N (falling_edge), Q from RESET_B (clear)
      - setup_rising and hold_rising of D against GATE_N
 
-A delay run first stores the state with one wide clock pulse (the latch opens and closes) with the data at it, then moves the clock and the other inputs to the side state, and then makes the related edge. Delays are taken between the 50% crossings, slews between 20% and 80% divided by the kit's derate. The arc's output carries the table's load and any other output is unloaded. The tables keep the kit's grid, seven input slews by seven loads of that cell and output, because a probe of dfrtp_1's CLK-to-Q rise at the midpoint of every interval of both axes put linear interpolation within 7.4 ps of a 24.7 ps bound. Each table is measured in every side state and written at the slowest state of each point, the transition of that same state beside it, because signoff judges a delay without when against its slowest side state. A rising Q of dfrtp_1 with 0.5 fF is 32.4 ps, while ngspice's time steps elsewhere reach 20 ps, and the edge came out 38.1 ps. An output edge shorter than ten steps is therefore simulated again with corners that do not change the related input's wave, a tenth of the edge apart around it, which forces ngspice's time points there.
+A delay run first stores the state with one wide clock pulse (the latch opens and closes) with the data at it, then moves the clock and the other inputs to the side state, and then makes the related edge. Delays are taken between the 50% crossings, slews between 20% and 80% divided by the kit's derate. The arc's output carries the table's load and any other output is unloaded. A rising Q of dfrtp_1 with 0.5 fF is 32.4 ps, while ngspice's time steps elsewhere reach 20 ps, and the edge came out 38.1 ps. An output edge shorter than ten steps is therefore simulated again with corners that do not change the related input's wave, a tenth of the edge apart around it, which forces ngspice's time points there.
+
+Each table is measured in every side state. Where an output edge of an arc has more than one, each state is written as a timing group of its own, whose when and sdf_cond give the levels of the inputs that tell the states apart (``!CLK&D`` on the clear arc of dfrtp_1). An input that is fixed within each edge enters no condition, so a group of Q from SET_B on dfbbn_2 holds the rise with RESET_B high and the fall with RESET_B low. Every delay and transition table therefore follows one state over its whole grid. An arc with one state on each edge keeps a single group without when. signoff judges each delay against the slowest state that its when allows, the group's own, and OpenSTA takes the larger delay and the larger slew of the groups on a late path and the smaller delay on an early one (tests/test_writer.py). A table written at the slowest state of each point, with that state's transition, jumped between states whose delays lie within 1% to 2% of each other and whose transitions differ by up to 45%, so that interpolation between two points written in different states matched neither: dfbbn_2's SET_B-to-Q_N fall transition at (1.07537 ns, 0.97 fF) at tt_025C_1v80 was 0.0552 ns in the table against 0.0371 ns in a direct run, 18.1 ps where 2 ps is allowed, and dfrtp_4's RESET_B-to-Q fall transition at (1.07537 ns, 1.05 fF) 9.3 ps where 3.6 ps is allowed (the delay gate's CI subset with the code of commit 4ba1ed7 on the library before it).
+
+The tables keep the kit's grid, seven input slews by seven loads of that cell and output, because a probe of dfrtp_1's CLK-to-Q rise at the midpoint of every interval of both axes put linear interpolation within 7.4 ps of a 24.7 ps bound. An interval where one state of a table missed the bound between points is cut into equal steps for that table at every corner of the process (DELAY_STEPS in strecov/grids.py), as few as kept a sweep of 17 points across the interval, at every point of the other axis and in every state, within half the bound. With CLK high, the Q fall transition of dfrtp_4 rises and falls again over the slowest RESET_B ramps (at tt and 0.5 fF 58.1 ps at 0.65 ns, 71.5 ps at 1.075 ns and 65.5 ps at 1.5 ns), so its last slew interval takes 4 steps at tt and 8 at ss. With CLK low its transition at ss bends in the load between 21 and 73 fF, which takes 2 steps, and the fall transitions of dfrtp_1 and sdfrtn_1 at ss bend upward between 0.63 and 1.77 ns, which takes 2 steps.
+
+The delay gate (``python -m strecov.delaygate``, ``make delays``) judges the tables between points. It interpolates every written delay table whose output edge has more than one side state, with the transition table of its group, in the middle of every interval of both axes in every combination, and compares it with direct runs of every state that the group's when allows, on a netlist freshly written by ``signoff extract`` into build/delaygate. The table is held to the slowest allowed state and the transition to that same state, within 5% or 2 ps, whichever is larger, and any miss fails the gate. It writes reports/delays_CORNER.md, one row for each timing group with its worst point. CI runs the first and last interval of each axis at tt_025C_1v80 for the six cells and at ss_n55C_1v60 for dfbbn_2 and dfrtp_4, with the points of FIXED_POINTS in strecov/delaygate.py, where tables written at the slowest state of each point missed the bound.
 
 Setup and hold are bisected like recovery and removal, under both criteria, on the grids of recovery (setup) and removal (hold and the non-sequential checks).
 
@@ -219,7 +225,7 @@ On sdfrtn_1 the select moves to the other input, which holds the other value, an
 
 An edge of one asynchronous pin of dfbbn_2 is timed with the other pin inactive wherever that moves the output. Entering or leaving the joint assertion is a fight between both paths and slower, and signoff takes the slowest state without it, so the joint assertion stands only for the two tables that exist through it alone (Q falling on the release of SET_B while RESET_B is low, and Q_N rising on the same release). Its internal nodes float while both pins are asserted, so the non-sequential limits depend on how long the assertion lasted: the bench releases the pins 1.5 ns after asserting them, and a run that starts from the operating point puts the limits 4 to 9 ps away (tests/test_direct_timing.py, a listed miss).
 
-Results at tt_025C_1v80, from the characterisation of these arcs (``strecov characterise`` with ``--only delay setup hold non_seq_setup non_seq_hold``) and ``signoff run`` on the written library: every delay and slew table passes signoff's arcs check, on the grid, between points and at the slowest side state, and the kit median of delays and slews is 5.2% against 10%. Every setup, hold and non-sequential class misses the kit gate, under both criteria, with pushout medians of 10.1% (setup of SCD on sdfrtn_1) to 32.7% (setup of dfbbn_2). On dfrtp_1 the misses are largest at the largest clock slew, 1.5 ns, where our setup times are up to 42 ps longer and our hold times up to 36 ps shorter than the kit's, much as the kit's recovery windows of dfbbn_2 and dlrtn_1 are shifted against ours. These tables are left out of lib/ and stand on signoff/pending with their figures, and reports/tt_025C_1v80.md gives both criteria beside the kit's value at every point. With them left out, OpenSTA times the clock-to-Q and reset paths of tests/cases/reset_sync but no register-to-register setup or hold check, so ``make sta`` fails and stands on signoff/pending as a listed miss.
+Results at tt_025C_1v80, from the characterisation of these arcs (``strecov characterise`` with ``--only delay setup hold non_seq_setup non_seq_hold``) and ``signoff run`` on the written library: every delay and slew table passes signoff's arcs check on the grid and between points, each in the state of its group, and the kit median of delays and slews is 4.1% against 10% with a timing group for each side state (5.2% when each point was written at its slowest state). Every setup, hold and non-sequential class misses the kit gate, under both criteria, with pushout medians of 10.1% (setup of SCD on sdfrtn_1) to 32.7% (setup of dfbbn_2). On dfrtp_1 the misses are largest at the largest clock slew, 1.5 ns, where our setup times are up to 42 ps longer and our hold times up to 36 ps shorter than the kit's, much as the kit's recovery windows of dfbbn_2 and dlrtn_1 are shifted against ours. These tables are left out of lib/ and stand on signoff/pending with their figures, and reports/tt_025C_1v80.md gives both criteria beside the kit's value at every point. With them left out, OpenSTA times the clock-to-Q and reset paths of tests/cases/reset_sync but no register-to-register setup or hold check, so ``make sta`` fails and stands on signoff/pending as a listed miss.
 
 ``make sta`` runs the flow on build/lib/CORNER at every corner and writes reports/sta_reset_sync_CORNER.md. A folder without a latch cell is timed on the design without its latch, which Yosys cannot map onto the flops. After the timing reports, sta/reset_sync.tcl lists every cell of the library as OpenSTA read it, with its state ports and the role of every timing arc set. A cell with state ports is a flop or latch, and it must hold recovery, removal, setup and hold groups, each on any of its pins. The report gives every group as present or lacking, and the flow fails while any is lacking. OpenSTA's Tcl cannot ask for a ff or latch group directly, so the script also checks that the cells with state ports are exactly those with a ff or latch group in the Liberty text. A failure is a listed miss only under the row ``project:sta:reset_sync/CORNER`` of its corner, and the reason of that row must name the lacking groups of every cell in the form "sky130_fd_sc_hd__dfrtp_1 lacks setup and hold", and no others. A row under which the flow passes is an error.
 
@@ -237,7 +243,7 @@ reports/corners.md lists the sixteen corners that the kit's Liberty folder ships
 
 The added corners ss_n55C_1v60 and ff_125C_1v95 lie outside the kit's range of -40 C to 100 C. Their device models are the kit's ss and ff sections at a temperature the kit's libraries do not reach, so they are extrapolated there, and no kit table exists to compare with. Each takes its header and index values from the shipped library of the same process nearest in voltage and then temperature (``kit.nearest_shipped``), which is the validation corner, and writes its own operating conditions, nominal values and voltage map. Each written file says so in its header comment.
 
-At a shipped corner the kit gate judges the constraint classes and signoff's reference check the delay and slew tables, whose median over the written library must stay within 10%. A cell's delay and slew tables are written at a shipped corner where their own median against the kit's tables, over the entries that signoff's reference check lists for that cell (models/reference.CORNER.csv of a run with every cell's tables written), is within the same 10%. Otherwise every delay arc of the cell is left out and listed with that figure, and a cell with no table left is held out whole. The rule is the same at every shipped corner. At tt_025C_1v80 every cell meets it (5.2% over the six cells). At ss_n40C_1v60 ngspice puts the asynchronous-to-output delays at the smallest slew and load 13 to 252 ps (5.0% to 31.1%) below the kit's, while its clock-to-output delays lie on both sides of the kit's (-22.1% to +2.2%), and dfrtp_1 (12.3%), dfrtp_4 (13.2%) and sdfrtn_1 (12.9%) miss while dfstp_2 (7.5%), dfbbn_2 (8.3%) and dlrtn_1 (5.0%) are written. At ff_100C_1v95 its clock-to-output delays are 22 to 64 ps (8.9% to 26.4%) above the kit's, while the asynchronous-to-output delays lie on both sides (-0.7% to +44.6%), and only dfrtp_1 (9.1%) is written. These figures come from the measurements committed in d92299b and from signoff's reference entries of a run with the six cells' delay tables written whole at both corners, which the rows of signoff/pending quote per cell. At tt_025C_1v80 the furthest cell is dlrtn_1 at 8.1%.
+At a shipped corner the kit gate judges the constraint classes and signoff's reference check the delay and slew tables, whose median over the written library must stay within 10%. A cell's delay and slew tables are written at a shipped corner where their own median against the kit's tables, over the entries that signoff's reference check lists for that cell (models/reference.CORNER.csv of a run with every cell's tables written), is within the same 10%. Otherwise every delay arc of the cell is left out and listed with that figure, and a cell with no table left is held out whole. The rule is the same at every shipped corner. Every timing group enters the median, so a cell weighs each side state by its tables, and sdfrtn_1, with 16 states on its clear arc, weighs that arc most. At tt_025C_1v80 every cell meets it (4.1% over the six cells). At ss_n40C_1v60 ngspice puts the asynchronous-to-output delays at the smallest slew and load 13 to 252 ps (5.0% to 31.1%) below the kit's, while its clock-to-output delays lie on both sides of the kit's (-22.1% to +2.2%), and dfrtp_1 (16.0%), dfrtp_4 (13.9%) and sdfrtn_1 (17.0%) miss while dfstp_2 (6.1%), dfbbn_2 (9.1%) and dlrtn_1 (6.0%) are written. At ff_100C_1v95 its clock-to-output delays are 22 to 64 ps (8.9% to 26.4%) above the kit's, while the asynchronous-to-output delays lie on both sides (-0.7% to +44.6%), and dfrtp_1 (6.0%), dfrtp_4 (9.5%) and sdfrtn_1 (7.5%) are written, sdfrtn_1 with its delay and slew tables alone, while dfstp_2 (27.5%), dfbbn_2 (11.7%) and dlrtn_1 (18.1%) miss. Written at the slowest state of each point, the same cells gave 12.3%, 13.2%, 12.9%, 7.5%, 8.3% and 5.0% at ss_n40C_1v60 and 9.1%, 11.4%, 11.1%, 23.1%, 13.9% and 21.2% at ff_100C_1v95, in the order above. These figures come from the measurements in reports/data and from signoff's reference entries of a run with the six cells' delay tables written whole at the three shipped corners, which the rows of signoff/pending quote per cell. At tt_025C_1v80 the furthest cell is dfstp_2 at 7.6%.
 
 A constraint class is written at an added corner where it meets the kit at tt_025C_1v80 and passes the unseen-pair gate both at the validation corner of the same process and at the added corner, over every measured table of the class. The kit's tables follow the installed models at tt_025C_1v80 only. At ss_n40C_1v60 and ff_100C_1v95 they part from ngspice even in delay, where no constraint criterion enters, so the validation corner's raw kit median is computed and reported beside the cell's delay comparison there but is no condition. The delay comparison (``python -m strecov.delaycompare``) gives the kit's asynchronous-to-output and clock-to-output delays against ours at the smallest slew and load of the kit's table, at the slowest side state, and the change of the clock-to-output delay from the first to the last slew of the kit's axis at the smallest load, kit and ours. Delay and slew tables are written at an added corner where the cell's delay tables meet the kit at tt_025C_1v80 and pass signoff's arcs check at the added corner. A cell whose constraint classes are all refused is still written there with its delay and slew tables, and its header comment names every left-out arc. ``strecov admission`` applies the rule from signoff/pending and reports/unseen_CORNER.csv of both corners. It fails when signoff/pending does not list each refused class with the rule's reasons, lists an admitted class or the delay tables for anything but a miss of signoff's arcs check, or holds a row at the validation corner that does not quote the cell's delay comparison there. ``strecov admission --rows`` prints the rows the rule needs. The characteriser measures every class at every corner. reports/ss_n55C_1v60.md and reports/ff_125C_1v95.md give the admission table with the three conditions, the validation corner's kit median and delay comparison, and the values at the five corners side by side.
 
@@ -299,7 +305,7 @@ reports/data/CORNER/CELL.csv is the writer's only input. A library is written pe
 Sign-off
 --------
 
-An arc class that misses the kit comparison is left out of lib/ while its rows stand on signoff/pending. A row ``project:arc:CELL/CORNER/TIMING_TYPE`` holds back that timing type of every pin, a row ending in ``min_pulse_width/PIN`` the pulse width of one pin, both tables of a clock pulse together, and a row ending in ``setup_rising/D`` or ``hold_falling/SCE`` the setup or hold of one constrained pin. The writer also takes ``TIMING_TYPE/PIN/RELATED_PIN`` for one timing group, which a delay arc that misses signoff's arcs check would use. The writer reads those rows, and the kit gate fails when a left-out class would now meet the bound, so that the row is taken off and the table written.
+An arc class that misses the kit comparison is left out of lib/ while its rows stand on signoff/pending. A row ``project:arc:CELL/CORNER/TIMING_TYPE`` holds back that timing type of every pin, a row ending in ``min_pulse_width/PIN`` the pulse width of one pin, both tables of a clock pulse together, and a row ending in ``setup_rising/D`` or ``hold_falling/SCE`` the setup or hold of one constrained pin. The writer also takes ``TIMING_TYPE/PIN/RELATED_PIN`` for the timing groups of one arc, every side state of it, which a delay arc that misses signoff's arcs check would use. The writer reads those rows, and the kit gate fails when a left-out class would now meet the bound, so that the row is taken off and the table written.
 
 ``signoff run`` judges what was built. signoff/strecov.toml holds the written library and signoff/strecov_extracted.toml the extracted pair with its 10% goal. Only SIGNOFF PASS is signed off. The pulse definition differs from the one signoff assumes and is declared in ``[models] differs`` in both. The project's own kit gate (``strecov kit-gate``, strecov/kitgate.py) reads reports/data and holds the median error against the kit to 10% for every cell, arc class and shipped corner, at the kit's own points and in the kit's own side state. A class over 10% must be left out and listed, and a listed class that meets the bound fails the gate until it is written again. The report also gives, from signoff's reference table, the median of the written values at the kit's points. A pulse point is judged where the kit's width or ours is not floored, since two floored widths agree by construction. Ours is floored when its bisection flagged it, never by its value, because reports/data prints 2.5/0.6 as 4.166667. The kit's is floored when it lies within 0.01% of index/0.6, because the kit prints 16.6666666 at 9.9999999 ns. A class with no judged point is undecided and fails the gate. signoff also compares the points that the refined grid adds with the kit's table interpolated there, which counts the kit's interpolation error (its pulse tables run straight from 0.01 to 0.5 ns across the bend where the width becomes floored), so those entries are left out of the gate and of the histograms. signoff/pending lists every cell, corner, part and fault that is not built or not met, and never an accuracy gate. signoff's reference check compares only corners that the kit ships, and at the added corners it reports the check as not applicable, with that reason, which counts as a pass. No row stands for it on signoff/pending. There the unseen-pair gate is the accuracy gate, with the admission rule. A row whose reason starts with 'tool:' is kept for something signoff does wrong or cannot do for this design, as seen in its output.
 
@@ -425,7 +431,7 @@ The unseen-pair gate judged 403 pairs of the written tables at tt_025C_1v80 and 
 
 The delay and slew tables of the four corners beyond tt_025C_1v80, and every constraint class at the two added corners, were measured afterwards in a clean clone of commit ca9b2cb with 7 workers and the cache of the run above, so that only the new tables were simulated: the delay tables of ff_100C_1v95 in 7.1 minutes, ff_125C_1v95 whole in 13.1 minutes, the delay tables of ss_n40C_1v60 in 21.9 minutes (nine points of dfbbn_2's CLK_N-to-Q tables at 5 ns slew failed there, because the waveform with the dense corners of the output edge passed ngspice's 1000-character command, and were run again with the fix of commit bd713bd, which writes such a waveform to 7 digits), and ss_n55C_1v60 whole in 73.0 minutes, of which dfbbn_2's recovery bench took about 60 minutes alone on one worker while the others had finished. The unseen-pair gate then took 12.9 minutes at ss_n55C_1v60 on 8 workers and 7.1 minutes at ff_125C_1v95 on 3 workers while ss_n40C_1v60 was characterised beside it. The whole main job was not run again from a clean clone after these changes. The gate judged 782 pairs at ss_n55C_1v60 and 568 at ff_125C_1v95, every measured table. At ss_n55C_1v60 one pair misses, in dfbbn_2's RESET_B recovery, and at ff_125C_1v95 six, in the removal tables of dfbbn_2 and dlrtn_1 and the recovery tables of sdfrtn_1 and dlrtn_1. All of them lie in classes that also miss the kit at tt_025C_1v80, which the admission refuses and whose rows quote them.
 
-With these tables, ``signoff run signoff/strecov.toml`` on the written library gives the reference medians of delays and slews as 5.2% at tt_025C_1v80 (six cells), 7.4% at ss_n40C_1v60 (dfstp_2, dfbbn_2 and dlrtn_1) and 9.1% at ff_100C_1v95 (dfrtp_1), and passes its arcs check on every delay, slew and constraint table of the five corners, 533 items. At ss_n40C_1v60 the arcs check of a library with every cell's delays written missed once, dfrtp_1's RESET_B-to-Q fall transition between points (68.62 ps in the table against 65.13 ps at 1.202 ns and 2.817 fF), but that cell's delays are left out there for their kit median. The same check passes at ss_n55C_1v60. The recovery and removal classes now written at the added corners are the recovery of dfrtp_1, dfrtp_4 and dfstp_2 and the removal of dfrtp_1, dfrtp_4, dfstp_2 and sdfrtn_1, at both ss_n55C_1v60 and ff_125C_1v95, with every cell's delay and slew tables.
+With these tables, written with a timing group for each side state, ``signoff run signoff/strecov.toml`` on the library of commit 9ec994b gives the reference medians of delays and slews as 4.1% at tt_025C_1v80 (six cells), 8.7% at ss_n40C_1v60 (dfstp_2, dfbbn_2 and dlrtn_1) and 7.7% at ff_100C_1v95 (dfrtp_1, dfrtp_4 and sdfrtn_1), and passes its arcs check on every delay, slew and constraint table of the five corners, 1254 items. The delay gate of the same commit judged every written delay and slew table with more than one side state in the middle of every interval of both axes, 4680 points at tt_025C_1v80, 2232 at ss_n40C_1v60, 2304 at ff_100C_1v95, 5216 at ss_n55C_1v60 and 4536 at ff_125C_1v95, and every point passes. The worst come to 0.94 of the bound at ss_n55C_1v60 and 0.91 at ss_n40C_1v60, both in dfbbn_2's Q_N fall transition from SET_B with CLK_N and D high, 0.74 at ff_125C_1v95, 0.73 at ff_100C_1v95 and 0.72 at tt_025C_1v80 (reports/delays_CORNER.md). Most of those runs came from the cache of earlier gate runs, so their minutes are no measure of the gate. Its first run at ss_n55C_1v60, on the kit's grid and with an empty cache, took 11.9 minutes on 7 workers, most of it the 16 states of sdfrtn_1's clear arc in one process, and each state now runs in a process of its own. Before the grid gained the points of DELAY_STEPS the gate missed at 8 of 4536 points at tt_025C_1v80 and 52 of 4536 at ss_n55C_1v60, all in the fall transitions of the clear arcs of dfrtp_4, dfrtp_1 and sdfrtn_1. The single miss of an earlier arcs check at ss_n40C_1v60 with every cell's delays written, dfrtp_1's RESET_B-to-Q fall transition at 1.202 ns and 2.817 fF (68.62 ps in the table against 65.13 ps), lies in the interval that DELAY_STEPS now cuts in two. The recovery and removal classes now written at the added corners are the recovery of dfrtp_1, dfrtp_4 and dfstp_2 and the removal of dfrtp_1, dfrtp_4, dfstp_2 and sdfrtn_1, at both ss_n55C_1v60 and ff_125C_1v95, with every cell's delay and slew tables.
 
 Continuous integration
 ----------------------
