@@ -10,10 +10,10 @@ from .cells import cell as find_cell
 from .characterise import CharacteriseError, arc_of, conventions, data_path, delay_jobs, job_order, run_jobs
 from .grids import BOUND_PCT, BOUND_PS
 from .interpolate import InterpolationError, bilinear
+from .writer import TRANSITIONS
 
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = ("dfrtp_1", "dfrtp_4", "dfstp_2", "dfbbn_2", "sdfrtn_1", "dlrtn_1")
-TRANSITIONS = {"cell_rise": "rise_transition", "cell_fall": "fall_transition"}
 # Points where direct runs found a table written at the slowest state of each
 # point off by up to 9 times the bound, because that state changed between grid
 # points; each is judged at the middle of the interval that holds it, by
@@ -36,7 +36,7 @@ class GateError(RuntimeError):
 
 
 @dataclass(frozen=True)
-class Entry:
+class Entry(grids.Judged):
     cell: str
     pin: str
     related_pin: str
@@ -48,19 +48,6 @@ class Entry:
     side: str  # the state whose value is judged
     direct: float  # ns
     interpolated: float  # ns
-
-    @property
-    def error(self):
-        return abs(self.interpolated - self.direct)
-
-    @property
-    def bound(self):
-        """5% or 2 ps, whichever is larger"""
-        return max(BOUND_PCT / 100 * abs(self.direct), BOUND_PS * 1e-3)
-
-    @property
-    def passes(self):
-        return grids.within(self.error, self.bound)
 
     @property
     def group(self):

@@ -15,6 +15,22 @@ def within(error, bound):
     return round(error, 9) <= round(bound, 9)
 
 
+class Judged:
+    """an interpolated table value against a direct run (ns), held to 5% or 2 ps, whichever is larger"""
+
+    @property
+    def error(self):
+        return abs(self.interpolated - self.direct)
+
+    @property
+    def bound(self):
+        return max(BOUND_PCT / 100 * abs(self.direct), BOUND_PS * 1e-3)
+
+    @property
+    def passes(self):
+        return within(self.error, self.bound)
+
+
 def midpoints(index):
     return tuple((first + second) / 2 for first, second in zip(index, index[1:]))
 

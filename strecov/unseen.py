@@ -42,7 +42,7 @@ class GateError(RuntimeError):
 
 
 @dataclass(frozen=True)
-class Entry:
+class Entry(grids.Judged):
     cell: str
     pin: str
     timing_type: str
@@ -52,19 +52,6 @@ class Entry:
     direct: float  # ns
     interpolated: float  # ns
     written: bool = True  # the table stands in lib/, not only in reports/data
-
-    @property
-    def error(self):
-        return abs(self.interpolated - self.direct)
-
-    @property
-    def bound(self):
-        """5% or 2 ps, whichever is larger"""
-        return max(BOUND_PCT / 100 * abs(self.direct), BOUND_PS * 1e-3)
-
-    @property
-    def passes(self):
-        return grids.within(self.error, self.bound)
 
 
 def judge(entries):
