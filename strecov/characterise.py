@@ -32,6 +32,8 @@ NON_SEQUENTIAL_KINDS = {"non_seq_setup": NonSequentialSetup, "non_seq_hold": Non
 # dfrtp_1 at 0.5 fF came out 38.1 ps, against 32.4 ps with 1 ps steps and
 # 32.4 ps with the added points
 FINE_SHARE = 10
+# a delay job of more points runs in a process of its own
+DELAY_SHARED = 16
 TIMING_KINDS = ("delay", "setup", "hold", "non_seq_setup", "non_seq_hold")
 KINDS = ("recovery", "removal", "clock_pulse", "async_pulse", "capacitance") + TIMING_KINDS
 STUDY_KINDS = ("recovery", "removal", "clock_pulse", "async_pulse")
@@ -382,10 +384,11 @@ def job_order(job):
 def _group(job):
     """jobs that share one process: a bench, or one table of the timing families, which are long
 
-    Each side state of a delay table takes a process of its own, because
-    sdfrtn_1 has 16 states on one edge of its clear arc.
+    A side state of a delay table with more than DELAY_SHARED points takes a
+    process of its own, because sdfrtn_1 has 16 states on one edge of its
+    clear arc. Smaller jobs share the table's process and its model load.
     """
-    if job.kind == "delay":
+    if job.kind == "delay" and _points(job) > DELAY_SHARED:
         return (bench_of(job), job.kind, job.pin, job.related, job.level, arc_of(job).side.replace(" ", "_"))
     if job.kind in TIMING_KINDS:
         return (bench_of(job), job.kind, job.pin, job.related, job.level)
