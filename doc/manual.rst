@@ -395,7 +395,7 @@ Each fault of the specification is a patch that signoff applies to a copy of the
 The main job
 ------------
 
-``make lib`` extracts the netlists, characterises the five corners, writes lib/ and build/lib, and runs signoff, the kit gate, the admission, the plain acceptance run with its wiring study, the unseen-pair gate at every corner, the midpoint scans, the histograms, the reports and the STA of reset_sync. The studies that chose the conventions and the crossing study run apart (``make studies``). Its time was taken from a clean clone of commit 2cca3e9 on the development machine (8 cores), run as ``make -k lib WORKERS=7``, with the per-corner minutes printed by ``.ci/step``:
+``make lib`` extracts the netlists, characterises the five corners, writes lib/ and build/lib, and runs signoff, the kit gate, the admission, the plain acceptance run with its wiring study, the unseen-pair gate and the delay gate at every corner, the midpoint scans, the histograms, the reports and the STA of reset_sync. The studies that chose the conventions and the crossing study run apart (``make studies``). Its time was taken from a clean clone of commit 2cca3e9 on the development machine (8 cores), run as ``make -k lib WORKERS=7``, with the per-corner minutes printed by ``.ci/step``:
 
 .. list-table::
    :header-rows: 1
@@ -431,7 +431,7 @@ The unseen-pair gate judged 403 pairs of the written tables at tt_025C_1v80 and 
 
 The delay and slew tables of the four corners beyond tt_025C_1v80, and every constraint class at the two added corners, were measured afterwards in a clean clone of commit ca9b2cb with 7 workers and the cache of the run above, so that only the new tables were simulated: the delay tables of ff_100C_1v95 in 7.1 minutes, ff_125C_1v95 whole in 13.1 minutes, the delay tables of ss_n40C_1v60 in 21.9 minutes (nine points of dfbbn_2's CLK_N-to-Q tables at 5 ns slew failed there, because the waveform with the dense corners of the output edge passed ngspice's 1000-character command, and were run again with the fix of commit bd713bd, which writes such a waveform to 7 digits), and ss_n55C_1v60 whole in 73.0 minutes, of which dfbbn_2's recovery bench took about 60 minutes alone on one worker while the others had finished. The unseen-pair gate then took 12.9 minutes at ss_n55C_1v60 on 8 workers and 7.1 minutes at ff_125C_1v95 on 3 workers while ss_n40C_1v60 was characterised beside it. The whole main job was not run again from a clean clone after these changes. The gate judged 782 pairs at ss_n55C_1v60 and 568 at ff_125C_1v95, every measured table. At ss_n55C_1v60 one pair misses, in dfbbn_2's RESET_B recovery, and at ff_125C_1v95 six, in the removal tables of dfbbn_2 and dlrtn_1 and the recovery tables of sdfrtn_1 and dlrtn_1. All of them lie in classes that also miss the kit at tt_025C_1v80, which the admission refuses and whose rows quote them.
 
-With these tables, written with a timing group for each side state, ``signoff run signoff/strecov.toml`` on the library of commit 9ec994b gives the reference medians of delays and slews as 4.1% at tt_025C_1v80 (six cells), 8.7% at ss_n40C_1v60 (dfstp_2, dfbbn_2 and dlrtn_1) and 7.7% at ff_100C_1v95 (dfrtp_1, dfrtp_4 and sdfrtn_1), and passes its arcs check on every delay, slew and constraint table of the five corners, 1254 items. The delay gate of the same commit judged every written delay and slew table with more than one side state in the middle of every interval of both axes, 4680 points at tt_025C_1v80, 2232 at ss_n40C_1v60, 2304 at ff_100C_1v95, 5216 at ss_n55C_1v60 and 4536 at ff_125C_1v95, and every point passes. The worst come to 0.94 of the bound at ss_n55C_1v60 and 0.91 at ss_n40C_1v60, both in dfbbn_2's Q_N fall transition from SET_B with CLK_N and D high, 0.74 at ff_125C_1v95, 0.73 at ff_100C_1v95 and 0.72 at tt_025C_1v80 (reports/delays_CORNER.md). Most of those runs came from the cache of earlier gate runs, so their minutes are no measure of the gate. Its first run at ss_n55C_1v60, on the kit's grid and with an empty cache, took 11.9 minutes on 7 workers, most of it the 16 states of sdfrtn_1's clear arc in one process, and each state now runs in a process of its own. Before the grid gained the points of DELAY_STEPS the gate missed at 8 of 4536 points at tt_025C_1v80 and 52 of 4536 at ss_n55C_1v60, all in the fall transitions of the clear arcs of dfrtp_4, dfrtp_1 and sdfrtn_1. The single miss of an earlier arcs check at ss_n40C_1v60 with every cell's delays written, dfrtp_1's RESET_B-to-Q fall transition at 1.202 ns and 2.817 fF (68.62 ps in the table against 65.13 ps), lies in the interval that DELAY_STEPS now cuts in two. The recovery and removal classes now written at the added corners are the recovery of dfrtp_1, dfrtp_4 and dfstp_2 and the removal of dfrtp_1, dfrtp_4, dfstp_2 and sdfrtn_1, at both ss_n55C_1v60 and ff_125C_1v95, with every cell's delay and slew tables.
+With these tables, written with a timing group for each side state, ``signoff run signoff/strecov.toml`` on the library of commit 9ec994b gives the reference medians of delays and slews as 4.1% at tt_025C_1v80 (six cells), 8.7% at ss_n40C_1v60 (dfstp_2, dfbbn_2 and dlrtn_1) and 7.7% at ff_100C_1v95 (dfrtp_1, dfrtp_4 and sdfrtn_1), and passes its arcs check on every delay, slew and constraint table of the five corners, 1254 items. The delay gate of the same commit judged every written delay and slew table with more than one side state in the middle of every interval of both axes, 4680 points at tt_025C_1v80, 2232 at ss_n40C_1v60, 2304 at ff_100C_1v95, 5216 at ss_n55C_1v60 and 4536 at ff_125C_1v95, and every point passes. The worst come to 0.94 of the bound at ss_n55C_1v60 and 0.91 at ss_n40C_1v60, both in dfbbn_2's Q_N fall transition from SET_B with CLK_N and D high, 0.74 at ff_125C_1v95, 0.73 at ff_100C_1v95 and 0.72 at tt_025C_1v80 (reports/delays_CORNER.md). Most of those runs came from the cache of earlier gate runs, so their minutes are no measure of the gate. Its first run at ss_n55C_1v60, on the kit's grid and with an empty cache, took 11.9 minutes on 7 workers, most of it the 16 states of sdfrtn_1's clear arc in one process, and a state with more than 16 points now runs in a process of its own. Before the grid gained the points of DELAY_STEPS the gate missed at 8 of 4536 points at tt_025C_1v80 and 52 of 4536 at ss_n55C_1v60, all in the fall transitions of the clear arcs of dfrtp_4, dfrtp_1 and sdfrtn_1. The single miss of an earlier arcs check at ss_n40C_1v60 with every cell's delays written, dfrtp_1's RESET_B-to-Q fall transition at 1.202 ns and 2.817 fF (68.62 ps in the table against 65.13 ps), lies in the interval that DELAY_STEPS now cuts in two. The recovery and removal classes now written at the added corners are the recovery of dfrtp_1, dfrtp_4 and dfstp_2 and the removal of dfrtp_1, dfrtp_4, dfstp_2 and sdfrtn_1, at both ss_n55C_1v60 and ff_125C_1v95, with every cell's delay and slew tables.
 
 Continuous integration
 ----------------------
@@ -465,6 +465,8 @@ Continuous integration
      - 17.6
 
 The mismatch step (``make mismatch-ci``: the netlists extracted again, the reference deck of seed 1 with 25 copies, the nominal run, the scales and the 25 paired samples, then the gates of the committed reports/mismatch.md) came after that run. Alone on two cores (``taskset -c 0,1``) with the code of commit 4095f85 it took 1.8 minutes, 2.1 core-minutes of user time, which brings the total to about 19.4 minutes or 39 core-minutes.
+
+The delay gate's subset (``make delays-ci``) came with the timing groups for each side state, which also raise signoff's arcs items from 533 to 1254. The whole CI of commit a05f055, on a clean clone limited to two cores with an empty HOME, took 26.6 minutes: install 0.5, pytest 3.2 (the gate's unit tests and its second simulation included), sample 8.7, netlist check 0.1, signoff 3.4, kit gate 0.1, plain acceptance 1.2, unseen pairs 1.8, delay gate 6.0, mismatch 1.6, STA 0.0 and the list 0.0 minutes. In that commit each side state of the gate's subset loaded the models in a process of its own. From commit 69ae6c9 a state with 16 points or fewer shares its table's process, and the step alone then took 3.3 minutes on two cores with an empty cache (6.2 core-minutes of user time), so the whole run comes to about 24 minutes.
 
 signoff's own cost in that run, on two cores: the logic check took 72 s and the arcs check 74 s over the 26 cells and corners of signoff/strecov.toml, about 5.6 s of wall time or 11 core-seconds a cell and corner, the faults 108 s and the reference check 9 s, and signoff/strecov_extracted.toml 10 s. The 13 shipped corners not yet characterised would add about 78 cells and corners, some 15 core-minutes at that rate.
 
