@@ -396,22 +396,17 @@ def test_each_side_state_is_a_group_of_its_own(tmp_path, reverse):
                 assert written_transitions[row, column] == pytest.approx(transitions[side][(slew, load)])
 
 
-def test_states_under_one_condition_fail(tmp_path):
+@pytest.mark.parametrize("side, message", [
     # a clear state that differs from another in no input the condition names
+    ("CLK=0 D=1 RESET_B=1 IQ=0", "under one condition"),
+    ("CLK=high D=1 RESET_B=1 IQ=1", "garbled side state"),
+])
+def test_refused_side_states(tmp_path, side, message):
     frame = _delay_case()
     chosen = _rows(frame, "RESET_B", "cell_fall", "CLK=1 D=1 RESET_B=1 IQ=1") | _rows(
         frame, "RESET_B", "fall_transition", "CLK=1 D=1 RESET_B=1 IQ=1")
-    frame.loc[chosen, "side"] = "CLK=0 D=1 RESET_B=1 IQ=0"
-    with pytest.raises(writer.WriterError, match="under one condition"):
-        writer.write_library(_variant(tmp_path, frame), "tt_025C_1v80", tmp_path / "x.lib")
-
-
-def test_garbled_side_state_fails(tmp_path):
-    frame = _delay_case()
-    chosen = _rows(frame, "RESET_B", "cell_fall", "CLK=1 D=1 RESET_B=1 IQ=1") | _rows(
-        frame, "RESET_B", "fall_transition", "CLK=1 D=1 RESET_B=1 IQ=1")
-    frame.loc[chosen, "side"] = "CLK=high D=1 RESET_B=1 IQ=1"
-    with pytest.raises(writer.WriterError, match="garbled side state"):
+    frame.loc[chosen, "side"] = side
+    with pytest.raises(writer.WriterError, match=message):
         writer.write_library(_variant(tmp_path, frame), "tt_025C_1v80", tmp_path / "x.lib")
 
 
