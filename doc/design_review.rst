@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-strecov characterises the recovery, removal and minimum pulse width of sky130_fd_sc_hd flops and a latch with ngspice, and its design was checked against worked cases before it was built. Each row of the table below gives a failing case found in that review, its severity, the fix or the reason there is none, and the test or run that covers it. Rows R1 to R15 come from the review of the architecture, S1 and S2 from a second review of the revised design with the written library on extracted netlists, T1 to T5 from a review of the revision made after the six cells were characterised at tt, U1 to U3 from a review of side-state constraints tried in OpenSTA 3.1.0, V1 to V4 from a review of the first five corners that ran independent benches against the written tables, W1 to W5 from a review of the plan revision that followed it, X1 to X5 from a review of the revision that made the boundary search independent of its seed and laid out the guard-band of dfrtp_1, and D1 from direct runs between the grid points of the delay tables.
+strecov characterises the recovery, removal and minimum pulse width of sky130_fd_sc_hd flops and a latch with ngspice, and its design was checked against worked cases before it was built. Each row of the table below gives a failing case found in that review, its severity, the fix or the reason there is none, and the test or run that covers it. Rows R1 to R15 come from the review of the architecture, S1 and S2 from a second review of the revised design with the written library on extracted netlists, T1 to T5 from a review of the revision made after the six cells were characterised at tt, U1 to U3 from a review of side-state constraints tried in OpenSTA 3.1.0, V1 to V4 from a review of the first five corners that ran independent benches against the written tables, W1 to W5 from a review of the plan revision that followed it, X1 to X5 from a review of the revision that made the boundary search independent of its seed and laid out the guard-band of dfrtp_1, and D1 and D2 from direct runs between the grid points of the delay tables.
 
 .. list-table::
    :header-rows: 1
@@ -212,3 +212,8 @@ strecov characterises the recovery, removal and minimum pulse width of sky130_fd
      - high
      - A timing group per side state; intervals cut where a state bends.
      - ``make delays``, ``make delays-ci``
+   * - D2
+     - With CLK high, dfrtp_4's RESET_B-to-Q fall transition depends on how long the state is held, which the manual did not say.
+     - medium
+     - The manual gives the run's steps and limits its claim.
+     - Manual, "Delay, slew, setup and hold"

@@ -183,7 +183,7 @@ Every cell also carries the delay and slew tables that the kit's Liberty gives i
      - Q from D (combinational, positive_unate), Q from GATE_N (falling_edge), Q from RESET_B (clear)
      - setup_rising and hold_rising of D against GATE_N
 
-A delay run first stores the state with one wide clock pulse (the latch opens and closes) with the data at it, then moves the clock and the other inputs to the side state, and then makes the related edge. Delays are taken between the 50% crossings, slews between 20% and 80% divided by the kit's derate. The arc's output carries the table's load and any other output is unloaded. A rising Q of dfrtp_1 with 0.5 fF is 32.4 ps, while ngspice's time steps elsewhere reach 20 ps, and the edge came out 38.1 ps. An output edge shorter than ten steps is therefore simulated again with corners that do not change the related input's wave, a tenth of the edge apart around it, which forces ngspice's time points there.
+A delay run first stores the state with one wide clock pulse (the latch opens and closes) with the data at it, then moves the clock and the other inputs to the side state, and then makes the related edge. Each of these steps lasts the settling time plus one full swing of the largest slew of the corner's grid, 4 ns at tt_025C_1v80 and the ff corners and 13.3 ns at the ss corners (``Delay.wait`` in strecov/arcs.py): the storing pulse is one step high and one step low, then the clock and after it the other inputs move where the side state needs it, each one step after the move before, and the related ramp starts one step after the last move. The tables hold for side states reached with this timing. Delays are taken between the 50% crossings, slews between 20% and 80% divided by the kit's derate. The arc's output carries the table's load and any other output is unloaded. A rising Q of dfrtp_1 with 0.5 fF is 32.4 ps, while ngspice's time steps elsewhere reach 20 ps, and the edge came out 38.1 ps. An output edge shorter than ten steps is therefore simulated again with corners that do not change the related input's wave, a tenth of the edge apart around it, which forces ngspice's time points there.
 
 Each table is measured in every side state. Where an output edge of an arc has more than one, each state is written as a timing group of its own, whose when and sdf_cond give the levels of the inputs that tell the states apart (``!CLK&D`` on the clear arc of dfrtp_1). An input that is fixed within each edge enters no condition, so a group of Q from SET_B on dfbbn_2 holds the rise with RESET_B high and the fall with RESET_B low. Every delay and transition table therefore follows one state over its whole grid. An arc with one state on each edge keeps a single group without when. signoff judges each delay against the slowest state that its when allows, the group's own, and OpenSTA takes the larger delay and the larger slew of the groups on a late path and the smaller delay on an early one (tests/test_writer.py). A table written at the slowest state of each point, with that state's transition, jumped between states whose delays lie within 1% to 2% of each other and whose transitions differ by up to 45%, so that interpolation between two points written in different states matched neither: dfbbn_2's SET_B-to-Q_N fall transition at (1.07537 ns, 0.97 fF) at tt_025C_1v80 was 0.0552 ns in the table against 0.0371 ns in a direct run, 18.1 ps where 2 ps is allowed, and dfrtp_4's RESET_B-to-Q fall transition at (1.07537 ns, 1.05 fF) 9.3 ps where 3.6 ps is allowed (the delay gate's CI subset with the code of commit 4ba1ed7 on the library before it).
 
@@ -431,7 +431,7 @@ The unseen-pair gate judged 403 pairs of the written tables at tt_025C_1v80 and 
 
 The delay and slew tables of the four corners beyond tt_025C_1v80, and every constraint class at the two added corners, were measured afterwards in a clean clone of commit ca9b2cb with 7 workers and the cache of the run above, so that only the new tables were simulated: the delay tables of ff_100C_1v95 in 7.1 minutes, ff_125C_1v95 whole in 13.1 minutes, the delay tables of ss_n40C_1v60 in 21.9 minutes (nine points of dfbbn_2's CLK_N-to-Q tables at 5 ns slew failed there, because the waveform with the dense corners of the output edge passed ngspice's 1000-character command, and were run again with the fix of commit bd713bd, which writes such a waveform to 7 digits), and ss_n55C_1v60 whole in 73.0 minutes, of which dfbbn_2's recovery bench took about 60 minutes alone on one worker while the others had finished. The unseen-pair gate then took 12.9 minutes at ss_n55C_1v60 on 8 workers and 7.1 minutes at ff_125C_1v95 on 3 workers while ss_n40C_1v60 was characterised beside it. The whole main job was not run again from a clean clone after these changes. The gate judged 782 pairs at ss_n55C_1v60 and 568 at ff_125C_1v95, every measured table. At ss_n55C_1v60 one pair misses, in dfbbn_2's RESET_B recovery, and at ff_125C_1v95 six, in the removal tables of dfbbn_2 and dlrtn_1 and the recovery tables of sdfrtn_1 and dlrtn_1. All of them lie in classes that also miss the kit at tt_025C_1v80, which the admission refuses and whose rows quote them.
 
-With these tables, written with a timing group for each side state, ``signoff run signoff/strecov.toml`` on the library of commit 9ec994b gives the reference medians of delays and slews as 4.1% at tt_025C_1v80 (six cells), 8.7% at ss_n40C_1v60 (dfstp_2, dfbbn_2 and dlrtn_1) and 7.7% at ff_100C_1v95 (dfrtp_1, dfrtp_4 and sdfrtn_1), and passes its arcs check on every delay, slew and constraint table of the five corners, 1254 items. The delay gate of the same commit judged every written delay and slew table with more than one side state in the middle of every interval of both axes, 4680 points at tt_025C_1v80, 2232 at ss_n40C_1v60, 2304 at ff_100C_1v95, 5216 at ss_n55C_1v60 and 4536 at ff_125C_1v95, and every point passes. The worst come to 0.94 of the bound at ss_n55C_1v60 and 0.91 at ss_n40C_1v60, both in dfbbn_2's Q_N fall transition from SET_B with CLK_N and D high, 0.74 at ff_125C_1v95, 0.73 at ff_100C_1v95 and 0.72 at tt_025C_1v80 (reports/delays_CORNER.md). Most of those runs came from the cache of earlier gate runs, so their minutes are no measure of the gate. Its first run at ss_n55C_1v60, on the kit's grid and with an empty cache, took 11.9 minutes on 7 workers, most of it the 16 states of sdfrtn_1's clear arc in one process, and a state with more than 16 points now runs in a process of its own. Before the grid gained the points of DELAY_STEPS the gate missed at 8 of 4536 points at tt_025C_1v80 and 52 of 4536 at ss_n55C_1v60, all in the fall transitions of the clear arcs of dfrtp_4, dfrtp_1 and sdfrtn_1. The single miss of an earlier arcs check at ss_n40C_1v60 with every cell's delays written, dfrtp_1's RESET_B-to-Q fall transition at 1.202 ns and 2.817 fF (68.62 ps in the table against 65.13 ps), lies in the interval that DELAY_STEPS now cuts in two. The recovery and removal classes now written at the added corners are the recovery of dfrtp_1, dfrtp_4 and dfstp_2 and the removal of dfrtp_1, dfrtp_4, dfstp_2 and sdfrtn_1, at both ss_n55C_1v60 and ff_125C_1v95, with every cell's delay and slew tables.
+With these tables, written with a timing group for each side state, ``signoff run signoff/strecov.toml`` on the library of commit 9ec994b gives the reference medians of delays and slews as 4.1% at tt_025C_1v80 (six cells), 8.7% at ss_n40C_1v60 (dfstp_2, dfbbn_2 and dlrtn_1) and 7.7% at ff_100C_1v95 (dfrtp_1, dfrtp_4 and sdfrtn_1), and passes its arcs check on every delay, slew and constraint table of the five corners, 1254 items. The delay gate of the same commit judged every written delay and slew table with more than one side state in the middle of every interval of both axes, 4680 points at tt_025C_1v80, 2232 at ss_n40C_1v60, 2304 at ff_100C_1v95, 5216 at ss_n55C_1v60 and 4536 at ff_125C_1v95, each in side states reached with the delay run's timing, and every such point passes. The worst come to 0.94 of the bound at ss_n55C_1v60 and 0.91 at ss_n40C_1v60, both in dfbbn_2's Q_N fall transition from SET_B with CLK_N and D high, 0.74 at ff_125C_1v95, 0.73 at ff_100C_1v95 and 0.72 at tt_025C_1v80 (reports/delays_CORNER.md). Held for other times, a state gives other transitions: with CLK and D high, dfrtp_4's Q fall transition from RESET_B at tt_025C_1v80, at 1.394 ns and 1.05 fF, is 66.3 ps after the state was held 0.5 ns and 68.8 ps after 12 ns, where the delay run holds it 4 ns (the direct runs recorded in tests/test_direct_timing.py with commit 9ec994b), and with the slowest RESET_B ramps at ss_n55C_1v60 and CLK high, a check of a state held much shorter or far longer than the run's steps, as behind a clock stopped high, fails the bound against that table. Most of those runs came from the cache of earlier gate runs, so their minutes are no measure of the gate. Its first run at ss_n55C_1v60, on the kit's grid and with an empty cache, took 11.9 minutes on 7 workers, most of it the 16 states of sdfrtn_1's clear arc in one process, and a state with more than 16 points now runs in a process of its own. Before the grid gained the points of DELAY_STEPS the gate missed at 8 of 4536 points at tt_025C_1v80 and 52 of 4536 at ss_n55C_1v60, all in the fall transitions of the clear arcs of dfrtp_4, dfrtp_1 and sdfrtn_1. The single miss of an earlier arcs check at ss_n40C_1v60 with every cell's delays written, dfrtp_1's RESET_B-to-Q fall transition at 1.202 ns and 2.817 fF (68.62 ps in the table against 65.13 ps), lies in the interval that DELAY_STEPS now cuts in two. The recovery and removal classes now written at the added corners are the recovery of dfrtp_1, dfrtp_4 and dfstp_2 and the removal of dfrtp_1, dfrtp_4, dfstp_2 and sdfrtn_1, at both ss_n55C_1v60 and ff_125C_1v95, with every cell's delay and slew tables.
 
 Continuous integration
 ----------------------
